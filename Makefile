@@ -1,0 +1,66 @@
+# idealgap-scbench: `make` runs the main job on the default block; `make test` runs the tests.
+# Each stage prints its wall time; outputs go to build/ and are never committed.
+
+BLOCK  ?= th_plain
+KIT    := tclsh kit/scbench.tcl
+# The independent checker needs numpy: take the first python3 that has it.
+PYTHON ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy' 2>/dev/null && echo $$p && break; done)
+export PYTHON
+
+CELLS_TCL   := $(wildcard cells/*.tcl) kit/magic/build.tcl
+CELLS_SPICE := $(wildcard cells/*.spice)
+GDS := build/gds/$(BLOCK).gds
+PEX := build/pex/$(BLOCK).spice
+
+.PHONY: all signoff gds drc rule lvs pex sim report gate recheck unmet test clean
+
+all: signoff
+
+# Layout: every cell from its Magic Tcl script, one GDS a cell.
+gds: $(GDS)
+$(GDS): $(CELLS_TCL)
+	$(KIT) gds
+
+# DRC on every cell: Magic drc(full) and the KLayout deck with FEOL and BEOL on; 0 or fail.
+drc: $(GDS)
+	$(KIT) drc
+
+# The layout rule in Magic Tcl: the switch sits inside the deep n-well and its guard ring.
+rule: $(GDS)
+	$(KIT) rule $(BLOCK)
+
+# LVS: Magic extraction against the schematic in netgen; unique match, no property errors.
+lvs: $(GDS) $(CELLS_SPICE)
+	$(KIT) lvs $(BLOCK)
+
+# PEX: Magic extraction with parasitic capacitance, the netlist the benches also run.
+pex: $(PEX)
+$(PEX): $(GDS)
+	$(KIT) pex $(BLOCK)
+
+# Benches, short form: every view of spec/views.tsv at every corner, and the ideal reference.
+sim: $(PEX)
+	$(KIT) sim $(BLOCK)
+
+report:
+	$(KIT) area $(BLOCK)
+	$(KIT) report
+
+# The figures against spec/ and the unmet list; then numpy's second reading of every figure.
+gate:
+	$(KIT) gate
+recheck:
+	$(PYTHON) checker/recheck.py
+
+signoff: drc rule lvs
+	$(MAKE) --no-print-directory sim
+	$(MAKE) --no-print-directory report gate recheck
+
+unmet:
+	@$(KIT) unmet
+
+test: signoff
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+# util.tcl: small helpers shared by the kit: paths, tab-separated tables, the one-line failure.
+
+namespace eval kit {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable build [expr {[info exists ::env(BUILD)] ? [file normalize $::env(BUILD)] : [file join $root build]}]
+}
+
+# A failure the user must act on: one clear line on stderr, then a non-zero exit.
+# Inside tests the error is raised instead, so that tcltest can look at it.
+proc kit::die {msg} {
+    if {[info exists ::kit::raise_errors] && $::kit::raise_errors} {
+        return -code error -errorcode KIT $msg
+    }
+    puts stderr $msg
+    exit 1
+}
+
+proc kit::path {args} { file join $::kit::root {*}$args }
+proc kit::bpath {args} { file join $::kit::build {*}$args }
+
+# Read a tab-separated table, skipping blank and # lines. The header is the last comment line
+# before the first data line ("# a<TAB>b<TAB>c"); each row comes back as a dict keyed by it.
+proc kit::read_tsv {file} {
+    if {![file readable $file]} { kit::die "missing file: $file" }
+    set fh [open $file]
+    set header {}
+    set rows {}
+    set n 0
+    while {[gets $fh line] >= 0} {
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {[string index $line 0] eq "#"} {
+            if {[string first "\t" $line] >= 0} {
+                set header [split [string trim [string range $line 1 end]] "\t"]
+            }
+            continue
+        }
+        set f [split $line "\t"]
+        if {[llength $f] != [llength $header]} {
+            close $fh
+            kit::die "$file:$n: [llength $f] fields where the header [list $header] has [llength $header]"
+        }
+        set row {}
+        foreach k $header v $f { dict set row $k [string trim $v] }
+        lappend rows $row
+    }
+    close $fh
+    return $rows
+}
+
+proc kit::write_tsv {file header rows} {
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    puts $fh "# [join $header \t]"
+    foreach r $rows {
+        set f {}
+        foreach k $header { lappend f [dict get $r $k] }
+        puts $fh [join $f \t]
+    }
+    close $fh
+}
+
+proc kit::slurp {file} {
+    set fh [open $file]
+    set s [read $fh]
+    close $fh
+    return $s
+}
+
+proc kit::spit {file text} {
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# Engineering notation for reports: 4.59e7 Hz -> "45.9 M".
+proc kit::eng {x {digits 3}} {
+    if {![string is double -strict $x]} { return $x }
+    if {$x == 0} { return 0 }
+    set e [expr {int(floor(log10(abs($x)) / 3.0)) * 3}]
+    set e [expr {max(-15, min(12, $e))}]
+    set p [dict get {-15 f -12 p -9 n -6 u -3 m 0 {} 3 k 6 M 9 G 12 T} $e]
+    set m [expr {$x / pow(10, $e)}]
+    return "[format %.${digits}g $m] $p"
+}

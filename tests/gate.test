@@ -1,0 +1,78 @@
+# gate.test: each spec gate has a case just past its limit, on each side, that must fail; the unmet
+# list must stay true both ways.
+
+test gate-min-1 {a min row just under its limit misses; at the limit it passes} {
+    list [spec::verdict sfdr 65.99] [spec::verdict sfdr 66] [spec::verdict bw 9.99e6] [spec::verdict bw 10e6]
+} {miss pass miss pass}
+
+test gate-max-1 {a max row just over its limit misses; at the limit it passes} {
+    list [spec::verdict idd 50.01e-6] [spec::verdict idd 50e-6] [spec::verdict vgs 0.0501] [spec::verdict vgs 0.05]
+} {miss pass miss pass}
+
+test gate-sense-1 {min for max: the sense is read from the row, so a min row's low value is never a pass} {
+    list [spec::verdict sfdr 10] [spec::verdict idd 1] [spec::verdict ripple 0]
+} {miss miss miss}
+
+test gate-stretch-1 {a stretch row without a limit gates nothing} {
+    spec::verdict area 1e9
+} -
+
+# Results in which every central binding row of every corner and view passes, built from spec/.
+proc passing_results {{block th_boot}} {
+    set out {}
+    dict for {row r} $::spec::rows {
+        if {[dict get $r kind] ne "binding"} continue
+        foreach c [spec::corner_names] {
+            foreach v [spec::view_names] {
+                lappend out [dict create block $block view $v corner $c row $row value [dict get $r limit] unit [dict get $r unit]]
+            }
+        }
+    }
+    return $out
+}
+
+proc results_with {results block row corner view value} {
+    lmap x $results {
+        if {[dict get $x block] eq $block && [dict get $x row] eq $row && [dict get $x corner] eq $corner
+            && [dict get $x view] eq $view} { dict set x value $value }
+        set x
+    }
+}
+
+test gate-list-1 {the committed list covers the unbuilt central block row by row} {
+    gate::check {}
+} {}
+
+test gate-list-2 {every row passing while the list still holds them: each listed row that passes fails} {
+    llength [gate::check [passing_results]]
+} 36
+
+test gate-list-3 {an empty list and every row at its limit: the gate holds} {
+    gate::check [passing_results] [kit::path tests cases unmet_empty.tsv]
+} {}
+
+test gate-list-4 {a miss just past a min limit, not listed, fails} {
+    gate::check [results_with [passing_results] th_boot sfdr ss pex 65.99] [kit::path tests cases unmet_empty.tsv]
+} {{th_boot sfdr ss pex: 65.99 dB misses min 66, not in the unmet list}}
+
+test gate-list-5 {a miss just past a max limit, not listed, fails} {
+    gate::check [results_with [passing_results] th_boot idd ff sch 50.01e-6] [kit::path tests cases unmet_empty.tsv]
+} {{th_boot idd ff sch: 50.01e-6 A misses max 50e-6, not in the unmet list}}
+
+test gate-list-6 {the same miss, listed, holds} {
+    gate::check [results_with [passing_results] th_boot sfdr ss pex 65.99] [kit::path tests cases unmet_sfdr_ss_pex.tsv]
+} {}
+
+test gate-list-7 {a row measured nowhere and listed nowhere fails} {
+    set r [lrange [passing_results] 1 end]
+    gate::check $r [kit::path tests cases unmet_empty.tsv]
+} {{th_boot sfdr tt sch: not measured and not in the unmet list}}
+
+test gate-list-8 {the list may not name a reference block, a stretch row, or an unknown corner} {
+    gate::check [passing_results] [kit::path tests cases unmet_bad.tsv]
+} {{unmet list holds th_plain, which gates nothing} {unmet list holds area, which is not binding} {unmet list names an unknown corner or view: th_boot sfdr sf sch}}
+
+test gate-reference-1 {a reference block's misses gate nothing} {
+    gate::check [concat [passing_results] [results_with [passing_results th_plain] th_plain sfdr tt sch 14]] \
+        [kit::path tests cases unmet_empty.tsv]
+} {}
