@@ -1,21 +1,23 @@
 # helpers.tcl: shared by the test files.
 
-# Run the kit's command line in a child and return {exit-code output}.
-proc scbench {args} {
-    set rc [catch {exec tclsh [kit::path kit scbench.tcl] {*}$args 2>@1} out opts]
+# Run a command; return {exit-code output} with stderr in the output.
+proc run_child {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
     if {$rc} {
-        set code [lindex [dict get $opts -errorcode] 0]
-        set rc [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}]
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        regsub {\n?child process exited abnormally$} $out {} out
     }
     return [list $rc $out]
 }
 
-# Run the numpy checker on given arguments; return {exit-code output}.
+# The kit's command line in a child.
+proc scbench {args} { run_child tclsh [kit::path kit scbench.tcl] {*}$args }
+
+# The numpy checker in a child.
 proc recheck {args} {
     set py [expr {[info exists ::env(PYTHON)] && $::env(PYTHON) ne "" ? $::env(PYTHON) : "python3"}]
-    set rc [catch {exec $py [kit::path checker recheck.py] {*}$args 2>@1} out opts]
-    if {$rc} { set rc [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}] }
-    return [list $rc $out]
+    run_child $py [kit::path checker recheck.py] {*}$args
 }
 
 # A scratch folder under build/tests, empty on each call.
