@@ -1,0 +1,105 @@
+# draw.tcl -- small drawing helpers shared by the cell scripts in cells/*.tcl.
+# Sourced inside Magic by build.tcl before any cell script runs.
+# All coordinates are in microns; every value is snapped to the 5 nm
+# manufacturing grid (x.1b offgrid rule) before it reaches Magic.
+
+namespace eval ::draw {
+    variable grid 0.005
+}
+
+# Snap a micron value to the 5 nm grid and format it for Magic ("1.235um").
+proc ::draw::um {v} {
+    variable grid
+    set n [expr {round(double($v) / $grid)}]
+    return [format %.3fum [expr {$n * $grid}]]
+}
+
+# Paint LAYER on the rectangle (x1,y1)-(x2,y2); corners in any order.
+proc ::draw::rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+    if {$xb - $xa <= 0 || $yb - $ya <= 0} {
+        error "draw::rect $layer: empty rectangle ($x1 $y1 $x2 $y2)"
+    }
+    box [um $xa] [um $ya] [um $xb] [um $yb]
+    paint $layer
+}
+
+# Paint LAYER as a rectangular ring: outer box (x1,y1)-(x2,y2), ring width W.
+proc ::draw::ring {layer x1 y1 x2 y2 w} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $w}]
+    rect $layer $x1 [expr {$y2 - $w}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $w}] $y2
+    rect $layer [expr {$x2 - $w}] $y1 $x2 $y2
+}
+
+# Erase LAYER on a rectangle.
+proc ::draw::clear {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+# Put a label TEXT on LAYER over the rectangle; with PORTIDX make it a port
+# of that index (ports are numbered in the order the .subckt line lists them).
+proc ::draw::pin {text layer x1 y1 x2 y2 {portidx {}}} {
+    # paint the layer under the label too: a label only names paint of its
+    # own cell, never a sub-cell's shape below it
+    rect $layer $x1 $y1 $x2 $y2
+    label $text FreeSans 0.2um 0 0 0 c $layer
+    if {$portidx ne {}} {
+        port make $portidx
+        port use signal
+        port class inout
+    }
+}
+
+# Place an instance of CELL with its origin at (x,y), ORIENT one of Magic's
+# orientations (0, 90, 180, 270, h, v, 90h, 90v), and give it use-id USEID.
+proc ::draw::place {cell useid x y {orient 0}} {
+    box 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $useid
+    select clear
+}
+
+# Start a new, empty cell NAME and make it the edit cell.  build.tcl has
+# removed any stale NAME.mag before, so load creates the cell afresh.
+proc ::draw::begin {name} {
+    load $name -silent
+    select top cell
+    # a fresh cell must be empty; anything else means a stale copy was found
+    if {[llength [cellname list children $name]] > 0} {
+        error "draw::begin $name: cell is not empty (stale copy loaded?)"
+    }
+    box values 0 0 0 0
+}
+
+# Bounding box of the current edit cell in microns: {llx lly urx ury}.
+proc ::draw::bbox_um {} {
+    select top cell
+    set b [box values]
+    select clear
+    set out {}
+    foreach v $b { lappend out [expr {$v * 0.005}] }
+    return $out
+}
+
+# Knob overrides for planted faults and experiments, without editing a cell
+# script: SCB_KNOBS="cs_array.cap_gap=0.6 mim_unit.cc_w=1.0" (space or ';'
+# separated).  Each cell script calls this right after its variable block;
+# only variables that the block defined can be overridden.
+proc ::draw::override {cell} {
+    if {![info exists ::env(SCB_KNOBS)]} return
+    foreach item [split [string map {; " "} $::env(SCB_KNOBS)] " "] {
+        if {$item eq ""} continue
+        if {![regexp {^([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)=(.*)$} $item -> c var val]} {
+            error "SCB_KNOBS: bad item '$item' (want cell.var=value)"
+        }
+        if {$c ne $cell} continue
+        if {![info exists ::cell::${cell}::$var]} {
+            error "SCB_KNOBS: $cell has no knob '$var'"
+        }
+        set ::cell::${cell}::$var $val
+        puts "knob override: $cell.$var = $val"
+    }
+}
