@@ -1,0 +1,78 @@
+# dnw_ring.tcl -- deep n-well guard ring around an isolated p-well, by hand.
+# Run inside Magic through kit/magic/build.tcl (needs kit/magic/draw.tcl).
+#
+# From the outside in:
+#   nwell ring   on the dnwell edge, 0.4 outside and 1.03 inside it (nwell.5a/7)
+#   n-tap ring   inside the nwell ring, contacted, li + m1 ring  (port NW)
+#   dnwell       the rectangle whose edge the nwell ring straddles
+#   p-tap ring   inside the isolated p-well, contacted, li + m1 ring (port PW)
+#   clear area   [0, in_w] x [0, in_h]: the device (sw_nmos) goes here
+# Magic has no drawn p-well layer in this tech: the isolated p-well is the
+# well-plane "space" under the dnwell, which Magic's extractor keeps apart
+# from the global substrate (substrate rule "-dnwell").  It is a node of its
+# own, tied to the p-tap ring.  Origin = lower-left of the clear area.
+
+namespace eval ::cell::dnw_ring {
+    variable in_w  3.8    ;# clear area inside the p-tap ring (x)
+    variable in_h  5.4    ;# clear area inside the p-tap ring (y)
+    variable tap_w 0.41   ;# tap ring width: 0.17 contact + 2 x 0.12 (licon.7)
+    # p-tap ring outer edge to n-well inner edge (diff/tap.11 0.13; also keeps
+    # the psdm implant 0.125 around the tap off the well edge)
+    variable pw_gap 0.30
+    variable nw_in  1.03  ;# n-well inside the dnwell edge (nwell.5a / Magic nwell_missing)
+    variable nw_out 0.40  ;# n-well outside the dnwell edge (nwell.7)
+    variable li_w   0.33  ;# li ring: contact + 0.08 each side (li.5 at the corners)
+    variable m1_w   0.29  ;# m1 ring: mcon + 0.06 each side (met1.5 at the corners)
+}
+::draw::override dnw_ring
+
+proc ::cell::dnw_ring::draw {} {
+    # knobs (namespace variables) visible here; everything else is local
+    foreach v [info vars [namespace current]::*] { variable [namespace tail $v] }
+    ::draw::begin dnw_ring
+    set ct 0.17
+
+    # one contacted tap ring: tap layer, contact layer, offset d of its inner
+    # edge outside the clear area; returns the m1 ring's outer box
+    proc tapring {tap cont d} {
+        variable in_w; variable in_h; variable tap_w; variable li_w; variable m1_w
+        set ct 0.17
+        set x1 [expr {-$d - $tap_w}]; set y1 $x1
+        set x2 [expr {$in_w + $d + $tap_w}]; set y2 [expr {$in_h + $d + $tap_w}]
+        ::draw::ring $tap $x1 $y1 $x2 $y2 $tap_w
+        set e [expr {($tap_w - $ct) / 2}]
+        ::draw::ring $cont [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}] $ct
+        set e [expr {($tap_w - $li_w) / 2}]
+        ::draw::ring li [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}] $li_w
+        set e [expr {($tap_w - $ct) / 2}]
+        ::draw::ring mcon [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}] $ct
+        set e [expr {($tap_w - $m1_w) / 2}]
+        set m1 [list [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]]
+        ::draw::ring m1 {*}$m1 $m1_w
+        return $m1
+    }
+
+    # p-tap ring right around the clear area (isolated p-well tie)
+    set pw_m1 [tapring psd psc 0.0]
+    # n-well ring and dnwell
+    set nwi [expr {$tap_w + $pw_gap}]               ;# n-well inner edge offset
+    set dnw [expr {$nwi + $nw_in}]                  ;# dnwell edge offset
+    set nwo [expr {$dnw + $nw_out}]                 ;# n-well outer edge offset
+    ::draw::rect dnwell -$dnw -$dnw [expr {$in_w + $dnw}] [expr {$in_h + $dnw}]
+    ::draw::ring nwell -$nwo -$nwo [expr {$in_w + $nwo}] [expr {$in_h + $nwo}] [expr {$nwo - $nwi}]
+    # n-tap ring centred in the n-well ring (0.51 n-well around it, diff/tap.10 0.18)
+    set nt_d [expr {$nwi + ($nwo - $nwi - $tap_w) / 2}]
+    set nw_m1 [tapring nsd nsc $nt_d]
+
+    # ports on the m1 rings (bottom-left corner of each)
+    lassign $nw_m1 a b
+    ::draw::pin NW m1 $a $b [expr {$a + $m1_w}] [expr {$b + $m1_w}] 1
+    lassign $pw_m1 a b
+    ::draw::pin PW m1 $a $b [expr {$a + $m1_w}] [expr {$b + $m1_w}] 2
+
+    variable pw_m1_box $pw_m1
+    variable nw_m1_box $nw_m1
+    variable dnw_off $dnw
+    variable nwell_off $nwo
+}
+::cell::dnw_ring::draw

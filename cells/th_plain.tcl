@@ -1,0 +1,172 @@
+# th_plain.tcl -- the reference track-and-hold, top cell (cells/th_plain.spice).
+# Run inside Magic through kit/magic/build.tcl, after all its sub-cells.
+#
+# Floor plan (y up):
+#   cs    cs_array at the origin; its TOP pad hangs below the field
+#   ring  dnw_ring just below that pad, sw (sw_nmos, mirrored so that its
+#         VOUT strip points up) in the ring's clear area
+#   inv1, inv2   two clk_inv abutted in a row left of the ring, 5 um clear of
+#         the dnwell (nwell.7: 4.5); abutment joins inv1.Y to inv2.A (CLKB)
+# Routing:
+#   VOUT  m2 from sw up over the ring, via2 onto the array's TOP pad (m3/m4)
+#   G     m2 from inv2.Y straight across the ring's left side to sw's G pad
+#   VIN   sw's VIN m2 bar carried right, out over the ring (pin at the end)
+#   VDD   m1 from the inverters' VDD rail to the ring's n-tap ring (NW)
+#   VSS   sw.B -> m1 strap -> ring p-tap ring (PW) -> via1 -> m2 down over the
+#         ring -> m2 bus -> inverter VSS rail, a labelled substrate tap, and a
+#         via2 onto the array's bottom-plate frame (BOT).  sw.B reaches VSS
+#         only through the ring: deleting the ring instance opens the body.
+# Use-ids: cs, ring, sw, inv1, inv2.  Ports: 1 VDD 2 VSS 3 CLK 4 VIN 5 VOUT.
+
+namespace eval ::cell::th_plain {
+    variable ring_gap 1.0    ;# array TOP pad to the ring's n-well edge
+    variable inv_gap  5.0    ;# inverter n-well to dnwell (nwell.7: 4.5)
+    variable vss_gap  1.0    ;# VSS bus below the ring's n-well / left of inv1
+    variable wr       0.40   ;# m2 route width (met2.1 0.14)
+    variable vin_out  1.5    ;# VIN wire beyond the ring's n-well edge
+    variable v1  0.26        ;# via1 as Magic draws it (0.15 cut + 2 x 0.055)
+    variable v2  0.28        ;# via2 as Magic draws it (0.20 cut + 2 x 0.04)
+}
+::draw::override th_plain
+
+proc ::cell::th_plain::draw {} {
+    # knobs (namespace variables) visible here; everything else is local
+    foreach v [info vars [namespace current]::*] { variable [namespace tail $v] }
+    namespace upvar ::cell::sw_nmos  vout_x sw_vx  ymin sw_ymin  g_box sw_g \
+        b_box sw_b  vin_box sw_vin  vout_box sw_vout  xmax sw_xmax  ymax sw_ymax
+    namespace upvar ::cell::dnw_ring in_w r_w  in_h r_h  dnw_off r_dnw \
+        nwell_off r_nwo  pw_m1_box r_pw  nw_m1_box r_nw  m1_w r_m1w
+    namespace upvar ::cell::clk_inv a_box i_a  y_box i_y  vdd_box i_vdd \
+        vss_box i_vss  width i_wd  x0 i_x0  x1 i_x1  nwell_box i_nw
+    namespace upvar ::cell::cs_array pads cs_pads  frame_w cs_frame
+
+    ::draw::begin th_plain
+
+    # ---- placement -------------------------------------------------------
+    ::draw::place cs_array cs 0 0
+    lassign [dict get $cs_pads TOP] px1 py1 px2 py2
+    set vx [expr {($px1 + $px2) / 2}]                  ;# VOUT column x
+
+    # ring: clear area lower-left (rx, ry); sw centred in it, mirrored (v)
+    set ry [expr {$py1 - $ring_gap - $r_nwo - $r_h}]
+    set sw_x [expr {$vx - $sw_vx}]
+    set rx [expr {$sw_x - ($r_w - $sw_xmax) / 2}]
+    set sw_h [expr {$sw_ymax - $sw_ymin}]
+    if {$sw_xmax > $r_w || $sw_h > $r_h} { error "th_plain: sw_nmos does not fit the ring" }
+    set sw_y [expr {$ry + ($r_h - $sw_h) / 2 + $sw_ymax}]
+    ::draw::place dnw_ring ring $rx $ry
+    ::draw::place sw_nmos sw $sw_x $sw_y v
+    # sw (v-mirrored) box -> th_plain coordinates
+    proc swb {b} {
+        upvar sw_x X sw_y Y
+        lassign $b x1 y1 x2 y2
+        return [list [expr {$X + $x1}] [expr {$Y - $y2}] [expr {$X + $x2}] [expr {$Y - $y1}]]
+    }
+    proc off {b dx dy} {
+        lassign $b x1 y1 x2 y2
+        return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    proc mid {b} {
+        lassign $b x1 y1 x2 y2
+        return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    # via1 / via2 with square landing pads (0.03 / 0.045 past the via on
+    # every side: via.5a, met2.5, via2.4a; met3.4 0.025)
+    proc via1 {x y} {
+        upvar v1 v1
+        set h [expr {$v1 / 2}]; set p [expr {$h + 0.03}]
+        ::draw::rect m1 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        ::draw::rect m2 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        ::draw::rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    proc via2 {x y} {
+        upvar v2 v2
+        set h [expr {$v2 / 2}]; set p [expr {$h + 0.05}]
+        ::draw::rect m2 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        ::draw::rect m3 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        ::draw::rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    set hw [expr {$wr / 2}]
+
+    # inverters: G wire height = sw's G pad centre; inv2.Y pad at that height
+    lassign [mid [swb $sw_g]] gx gy
+    lassign [mid $i_y] - iyc
+    set iy [expr {$gy - $iyc}]
+    set dnw_left [expr {$rx - $r_dnw}]
+    set inv2_x [expr {$dnw_left - $inv_gap - [lindex $i_nw 2]}]
+    set inv1_x [expr {$inv2_x - $i_wd}]
+    ::draw::place clk_inv inv1 $inv1_x $iy
+    ::draw::place clk_inv inv2 $inv2_x $iy
+
+    # ---- G: inv2.Y -> sw.G on m2 -----------------------------------------
+    set yv_x [expr {$inv2_x + [lindex $i_y 2] - 0.16}]
+    via1 $yv_x $gy
+    via1 $gx $gy
+    ::draw::rect m2 $yv_x [expr {$gy - $hw}] $gx [expr {$gy + $hw}]
+
+    # ---- VOUT: sw VOUT strip up to the array's TOP pad ---------------------
+    set so [swb $sw_vout]
+    set vy [expr {($py1 + $py2) / 2}]
+    ::draw::rect m2 [expr {$vx - $hw}] [expr {[lindex $so 3] - 0.3}] [expr {$vx + $hw}] $vy
+    via2 $vx $vy
+    set vout_pin [list [expr {$vx - $hw}] [expr {$py1 - $ring_gap}] [expr {$vx + $hw}] [expr {$py1 - 0.3}]]
+
+    # ---- VIN: sw VIN bar carried right, out of the ring ---------------------
+    set sv [swb $sw_vin]
+    set vin_x2 [expr {$rx + $r_w + $r_nwo + $vin_out}]
+    ::draw::rect m2 [lindex $sv 2] [lindex $sv 1] $vin_x2 [lindex $sv 3]
+    set vin_pin [list [expr {$vin_x2 - 0.5}] [lindex $sv 1] $vin_x2 [lindex $sv 3]]
+
+    # ---- VDD: inverter VDD rail -> ring n-tap ring (m1) -------------------
+    set rail [off $i_vdd $inv2_x $iy]
+    set nw [off $r_nw $rx $ry]
+    if {[lindex $rail 1] < [lindex $nw 1] || [lindex $rail 3] > [lindex $nw 3]} {
+        error "th_plain: VDD rail misses the n-tap ring's side"
+    }
+    ::draw::rect m1 [lindex $rail 2] [lindex $rail 1] [expr {[lindex $nw 0] + $r_m1w}] [lindex $rail 3]
+    set vdd_pin [off $i_vdd $inv1_x $iy]
+
+    # ---- VSS ------------------------------------------------------------------
+    # sw.B -> p-tap ring (top side), m1 strap inside the ring
+    set sb [swb $sw_b]
+    set pw [off $r_pw $rx $ry]
+    set bx [expr {[lindex $sb 0] + 0.5}]
+    ::draw::rect m1 $bx [lindex $sb 1] [expr {$bx + 0.5}] [expr {[lindex $pw 3] - 0.01}]
+    # p-tap ring (bottom side) -> via1 -> m2 down to the VSS bus
+    set pvy [expr {[lindex $pw 1] + $r_m1w / 2}]
+    via1 $vx $pvy
+    set bus_y [expr {$ry - $r_nwo - $vss_gap}]
+    ::draw::rect m2 [expr {$vx - $hw}] [expr {$bus_y - $hw}] [expr {$vx + $hw}] $pvy
+    # bus left to beyond inv1, then up to the array frame
+    set bus_x [expr {$inv1_x + $i_x0 - $vss_gap}]
+    ::draw::rect m2 [expr {$bus_x - $hw}] [expr {$bus_y - $hw}] [expr {$vx + $hw}] [expr {$bus_y + $hw}]
+    set fy [expr {-$cs_frame / 2 - 0.3}]
+    ::draw::rect m2 [expr {$bus_x - $hw}] [expr {$bus_y - $hw}] [expr {$bus_x + $hw}] $fy
+    via2 $bus_x $fy
+    # inverter VSS rail: m1 carried left to the bus
+    set vss_rail [off $i_vss $inv1_x $iy]
+    lassign [mid $vss_rail] - vry
+    ::draw::rect m1 [expr {$bus_x - 0.16}] [lindex $vss_rail 1] [lindex $vss_rail 0] [lindex $vss_rail 3]
+    via1 $bus_x $vry
+    # labelled substrate tap on the bus (ties the substrate node to VSS)
+    set tx [expr {$bus_x + 1.5}]
+    set ty $bus_y
+    ::draw::rect psd  [expr {$tx - 0.6}] [expr {$ty - 0.3}] [expr {$tx + 0.6}] [expr {$ty + 0.3}]
+    ::draw::rect psc  [expr {$tx - 0.45}] [expr {$ty - 0.085}] [expr {$tx + 0.45}] [expr {$ty + 0.085}]
+    ::draw::rect li   [expr {$tx - 0.53}] [expr {$ty - 0.085}] [expr {$tx + 0.53}] [expr {$ty + 0.085}]
+    ::draw::rect mcon [expr {$tx - 0.45}] [expr {$ty - 0.085}] [expr {$tx + 0.45}] [expr {$ty + 0.085}]
+    set subtap [list [expr {$tx - 0.51}] [expr {$ty - 0.16}] [expr {$tx + 0.51}] [expr {$ty + 0.16}]]
+    ::draw::rect m1 {*}$subtap
+    via1 $tx $ty
+
+    # ---- ports ------------------------------------------------------------
+    ::draw::pin VDD  m1 {*}$vdd_pin 1
+    ::draw::pin VSS  m1 {*}$subtap 2
+    ::draw::pin CLK  m1 {*}[off $i_a $inv1_x $iy] 3
+    ::draw::pin VIN  m2 {*}$vin_pin 4
+    ::draw::pin VOUT m2 {*}$vout_pin 5
+
+    variable placed [dict create cs {0 0} ring [list $rx $ry] sw [list $sw_x $sw_y v] \
+        inv1 [list $inv1_x $iy] inv2 [list $inv2_x $iy]]
+}
+::cell::th_plain::draw
