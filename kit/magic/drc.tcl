@@ -1,0 +1,56 @@
+# drc.tcl -- Magic full DRC of one cell, inside Magic.
+#
+#   SCB_BUILD=<build dir> SCB_CELL=<cell> \
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         kit/magic/drc.tcl </dev/null
+#
+# Reads <build>/mag/<cell>.mag and writes <build>/drc/<cell>.magic.txt:
+#   line 1   the error count (an integer, 0 = clean)
+#   then     the "drc listall why" listing (rule text, then error boxes in um)
+# The count is only valid if the last line reads "END"; Magic exits 0 even on
+# a Tcl error, so the caller must check for that line.
+
+proc drcrun {} {
+    set bdir [file normalize $::env(SCB_BUILD)]
+    set cell $::env(SCB_CELL)
+    set magdir [file join $bdir mag]
+    set out [file join $bdir drc $cell.magic.txt]
+    file mkdir [file dirname $out]
+    file delete -force $out
+    if {![file exists [file join $magdir $cell.mag]]} {
+        error "no [file join $magdir $cell.mag]: build the layout first"
+    }
+    cd $magdir
+    addpath $magdir
+    load $cell
+    if {[cellname list self] ne $cell} { error "could not load $cell" }
+    # drc(full): the default (fast) style skips nwell.4, the dnwell overlaps,
+    # the latch-up tap distances and the licon.16 tap contacts.
+    drc style drc(full)
+    drc euclidean on
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    if {![string is integer -strict $count]} { set count 0 }
+    set why [drc listall why]
+    set f [open $out w]
+    puts $f $count
+    foreach {rule boxes} $why {
+        puts $f "RULE $rule"
+        foreach b $boxes {
+            set um {}
+            foreach v $b { lappend um [format %.3f [expr {$v * 0.005}]] }
+            puts $f "  $um"
+        }
+    }
+    puts $f END
+    close $f
+    puts "drc.tcl: $cell $count"
+}
+
+if {[catch drcrun msg]} {
+    puts stderr "drc.tcl: FAIL $msg"
+    exit 1
+}
+exit 0
