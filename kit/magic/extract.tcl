@@ -1,0 +1,66 @@
+# extract.tcl -- Magic extraction of one cell for LVS, inside Magic.
+#
+#   SCB_BUILD=<build dir> SCB_CELL=<cell> \
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         kit/magic/extract.tcl </dev/null
+#
+# Reads <build>/mag/<cell>.mag; writes the .ext files to <build>/lvs/ext/<cell>/ and
+# the hierarchical SPICE netlist to <build>/lvs/<cell>.spice, then the line
+# "END <cell>" to <build>/lvs/<cell>.extract.result (Magic exits 0 even on a
+# Tcl error: callers check that file).
+#
+# SCB_MODE=pex (optional) extracts with parasitic capacitance instead, into
+# <build>/pex/ (ext/, <cell>.spice, <cell>.extract.result): every capacitance
+# kept (cthresh 0, set after "ext2spice lvs", which resets it), no lumped
+# resistance.  Note: Magic then also adds the m4-over-m3 coupling of each MiM
+# unit, on top of the device's own plate capacitance.
+
+proc extrun {} {
+    set bdir [file normalize $::env(SCB_BUILD)]
+    set cell $::env(SCB_CELL)
+    set pex [expr {[info exists ::env(SCB_MODE)] && $::env(SCB_MODE) eq "pex"}]
+    set magdir [file join $bdir mag]
+    set lvsdir [file join $bdir [expr {$pex ? "pex" : "lvs"}]]
+    set extdir [file join $lvsdir ext $cell]     ;# one per top cell: runs may overlap
+    set out    [file join $lvsdir $cell.spice]
+    set res    [file join $lvsdir $cell.extract.result]
+    file mkdir $extdir
+    file delete -force $out $res
+    foreach f [glob -nocomplain -directory $extdir *.ext] { file delete $f }
+    if {![file exists [file join $magdir $cell.mag]]} {
+        error "no [file join $magdir $cell.mag]: build the layout first"
+    }
+    # .ext files go to the current directory: work in extdir, read the
+    # layout from magdir
+    cd $extdir
+    addpath $magdir
+    load $cell
+    if {[cellname list self] ne $cell} { error "could not load $cell" }
+    select top cell
+    extract warn all
+    extract no all
+    extract do local
+    if {$pex} {
+        extract do capacitance
+        extract do coupling
+    }
+    extract all
+    # "lvs" sets hierarchy on, no parasitics (cthresh/rthresh infinite),
+    # and subcircuit ports
+    ext2spice lvs
+    if {$pex} {
+        ext2spice cthresh 0
+        ext2spice rthresh infinite
+    }
+    ext2spice -o $out
+    if {![file exists $out]} { error "ext2spice wrote no $out" }
+    set f [open $res w]; puts $f "END $cell"; close $f
+    puts "extract.tcl: $cell -> $out"
+}
+
+if {[catch extrun msg]} {
+    puts stderr "extract.tcl: FAIL $msg"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0
