@@ -12,9 +12,10 @@
 #   BUILD_DIR/drc/CELL.magic.txt   count, then the "drc listall why" listing
 #   BUILD_DIR/drc/CELL.lyrdb       KLayout report database
 #   BUILD_DIR/drc/CELL.*.log       tool logs
-# The KLayout deck runs with feol, beol and offgrid on.  Its density and
-# floating-metal switches stay off: density only means something on a finished
-# tile, not on a block.
+# The KLayout deck runs with feol, beol and offgrid on; its other switches
+# (seal, floating_met) stay off.  The mr deck holds no density rules (those are
+# in met_min_ca_density.lydrc, which is not run: density only means something
+# on a finished tile, not on a block).
 
 namespace eval drc {
     variable here [file dirname [file normalize [info script]]]
