@@ -38,6 +38,10 @@ namespace eval ::cell::cs_array {
     # PLANTED-FAULT KNOB: mimcap-to-mimcap gap between neighbouring units.
     # capm.2a needs 0.84; cut it below that to plant a spacing fault.
     variable cap_gap 0.84
+    # PLANTED-FAULT KNOB: use-ids of capacitor units whose bridge strap is left
+    # out (top plate open), e.g. "u_r1c1" or "u_r1c1,u_r2c2"; the same as
+    # erasing m4 on that unit's box in cs_array.straps.
+    variable open {}
     # m3 frame around the field, from the outer mimcap edges (it holds the
     # outer dummies' via3 and the BOT port).  1.5 um keeps the via3 0.14 um
     # (capm.5) off the mimcap with room to spare.
@@ -201,7 +205,9 @@ proc ::cell::cs_array::draw {} {
                 }
                 set hb [expr {$bridge_w / 2.0}]
                 set box [list $bx1 [expr {$ymid - $hb}] $bx2 [expr {$ymid + $hb}]]
-                ::draw::rect m4 {*}$box
+                if {"u_r${r}c${c}" ni [split $open ", "]} {
+                    ::draw::rect m4 {*}$box
+                }
                 lappend straps u_r${r}c${c} $letter $box
             }
         }

@@ -23,6 +23,7 @@ namespace eval ::cell::dnw_ring {
     variable nw_out 0.40  ;# n-well outside the dnwell edge (nwell.7)
     variable li_w   0.33  ;# li ring: contact + 0.08 each side (li.5 at the corners)
     variable m1_w   0.29  ;# m1 ring: mcon + 0.06 each side (met1.5 at the corners)
+    variable dnwell 1     ;# PLANTED-FAULT KNOB: 0 leaves the deep n-well out
 }
 ::draw::override dnw_ring
 
@@ -58,7 +59,9 @@ proc ::cell::dnw_ring::draw {} {
     set nwi [expr {$tap_w + $pw_gap}]               ;# n-well inner edge offset
     set dnw [expr {$nwi + $nw_in}]                  ;# dnwell edge offset
     set nwo [expr {$dnw + $nw_out}]                 ;# n-well outer edge offset
-    ::draw::rect dnwell -$dnw -$dnw [expr {$in_w + $dnw}] [expr {$in_h + $dnw}]
+    if {$dnwell} {
+        ::draw::rect dnwell -$dnw -$dnw [expr {$in_w + $dnw}] [expr {$in_h + $dnw}]
+    }
     ::draw::ring nwell -$nwo -$nwo [expr {$in_w + $nwo}] [expr {$in_h + $nwo}] [expr {$nwo - $nwi}]
     # n-tap ring centred in the n-well ring (0.51 n-well around it, diff/tap.10 0.18)
     set nt_d [expr {$nwi + ($nwo - $nwi - $tap_w) / 2}]

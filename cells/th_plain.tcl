@@ -26,6 +26,7 @@ namespace eval ::cell::th_plain {
     variable vin_out  1.5    ;# VIN wire beyond the ring's n-well edge
     variable v1  0.26        ;# via1 as Magic draws it (0.15 cut + 2 x 0.055)
     variable v2  0.28        ;# via2 as Magic draws it (0.20 cut + 2 x 0.04)
+    variable ring 1          ;# PLANTED-FAULT KNOB: 0 leaves the guard-ring instance out
 }
 ::draw::override th_plain
 
@@ -54,7 +55,7 @@ proc ::cell::th_plain::draw {} {
     set sw_h [expr {$sw_ymax - $sw_ymin}]
     if {$sw_xmax > $r_w || $sw_h > $r_h} { error "th_plain: sw_nmos does not fit the ring" }
     set sw_y [expr {$ry + ($r_h - $sw_h) / 2 + $sw_ymax}]
-    ::draw::place dnw_ring ring $rx $ry
+    if {$ring} { ::draw::place dnw_ring ring $rx $ry }
     ::draw::place sw_nmos sw $sw_x $sw_y v
     # sw (v-mirrored) box -> th_plain coordinates
     proc swb {b} {
