@@ -3,11 +3,11 @@
 
 BLOCK  ?= th_plain
 KIT    := tclsh kit/scbench.tcl
-# The independent checker needs numpy: take the first python3 that has it.
-PYTHON ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy' 2>/dev/null && echo $$p && break; done)
+# The independent checker needs numpy (and KLayout's Python module for the area): the first python3 with both.
+PYTHON ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy, klayout.db' 2>/dev/null && echo $$p && break; done)
 export PYTHON
 
-CELLS_TCL   := $(wildcard cells/*.tcl) kit/magic/build.tcl
+CELLS_TCL   := $(wildcard cells/*.tcl) kit/magic/build.tcl kit/magic/draw.tcl
 CELLS_SPICE := $(wildcard cells/*.spice)
 GDS := build/gds/$(BLOCK).gds
 PEX := build/pex/$(BLOCK).spice
@@ -43,7 +43,6 @@ sim: $(PEX)
 	$(KIT) sim $(BLOCK)
 
 report:
-	$(KIT) area $(BLOCK)
 	$(KIT) report
 
 # The figures against spec/ and the unmet list; then numpy's second reading of every figure.

@@ -22,36 +22,17 @@ namespace eval drc {
     variable threads 2     ;# KLayout threads per run (the deck's default is 4)
 }
 
-proc drc::pdk {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) sky130A]
-}
-
 proc drc::magic {cell bdir} {
-    variable here
     set bdir [file normalize $bdir]
-    set pdk [pdk]
     file mkdir [file join $bdir drc]
     set out [file join $bdir drc $cell.magic.txt]
     set log [file join $bdir drc $cell.magic.log]
     file delete -force $out
-    set saved [array get ::env SCB_*]
-    set ::env(SCB_BUILD) $bdir
-    set ::env(SCB_CELL)  $cell
-    set rc [catch {
-        exec magic -dnull -noconsole \
-            -rcfile [file join $pdk libs.tech magic sky130A.magicrc] \
-            [file join $here magic drc.tcl] </dev/null >$log 2>@1
-    } msg]
-    array unset ::env SCB_CELL
-    array unset ::env SCB_BUILD
-    array set ::env $saved
+    set msg [layout::magic drc.tcl $log [dict create BUILD $bdir CELL $cell]]
     if {![file exists $out]} {
         error "drc::magic $cell: Magic wrote no result ($msg); see $log"
     }
-    set f [open $out]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    set lines [split [string trimright [kit::slurp $out] \n] \n]
     set n [lindex $lines 0]
     if {[lindex $lines end] ne "END" || ![string is integer -strict $n]} {
         error "drc::magic $cell: incomplete result in $out; see $log"
@@ -62,14 +43,13 @@ proc drc::magic {cell bdir} {
 
 proc drc::klayout {cell bdir} {
     set bdir [file normalize $bdir]
-    set pdk [pdk]
     set gds [file join $bdir gds $cell.gds]
     if {![file exists $gds]} { error "drc::klayout $cell: no $gds; build first" }
     file mkdir [file join $bdir drc]
     set rdb [file join $bdir drc $cell.lyrdb]
     set log [file join $bdir drc $cell.klayout.log]
     file delete -force $rdb
-    set deck [file join $pdk libs.tech klayout drc sky130A_mr.drc]
+    set deck [pdk::klayout_drc]
     set rc [catch {
         exec klayout -b -r $deck -rd input=$gds -rd report=$rdb \
             -rd top_cell=$cell -rd feol=1 -rd beol=1 -rd offgrid=1 \

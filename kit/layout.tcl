@@ -1,53 +1,58 @@
-# layout.tcl -- build the layout from cells/*.tcl (plain tclsh 8.6).
+# layout.tcl -- the layout side of the kit (plain tclsh): one Magic runner for every Magic step,
+# the build of all cells from cells/*.tcl, and the block's area.
 #
-#   source kit/layout.tcl
-#   layout::build BUILD_DIR ?CELLS? ?KNOBS?   -> list of cells built
+#   layout::magic SCRIPT LOG VARS   run kit/magic/SCRIPT in Magic with SCB_* variables VARS (a dict)
+#   layout::build BDIR ?CELLS? ?KNOBS?   -> cells built (BDIR/mag/*.mag, BDIR/gds/*.gds)
+#   layout::cells BDIR              -> the cells of the last build, in build order
+#   layout::area CELL BDIR          -> bounding-box area in um2 (from BDIR/mag/bbox.tsv)
 #
-# Runs kit/magic/build.tcl in Magic (needs $PDK_ROOT) and checks its result
-# file, since Magic exits 0 even after a Tcl error.  Writes
-# BUILD_DIR/mag/<cell>.mag and BUILD_DIR/gds/<cell>.gds for every cell (or for
-# CELLS and what they instantiate), log in BUILD_DIR/mag/build.log.
-# KNOBS (optional) overrides cell-script variables for planted faults, e.g.
-# "cs_array.cap_gap=0.6" (see kit/magic/draw.tcl, ::draw::override).
-# Prints one line "layout build: OK <cells>"; raises an error on failure.
+# Magic exits 0 even after a Tcl error, so every step writes a result file that its caller reads.
+# KNOBS overrides cell-script variables, for planted faults: "cs_array.cap_gap=0.6 th_plain.ring=0".
 
 namespace eval layout {
     variable here [file dirname [file normalize [info script]]]
-    variable root [file dirname $here]
-    variable cells {mim_unit cs_array sw_nmos clk_inv dnw_ring th_plain}
+}
+
+proc layout::magic {script log vars} {
+    variable here
+    set saved [array get ::env SCB_*]
+    foreach k [array names ::env SCB_*] { unset ::env($k) }
+    dict for {k v} $vars { set ::env(SCB_$k) $v }
+    set rc [catch {
+        exec magic -dnull -noconsole -rcfile [pdk::magicrc] [file join $here magic $script] </dev/null >$log 2>@1
+    } msg]
+    foreach k [array names ::env SCB_*] { unset ::env($k) }
+    array set ::env $saved
+    return $msg
 }
 
 proc layout::build {bdir {cells {}} {knobs {}}} {
-    variable here
-    variable root
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
     set bdir [file normalize $bdir]
     file mkdir [file join $bdir mag]
     set res [file join $bdir mag build.result]
     set log [file join $bdir mag build.log]
     file delete -force $res
-    set saved [array get ::env SCB_*]
-    set ::env(SCB_ROOT)  $root
-    set ::env(SCB_BUILD) $bdir
-    set ::env(SCB_CELLS) $cells
-    set ::env(SCB_KNOBS) $knobs
-    set rc [catch {
-        exec magic -dnull -noconsole \
-            -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
-            [file join $here magic build.tcl] </dev/null >$log 2>@1
-    } msg]
-    foreach k {SCB_ROOT SCB_BUILD SCB_CELLS SCB_KNOBS} { array unset ::env $k }
-    array set ::env $saved
-    set line ""
-    if {[file exists $res]} {
-        set f [open $res]; set line [string trim [read $f]]; close $f
-    }
+    set msg [layout::magic build.tcl $log [dict create ROOT $::kit::root BUILD $bdir CELLS $cells KNOBS $knobs]]
+    set line [expr {[file exists $res] ? [string trim [kit::slurp $res]] : ""}]
     if {![string match "OK *" $line]} {
         if {$line eq ""} { set line "no result ($msg)" }
         error "layout build: $line; see $log"
     }
     puts "layout build: $line"
     return [lrange $line 1 end]
+}
+
+proc layout::cells {bdir} {
+    set res [file join $bdir mag build.result]
+    if {![file exists $res]} { error "no layout in $bdir (run make gds)" }
+    lrange [string trim [kit::slurp $res]] 1 end
+}
+
+proc layout::area {cell bdir} {
+    foreach r [kit::read_tsv [file join $bdir mag bbox.tsv]] {
+        if {[dict get $r cell] eq $cell} {
+            return [expr {([dict get $r urx] - [dict get $r llx]) * ([dict get $r ury] - [dict get $r lly])}]
+        }
+    }
+    error "no bounding box of $cell in $bdir/mag/bbox.tsv"
 }

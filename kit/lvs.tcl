@@ -14,7 +14,7 @@
 #     parallel group shows only here, as M 3 against 4)
 #   - the top cell's pin lists equivalent, every schematic pin matched
 #   - the extracted .subckt line listing the schematic's pins in its order
-#   - in the JSON (if tcllib's json is there): empty badnets, badelements and
+#   - in the JSON (tcllib's json): empty badnets, badelements and
 #     properties in every compared cell
 # lvs::run prints one line "lvs CELL: pass|fail REASON" and returns the pair;
 # a tool failure (no netlist, no report) raises a Tcl error instead.
@@ -22,13 +22,6 @@
 namespace eval lvs {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
-}
-
-proc lvs::pdk {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) sky130A]
 }
 
 proc lvs::extract {cell bdir} {
@@ -39,17 +32,7 @@ proc lvs::extract {cell bdir} {
     set res [file join $lvsdir $cell.extract.result]
     set log [file join $lvsdir $cell.extract.log]
     file delete -force $res
-    set saved [array get ::env SCB_*]
-    set ::env(SCB_BUILD) $bdir
-    set ::env(SCB_CELL)  $cell
-    set rc [catch {
-        exec magic -dnull -noconsole \
-            -rcfile [file join [pdk] libs.tech magic sky130A.magicrc] \
-            [file join $here magic extract.tcl] </dev/null >$log 2>@1
-    } msg]
-    array unset ::env SCB_CELL
-    array unset ::env SCB_BUILD
-    array set ::env $saved
+    set msg [layout::magic extract.tcl $log [dict create BUILD $bdir CELL $cell]]
     set ok 0
     if {[file exists $res]} {
         set f [open $res]; set ok [expr {[string trim [read $f]] eq "END $cell"}]; close $f
@@ -75,7 +58,7 @@ proc lvs::netgen {cell bdir} {
     cd [file dirname $sch]
     set rc [catch {
         exec netgen -batch lvs "$lay $cell" "$sch $cell" \
-            [file join [pdk] libs.tech netgen sky130A_setup.tcl] $out -json \
+            [pdk::netgen_setup] $out -json \
             </dev/null >$log 2>@1
     } msg]
     cd $here
@@ -152,9 +135,11 @@ proc lvs::verdict {cell bdir} {
     if {$lp ne $want} {
         return [list fail "extracted pins '$lp', schematic '$want'"]
     }
-    # 5. JSON cross-check, when a JSON reader is at hand
+    # 5. JSON cross-check
     set json [file join $bdir lvs $cell.json]
-    if {[file exists $json] && ![catch {package require json}]} {
+    if {[catch {package require json}]} { error "lvs: tcllib's json is missing (apt-get install tcllib)" }
+    if {![file exists $json]} { return [list fail "netgen wrote no JSON report"] }
+    if {1} {
         set f [open $json]; set data [::json::json2dict [read $f]]; close $f
         foreach entry $data {
             if {![dict exists $entry name]} continue

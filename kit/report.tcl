@@ -17,9 +17,8 @@ proc report::collect {} {
                 lappend out [report::line $block $view $corner $row [dict get $r value] [dict get $r unit]]
             }
         }
-        set af [kit::bpath layout $block.area]
-        if {"area" in [dict get [spec::block $block] rows] && [file readable $af]} {
-            lappend out [report::line $block lay - area [string trim [kit::slurp $af]] um2]
+        if {"area" in [dict get [spec::block $block] rows] && ![catch {layout::area $block $::kit::build} a]} {
+            lappend out [report::line $block lay - area $a um2]
         }
     }
     return $out
@@ -48,7 +47,10 @@ proc report::find {lines block view corner row} {
 
 proc report::fmt {v unit} {
     if {![string is double -strict $v]} { return $v }
-    if {$unit eq "dB"} { return [format %.1f $v] }
+    if {$unit eq "dB"} {
+        # SFDR reads as the solver's floor when it is past it (benches/settings.tsv).
+        return [expr {$v >= [bench::setting sfdr_floor] ? ">=[format %.0f $v]" : [format %.1f $v]}]
+    }
     return "[kit::eng $v]$unit"
 }
 

@@ -5,12 +5,14 @@
 #   gate                   hold the figures against spec/ and spec/unmet.tsv; print the unmet list
 #   unmet                  print the unmet list
 #   pdk                    check the process kit (nokit when unknown or missing)
+#   gds                    build every cell from cells/*.tcl into build/mag and build/gds
+#   drc                    Magic drc(full) and the KLayout deck on every cell; any error fails
+#   rule BLOCK             the layout rule: each switch inside its deep n-well and guard ring
+#   lvs BLOCK              Magic extraction against cells/BLOCK.spice in netgen
+#   pex BLOCK              extraction with parasitic capacitance into build/pex/BLOCK.spice
 
 set kitdir [file dirname [file normalize [info script]]]
-foreach f {util pdk spec fft bench pool gate report} { source [file join $kitdir $f.tcl] }
-foreach f {drc lvs pex rule layout} {
-    if {[file exists [file join $kitdir $f.tcl]]} { source [file join $kitdir $f.tcl] }
-}
+foreach f {util pdk spec fft bench pool gate report layout drc rule lvs pex} { source [file join $kitdir $f.tcl] }
 if {[info exists ::env(FORM)] && $::env(FORM) ne ""} { set bench::form $::env(FORM) }
 
 proc cmd_sim {block args} {
@@ -46,6 +48,37 @@ proc cmd_gate {} {
 }
 
 proc cmd_unmet {} { gate::print_unmet }
+
+# Layout steps: a tool failure is an error; a check that fails is one line and exit 1.
+proc cmd_gds {} { pdk::check; layout::build $::kit::build }
+
+proc cmd_drc {} {
+    pdk::check
+    set rows {}
+    set dirty {}
+    foreach cell [layout::cells $::kit::build] {
+        set n [drc::both $cell $::kit::build]
+        lappend rows [dict create cell $cell magic [dict get $n magic] klayout [dict get $n klayout]]
+        if {[dict get $n magic] || [dict get $n klayout]} { lappend dirty "$cell (magic [dict get $n magic], klayout [dict get $n klayout])" }
+    }
+    kit::write_tsv [kit::bpath drc summary.tsv] {cell magic klayout} $rows
+    if {[llength $dirty]} { kit::die "drc: not clean: [join $dirty {, }]" }
+    puts "drc: [llength $rows] cells clean in both decks"
+}
+
+proc cmd_rule {block} {
+    pdk::check
+    lassign [rule::check $block $::kit::build] v why
+    if {$v ne "pass"} { kit::die "rule $block: $why" }
+}
+
+proc cmd_lvs {block} {
+    pdk::check
+    lassign [lvs::run $block $::kit::build] v why
+    if {$v ne "pass"} { kit::die "lvs $block: $why" }
+}
+
+proc cmd_pex {block} { pdk::check; spec::block $block; pex::run $block $::kit::build }
 proc cmd_pdk {} { puts "kit: [pdk::check]" }
 
 if {[info exists ::scbench_no_main]} return

@@ -77,7 +77,7 @@ proc kit::spit {file text} {
 # Engineering notation for reports: 4.59e7 Hz -> "45.9 M".
 proc kit::eng {x {digits 3}} {
     if {![string is double -strict $x]} { return $x }
-    if {$x == 0} { return 0 }
+    if {$x == 0} { return "0 " }
     set e [expr {int(floor(log10(abs($x)) / 3.0)) * 3}]
     set e [expr {max(-15, min(12, $e))}]
     set p [dict get {-15 f -12 p -9 n -6 u -3 m 0 {} 3 k 6 M 9 G 12 T} $e]

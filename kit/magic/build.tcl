@@ -85,14 +85,21 @@ proc build::run {} {
             error "save of $c wrote no $c.mag"
         }
     }
-    # GDS: one file per cell, each with its full hierarchy
+    # GDS: one file per cell, each with its full hierarchy; and each cell's bounding box in um
+    set bb [open [file join $magdir bbox.tsv] w]
+    puts $bb "# cell\tllx\tlly\turx\tury"
     foreach c $cells {
         load $c
         gds write [file join $gdsdir $c.gds]
         if {![file exists [file join $gdsdir $c.gds]]} {
             error "gds write of $c wrote nothing"
         }
+        select top cell
+        set um {}
+        foreach v [box values] { lappend um [format %.3f [expr {$v * [cif scale out]}]] }
+        puts $bb [join [concat $c $um] \t]
     }
+    close $bb
     return $cells
 }
 

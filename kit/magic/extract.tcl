@@ -10,10 +10,10 @@
 # Tcl error: callers check that file).
 #
 # SCB_MODE=pex (optional) extracts with parasitic capacitance instead, into
-# <build>/pex/ (ext/, <cell>.spice, <cell>.extract.result): every capacitance
-# kept (cthresh 0, set after "ext2spice lvs", which resets it), no lumped
-# resistance.  Note: Magic then also adds the m4-over-m3 coupling of each MiM
-# unit, on top of the device's own plate capacitance.
+# <build>/pex/ (ext/, <cell>.raw.spice, <cell>.extract.result), flat: every
+# capacitance kept (cthresh 0, set after "ext2spice lvs", which resets it), no
+# lumped resistance.  Magic then also couples each MiM unit's plates, on top of
+# the device's own plate capacitance: kit/pex.tcl takes that second count out.
 
 proc extrun {} {
     set bdir [file normalize $::env(SCB_BUILD)]
@@ -22,7 +22,7 @@ proc extrun {} {
     set magdir [file join $bdir mag]
     set lvsdir [file join $bdir [expr {$pex ? "pex" : "lvs"}]]
     set extdir [file join $lvsdir ext $cell]     ;# one per top cell: runs may overlap
-    set out    [file join $lvsdir $cell.spice]
+    set out    [file join $lvsdir $cell[expr {$pex ? ".raw.spice" : ".spice"}]]
     set res    [file join $lvsdir $cell.extract.result]
     file mkdir $extdir
     file delete -force $out $res
@@ -49,6 +49,10 @@ proc extrun {} {
     # and subcircuit ports
     ext2spice lvs
     if {$pex} {
+        # Flat, so that every parasitic sits beside the devices it loads (kit/pex.tcl
+        # then removes Magic's second count of the MiM plates); a .subckt all the same.
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
         ext2spice cthresh 0
         ext2spice rthresh infinite
     }
