@@ -3,13 +3,15 @@
 figures without the kit's code: its own sample instants (found from the CLK waveform), its own FFT,
 its own integral of the supply current, and the track bandwidth from a step response instead of .ac.
 
-usage: recheck.py [--results build/report/results.tsv] [--runs build/runs] [--spec spec]
+and the layout's area from the GDS through KLayout instead of Magic.
+
+usage: recheck.py [--results build/report/results.tsv] [--runs build/runs] [--spec spec] [--gds build/gds]
 Prints one line a figure and `recheck: N agree, M disagree`; exits 1 on any disagreement.
 """
 import argparse, math, os, sys
 import numpy as np
 
-TOL = {"sfdr": ("abs", 0.5), "idd": ("rel", 0.02), "bw": ("rel", 0.10)}
+TOL = {"sfdr": ("abs", 0.5), "idd": ("rel", 0.02), "bw": ("rel", 0.10), "area": ("rel", 0.01)}
 SAMPLE_TOL = 1e-3      # V: kit's held samples against numpy's, read in the same hold phases
 SFDR_FLOOR = 100.0     # dB: past this both routes read the solver's own error (reltol 1e-4: held
                        # samples of ~1 V differ by ~0.5 uV between two correct readings): read as 100
@@ -118,6 +120,14 @@ def step_bw(run):
     return -slope / (2 * math.pi)
 
 
+def gds_area(path, cell):
+    import klayout.db as kdb
+    lay = kdb.Layout()
+    lay.read(path)
+    b = lay.cell(cell).dbbox()
+    return b.width() * b.height()
+
+
 def agree(row, kit, ref):
     kind, tol = TOL[row]
     if kind == "abs":
@@ -133,6 +143,7 @@ def main(argv=None):
     ap.add_argument("--results", default="build/report/results.tsv")
     ap.add_argument("--runs", default="build/runs")
     ap.add_argument("--spec", default="spec")
+    ap.add_argument("--gds", default="build/gds")
     a = ap.parse_args(argv)
     cond = {r["name"]: r["value"] for r in read_tsv(os.path.join(a.spec, "conditions.tsv"))}
     good = bad = 0
@@ -171,6 +182,10 @@ def main(argv=None):
                     continue
             ok, detail = agree(row, kit, fig[row])
             report(ok, what, f"kit {kit:.6g}, numpy {fig[row]:.6g} ({detail})")
+        elif row == "area":
+            ref = gds_area(os.path.join(a.gds, r["block"] + ".gds"), r["block"])
+            ok, detail = agree(row, kit, ref)
+            report(ok, what, f"kit (Magic) {kit:.6g} um2, KLayout on the GDS {ref:.6g} um2 ({detail})")
         elif row == "bw":
             ref = step_bw(os.path.join(base, "step"))
             ok, detail = agree(row, kit, ref)

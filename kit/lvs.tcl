@@ -1,7 +1,7 @@
 # lvs.tcl -- layout-versus-schematic of one cell (plain tclsh 8.6).
 #
 #   source kit/lvs.tcl
-#   lvs::run CELL BUILD_DIR   -> {pass|fail REASON}
+#   lvs::run CELL BUILD_DIR ?SCHEMATIC?   -> {pass|fail REASON}
 #   lvs::extract CELL BUILD_DIR / lvs::netgen CELL BUILD_DIR / lvs::verdict CELL BUILD_DIR
 #
 # Steps: Magic extraction (kit/magic/extract.tcl: ext2spice lvs, hierarchical,
@@ -41,11 +41,11 @@ proc lvs::extract {cell bdir} {
     return [file join $lvsdir $cell.spice]
 }
 
-proc lvs::netgen {cell bdir} {
+proc lvs::netgen {cell bdir {sch {}}} {
     variable root
     set bdir [file normalize $bdir]
     set lay [file join $bdir lvs $cell.spice]
-    set sch [file join $root cells $cell.spice]
+    if {$sch eq ""} { set sch [file join $root cells $cell.spice] }
     set out [file join $bdir lvs $cell.out]
     set json [file join $bdir lvs $cell.json]
     set log [file join $bdir lvs $cell.netgen.log]
@@ -161,9 +161,10 @@ proc lvs::verdict {cell bdir} {
     return [list pass "unique match, no property errors, pins [join $want { }] matched"]
 }
 
-proc lvs::run {cell bdir} {
+# SCH: another schematic of CELL (tests); by default cells/CELL.spice.
+proc lvs::run {cell bdir {sch {}}} {
     extract $cell $bdir
-    netgen  $cell $bdir
+    netgen  $cell $bdir $sch
     set v [verdict $cell $bdir]
     puts "lvs $cell: [lindex $v 0] [lindex $v 1]"
     return $v

@@ -45,12 +45,11 @@ proc report::find {lines block view corner row} {
     return {}
 }
 
-proc report::fmt {v unit} {
+proc report::fmt {v unit {row {}}} {
     if {![string is double -strict $v]} { return $v }
-    if {$unit eq "dB"} {
-        # SFDR reads as the solver's floor when it is past it (benches/settings.tsv).
-        return [expr {$v >= [bench::setting sfdr_floor] ? ">=[format %.0f $v]" : [format %.1f $v]}]
-    }
+    # SFDR reads as the solver's floor when it is past it (benches/settings.tsv).
+    if {$row eq "sfdr" && $v >= [bench::setting sfdr_floor]} { return ">=[format %.0f $v]" }
+    if {$unit eq "dB"} { return [format %.1f $v] }
     return "[kit::eng $v]$unit"
 }
 
@@ -77,13 +76,13 @@ proc report::markdown {lines} {
             set id [report::find $lines $block ideal nom $row]
             set iv [expr {[llength $id] ? [dict get $id value] : "-"}]
             foreach corner [spec::corner_names] {
-                set cells [list $row $corner [report::fmt $iv $unit]]
+                set cells [list $row $corner [report::fmt $iv $unit $row]]
                 set verdicts {}
                 foreach view [spec::view_names] {
                     set l [report::find $lines $block $view $corner $row]
                     if {![llength $l]} { lappend cells - -; lappend verdicts -; continue }
                     set v [dict get $l value]
-                    lappend cells [report::fmt $v $unit]
+                    lappend cells [report::fmt $v $unit $row]
                     lappend cells [expr {[string is double -strict $iv] ? [report::fmt [expr {$v - $iv}] $unit] : "-"}]
                     lappend verdicts [dict get $l verdict]
                 }

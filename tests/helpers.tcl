@@ -33,3 +33,18 @@ proc failure {script} {
     if {![catch {uplevel 1 $script} msg]} { return "did not fail" }
     return $msg
 }
+
+# Build a planted layout fault into build/faults/NAME: the cells with KNOBS, then an optional
+# Magic Tcl edit tests/cases/EDIT.tcl on the top cell. Return its build folder.
+proc fault_build {name knobs edit {top th_plain}} {
+    set bdir [kit::bpath faults $name]
+    file delete -force $bdir
+    layout::build $bdir {} [expr {$knobs eq "-" ? "" : $knobs}]
+    if {$edit ne "-"} {
+        set log [file join $bdir mag edit.log]
+        layout::magic edit.tcl $log [dict create BUILD $bdir CELL $top SCRIPT [kit::path tests cases $edit.tcl]]
+        set res [file join $bdir mag edit.result]
+        if {![file exists $res] || [string trim [kit::slurp $res]] ne "OK"} { error "fault $name: edit failed; see $log" }
+    }
+    return $bdir
+}

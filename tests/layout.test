@@ -1,0 +1,67 @@
+# layout.test: the built layout is clean in both DRC decks on every cell, meets the layout rule and
+# LVS; and every planted layout fault of tests/cases/faults.tsv is caught by its check.
+
+set bdir $::kit::build
+
+test layout-drc-1 {every cell of the build is 0 in Magic drc(full) and in the KLayout deck} {
+    set rows [kit::read_tsv [kit::bpath drc summary.tsv]]
+    list [lsort [lmap r $rows { dict get $r cell }]] [lsort -unique [concat {*}[lmap r $rows { list [dict get $r magic] [dict get $r klayout] }]]]
+} [list [lsort {mim_unit cs_array sw_nmos clk_inv dnw_ring th_plain}] 0]
+
+test layout-rule-1 {th_plain: the switch inside its deep n-well and guard ring} {
+    lindex [rule::check th_plain $bdir] 0
+} pass
+
+test layout-lvs-1 {th_plain: unique match, no property errors, pins matched} {
+    lrange [lvs::run th_plain $bdir] 0 0
+} pass
+
+# A copy of the schematics with both switch fingers at width W.
+proc schematic_with_switch_w {w} {
+    set d [scratch lvs-w$w]
+    foreach f [glob [kit::path cells *.spice]] { file copy $f $d }
+    set f [file join $d sw_nmos.spice]
+    set txt [kit::slurp $f]
+    foreach dev {XS1 XS2} { regsub "($dev \[^\\n\]*) w=2\\.5 " $txt "\\1 w=$w " txt }
+    kit::spit $f $txt
+    return [file join $d th_plain.spice]
+}
+
+test layout-lvs-2 {a switch 0.4% narrower in the schematic is inside netgen's 1% width tolerance: pass} {
+    lindex [lvs::run th_plain $bdir [schematic_with_switch_w 2.49]] 0
+} pass
+
+test layout-lvs-3 {a switch 1.2% narrower, just past the 1% tolerance, fails on properties alone} {
+    lassign [lvs::run th_plain $bdir [schematic_with_switch_w 2.47]] v why
+    list $v [string match "property errors*" $why]
+} {fail 1}
+
+foreach f [kit::read_tsv [kit::path tests cases faults.tsv]] {
+    dict with f {
+        test fault-$name "planted fault $name ($why) is caught by $check" {
+            set fb [fault_build $name $knobs $edit]
+            switch -- $check {
+                lvs  { set r [lindex [lvs::run th_plain $fb] 0] }
+                rule { set r [lindex [rule::check th_plain $fb] 0] }
+                drc {
+                    set n [drc::both th_plain $fb]
+                    if {[string index $expect 0] eq "="} {
+                        set want [string range $expect 1 end]
+                        set ok [expr {[dict get $n magic] == $want && [dict get $n klayout] == $want}]
+                    } else {
+                        set ok [expr {[dict get $n magic] >= $expect && [dict get $n klayout] >= $expect}]
+                    }
+                    # The gate: any count above 0 fails.
+                    set r [expr {$ok && [dict get $n magic] + [dict get $n klayout] > 0 ? "fail" : "missed ($n)"}]
+                }
+            }
+            set r
+        } fail
+    }
+}
+
+test fault-mim_spacing_cut-rule {the MiM spacing fault is reported as capm.2a in both decks} {
+    set fb [kit::bpath faults mim_spacing_cut]
+    list [string match *capm.2a* [kit::slurp [file join $fb drc th_plain.magic.txt]]] \
+         [expr {[dict exists [drc::klayout_rules th_plain $fb] capm.2a]}]
+} {1 1}
