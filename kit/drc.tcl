@@ -24,15 +24,9 @@ namespace eval drc {
 
 proc drc::magic {cell bdir} {
     set bdir [file normalize $bdir]
-    file mkdir [file join $bdir drc]
     set out [file join $bdir drc $cell.magic.txt]
     set log [file join $bdir drc $cell.magic.log]
-    file delete -force $out
-    set msg [layout::magic drc.tcl $log [dict create BUILD $bdir CELL $cell]]
-    if {![file exists $out]} {
-        error "drc::magic $cell: Magic wrote no result ($msg); see $log"
-    }
-    set lines [split [string trimright [kit::slurp $out] \n] \n]
+    set lines [split [layout::step drc.tcl $log [dict create BUILD $bdir CELL $cell] $out] \n]
     set n [lindex $lines 0]
     if {[lindex $lines end] ne "END" || ![string is integer -strict $n]} {
         error "drc::magic $cell: incomplete result in $out; see $log"

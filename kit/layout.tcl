@@ -2,6 +2,7 @@
 # the build of all cells from cells/*.tcl, and the block's area.
 #
 #   layout::magic SCRIPT LOG VARS   run kit/magic/SCRIPT in Magic with SCB_* variables VARS (a dict)
+#   layout::step SCRIPT LOG VARS RESULT   the same, and return the text of the RESULT file it must write
 #   layout::build BDIR ?CELLS? ?KNOBS?   -> cells built (BDIR/mag/*.mag, BDIR/gds/*.gds)
 #   layout::cells BDIR              -> the cells of the last build, in build order
 #   layout::area CELL BDIR          -> bounding-box area in um2 (from BDIR/mag/bbox.tsv)
@@ -24,6 +25,15 @@ proc layout::magic {script log vars} {
     foreach k [array names ::env SCB_*] { unset ::env($k) }
     array set ::env $saved
     return $msg
+}
+
+# Run a Magic step that writes RESULT; return the result's text, or fail naming the log.
+proc layout::step {script log vars result} {
+    file mkdir [file dirname $result] [file dirname $log]
+    file delete -force $result
+    set msg [layout::magic $script $log $vars]
+    if {![file exists $result]} { error "$script: Magic wrote no [file tail $result] ($msg); see $log" }
+    return [string trim [kit::slurp $result]]
 }
 
 proc layout::build {bdir {cells {}} {knobs {}}} {

@@ -25,19 +25,12 @@ namespace eval lvs {
 }
 
 proc lvs::extract {cell bdir} {
-    variable here
-    set bdir [file normalize $bdir]
-    set lvsdir [file join $bdir lvs]
-    file mkdir $lvsdir
+    set lvsdir [file join [file normalize $bdir] lvs]
     set res [file join $lvsdir $cell.extract.result]
     set log [file join $lvsdir $cell.extract.log]
-    file delete -force $res
-    set msg [layout::magic extract.tcl $log [dict create BUILD $bdir CELL $cell]]
-    set ok 0
-    if {[file exists $res]} {
-        set f [open $res]; set ok [expr {[string trim [read $f]] eq "END $cell"}]; close $f
+    if {[layout::step extract.tcl $log [dict create BUILD [file normalize $bdir] CELL $cell] $res] ne "END $cell"} {
+        error "lvs::extract $cell: extraction failed; see $log"
     }
-    if {!$ok} { error "lvs::extract $cell: extraction failed ($msg); see $log" }
     return [file join $lvsdir $cell.spice]
 }
 

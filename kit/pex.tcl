@@ -15,13 +15,10 @@ namespace eval pex {}
 
 proc pex::run {cell bdir} {
     set bdir [file normalize $bdir]
-    file mkdir [file join $bdir pex]
     set res [file join $bdir pex $cell.extract.result]
     set log [file join $bdir pex $cell.extract.log]
-    file delete -force $res
-    set msg [layout::magic extract.tcl $log [dict create BUILD $bdir CELL $cell MODE pex]]
-    if {![file exists $res] || [string trim [kit::slurp $res]] ne "END $cell"} {
-        error "pex $cell: extraction failed ($msg); see $log"
+    if {[layout::step extract.tcl $log [dict create BUILD $bdir CELL $cell MODE pex] $res] ne "END $cell"} {
+        error "pex $cell: extraction failed; see $log"
     }
     set raw [kit::slurp [file join $bdir pex $cell.raw.spice]]
     lassign [pex::drop_mim_double $raw] text dropped n

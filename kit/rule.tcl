@@ -9,11 +9,7 @@ proc rule::check {cell bdir} {
     set bdir [file normalize $bdir]
     set out [file join $bdir rule $cell.txt]
     set log [file join $bdir rule $cell.log]
-    file mkdir [file dirname $out]
-    file delete -force $out
-    set msg [layout::magic rule.tcl $log [dict create BUILD $bdir CELL $cell]]
-    if {![file exists $out]} { error "rule $cell: Magic wrote no result ($msg); see $log" }
-    set lines [split [string trim [kit::slurp $out]] \n]
+    set lines [split [layout::step rule.tcl $log [dict create BUILD $bdir CELL $cell] $out] \n]
     if {[lindex $lines end] ne "END"} { error "rule $cell: incomplete result in $out; see $log" }
     set fails [lsearch -all -inline -glob $lines FAIL*]
     set n [llength [lsearch -all -glob $lines PASS*]]

@@ -8,7 +8,7 @@
 #   gds                    build every cell from cells/*.tcl into build/mag and build/gds
 #   drc                    Magic drc(full) and the KLayout deck on every cell; any error fails
 #   rule BLOCK             the layout rule: each switch inside its deep n-well and guard ring
-#   lvs BLOCK              Magic extraction against cells/BLOCK.spice in netgen
+#   lvs BLOCK              Magic extraction against the schematic in netgen, the block and its cells
 #   pex BLOCK              extraction with parasitic capacitance into build/pex/BLOCK.spice
 
 set kitdir [file dirname [file normalize [info script]]]
@@ -72,10 +72,16 @@ proc cmd_rule {block} {
     if {$v ne "pass"} { kit::die "rule $block: $why" }
 }
 
+# LVS of the block and of every cell of its layout that has a schematic of its own.
 proc cmd_lvs {block} {
     pdk::check
-    lassign [lvs::run $block $::kit::build] v why
-    if {$v ne "pass"} { kit::die "lvs $block: $why" }
+    set bad {}
+    foreach cell [layout::cells $::kit::build] {
+        if {$cell ne $block && ![file exists [kit::path cells $cell.spice]]} continue
+        lassign [lvs::run $cell $::kit::build] v why
+        if {$v ne "pass"} { lappend bad "$cell: $why" }
+    }
+    if {[llength $bad]} { kit::die "lvs: [join $bad {; }]" }
 }
 
 proc cmd_pex {block} { pdk::check; spec::block $block; pex::run $block $::kit::build }

@@ -65,3 +65,28 @@ test fault-mim_spacing_cut-rule {the MiM spacing fault is reported as capm.2a in
     list [string match *capm.2a* [kit::slurp [file join $fb drc th_plain.magic.txt]]] \
          [expr {[dict exists [drc::klayout_rules th_plain $fb] capm.2a]}]
 } {1 1}
+
+test layout-lvs-cells {each cell with a schematic of its own matches it too} {
+    lmap c {sw_nmos clk_inv cs_array} { lindex [lvs::run $c $bdir] 0 }
+} {pass pass pass}
+
+# The extracted netlist the pex benches run: the MiM units as drawn, and no second count of their plates.
+set pexnet [kit::slurp [kit::bpath pex th_plain.spice]]
+test layout-pex-1 {the extracted block holds the 16 MiM units of 15x15 um, 4 of them between VOUT and VSS} {
+    set units [regexp -all -inline -line {^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1 l=15 w=15$} $pexnet]
+    set n 0; set active 0
+    foreach {all a b} $units { incr n; if {[lsort [list $a $b]] eq {VOUT VSS}} { incr active } }
+    list $n $active
+} {16 4}
+
+test layout-pex-2 {no parasitic capacitor is left between the MiM plate nets, and the removed amount is stated} {
+    list [regexp -line {^C\S*\s+(VOUT\s+VSS|VSS\s+VOUT)\s} $pexnet] [regexp {Removed: \d+ capacitors between MiM plate nets} $pexnet]
+} {0 1}
+
+test layout-pex-3 {the extracted parasitics on VOUT add under 10% to the 1.84 pF sampling capacitor} {
+    set c 0.0
+    foreach {all a b v} [regexp -all -inline -line {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $pexnet] {
+        if {$a eq "VOUT" || $b eq "VOUT"} { set c [expr {$c + [pex::value $v]}] }
+    }
+    expr {$c > 0 && $c < 0.1 * [dict get [spec::block th_plain] ideal_c]}
+} 1

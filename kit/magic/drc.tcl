@@ -10,6 +10,8 @@
 # The count is only valid if the last line reads "END"; Magic exits 0 even on
 # a Tcl error, so the caller must check for that line.
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 proc drcrun {} {
     set bdir [file normalize $::env(SCB_BUILD)]
     set cell $::env(SCB_CELL)
@@ -17,13 +19,7 @@ proc drcrun {} {
     set out [file join $bdir drc $cell.magic.txt]
     file mkdir [file dirname $out]
     file delete -force $out
-    if {![file exists [file join $magdir $cell.mag]]} {
-        error "no [file join $magdir $cell.mag]: build the layout first"
-    }
-    cd $magdir
-    addpath $magdir
-    load $cell
-    if {[cellname list self] ne $cell} { error "could not load $cell" }
+    scb::open_cell $bdir $cell
     # drc(full): the default (fast) style skips nwell.4, the dnwell overlaps,
     # the latch-up tap distances and the licon.16 tap contacts.
     drc style drc(full)

@@ -6,14 +6,14 @@
 # needs, with `units internal`), saves the build's cells again, and writes <build>/gds/<top>.gds again.
 # Writes <build>/mag/edit.result: "OK" or "FAIL <message>".
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 proc editrun {} {
     set bdir [file normalize $::env(SCB_BUILD)]
     set cell $::env(SCB_CELL)
     set magdir [file join $bdir mag]
-    cd $magdir
-    addpath $magdir
     units internal
-    load $cell
+    scb::open_cell $bdir $cell
     uplevel #0 [list source $::env(SCB_SCRIPT)]
     # Save every cell of this build that is in memory: the script may have changed any of them.
     foreach c [cellname list allcells] {

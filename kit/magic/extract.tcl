@@ -15,6 +15,8 @@
 # lumped resistance.  Magic then also couples each MiM unit's plates, on top of
 # the device's own plate capacitance: kit/pex.tcl takes that second count out.
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 proc extrun {} {
     set bdir [file normalize $::env(SCB_BUILD)]
     set cell $::env(SCB_CELL)
@@ -27,15 +29,8 @@ proc extrun {} {
     file mkdir $extdir
     file delete -force $out $res
     foreach f [glob -nocomplain -directory $extdir *.ext] { file delete $f }
-    if {![file exists [file join $magdir $cell.mag]]} {
-        error "no [file join $magdir $cell.mag]: build the layout first"
-    }
-    # .ext files go to the current directory: work in extdir, read the
-    # layout from magdir
-    cd $extdir
-    addpath $magdir
-    load $cell
-    if {[cellname list self] ne $cell} { error "could not load $cell" }
+    # .ext files go to the current directory: work in extdir
+    scb::open_cell $bdir $cell $extdir
     select top cell
     extract warn all
     extract no all

@@ -12,6 +12,8 @@
 #      of n-tap contacts, each running past both ends of that edge of S.
 # Writes <build>/rule/<cell>.txt: one line per switch and check, PASS or FAIL, then END.
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval rule {}
 
 # Bounding box of the paint of one layer inside a box (flat cell), or {} when there is none.
@@ -32,12 +34,8 @@ proc rule::run {} {
     set out [file join $bdir rule $cell.txt]
     file mkdir [file dirname $out]
     file delete -force $out
-    if {![file exists [file join $magdir $cell.mag]]} { error "no [file join $magdir $cell.mag]: build the layout first" }
-    cd $magdir
-    addpath $magdir
     units internal
-    load $cell
-    if {[cellname list self] ne $cell} { error "could not load $cell" }
+    scb::open_cell $bdir $cell
     set um [expr {round(1.0 / [cif scale out])}]   ;# internal units per micron
     select top cell
     set switches {}
