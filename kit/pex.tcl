@@ -3,13 +3,13 @@
 #   pex::run CELL BDIR   -> BDIR/pex/CELL.spice
 #
 # Magic extracts the layout flat with every coupling capacitance (kit/magic/extract.tcl, SCB_MODE=pex)
-# into CELL.raw.spice. Magic 8.3 also couples the two plates of each MiM unit through the thin
-# dielectric, on top of the cap_mim_m3_1 device that already is that capacitance: measured here,
-# 0.74 pF beside each 0.46 pF 15x15 um unit and 14.8 pF between VOUT and VSS in th_plain, eight times
-# the sampling capacitor. So every parasitic capacitor between the two nets of a MiM device is taken
-# out, and the amount is written at the top of the netlist. What goes with it is the true coupling of
-# routing between those two nets outside the plates (the VOUT trunk over the grounded bottom-plate
-# sheet): at 0.084 fF/um2 of m4 over m3, tens of fF against 1.84 pF, under 2%.
+# into CELL.raw.spice. Magic also couples the m4 over each MiM unit's top plate to the m3 bottom plate
+# under it, through the top plate that in silicon stands between them: the cap_mim_m3_1 device already
+# is the capacitance there (TOOL-FACTS: about 4% of a unit; measured on th_plain, 94 fF between VOUT and
+# VSS beside 1.84 pF). So every parasitic capacitor between the two nets of a MiM device is taken out,
+# and the amount is written at the top of the netlist. What goes with it is the true coupling of the
+# routing between those two nets beyond the plates (the VOUT trunk over the grounded bottom-plate
+# sheet: about 70 um2 of m4 over m3 at 0.084 fF/um2, some 6 fF, 0.3% of the sampling capacitor).
 
 namespace eval pex {}
 
@@ -23,9 +23,9 @@ proc pex::run {cell bdir} {
     set raw [kit::slurp [file join $bdir pex $cell.raw.spice]]
     lassign [pex::drop_mim_double $raw] text dropped n
     set out [file join $bdir pex $cell.spice]
-    kit::spit $out "* $cell, extracted by Magic with parasitic capacitance (kit/pex.tcl).\n* Removed: $n\
-        capacitors between MiM plate nets, [format %.4g [expr {$dropped * 1e12}]] pF in all, Magic's second count\
-        of the MiM plates.\n$text"
+    kit::spit $out "* $cell, extracted by Magic with parasitic capacitance (kit/pex.tcl).\n* Removed between\
+        MiM plate nets: $n parasitic capacitors, [format %.4g [expr {$dropped * 1e12}]] pF in all, Magic's second\
+        count of the MiM plates.\n$text"
     set pins [pex::pins $text $cell]
     if {$pins ne [dict get [spec::block $cell] pins]} {
         error "pex $cell: extracted pins '$pins', spec/blocks.tsv says '[dict get [spec::block $cell] pins]'"

@@ -33,11 +33,15 @@ proc extrun {} {
     scb::open_cell $bdir $cell $extdir
     select top cell
     extract warn all
-    extract no all
-    extract do local
     if {$pex} {
-        extract do capacitance
-        extract do coupling
+        # Magic's defaults (adjust, capacitance, coupling, ...): measured on th_plain, `extract no all`
+        # followed by `do capacitance` and `do coupling` reads 43 fF across the switch, 176 fF on the
+        # gate route and 14.8 pF between the MiM plates, against 0.7 fF, 1.3 fF and 94 fF with the
+        # defaults (a flattened copy reads the same as these).
+        extract do local
+    } else {
+        extract no all
+        extract do local
     }
     extract all
     # "lvs" sets hierarchy on, no parasitics (cthresh/rthresh infinite),

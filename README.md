@@ -5,7 +5,8 @@ row by row, how far each block falls short of an ideal switch and an ideal capac
 
 ## Two commands
 
-On a fresh machine with the tools below (`.ci/run` installs the Debian packages first):
+On a fresh machine with the tools below and `PDK_ROOT` pointing at the folder that holds sky130A
+(`.ci/run` installs the Debian packages first, and takes `/opt/pdk` when `PDK_ROOT` is unset):
 
     make          # the main job on the default block th_plain: GDS, DRC, layout rule, LVS, PEX,
                   # short-form benches at tt/ss/ff on schematic and extracted netlists, report, gate
