@@ -49,6 +49,7 @@ report:
 gate:
 	$(KIT) gate
 recheck:
+	@test -n "$(PYTHON)" || { echo "nokit: no python3 with numpy and KLayout's Python module"; exit 1; }
 	$(PYTHON) checker/recheck.py
 
 signoff: drc rule lvs
