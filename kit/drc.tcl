@@ -18,7 +18,6 @@
 # on a finished tile, not on a block).
 
 namespace eval drc {
-    variable here [file dirname [file normalize [info script]]]
     variable threads 2     ;# KLayout threads per run (the deck's default is 4)
 }
 
