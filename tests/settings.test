@@ -124,3 +124,57 @@ test settings-limits-2 {the limits in results.tsv and in the unmet list are the 
     }
     set problems
 } {}
+
+# Flatten a schematic: every device of SUBCKT as {name model nets params}, nets named at the top.
+proc flat_devices {file subckt} {
+    set defs {}
+    set todo [list $file]
+    while {[llength $todo]} {
+        set f [lindex $todo 0]; set todo [lrange $todo 1 end]
+        set cur {}
+        foreach line [split [kit::slurp $f] \n] {
+            set w [regexp -all -inline {\S+} $line]
+            switch -nocase -- [lindex $w 0] {
+                .include { lappend todo [file join [file dirname $f] [string trim [lindex $w 1] \"]] }
+                .subckt { set cur [lindex $w 1]; dict set defs $cur pins [lrange $w 2 end]; dict set defs $cur body {} }
+                .ends { set cur {} }
+                default { if {$cur ne "" && [string match -nocase x* [lindex $w 0]]} { dict with defs $cur { lappend body $w } } }
+            }
+        }
+    }
+    proc expand {defs sub map} {
+        set out {}
+        foreach w [dict get $defs $sub body] {
+            set nets {}; set model {}; set params {}
+            foreach t [lrange $w 1 end] {
+                if {[string first = $t] >= 0} { lappend params $t } elseif {$model eq "" && [dict exists $defs $t]} { set model $t } else { lappend nets $t }
+            }
+            if {$model ne ""} {
+                set m {}
+                foreach p [dict get $defs $model pins] n $nets { dict set m $p [expr {[dict exists $map $n] ? [dict get $map $n] : $n}] }
+                lappend out {*}[expand $defs $model $m]
+            } else {
+                set model [lindex $nets end]
+                lappend out [list [lindex $w 0] $model [lmap n [lrange $nets 0 end-1] { expr {[dict exists $map $n] ? [dict get $map $n] : $n} }] $params]
+            }
+        }
+        return $out
+    }
+    set map {}
+    foreach p [dict get $defs $subckt pins] { dict set map $p $p }
+    expand $defs $subckt $map
+}
+
+foreach block [spec::block_names built] {
+    test settings-ideal-c-$block "the ideal reference's capacitor is $block's MiM units between VOUT and VSS" {
+        set c 0.0
+        foreach d [flat_devices [spec::netlist $block sch] $block] {
+            lassign $d name model nets params
+            if {$model ne "sky130_fd_pr__cap_mim_m3_1" || [lsort $nets] ne {VOUT VSS}} continue
+            array set p [string map {= " "} [join $params]]
+            # cap_mim_m3_1's model: 2 fF/um2 over (W + 0.15) x (L + 0.15) (TOOL-FACTS).
+            set c [expr {$c + 2e-15 * ($p(w) + 0.15) * ($p(l) + 0.15)}]
+        }
+        expr {abs($c - [dict get [spec::block $block] ideal_c]) / $c < 1e-3}
+    } 1
+}
