@@ -43,6 +43,19 @@ if ngspice, magic, netgen, klayout or `$PDK_ROOT/sky130A` is missing, then `make
 
 Pins of every track-and-hold: `VDD VSS CLK VIN VOUT`.
 
+## Sign-off, as the kit runs it
+
+- DRC: Magic `drc(full)` and KLayout's `sky130A_mr.drc` with FEOL, BEOL and off-grid on, every cell; 0 or fail.
+- Layout rule (`kit/magic/rule.tcl`, Magic Tcl): every instance of a cell named `sw_*` lies inside a deep
+  n-well, with an nwell wall and an n-tap wall of the guard ring beside each of its edges.
+- LVS: Magic extraction and netgen, the block and each cell with a schematic; a pass needs a unique match,
+  no property error, every pin matched and the extracted pin order of the schematic.
+- PEX: Magic's flat extraction with all coupling capacitance; the parasitic capacitance Magic adds between
+  the two plates of a MiM unit, on top of the device itself, is taken out (`kit/pex.tcl` says why and how much).
+- Every figure is read again by `checker/recheck.py` (numpy on the raw waveforms; the step response against
+  `.ac`; KLayout's area against Magic's).
+- Planted faults (`tests/cases/faults.tsv`) must each be caught by their check.
+
 ## Tools and kit
 
 Tcl 8.6 with tcllib, ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 with `sky130A_mr.drc`, sky130A under
