@@ -71,22 +71,10 @@ proc ::cell::th_plain::draw {} {
         lassign $b x1 y1 x2 y2
         return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
     }
-    # via1 / via2 with square landing pads (0.03 / 0.045 past the via on
+    # via1 / via2 with square landing pads (0.03 / 0.05 past the via on
     # every side: via.5a, met2.5, via2.4a; met3.4 0.025)
-    proc via1 {x y} {
-        upvar v1 v1
-        set h [expr {$v1 / 2}]; set p [expr {$h + 0.03}]
-        ::draw::rect m1 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-        ::draw::rect m2 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-        ::draw::rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-    proc via2 {x y} {
-        upvar v2 v2
-        set h [expr {$v2 / 2}]; set p [expr {$h + 0.05}]
-        ::draw::rect m2 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-        ::draw::rect m3 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-        ::draw::rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
+    proc via1 {x y} { upvar v1 v1; ::draw::via via1 m1 m2 $x $y $v1 0.03 }
+    proc via2 {x y} { upvar v2 v2; ::draw::via via2 m2 m3 $x $y $v2 0.05 }
     set hw [expr {$wr / 2}]
 
     # inverters: G wire height = sw's G pad centre; inv2.Y pad at that height

@@ -33,6 +33,17 @@ proc ::draw::ring {layer x1 y1 x2 y2 w} {
     rect $layer [expr {$x2 - $w}] $y1 $x2 $y2
 }
 
+# A square via CUT of side SIZE centred on (x,y), with square landing pads on the metal below
+# (LOWER) and above (UPPER) reaching PAD past the cut on every side.
+proc ::draw::via {cut lower upper x y size pad} {
+    set h [expr {$size / 2.0}]
+    set p [expr {$h + $pad}]
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    }
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
 # Erase LAYER on a rectangle.
 proc ::draw::clear {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
