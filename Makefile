@@ -2,6 +2,9 @@
 # Each stage prints its wall time; outputs go to build/ and are never committed.
 
 BLOCK  ?= th_plain
+# Every output goes under BUILD (build/ by default); the kit reads the same variable.
+BUILD  ?= build
+export BUILD
 KIT    := tclsh kit/scbench.tcl
 # The independent checker needs numpy (and KLayout's Python module for the area): the first python3 with both.
 PYTHON ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy, klayout.db' 2>/dev/null && echo $$p && break; done)
@@ -9,8 +12,8 @@ export PYTHON
 
 CELLS_TCL   := $(wildcard cells/*.tcl) kit/magic/build.tcl kit/magic/draw.tcl
 CELLS_SPICE := $(wildcard cells/*.spice)
-GDS := build/gds/$(BLOCK).gds
-PEX := build/pex/$(BLOCK).spice
+GDS := $(BUILD)/gds/$(BLOCK).gds
+PEX := $(BUILD)/pex/$(BLOCK).spice
 
 .PHONY: all signoff gds drc rule lvs pex sim report gate recheck unmet test clean
 
@@ -50,7 +53,7 @@ gate:
 	$(KIT) gate
 recheck:
 	@test -n "$(PYTHON)" || { echo "nokit: no python3 with numpy and KLayout's Python module"; exit 1; }
-	$(PYTHON) checker/recheck.py
+	$(PYTHON) checker/recheck.py --results $(BUILD)/report/results.tsv --runs $(BUILD)/runs --gds $(BUILD)/gds
 
 signoff: drc rule lvs
 	$(MAKE) --no-print-directory sim
@@ -63,4 +66,4 @@ test: signoff
 	tclsh tests/all.tcl
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

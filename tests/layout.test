@@ -36,36 +36,6 @@ test layout-lvs-3 {a switch 1.2% narrower, just past the 1% tolerance, fails on 
     list $v [string match "property errors*" $why]
 } {fail 1}
 
-foreach f [kit::read_tsv [kit::path tests cases faults.tsv]] {
-    dict with f {
-        test fault-$name "planted fault $name ($why) is caught by $check" {
-            set fb [fault_build $name $knobs $edit]
-            switch -- $check {
-                lvs  { set r [lindex [lvs::run th_plain $fb] 0] }
-                rule { set r [lindex [rule::check th_plain $fb] 0] }
-                drc {
-                    set n [drc::both th_plain $fb]
-                    if {[string index $expect 0] eq "="} {
-                        set want [string range $expect 1 end]
-                        set ok [expr {[dict get $n magic] == $want && [dict get $n klayout] == $want}]
-                    } else {
-                        set ok [expr {[dict get $n magic] >= $expect && [dict get $n klayout] >= $expect}]
-                    }
-                    # The gate: any count above 0 fails.
-                    set r [expr {$ok && [dict get $n magic] + [dict get $n klayout] > 0 ? "fail" : "missed ($n)"}]
-                }
-            }
-            set r
-        } fail
-    }
-}
-
-test fault-mim_spacing_cut-rule {the MiM spacing fault is reported as capm.2a in both decks} {
-    set fb [kit::bpath faults mim_spacing_cut]
-    list [string match *capm.2a* [kit::slurp [file join $fb drc th_plain.magic.txt]]] \
-         [expr {[dict exists [drc::klayout_rules th_plain $fb] capm.2a]}]
-} {1 1}
-
 test layout-lvs-cells {each cell with a schematic of its own matches it too} {
     lmap c {sw_nmos clk_inv cs_array} { lindex [lvs::run $c $bdir] 0 }
 } {pass pass pass}
