@@ -178,12 +178,14 @@ proc ::cell::cs_array::draw {} {
                 # via3 in the gap above the unit (upper half of the field) or
                 # below it (lower half): centred in the gap, so 0.26 um from
                 # both mimcaps (capm.5 needs 0.14 from the cut, 0.08 drawn)
+                # (the centre goes on the 5 nm grid first: with a cap_gap that is an odd number of
+                # grid steps, each edge would snap on its own and the cut could lose a step, via3.1)
                 if {$r < $nrow / 2.0} {
-                    set vy [expr {$y0 + $l + $cap_gap / 2.0}]
+                    set vy [expr {round(($y0 + $l + $cap_gap / 2.0) / 0.005) * 0.005}]
                     set sy1 [expr {$y0 + $l - $m4_in - 0.5}]
                     set sy2 [expr {$vy + $v3_w / 2 + $m4_env}]
                 } else {
-                    set vy [expr {$y0 - $cap_gap / 2.0}]
+                    set vy [expr {round(($y0 - $cap_gap / 2.0) / 0.005) * 0.005}]
                     set sy1 [expr {$vy - $v3_w / 2 - $m4_env}]
                     set sy2 [expr {$y0 + $m4_in + 0.5}]
                 }

@@ -27,6 +27,11 @@ namespace eval ::cell::th_plain {
     variable v1  0.26        ;# via1 as Magic draws it (0.15 cut + 2 x 0.055)
     variable v2  0.28        ;# via2 as Magic draws it (0.20 cut + 2 x 0.04)
     variable ring 1          ;# PLANTED-FAULT KNOB: 0 leaves the guard-ring instance out
+    # PLANTED-FAULT KNOBS for LVS (the defaults draw the block as designed):
+    variable vout_via 1      ;# 0 leaves out the via2 that lands the VOUT route on the array's TOP pad
+    variable short_vin_vout 0 ;# 1 adds an m2 strap from the VIN route onto the VOUT route
+    variable gate_vdd 0      ;# 1 feeds the switch gate route from VDD instead of inv2.Y
+    variable pin_swap 0      ;# 1 swaps the VIN and VOUT labels (port order kept)
 }
 ::draw::override th_plain
 
@@ -89,7 +94,7 @@ proc ::cell::th_plain::draw {} {
 
     # ---- G: inv2.Y -> sw.G on m2 -----------------------------------------
     set yv_x [expr {$inv2_x + [lindex $i_y 2] - 0.16}]
-    via1 $yv_x $gy
+    if {!$gate_vdd} { via1 $yv_x $gy }
     via1 $gx $gy
     ::draw::rect m2 $yv_x [expr {$gy - $hw}] $gx [expr {$gy + $hw}]
 
@@ -97,7 +102,7 @@ proc ::cell::th_plain::draw {} {
     set so [swb $sw_vout]
     set vy [expr {($py1 + $py2) / 2}]
     ::draw::rect m2 [expr {$vx - $hw}] [expr {[lindex $so 3] - 0.3}] [expr {$vx + $hw}] $vy
-    via2 $vx $vy
+    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[off [list -0.19 -0.19 0.19 0.19] $vx $vy] }
     set vout_pin [list [expr {$vx - $hw}] [expr {$py1 - $ring_gap}] [expr {$vx + $hw}] [expr {$py1 - 0.3}]]
 
     # ---- VIN: sw VIN bar carried right, out of the ring ---------------------
@@ -105,6 +110,12 @@ proc ::cell::th_plain::draw {} {
     set vin_x2 [expr {$rx + $r_w + $r_nwo + $vin_out}]
     ::draw::rect m2 [lindex $sv 2] [lindex $sv 1] $vin_x2 [lindex $sv 3]
     set vin_pin [list [expr {$vin_x2 - 0.5}] [lindex $sv 1] $vin_x2 [lindex $sv 3]]
+    if {$short_vin_vout} {
+        # m2 from the VOUT column just above the switch, right to the VIN route's end, down onto it
+        set ys [lindex $so 3]
+        ::draw::rect m2 $vx $ys $vin_x2 [expr {$ys + $wr}]
+        ::draw::rect m2 [expr {$vin_x2 - $wr}] [lindex $sv 1] $vin_x2 [expr {$ys + $wr}]
+    }
 
     # ---- VDD: inverter VDD rail -> ring n-tap ring (m1) -------------------
     set rail [off $i_vdd $inv2_x $iy]
@@ -114,6 +125,12 @@ proc ::cell::th_plain::draw {} {
     }
     ::draw::rect m1 [lindex $rail 2] [lindex $rail 1] [expr {[lindex $nw 0] + $r_m1w}] [lindex $rail 3]
     set vdd_pin [off $i_vdd $inv1_x $iy]
+    if {$gate_vdd} {
+        # an m1 drop from this VDD strap, between inv2 and the ring, and a via1 onto the G route
+        set xj [expr {([lindex $rail 2] + [lindex $nw 0]) / 2}]
+        via1 $xj $gy
+        ::draw::rect m1 [expr {$xj - 0.16}] $gy [expr {$xj + 0.16}] [lindex $rail 3]
+    }
 
     # ---- VSS ------------------------------------------------------------------
     # sw.B -> p-tap ring (top side), m1 strap inside the ring
@@ -152,6 +169,7 @@ proc ::cell::th_plain::draw {} {
     ::draw::pin VDD  m1 {*}$vdd_pin 1
     ::draw::pin VSS  m1 {*}$subtap 2
     ::draw::pin CLK  m1 {*}[off $i_a $inv1_x $iy] 3
+    if {$pin_swap} { lassign [list $vout_pin $vin_pin] vin_pin vout_pin }
     ::draw::pin VIN  m2 {*}$vin_pin 4
     ::draw::pin VOUT m2 {*}$vout_pin 5
 

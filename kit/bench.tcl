@@ -9,14 +9,35 @@ namespace eval bench {
     variable row_bench {sfdr tran idd tran bw ac}
     # Benches that only check another bench's figure by a second route.
     variable check_benches {ac step}
+    # Settings that are counts: whole numbers.
+    variable counts {fft_points settle_periods harmonics ac_ppd}
 }
 
+# Bench settings (benches/settings.tsv), read and checked once: every value a positive number, and
+# the counts whole numbers. A refusal names file, line and field, as the spec's do.
 proc bench::setting {name} {
+    variable settings
     variable form
-    foreach r [kit::read_tsv [kit::path benches settings.tsv]] {
-        if {[dict get $r name] eq $name} { return [dict get $r $form] }
+    if {![info exists settings]} {
+        set f [expr {[info exists ::bench::settings_file] ? $::bench::settings_file : [kit::path benches settings.tsv]}]
+        set settings {}
+        foreach r [kit::read_tsv_numbered $f] {
+            lassign $r n x
+            set k [dict get $x name]
+            if {[dict exists $settings $k]} { spec::refuse $f $n name "setting `$k` given twice" }
+            foreach fm {short long} {
+                set v [dict get $x $fm]
+                if {![string is double -strict $v] || $v <= 0} { spec::refuse $f $n $fm "$k `$v` is not a positive number" }
+                if {$k in $::bench::counts && ![string is integer -strict $v]} {
+                    spec::refuse $f $n $fm "$k `$v` is not a whole number[expr {$k eq {fft_points} ? { (non-integer FFT size)} : {}}]"
+                }
+            }
+            dict set settings $k $x
+        }
     }
-    kit::die "bench: no setting `$name` in benches/settings.tsv"
+    if {$form ni {short long}} { kit::die "bench: FORM `$form` is neither short nor long" }
+    if {![dict exists $settings $name]} { kit::die "bench: no setting `$name` in benches/settings.tsv" }
+    dict get $settings $name $form
 }
 
 # The benches a block needs for its rows (a check bench follows the bench it checks).
@@ -34,8 +55,7 @@ proc bench::for_rows {rows} {
 
 # Every run of a block: each view of spec/views.tsv at each corner, plus the ideal reference once.
 proc bench::plan {block} {
-    set b [spec::block $block]
-    if {[dict get $b status] ne "built"} { kit::die "bench: block $block is [dict get $b status], not built" }
+    set b [spec::built $block]
     set benches [bench::for_rows [dict get $b rows]]
     set runs {}
     foreach view [spec::view_names] {
@@ -148,6 +168,17 @@ proc bench::write {block view corner be} {
     return $dir
 }
 
+# Why a run failed, in one phrase: its folder and the first error line of its log.
+proc bench::failure {dir} {
+    set rel [string map [list [kit::bpath runs]/ ""] $dir]
+    set log [file join $dir ngspice.log]
+    if {![file readable $log]} { return "$rel: no log" }
+    foreach line [split [kit::slurp $log] \n] {
+        if {[regexp -nocase {error|fatal|could not|unknown|not found|no such} $line]} { return "$rel: [string trim $line]" }
+    }
+    return "$rel: ngspice exited non-zero (see [file join $rel ngspice.log])"
+}
+
 # Parse a finished run's log into result.tsv (row value unit) and, for tran, samples.tsv.
 proc bench::parse {dir} {
     set log [file join $dir ngspice.log]
@@ -176,8 +207,8 @@ proc bench::parse {dir} {
             }
             if {![dict exists $meas idd]} { kit::die "bench: idd missing from $log" }
             set a [fft::analyse $x [dict get $meta k] [bench::setting harmonics]]
-            # Beyond the solver's floor the figure is the solver's, not the block's: report the floor.
-            lappend res [list sfdr [expr {min([dict get $a sfdr], [bench::setting sfdr_floor])}] dB]
+            # Reported as measured; past the solver's floor (benches/settings.tsv) the report flags it.
+            lappend res [list sfdr [dict get $a sfdr] dB]
             # The source's current flows into its + node: a supply delivering current reads negative.
             lappend res [list idd [expr {0.0 - [dict get $meas idd]}] A]
             set fh [open [file join $dir samples.tsv] w]

@@ -46,6 +46,10 @@ proc fft::check_coherent {fin fs N} {
 
 # The coherent tone nearest frac*fs: the cycle count prime to N nearest frac*N, below N/2.
 proc fft::tone {fs N frac {H 5}} {
+    if {![string is integer -strict $N] || $N < 8} { kit::die "non-integer FFT size: N=$N samples is not a whole number of at least 8" }
+    if {$frac <= 0 || $frac >= 0.5} {
+        kit::die "tone above Nyquist: tone_frac=$frac puts fin at [format %g [expr {$frac * $fs}]] Hz, outside 0 < fin < fs/2 = [format %g [expr {$fs / 2.0}]] Hz"
+    }
     set target [expr {$frac * $N}]
     set best {}
     for {set k 1} {2 * $k < $N} {incr k} {

@@ -5,7 +5,7 @@
 namespace eval gate {}
 
 proc gate::unmet {{file {}}} {
-    if {$file eq ""} { set file [kit::path spec unmet.tsv] }
+    if {$file eq ""} { set file [file join $::kit::spec unmet.tsv] }
     kit::read_tsv $file
 }
 

@@ -16,6 +16,12 @@
 #   - the extracted .subckt line listing the schematic's pins in its order
 #   - in the JSON (tcllib's json): empty badnets, badelements and
 #     properties in every compared cell
+# A fail's reason names the kind of difference, read per compared cell from netgen's report (leaf
+# cells first; netgen's "Final result" line alone calls a short or a swapped label "Top level cell
+# failed pin matching" alike):
+#   topology of CELL: layout NETS against schematic NETS (...)   e.g. a short, an open, a missing device
+#   property errors in CELL: w circuit1: A circuit2: B (...)     a device size past the tolerance
+#   pins of CELL: layout VIN on schematic VOUT, ...              the circuits match, the pins do not
 # lvs::run prints one line "lvs CELL: pass|fail REASON" and returns the pair;
 # a tool failure (no netlist, no report) raises a Tcl error instead.
 
@@ -82,14 +88,110 @@ proc lvs::layout_pins {cell bdir} {
     return [regexp -all -inline {\S+} $pins]
 }
 
-# Read the reports of a finished run: {pass|fail REASON}
+# netgen's report cut into the sections of its compared cells, in its order (leaf cells first):
+# {CELL TEXT ...}. A section starts at "Subcircuit summary:" and runs to the next one: a cell that
+# does not match is flattened into its parent and has no "Device classes ... equivalent" line.
+# Black-box primitives (device models) have no summary and no section.
+proc lvs::sections {txt} {
+    set out {}
+    set starts [regexp -all -inline -indices -line {^Subcircuit summary:$} $txt]
+    foreach s $starts next [lrange $starts 1 end] {
+        set to [expr {$next eq "" ? "end" : [lindex $next 0] - 1}]
+        set sec [string range $txt [lindex $s 0] $to]
+        if {![regexp -line {^Circuit 1: (\S+)} $sec -> c]} { set c ? }
+        lappend out $c $sec
+    }
+    return $out
+}
+
+# netgen prints each side of a table in a 43-character column, then "|": {left right}.
+proc lvs::columns {line} {
+    set i [string first | $line]
+    if {$i < 0} { return [list [string trim $line] ""] }
+    list [string trim [string range $line 0 [expr {$i - 1}]]] [string trim [string range $line [expr {$i + 1}] end]]
+}
+
+# Topology of one section: "" when its netlists match, else the nets and instances that differ,
+# layout side (circuit 1) against schematic side (circuit 2).
+proc lvs::topology_diff {sec} {
+    if {![regexp {Netlists do not match} $sec]} { return "" }
+    # the nets of netgen's fragments; the instances only when no net is listed
+    set lay {}; set sch {}
+    foreach kind {Net Instance} {
+        if {[regexp {mismatches: Class fragments follow[^\n]*\n(.*?)\nNetlists do not match} $sec -> block]} {
+            foreach l [split $block \n] {
+                lassign [columns $l] a b
+                foreach {side v} [list lay $a sch $b] {
+                    if {[regexp "^$kind: (\\S+)" $v -> n]} { lappend $side $n }
+                }
+            }
+        }
+        if {[llength $lay] || [llength $sch]} break
+    }
+    set counts {}
+    foreach what {devices nets} {
+        foreach l [regexp -all -inline -line "^Number of $what:.*\\*\\*Mismatch\\*\\*.*\$" $sec] {
+            lassign [columns $l] a b
+            regexp {(\d+)} $a -> na; regexp {(\d+)} $b -> nb
+            lappend counts "$what $na against $nb"
+        }
+    }
+    set why "layout [expr {$lay eq {} ? {?} : [join $lay {, }]}] against schematic [expr {$sch eq {} ? {?} : [join $sch {, }]}]"
+    if {[llength $counts]} { append why " ([join $counts {, }])" }
+    return $why
+}
+
+# Property errors of one section: "" or the first of them, on one line.
+proc lvs::property_diff {sec} {
+    if {![regexp {with property errors\.?\n(.*?)(?:\n\n|\nSubcircuit pins:)} $sec -> block]} { return "" }
+    set first ""
+    regexp -line {^\s*(\S.*circuit1:.*circuit2:.*)$} $block -> first
+    regsub -all {\s+} [string trim $first] " " first
+    return [expr {$first eq "" ? "property errors" : $first}]
+}
+
+# Pins of one section: "" when netgen paired every pin with the pin of the same name, else the pairs.
+proc lvs::pin_diff {sec} {
+    if {![regexp {Subcircuit pins:\n[^\n]*\n[^\n]*\n(.*?)\n-{20,}} $sec -> table]} { return "" }
+    set bad {}
+    foreach l [split $table \n] {
+        lassign [columns $l] a b
+        regsub {\s*\*\*Mismatch\*\*} $a "" a
+        regsub {\s*\*\*Mismatch\*\*} $b "" b
+        if {$a eq $b} continue
+        regsub {^\(no pin, node is (\S+)\)$} $a {no pin (net \1)} a
+        regsub {^\(no pin, node is (\S+)\)$} $b {no pin (net \1)} b
+        lappend bad "layout $a on schematic $b"
+    }
+    return [join $bad ", "]
+}
+
+# Read the reports of a finished run: {pass|fail REASON}. The reason names what kind of difference
+# netgen found first, in this order over the compared cells (leaf cells first):
+#   "topology of CELL: layout NETS against schematic NETS (...)"   nets or devices that differ
+#   "property errors in CELL: w circuit1: 2.45 circuit2: 2.5 (...)"  a device size past the tolerance
+#   "pins of CELL: layout VIN on schematic VOUT, ..."               pins that netgen paired otherwise
+# then the checks on the top cell's result, pin list, pin order and netgen's JSON.
 proc lvs::verdict {cell bdir} {
     set bdir [file normalize $bdir]
     set out [file join $bdir lvs $cell.out]
     set f [open $out]; set txt [read $f]; close $f
     set want [schematic_pins $cell]
+    set secs [sections $txt]
 
-    # 1. topology: the last "Final result" must say a unique match
+    # 1. topology, 2. properties, 3. pins: each cell compared
+    foreach kind {topology property pin} {
+        foreach {c sec} $secs {
+            set d [${kind}_diff $sec]
+            if {$d eq ""} continue
+            switch -- $kind {
+                topology { return [list fail "topology of $c: $d"] }
+                property { return [list fail "property errors in $c: $d"] }
+                pin      { return [list fail "pins of $c: $d"] }
+            }
+        }
+    }
+    # netgen's own summary must agree: a unique match on the last line, no property error anywhere
     set finals [regexp -all -inline {Final result:\s*([^\n]*(?:\n[^\n]*)?)} $txt]
     if {[llength $finals] == 0} {
         return [list fail "netgen report has no final result"]
@@ -99,34 +201,31 @@ proc lvs::verdict {cell bdir} {
         regsub -all {\s+} $final " " final
         return [list fail "netgen: $final"]
     }
-    # 2. properties (device sizes, parallel multiplicity)
     if {[regexp -nocase {property errors|property error} $txt]} {
         set cells {}
         if {[regexp {The following cells had property errors:\n((?:[ \t]+\S+\n?)+)} $txt -> c]} {
             set cells [regexp -all -inline {\S+} $c]
         }
-        set first ""
-        regexp {\n([^\n]*circuit1:[^\n]*circuit2:[^\n]*)} $txt -> first
-        return [list fail "property errors in [expr {$cells eq {} ? {?} : [join $cells ,]}]: [string trim $first]"]
+        return [list fail "property errors in [expr {$cells eq {} ? {?} : [join $cells ,]}]: netgen's summary"]
     }
-    # 3. pins of the top cell: its last "Subcircuit pins" table
+    # the top cell's pins: its last "Subcircuit pins" table
     set idx [string last "Circuit 1: $cell " $txt]
     set tail [string range $txt $idx end]
     if {$idx < 0 || ![regexp {Cell pin lists are equivalent\.} $tail]} {
-        return [list fail "pins of $cell not equivalent"]
+        return [list fail "pins of $cell: pin lists not equivalent"]
     }
     if {[regexp {no matching pin} $tail]} {
-        return [list fail "unmatched pin in $cell"]
+        return [list fail "pins of $cell: a pin without a match"]
     }
     foreach p $want {
         if {![regexp -line "^$p\\s+\\|$p\\s*\$" $tail]} {
-            return [list fail "pin $p of $cell not matched"]
+            return [list fail "pins of $cell: $p not matched"]
         }
     }
     # 4. the extracted subcircuit's pin order
     set lp [layout_pins $cell $bdir]
     if {$lp ne $want} {
-        return [list fail "extracted pins '$lp', schematic '$want'"]
+        return [list fail "pins of $cell: extracted order '$lp', schematic '$want'"]
     }
     # 5. JSON cross-check
     set json [file join $bdir lvs $cell.json]
@@ -159,6 +258,6 @@ proc lvs::run {cell bdir {sch {}}} {
     extract $cell $bdir
     netgen  $cell $bdir $sch
     set v [verdict $cell $bdir]
-    puts "lvs $cell: [lindex $v 0] [lindex $v 1]"
+    kit::say "lvs $cell: [lindex $v 0] [lindex $v 1]"
     return $v
 }

@@ -1,67 +1,194 @@
 # pex.tcl -- parasitic extraction of a block: the netlist its `pex` benches run (plain tclsh).
 #
-#   pex::run CELL BDIR   -> BDIR/pex/CELL.spice
+#   pex::run CELL BDIR   -> BDIR/pex/CELL.spice, and BDIR/pex/CELL.mim.tsv (what was taken out)
 #
 # Magic extracts the layout flat with every coupling capacitance (kit/magic/extract.tcl, SCB_MODE=pex)
-# into CELL.raw.spice. Magic also couples the m4 over each MiM unit's top plate to the m3 bottom plate
-# under it, through the top plate that in silicon stands between them: the cap_mim_m3_1 device already
-# is the capacitance there (TOOL-FACTS: about 4% of a unit; measured on th_plain, 94 fF between VOUT and
-# VSS beside 1.84 pF). So every parasitic capacitor between the two nets of a MiM device is taken out,
-# and the amount is written at the top of the netlist. What goes with it is the true coupling of the
-# routing between those two nets beyond the plates (the VOUT trunk over the grounded bottom-plate
-# sheet: about 70 um2 of m4 over m3 at 0.084 fF/um2, some 6 fF, 0.3% of the sampling capacitor).
+# into CELL.raw.spice. Magic also couples the m4 plate over each MiM unit to the m3 bottom plate under
+# it (the tech file's m4-over-m3 area and fringe terms), as if nothing stood between them. In silicon
+# the MiM top plate, on the m4 plate's net, lies between the two, and the sky130_fd_pr__cap_mim_m3_1
+# device that the same extraction writes already is the capacitance from that net to the bottom plate:
+# Magic counts the unit's plate capacitance a second time.
+#
+# The second count, per unit: each MiM leaf cell of the build (mimcap and no subcells; here mim_unit)
+# is extracted alone with the very same pex options, and its capacitance between its two plate nets
+# is the figure for every unit of its w and l. For the 15x15 um mim_unit: 18.98 fF, of which the
+# 14x14 um m4 plate's area makes 16.5 fF (84.03 aF/um2) and the rest is fringe onto the unit's own
+# bottom plate, which reaches 0.92 um past the m4 edge. That is all Magic couples between a unit's m4
+# plate and its own bottom plate: the unit's own geometry, which the device stands for.
+# Neighbours change it (measured on th_plain's cs_array with one unit's strap left out by the
+# cs_array.open knob, so its plate floats): inside the array a unit's plate reads 20.31 fF to the
+# sheet, 1.33 fF (7%) more than alone, and over an unbounded sheet with no neighbours 20.23 fF. The
+# extra is fringe from the m4 plate's edges onto the m3 sheet in the 1.84 um channel, beyond the
+# unit's own plate, where no top plate screens it: coupling onto routing metal, kept.
+#
+# For each pair of nets joined by MiM devices, (devices of each size) x (that size's figure) is
+# taken out of the capacitance Magic extracted between the pair; the rest is kept, the coupling of
+# the routing between those nets. On th_plain, between VOUT and VSS: 94.0 fF extracted, 4 x 18.98
+# removed, 18.1 fF kept = the array's m4 trunk and bus over and beside the grounded sheet (10.1 fF,
+# read with all four plates floating) + the channel fringe above (4 x 1.33 fF) + VOUT's routes outside
+# the array (2.6 fF, the block less the array alone). A unit size with no figure, or a removal larger
+# than what Magic extracted between the pair, stops the run naming it. The amounts go at the top of
+# the netlist and into CELL.mim.tsv, which tests/pex.test reads.
 
-namespace eval pex {}
+namespace eval pex {
+    variable tsv_header {net_a net_b w l units unit_fF removed_fF extracted_fF kept_fF unit_cell}
+}
 
 proc pex::run {cell bdir} {
     set bdir [file normalize $bdir]
-    set res [file join $bdir pex $cell.extract.result]
-    set log [file join $bdir pex $cell.extract.log]
-    if {[layout::step extract.tcl $log [dict create BUILD $bdir CELL $cell MODE pex] $res] ne "END $cell"} {
-        error "pex $cell: extraction failed; see $log"
+    set raw [kit::slurp [pex::extract $cell $bdir]]
+    set figures [pex::unit_figures $bdir]
+    lassign [pex::subtract_mim $raw $figures] text rows
+    set head [list "* $cell, extracted by Magic with parasitic capacitance (kit/pex.tcl)."]
+    lappend head "* MiM double count taken out: per unit, Magic's plate-to-plate capacitance of the unit cell\
+        extracted alone with the same options."
+    set removed 0.0
+    set prev {}
+    foreach r $rows {
+        dict with r {
+            set removed [expr {$removed + $removed_fF}]
+            lappend head [format "* %s-%s: %d units w=%s l=%s x %.4g fF (%s) = %.4g fF removed" \
+                $net_a $net_b $units $w $l $unit_fF $unit_cell $removed_fF]
+            if {[list $net_a $net_b] ne $prev} {
+                lappend head [format "* %s-%s: %.4g fF extracted, %.4g fF kept (routing coupling)" \
+                    $net_a $net_b $extracted_fF $kept_fF]
+            }
+            set prev [list $net_a $net_b]
+        }
     }
-    set raw [kit::slurp [file join $bdir pex $cell.raw.spice]]
-    lassign [pex::drop_mim_double $raw] text dropped n
     set out [file join $bdir pex $cell.spice]
-    kit::spit $out "* $cell, extracted by Magic with parasitic capacitance (kit/pex.tcl).\n* Removed between\
-        MiM plate nets: $n parasitic capacitors, [format %.4g [expr {$dropped * 1e12}]] pF in all, Magic's second\
-        count of the MiM plates.\n$text"
+    kit::spit $out "[join $head \n]\n$text"
+    kit::write_tsv [file join $bdir pex $cell.mim.tsv] $::pex::tsv_header $rows
     set pins [pex::pins $text $cell]
     if {$pins ne [dict get [spec::block $cell] pins]} {
-        error "pex $cell: extracted pins '$pins', spec/blocks.tsv says '[dict get [spec::block $cell] pins]'"
+        kit::die "pex $cell: extracted pins '$pins', spec/blocks.tsv says '[dict get [spec::block $cell] pins]'"
     }
-    puts [format "pex %s: %d devices, %d parasitic capacitors, %.4g pF of MiM double count removed" \
-        $cell [regexp -all -line {^X} $text] [regexp -all -line {^C} $text] [expr {$dropped * 1e12}]]
+    puts [format "pex %s: %d devices, %d parasitic capacitors, %.4g fF of MiM double count removed, %s" \
+        $cell [regexp -all -line {^X} $text] [regexp -all -line {^C} $text] $removed \
+        [join [lmap r $rows { format "%s-%s kept %.4g fF" [dict get $r net_a] [dict get $r net_b] [dict get $r kept_fF] }] {, }]]
     return $out
 }
 
-# Value of a SPICE number with a scale suffix (0.74311p, 14.8f, 2e-15).
-proc pex::value {s} {
-    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumk])?$} $s -> m u]} { error "pex: cannot read the value `$s`" }
-    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} [string tolower $u]]
-    expr {$m * $scale}
+# Magic's pex extraction of one built cell alone; returns the raw netlist's path.
+proc pex::extract {cell bdir} {
+    set res [file join $bdir pex $cell.extract.result]
+    set log [file join $bdir pex $cell.extract.log]
+    if {[catch {layout::step extract.tcl $log [dict create BUILD $bdir CELL $cell MODE pex] $res} r] || $r ne "END $cell"} {
+        kit::die "pex $cell: extraction failed; see $log"
+    }
+    return [file join $bdir pex $cell.raw.spice]
 }
 
-# Remove parasitic capacitors between the two nets of any MiM device; return {text farads count}.
-proc pex::drop_mim_double {text} {
-    set pairs {}
-    foreach line [split $text \n] {
-        if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\M} $line -> a b] && $a ne $b} {
-            dict set pairs [lsort [list $a $b]] 1
+# Per-unit figures from the build's MiM leaf cells: dict {w l} -> {farads cell}.
+proc pex::unit_figures {bdir} {
+    set figures {}
+    foreach c [layout::cells $bdir] {
+        set mag [kit::slurp [file join $bdir mag $c.mag]]
+        if {![regexp -line {^<< mimcap >>$} $mag] || [regexp -line {^use } $mag]} continue
+        lassign [pex::lone_unit [kit::slurp [pex::extract $c $bdir]] $c] w l f
+        set k [list $w $l]
+        if {[dict exists $figures $k] && abs([lindex [dict get $figures $k] 0] - $f) > 1e-18} {
+            # The flat netlist cannot tell two drawings of the same size apart.
+            kit::die "pex: MiM cells [lindex [dict get $figures $k] 1] and $c are both w=$w l=$l but read\
+                [pex::ff [lindex [dict get $figures $k] 0]] and [pex::ff $f] fF between their plates"
         }
+        dict set figures $k [list $f $c]
     }
-    set out {}
-    set dropped 0.0
-    set n 0
+    return $figures
+}
+
+# A MiM unit cell's lone extraction: exactly one MiM device between two nets; {w l farads}.
+proc pex::lone_unit {text cell} {
+    set devs [pex::mim_devices $text]
+    if {[llength $devs] != 1} { kit::die "pex: MiM cell $cell extracts [llength $devs] MiM devices, not one" }
+    lassign [lindex $devs 0] a b w l
+    if {$a eq $b} { kit::die "pex: MiM cell $cell has both plates on $a" }
+    set caps [pex::caps $text]
+    set k [lsort [list $a $b]]
+    list $w $l [expr {[dict exists $caps $k] ? [dict get $caps $k] : 0.0}]
+}
+
+# MiM devices of a netlist: {top bottom w l} each (w, l as numbers, %g).
+proc pex::mim_devices {text} {
+    set devs {}
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\M(.*)$} $line -> a b params]} continue
+        if {![regexp {\mw=(\S+)} $params -> w] || ![regexp {\ml=(\S+)} $params -> l]} {
+            kit::die "pex: MiM device without w and l: $line"
+        }
+        lappend devs [list $a $b [format %g [pex::value $w]] [format %g [pex::value $l]]]
+    }
+    return $devs
+}
+
+# Parasitic capacitance of a netlist per net pair: dict {a b} (sorted) -> farads.
+proc pex::caps {text} {
+    set caps {}
     foreach line [split $text \n] {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v] && [dict exists $pairs [lsort [list $a $b]]]} {
-            set dropped [expr {$dropped + [pex::value $v]}]
-            incr n
-            continue
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b v]} continue
+        set k [lsort [list $a $b]]
+        dict set caps $k [expr {([dict exists $caps $k] ? [dict get $caps $k] : 0.0) + [pex::value $v]}]
+    }
+    return $caps
+}
+
+# Take each pair's MiM double count out of the capacitance between the pair; the first capacitor
+# line of the pair keeps the rest, its others go. Returns {text rows} (rows as in CELL.mim.tsv).
+proc pex::subtract_mim {text figures} {
+    set count {}
+    foreach d [pex::mim_devices $text] {
+        lassign $d a b w l
+        if {$a eq $b} continue                     ;# a dummy: Magic writes no coupling within a net
+        if {![dict exists $figures [list $w $l]]} {
+            kit::die "pex: no per-unit figure for cap_mim_m3_1 w=$w l=$l (between $a and $b): no MiM cell of that\
+                size in the build ([join [lmap k [dict keys $figures] { format w=%s\ l=%s {*}$k }] {, }])"
+        }
+        dict incr count [list {*}[lsort [list $a $b]] $w $l]
+    }
+    set caps [pex::caps $text]
+    set take {}
+    set rows {}
+    foreach key [lsort [dict keys $count]] {
+        lassign $key a b w l
+        set n [dict get $count $key]
+        lassign [dict get $figures [list $w $l]] f ucell
+        set ext [expr {[dict exists $caps [list $a $b]] ? [dict get $caps [list $a $b]] : 0.0}]
+        dict set take [list $a $b] [expr {([dict exists $take [list $a $b]] ? [dict get $take [list $a $b]] : 0.0) + $n * $f}]
+        lappend rows [dict create net_a $a net_b $b w $w l $l units $n unit_fF [pex::ff $f] \
+            removed_fF [pex::ff [expr {$n * $f}]] extracted_fF [pex::ff $ext] kept_fF {} unit_cell $ucell]
+    }
+    set kept {}
+    dict for {pair t} $take {
+        set ext [expr {[dict exists $caps $pair] ? [dict get $caps $pair] : 0.0}]
+        if {$t > $ext} {
+            kit::die "pex: between [join $pair { and }] Magic extracted [pex::ff $ext] fF, less than the\
+                [pex::ff $t] fF of MiM double count to take out: the per-unit figure does not fit this layout"
+        }
+        dict set kept $pair [expr {$ext - $t}]
+    }
+    set rows [lmap r $rows { dict set r kept_fF [pex::ff [dict get $kept [list [dict get $r net_a] [dict get $r net_b]]]] }]
+    set out {}
+    set done {}
+    foreach line [split $text \n] {
+        if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b v] && [dict exists $kept [lsort [list $a $b]]]} {
+            set pair [lsort [list $a $b]]
+            if {$pair in $done} continue
+            lappend done $pair
+            set line [format "%s %s %s %sf" $name $a $b [pex::ff [dict get $kept $pair]]]
         }
         lappend out $line
     }
-    return [list [join $out \n] $dropped $n]
+    list [join $out \n] $rows
+}
+
+# Farads as fF, 6 significant digits (the netlist's own precision).
+proc pex::ff {farads} { format %.6g [expr {$farads * 1e15}] }
+
+# Value of a SPICE number with a scale suffix (0.74311p, 14.8f, 2e-15).
+proc pex::value {s} {
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumk])?$} $s -> m u]} { kit::die "pex: cannot read the value `$s`" }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} [string tolower $u]]
+    expr {$m * $scale}
 }
 
 proc pex::pins {text cell} {

@@ -9,7 +9,8 @@ proc pool::workers {} {
     return $n
 }
 
-# Run `ngspice -b deck.cir` in each folder of dirs, at most `workers` at a time; return when all ended.
+# Run `ngspice -b deck.cir` in each folder of dirs, at most `workers` at a time; return when all ended,
+# with the folders whose run failed (the caller names them; the good runs stay).
 proc pool::run {dirs {workers 0}} {
     if {$workers <= 0} { set workers [pool::workers] }
     variable queue $dirs
@@ -17,10 +18,10 @@ proc pool::run {dirs {workers 0}} {
     variable done 0
     variable failed {}
     variable total [llength $dirs]
-    if {$total == 0} return
+    if {$total == 0} { return {} }
     while {$busy < $workers && [llength $queue]} { pool::start }
     while {$done < $total} { vwait ::pool::done }
-    if {[llength $failed]} { kit::die "pool: ngspice failed in [join $failed {, }]" }
+    return $failed
 }
 
 proc pool::start {} {

@@ -1,24 +1,56 @@
-# report.tcl: gathers every run's figures into build/report/results.tsv and a short markdown report,
-# each row beside the ideal reference and the gap between them.
+# report.tcl: gathers the figures of the current plan into build/report/results.tsv, and writes
+# build/report/report.md: the conditions used, the sign-off status, and each row beside the ideal
+# reference (ideal switch, ideal capacitor) with the gap between them.
 
 namespace eval report {
     variable header {block view corner row value unit limit verdict}
 }
 
-# Every figure of the built blocks: from the run folders, and the layout figures (area).
+# The figures the plan of a built block must give, as {view corner row}: each row that a bench
+# measures, on every view at every corner and on the ideal reference; the layout's rows once.
+proc report::expected {block} {
+    set out {}
+    foreach row [dict get [spec::block $block] rows] {
+        if {[dict get [spec::row $row] bench] eq "layout"} { lappend out [list lay - $row]; continue }
+        if {![dict exists $::bench::row_bench $row]} continue
+        foreach view [spec::view_names] {
+            foreach corner [spec::corner_names] { lappend out [list $view $corner $row] }
+        }
+        lappend out [list ideal nom $row]
+    }
+    return $out
+}
+
+# Every figure of the built blocks' current plans: from their run folders and from the layout.
+# Runs outside the plan (a corner since removed, a view dropped) are not read.
 proc report::collect {} {
     set out {}
     foreach block [spec::block_names built] {
-        foreach f [lsort [glob -nocomplain [kit::bpath runs $block * * * result.tsv]]] {
-            set parts [file split $f]
-            lassign [lrange $parts end-3 end-1] view corner
-            foreach r [kit::read_tsv $f] {
-                set row [dict get $r row]
-                lappend out [report::line $block $view $corner $row [dict get $r value] [dict get $r unit]]
+        foreach r [bench::plan $block] {
+            lassign $r b view corner be
+            set f [file join [bench::dir {*}$r] result.tsv]
+            if {![file readable $f]} continue
+            foreach x [kit::read_tsv $f] {
+                lappend out [report::line $block $view $corner [dict get $x row] [dict get $x value] [dict get $x unit]]
             }
         }
-        if {"area" in [dict get [spec::block $block] rows] && ![catch {layout::area $block $::kit::build} a]} {
-            lappend out [report::line $block lay - area $a um2]
+        foreach row [dict get [spec::block $block] rows] {
+            if {$row eq "area" && ![catch {layout::area $block $::kit::build} a]} {
+                lappend out [report::line $block lay - area $a um2]
+            }
+        }
+    }
+    return $out
+}
+
+# The planned figures that results do not hold: {block view corner row} each.
+proc report::missing {results} {
+    set have {}
+    foreach x $results { dict set have [list [dict get $x block] [dict get $x view] [dict get $x corner] [dict get $x row]] 1 }
+    set out {}
+    foreach block [spec::block_names built] {
+        foreach e [report::expected $block] {
+            if {![dict exists $have [list $block {*}$e]]} { lappend out [list $block {*}$e] }
         }
     }
     return $out
@@ -29,10 +61,20 @@ proc report::line {block view corner row value unit} {
         limit [dict get [spec::row $row] limit] verdict [spec::verdict $row $value]
 }
 
-proc report::write {} {
+# results.tsv: the current plan's figures. A missing one is named here and is an error in gate.
+proc report::results {} {
     set lines [report::collect]
-    if {![llength $lines]} { kit::die "report: no results under [kit::bpath runs] (run make sim)" }
+    if {![llength $lines]} { kit::die "results: no results of the current plan under [kit::bpath runs] (run make sim)" }
     kit::write_tsv [kit::bpath report results.tsv] $::report::header $lines
+    set miss [report::missing $lines]
+    puts "results: [llength $lines] figures in [kit::bpath report results.tsv][expr {[llength $miss] ? ", [llength $miss] missing: [join [lmap m $miss { join $m { } }] {, }]" : ""}]"
+    return $lines
+}
+
+proc report::write {} {
+    set f [kit::bpath report results.tsv]
+    if {![file readable $f]} { kit::die "report: no [kit::bpath report results.tsv] (run make results)" }
+    set lines [kit::read_tsv $f]
     kit::spit [kit::bpath report report.md] [report::markdown $lines]
     return $lines
 }
@@ -45,32 +87,127 @@ proc report::find {lines block view corner row} {
     return {}
 }
 
+# A figure with its unit: "14.1 dB", "45.9 MHz", "21.3 nA". SFDR past the solver's floor is printed
+# as measured and flagged with a dagger (see the note under the table).
 proc report::fmt {v unit {row {}}} {
     if {![string is double -strict $v]} { return $v }
-    # SFDR reads as the solver's floor when it is past it (benches/settings.tsv).
-    if {$row eq "sfdr" && $v >= [bench::setting sfdr_floor]} { return ">=[format %.0f $v]" }
-    if {$unit eq "dB"} { return [format %.1f $v] }
+    if {$unit eq "dB"} {
+        set s "[format %.1f $v] dB"
+        if {$row eq "sfdr" && $v >= [bench::setting sfdr_floor]} { append s " †" }
+        return $s
+    }
+    if {$unit eq "um2"} { return "[format %.0f $v] um2" }
     return "[kit::eng $v]$unit"
 }
 
+# Gap of a figure to the ideal reference: a difference in dB for dB rows, a ratio otherwise.
+proc report::gap {v iv unit} {
+    if {![string is double -strict $v] || ![string is double -strict $iv]} { return "-" }
+    if {$unit eq "dB"} { return "[format %+.1f [expr {$v - $iv}]] dB" }
+    if {$iv == 0} { return "ideal 0" }
+    return "x[format %.3g [expr {double($v) / $iv}]]"
+}
+
+proc report::tool_versions {} {
+    set out {}
+    foreach {name cmd re} {
+        ngspice {ngspice -v} {ngspice-(\S+)}
+        Magic {magic --version} {^(\S+)}
+        netgen {netgen -batch quit} {Netgen (\S+)}
+        KLayout {klayout -v} {KLayout (\S+)}
+    } {
+        set v ?
+        if {![catch {exec {*}$cmd </dev/null 2>@1} txt] || [info exists txt]} {
+            if {[regexp -line $re [string trim $txt] -> x]} { set v $x }
+        }
+        lappend out "$name $v"
+    }
+    return [join $out ", "]
+}
+
+proc report::commit {} {
+    if {[catch {exec git -C $::kit::root rev-parse --short HEAD} c]} { return "not a git checkout" }
+    if {![catch {exec git -C $::kit::root status --porcelain --untracked-files=no} st] && $st ne ""} { append c " (with uncommitted changes)" }
+    return $c
+}
+
+proc report::conditions {} {
+    set fs [spec::cond fs]
+    set tm [bench::timing]
+    set N [dict get $tm N]
+    lassign [fft::tone $fs $N [spec::cond tone_frac] [bench::setting harmonics]] k fin
+    set md "## Conditions\n\n"
+    append md "- Clock: fs = [kit::eng $fs]Hz, tracking while CLK is [spec::cond track_when], edges [kit::eng [bench::setting clk_edge]]s.\n"
+    append md "- Tone: fin = [kit::eng $fin 6]Hz = $k/$N fs, [spec::cond tone_vpp] Vpp about Vcm = [spec::cond vcm] V;\
+        N = $N held samples after [bench::setting settle_periods] settling periods, each read at mid-hold.\n"
+    append md "- Corners: [join [lmap c $::spec::corners { format {%s (library section %s, %s C, VDD %s V)} [dict get $c corner] [dict get $c lib] [dict get $c temp_c] [dict get $c vdd_v] }] {; }];\
+        the ideal reference at `nom` (27 C, VDD [spec::cond vdd] V).\n"
+    append md "- Views: [join [spec::view_names] {, }] ([join [lmap v $::spec::views { dict get $v netlist }] {, }]).\n"
+    append md "- Form: $::bench::form (benches/settings.tsv): reltol [bench::setting reltol], max step [kit::eng [bench::setting maxstep]]s.\n"
+    append md "- Tools: [report::tool_versions]; process kit [pdk::name] under [pdk::root].\n"
+    append md "- Commit: [report::commit].\n"
+    return $md
+}
+
+# Sign-off status of each layout step, from the files the steps wrote in the build folder.
+proc report::signoff {} {
+    set md "## Sign-off\n\n"
+    set f [kit::bpath drc summary.tsv]
+    if {[file readable $f]} {
+        set rows [kit::read_tsv $f]
+        set dirty [lmap r $rows { expr {[dict get $r magic] || [dict get $r klayout] ? [dict get $r cell] : [continue]} }]
+        append md "- DRC (Magic drc(full) / KLayout sky130A_mr, FEOL+BEOL+off-grid): "
+        append md [join [lmap r $rows { format "%s %s/%s" [dict get $r cell] [dict get $r magic] [dict get $r klayout] }] ", "]
+        append md [expr {[llength $dirty] ? " -- NOT CLEAN: $dirty\n" : " -- clean\n"}]
+    } else { append md "- DRC: not run\n" }
+    foreach block [spec::block_names built] {
+        set f [kit::bpath rule $block.txt]
+        if {[file readable $f]} {
+            set t [kit::slurp $f]
+            set nf [regexp -all -line {^FAIL} $t]
+            append md "- Layout rule $block: [regexp -all -line {^PASS} $t] checks pass, $nf fail[expr {$nf ? {: } : {}}][join [regexp -all -inline -line {^FAIL.*$} $t] {; }]\n"
+        } else { append md "- Layout rule $block: not run\n" }
+    }
+    set f [kit::bpath lvs summary.tsv]
+    if {[file readable $f]} {
+        append md "- LVS (Magic extraction, netgen): [join [lmap r [kit::read_tsv $f] { format {%s %s} [dict get $r cell] [dict get $r verdict] }] {, }]\n"
+    } else { append md "- LVS: not run\n" }
+    set f [kit::bpath report recheck.txt]
+    if {[file readable $f]} {
+        set last [lindex [split [string trim [kit::slurp $f]] \n] end]
+        append md "- Independent recheck (checker/recheck.py, numpy): $last\n"
+    } else { append md "- Independent recheck: not run\n" }
+    return $md
+}
+
 proc report::markdown {lines} {
-    set md "# Results\n\nEach figure beside the same bench on an ideal switch and an ideal capacitor (`ideal`),\n"
-    append md "and the gap (block minus ideal). A `reference` block gates nothing; a `central` block is gated\n"
-    append md "on every binding row. Limits from spec/rows.tsv, the brief's figure beside the one in force.\n"
+    set md "# Results\n\nEach figure beside the same bench on an ideal switch and an ideal capacitor (`ideal`), and the gap:\n"
+    append md "the difference in dB for dB rows, the ratio to the ideal otherwise. A `reference` block gates nothing;\n"
+    append md "a `central` block is gated on every binding row. Limits from spec/rows.tsv, the brief's figure beside.\n\n"
+    append md [report::conditions]\n[report::signoff]
     foreach block [spec::block_names built] {
         set b [spec::block $block]
         append md "\n## $block ([dict get $b role])\n\n"
-        append md "| row | corner | ideal | sch | gap | pex | gap | limit (brief) | verdict sch / pex |\n"
-        append md "|---|---|---|---|---|---|---|---|---|\n"
+        set head [list row corner ideal]
+        foreach view [spec::view_names] { lappend head $view "gap $view" }
+        lappend head "limit (brief)" "verdict [join [spec::view_names] { / }]"
+        append md "| [join $head { | }] |\n|[string repeat ---| [llength $head]]\n"
         foreach row [dict get $b rows] {
             set r [spec::row $row]
             set unit [dict get $r unit]
-            set lim "[dict get $r sense] [report::fmt [dict get $r limit] $unit] ([report::fmt [dict get $r brief] $unit])"
-            if {$row eq "area"} {
-                set l [report::find $lines $block lay - area]
-                if {[llength $l]} {
-                    append md "| area | layout | - | [format %.0f [dict get $l value]] um2 | | | | stretch | - |\n"
-                }
+            set lim "[dict get $r sense] [report::fmt [dict get $r limit] $unit] (brief [report::fmt [dict get $r brief] $unit])"
+            if {[dict get $r kind] eq "stretch"} { append lim ", stretch" }
+            if {[dict get $r bench] eq "layout"} {
+                set l [report::find $lines $block lay - $row]
+                set v [expr {[llength $l] ? [report::fmt [dict get $l value] $unit] : "-"}]
+                set cells [list $row layout -]
+                foreach view [spec::view_names] { lappend cells [expr {$view eq [lindex [spec::view_names] 0] ? $v : ""}] "" }
+                lappend cells $lim [expr {[llength $l] ? [dict get $l verdict] : "-"}]
+                append md "| [join $cells { | }] |\n"
+                continue
+            }
+            if {![dict exists $::bench::row_bench $row]} {
+                append md "| $row | - | no bench yet | [join [lrepeat [expr {2 * [llength [spec::view_names]]}] -] { | }] | $lim | - |\n"
                 continue
             }
             set id [report::find $lines $block ideal nom $row]
@@ -80,16 +217,21 @@ proc report::markdown {lines} {
                 set verdicts {}
                 foreach view [spec::view_names] {
                     set l [report::find $lines $block $view $corner $row]
-                    if {![llength $l]} { lappend cells - -; lappend verdicts -; continue }
+                    if {![llength $l]} { lappend cells missing -; lappend verdicts missing; continue }
                     set v [dict get $l value]
-                    lappend cells [report::fmt $v $unit $row]
-                    lappend cells [expr {[string is double -strict $iv] ? [report::fmt [expr {$v - $iv}] $unit] : "-"}]
+                    lappend cells [report::fmt $v $unit $row] [report::gap $v $iv $unit]
                     lappend verdicts [dict get $l verdict]
                 }
                 lappend cells $lim [join $verdicts " / "]
                 append md "| [join $cells { | }] |\n"
             }
         }
+    }
+    append md "\n† SFDR past the solver's floor ([bench::setting sfdr_floor] dB, benches/settings.tsv): printed as measured, but the\n"
+    append md "largest spur there is the solver's own error, so the figure says only that SFDR is at least the floor.\n"
+    set miss [report::missing $lines]
+    if {[llength $miss]} {
+        append md "\n## Missing figures\n\n[llength $miss] planned figures have no result (an error in gate): [join [lmap m $miss { join $m { } }] {, }].\n"
     }
     set unmet [gate::unmet]
     append md "\n## Binding figures not yet met (spec/unmet.tsv)\n\n[llength $unmet] rows"

@@ -1,5 +1,6 @@
 # rule.tcl -- the kit's layout rule, run in Magic (kit/magic/rule.tcl): every sampling switch sw_* of
-# a block sits inside a deep n-well and its guard ring.
+# a block sits inside a deep n-well and its guard ring (each wall's nwell, n-tap, contacts, li, mcon
+# and m1 along the switch's full span), and the ring's n-tap and the deep n-well are on VDD.
 #
 #   rule::check CELL BDIR   -> {pass|fail REASONS}, one line printed
 
@@ -16,8 +17,8 @@ proc rule::check {cell bdir} {
     if {[llength $fails] || $n == 0} {
         set v [list fail [join [lmap f $fails { string range $f 5 end }] "; "]]
     } else {
-        set v [list pass "$n checks: each switch inside its deep n-well and guard ring"]
+        set v [list pass "$n checks: each switch inside its deep n-well and guard ring, both on VDD"]
     }
-    puts "rule $cell: [join $v { }]"
+    kit::say "rule $cell: [join $v { }]"
     return $v
 }

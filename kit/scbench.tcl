@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
 # scbench: the kit's one command. Usage: tclsh kit/scbench.tcl COMMAND ?ARGS?
+#   check BLOCK            stop with one line unless BLOCK is known and built (make runs it first)
 #   sim BLOCK ?VIEW ...?   write and run the benches of BLOCK (all views of spec/views.tsv and the ideal)
-#   report                 gather all figures into build/report/results.tsv and report.md
+#   results                gather the current plan's figures into build/report/results.tsv
+#   report                 build/report/report.md: conditions, sign-off status, each row beside the ideal
 #   gate                   hold the figures against spec/ and spec/unmet.tsv; print the unmet list
 #   unmet                  print the unmet list
 #   pdk                    check the process kit (nokit when unknown or missing)
 #   gds                    build every cell from cells/*.tcl into build/mag and build/gds
-#   drc                    Magic drc(full) and the KLayout deck on every cell; any error fails
+#   drc ?CELL ...?         Magic drc(full) and the KLayout deck on the cells (default all), side by side; any error fails
 #   rule BLOCK             the layout rule: each switch inside its deep n-well and guard ring
 #   lvs BLOCK              Magic extraction against the schematic in netgen, the block and its cells
 #   pex BLOCK              extraction with parasitic capacitance into build/pex/BLOCK.spice
@@ -16,7 +18,13 @@ foreach f {util pdk spec fft bench pool gate report layout drc rule lvs pex} { s
 if {[info exists ::env(FORM)] && $::env(FORM) ne ""} { set bench::form $::env(FORM) }
 
 proc cmd_sim {block args} {
+    spec::built $block
+    pdk::check
+    spec::check_corners
     set views $args
+    foreach v $views {
+        if {$v ni [concat [spec::view_names] ideal]} { kit::die "sim: unknown view `$v` (spec/views.tsv has [spec::view_names], and ideal)" }
+    }
     set runs {}
     foreach r [bench::plan $block] {
         lassign $r b view corner be
@@ -26,15 +34,27 @@ proc cmd_sim {block args} {
     set dirs {}
     foreach r $runs { lappend dirs [bench::write {*}$r] }
     set t [clock milliseconds]
-    pool::run $dirs
-    foreach d $dirs { bench::parse $d }
+    set failed [pool::run $dirs]
+    # Every run that ended well is parsed and kept; a failed run is named with the reason its log gives.
+    foreach d $dirs { if {$d ni $failed} { bench::parse $d } }
     puts [format "sim %s: %d ngspice runs on %d workers in %.1f s" $block [llength $dirs] \
         [pool::workers] [expr {([clock milliseconds] - $t) / 1000.0}]]
+    if {[llength $failed]} {
+        kit::die "sim $block: [llength $failed] of [llength $dirs] ngspice runs failed: [join [lmap d $failed { bench::failure $d }] {; }]"
+    }
 }
+
+# The stages a block must pass first: known and built (one line and exit 1 otherwise).
+proc cmd_check {block} {
+    set b [spec::built $block]
+    puts "block $block: [dict get $b role], built, pins [dict get $b pins]"
+}
+
+proc cmd_results {} { report::results }
 
 proc cmd_report {} {
     set lines [report::write]
-    puts "report: [llength $lines] figures in [kit::bpath report results.tsv]"
+    puts "report: [llength $lines] figures in [kit::bpath report report.md]"
 }
 
 proc cmd_gate {} {
@@ -42,6 +62,7 @@ proc cmd_gate {} {
     set results [expr {[file readable $f] ? [kit::read_tsv $f] : {}}]
     gate::print_unmet
     set p [gate::check $results]
+    foreach m [report::missing $results] { lappend p "missing figure: [join $m { }] (planned, not measured)" }
     foreach x $p { puts "gate: $x" }
     if {[llength $p]} { kit::die "gate: [llength $p] problems" }
     puts "gate: the measured figures and spec/unmet.tsv agree"
@@ -52,21 +73,35 @@ proc cmd_unmet {} { gate::print_unmet }
 # Layout steps: a tool failure is an error; a check that fails is one line and exit 1.
 proc cmd_gds {} { pdk::check; layout::build $::kit::build }
 
-proc cmd_drc {} {
+# DRC of the named cells (default: every cell of the build), both decks, the cells' runs side by side
+# over JOBS (else nproc) workers. A dirty cell: one line naming cell, counts and rules, exit 1.
+# A tool that fails, or a count that does not read as one, is a tool error: one line, exit 1, never 0.
+proc cmd_drc {args} {
     pdk::check
+    if {[catch {layout::cells $::kit::build} all]} { kit::die "drc: $all" }
+    set cells {}
+    foreach c [expr {[llength $args] ? $args : $all}] {
+        if {$c ni $all} { kit::die "drc: no cell `$c` in $::kit::build (built: $all)" }
+        if {$c ni $cells} { lappend cells $c }
+    }
+    if {[catch {drc::run $cells $::kit::build} res]} { kit::die "drc: tool error: [string map {\n { | }} $res]" }
     set rows {}
     set dirty {}
-    foreach cell [layout::cells $::kit::build] {
-        set n [drc::both $cell $::kit::build]
-        lappend rows [dict create cell $cell magic [dict get $n magic] klayout [dict get $n klayout]]
-        if {[dict get $n magic] || [dict get $n klayout]} { lappend dirty "$cell (magic [dict get $n magic], klayout [dict get $n klayout])" }
+    foreach cell $cells {
+        set r [dict get $res $cell]
+        puts "drc $cell: [drc::line $r]"
+        lappend rows [dict create cell $cell magic [dict get $r magic] klayout [dict get $r klayout]]
+        if {[dict get $r magic] || [dict get $r klayout]} { lappend dirty "$cell [drc::line $r]" }
     }
-    kit::write_tsv [kit::bpath drc summary.tsv] {cell magic klayout} $rows
-    if {[llength $dirty]} { kit::die "drc: not clean: [join $dirty {, }]" }
+    # drc/summary.tsv is the whole build's record (signoff, report): a run of some cells leaves it alone.
+    if {[lsort $cells] eq [lsort $all]} { kit::write_tsv [kit::bpath drc summary.tsv] {cell magic klayout} $rows }
+    flush stdout  ;# the cell lines before the failure line, also when both go to one pipe
+    if {[llength $dirty]} { kit::die "drc: not clean: [join $dirty {; }]" }
     puts "drc: [llength $rows] cells clean in both decks"
 }
 
 proc cmd_rule {block} {
+    spec::built $block
     pdk::check
     lassign [rule::check $block $::kit::build] v why
     if {$v ne "pass"} { kit::die "rule $block: $why" }
@@ -74,17 +109,22 @@ proc cmd_rule {block} {
 
 # LVS of the block and of every cell of its layout that has a schematic of its own.
 proc cmd_lvs {block} {
+    spec::built $block
     pdk::check
     set bad {}
+    set rows {}
     foreach cell [layout::cells $::kit::build] {
         if {$cell ne $block && ![file exists [kit::path cells $cell.spice]]} continue
         lassign [lvs::run $cell $::kit::build] v why
+        lappend rows [dict create cell $cell verdict $v reason $why]
         if {$v ne "pass"} { lappend bad "$cell: $why" }
     }
+    # The sign-off record the report reads.
+    kit::write_tsv [kit::bpath lvs summary.tsv] {cell verdict reason} $rows
     if {[llength $bad]} { kit::die "lvs: [join $bad {; }]" }
 }
 
-proc cmd_pex {block} { pdk::check; spec::block $block; pex::run $block $::kit::build }
+proc cmd_pex {block} { spec::built $block; pdk::check; pex::run $block $::kit::build }
 proc cmd_pdk {} { puts "kit: [pdk::check]" }
 
 if {[info exists ::scbench_no_main]} return
@@ -98,6 +138,6 @@ if {[catch {cmd_$cmd {*}[lrange $argv 1 end]} msg opts]} {
     if {[string match "wrong # args*" $msg]} { kit::die "scbench $cmd: $msg" }
     return -options $opts $msg
 }
-if {$cmd ni {unmet pdk}} {
+if {$cmd ni {unmet pdk check}} {
     puts [format "stage %s: %.1f s wall" [join $argv] [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }

@@ -6,24 +6,137 @@ namespace eval spec {
     variable views {}   ;# list of dicts: view netlist
     variable rows {}    ;# row -> dict
     variable blocks {}  ;# block -> dict
+    # The pin order every track-and-hold shares (brief): the benches wire XDUT in this order.
+    variable pins {VDD VSS CLK VIN VOUT}
 }
 
+# Read and validate every table of spec/. Each refusal is one line naming file, line and field.
 proc spec::load {{dir {}}} {
-    if {$dir eq ""} { set dir [kit::path spec] }
+    if {$dir eq ""} { set dir $::kit::spec }
     variable cond {}
-    foreach r [kit::read_tsv [file join $dir conditions.tsv]] {
-        dict set cond [dict get $r name] [dict get $r value]
-    }
-    variable corners [kit::read_tsv [file join $dir corners.tsv]]
-    variable views [kit::read_tsv [file join $dir views.tsv]]
+    variable corners {}
+    variable views {}
     variable rows {}
-    foreach r [kit::read_tsv [file join $dir rows.tsv]] { dict set rows [dict get $r row] $r }
     variable blocks {}
-    foreach r [kit::read_tsv [file join $dir blocks.tsv]] {
-        dict set r pins [split [dict get $r pins]]
-        dict set r rows [split [dict get $r rows] ,]
-        dict set blocks [dict get $r block] $r
+    set f [file join $dir conditions.tsv]
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        set name [dict get $x name]
+        set v [dict get $x value]
+        if {[dict exists $cond $name]} { spec::refuse $f $n name "condition `$name` given twice" }
+        if {$name eq "track_when"} {
+            if {$v ni {high low}} { spec::refuse $f $n value "track_when `$v` is neither high nor low" }
+        } elseif {![string is double -strict $v]} {
+            spec::refuse $f $n value "`$v` is not a number"
+        } elseif {$v < 0 || ($v == 0 && $name ni {vcm})} {
+            spec::refuse $f $n value "$name `$v` must be positive"
+        }
+        dict set cond $name $v
     }
+    foreach name {vdd vcm fs track_when tone_vpp tone_frac ripple_vpp} {
+        if {![dict exists $cond $name]} { spec::refuse $f - name "no condition `$name`" }
+    }
+    set f [file join $dir corners.tsv]
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        spec::unique $f $n corner $x corners
+        if {[dict get $x lib] eq ""} { spec::refuse $f $n lib "corner [dict get $x corner] names no library section" }
+        spec::number $f $n temp_c $x
+        spec::number $f $n vdd_v $x 1
+        lappend corners $x
+    }
+    if {![llength $corners]} { spec::refuse $f - corner "no corner" }
+    set f [file join $dir views.tsv]
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        spec::unique $f $n view $x views
+        set v [dict get $x view]
+        # `ideal` is the kit's own ideal reference and `lay` the layout's figures: no netlist view.
+        if {$v in {ideal lay}} { spec::refuse $f $n view "`$v` is the kit's own view, not a netlist" }
+        set p [dict get $x netlist]
+        if {[string first BLOCK $p] < 0 || !([string match cells/* $p] || [string match BUILD/* $p])} {
+            spec::refuse $f $n netlist "`$p` is neither cells/...BLOCK... nor BUILD/...BLOCK..."
+        }
+        lappend views $x
+    }
+    if {![llength $views]} { spec::refuse $f - view "no view" }
+    set f [file join $dir rows.tsv]
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        set row [dict get $x row]
+        if {[dict exists $rows $row]} { spec::refuse $f $n row "row `$row` given twice" }
+        if {[dict get $x sense] ni {min max}} { spec::refuse $f $n sense "`[dict get $x sense]` is neither min nor max" }
+        set kind [dict get $x kind]
+        if {$kind ni {binding stretch}} { spec::refuse $f $n kind "`$kind` is neither binding nor stretch" }
+        foreach field {brief limit} {
+            set v [dict get $x $field]
+            # Only a stretch row may go without a figure.
+            if {$v eq "-" && $kind eq "stretch"} continue
+            if {![string is double -strict $v]} { spec::refuse $f $n $field "`$v` is not a number" }
+        }
+        if {[dict get $x unit] eq ""} { spec::refuse $f $n unit "row `$row` has no unit" }
+        dict set rows $row $x
+    }
+    set f [file join $dir blocks.tsv]
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        set b [dict get $x block]
+        if {[dict exists $blocks $b]} { spec::refuse $f $n block "block `$b` given twice" }
+        if {[dict get $x role] ni {central reference}} { spec::refuse $f $n role "`[dict get $x role]` is neither central nor reference" }
+        if {[dict get $x status] ni {built planned}} { spec::refuse $f $n status "`[dict get $x status]` is neither built nor planned" }
+        dict set x pins [split [dict get $x pins]]
+        # Track-and-holds share one pin order; the benches wire it so.
+        if {[dict get $x pins] ne $::spec::pins} { spec::refuse $f $n pins "`[dict get $x pins]` is not the pin order `$::spec::pins`" }
+        dict set x rows [split [dict get $x rows] ,]
+        foreach row [dict get $x rows] {
+            if {![dict exists $rows $row]} { spec::refuse $f $n rows "row `$row` is not in rows.tsv" }
+        }
+        spec::number $f $n ideal_c $x 1
+        spec::number $f $n ideal_ron $x 1
+        dict set blocks $b $x
+    }
+}
+
+# One line naming the file (from the repository's root), the line and the field; then exit 1.
+proc spec::refuse {file line field msg} {
+    set rel [string map [list $::kit::root/ ""] [file normalize $file]]
+    kit::die "spec: $rel:$line: field $field: $msg"
+}
+
+proc spec::number {file line field row {positive 0}} {
+    set v [dict get $row $field]
+    if {![string is double -strict $v]} { spec::refuse $file $line $field "`$v` is not a number" }
+    if {$positive && $v <= 0} { spec::refuse $file $line $field "`$v` must be positive" }
+}
+
+proc spec::unique {file line field row listvar} {
+    upvar $listvar l
+    set v [dict get $row $field]
+    if {$v eq ""} { spec::refuse $file $line $field "empty" }
+    foreach x $l { if {[dict get $x $field] eq $v} { spec::refuse $file $line $field "`$v` given twice" } }
+}
+
+# Every corner's section must be in the model library: checked before any deck is written.
+proc spec::check_corners {} {
+    set lib [pdk::models]
+    set sections [regexp -all -inline -line -nocase {^\.lib\s+(\S+)\s*$} [kit::slurp $lib]]
+    set have [lmap {all s} $sections { string tolower $s }]
+    set f [file join $::kit::spec corners.tsv]
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        if {[string tolower [dict get $x lib]] ni $have} {
+            spec::refuse $f $n lib "`[dict get $x lib]` is not a section of [file tail $lib]"
+        }
+    }
+}
+
+# A block that the stages can run: known and built; anything else stops here with one line.
+proc spec::built {name} {
+    set b [spec::block $name]
+    if {[dict get $b status] ne "built"} {
+        kit::die "block $name is [dict get $b status], not built: no stage runs on it"
+    }
+    return $b
 }
 
 proc spec::cond {name} {

@@ -3,6 +3,8 @@
 namespace eval kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build [expr {[info exists ::env(BUILD)] ? [file normalize $::env(BUILD)] : [file join $root build]}]
+    # The specification's folder: spec/ unless the environment sets SPEC (tests hand the kit a broken copy).
+    variable spec [expr {[info exists ::env(SPEC)] && $::env(SPEC) ne "" ? [file normalize $::env(SPEC)] : [file join $root spec]}]
 }
 
 # A failure the user must act on: one clear line on stderr, then a non-zero exit.
@@ -21,6 +23,11 @@ proc kit::bpath {args} { file join $::kit::build {*}$args }
 # Read a tab-separated table, skipping blank and # lines. The header is the last comment line
 # before the first data line ("# a<TAB>b<TAB>c"); each row comes back as a dict keyed by it.
 proc kit::read_tsv {file} {
+    lmap r [kit::read_tsv_numbered $file] { lindex $r 1 }
+}
+
+# The same, each row as {line-number dict}, so that a check can name the line it refuses.
+proc kit::read_tsv_numbered {file} {
     if {![file readable $file]} { kit::die "missing file: $file" }
     set fh [open $file]
     set header {}
@@ -42,7 +49,7 @@ proc kit::read_tsv {file} {
         }
         set row {}
         foreach k $header v $f { dict set row $k [string trim $v] }
-        lappend rows $row
+        lappend rows [list $n $row]
     }
     close $fh
     return $rows
@@ -83,4 +90,11 @@ proc kit::eng {x {digits 3}} {
     set p [dict get {-15 f -12 p -9 n -6 u -3 m 0 {} 3 k 6 M 9 G 12 T} $e]
     set m [expr {$x / pow(10, $e)}]
     return "[format %.${digits}g $m] $p"
+}
+
+# A check's verdict line. While a test runs a planted fault (::kit::planted names it), the line says it
+# is expected, so that a reader of `make test` sees no false alarm.
+proc kit::say {msg} {
+    if {[info exists ::kit::planted] && $::kit::planted ne ""} { set msg "(planted $::kit::planted, expected) $msg" }
+    puts $msg
 }

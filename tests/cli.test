@@ -11,11 +11,11 @@ test cli-nokit-1 {a kit path that does not exist is nokit} {
 } {1 1 1}
 
 test cli-nokit-2 {an unknown kit is nokit} {
-    set ::env(PDK) gf180mcuD
+    set ::env(PDK) nokit
     lassign [scbench pdk] rc out
     unset ::env(PDK)
     list $rc $out
-} {1 {nokit: unknown kit `gf180mcuD` (known: sky130A)}}
+} {1 {nokit: unknown kit `nokit` (known: sky130A)}}
 
 test cli-nokit-3 {a bench on a missing kit is nokit before any deck runs} {
     set save $::env(PDK_ROOT)
@@ -40,7 +40,7 @@ test cli-bad-2 {an unknown block: one line, non-zero} {
 test cli-bad-3 {a planned block is not simulated as if built} {
     lassign [scbench sim th_boot] rc out
     list $rc $out
-} {1 {bench: block th_boot is planned, not built}}
+} {1 {block th_boot is planned, not built: no stage runs on it}}
 
 test cli-bad-4 {a missing argument: one line, non-zero} {
     lassign [scbench sim] rc out

@@ -1,5 +1,6 @@
-# drc.test: the built layout is clean in both DRC decks on every cell; the DRC gate fails on a count
-# just past zero. Planted DRC faults: tests/faults.test.
+# drc.test: the built layout is clean in both DRC decks on every cell; the DRC gate fails on a dirty
+# cell with one line and exit 1, and a count that does not read as a count is a tool error, never 0.
+# Planted DRC faults and their just-inside twins: tests/faults.test (run through `scbench drc`).
 
 set bdir $::kit::build
 
@@ -8,3 +9,70 @@ test layout-drc-1 {every cell of the build is 0 in Magic drc(full) and in the KL
     list [lsort [lmap r $rows { dict get $r cell }]] [lsort -unique [concat {*}[lmap r $rows { list [dict get $r magic] [dict get $r klayout] }]]]
 } [list [lsort {mim_unit cs_array sw_nmos clk_inv dnw_ring th_plain}] 0]
 
+# A child's exit code, stdout and stderr apart (the failure line must be the only line on stderr).
+proc run_split {args} {
+    set errf [file join [scratch drc-stderr] stderr.txt]
+    set rc [catch {exec {*}$args 2> $errf} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $rc $out [string trim [kit::slurp $errf]]]
+}
+proc one_line {s} { expr {$s ne "" && [llength [split $s \n]] == 1} }
+
+# A scratch build holding a copy of the built mim_unit (the smallest cell).
+proc drc_scratch {name} {
+    set d [scratch $name]
+    file mkdir [file join $d mag] [file join $d gds]
+    file copy [kit::bpath mag mim_unit.mag] [file join $d mag]
+    file copy [kit::bpath gds mim_unit.gds] [file join $d gds]
+    kit::spit [file join $d mag build.result] "OK mim_unit\n"
+    return $d
+}
+
+test layout-drc-parse-1 {a Magic result whose count does not read as a count is an error, never 0} {
+    lmap text [list "" "none\nEND" "-1\nEND" "2.5\nEND" "0\nRULE x (y.1)\n  1 2 3 4" "3\nEND" "0\nRULE w (li.1)\n  0 0 1 1\nEND"] {
+        expr {[catch {drc::parse_magic $text} msg] ? "error" : $msg}
+    }
+} {error error error error error error error}
+
+test layout-drc-parse-2 {a clean and a dirty Magic result read as counts with the rule names} {
+    list [drc::parse_magic "0\nEND"] \
+        [drc::parse_magic "2\nRULE Metal1 spacing < 0.14um (met1.2)\n  1 2 3 4\n  5 6 7 8\nEND"]
+} {{0 {}} {2 {met1.2 2}}}
+
+test layout-drc-parse-3 {a truncated KLayout report is an error; a whole one counts its items by rule} {
+    set head {<?xml version="1.0" encoding="utf-8"?><report-database><items>}
+    list [catch {drc::parse_klayout "$head<item><category>'m1.2'</category></item>"}] \
+        [drc::parse_klayout "$head<item><category>'m1.2'</category></item></items></report-database>"]
+} {1 {1 {m1.2 1}}}
+
+test layout-drc-magic-count {kit/magic/drc.tcl in a Magic whose count answers `none`: one line, exit 1, no result} {
+    set d [drc_scratch drc-garbled]
+    lassign [run_split env SCB_BUILD=$d SCB_CELL=mim_unit SCB_DRC_SCRIPT=[kit::path kit magic drc.tcl] \
+        magic -dnull -noconsole -rcfile [pdk::magicrc] [kit::path tests cases drc_count_garbled.tcl] </dev/null] rc out err
+    list $rc [one_line $err] [string match "drc.tcl: FAIL *not a count*'none'*" $err] [file exists [file join $d drc mim_unit.magic.txt]]
+} {1 1 1 0}
+
+test layout-drc-cli-tool {scbench drc on a cell whose GDS KLayout cannot read: a tool error, one line, exit 1} {
+    set d [drc_scratch drc-badgds]
+    kit::spit [file join $d gds mim_unit.gds] "not a GDS file\n"
+    set ::env(BUILD) $d
+    lassign [run_split tclsh [kit::path kit scbench.tcl] drc] rc out err
+    unset ::env(BUILD)
+    list $rc [one_line $err] [string match "drc: tool error: drc klayout mim_unit: *" $err]
+} {1 1 1}
+
+test layout-drc-cli-cell {scbench drc of a cell the build does not hold: one line, exit 1} {
+    lassign [run_split tclsh [kit::path kit scbench.tcl] drc th_plain no_such_cell] rc out err
+    list $rc [one_line $err] [string match "drc: no cell `no_such_cell` in *" $err]
+} {1 1 1}
+
+test layout-drc-cli-dirty {scbench drc on a build with one DRC error: exit 1, one line naming the cell, counts and rules} {
+    set fb [fault_build drc_cli - fault_drc_one]
+    set ::env(BUILD) $fb
+    lassign [run_split tclsh [kit::path kit scbench.tcl] drc th_plain] rc out err
+    unset ::env(BUILD)
+    list $rc $err [string match "*drc th_plain: magic 1 * klayout 1 *" $out]
+} {1 {drc: not clean: th_plain magic 1 (li.1, li.c1) klayout 1 (li.1)} 1}

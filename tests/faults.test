@@ -8,11 +8,17 @@ proc fault_check {check block fb} {
         lvs  { return [lvs::run $block $fb] }
         rule { return [rule::check $block $fb] }
         drc {
-            set n [drc::both $block $fb]
-            set magic [lsort -unique [regexp -all -inline -line {^RULE .*$} [kit::slurp [file join $fb drc $block.magic.txt]]]]
-            set kl [dict keys [drc::klayout_rules $block $fb]]
-            set why "magic [dict get $n magic] ([join $magic {; }]), klayout [dict get $n klayout] ([join $kl {, }])"
-            return [list [expr {[dict get $n magic] || [dict get $n klayout] ? "fail" : "pass"}] $why]
+            # The gate itself, as a user runs it: `BUILD=<fault build> scbench drc BLOCK`. Exit 1 with
+            # its one line `drc: not clean: ...` is a fail; exit 0 a pass; anything else a tool error.
+            set save [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : ""}]
+            set ::env(BUILD) $fb
+            lassign [scbench drc $block] rc out
+            if {$save eq ""} { unset ::env(BUILD) } else { set ::env(BUILD) $save }
+            set dirty [lsearch -all -inline -glob [split $out \n] "drc: not clean: *"]
+            if {$rc == 1 && [llength $dirty] == 1} { return [list fail [lindex $dirty 0]] }
+            set clean [lsearch -inline -glob [split $out \n] "drc: * cells clean in both decks"]
+            if {$rc == 0 && $clean ne ""} { return [list pass $clean] }
+            error "scbench drc on $fb: exit $rc: [string map {\n { | }} [string trim $out]]"
         }
         default { error "faults.tsv: unknown check `$check`" }
     }
@@ -22,8 +28,11 @@ puts "== planted faults: the failure lines printed below are expected; a test fa
 foreach f [kit::read_tsv [kit::path tests cases faults.tsv]] {
     dict with f {
         test fault-$name "planted $name ($why): $check on $block says $expect, for `$reason`" {
-            set fb [fault_build $name $knobs $edit $block]
-            lassign [fault_check $check $block $fb] v r
+            set ::kit::planted $name
+            try {
+                set fb [fault_build $name $knobs $edit $block]
+                lassign [fault_check $check $block $fb] v r
+            } finally { set ::kit::planted "" }
             if {$v eq $expect && [string match $reason $r]} { set r ok } else { set r "$v: $r" }
         } ok
     }

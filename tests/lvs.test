@@ -1,5 +1,8 @@
 # lvs.test: LVS of the built blocks and cells, and the property tolerance on each side of its limit.
-# Planted LVS faults: tests/faults.test.
+# Planted LVS faults in the layout (a switch 2% narrow and 0.4% narrow, VIN shorted to VOUT, the gate on
+# VDD, the VOUT via opened, VIN and VOUT labels swapped, MiM units opened): tests/cases/faults.tsv, run
+# by tests/faults.test, each asserting its reason: "topology of CELL: ...", "property errors in CELL:
+# ..." or "pins of CELL: ...".
 
 set bdir $::kit::build
 
@@ -23,8 +26,9 @@ test layout-lvs-2 {a switch 0.4% narrower in the schematic is inside netgen's 1%
 } pass
 
 test layout-lvs-3 {a switch 1.2% narrower, just past the 1% tolerance, fails on properties alone} {
-    lassign [lvs::run th_plain $bdir [schematic_with_switch_w 2.47]] v why
-    list $v [string match "property errors*" $why]
+    set ::kit::planted "schematic switch 2.47 um"
+    try { lassign [lvs::run th_plain $bdir [schematic_with_switch_w 2.47]] v why } finally { set ::kit::planted "" }
+    list $v [string match "property errors in sw_nmos: w circuit1: 2.5 circuit2: 2.47 *" $why]
 } {fail 1}
 
 test layout-lvs-cells {each cell with a schematic of its own matches it too} {

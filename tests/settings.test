@@ -1,9 +1,36 @@
-# settings.test: the decks that `make sim` ran hold the spec's clock, Vcm, VDD, tone, corners and
-# temperatures, every corner/view pair, and the limits in force; read back from the decks themselves.
+# settings.test: the settings of the benches that `make sim` ran, read back from the written decks,
+# held against a table typed here from the mission (../shared/mission.md) and the brief, and against
+# spec/. Nothing in the table comes from the kit's code or from spec/: a corner's library section
+# changed, a view, a corner or a bench dropped, a limit moved, each fails a test below.
+
+# ---- The table, from the mission -------------------------------------------------------------------
+# Conditions: 1 MS/s, Vcm 0.9 V, 1.8 V, 1 Vpp near 0.45 fs, 50 mVpp ripple; track while CLK is high.
+set M(cond) {fs 1e6 vcm 0.9 vdd 1.8 tone_vpp 1.0 tone_frac 0.45 ripple_vpp 0.05 track_when high}
+# Corners tt, ss, ff: library section of sky130.lib.spice, temperature (C), VDD (V). The mission names
+# no temperature or supply spread: 27 C and 1.8 V at each (ss and ff move both devices alike).
+set M(corners) {tt {tt 27 1.8} ss {ss 27 1.8} ff {ff 27 1.8}}
+# Views: before and after extraction.
+set M(views) {sch pex}
+# Rows: sense, the brief's figure, the limit in force, unit, kind. No limit has moved yet.
+set M(rows) {
+    sfdr   {min 66    66    dB  binding}
+    snr    {min 73    73    dB  binding}
+    bw     {min 10e6  10e6  Hz  binding}
+    vgs    {max 0.05  0.05  V   binding}
+    ripple {min 34    34    dB  binding}
+    idd    {max 50e-6 50e-6 A   binding}
+    area   {max -     -     um2 stretch}
+}
+# Benches of each built block, and their solver settings in the short form: reltol, max step (s).
+# TOOL-FACTS: reltol 1e-4 with 10 ns steps for an honest SFDR; the step bench resolves a 2 mV step.
+set M(benches) {th_plain {tran ac step}}
+set M(solver) {tran {1e-4 10e-9} ac {1e-4 -} step {1e-6 20e-12}}
+set M(nom) {27 1.8}   ;# the ideal reference: no models, 27 C, 1.8 V
 
 proc deck_of {dir} { kit::slurp [file join $dir deck.cir] }
+# The run folders that hold a deck, as block/view/corner/bench.
 proc runs_of {block} {
-    lsort [lmap d [glob -nocomplain -type d [kit::bpath runs $block * * *]] { file join {*}[lrange [file split $d] end-3 end] }]
+    lsort [lmap d [glob -nocomplain -type f [kit::bpath runs $block * * * deck.cir]] { file join {*}[lrange [file split $d] end-4 end-1] }]
 }
 # First line of a deck that starts with a word; its fields.
 proc card {deck word} {
@@ -14,116 +41,178 @@ proc pulse_of {line} {
     regexp {pulse\(([^)]*)\)} $line -> p
     return $p
 }
+proc near {a b} { expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))} }
 
-foreach block [spec::block_names built] {
-    test settings-plan-$block "every view of spec at every corner of spec, and the ideal reference, ran for $block" {
-        set want {}
-        foreach r [bench::plan $block] { lappend want [file join {*}$r] }
-        expr {[runs_of $block] eq [lsort $want] && [llength $want] > 0}
-    } 1
+# ---- spec/ against the table -----------------------------------------------------------------------
+test settings-spec-conditions {spec/conditions.tsv holds the mission's clock, Vcm, VDD, tone and ripple} {
+    set p {}
+    dict for {n v} $M(cond) {
+        set s [spec::cond $n]
+        if {$n eq "track_when" ? $s ne $v : ![near $s $v]} { lappend p "$n $s, mission $v" }
+    }
+    set p
+} {}
 
-    foreach run [runs_of $block] {
+test settings-spec-corners {spec/corners.tsv is the mission's tt, ss, ff with their sections, 27 C and 1.8 V} {
+    set got {}
+    foreach c $::spec::corners { lappend got [dict get $c corner] [list [dict get $c lib] [dict get $c temp_c] [dict get $c vdd_v]] }
+    set p {}
+    if {[dict keys $got] ne [dict keys $M(corners)]} { lappend p "corners [dict keys $got]" }
+    dict for {c w} $M(corners) {
+        if {![dict exists $got $c]} continue
+        lassign [dict get $got $c] lib t v
+        if {$lib ne [lindex $w 0] || ![near $t [lindex $w 1]] || ![near $v [lindex $w 2]]} { lappend p "$c [dict get $got $c], mission $w" }
+    }
+    set p
+} {}
+
+test settings-spec-views {spec/views.tsv is the schematic and the extracted netlist} {
+    spec::view_names
+} $M(views)
+
+test settings-spec-rows {spec/rows.tsv: each row's sense, brief figure, limit, unit and kind are the mission's} {
+    set p {}
+    dict for {row w} $M(rows) {
+        lassign $w sense brief limit unit kind
+        if {[catch {spec::row $row} r]} { lappend p "no row $row"; continue }
+        foreach f {sense unit kind} { if {[dict get $r $f] ne [set $f]} { lappend p "$row $f [dict get $r $f], mission [set $f]" } }
+        foreach f {brief limit} {
+            set v [dict get $r $f]
+            if {[set $f] eq "-" ? $v ne "-" : (![string is double -strict $v] || ![near $v [set $f]])} { lappend p "$row $f $v, mission [set $f]" }
+        }
+    }
+    set p
+} {}
+
+test settings-spec-limits-2x {a limit in force stands within a factor of 2 (6 dB) of the brief's figure} {
+    set p {}
+    dict for {row r} $::spec::rows {
+        if {[dict get $r kind] ne "binding"} continue
+        set lim [dict get $r limit]; set fig [dict get $r brief]
+        set ok [expr {[dict get $r unit] eq "dB" ? abs($lim - $fig) <= 6.0206 : ($lim / $fig <= 2.0 && $fig / $lim <= 2.0)}]
+        if {!$ok} { lappend p "$row limit $lim moved more than a factor of 2 from $fig" }
+    }
+    set p
+} {}
+
+# ---- The decks that ran, against the table -----------------------------------------------------------
+dict for {block benches} $M(benches) {
+    set want {}
+    foreach view $M(views) { foreach corner [dict keys $M(corners)] { foreach be $benches { lappend want [file join $block $view $corner $be] } } }
+    foreach be $benches { lappend want [file join $block ideal nom $be] }
+    test settings-plan-$block "$block ran every bench on every view at every corner of the mission, and the ideal" {
+        set got [runs_of $block]
+        list [lmap w $want { expr {$w in $got ? [continue] : $w} }] [lmap g $got { expr {$g in $want ? [continue] : $g} }]
+    } {{} {}}
+
+    foreach run $want {
         lassign [file split $run] b view corner be
         set dir [kit::bpath runs $run]
-        test settings-deck-$b-$view-$corner-$be "deck $run holds spec's corner, temperature, VDD and netlist" {
+        test settings-deck-$b-$view-$corner-$be "deck $run: the mission's corner, temperature, VDD, clock, Vcm, tone and solver" {
+            if {![file exists [file join $dir deck.cir]]} { return "no deck" }
             set d [deck_of $dir]
-            set problems {}
+            set p {}
+            set vdd [dict get $M(cond) vdd]
             if {$view eq "ideal"} {
-                if {[card $d .lib] ne ""} { lappend problems "ideal loads device models" }
-                set vdd [spec::cond vdd]
-                if {![string match *th_ideal.spice* [card $d .include]]} { lappend problems "ideal runs [card $d .include]" }
+                if {[card $d .lib] ne ""} { lappend p "ideal loads device models" }
+                if {![string match *th_ideal.spice* [card $d .include]]} { lappend p "ideal runs [card $d .include]" }
+                lassign $M(nom) temp vdd
             } else {
-                set c [spec::corner $corner]
-                set vdd [dict get $c vdd_v]
-                if {[lindex [card $d .lib] end] ne [dict get $c lib]} { lappend problems "lib section [card $d .lib]" }
-                if {[lindex [card $d .temp] 1] != [dict get $c temp_c]} { lappend problems "temp [card $d .temp]" }
-                if {[string trim [lindex [card $d .include] 1] \"] ne [spec::netlist $b $view]} { lappend problems "netlist [card $d .include]" }
+                lassign [dict get $M(corners) $corner] lib temp vdd
+                if {[lindex [card $d .lib] end] ne $lib} { lappend p "library section [lindex [card $d .lib] end], mission $lib" }
+                if {![string match "*/combined/sky130.lib.spice*" [card $d .lib]]} { lappend p "models [card $d .lib]" }
+                set inc [string trim [lindex [card $d .include] 1] \"]
+                set want_net [expr {$view eq "sch" ? [kit::path cells $b.spice] : [kit::bpath pex $b.spice]}]
+                if {$inc ne $want_net} { lappend p "netlist $inc" }
             }
-            if {[lindex [card $d VDD] 3] != $vdd || $vdd != [spec::cond vdd]} { lappend problems "VDD [card $d VDD]" }
-            if {[lindex [card $d XDUT] 1] ne "vdd" || [lrange [card $d XDUT] 1 5] ne {vdd vss clk vin vout}} {
-                lappend problems "pin order [card $d XDUT]"
-            }
-            set vcm [spec::cond vcm]
+            if {![near [lindex [card $d .temp] 1] $temp]} { lappend p "temp [card $d .temp], want $temp" }
+            if {![near [lindex [card $d VDD] 3] $vdd]} { lappend p "VDD [card $d VDD], want $vdd" }
+            if {[lrange [card $d XDUT] 1 5] ne {vdd vss clk vin vout}} { lappend p "pin order [card $d XDUT]" }
+            lassign [dict get $M(solver) $be] reltol maxstep
+            if {![regexp {reltol=(\S+)} [card $d .options] -> rt] || ![near $rt $reltol]} { lappend p "[card $d .options], want reltol $reltol" }
+            set si [kit::slurp [file join $dir .spiceinit]]
+            if {![string match "*set num_threads=1*" $si] || ![string match "*set ngbehavior=hsa*" $si]} { lappend p ".spiceinit: [string map {\n ;} $si]" }
+            set vcm [dict get $M(cond) vcm]
+            set T [expr {1.0 / [dict get $M(cond) fs]}]
             switch -- $be {
                 tran {
+                    if {![near [lindex [card $d tran] 4] $maxstep]} { lappend p "max step [card $d tran], want $maxstep" }
                     lassign [pulse_of [card $d VCLK]] v1 v2 td tr tf pw per
-                    set T [expr {1.0 / [spec::cond fs]}]
-                    if {abs($per - $T) > 1e-15} { lappend problems "clock period $per" }
+                    if {![near $per $T]} { lappend p "clock period $per, want $T" }
                     # Track while CLK is high: low before 0, high from 0 to T/2.
-                    if {$v1 != 0 || $v2 != $vdd || $td != 0 || abs($tr + $pw - $T / 2) > 1e-15} {
-                        lappend problems "clock [card $d VCLK] does not track while high for half a period"
+                    if {$v1 != 0 || ![near $v2 $vdd] || $td != 0 || abs($tr + $pw - $T / 2) > 1e-15} {
+                        lappend p "clock [card $d VCLK] does not track while high for half a period"
                     }
                     regexp {sin\(([^)]*)\)} [card $d VIN] -> s
                     lassign $s off amp fin
-                    if {$off != $vcm} { lappend problems "VIN offset $off" }
-                    if {abs(2 * $amp - [spec::cond tone_vpp]) > 1e-12} { lappend problems "tone $amp peak" }
-                    set N [bench::setting fft_points]
+                    if {![near $off $vcm]} { lappend p "VIN offset $off" }
+                    if {![near [expr {2 * $amp}] [dict get $M(cond) tone_vpp]]} { lappend p "tone $amp V peak" }
+                    regexp {from=(\S+) to=(\S+)} [card $d meas] -> t0 t1
+                    set N [expr {round(($t1 - $t0) / $T)}]
+                    if {![near [expr {($t1 - $t0) / $T}] $N]} { lappend p "idd over [expr {($t1 - $t0) / $T}] periods" }
                     set k [expr {$fin * $N * $T}]
-                    if {abs($k - round($k)) > 1e-9 || abs($fin * $T - [spec::cond tone_frac]) > 1.0 / $N} {
-                        lappend problems "tone $fin Hz not coherent near [spec::cond tone_frac] fs"
+                    if {abs($k - round($k)) > 1e-9 || abs($fin * $T - [dict get $M(cond) tone_frac]) > 1.0 / $N} {
+                        lappend p "tone $fin Hz not coherent near [dict get $M(cond) tone_frac] fs in $N samples"
                     }
-                    set m [card $d meas]
-                    regexp {from=(\S+) to=(\S+)} $m -> t0 t1
-                    set periods [expr {($t1 - $t0) / $T}]
-                    if {abs($periods - round($periods)) > 1e-9 || round($periods) != $N} { lappend problems "idd over $periods periods" }
                     set n 0
                     foreach l [split $d \n] {
                         if {[regexp {^meas tran s\d+ find v\(vout\) at=(\S+)} $l -> at]} {
                             incr n
                             set ph [expr {fmod($at, $T) / $T}]
-                            if {$ph <= 0.5 || $at < $t0 || $at > $t1} { lappend problems "sample at $at is not in a hold phase of the record" }
+                            if {$ph <= 0.5 || $at < $t0 || $at > $t1} { lappend p "sample at $at is not in a hold phase of the record" }
                         }
                     }
-                    if {$n != $N} { lappend problems "$n samples, not $N" }
-                    if {[lindex [card $d .options] 1] ne "reltol=[bench::setting reltol]"} { lappend problems "[card $d .options]" }
+                    if {$n != $N} { lappend p "$n samples in a record of $N periods" }
                 }
                 ac {
-                    if {[lindex [card $d VCLK] 3] != $vdd} { lappend problems "switch not on in .ac" }
-                    if {[lrange [card $d VIN] 3 6] ne [list dc $vcm ac 1]} { lappend problems "VIN [card $d VIN]" }
+                    if {![near [lindex [card $d VCLK] 3] $vdd]} { lappend p "switch not on in .ac: [card $d VCLK]" }
+                    lassign [lrange [card $d VIN] 3 6] dc v ac one
+                    if {$dc ne "dc" || ![near $v $vcm] || $ac ne "ac" || $one != 1} { lappend p "VIN [card $d VIN]" }
                 }
                 step {
-                    if {[lindex [card $d VCLK] 3] != $vdd} { lappend problems "switch not on in the step" }
+                    if {![near [lindex [card $d tran] 4] $maxstep]} { lappend p "max step [card $d tran], want $maxstep" }
+                    if {![near [lindex [card $d VCLK] 3] $vdd]} { lappend p "switch not on in the step: [card $d VCLK]" }
                     lassign [pulse_of [card $d VIN]] lo hi
-                    if {abs(($lo + $hi) / 2.0 - $vcm) > 1e-12} { lappend problems "step not centred on Vcm" }
+                    if {abs(($lo + $hi) / 2.0 - $vcm) > 1e-12} { lappend p "step not centred on Vcm" }
                 }
             }
-            set problems
+            set p
         } {}
     }
 }
 
-test settings-corners-1 {the corners are the mission's tt, ss and ff, the views schematic and extracted} {
-    list [spec::corner_names] [spec::view_names]
-} {{tt ss ff} {sch pex}}
-
-test settings-conditions-1 {the mission's clock, Vcm, VDD and tone} {
-    lmap n {fs vcm vdd tone_vpp tone_frac ripple_vpp track_when} { spec::cond $n }
-} {1e6 0.9 1.8 1.0 0.45 0.05 high}
-
-test settings-limits-1 {the brief's figures stand beside the limits; a limit moves at most a factor of 2 (6 dB)} {
-    set problems {}
-    set brief {sfdr {min 66 dB} snr {min 73 dB} bw {min 10e6 Hz} vgs {max 0.05 V} ripple {min 34 dB} idd {max 50e-6 A}}
-    dict for {row b} $brief {
-        set r [spec::row $row]
-        lassign $b sense fig unit
-        if {[dict get $r sense] ne $sense || [dict get $r brief] != $fig || [dict get $r unit] ne $unit || [dict get $r kind] ne "binding"} {
-            lappend problems "$row is not the brief's $b"
+# ---- The figures, against the table and physics --------------------------------------------------
+set results [kit::read_tsv [kit::bpath report results.tsv]]
+test settings-limits-results {results.tsv: each figure's limit and verdict are the mission's, recomputed here} {
+    set p {}
+    foreach r $results {
+        lassign [dict get $M(rows) [dict get $r row]] sense brief limit
+        if {$limit eq "-"} { set v - } elseif {![string is double -strict [dict get $r value]]} { set v - } else {
+            set x [dict get $r value]
+            set v [expr {($sense eq "min" ? $x >= $limit : $x <= $limit) ? "pass" : "miss"}]
         }
-        set lim [dict get $r limit]
-        set ok [expr {$unit eq "dB" ? abs($lim - $fig) <= 6.0206 : ($lim / $fig <= 2.0 && $fig / $lim <= 2.0)}]
-        if {!$ok} { lappend problems "$row limit $lim moved more than a factor of 2 from $fig" }
+        if {[dict get $r limit] ne "-" && $limit ne "-" && ![near [dict get $r limit] $limit]} { lappend p "[dict get $r row] limit [dict get $r limit]" }
+        if {[dict get $r verdict] ne $v} { lappend p "[join [lrange $r 0 7] { }]: verdict [dict get $r verdict], mission's $v" }
     }
-    if {[dict get [spec::row area] kind] ne "stretch"} { lappend problems "area is not stretch" }
-    set problems
+    foreach u [gate::unmet] {
+        lassign [dict get $M(rows) [dict get $u row]] sense brief limit
+        if {![near [dict get $u limit] $limit]} { lappend p "unmet list: [dict get $u row] limit [dict get $u limit]" }
+    }
+    set p
 } {}
 
-test settings-limits-2 {the limits in results.tsv and in the unmet list are the spec's} {
-    set problems {}
-    foreach r [concat [kit::read_tsv [kit::bpath report results.tsv]] [gate::unmet]] {
-        if {[dict get $r limit] ne [dict get [spec::row [dict get $r row]] limit]} { lappend problems $r }
+# Physics: a slow corner's switch conducts less, a fast one's more; the track bandwidth must follow.
+dict for {block benches} $M(benches) {
+    foreach view $M(views) {
+        test settings-order-bw-$block-$view "$block $view: track bandwidth at ss < tt < ff" {
+            set bw {}
+            foreach r $results {
+                if {[dict get $r block] eq $block && [dict get $r view] eq $view && [dict get $r row] eq "bw"} { dict set bw [dict get $r corner] [dict get $r value] }
+            }
+            expr {[dict size $bw] == 3 && [dict get $bw ss] < [dict get $bw tt] && [dict get $bw tt] < [dict get $bw ff]}
+        } 1
     }
-    set problems
-} {}
+}
 
 # Flatten a schematic: every device of SUBCKT as {name model nets params}, nets named at the top.
 proc flat_devices {file subckt} {
@@ -171,9 +260,10 @@ foreach block [spec::block_names built] {
         foreach d [flat_devices [spec::netlist $block sch] $block] {
             lassign $d name model nets params
             if {$model ne "sky130_fd_pr__cap_mim_m3_1" || [lsort $nets] ne {VOUT VSS}} continue
-            array set p [string map {= " "} [join $params]]
+            array unset par
+            array set par [string map {= " "} [join $params]]
             # cap_mim_m3_1's model: 2 fF/um2 over (W + 0.15) x (L + 0.15) (TOOL-FACTS).
-            set c [expr {$c + 2e-15 * ($p(w) + 0.15) * ($p(l) + 0.15)}]
+            set c [expr {$c + 2e-15 * ($par(w) + 0.15) * ($par(l) + 0.15)}]
         }
         expr {abs($c - [dict get [spec::block $block] ideal_c]) / $c < 1e-3}
     } 1

@@ -14,8 +14,20 @@ proc ::draw::um {v} {
     return [format %.3fum [expr {$n * $grid}]]
 }
 
+# A layer name the technology knows, or an error naming it: Magic's own `paint` of a misspelled
+# layer prints a warning and paints nothing, so a typo would otherwise build a layout without it.
+proc ::draw::layer {name} {
+    variable known
+    if {![info exists known($name)]} {
+        if {[catch {tech layers $name} t] || [string trim $t] eq ""} { error "unknown layer `$name`" }
+        set known($name) 1
+    }
+    return $name
+}
+
 # Paint LAYER on the rectangle (x1,y1)-(x2,y2); corners in any order.
 proc ::draw::rect {layer x1 y1 x2 y2} {
+    layer $layer
     set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
     set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
     if {$xb - $xa <= 0 || $yb - $ya <= 0} {
@@ -46,6 +58,7 @@ proc ::draw::via {cut lower upper x y size pad} {
 
 # Erase LAYER on a rectangle.
 proc ::draw::clear {layer x1 y1 x2 y2} {
+    layer $layer
     box [um $x1] [um $y1] [um $x2] [um $y2]
     erase $layer
 }

@@ -13,7 +13,8 @@
 # <build>/pex/ (ext/, <cell>.raw.spice, <cell>.extract.result), flat: every
 # capacitance kept (cthresh 0, set after "ext2spice lvs", which resets it), no
 # lumped resistance.  Magic then also couples each MiM unit's plates, on top of
-# the device's own plate capacitance: kit/pex.tcl takes that second count out.
+# the device's own plate capacitance: kit/pex.tcl takes that second count out,
+# per unit, as this same mode reads it on the MiM unit cell extracted alone.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -49,7 +50,8 @@ proc extrun {} {
     ext2spice lvs
     if {$pex} {
         # Flat, so that every parasitic sits beside the devices it loads (kit/pex.tcl
-        # then removes Magic's second count of the MiM plates); a .subckt all the same.
+        # then takes each MiM unit's second count out of the capacitance between its
+        # plate nets); a .subckt all the same.
         ext2spice hierarchy off
         ext2spice subcircuit top on
         ext2spice cthresh 0

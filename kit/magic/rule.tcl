@@ -1,42 +1,221 @@
 # rule.tcl -- the kit's layout rule, inside Magic: every sampling switch sits inside a deep n-well
-# and its guard ring. The switch is the quiet node of the block: the deep n-well isolates its body
-# from the substrate the microcontroller's return currents run in, and the n-tap ring on the
-# deep n-well's edge ties the well and catches the carriers that would reach it.
+# and its guard ring, and both are on VDD. The switch is the quiet node of the block: the deep n-well
+# isolates its body from the substrate the microcontroller's return currents run in, and the n-tap
+# ring on the deep n-well's edge ties the well to VDD and catches the carriers that would reach it.
+# A well or ring that floats, or a wall with a gap, does neither, and LVS cannot see it: the ring
+# has no devices, so netgen reports it "not checked".
 #
 #   SCB_BUILD=<build dir> SCB_CELL=<top cell> magic -dnull -noconsole -rcfile <sky130A.magicrc> kit/magic/rule.tcl
 #
-# For each instance of a cell named sw_* in the top cell (its bounding box S):
-#   1. deep n-well spans S: the dnwell paint inside S reaches all four edges of S;
-#   2. guard ring: beside each edge of S, between S and the edge of that deep n-well grown by 1 um
-#      (the ring's nwell overlaps the dnwell edge by 0.4 um outside), there is an nwell wall and a wall
-#      of n-tap contacts, each running past both ends of that edge of S.
-# Writes <build>/rule/<cell>.txt: one line per switch and check, PASS or FAIL, then END.
+# Method. The top cell is flattened to a scratch cell, saved as <build>/rule/<cell>_flat.mag, and that
+# file's `rect` lines (per `<< type >>`, in the file's magscale) are the paint. All geometry below is
+# exact rectangle arithmetic in Tcl on those rectangles, in Magic's internal units; no bounding box
+# of paint is taken anywhere. Magic stores a contact as its own type (nsubdiffcont, viali, ...), so
+# each type found counts for every layer it holds (rule::holds); a type the rule does not know stops
+# it with an error, so that a new contact can never be miscounted as absent.
+#
+# For each instance of a cell named sw_* placed in the top cell (its cell box S; a switch placed
+# deeper in the hierarchy is not looked for, and a top cell with no switch fails):
+#   1. deep n-well: the dnwell paint covers every point of S (a notch or a hole fails).
+#   2. guard ring: on each side of S, in the strip from S's edge out to `reach` (4.5 um), a layer
+#      "runs the span" when some line parallel to that edge, inside the strip, is covered by the
+#      layer at every point of S's extent along the edge. nwell, n-tap (nsubdiff) and n-tap contacts
+#      (nsubdiffcont) must each run the span; li, mcon and m1 must each run it inside the wall, i.e.
+#      on a line where nwell or n-tap also runs it (so the p-tap ring of the isolated p-well, which
+#      has li, mcon and m1 too, cannot stand in for the guard ring's).
+#      Why 4.5 um: an nwell of anything else must keep 4.5 um from the deep n-well (nwell to dnwell
+#      spacing), and the deep n-well covers S, so in a DRC-clean block every nwell and n-tap within
+#      4.5 um of S is the switch's own ring.
+#   3. nets, read with Magic's own connectivity (`select net`, the connect table the extractor
+#      uses) on the flat copy: from a point of each side's n-tap wall, and from each piece of dnwell
+#      under S, the net must carry the top cell's VDD port label. So each wall's n-tap and the deep
+#      n-well are one net with VDD in the extracted block, which LVS alone does not prove.
+# Writes <build>/rule/<cell>.txt: one line per switch and check, PASS or FAIL, then END. A FAIL line
+# names the switch, the side and the layer or net, e.g. "FAIL sw: guard ring left wall: no mcon along
+# the switch's span".
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-namespace eval rule {}
-
-# Bounding box of the paint of one layer inside a box (flat cell), or {} when there is none.
-proc rule::bbox_of {layer box} {
-    select clear
-    box values {*}$box
-    select area $layer
-    set b [select bbox]
-    # An empty selection reads as a 1x1 box at the origin.
-    if {$b eq {0 0 1 1}} { return {} }
-    return $b
+namespace eval rule {
+    variable reach_um 4.5    ;# see "Why 4.5 um" above
+    variable supply VDD      ;# the port every track-and-hold's ring and deep n-well must be on
+    # The layers each .mag type holds, for the classes the rule looks at. A contact holds both layers
+    # it joins (sky130A.tech, contact section); types that hold none of the classes map to {}.
+    variable holds [dict create \
+        dnwell {dnwell} nwell {nwell} \
+        nsubdiff {nsubdiff} nsubdiffcont {nsubdiff nsubdiffcont li} \
+        psubdiffcont {li} ndiffc {li} pdiffc {li} polycont {li} \
+        locali {li} viali {li mcon m1} metal1 {m1} via1 {m1} \
+        psubdiff {} ndiff {} pdiff {} nmos {} pmos {} poly {} \
+        metal2 {} via2 {} metal3 {} via3 {} metal4 {} via4 {} metal5 {} \
+        mimcap {} mimcapcontact {} mimcap2 {} mimcap2contact {} comment {}]
 }
 
+# The paint of a saved flat .mag file in internal units: dict class -> list of {x0 y0 x1 y1}.
+# lam_n lam_d: `tech lambda`, one internal unit = lam_n/lam_d lambda, as `magscale N D` says of the
+# file's units; the two ratios scale the file's rects to internal units (exactly, or an error).
+proc rule::read_mag {file lam_n lam_d} {
+    variable holds
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
+    set num 1; set den 1
+    set type {}
+    set paint [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line - num den]} continue
+        if {[regexp {^<< (.+) >>$} $line - sec]} {
+            switch -glob -- $sec {
+                checkpaint - labels - properties - end - error_* { set type {} }
+                default {
+                    if {![dict exists $holds $sec]} {
+                        error "$file holds layer `$sec`, which rule.tcl does not classify: add it to rule::holds"
+                    }
+                    set type $sec
+                }
+            }
+            continue
+        }
+        if {$type eq "" || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - a b c d]} continue
+        # file units -> lambda (x num/den) -> internal units (x lam_d/lam_n)
+        set fn [expr {$num * $lam_d}]; set fd [expr {$den * $lam_n}]
+        foreach v {a b c d} {
+            if {([set $v] * $fn) % $fd} { error "$file: rect off the internal grid ($line)" }
+            set $v [expr {[set $v] * $fn / $fd}]
+        }
+        foreach cls [dict get $holds $type] { dict lappend paint $cls [list $a $b $c $d] }
+    }
+    return $paint
+}
+
+# Rects {a0 a1 s0 s1} given in the frame (a = across the wall, s = along it). Return the intervals
+# of a in [lo, hi) on which the union of the rects covers all of [s0, s1) along s, merged, sorted.
+proc rule::bands {rects lo hi s0 s1} {
+    set cuts [list $lo $hi]
+    set rs {}
+    foreach r $rects {
+        lassign $r ra0 ra1 rs0 rs1
+        if {$ra1 <= $lo || $ra0 >= $hi || $rs1 <= $s0 || $rs0 >= $s1} continue
+        lappend rs $r
+        if {$ra0 > $lo} { lappend cuts $ra0 }
+        if {$ra1 < $hi} { lappend cuts $ra1 }
+    }
+    set cuts [lsort -integer -unique $cuts]
+    set out {}
+    foreach u [lrange $cuts 0 end-1] v [lrange $cuts 1 end] {
+        set sp {}
+        foreach r $rs {
+            lassign $r ra0 ra1 rs0 rs1
+            if {$ra0 <= $u && $ra1 >= $v} { lappend sp [list $rs0 $rs1] }
+        }
+        set got $s0
+        foreach p [lsort -integer -index 0 $sp] {
+            lassign $p p0 p1
+            if {$p0 > $got} break
+            if {$p1 > $got} { set got $p1 }
+        }
+        if {$got < $s1} continue
+        if {[llength $out] && [lindex $out end 1] == $u} {
+            lset out end 1 $v
+        } else {
+            lappend out [list $u $v]
+        }
+    }
+    return $out
+}
+
+# Merged union / intersection of two sorted interval lists.
+proc rule::union {a b} {
+    set out {}
+    foreach i [lsort -integer -index 0 [concat $a $b]] {
+        lassign $i u v
+        if {[llength $out] && $u <= [lindex $out end 1]} {
+            if {$v > [lindex $out end 1]} { lset out end 1 $v }
+        } else {
+            lappend out [list $u $v]
+        }
+    }
+    return $out
+}
+proc rule::meet {a b} {
+    set out {}
+    foreach i $a {
+        foreach j $b {
+            set u [expr {max([lindex $i 0], [lindex $j 0])}]
+            set v [expr {min([lindex $i 1], [lindex $j 1])}]
+            if {$u < $v} { lappend out [list $u $v] }
+        }
+    }
+    return $out
+}
+
+# Area of box B = {x0 y0 x1 y1} that the rects {x0 y0 x1 y1} leave uncovered, and its first
+# uncovered point (lowest x, then lowest y): {area {x y}}, area 0 and {} when all is covered.
+proc rule::uncovered {rects B} {
+    lassign $B x0 y0 x1 y1
+    set cuts [list $x0 $x1]
+    set rs {}
+    foreach r $rects {
+        lassign $r a b c d
+        if {$c <= $x0 || $a >= $x1 || $d <= $y0 || $b >= $y1} continue
+        lappend rs $r
+        if {$a > $x0} { lappend cuts $a }
+        if {$c < $x1} { lappend cuts $c }
+    }
+    set area 0
+    set first {}
+    set cuts [lsort -integer -unique $cuts]
+    foreach u [lrange $cuts 0 end-1] v [lrange $cuts 1 end] {
+        set sp {}
+        foreach r $rs {
+            lassign $r a b c d
+            if {$a <= $u && $c >= $v} { lappend sp [list [expr {max($b, $y0)}] [expr {min($d, $y1)}]] }
+        }
+        set got $y0
+        set gap 0
+        foreach p [lsort -integer -index 0 $sp] {
+            lassign $p p0 p1
+            if {$p0 > $got} {
+                incr gap [expr {$p0 - $got}]
+                if {$first eq ""} { set first [list $u $got] }
+            }
+            if {$p1 > $got} { set got $p1 }
+        }
+        if {$got < $y1} {
+            incr gap [expr {$y1 - $got}]
+            if {$first eq ""} { set first [list $u $got] }
+        }
+        incr area [expr {$gap * ($v - $u)}]
+    }
+    return [list $area $first]
+}
+
+# The labels on the net of the paint of TYPES at point (x, y) of the loaded flat cell.
+proc rule::net_labels {x y types} {
+    select clear
+    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+    select net $types
+    set labels [lsort -unique [lmap l [lindex [what -listall] 1] { lindex $l 0 }]]
+    select clear
+    return $labels
+}
+
+# An internal-unit coordinate in um, for the messages.
+proc rule::um {v} { format %.3f [expr {$v * $::rule::upi}] }
+
 proc rule::run {} {
+    variable reach_um
+    variable supply
     set bdir [file normalize $::env(SCB_BUILD)]
     set cell $::env(SCB_CELL)
-    set magdir [file join $bdir mag]
-    set out [file join $bdir rule $cell.txt]
-    file mkdir [file dirname $out]
+    set rdir [file join $bdir rule]
+    set out [file join $rdir $cell.txt]
+    file mkdir $rdir
     file delete -force $out
     units internal
     scb::open_cell $bdir $cell
-    set um [expr {round(1.0 / [cif scale out])}]   ;# internal units per micron
+    variable upi [cif scale out]                     ;# um per internal unit
+    set reach [expr {round($reach_um / $upi)}]
     select top cell
     set switches {}
     foreach use [instance list children] {
@@ -45,35 +224,101 @@ proc rule::run {} {
             lappend switches $use [box values]
         }
     }
-    # Geometry below is read from a flat copy: `select area` sees only the edit cell's own paint.
+    # A flat copy: its saved .mag is the whole block's paint as rectangles, and its connectivity is
+    # the block's. `save` to a path renames the cell; it lives only in this run.
     flatten rule__flat
     load rule__flat
+    set flat [file join $rdir ${cell}_flat]
+    file delete -force $flat.mag
+    save $flat
+    lassign [tech lambda] lam_n lam_d
+    set paint [rule::read_mag $flat.mag $lam_n $lam_d]
+    foreach cls {dnwell nwell nsubdiff nsubdiffcont li mcon m1} {
+        if {![dict exists $paint $cls]} { dict set paint $cls {} }
+    }
     set lines {}
     if {![llength $switches]} { lappend lines "FAIL $cell: no sw_* switch instance to check" }
     foreach {use S} $switches {
         lassign $S x0 y0 x1 y1
-        set d [rule::bbox_of dnwell $S]
-        if {$d ne $S} {
-            lappend lines "FAIL $use: deep n-well does not span the switch (dnwell in [list $S] reads [list $d])"
-            continue
+        # 1. deep n-well over every point of S
+        lassign [rule::uncovered [dict get $paint dnwell] $S] gap first
+        if {$gap == 0} {
+            lappend lines "PASS $use: deep n-well covers the switch"
+        } else {
+            set all [expr {($x1 - $x0) * ($y1 - $y0)}]
+            lappend lines [format "FAIL %s: deep n-well does not cover the switch: %.4f of %.4f um2 uncovered, first at (%s, %s) um" \
+                $use [expr {$gap * $upi * $upi}] [expr {$all * $upi * $upi}] [um [lindex $first 0]] [um [lindex $first 1]]]
         }
-        lappend lines "PASS $use: deep n-well spans the switch"
-        # The deep n-well around the switch: grow S until the dnwell stops growing (ring reach 50 um).
-        set D [rule::bbox_of dnwell [list [expr {$x0 - 50 * $um}] [expr {$y0 - 50 * $um}] [expr {$x1 + 50 * $um}] [expr {$y1 + 50 * $um}]]]
-        lassign $D dx0 dy0 dx1 dy1
-        set g $um
+        # 2. the four walls. Each side: the strip [lo, hi) across, S's extent [s0, s1) along, a
+        # transform of {x0 y0 x1 y1} rects into {a0 a1 s0 s1}, the distance of an across coordinate
+        # from S, and how to make a point from (across, along).
         set sides [list \
-            left   [list [expr {$dx0 - $g}] [expr {$dy0 - $g}] $x0 [expr {$dy1 + $g}]] 1 \
-            right  [list $x1 [expr {$dy0 - $g}] [expr {$dx1 + $g}] [expr {$dy1 + $g}]] 1 \
-            bottom [list [expr {$dx0 - $g}] [expr {$dy0 - $g}] [expr {$dx1 + $g}] $y0] 0 \
-            top    [list [expr {$dx0 - $g}] $y1 [expr {$dx1 + $g}] [expr {$dy1 + $g}]] 0]
-        foreach {side strip vertical} $sides {
-            foreach layer {nwell nsubdiffcont} what {"nwell wall" "n-tap wall"} {
-                set w [rule::bbox_of $layer $strip]
-                lassign $w wx0 wy0 wx1 wy1
-                set ok [expr {[llength $w] && ($vertical ? ($wy0 <= $y0 && $wy1 >= $y1) : ($wx0 <= $x0 && $wx1 >= $x1))}]
-                lappend lines "[expr {$ok ? {PASS} : {FAIL}}] $use: guard ring $what on the $side"
+            left   [expr {$x0 - $reach}] $x0 $y0 $y1 x \
+            right  $x1 [expr {$x1 + $reach}] $y0 $y1 x \
+            bottom [expr {$y0 - $reach}] $y0 $x0 $x1 y \
+            top    $y1 [expr {$y1 + $reach}] $x0 $x1 y]
+        set wall {}
+        foreach {side lo hi s0 s1 axis} $sides {
+            set B {}
+            foreach cls {nwell nsubdiff nsubdiffcont li mcon m1} {
+                set rects [lmap r [dict get $paint $cls] {
+                    lassign $r a b c d
+                    expr {$axis eq "x" ? [list $a $c $b $d] : [list $b $d $a $c]}
+                }]
+                dict set B $cls [rule::bands $rects $lo $hi $s0 $s1]
             }
+            set zone [rule::union [dict get $B nwell] [dict get $B nsubdiff]]
+            foreach cls {nwell nsubdiff nsubdiffcont li mcon m1} {
+                set b [dict get $B $cls]
+                if {$cls in {li mcon m1}} { set b [rule::meet $b $zone] }
+                if {[llength $b]} {
+                    # how far out it runs: nearest and farthest edge from S
+                    set d [lmap i $b { lmap e $i { expr {abs($e - ($side in {left bottom} ? $hi : $lo))} } }]
+                    set d [lsort -integer [concat {*}$d]]
+                    lappend lines "PASS $use: guard ring $side wall: $cls along the switch's span ([um [lindex $d 0]] to [um [lindex $d end]] um out)"
+                } else {
+                    lappend lines "FAIL $use: guard ring $side wall: no $cls along the switch's span"
+                }
+            }
+            dict set wall $side [list $axis $s0 $s1 [dict get $B nsubdiff]]
+        }
+        # 3. nets: each wall's n-tap, and each piece of dnwell under S, on the supply
+        foreach side {left right bottom top} {
+            lassign [dict get $wall $side] axis s0 s1 bands
+            set along [expr {($s0 + $s1) / 2}]
+            set bad {}
+            foreach i $bands {
+                set across [expr {([lindex $i 0] + [lindex $i 1]) / 2}]
+                set p [expr {$axis eq "x" ? [list $across $along] : [list $along $across]}]
+                set labels [rule::net_labels {*}$p nsubdiff,nsubdiffcont]
+                if {$supply ni $labels} {
+                    lappend bad "at ([um [lindex $p 0]], [um [lindex $p 1]]) um its net's labels read [expr {[llength $labels] ? [join $labels {, }] : {none}}]"
+                }
+            }
+            if {![llength $bands]} continue    ;# no n-tap wall: already a FAIL above
+            if {[llength $bad]} {
+                lappend lines "FAIL $use: guard ring $side wall: n-tap not on $supply ([join $bad {; }])"
+            } else {
+                lappend lines "PASS $use: guard ring $side wall: n-tap on $supply"
+            }
+        }
+        set bad {}
+        set n 0
+        foreach r [dict get $paint dnwell] {
+            lassign $r a b c d
+            set a [expr {max($a, $x0)}]; set b [expr {max($b, $y0)}]
+            set c [expr {min($c, $x1)}]; set d [expr {min($d, $y1)}]
+            if {$a >= $c || $b >= $d} continue
+            incr n
+            set labels [rule::net_labels [expr {($a + $c) / 2}] [expr {($b + $d) / 2}] dnwell]
+            if {$supply ni $labels} {
+                lappend bad "at ([um [expr {($a + $c) / 2}]], [um [expr {($b + $d) / 2}]]) um its net's labels read [expr {[llength $labels] ? [join $labels {, }] : {none}}]"
+            }
+        }
+        if {[llength $bad]} {
+            lappend lines "FAIL $use: deep n-well under the switch not on $supply ([join $bad {; }])"
+        } elseif {$n} {
+            lappend lines "PASS $use: deep n-well on $supply"
         }
     }
     set f [open $out w]
@@ -84,6 +329,7 @@ proc rule::run {} {
 
 if {[catch rule::run msg]} {
     puts stderr "rule.tcl: FAIL $msg"
+    puts stderr $::errorInfo
     exit 1
 }
 exit 0
