@@ -26,7 +26,8 @@ SFDR_FLOOR = 100.0     # dB: past this both routes read the solver's own error (
 IDD_FLOOR = 1e-12      # A: below this both routes read zero
 EDGE_MARGIN = 0.10     # periods: a sample instant this close to a clock edge reads the edge's glitch
                        # (charge injection, the switch turning), not the held value
-COHERENT_TOL = 1e-6    # bins: the deck's tone must fall on a whole FFT bin of the record
+COHERENT_TOL = 1e-6    # bins: the deck's tone must fall on a whole FFT bin of the record (T read from
+                       # the clock's linear ramps is exact to ~1e-14 relative, so this has room)
 
 
 def fail(msg):
@@ -167,6 +168,9 @@ def tran_figures(run, spec_cond):
     if not (t[0] <= t0 < t1 <= t[-1]) or abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
         problem["idd"] = (f"the deck's record window {t0:.6g}..{t1:.6g} s is {periods:.4g} clock periods "
                           f"(T = {T:.6g} s from v(clk)) of a waveform {t[0]:.3g}..{t[-1]:.6g} s: not whole periods inside it")
+    # The source's current flows into its + node: a supply delivering current reads negative
+    # (+ 0.0 prints an ideal's -0.0 as 0).
+    idd = float("nan") if "idd" in problem else -mean_over(t, w["i(vdd)"], t0, t1) + 0.0
     # numpy's own held samples: the middle of each hold phase that lies within the record.
     starts, ends = (up, down) if hold_high else (down, up)
     mids = []
@@ -183,28 +187,26 @@ def tran_figures(run, spec_cond):
     # Each instant the deck samples must sit clear of both clock edges.
     dist = np.array([np.min(np.abs(edges - s)) for s in inst]) / T
     near = np.nonzero(dist < EDGE_MARGIN)[0]
-    spec = np.abs(np.fft.rfft(x)) if N >= 4 else np.zeros(1)
-    k = 1 + int(np.argmax(spec[1:])) if N >= 4 else 0
-    kdeck = deck["fin"] * N * T
-    if N != len(inst):
+    if N != len(inst) or N < 4:
         problem["sfdr"] = (f"numpy finds {N} hold phases in the deck's record {t0:.6g}..{t1:.6g} s, "
-                           f"the deck measures {len(inst)} samples")
-    elif len(near):
+                           f"the deck measures {len(inst)} samples" + ("" if N >= 4 else ": too few for an FFT"))
+        return {"idd": idd, "problem": problem}
+    spec = np.abs(np.fft.rfft(x))
+    k = 1 + int(np.argmax(spec[1:]))
+    kdeck = deck["fin"] * N * T
+    if len(near):
         i = near[np.argmin(dist[near])]
         e = edges[np.argmin(np.abs(edges - inst[i]))]
-        sense = "rising" if np.any(np.isclose(up, e, rtol=0, atol=1e-15)) else "falling"
+        sense = "rising" if np.any(up == e) else "falling"
         problem["sfdr"] = (f"sample s{i} at {inst[i]:.6g} s is {dist[i]:.3g} of a period ({dist[i] * T:.3g} s) "
                            f"{'after' if inst[i] >= e else 'before'} the {sense} clock edge at {e:.6g} s, "
                            f"under {EDGE_MARGIN}; {len(near)} of {len(inst)} instants that close")
     elif abs(kdeck - round(kdeck)) > COHERENT_TOL or round(kdeck) != k:
         problem["sfdr"] = (f"numpy's FFT of {N} held samples puts the tone at bin {k}; the deck's VIN at "
                            f"{deck['fin']:.6g} Hz is bin {kdeck:.6g} of a record of {N} periods of {T:.6g} s")
-    spurs = np.delete(spec, [0, k]) if N >= 4 else np.ones(1)
-    return {
-        "sfdr": 20 * np.log10(spec[k] / max(spurs.max(), 1e-300)) if N >= 4 else float("nan"),
-        "idd": 0.0 - mean_over(t, w["i(vdd)"], t0, t1) + 0.0,
-        "samples": x, "problem": problem,
-    }
+    spurs = np.delete(spec, [0, k])
+    # Reported as measured: no clamp at the floor (see agree()).
+    return {"sfdr": 20 * np.log10(spec[k] / max(spurs.max(), 1e-300)), "idd": idd, "samples": x, "problem": problem}
 
 
 def step_bw(run):
@@ -298,6 +300,10 @@ def main(argv=None):
     cond = {r["name"]: r["value"] for r in read_tsv(os.path.join(a.spec, "conditions.tsv"))}
     planned, skips, unrouted = plan(a.spec)
     results = read_tsv(a.results)
+    for n, r in enumerate(results, 1):
+        lack = [c for c in ("block", "view", "corner", "row", "value") if c not in r]
+        if lack:
+            fail(f"{a.results}: figure {n} has no {', '.join(lack)} column")
     good = bad = 0
     cache = {}
 
@@ -334,8 +340,10 @@ def main(argv=None):
             continue
         if len(have[key]) > 1:
             continue
-        absent = [os.path.join(a.gds, block + ".gds") if n == "GDS" else os.path.join(a.runs, n) for n in needs
-                  if not os.path.isfile(os.path.join(a.gds, block + ".gds") if n == "GDS" else os.path.join(a.runs, n, "deck.cir"))]
+        # What numpy reads for the figure: the run folders (each with its deck) or the GDS.
+        where = [(os.path.join(a.gds, block + ".gds"),) * 2 if n == "GDS" else
+                 (os.path.join(a.runs, n), os.path.join(a.runs, n, "deck.cir")) for n in needs]
+        absent = [name for name, probe in where if not os.path.isfile(probe)]
         if absent:
             bad += 1
             print(f"DISAGREE missing: {what} (in results.tsv, but no {' and no '.join(absent)})")

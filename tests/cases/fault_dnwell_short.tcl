@@ -1,16 +1,6 @@
 # Planted fault, just past the layout rule: the deep n-well stops one grid step (5 nm) inside the
 # right edge of the switch. Everything of dnw_ring's deep n-well right of that line is erased.
-load th_plain
-select top cell
-select cell ring
-set ring [box values]
-select cell sw
-set sw [box values]
-load dnw_ring
-select top cell
-set own [box values]
-set dx [expr {[lindex $ring 0] - [lindex $own 0]}]
-set dy [expr {[lindex $ring 1] - [lindex $own 1]}]
-set xr [expr {[lindex $sw 2] - $dx}]
-box values [expr {$xr - 1}] [lindex $own 1] [lindex $own 2] [lindex $own 3]
+# Geometry (own, sw): ring_geometry.tcl.
+source [file join [file dirname [info script]] ring_geometry.tcl]
+box values [expr {[lindex $sw 2] - 1}] [lindex $own 1] [lindex $own 2] [lindex $own 3]
 erase dnwell

@@ -1,34 +1,8 @@
 # Planted fault, just past the wall rule: the guard ring's left-wall m1 cut by a 0.2 um gap that
 # starts one grid step (5 nm) below the switch's top edge, so the m1 wall leaves the last 5 nm of the
 # switch's span uncovered. The two m1 pieces still span the side together (their bounding box does).
-# Geometry, in dnw_ring's own coordinates (the ring is placed unrotated in th_plain):
-#   own  the cell's box = the nwell ring's outer edge;  pt  the p-tap ring's outer box.
-#   The guard ring (nwell, n-tap, its li, mcon, m1) is everything between the two: four wall boxes.
-#   sw   the switch's box.
-load th_plain
-select top cell
-select cell ring
-set ring [box values]
-select cell sw
-set sw [box values]
-load dnw_ring
-select top cell
-set own [box values]
-set dx [expr {[lindex $ring 0] - [lindex $own 0]}]
-set dy [expr {[lindex $ring 1] - [lindex $own 1]}]
-set sw [list [expr {[lindex $sw 0] - $dx}] [expr {[lindex $sw 1] - $dy}] [expr {[lindex $sw 2] - $dx}] [expr {[lindex $sw 3] - $dy}]]
-select clear
-select area psubdiff,psubdiffcont
-set pt [select bbox]
-select clear
-lassign $own ox0 oy0 ox1 oy1
-lassign $pt px0 py0 px1 py1
-set walls [dict create \
-    left   [list $ox0 $oy0 $px0 $oy1] \
-    right  [list $px1 $oy0 $ox1 $oy1] \
-    bottom [list $px0 $oy0 $px1 $py0] \
-    top    [list $px0 $py1 $px1 $oy1]]
-set um [expr {round(1.0 / [cif scale out])}]
+# Geometry (own, pt, walls, sw, um): ring_geometry.tcl.
+source [file join [file dirname [info script]] ring_geometry.tcl]
 set y [expr {[lindex $sw 3] - 1}]
 box values $ox0 $y $px0 [expr {$y + $um / 5}]
 erase m1

@@ -1,32 +1,7 @@
 # Planted fault: the guard ring's left wall without n-tap contacts (nsubdiffcont erased along the
 # whole wall; the n-tap diffusion beside the contacts stays). The top and bottom walls keep theirs,
 # which is what let a bounding-box rule pass this.
-# Geometry, in dnw_ring's own coordinates (the ring is placed unrotated in th_plain):
-#   own  the cell's box = the nwell ring's outer edge;  pt  the p-tap ring's outer box.
-#   The guard ring (nwell, n-tap, its li, mcon, m1) is everything between the two: four wall boxes.
-#   sw   the switch's box.
-load th_plain
-select top cell
-select cell ring
-set ring [box values]
-select cell sw
-set sw [box values]
-load dnw_ring
-select top cell
-set own [box values]
-set dx [expr {[lindex $ring 0] - [lindex $own 0]}]
-set dy [expr {[lindex $ring 1] - [lindex $own 1]}]
-set sw [list [expr {[lindex $sw 0] - $dx}] [expr {[lindex $sw 1] - $dy}] [expr {[lindex $sw 2] - $dx}] [expr {[lindex $sw 3] - $dy}]]
-select clear
-select area psubdiff,psubdiffcont
-set pt [select bbox]
-select clear
-lassign $own ox0 oy0 ox1 oy1
-lassign $pt px0 py0 px1 py1
-set walls [dict create \
-    left   [list $ox0 $oy0 $px0 $oy1] \
-    right  [list $px1 $oy0 $ox1 $oy1] \
-    bottom [list $px0 $oy0 $px1 $py0] \
-    top    [list $px0 $py1 $px1 $oy1]]
+# Geometry (own, pt, walls, sw, um): ring_geometry.tcl.
+source [file join [file dirname [info script]] ring_geometry.tcl]
 box values {*}[dict get $walls left]
 erase nsc
