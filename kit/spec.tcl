@@ -25,7 +25,7 @@ proc spec::load {{dir {}}} {
         set v [dict get $x value]
         if {[dict exists $cond $name]} { spec::refuse $f $n name "condition `$name` given twice" }
         if {$name eq "track_when"} {
-            if {$v ni {high low}} { spec::refuse $f $n value "track_when `$v` is neither high nor low" }
+            spec::oneof $f $n value $x {high low} "track_when "
         } elseif {![string is double -strict $v]} {
             spec::refuse $f $n value "`$v` is not a number"
         } elseif {$v < 0 || ($v == 0 && $name ni {vcm})} {
@@ -65,9 +65,9 @@ proc spec::load {{dir {}}} {
         lassign $r n x
         set row [dict get $x row]
         if {[dict exists $rows $row]} { spec::refuse $f $n row "row `$row` given twice" }
-        if {[dict get $x sense] ni {min max}} { spec::refuse $f $n sense "`[dict get $x sense]` is neither min nor max" }
+        spec::oneof $f $n sense $x {min max}
         set kind [dict get $x kind]
-        if {$kind ni {binding stretch}} { spec::refuse $f $n kind "`$kind` is neither binding nor stretch" }
+        spec::oneof $f $n kind $x {binding stretch}
         foreach field {brief limit} {
             set v [dict get $x $field]
             # Only a stretch row may go without a figure.
@@ -82,8 +82,8 @@ proc spec::load {{dir {}}} {
         lassign $r n x
         set b [dict get $x block]
         if {[dict exists $blocks $b]} { spec::refuse $f $n block "block `$b` given twice" }
-        if {[dict get $x role] ni {central reference}} { spec::refuse $f $n role "`[dict get $x role]` is neither central nor reference" }
-        if {[dict get $x status] ni {built planned}} { spec::refuse $f $n status "`[dict get $x status]` is neither built nor planned" }
+        spec::oneof $f $n role $x {central reference}
+        spec::oneof $f $n status $x {built planned}
         dict set x pins [split [dict get $x pins]]
         # Track-and-holds share one pin order; the benches wire it so.
         if {[dict get $x pins] ne $::spec::pins} { spec::refuse $f $n pins "`[dict get $x pins]` is not the pin order `$::spec::pins`" }
@@ -107,6 +107,12 @@ proc spec::number {file line field row {positive 0}} {
     set v [dict get $row $field]
     if {![string is double -strict $v]} { spec::refuse $file $line $field "`$v` is not a number" }
     if {$positive && $v <= 0} { spec::refuse $file $line $field "`$v` must be positive" }
+}
+
+# A field that takes one of two words.
+proc spec::oneof {file line field row words {what {}}} {
+    set v [dict get $row $field]
+    if {$v ni $words} { spec::refuse $file $line $field "$what`$v` is neither [join $words { nor }]" }
 }
 
 proc spec::unique {file line field row listvar} {
