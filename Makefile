@@ -1,54 +1,65 @@
 # idealgap-scbench: `make` runs the main job on the default block; `make test` runs the tests.
 # Each stage prints its wall time; outputs go to build/ and are never committed.
 
-BLOCK  ?= th_plain
+# BLOCK=name runs one block; without it the main job runs every block with a schematic (spec/blocks.tsv),
+# each on the views it has: th_plain drawn in full, th_boot on its schematic until its layout lands.
+BLOCK  ?=
 # Every output goes under BUILD (build/ by default); the kit reads the same variable.
 BUILD  ?= build
 export BUILD
 KIT    := tclsh kit/scbench.tcl
+BLOCKS := $(or $(BLOCK),$(shell $(KIT) blocks))
+export BLOCKS
 # The independent checker needs numpy (and KLayout's Python module for the area): the first python3 with both.
 PYTHON ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy, klayout.db' 2>/dev/null && echo $$p && break; done)
 export PYTHON
 
 CELLS_TCL   := $(wildcard cells/*.tcl) kit/magic/build.tcl kit/magic/draw.tcl
 CELLS_SPICE := $(wildcard cells/*.spice)
-GDS := $(BUILD)/gds/$(BLOCK).gds
-PEX := $(BUILD)/pex/$(BLOCK).spice
+# The blocks drawn in full: their layout script is there (spec/ checks that it agrees with their status).
+LAID   := $(foreach b,$(BLOCKS),$(if $(wildcard cells/$(b).tcl),$(b)))
+GDS    := $(BUILD)/gds/stamp
+PEX    := $(foreach b,$(LAID),$(BUILD)/pex/$(b).spice)
 
-.PHONY: all blockcheck signoff gds drc rule lvs pex sim results report gate recheck unmet test clean
+.PHONY: all blockcheck nolayout signoff gds drc rule lvs pex sim results report gate recheck unmet test clean
 
 all: signoff
 
-# Before any stage: BLOCK must be known and built, or one line and a stop (order-only, so it
+# Before any stage: each block must be known and built, or one line and a stop (order-only, so it
 # forces no rebuild).
 blockcheck:
-	@$(KIT) check $(BLOCK)
+	@for b in $(BLOCKS); do $(KIT) check $$b || exit 1; done
 
 # Layout: every cell from its Magic Tcl script, one GDS a cell.
 gds: $(GDS)
 $(GDS): $(CELLS_TCL) | blockcheck
 	$(KIT) gds
+	@touch $@
+
+# The layout steps of a block with a schematic only: none yet; it says so.
+nolayout:
+	@for b in $(filter-out $(LAID),$(BLOCKS)); do echo "$$b: schematic only, no layout yet: gds, drc, rule, lvs and pex do not run on it; its extracted rows stand in spec/unmet.tsv"; done
 
 # DRC on every cell: Magic drc(full) and the KLayout deck with FEOL and BEOL on; 0 or fail.
-drc: $(GDS) | blockcheck
+drc: $(GDS) | blockcheck nolayout
 	$(KIT) drc
 
 # The layout rule in Magic Tcl: the switch sits inside the deep n-well and its guard ring.
-rule: $(GDS) | blockcheck
-	$(KIT) rule $(BLOCK)
+rule: $(GDS) | blockcheck nolayout
+	@for b in $(LAID); do echo "$(KIT) rule $$b"; $(KIT) rule $$b || exit 1; done
 
 # LVS: Magic extraction against the schematic in netgen; unique match, no property errors.
-lvs: $(GDS) $(CELLS_SPICE) | blockcheck
-	$(KIT) lvs $(BLOCK)
+lvs: $(GDS) $(CELLS_SPICE) | blockcheck nolayout
+	@for b in $(LAID); do echo "$(KIT) lvs $$b"; $(KIT) lvs $$b || exit 1; done
 
 # PEX: Magic extraction with parasitic capacitance, the netlist the benches also run.
 pex: $(PEX)
-$(PEX): $(GDS) kit/pex.tcl kit/magic/extract.tcl
-	$(KIT) pex $(BLOCK)
+$(BUILD)/pex/%.spice: $(GDS) kit/pex.tcl kit/magic/extract.tcl
+	$(KIT) pex $*
 
-# Benches, short form: every view of spec/views.tsv at every corner, and the ideal reference.
+# Benches, short form: each block on the views it has (spec/views.tsv) at every corner, and the ideal.
 sim: $(PEX) | blockcheck
-	$(KIT) sim $(BLOCK)
+	@for b in $(BLOCKS); do echo "$(KIT) sim $$b"; $(KIT) sim $$b || exit 1; done
 
 # The current plan's figures into $(BUILD)/report/results.tsv; report.md from them and the sign-off files.
 results:
@@ -62,7 +73,7 @@ gate:
 recheck:
 	@test -n "$(PYTHON)" || { echo "nokit: no python3 with numpy and KLayout's Python module"; exit 1; }
 	@mkdir -p $(BUILD)/report
-	@$(PYTHON) checker/recheck.py --results $(BUILD)/report/results.tsv --runs $(BUILD)/runs --gds $(BUILD)/gds \
+	@$(PYTHON) checker/recheck.py --results $(BUILD)/report/results.tsv --runs $(BUILD)/runs --gds $(BUILD)/gds --blocks "$(BLOCKS)" \
 		> $(BUILD)/report/recheck.txt; rc=$$?; cat $(BUILD)/report/recheck.txt; exit $$rc
 
 # The recheck's verdict goes into report.md whether it passes or not; its failure still stops sign-off.

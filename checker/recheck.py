@@ -1,33 +1,86 @@
 #!/usr/bin/env python3
 """recheck: the independent route. numpy re-reads each run's raw waveform and recomputes the kit's
-figures without the kit's code: its own sample instants (found from the CLK waveform), its own FFT,
-its own integral of the supply current, the track bandwidth from a step response instead of .ac,
-and the layout's area from the GDS through KLayout instead of Magic.
+figures without the kit's code: its own sample instants and gate windows (found from the CLK
+waveform), its own FFT, its own integral of the supply current, its own flattening of the block's
+netlist for the device stress, the track bandwidth from a step response instead of .ac, the gate-source
+variation again from a slow VIN ramp, and the layout's area from the GDS through KLayout instead of Magic.
 
-It reads only spec/, each run's deck.cir and out.raw, the kit's results.tsv and samples.tsv, and the
-GDS; never the kit's meta.tsv, so a wrong window or count written there by the kit cannot agree with
-itself. The plan (every figure that must exist) is built here from spec/, not taken from the kit.
+It reads only spec/, each run's deck.cir, out.raw and ngspice.log, the netlist files the deck includes,
+the kit's results.tsv and samples.tsv, and the GDS; never the kit's meta.tsv, so a wrong window or count
+written there by the kit cannot agree with itself. The plan (every figure that must exist) is built here
+from spec/, not taken from the kit.
 
 usage: recheck.py [--results B/report/results.tsv] [--runs B/runs] [--spec spec] [--gds B/gds]
-where B is $BUILD (build/ when unset). Prints one line a figure and `recheck: N agree, M disagree`;
-exits 1 on any disagreement, on a planned figure that is missing and on a figure outside the plan.
+                  [--blocks "a b"]
+where B is $BUILD (build/ when unset) and --blocks names the blocks this run covers (default: every
+block of spec/blocks.tsv that is not planned). Prints one line a figure and `recheck: N agree, M
+disagree`; exits 1 on any disagreement, on a planned figure that is missing and on a figure outside
+the plan.
 """
 import argparse, math, os, re, sys
 import numpy as np
 
-TOL = {"sfdr": ("abs", 0.5), "idd": ("rel", 0.02), "bw": ("rel", 0.10), "area": ("rel", 0.01)}
-# The bench whose raw file numpy reads for a row, where it is not the row's own bench in spec/rows.tsv:
-# the track bandwidth is measured by .ac and read again from a step response.
-NUMPY_BENCH = {"bw": "step"}
+# How far the kit's figure may sit from numpy's own reading of the same run (measured agreement in
+# the comments; each tolerance still catches a factor of 2, i.e. 6 dB, with room).
+TOL = {"sfdr": ("abs", 0.5), "idd": ("rel", 0.02), "bw": ("rel", 0.10), "area": ("rel", 0.01),
+       # snr: numpy and the kit both leave out harmonics 2..7 (KIT_HARMONICS): on th_boot sch tt/ss/ff
+       # and the ideal they read within 0.11 dB. A kit leaving out fewer would read lower on a block
+       # that distorts (th_plain: 3 dB with 2..5), which numpy's allowance measures. 0.5 dB beyond that
+       # band catches 6 dB either way.
+       "snr": ("abs", 0.5),
+       # vgs: the kit reads 0.20..0.48 of the period, numpy 0.10..0.40 (its own windows, see VGS_*);
+       # the gate-source voltage drifts inside a track phase, so the two read 5.5..7.1% apart on
+       # th_boot sch tt/ss/ff (numpy higher). 20% holds that and catches a factor of 2.
+       "vgs": ("rel", 0.20),
+       # ripple: same hold phases, differences of the same waveform: within 0.03 dB measured.
+       "ripple": ("abs", 0.5),
+       "stress": ("rel", 0.01)}
 SAMPLE_TOL = 1e-3      # V: kit's held samples against numpy's, read in the same hold phases
 SFDR_FLOOR = 100.0     # dB: past this both routes read the solver's own error (reltol 1e-4: held
                        # samples of ~1 V differ by ~0.5 uV between two correct readings). Reported as
                        # measured; two readings both past it agree, flagged as under the solver's floor.
+RIPPLE_FLOOR = 120.0   # dB: the ideal has no path from VDD and reads no deviation at all (the kit
+                       # floors its p-p at 1e-12 V: 214 dB; numpy reads 0 V: infinite). Both past this
+                       # floor agree, flagged; one alone is held to the tolerance.
 IDD_FLOOR = 1e-12      # A: below this both routes read zero
+VGS_FLOOR = 1e-6       # V: the ideal's gate is VIN + VDD in track, its variation exactly 0 (rounding
+                       # leaves ~1e-15 V); both routes under this read no variation at all
+STRESS_FLOOR = 1e-12   # V: the ideal reference has no device; its stress is 0
 EDGE_MARGIN = 0.10     # periods: a sample instant this close to a clock edge reads the edge's glitch
                        # (charge injection, the switch turning), not the held value
+# numpy's window on each track phase for the gate-source voltage: from EDGE_MARGIN after the edge that
+# opens the track phase to EDGE_MARGIN before the edge that ends it (0.10..0.40 of the period for a
+# 50% clock). The bootstrapped gate settles within 2 ns (0.002 of a period) after the rising edge on
+# th_boot sch tt/ss/ff (its residual against a straight line through the rest of the phase is under
+# 1 mV from then on), so 0.10 is settled with fifty-fold room; the same margin before the falling edge
+# keeps the switch's turn-off out. The kit's own window (0.20..0.48) is not read from anywhere.
+VGS_MARGIN = EDGE_MARGIN
+# The slow ramp and the sine read different peak-to-peaks for a real reason: the gate-source voltage
+# of a track phase depends on the sample VOUT held from the period before (-9..-12 mV per volt on
+# th_boot sch tt, fitted from tran: with it the fit leaves 0.1 mV rms, without it 3 mV); on the ramp
+# that sample equals VIN, on the sine it does not, so the ramp reads the quasi-static curve, 1.24..1.29
+# times the sine's p-p on th_boot sch tt/ss/ff (the fit's own quasi-static curve is within 5% of the
+# ramp). A factor of 1.6 either way holds that and still catches a factor of 2.
+VRAMP_RATIO = 1.6
+# numpy's sampled noise rms against the `vn` that .noise printed (in track at Vcm), in dB: (below, above).
+# The held samples carry the trnoise draw through the track network, whose gain is 1 when it settles
+# and less when it does not (a plain switch near cut-off at the top of the range: th_plain reads
+# -1.4..-2.3 dB at sch/pex tt/ss/ff), never more; above, only the seed's spread (about 0.4 dB rms at
+# 256 samples; th_boot and the ideal read -0.85..+0.06 dB). A vn halved (+5.8 dB on th_boot sch tt)
+# or a source sized 2x reads 6 dB off.
+NOISE_TOL_DB = (-3.0, 1.5)
+HARMONICS = 7          # harmonics 2..7 (folded) are left out of the SNR's noise
+KIT_HARMONICS = 7      # the kit's SNR leaves out 2..7 too (benches/settings.tsv `snr_harmonics`); were it
+                       # fewer, the distortion it counts as noise is measured by numpy as an allowance
 COHERENT_TOL = 1e-6    # bins: the deck's tone must fall on a whole FFT bin of the record (T read from
                        # the clock's linear ramps is exact to ~1e-14 relative, so this has room)
+RIPPLE_AMP_TOL = 0.01  # relative: the square on the rippled supply, read from the raw, against ripple_vpp
+SENSE_MIN_DV = 1e-6    # V: VIN moving less than this over all clock phases tells no sense
+VRAMP_SPAN = 0.98      # the ramp must cover this share of the tone's range (tone_vpp)
+
+
+class Problem(Exception):
+    """A run that cannot be read honestly: the reason is the DISAGREE line."""
 
 
 def fail(msg):
@@ -52,22 +105,35 @@ def read_tsv(path):
 
 
 def read_raw(path):
-    """ngspice binary raw file: ASCII header, then float64 rows after 'Binary:'."""
+    """ngspice binary raw file: ASCII header, then float64 rows after 'Binary:'. Vectors by lowercase
+    name (a vector saved twice under two spellings, v(xdut.G) and v(xdut.g), is one vector)."""
     if not os.path.isfile(path):
-        raise ValueError(f"no raw file {path}")
+        raise Problem(f"no raw file {path}")
     data = open(path, "rb").read()
     at = data.find(b"Binary:\n")
     if at < 0:
-        raise ValueError(f"{path} is not a binary ngspice raw file")
-    head = data[:at].decode().splitlines()
-    nvar = int(next(l for l in head if l.startswith("No. Variables")).split(":")[1])
-    npts = int(next(l for l in head if l.startswith("No. Points")).split(":")[1])
-    if "complex" in next(l for l in head if l.startswith("Flags")):
-        raise ValueError(f"{path} is complex; only transient raw files are read")
-    v0 = head.index("Variables:")
+        raise Problem(f"{path} is not a binary ngspice raw file")
+    head = data[:at].decode(errors="replace").splitlines()
+    try:
+        nvar = int(next(l for l in head if l.startswith("No. Variables")).split(":")[1])
+        npts = int(next(l for l in head if l.startswith("No. Points")).split(":")[1])
+        flags = next(l for l in head if l.startswith("Flags"))
+        v0 = head.index("Variables:")
+    except (StopIteration, ValueError) as e:
+        raise Problem(f"{path}: unreadable raw header ({e})")
+    if "complex" in flags:
+        raise Problem(f"{path} is complex; only transient raw files are read")
     names = [head[v0 + 1 + i].split()[1].lower() for i in range(nvar)]
+    if len(data) - at - 8 < 8 * nvar * npts:
+        raise Problem(f"{path} is truncated: {npts} points of {nvar} vectors announced")
     arr = np.frombuffer(data[at + 8:], dtype="<f8", count=nvar * npts).reshape(npts, nvar)
     return {n: arr[:, i] for i, n in enumerate(names)}
+
+
+def vec(w, name, path):
+    if name not in w:
+        raise Problem(f"{path} holds no vector {name}")
+    return w[name]
 
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -81,33 +147,71 @@ def spice_num(s):
     return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
 
 
+def spice_lines(path):
+    """The lines of a SPICE file with `+` continuations joined, comments dropped."""
+    out = []
+    for line in open(path, errors="replace"):
+        l = line.strip()
+        if l.startswith("+") and out:
+            out[-1] += " " + l[1:]
+        elif l and not l.startswith("*"):
+            out.append(l)
+    return out
+
+
 def read_deck(run):
-    """What the deck itself asks for: the supply-current window, the sample instants, the tone, the step."""
+    """What the deck itself asks for: the supply-current window, the sample instants of each node, the
+    tone, the step, the ramp, the DC sources, the included netlists and the top-level instances."""
     path = os.path.join(run, "deck.cir")
     if not os.path.isfile(path):
-        raise ValueError(f"no deck {path}")
-    d = {"samples": {}}
-    for line in open(path):
-        l = line.strip()
+        raise Problem(f"no deck {path}")
+    d = {"samples": {}, "finds": {}, "dc": {"0": 0.0, "gnd": 0.0}, "includes": [], "inst": {}, "path": path}
+    inside = 0
+    for l in spice_lines(path):
+        low = l.lower()
+        if low.startswith(".subckt"):
+            inside += 1
+        elif low.startswith(".ends"):
+            inside -= 1
         m = re.match(r"(?i)^meas\s+tran\s+idd\s+avg\s+i\(vdd\)\s+from=(\S+)\s+to=(\S+)$", l)
         if m:
             if "window" in d:
-                raise ValueError(f"{path}: two idd windows")
+                raise Problem(f"{path}: two idd windows")
             d["window"] = (spice_num(m.group(1)), spice_num(m.group(2)))
-        m = re.match(r"(?i)^meas\s+tran\s+s(\d+)\s+find\s+v\(vout\)\s+at=(\S+)$", l)
+        m = re.match(r"(?i)^meas\s+tran\s+([a-z]+)(\d+)\s+find\s+v\((\w+)\)\s+at=(\S+)$", l)
         if m:
-            n = int(m.group(1))
-            if n in d["samples"]:
-                raise ValueError(f"{path}: sample s{n} measured twice")
-            d["samples"][n] = spice_num(m.group(2))
-        m = re.match(r"(?i)^vin\s+\S+\s+\S+\s+sin\(\s*(\S+)\s+(\S+)\s+([^\s)]+)", l)
+            key, n = (m.group(1).lower(), m.group(3).lower()), int(m.group(2))
+            f = d["finds"].setdefault(key, {})
+            if n in f:
+                raise Problem(f"{path}: sample {key[0]}{n} measured twice")
+            f[n] = spice_num(m.group(4))
+        m = re.match(r"(?i)^v\S*\s+\S+\s+\S+\s+.*\bsin\(\s*(\S+)\s+(\S+)\s+([^\s)]+)", l)
         if m:
             d["fin"] = spice_num(m.group(3))
         m = re.match(r"(?i)^vin\s+\S+\s+\S+\s+pulse\(\s*(\S+)\s+(\S+)\s+([^\s)]+)", l)
         if m:
             d["step_at"] = spice_num(m.group(3))
-    if d["samples"] and sorted(d["samples"]) != list(range(len(d["samples"]))):
-        raise ValueError(f"{path}: sample indices are not s0..s{len(d['samples']) - 1}")
+        m = re.match(r"(?i)^vin\s+\S+\s+\S+\s+pwl\(([^)]*)\)", l)
+        if m:
+            v = [spice_num(x) for x in m.group(1).replace(",", " ").split()]
+            d["pwl"] = list(zip(v[0::2], v[1::2]))
+        m = re.match(r"(?i)^v\S*\s+(\S+)\s+(\S+)\s+(?:dc\s+)?([-+0-9.][^\s]*)$", l)
+        if m and m.group(2) in ("0", "gnd"):
+            try:
+                d["dc"][m.group(1).lower()] = spice_num(m.group(3))
+            except ValueError:
+                pass
+        m = re.match(r"(?i)^\.inc(?:lude)?\s+(\S+)", l)
+        if m:
+            f = m.group(1).strip("\"'")
+            d["includes"].append(f if os.path.isabs(f) else os.path.join(run, f))
+        if not inside and re.match(r"(?i)^x", l):
+            toks = [t.lower() for t in l.split() if "=" not in t]
+            d["inst"][toks[0]] = (toks[1:-1], toks[-1])
+    d["samples"] = d["finds"].get(("s", "vout"), {})
+    for (p, node), f in d["finds"].items():
+        if sorted(f) != list(range(len(f))):
+            raise Problem(f"{path}: sample indices of v({node}) are not {p}0..{p}{len(f) - 1}")
     return d
 
 
@@ -125,52 +229,162 @@ def mean_over(t, y, a, b):
     return np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (b - a)
 
 
-def tran_figures(run, spec_cond):
-    """numpy's figures of one tran run, or {'problem': {row: why}} for what cannot be read honestly."""
+def span(t, y, a, b):
+    """The values of y over [a, b]: the simulator's points inside and the two ends, interpolated."""
+    inner = (t > a) & (t < b)
+    return np.concatenate(([np.interp(a, t, y)], y[inner], [np.interp(b, t, y)]))
+
+
+def clock(t, clk, vin, vout, spec_cond):
+    """Clock edges at the middle of CLK's own swing, read from the waveform, not from the bench's
+    numbers; which level holds (the phase in which VOUT moves least against VIN), checked against
+    spec/. Returns T, the edges, and the complete hold and track phases as (start, end) arrays."""
+    level = 0.5 * (clk.max() + clk.min())
+    up, down = crossings(t, clk, level, True), crossings(t, clk, level, False)
+    if len(up) < 2 or len(down) < 2:
+        raise Problem(f"v(clk) crosses its mid-swing {len(up)} times up and {len(down)} down: no clock to read")
+    T = float(np.median(np.diff(up)))
+
+    def pairs(starts, ends):
+        out = []
+        for a in starts:
+            later = ends[ends > a]
+            if len(later):
+                out.append((a, later[0]))
+        return np.array(out).reshape(-1, 2)
+
+    def moves(ph):
+        dv_out = float(np.sum(np.abs(np.interp(ph[:, 1], t, vout) - np.interp(ph[:, 0], t, vout))))
+        dv_in = float(np.sum(np.abs(np.interp(ph[:, 1], t, vin) - np.interp(ph[:, 0], t, vin))))
+        return dv_out / max(dv_in, 1e-30), dv_in
+
+    high, low = pairs(up, down), pairs(down, up)
+    (mh, ih), (ml, il) = moves(high), moves(low)
+    if max(ih, il) < SENSE_MIN_DV:
+        # VIN stands still over the clocked part (the step bench before its step): the sense cannot be
+        # read from the waveform; spec/'s is taken, and the caller checks that VOUT follows in track.
+        hold_high = spec_cond["track_when"] == "low"
+    else:
+        hold_high = mh < ml
+    track_when = "low" if hold_high else "high"
+    if track_when != spec_cond["track_when"]:
+        raise Problem(f"VOUT holds while CLK is {'high' if hold_high else 'low'}: tracks while {track_when}, "
+                      f"spec/conditions.tsv says {spec_cond['track_when']}")
+    return {"T": T, "up": up, "down": down, "edges": np.sort(np.concatenate((up, down))), "hold_high": hold_high,
+            "hold": high if hold_high else low, "track": low if hold_high else high}
+
+
+def edge_problem(ck, inst, name):
+    """A sample instant of the deck closer than EDGE_MARGIN to a clock edge, named, or None."""
+    T, edges, up = ck["T"], ck["edges"], ck["up"]
+    dist = np.array([np.min(np.abs(edges - s)) for s in inst]) / T
+    near = np.nonzero(dist < EDGE_MARGIN)[0]
+    if not len(near):
+        return None
+    i = near[np.argmin(dist[near])]
+    e = edges[np.argmin(np.abs(edges - inst[i]))]
+    sense = "rising" if np.any(up == e) else "falling"
+    return (f"sample {name}{i} at {inst[i]:.6g} s is {dist[i]:.3g} of a period ({dist[i] * T:.3g} s) "
+            f"{'after' if inst[i] >= e else 'before'} the {sense} clock edge at {e:.6g} s, "
+            f"under {EDGE_MARGIN}; {len(near)} of {len(inst)} instants that close")
+
+
+def held_phases(ck, deck, keys, run):
+    """The hold phases a deck samples (snr, ripple: no record window in the deck): each instant of each
+    sampled node must lie inside a hold phase, clear of both its edges, one instant a phase, the phases
+    consecutive and the same for every node. Returns numpy's own instants: the middle of each."""
+    hold = ck["hold"]
+    phases = None
+    for (p, node) in keys:
+        f = deck["finds"].get((p, node))
+        if not f:
+            raise Problem(f"{deck['path']} has no `meas tran {p}N find v({node}) at=` samples")
+        inst = np.array([f[n] for n in range(len(f))])
+        which = []
+        for n, s in enumerate(inst):
+            i = np.nonzero((hold[:, 0] <= s) & (s <= hold[:, 1]))[0]
+            if not len(i):
+                tr = np.nonzero((ck["track"][:, 0] <= s) & (s <= ck["track"][:, 1]))[0]
+                where = (f"in the track phase {ck['track'][tr[0], 0]:.6g}..{ck['track'][tr[0], 1]:.6g} s"
+                         if len(tr) else "outside every complete clock phase of the waveform")
+                raise Problem(f"sample {p}{n} of v({node}) at {s:.6g} s lies {where}, not in a hold phase")
+            which.append(int(i[0]))
+        e = edge_problem(ck, inst, p)
+        if e:
+            raise Problem(e)
+        which = np.array(which)
+        if len(which) < 4 or np.any(np.diff(which) != 1):
+            raise Problem(f"the {len(which)} samples {p}N of v({node}) do not fall one in each of "
+                          f"{len(which)} consecutive hold phases" + ("" if len(which) >= 4 else " (too few for an FFT)"))
+        if phases is not None and not np.array_equal(phases, which):
+            raise Problem(f"the samples of v({node}) are not in the same hold phases as the other node's")
+        phases = which
+    return 0.5 * (hold[phases, 0] + hold[phases, 1])
+
+
+def kit_samples(run, cols, n):
+    """The kit's held samples from samples.tsv, columns cols, or None where they are not there."""
+    f = os.path.join(run, "samples.tsv")
+    if not os.path.isfile(f):
+        return None
+    rows = read_tsv(f)
+    if len(rows) != n or any(c not in rows[0] for c in cols):
+        return None
+    return {c: np.array([float(r[c]) for r in rows]) for c in cols}
+
+
+def samples_problem(run, mine):
+    """Kit's samples.tsv against numpy's own held samples: a reason, or None."""
+    ks = kit_samples(run, list(mine), len(next(iter(mine.values()))))
+    if ks is None:
+        return f"{run}/samples.tsv does not hold {len(next(iter(mine.values())))} samples of {', '.join(mine)}"
+    for c, x in mine.items():
+        dev = float(np.max(np.abs(ks[c] - x)))
+        if dev > SAMPLE_TOL:
+            return f"kit's held samples of {c} differ from numpy's mid-hold samples by up to {dev:.3g} V"
+    return None
+
+
+def tran_figures(run, spec_cond, gate):
+    """numpy's figures of one tran run (sfdr, idd, vgs; stress apart), with {'problem': {row: why}}
+    for what cannot be read honestly."""
+    rows = ("sfdr", "idd", "vgs", "stress")
     try:
         deck = read_deck(run)
         w = read_raw(os.path.join(run, "out.raw"))
-    except (ValueError, OSError, StopIteration) as e:
-        return {"problem": {"sfdr": str(e), "idd": str(e)}}
+    except (Problem, ValueError, OSError) as e:
+        return {"problem": {r: str(e) for r in rows}}
     if "window" not in deck or not deck["samples"] or "fin" not in deck:
         why = "deck.cir lacks " + ", ".join(n for n, ok in (("the `meas tran idd avg i(VDD) from= to=` window", "window" in deck),
                                                             ("the `meas tran sN find v(vout) at=` samples", deck["samples"]),
                                                             ("the VIN sin() tone", "fin" in deck)) if not ok)
-        return {"problem": {"sfdr": why, "idd": why}}
-    t, clk, vin, vout = w["time"], w["v(clk)"], w["v(vin)"], w["v(vout)"]
-    # Clock edges at the middle of CLK's own swing, read from the waveform, not from the bench's numbers.
-    level = 0.5 * (clk.max() + clk.min())
-    up, down = crossings(t, clk, level, True), crossings(t, clk, level, False)
-    if len(up) < 3 or len(down) < 3:
-        why = f"v(clk) crosses its mid-swing {len(up)} times up and {len(down)} down: no clock to read"
-        return {"problem": {"sfdr": why, "idd": why}}
-    T = float(np.median(np.diff(up)))
-    # Which CLK level holds? The phase in which VOUT moves least against VIN is the hold phase.
-    def moves(starts, ends):
-        dv_out = dv_in = 0.0
-        for a in starts:
-            later = ends[ends > a]
-            if len(later):
-                b = later[0]
-                dv_out += abs(np.interp(b, t, vout) - np.interp(a, t, vout))
-                dv_in += abs(np.interp(b, t, vin) - np.interp(a, t, vin))
-        return dv_out / max(dv_in, 1e-30)
-    hold_high = moves(up, down) < moves(down, up)
-    track_when = "low" if hold_high else "high"
-    if track_when != spec_cond["track_when"]:
-        why = (f"VOUT holds while CLK is {'high' if hold_high else 'low'}: tracks while {track_when}, "
-               f"spec/conditions.tsv says {spec_cond['track_when']}")
-        return {"problem": {"sfdr": why, "idd": why}}
+        return {"problem": {r: why for r in rows}}
+    try:
+        t, vin, vout = w["time"], vec(w, "v(vin)", run), vec(w, "v(vout)", run)
+        ck = clock(t, vec(w, "v(clk)", run), vin, vout, spec_cond)
+    except Problem as e:
+        return {"problem": {r: str(e) for r in rows}}
+    T, up, down, hold_high = ck["T"], ck["up"], ck["down"], ck["hold_high"]
     problem = {}
+    out = {"deck": deck, "w": w, "ck": ck, "problem": problem}
     # The record window is the deck's own supply-current window; it must span whole clock periods.
     t0, t1 = deck["window"]
     periods = (t1 - t0) / T
     if not (t[0] <= t0 < t1 <= t[-1]) or abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
-        problem["idd"] = (f"the deck's record window {t0:.6g}..{t1:.6g} s is {periods:.4g} clock periods "
-                          f"(T = {T:.6g} s from v(clk)) of a waveform {t[0]:.3g}..{t[-1]:.6g} s: not whole periods inside it")
+        problem["idd"] = problem["vgs"] = problem["stress"] = (
+            f"the deck's record window {t0:.6g}..{t1:.6g} s is {periods:.4g} clock periods "
+            f"(T = {T:.6g} s from v(clk)) of a waveform {t[0]:.3g}..{t[-1]:.6g} s: not whole periods inside it")
     # The source's current flows into its + node: a supply delivering current reads negative
     # (+ 0.0 prints an ideal's -0.0 as 0).
-    idd = float("nan") if "idd" in problem else -mean_over(t, w["i(vdd)"], t0, t1) + 0.0
+    try:
+        out["idd"] = float("nan") if "idd" in problem else -mean_over(t, vec(w, "i(vdd)", run), t0, t1) + 0.0
+    except Problem as e:
+        problem["idd"] = str(e)
+    if "vgs" not in problem and gate != "-":
+        try:
+            out["vgs"] = vgs_pp(t, w, ck, gate, t0, t1, run)
+        except Problem as e:
+            problem["vgs"] = str(e)
     # numpy's own held samples: the middle of each hold phase that lies within the record.
     starts, ends = (up, down) if hold_high else (down, up)
     mids = []
@@ -183,48 +397,263 @@ def tran_figures(run, spec_cond):
     x = np.interp(np.array(mids), t, vout)
     N = len(x)
     inst = np.array([deck["samples"][n] for n in range(len(deck["samples"]))])
-    edges = np.sort(np.concatenate((up, down)))
-    # Each instant the deck samples must sit clear of both clock edges.
-    dist = np.array([np.min(np.abs(edges - s)) for s in inst]) / T
-    near = np.nonzero(dist < EDGE_MARGIN)[0]
     if N != len(inst) or N < 4:
         problem["sfdr"] = (f"numpy finds {N} hold phases in the deck's record {t0:.6g}..{t1:.6g} s, "
                            f"the deck measures {len(inst)} samples" + ("" if N >= 4 else ": too few for an FFT"))
-        return {"idd": idd, "problem": problem}
+        return out
     spec = np.abs(np.fft.rfft(x))
     k = 1 + int(np.argmax(spec[1:]))
     kdeck = deck["fin"] * N * T
-    if len(near):
-        i = near[np.argmin(dist[near])]
-        e = edges[np.argmin(np.abs(edges - inst[i]))]
-        sense = "rising" if np.any(up == e) else "falling"
-        problem["sfdr"] = (f"sample s{i} at {inst[i]:.6g} s is {dist[i]:.3g} of a period ({dist[i] * T:.3g} s) "
-                           f"{'after' if inst[i] >= e else 'before'} the {sense} clock edge at {e:.6g} s, "
-                           f"under {EDGE_MARGIN}; {len(near)} of {len(inst)} instants that close")
+    e = edge_problem(ck, inst, "s")
+    if e:
+        problem["sfdr"] = e
     elif abs(kdeck - round(kdeck)) > COHERENT_TOL or round(kdeck) != k:
         problem["sfdr"] = (f"numpy's FFT of {N} held samples puts the tone at bin {k}; the deck's VIN at "
                            f"{deck['fin']:.6g} Hz is bin {kdeck:.6g} of a record of {N} periods of {T:.6g} s")
     spurs = np.delete(spec, [0, k])
     # Reported as measured: no clamp at the floor (see agree()).
-    return {"sfdr": 20 * np.log10(spec[k] / max(spurs.max(), 1e-300)), "idd": idd, "samples": x, "problem": problem}
+    out.update(sfdr=20 * np.log10(spec[k] / max(spurs.max(), 1e-300)), samples=x)
+    return out
 
 
-def step_bw(run):
+def vgs_pp(t, w, ck, gate, t0, t1, run):
+    """Peak-to-peak of v(xdut.<gate>) - v(vin) over numpy's window of every track phase that starts in
+    the record t0..t1 (VGS_MARGIN clear of both of its edges)."""
+    vg = vec(w, f"v(xdut.{gate.lower()})", run) - vec(w, "v(vin)", run)
+    T = ck["T"]
+    tr = ck["track"][(ck["track"][:, 0] >= t0 - 1e-3 * T) & (ck["track"][:, 1] <= t1 + 1e-3 * T)]
+    if len(tr) < 2:
+        raise Problem(f"numpy finds {len(tr)} complete track phases in the record {t0:.6g}..{t1:.6g} s")
+    hi, lo = -np.inf, np.inf
+    for a, b in tr:
+        s = span(t, vg, a + VGS_MARGIN * T, b - VGS_MARGIN * T)
+        hi, lo = max(hi, s.max()), min(lo, s.min())
+    return float(hi - lo)
+
+
+def vramp_vgs(run, spec_cond, gate):
+    """numpy's gate-source p-p from the slow-ramp run: the record is the deck's own ramp (VIN pwl, from
+    its last point before it moves to its first point after it stops), which must cross the tone's range."""
+    deck = read_deck(run)
+    if "pwl" not in deck:
+        raise Problem(f"{run}/deck.cir has no VIN pwl() ramp")
+    pts = deck["pwl"]
+    moving = [i for i in range(1, len(pts)) if pts[i][1] != pts[i - 1][1]]
+    if not moving:
+        raise Problem(f"{run}/deck.cir: VIN's pwl() never moves")
+    t0, t1 = pts[moving[0] - 1][0], pts[moving[-1]][0]
+    w = read_raw(os.path.join(run, "out.raw"))
+    t, vin = w["time"], vec(w, "v(vin)", run)
+    ck = clock(t, vec(w, "v(clk)", run), vin, vec(w, "v(vout)", run), spec_cond)
+    seen = span(t, vin, t0, min(t1, t[-1]))
+    want = float(spec_cond["tone_vpp"])
+    if seen.max() - seen.min() < VRAMP_SPAN * want:
+        raise Problem(f"VIN ramps over {seen.max() - seen.min():.4g} V in the record {t0:.6g}..{t1:.6g} s, "
+                      f"not across the tone's {want:g} V range")
+    return vgs_pp(t, w, ck, gate, t0, t1, run)
+
+
+def snr_figures(run, spec_cond):
+    """numpy's SNR of the snr run from its own held samples, and its sampled noise against .noise."""
+    deck = read_deck(run)
+    if "fin" not in deck:
+        raise Problem(f"{run}/deck.cir has no sin() tone")
+    w = read_raw(os.path.join(run, "out.raw"))
+    t, vout = w["time"], vec(w, "v(vout)", run)
+    vin = w.get("v(vsig)", vec(w, "v(vin)", run))
+    ck = clock(t, vec(w, "v(clk)", run), vin, vout, spec_cond)
+    twin = "v(voutq)" in w
+    keys = [("s", "vout")] + ([("q", "voutq")] if twin and ("q", "voutq") in deck["finds"] else [])
+    mids = held_phases(ck, deck, keys, run)
+    x = np.interp(mids, t, vout)
+    N, T = len(x), ck["T"]
+    X = np.fft.fft(x)
+    P = np.abs(X) ** 2
+    k = 1 + int(np.argmax(P[1:N // 2 + 1]))
+    kdeck = deck["fin"] * N * T
+    if abs(kdeck - round(kdeck)) > COHERENT_TOL or round(kdeck) != k:
+        raise Problem(f"numpy's FFT of {N} held samples puts the tone at bin {k}; the deck's tone at "
+                      f"{deck['fin']:.6g} Hz is bin {kdeck:.6g} of a record of {N} periods of {T:.6g} s")
+    # Two-sided bins: DC, the tone and harmonics 2..7 (folded) left out; white noise puts the same
+    # power in every bin, and the N bins together hold the record's mean square (Parseval), so the
+    # noise of the whole band is the mean left-in bin power over N.
+    def folded(hs):
+        return {b for h in hs for b in ((h * k) % N, (-h * k) % N)}
+    out_bins = {0} | folded(range(1, HARMONICS + 1))
+    used = np.array([b for b in range(N) if b not in out_bins])
+    noise = float(np.mean(P[used]) / N)
+    sig = 2.0 * P[k] / N ** 2
+    res = {"snr": 10 * np.log10(sig / max(noise, 1e-300)), "x": x, "N": N}
+    # A reading that leaves out fewer harmonics (2..KIT_HARMONICS) counts the rest (HD6, HD7) as noise:
+    # on a block whose distortion dwarfs its noise that reads lower by a known amount. numpy measures it
+    # on its own spectrum, as the allowance below its figure (zero where those bins hold only noise).
+    extra = np.array(sorted(folded(range(KIT_HARMONICS + 1, HARMONICS + 1)) - {0} - folded(range(1, KIT_HARMONICS + 1))))
+    wider = (P[used].sum() + P[extra].sum()) / (len(used) + len(extra)) if len(extra) else np.mean(P[used])
+    res["allow"] = max(0.0, 10 * math.log10(wider / np.mean(P[used])))
+    # The noise alone: against the noiseless twin where the bench has one (distortion cancels), else
+    # the FFT's own estimate.
+    if twin:
+        xq = np.interp(mids, t, w["v(voutq)"])
+        res["xq"] = xq
+        res["noise_rms"], res["noise_how"] = float(np.std(x - xq, ddof=1)), "held samples minus the noiseless twin's"
+    else:
+        res["noise_rms"], res["noise_how"] = math.sqrt(noise), "the FFT's noise bins"
+    log = os.path.join(run, "ngspice.log")
+    vn = None
+    if os.path.isfile(log):
+        for line in open(log, errors="replace"):
+            m = re.match(r"^\s*vn\s*=\s*(\S+)\s*$", line)
+            if m:
+                try:
+                    vn = float(m.group(1))
+                except ValueError:
+                    pass
+    res["vn"] = vn
+    return res
+
+
+def ripple_figures(run, spec_cond):
+    """numpy's ripple rejection: its own held samples of the clean and the rippled copy, the p-p of
+    their difference against ripple_vpp of spec/conditions.tsv; and the square itself, read from the raw."""
+    deck = read_deck(run)
+    w = read_raw(os.path.join(run, "out.raw"))
+    t, vout, voutr = w["time"], vec(w, "v(vout)", run), vec(w, "v(voutr)", run)
+    ck = clock(t, vec(w, "v(clk)", run), vec(w, "v(vin)", run), vout, spec_cond)
+    mids = held_phases(ck, deck, [("s", "vout"), ("r", "voutr")], run)
+    vpp = float(spec_cond["ripple_vpp"])
+    if "v(vddr)" in w:
+        seen = float(w["v(vddr)"].max() - w["v(vddr)"].min())
+        if abs(seen - vpp) > RIPPLE_AMP_TOL * vpp:
+            raise Problem(f"the rippled supply v(vddr) swings {seen:.4g} V p-p in the raw, "
+                          f"spec/conditions.tsv ripple_vpp is {vpp:g} V")
+    x, xr = np.interp(mids, t, vout), np.interp(mids, t, voutr)
+    d = xr - x
+    pp = float(d.max() - d.min())
+    return {"ripple": 20 * math.log10(vpp / pp) if pp > 0 else math.inf, "pp": pp, "x": x, "xr": xr}
+
+
+# --- The block's devices, from the netlist the deck includes ---------------------------------------------
+
+def read_subckts(path, defs=None, seen=None):
+    """Subcircuit definitions of a netlist and its includes: name -> (ports, [(inst, nodes, model)])."""
+    defs = {} if defs is None else defs
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        return defs
+    seen.add(path)
+    if not os.path.isfile(path):
+        raise Problem(f"cannot read the netlist {path}")
+    cur = None
+    for l in spice_lines(path):
+        toks = l.replace(" = ", "=").split()
+        key = toks[0].lower()
+        if key in (".include", ".inc"):
+            f = toks[1].strip("\"'")
+            read_subckts(f if os.path.isabs(f) else os.path.join(os.path.dirname(path), f), defs, seen)
+        elif key == ".subckt":
+            cur = toks[1].lower()
+            defs[cur] = ([p.lower() for p in toks[2:] if "=" not in p and p.lower() != "params:"], [])
+        elif key == ".ends":
+            cur = None
+        elif cur is not None and key[0] in "xm":
+            words = [w.lower() for w in toks[1:] if "=" not in w]
+            if key[0] == "m":     # Mname d g s b model
+                defs[cur][1].append((key, words[:4], words[4] if len(words) > 4 else ""))
+            else:                 # Xname nodes... subckt
+                defs[cur][1].append((key, words[:-1], words[-1]))
+    return defs
+
+
+def flatten(defs, sub, nets, prefix):
+    """Leaf devices of subcircuit `sub` instantiated as `prefix` on nets: [(path, model, nodes)]. An
+    internal node becomes prefix.node, a port the parent's net; 0 and gnd stay ground."""
+    if sub not in defs:
+        raise Problem(f"no subcircuit `{sub}` in the netlist")
+    ports, lines = defs[sub]
+    if len(ports) != len(nets):
+        raise Problem(f"subcircuit `{sub}` has {len(ports)} ports, instantiated on {len(nets)} nets")
+    m = dict(zip(ports, nets))
+    out = []
+    for inst, nodes, model in lines:
+        flat = [m[n] if n in m else ("0" if n in ("0", "gnd") else f"{prefix}.{n}") for n in nodes]
+        if model in defs:
+            out += flatten(defs, model, flat, f"{prefix}.{inst}")
+        else:
+            out.append((f"{prefix}.{inst}", model, flat))
+    return out
+
+
+def stress_figures(run, fig):
+    """Each MOS device's largest |Vgs|, |Vgd|, |Vds| over the deck's record window: {(device, pair): V}
+    with device the path below xdut, as the kit names it."""
+    deck, w, t = fig["deck"], fig["w"], fig["w"]["time"]
+    if "xdut" not in deck["inst"]:
+        raise Problem(f"{deck['path']} has no XDUT instance")
+    nets, sub = deck["inst"]["xdut"]
+    defs, files = {}, set()
+    for f in deck["includes"]:
+        read_subckts(f, defs, files)
+    devs = [d for d in flatten(defs, sub, nets, "xdut") if "fet" in d[1]]
+    t0, t1 = deck["window"]
+    raw = os.path.join(run, "out.raw")
+    newer = sorted(f for f in files if os.path.getmtime(f) > os.path.getmtime(raw))
+
+    def volts(n):
+        if f"v({n})" in w:
+            return span(t, w[f"v({n})"], t0, t1)
+        if n in deck["dc"]:
+            return np.full(len(span(t, t, t0, t1)), deck["dc"][n])
+        raise Problem(f"{raw} holds no v({n}) and the deck sets no DC source on it: cannot read the stress"
+                      + (f" ({', '.join(newer)} changed after the run: rerun it)" if newer else ""))
+
+    out = {}
+    for path, model, nodes in devs:
+        dn, gn, sn = (volts(n) for n in nodes[:3])
+        name = path[len("xdut."):]
+        out[(name, "gs")] = float(np.max(np.abs(gn - sn)))
+        out[(name, "gd")] = float(np.max(np.abs(gn - dn)))
+        out[(name, "ds")] = float(np.max(np.abs(dn - sn)))
+    return out
+
+
+def step_bw(run, spec_cond):
+    """The track bandwidth from the step bench: the step must come inside a track phase (clear of its
+    edges) and the record must end in the same phase; the tail's time constant gives the -3 dB point."""
     deck = read_deck(run)
     if "step_at" not in deck:
-        raise ValueError(f"{run}/deck.cir has no VIN pulse() step")
+        raise Problem(f"{run}/deck.cir has no VIN pulse() step")
     w = read_raw(os.path.join(run, "out.raw"))
-    t, v = w["time"], w["v(vout)"]
+    t, v, vin = w["time"], vec(w, "v(vout)", run), vec(w, "v(vin)", run)
     ts = deck["step_at"]
+    if not (t[0] < ts < t[-1]):
+        raise Problem(f"the step at {ts:.6g} s is outside the waveform {t[0]:.3g}..{t[-1]:.6g} s")
+    ck = clock(t, vec(w, "v(clk)", run), vin, v, spec_cond)
+    T = ck["T"]
+    # The track phase the step falls in; the waveform may end before that phase's closing edge.
+    starts, closing = (ck["down"], ck["up"]) if ck["hold_high"] else (ck["up"], ck["down"])
+    before = starts[starts <= ts]
+    if not len(before):
+        raise Problem(f"the step at {ts:.6g} s comes before the first track phase")
+    a = before[-1]
+    later = closing[closing > a]
+    b = later[0] if len(later) else a + T / 2
+    if ts > b:
+        raise Problem(f"the step at {ts:.6g} s lies in a hold phase (track {a:.6g}..{b:.6g} s)")
+    if ts - a < EDGE_MARGIN * T:
+        raise Problem(f"the step at {ts:.6g} s is {(ts - a) / T:.3g} of a period after the track phase opens, under {EDGE_MARGIN}")
+    if t[-1] > b:
+        raise Problem(f"the step's record runs to {t[-1]:.6g} s, past the end of its track phase at {b:.6g} s")
     # In track the network from VIN to VOUT has unit DC gain: VOUT ends where VIN went.
-    vin = w["v(vin)"]
     v0, v1 = np.interp(ts, t, v), vin[-1]
     y = (v - v0) / (v1 - v0)
+    if y[-1] < 0.9:
+        raise Problem(f"VOUT covers {100 * y[-1]:.3g}% of the step by the end of the record: the block is not tracking")
     # The settling tail is the dominant pole, the one that sets the -3 dB point: fit ln(1 - y)
     # against time where the response is between 20% and 90% of the step.
     sel = (t > ts) & (y > 0.2) & (y < 0.9)
     if sel.sum() < 5:
-        raise ValueError(f"{run}: too few points on the step's tail to fit")
+        raise Problem(f"{run}: too few points on the step's tail to fit")
     slope = np.polyfit(t[sel], np.log(1.0 - y[sel]), 1)[0]
     return -slope / (2 * math.pi)
 
@@ -246,26 +675,50 @@ def agree(row, kit, ref):
         # past it alone is still held to the tolerance (a kit clamping at the floor disagrees).
         if row == "sfdr" and kit >= SFDR_FLOOR and ref >= SFDR_FLOOR:
             return True, detail, " (under the solver's floor)"
+        if row == "ripple" and kit >= RIPPLE_FLOOR and ref >= RIPPLE_FLOOR:
+            return True, f"both past {RIPPLE_FLOOR:g} dB", " (no deviation: past the solver's floor)"
         return abs(kit - ref) <= tol, detail, ""
     if row == "idd" and abs(kit) < IDD_FLOOR and abs(ref) < IDD_FLOOR:
         return True, "both below 1 pA", ""
+    if row == "vgs" and abs(kit) < VGS_FLOOR and abs(ref) < VGS_FLOOR:
+        return True, f"both below {VGS_FLOOR:g} V", " (no variation)"
     rel = abs(kit - ref) / max(abs(ref), 1e-300)
     return rel <= tol, f"rel diff {rel:.3g}, tol {tol}", ""
 
 
-def plan(spec_dir):
-    """What spec/ asks of the built blocks. Returns the planned figures as {(block, view, corner, row):
-    [what numpy needs]}, a run folder relative to --runs or 'GDS' for the layout; the lines of rows
-    skipped; and the (block, row) pairs that a built block lists but recheck has no route for."""
+def plan(spec_dir, blocks=None):
+    """What spec/ asks of the blocks this run covers (default: every block not planned). Returns the
+    planned figures as {(block, view, corner, row): [what numpy needs]}, a run folder relative to
+    --runs or 'GDS' for the layout; the lines of blocks and rows skipped; the (block, row) pairs
+    that a block lists but recheck has no route for; and each block's gate node."""
     rows = {r["row"]: r for r in read_tsv(os.path.join(spec_dir, "rows.tsv"))}
-    views = [r["view"] for r in read_tsv(os.path.join(spec_dir, "views.tsv"))]
+    views = read_tsv(os.path.join(spec_dir, "views.tsv"))
     corners = [r["corner"] for r in read_tsv(os.path.join(spec_dir, "corners.tsv"))]
-    out, skips, unrouted = {}, [], set()
-    for b in read_tsv(os.path.join(spec_dir, "blocks.tsv")):
-        block = b["block"]
-        if b.get("status") != "built":
-            skips.append(f"skip     {block}: status {b.get('status')}, not built: nothing to recheck")
+    table = read_tsv(os.path.join(spec_dir, "blocks.tsv"))
+    known = {b["block"]: b for b in table}
+    if blocks is None:
+        blocks = [b["block"] for b in table if b.get("status") != "planned"]
+    else:
+        for name in blocks:
+            if name not in known:
+                fail(f"--blocks: `{name}` is not a block of {spec_dir}/blocks.tsv ({', '.join(known)})")
+            if known[name].get("status") == "planned":
+                fail(f"--blocks: block `{name}` is planned, not built: nothing of it to recheck")
+    out, skips, unrouted, gates = {}, [], set(), {}
+    for b in table:
+        block, status = b["block"], b.get("status")
+        if status == "planned":
+            skips.append(f"skip     {block}: status planned, not built: nothing to recheck")
             continue
+        if block not in blocks:
+            skips.append(f"skip     {block}: not among the blocks of this run (--blocks {' '.join(blocks)})")
+            continue
+        if status not in ("built", "schematic"):
+            fail(f"{spec_dir}/blocks.tsv: block {block} has status `{status}`, not planned, schematic or built")
+        gates[block] = b.get("gate", "-")
+        # A built block runs on every view; a schematic-only one on the views whose netlist is under
+        # cells/ (its schematic) and has no layout rows.
+        vnames = [v["view"] for v in views if status == "built" or v["netlist"].startswith("cells/")]
         benched, layout = [], []
         for row in [r for r in b["rows"].split(",") if r]:
             if row not in rows:
@@ -274,16 +727,17 @@ def plan(spec_dir):
                 skips.append(f"skip     {block} {row}: no bench measures it yet and recheck has no route for it")
                 unrouted.add((block, row))
             elif rows[row]["bench"] == "layout":
-                layout.append(row)
+                if status == "built":
+                    layout.append(row)
             else:
                 benched.append(row)
-        for view, corner in [(v, c) for v in views for c in corners] + [("ideal", "nom")]:
+        for view, corner in [(v, c) for v in vnames for c in corners] + [("ideal", "nom")]:
             for row in benched:
-                benches = [rows[row]["bench"]] + ([NUMPY_BENCH[row]] if row in NUMPY_BENCH else [])
+                benches = [rows[row]["bench"]] + ([rows[row]["route2"]] if rows[row].get("route2", "-") != "-" else [])
                 out[(block, view, corner, row)] = [os.path.join(block, view, corner, be) for be in benches]
         for row in layout:
             out[(block, "lay", "-", row)] = ["GDS"]
-    return out, skips, unrouted
+    return out, skips, unrouted, gates
 
 
 def build_default(*parts):
@@ -296,9 +750,11 @@ def main(argv=None):
     ap.add_argument("--runs", default=build_default("runs"))
     ap.add_argument("--spec", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
     ap.add_argument("--gds", default=build_default("gds"))
+    ap.add_argument("--blocks", default=None, help="space-separated blocks this run covers")
     a = ap.parse_args(argv)
     cond = {r["name"]: r["value"] for r in read_tsv(os.path.join(a.spec, "conditions.tsv"))}
-    planned, skips, unrouted = plan(a.spec)
+    blocks = a.blocks.split() if a.blocks is not None and a.blocks.strip() else None
+    planned, skips, unrouted, gates = plan(a.spec, blocks)
     results = read_tsv(a.results)
     for n, r in enumerate(results, 1):
         lack = [c for c in ("block", "view", "corner", "row", "value") if c not in r]
@@ -311,6 +767,14 @@ def main(argv=None):
         nonlocal good, bad
         good, bad = good + ok, bad + (not ok)
         print(f"{'agree   ' if ok else 'DISAGREE'} {what}: {detail}")
+
+    def cached(kind, run, fn):
+        if (kind, run) not in cache:
+            try:
+                cache[(kind, run)] = fn()
+            except (Problem, ValueError, OSError) as e:
+                cache[(kind, run)] = Problem(str(e))
+        return cache[(kind, run)]
 
     for s in skips:
         print(s)
@@ -326,10 +790,15 @@ def main(argv=None):
                 print(f"DISAGREE duplicate: {what} ({len(rs)} lines in {a.results})")
         elif (key[0], key[3]) in unrouted:
             print(f"skip     {what}: kit {rs[0]['value']}; recheck has no route for this row yet")
+        elif key[0] not in gates:
+            bad += 1
+            print(f"DISAGREE extra: {what} (block {key[0]} is not among the blocks this run covers: "
+                  f"{' '.join(gates) or 'none'})")
         else:
             bad += 1
-            print(f"DISAGREE extra: {what} (not in the plan of spec/: the built blocks' rows on "
-                  f"views.tsv x corners.tsv, ideal nom, and lay - for the layout)")
+            print(f"DISAGREE extra: {what} (not in the plan of spec/: this run's blocks' rows on their "
+                  f"views (views.tsv; a schematic-only block: those under cells/) x corners.tsv, "
+                  f"ideal nom, and lay - for a built block's layout)")
 
     for key, needs in planned.items():
         block, view, corner, row = key
@@ -353,20 +822,22 @@ def main(argv=None):
         except ValueError:
             report(False, what, f"kit's value `{have[key][0]['value']}` is not a number")
             continue
-        if row in ("sfdr", "idd"):
-            run = os.path.join(a.runs, needs[0])
-            if run not in cache:
-                cache[run] = tran_figures(run, cond)
-            fig = cache[run]
+        note = have[key][0].get("note", "-")
+        runs = [os.path.join(a.runs, n) for n in needs]
+        # The ideal reference names its gate node as the block does (benches/th_ideal.spice: G).
+        gate = gates[block]
+        if row in ("sfdr", "idd", "vgs", "stress"):
+            run = runs[0]
+            if ("tran", run) not in cache:
+                cache[("tran", run)] = tran_figures(run, cond, gate)
+            fig = cache[("tran", run)]
             if row in fig["problem"]:
                 report(False, what, fig["problem"][row])
                 continue
             if row == "sfdr":
-                sfile = os.path.join(run, "samples.tsv")
-                ks = np.array([float(s["vout"]) for s in read_tsv(sfile)]) if os.path.isfile(sfile) else np.zeros(0)
-                dev = np.max(np.abs(ks - fig["samples"])) if len(ks) == len(fig["samples"]) else np.inf
-                if dev > SAMPLE_TOL:
-                    report(False, what, f"kit's held samples differ from numpy's mid-hold samples by up to {dev:.3g} V")
+                why = samples_problem(run, {"vout": fig["samples"]})
+                if why:
+                    report(False, what, why)
                     continue
             if row == "idd":
                 # A built block draws current from its supply; the ideal reference draws none at all.
@@ -378,17 +849,102 @@ def main(argv=None):
                     report(False, what, f"negative supply current: kit {kit:.6g} A, numpy {fig['idd']:.6g} A "
                            f"(a built block draws current from VDD: the sign is wrong)")
                     continue
-            ok, detail, note = agree(row, kit, fig[row])
-            report(ok, what, f"kit {kit:.6g}, numpy {fig[row]:.6g} ({detail}){note}")
+            if row == "vgs":
+                if "vgs" not in fig:
+                    report(False, what, f"block {block} names no gate node (spec/blocks.tsv `gate` is -)")
+                    continue
+                ramp = cached("vramp", runs[1], lambda: vramp_vgs(runs[1], cond, gate)) if len(runs) > 1 else None
+                if isinstance(ramp, Problem):
+                    report(False, what, f"second route (vramp): {ramp}")
+                    continue
+                ok, detail, flag = agree(row, kit, fig["vgs"])
+                line = f"kit {kit:.6g} V, numpy tran {fig['vgs']:.6g} V ({detail})"
+                if ramp is not None:
+                    both_zero = fig["vgs"] < VGS_FLOOR and ramp < VGS_FLOOR
+                    ratio = ramp / fig["vgs"] if fig["vgs"] > 0 else math.inf
+                    rok = both_zero or (1 / VRAMP_RATIO <= ratio <= VRAMP_RATIO)
+                    line += (f"; vramp {ramp:.6g} V" + (" (both no variation)" if both_zero else
+                             f", vramp/tran {ratio:.3g}, tol x{VRAMP_RATIO}"))
+                    if not rok:
+                        line += ": the slow ramp's p-p does not agree with the sine's"
+                    ok = ok and rok
+                report(ok, what, line + flag)
+                continue
+            if row == "stress":
+                got = cached("stress", run, lambda: stress_figures(run, fig))
+                if isinstance(got, Problem):
+                    report(False, what, str(got))
+                    continue
+                if not got:
+                    ok = abs(kit) < STRESS_FLOOR
+                    report(ok, what, f"kit {kit:.6g} V ({note}), numpy: no MOS device in the netlist"
+                           + ("" if ok else ": the stress must be 0"))
+                    continue
+                top = max(got, key=got.get)
+                best = got[top]
+                m = re.match(r"^(\S+) (\|V(gs|gd|ds)\||V(gs|gd|ds))$", note)
+                named = (m.group(1).lower(), m.group(3) or m.group(4)) if m else None
+                ok, detail, _ = agree(row, kit, best)
+                head = f"kit {kit:.6g} V ({note}), numpy {best:.6g} V ({top[0]} |V{top[1]}|; {detail})"
+                if named is None:
+                    report(False, what, head + ": the kit's note names no device and pair as `dev Vxy` or `dev |Vxy|`")
+                elif named not in got:
+                    report(False, what, head + f": the kit names {note}, not a device of the netlist")
+                elif got[named] < best * (1 - TOL["stress"][1]):
+                    report(False, what, head + f": the kit names {note}, which numpy reads at {got[named]:.6g} V, "
+                           f"not the largest")
+                else:
+                    report(ok, what, head)
+                continue
+            ok, detail, flag = agree(row, kit, fig[row])
+            report(ok, what, f"kit {kit:.6g}, numpy {fig[row]:.6g} ({detail}){flag}")
+        elif row == "snr":
+            run = runs[0]
+            fig = cached("snr", run, lambda: snr_figures(run, cond))
+            if isinstance(fig, Problem):
+                report(False, what, str(fig))
+                continue
+            cols = {"vout": fig["x"]} | ({"voutq": fig["xq"]} if "xq" in fig else {})
+            why = samples_problem(run, cols)
+            if why:
+                report(False, what, why)
+                continue
+            if fig["vn"] is None or fig["vn"] <= 0:
+                report(False, what, f"{run}/ngspice.log holds no `vn = ...` line from .noise")
+                continue
+            off = 20 * math.log10(fig["noise_rms"] / fig["vn"])
+            tol, lo = TOL["snr"][1], fig["snr"] - fig["allow"] - TOL["snr"][1]
+            ok = lo <= kit <= fig["snr"] + tol
+            extra = (f"; HD{KIT_HARMONICS + 1}..HD{HARMONICS} as noise would read {fig['allow']:.2g} dB lower"
+                     if KIT_HARMONICS < HARMONICS else "")
+            line = (f"kit {kit:.6g} dB, numpy {fig['snr']:.6g} dB (harmonics 2..{HARMONICS} out{extra}; kit must be within {lo:.4g}.."
+                    f"{fig['snr'] + tol:.4g} dB, tol {tol} dB); noise {fig['noise_rms']:.4g} V rms ({fig['noise_how']}), "
+                    f".noise vn {fig['vn']:.4g} V rms ({off:+.2f} dB, tol {NOISE_TOL_DB[0]:+g}..{NOISE_TOL_DB[1]:+g} dB)")
+            if not NOISE_TOL_DB[0] <= off <= NOISE_TOL_DB[1]:
+                report(False, what, line + ": trnoise sized wrong against .noise")
+                continue
+            report(ok, what, line)
+        elif row == "ripple":
+            run = runs[0]
+            fig = cached("ripple", run, lambda: ripple_figures(run, cond))
+            if isinstance(fig, Problem):
+                report(False, what, str(fig))
+                continue
+            why = samples_problem(run, {"vout": fig["x"], "voutr": fig["xr"]})
+            if why:
+                report(False, what, why)
+                continue
+            ok, detail, flag = agree(row, kit, fig["ripple"])
+            report(ok, what, f"kit {kit:.6g} dB, numpy {fig['ripple']:.6g} dB (held deviation "
+                   f"{fig['pp']:.3g} V p-p; {detail}){flag}")
         elif row == "area":
             ref = gds_area(os.path.join(a.gds, block + ".gds"), block)
             ok, detail, _ = agree(row, kit, ref)
             report(ok, what, f"kit (Magic) {kit:.6g} um2, KLayout on the GDS {ref:.6g} um2 ({detail})")
         elif row == "bw":
-            try:
-                ref = step_bw(os.path.join(a.runs, needs[1]))
-            except (ValueError, OSError, StopIteration) as e:
-                report(False, what, str(e))
+            ref = cached("step", runs[1], lambda: step_bw(runs[1], cond))
+            if isinstance(ref, Problem):
+                report(False, what, str(ref))
                 continue
             ok, detail, _ = agree(row, kit, ref)
             report(ok, what, f"kit .ac {kit:.6g} Hz, numpy step {ref:.6g} Hz ({detail})")

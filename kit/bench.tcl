@@ -1,17 +1,20 @@
-# bench.tcl: writes the ngspice decks of a block's benches from the templates in benches/ and the
-# numbers in spec/, and reads their results back. One run = one folder:
+# bench.tcl: writes the ngspice decks of a block's benches and reads their results back.
+# A bench is its files: benches/NAME.cir (the deck, with @KEY@ fields) and benches/NAME.tcl (what it
+# fills in and what it measures, procs `deck` and `parse` in namespace ::benches::NAME). Which bench
+# measures a row, and which second bench numpy reads it again from, are the `bench` and `route2`
+# columns of spec/rows.tsv: a bench is added by adding its two files and naming it there.
+# One run = one folder:
 #   build/runs/<block>/<view>/<corner>/<bench>/  deck.cir .spiceinit meta.tsv ngspice.log out.raw result.tsv
 # The view `ideal` is the ideal reference (benches/th_ideal.spice) at the nominal corner `nom`.
 
 namespace eval bench {
     variable form short
-    # Which bench measures which row.
-    variable row_bench {sfdr tran idd tran bw ac}
-    # Benches that only check another bench's figure by a second route.
-    variable check_benches {ac step}
     # Settings that are counts: whole numbers.
-    variable counts {fft_points settle_periods harmonics ac_ppd}
+    variable counts {fft_points settle_periods harmonics snr_harmonics ac_ppd snr_points noise_ppd noise_seed vramp_periods}
+    # Bench knobs: a planted fault of a bench (tests set them, e.g. snr.noise_scale 2). Empty in use.
+    variable knobs {}
 }
+namespace eval benches {}
 
 # Bench settings (benches/settings.tsv), read and checked once: every value a positive number, and
 # the counts whole numbers. A refusal names file, line and field, as the spec's do.
@@ -29,7 +32,7 @@ proc bench::setting {name} {
                 set v [dict get $x $fm]
                 if {![string is double -strict $v] || $v <= 0} { spec::refuse $f $n $fm "$k `$v` is not a positive number" }
                 if {$k in $::bench::counts && ![string is integer -strict $v]} {
-                    spec::refuse $f $n $fm "$k `$v` is not a whole number[expr {$k eq {fft_points} ? { (non-integer FFT size)} : {}}]"
+                    spec::refuse $f $n $fm "$k `$v` is not a whole number[expr {$k in {fft_points snr_points} ? { (non-integer FFT size)} : {}}]"
                 }
             }
             dict set settings $k $x
@@ -40,25 +43,43 @@ proc bench::setting {name} {
     dict get $settings $name $form
 }
 
-# The benches a block needs for its rows (a check bench follows the bench it checks).
+# A bench knob (planted faults only): its value, or the default.
+proc bench::knob {name default} {
+    variable knobs
+    expr {[dict exists $knobs $name] ? [dict get $knobs $name] : $default}
+}
+
+# Load benches/NAME.tcl once; it must define `deck` and `parse` in ::benches::NAME.
+proc bench::load {be} {
+    if {[namespace exists ::benches::$be]} return
+    foreach ext {cir tcl} {
+        if {![file readable [kit::path benches $be.$ext]]} { kit::die "bench: no benches/$be.$ext for bench `$be`" }
+    }
+    namespace eval ::benches::$be [list source [kit::path benches $be.tcl]]
+    foreach p {deck parse} {
+        if {[info commands ::benches::${be}::$p] eq ""} { kit::die "bench: benches/$be.tcl defines no `$p`" }
+    }
+}
+
+# The benches a block needs for its rows: each row's bench, then its second route (a bench numpy reads).
 proc bench::for_rows {rows} {
-    variable row_bench
     set out {}
     foreach r $rows {
-        if {![dict exists $row_bench $r]} continue
-        set b [dict get $row_bench $r]
-        if {$b ni $out} { lappend out $b }
-        if {$b eq "ac" && "step" ni $out} { lappend out step }
+        set x [spec::row $r]
+        foreach be [list [dict get $x bench] [dict get $x route2]] {
+            if {$be in {layout -} || $be in $out} continue
+            lappend out $be
+        }
     }
     return $out
 }
 
-# Every run of a block: each view of spec/views.tsv at each corner, plus the ideal reference once.
+# Every run of a block: each view it has at each corner, plus the ideal reference once.
 proc bench::plan {block} {
     set b [spec::built $block]
     set benches [bench::for_rows [dict get $b rows]]
     set runs {}
-    foreach view [spec::view_names] {
+    foreach view [spec::block_views $block] {
         foreach corner [spec::corner_names] {
             foreach be $benches { lappend runs [list $block $view $corner $be] }
         }
@@ -69,11 +90,11 @@ proc bench::plan {block} {
 
 proc bench::dir {block view corner be} { kit::bpath runs $block $view $corner $be }
 
-# Timing of the transient record: settle, then N whole periods; sample n at mid-hold of period n.
-proc bench::timing {} {
+# Timing of a clocked record of N periods after the settling ones; sample n at mid-hold of period n.
+proc bench::timing {{N {}}} {
     set fs [spec::cond fs]
     set T [expr {1.0 / $fs}]
-    set N [bench::setting fft_points]
+    if {$N eq ""} { set N [bench::setting fft_points] }
     set S [bench::setting settle_periods]
     set t0 [expr {$S * $T}]
     set t1 [expr {($S + $N) * $T}]
@@ -81,7 +102,104 @@ proc bench::timing {} {
     if {[spec::cond track_when] ne "high"} { kit::die "bench: only track_when=high is drawn" }
     set samples {}
     for {set n 0} {$n < $N} {incr n} { lappend samples [expr {($S + $n + 0.75) * $T}] }
-    return [dict create T $T N $N t0 $t0 t1 $t1 samples $samples]
+    return [dict create T $T N $N S $S t0 $t0 t1 $t1 samples $samples]
+}
+
+# The clock fields of a deck: CLK high (track) for the first half of each period.
+proc bench::clock_map {vdd} {
+    set T [expr {1.0 / [spec::cond fs]}]
+    set edge [bench::setting clk_edge]
+    list @EDGE@ $edge @THIGH@ [expr {$T / 2.0 - $edge}] @PERIOD@ $T
+}
+
+# The coherent tone of an N-sample record: {k fin amplitude}.
+proc bench::tone {N {H {}}} {
+    if {$H eq ""} { set H [bench::setting harmonics] }
+    lassign [fft::tone [spec::cond fs] $N [spec::cond tone_frac] $H] k fin
+    list $k $fin [expr {[spec::cond tone_vpp] / 2.0}]
+}
+
+# `meas` lines reading NODE at each instant, named PREFIX0.. .
+proc bench::sample_lines {times node prefix} {
+    set i 0
+    join [lmap t $times { set l "meas tran $prefix$i find v($node) at=$t"; incr i; set l }] \n
+}
+
+# `meas` lines of the gate-source voltage over the settled part of each track phase (vgs_from..vgs_to
+# of the period, CLK high in 0..0.5), periods S..S+N-1: the max and min in each, gmax<n> and gmin<n>.
+proc bench::vgs_lines {ctx S N} {
+    set g [dict get $ctx gate]
+    if {$g eq "-"} { return "* no gate probe for this block" }
+    set T [expr {1.0 / [spec::cond fs]}]
+    set a [bench::setting vgs_from]
+    set b [bench::setting vgs_to]
+    if {!($a > 0 && $a < $b && $b < 0.5)} { kit::die "bench: vgs window $a..$b of a period is not inside the track phase 0..0.5" }
+    set lines [list "let vg = v(xdut.$g) - v(vin)"]
+    for {set n 0} {$n < $N} {incr n} {
+        set from [expr {($S + $n + $a) * $T}]
+        set to [expr {($S + $n + $b) * $T}]
+        lappend lines "meas tran gmax$n max vg from=$from to=$to" "meas tran gmin$n min vg from=$from to=$to"
+    }
+    join $lines \n
+}
+
+# Peak-to-peak of the gate-source voltage over all windows of a run's log (see vgs_lines).
+proc bench::vgs_pp {meas N log} {
+    set hi -1e9; set lo 1e9
+    for {set n 0} {$n < $N} {incr n} {
+        foreach k [list gmax$n gmin$n] { if {![dict exists $meas $k]} { kit::die "bench: $k missing from $log" } }
+        set hi [expr {max($hi, [dict get $meas gmax$n])}]
+        set lo [expr {min($lo, [dict get $meas gmin$n])}]
+    }
+    expr {$hi - $lo}
+}
+
+# A block whose gate floats at DC (a bootstrapped switch) has no operating point in track: .ac and
+# .noise need the gate held by a bench-side source. Netlist lines: a source from the gate to VIN
+# behind a resistor that is open (1e15 ohm) until the deck closes it (1 milliohm) with `alterparam`.
+# INSTS: {instance its-input-net ...} of the deck (XDUT on vin by default).
+proc bench::hold_lines {ctx {insts {xdut vin}}} {
+    if {[dict get $ctx hold] ne "yes"} { return "* the gate is driven at DC by the block itself: no bench-side hold" }
+    set g [dict get $ctx gate]
+    set lines [list "* bench-side hold of the bootstrapped gate for .ac/.noise (open during the transients)"]
+    foreach {i in} $insts {
+        lappend lines "Rhold_$i $i.$g nhold_$i {hold_r}" "Vhold_$i nhold_$i $in dc {hold_v}"
+    }
+    join $lines \n
+}
+
+# Control lines that put the block in track at DC: for a held gate, a short clocked transient first
+# reads the tracking gate-source voltage at the end of a track phase (vgs_track), and the hold is set
+# to it; then CLK is held high. The deck must declare `.param hold_r hold_v clk_lo` and use them.
+proc bench::track_lines {ctx} {
+    set vdd [dict get $ctx vdd]
+    set lines {}
+    if {[dict get $ctx hold] eq "yes"} {
+        set T [expr {1.0 / [spec::cond fs]}]
+        set P [bench::setting hold_periods]
+        set at [expr {($P - 1 + 0.45) * $T}]
+        lappend lines "* the tracking gate-source voltage, read from $P clocked periods at Vcm" \
+            "tran [expr {$T / 1000.0}] [expr {($P - 0.5) * $T}] 0 [bench::setting maxstep]" \
+            "let vg = v(xdut.[dict get $ctx gate]) - v(vin)" \
+            "meas tran vgs_track find vg at=$at" \
+            "alterparam hold_v = \$&vgs_track" "alterparam hold_r = 1e-3"
+    }
+    lappend lines "alterparam clk_lo = $vdd" "reset"
+    join $lines \n
+}
+
+# N white Gaussian draws of unit variance from SEED: Tcl's own generator (srand/rand, the same on
+# every machine) through Box-Muller. The kit's noise source, repeatable by its seed.
+proc bench::gauss_draws {seed n} {
+    expr {srand($seed)}
+    set out {}
+    while {[llength $out] < $n} {
+        set u1 [expr {1.0 - rand()}]
+        set u2 [expr {rand()}]
+        set r [expr {sqrt(-2.0 * log($u1))}]
+        lappend out [expr {$r * cos(2 * 3.14159265358979 * $u2)}] [expr {$r * sin(2 * 3.14159265358979 * $u2)}]
+    }
+    lrange $out 0 [expr {$n - 1}]
 }
 
 proc bench::ideal_netlist {block} {
@@ -95,15 +213,20 @@ proc bench::ideal_netlist {block} {
 
 # Write the deck of one run; return its folder.
 proc bench::write {block view corner be} {
+    bench::load $be
     set dir [bench::dir $block $view $corner $be]
     file delete -force $dir
     file mkdir $dir
+    set b [spec::block $block]
     if {$view eq "ideal"} {
         set netlist [bench::ideal_netlist $block]
         set subckt th_ideal
         set libline "* ideal reference: no device models"
         set temp 27
         set vdd [spec::cond vdd]
+        # The ideal's gate is a behavioural node at VIN + VDD in track; it never floats.
+        set gate G
+        set hold no
     } else {
         set netlist [spec::netlist $block $view]
         if {![file readable $netlist]} { kit::die "bench: no $view netlist of $block at $netlist (run make [expr {$view eq {pex} ? {pex} : {gds}}])" }
@@ -112,52 +235,22 @@ proc bench::write {block view corner be} {
         set libline ".lib \"[pdk::models]\" [dict get $c lib]"
         set temp [dict get $c temp_c]
         set vdd [dict get $c vdd_v]
+        set gate [dict get $b gate]
+        set hold [dict get $b hold]
     }
     set vcm [spec::cond vcm]
+    set ctx [dict create block $block view $view corner $corner bench $be dir $dir netlist $netlist \
+        vdd $vdd vcm $vcm temp $temp gate $gate hold $hold rows [join [dict get $b rows] ,]]
     set map [list @LIBLINE@ $libline @NETLIST@ $netlist @SUBCKT@ $subckt @TEMP@ $temp @VDD@ $vdd @VCM@ $vcm \
-        @RELTOL@ [bench::setting reltol]]
-    set meta [dict create block $block view $view corner $corner bench $be vdd $vdd vcm $vcm temp $temp]
-    switch -- $be {
-        tran {
-            set tm [bench::timing]
-            set T [dict get $tm T]
-            # Half a period past the record, so the last hold phase ends inside the waveform.
-            dict set tm tstop [expr {[dict get $tm t1] + $T / 2.0}]
-            set N [dict get $tm N]
-            lassign [fft::tone [spec::cond fs] $N [spec::cond tone_frac] [bench::setting harmonics]] k fin
-            set edge [bench::setting clk_edge]
-            set lines {}
-            set i 0
-            foreach t [dict get $tm samples] { lappend lines "meas tran s$i find v(vout) at=$t"; incr i }
-            lappend map @EDGE@ $edge @THIGH@ [expr {$T / 2.0 - $edge}] @PERIOD@ $T \
-                @AMP@ [expr {[spec::cond tone_vpp] / 2.0}] @FIN@ $fin \
-                @TSTEP@ [expr {$T / 1000.0}] @TSTOP@ [dict get $tm tstop] @MAXSTEP@ [bench::setting maxstep] \
-                @T0@ [dict get $tm t0] @T1@ [dict get $tm t1] @SAMPLES@ [join $lines \n]
-            dict set meta fs [spec::cond fs]
-            dict set meta N $N
-            dict set meta k $k
-            dict set meta fin $fin
-            dict set meta t0 [dict get $tm t0]
-            dict set meta t1 [dict get $tm t1]
-            dict set meta track_when [spec::cond track_when]
-        }
-        ac {
-            lappend map @PPD@ [bench::setting ac_ppd] @FSTART@ [bench::setting ac_fstart] @FSTOP@ [bench::setting ac_fstop]
-        }
-        step {
-            set tstop [bench::setting step_tstop]
-            set td [expr {$tstop / 100.0}]
-            set dv [bench::setting step_dv]
-            lappend map @VLOW@ [expr {$vcm - $dv / 2.0}] @VHIGH@ [expr {$vcm + $dv / 2.0}] @TDELAY@ $td \
-                @TSTEP@ 1e-12 @TSTOP@ $tstop @MAXSTEP@ [bench::setting step_maxstep]
-            lset map [expr {[lsearch -exact $map @RELTOL@] + 1}] [bench::setting step_reltol]
-            dict set meta tstep_at $td
-            dict set meta dv [bench::setting step_dv]
-        }
-        default { kit::die "bench: unknown bench `$be`" }
-    }
+        @RELTOL@ [bench::setting reltol] @MAXSTEP@ [bench::setting maxstep] {*}[bench::clock_map $vdd] \
+        @HOLD@ [bench::hold_lines $ctx] @TRACK@ [bench::track_lines $ctx]]
+    set meta [dict create block $block view $view corner $corner bench $be netlist $netlist vdd $vdd vcm $vcm temp $temp gate $gate hold $hold rows [join [dict get $b rows] ,]]
+    lassign [::benches::${be}::deck $ctx] more moremeta
+    # The bench's own fields come last, so a bench may set one of the common ones its own way.
+    foreach {k v} $more { set i [lsearch -exact $map $k]; if {$i >= 0 && $i % 2 == 0} { lset map [expr {$i + 1}] $v } else { lappend map $k $v } }
+    set meta [dict merge $meta $moremeta]
     set deck [string map $map [kit::slurp [kit::path benches $be.cir]]]
-    if {[regexp {@[A-Z0-9]+@} $deck tok]} { kit::die "bench: $be.cir keeps an unfilled $tok" }
+    if {[regexp {@[A-Z0-9_]+@} $deck tok]} { kit::die "bench: $be.cir keeps an unfilled $tok" }
     kit::spit [file join $dir deck.cir] $deck
     # hsa must be set before the deck is parsed (TOOL-FACTS); one thread a run.
     kit::spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
@@ -179,7 +272,7 @@ proc bench::failure {dir} {
     return "$rel: ngspice exited non-zero (see [file join $rel ngspice.log])"
 }
 
-# Parse a finished run's log into result.tsv (row value unit) and, for tran, samples.tsv.
+# Parse a finished run's log into result.tsv (row value unit note) through its bench's `parse`.
 proc bench::parse {dir} {
     set log [file join $dir ngspice.log]
     if {![file readable $log]} { kit::die "bench: no log in $dir" }
@@ -196,36 +289,30 @@ proc bench::parse {dir} {
     }
     set meta {}
     foreach r [kit::read_tsv [file join $dir meta.tsv]] { dict set meta [dict get $r key] [dict get $r value] }
-    set res {}
-    switch -- [dict get $meta bench] {
-        tran {
-            set N [dict get $meta N]
-            set x {}
-            for {set i 0} {$i < $N} {incr i} {
-                if {![dict exists $meas s$i]} { kit::die "bench: sample s$i missing from $log" }
-                lappend x [dict get $meas s$i]
-            }
-            if {![dict exists $meas idd]} { kit::die "bench: idd missing from $log" }
-            set a [fft::analyse $x [dict get $meta k] [bench::setting harmonics]]
-            # Reported as measured; past the solver's floor (benches/settings.tsv) the report flags it.
-            lappend res [list sfdr [dict get $a sfdr] dB]
-            # The source's current flows into its + node: a supply delivering current reads negative.
-            lappend res [list idd [expr {0.0 - [dict get $meas idd]}] A]
-            set fh [open [file join $dir samples.tsv] w]
-            puts $fh "# n\tvout"
-            set i 0
-            foreach v $x { puts $fh "$i\t$v"; incr i }
-            close $fh
-        }
-        ac {
-            if {![dict exists $meas bw]} { kit::die "bench: no -3 dB point in $log (bandwidth beyond the sweep?)" }
-            lappend res [list bw [dict get $meas bw] Hz]
-        }
-        step {}
-    }
+    set be [dict get $meta bench]
+    bench::load $be
+    set res [::benches::${be}::parse $meas $meta $dir]
     set fh [open [file join $dir result.tsv] w]
-    puts $fh "# row\tvalue\tunit"
-    foreach r $res { puts $fh [join $r \t] }
+    puts $fh "# row\tvalue\tunit\tnote"
+    foreach r $res { if {[llength $r] < 4} { lappend r - }; puts $fh [join $r \t] }
     close $fh
     return $res
+}
+
+# Held samples PREFIX0..N-1 from a run's measures, in order.
+proc bench::samples {meas prefix N log} {
+    set x {}
+    for {set i 0} {$i < $N} {incr i} {
+        if {![dict exists $meas $prefix$i]} { kit::die "bench: sample $prefix$i missing from $log" }
+        lappend x [dict get $meas $prefix$i]
+    }
+    return $x
+}
+
+proc bench::write_samples {dir cols} {
+    set fh [open [file join $dir samples.tsv] w]
+    puts $fh "# n\t[join [dict keys $cols] \t]"
+    set N [llength [lindex [dict values $cols] 0]]
+    for {set i 0} {$i < $N} {incr i} { puts $fh "$i\t[join [lmap c [dict values $cols] { lindex $c $i }] \t]" }
+    close $fh
 }

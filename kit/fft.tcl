@@ -103,3 +103,30 @@ proc fft::analyse {x k {H 5}} {
     }
     return $res
 }
+
+# Noise of N coherent samples with the tone at bin k: the power in every bin but DC, the tone and
+# harmonics 2..H, scaled up to the whole band 0..fs/2 (the left-out bins assumed to carry the same
+# noise), as an rms voltage; and SNR = tone power over that noise (dB).
+proc fft::noise {x k {H 5}} {
+    set N [llength $x]
+    set m [fft::mags $x]
+    set skip [list 0 $k]
+    for {set h 2} {$h <= $H} {incr h} {
+        set b [expr {($h * $k) % $N}]
+        if {$b > $N / 2} { set b [expr {$N - $b}] }
+        lappend skip $b
+    }
+    set used 0.0; set all 0.0; set p 0.0
+    for {set b 1} {$b <= $N / 2} {incr b} {
+        # One-sided: every bin but Nyquist stands for two of the full spectrum.
+        set w [expr {($b == $N / 2 ? 1.0 : 2.0) / double($N) / $N}]
+        if {$b != $k} { set all [expr {$all + $w}] }
+        if {$b in $skip} continue
+        set used [expr {$used + $w}]
+        set p [expr {$p + $w * [lindex $m $b] ** 2}]
+    }
+    if {$used <= 0} { kit::die "fft: no noise bins left in $N samples" }
+    set noise [expr {$p * $all / $used}]
+    set sig [expr {2.0 * [lindex $m $k] ** 2 / $N / $N}]
+    dict create noise_rms [expr {sqrt($noise)}] snr [expr {10 * log10($sig / max($noise, 1e-300))}]
+}

@@ -29,7 +29,8 @@ proc gate::check {results {unmetfile {}}} {
         }
         if {[dict get $b role] ne "central"} { lappend problems "unmet list holds $block, which gates nothing" }
     }
-    foreach block [spec::block_names] {
+    # Only the blocks this run covers (make's BLOCKS): another block's rows are neither measured nor judged here.
+    foreach block [spec::scope] {
         set b [spec::block $block]
         if {[dict get $b role] ne "central"} continue
         dict for {row r} $::spec::rows {

@@ -3,7 +3,7 @@
 # reference (ideal switch, ideal capacitor) with the gap between them.
 
 namespace eval report {
-    variable header {block view corner row value unit limit verdict}
+    variable header {block view corner row value unit limit verdict note}
 }
 
 # The figures the plan of a built block must give, as {view corner row}: each row that a bench
@@ -11,9 +11,11 @@ namespace eval report {
 proc report::expected {block} {
     set out {}
     foreach row [dict get [spec::block $block] rows] {
-        if {[dict get [spec::row $row] bench] eq "layout"} { lappend out [list lay - $row]; continue }
-        if {![dict exists $::bench::row_bench $row]} continue
-        foreach view [spec::view_names] {
+        if {[dict get [spec::row $row] bench] eq "layout"} {
+            if {[dict get [spec::block $block] status] eq "built"} { lappend out [list lay - $row] }
+            continue
+        }
+        foreach view [spec::block_views $block] {
             foreach corner [spec::corner_names] { lappend out [list $view $corner $row] }
         }
         lappend out [list ideal nom $row]
@@ -25,17 +27,19 @@ proc report::expected {block} {
 # Runs outside the plan (a corner since removed, a view dropped) are not read.
 proc report::collect {} {
     set out {}
-    foreach block [spec::block_names built] {
+    foreach block [spec::scope] {
         foreach r [bench::plan $block] {
             lassign $r b view corner be
             set f [file join [bench::dir {*}$r] result.tsv]
             if {![file readable $f]} continue
             foreach x [kit::read_tsv $f] {
-                lappend out [report::line $block $view $corner [dict get $x row] [dict get $x value] [dict get $x unit]]
+                if {[dict get $x row] ni [dict get [spec::block $block] rows]} continue
+                lappend out [report::line $block $view $corner [dict get $x row] [dict get $x value] [dict get $x unit] \
+                    [expr {[dict exists $x note] ? [dict get $x note] : "-"}]]
             }
         }
         foreach row [dict get [spec::block $block] rows] {
-            if {$row eq "area" && ![catch {layout::area $block $::kit::build} a]} {
+            if {$row eq "area" && [dict get [spec::block $block] status] eq "built" && ![catch {layout::area $block $::kit::build} a]} {
                 lappend out [report::line $block lay - area $a um2]
             }
         }
@@ -48,7 +52,7 @@ proc report::missing {results} {
     set have {}
     foreach x $results { dict set have [list [dict get $x block] [dict get $x view] [dict get $x corner] [dict get $x row]] 1 }
     set out {}
-    foreach block [spec::block_names built] {
+    foreach block [spec::scope] {
         foreach e [report::expected $block] {
             if {![dict exists $have [list $block {*}$e]]} { lappend out [list $block {*}$e] }
         }
@@ -56,9 +60,9 @@ proc report::missing {results} {
     return $out
 }
 
-proc report::line {block view corner row value unit} {
+proc report::line {block view corner row value unit {note -}} {
     dict create block $block view $view corner $corner row $row value $value unit $unit \
-        limit [dict get [spec::row $row] limit] verdict [spec::verdict $row $value]
+        limit [dict get [spec::row $row] limit] verdict [spec::verdict $row $value] note $note
 }
 
 # results.tsv: the current plan's figures. A missing one is named here and is an error in gate.
@@ -94,6 +98,7 @@ proc report::fmt {v unit {row {}}} {
     if {$unit eq "dB"} {
         set s "[format %.1f $v] dB"
         if {$row eq "sfdr" && $v >= [bench::setting sfdr_floor]} { append s " †" }
+        if {$row eq "ripple" && $v >= [bench::setting ripple_floor]} { append s " ‡" }
         return $s
     }
     if {$unit eq "um2"} { return "[format %.0f $v] um2" }
@@ -140,6 +145,15 @@ proc report::conditions {} {
     append md "- Clock: fs = [kit::eng $fs]Hz, tracking while CLK is [spec::cond track_when], edges [kit::eng [bench::setting clk_edge]]s.\n"
     append md "- Tone: fin = [kit::eng $fin 6]Hz = $k/$N fs, [spec::cond tone_vpp] Vpp about Vcm = [spec::cond vcm] V;\
         N = $N held samples after [bench::setting settle_periods] settling periods, each read at mid-hold.\n"
+    set Ns [bench::setting snr_points]
+    lassign [bench::tone $Ns [bench::setting snr_harmonics]] ks fins
+    append md "- SNR: N = $Ns held samples, tone [kit::eng $fins 6]Hz = $ks/$Ns fs; noise source in series with VIN sized to\
+        .noise's total at VOUT in track at Vcm, one Gaussian draw every half period (seed [bench::setting noise_seed]);\
+        held noise against .noise within [bench::setting noise_tol_db] dB.\n"
+    append md "- Ripple: [spec::cond ripple_vpp] Vpp square about VDD at [kit::eng [expr {[bench::setting ripple_frac] * $fs}] 6]Hz\
+        ([bench::setting ripple_frac] fs), edges [kit::eng [bench::setting ripple_edge]]s; the same tone as SFDR.\n"
+    append md "- Gate-source variation: gate minus VIN over [bench::setting vgs_from]..[bench::setting vgs_to] of each period\
+        (track: 0..0.5); .ac and .noise hold a bootstrapped gate at the tracking Vgs read after [bench::setting hold_periods] periods.\n"
     append md "- Corners: [join [lmap c $::spec::corners { format {%s (library section %s, %s C, VDD %s V)} [dict get $c corner] [dict get $c lib] [dict get $c temp_c] [dict get $c vdd_v] }] {; }];\
         the ideal reference at `nom` (27 C, VDD [spec::cond vdd] V).\n"
     append md "- Views: [join [spec::view_names] {, }] ([join [lmap v $::spec::views { dict get $v netlist }] {, }]).\n"
@@ -160,7 +174,8 @@ proc report::signoff {} {
         append md [join [lmap r $rows { format "%s %s/%s" [dict get $r cell] [dict get $r magic] [dict get $r klayout] }] ", "]
         append md [expr {[llength $dirty] ? " -- NOT CLEAN: $dirty\n" : " -- clean\n"}]
     } else { append md "- DRC: not run\n" }
-    foreach block [spec::block_names built] {
+    foreach block [spec::scope] {
+        if {[dict get [spec::block $block] status] ne "built"} { append md "- $block: schematic only, no layout yet: no DRC, layout rule, LVS or PEX of it\n"; continue }
         set f [kit::bpath rule $block.txt]
         if {[file readable $f]} {
             set t [kit::slurp $f]
@@ -185,9 +200,9 @@ proc report::markdown {lines} {
     append md "the difference in dB for dB rows, the ratio to the ideal otherwise. A `reference` block gates nothing;\n"
     append md "a `central` block is gated on every binding row. Limits from spec/rows.tsv, the brief's figure beside.\n\n"
     append md [report::conditions]\n[report::signoff]
-    foreach block [spec::block_names built] {
+    foreach block [spec::scope] {
         set b [spec::block $block]
-        append md "\n## $block ([dict get $b role])\n\n"
+        append md "\n## $block ([dict get $b role], [dict get $b status])\n\n"
         set head [list row corner ideal]
         foreach view [spec::view_names] { lappend head $view "gap $view" }
         lappend head "limit (brief)" "verdict [join [spec::view_names] { / }]"
@@ -206,10 +221,6 @@ proc report::markdown {lines} {
                 append md "| [join $cells { | }] |\n"
                 continue
             }
-            if {![dict exists $::bench::row_bench $row]} {
-                append md "| $row | - | no bench yet | [join [lrepeat [expr {2 * [llength [spec::view_names]]}] -] { | }] | $lim | - |\n"
-                continue
-            }
             set id [report::find $lines $block ideal nom $row]
             set iv [expr {[llength $id] ? [dict get $id value] : "-"}]
             foreach corner [spec::corner_names] {
@@ -217,9 +228,12 @@ proc report::markdown {lines} {
                 set verdicts {}
                 foreach view [spec::view_names] {
                     set l [report::find $lines $block $view $corner $row]
+                    if {$view ni [spec::block_views $block]} { lappend cells "no layout" -; lappend verdicts -; continue }
                     if {![llength $l]} { lappend cells missing -; lappend verdicts missing; continue }
                     set v [dict get $l value]
-                    lappend cells [report::fmt $v $unit $row] [report::gap $v $iv $unit]
+                    set shown [report::fmt $v $unit $row]
+                    if {$row eq "stress" && [dict get $l note] ne "-"} { append shown " ([dict get $l note])" }
+                    lappend cells $shown [report::gap $v $iv $unit]
                     lappend verdicts [dict get $l verdict]
                 }
                 lappend cells $lim [join $verdicts " / "]
@@ -229,6 +243,10 @@ proc report::markdown {lines} {
     }
     append md "\n† SFDR past the solver's floor ([bench::setting sfdr_floor] dB, benches/settings.tsv): printed as measured, but the\n"
     append md "largest spur there is the solver's own error, so the figure says only that SFDR is at least the floor.\n"
+    append md "‡ Ripple past the solver's floor for this measure ([bench::setting ripple_floor] dB, benches/settings.tsv: two copies of the\n"
+    append md "block in one transient, held samples differenced; the difference moves by 5.9 uV p-p from reltol 1e-4 to 1e-5).\n"
+    append md "The ideal reference has no path from VDD to VOUT at all: its held samples do not move (printed at the 1 pV floor of\n"
+    append md "the format). Stress on the ideal is 0: it has no device. SNR on the ideal is kT/C of its capacitor.\n"
     set miss [report::missing $lines]
     if {[llength $miss]} {
         append md "\n## Missing figures\n\n[llength $miss] planned figures have no result (an error in gate): [join [lmap m $miss { join $m { } }] {, }].\n"

@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # scbench: the kit's one command. Usage: tclsh kit/scbench.tcl COMMAND ?ARGS?
 #   check BLOCK            stop with one line unless BLOCK is known and built (make runs it first)
-#   sim BLOCK ?VIEW ...?   write and run the benches of BLOCK (all views of spec/views.tsv and the ideal)
+#   blocks                 the blocks a run covers: BLOCKS if set, else every block with a schematic
+#   layout BLOCK           `yes` when BLOCK is drawn in full (make runs the layout steps on it), else `no`
+#   sim BLOCK ?VIEW ...?   write and run the benches of BLOCK (the views it has, and the ideal)
 #   results                gather the current plan's figures into build/report/results.tsv
 #   report                 build/report/report.md: conditions, sign-off status, each row beside the ideal
 #   gate                   hold the figures against spec/ and spec/unmet.tsv; print the unmet list
@@ -14,16 +16,20 @@
 #   pex BLOCK              extraction with parasitic capacitance into build/pex/BLOCK.spice
 
 set kitdir [file dirname [file normalize [info script]]]
-foreach f {util pdk spec fft bench pool gate report layout drc rule lvs pex} { source [file join $kitdir $f.tcl] }
+foreach f {util pdk spec fft netlist bench pool gate report layout drc rule lvs pex} { source [file join $kitdir $f.tcl] }
 if {[info exists ::env(FORM)] && $::env(FORM) ne ""} { set bench::form $::env(FORM) }
 
 proc cmd_sim {block args} {
-    spec::built $block
+    set b [spec::built $block]
     pdk::check
     spec::check_corners
     set views $args
     foreach v $views {
         if {$v ni [concat [spec::view_names] ideal]} { kit::die "sim: unknown view `$v` (spec/views.tsv has [spec::view_names], and ideal)" }
+        if {$v ni [concat [spec::block_views $block] ideal]} { kit::die "sim: $block has no view `$v` yet (it is [dict get $b status] only)" }
+    }
+    if {[dict get $b status] ne "built"} {
+        puts "sim $block: schematic only, no layout yet: runs on [join [spec::block_views $block] {, }] and the ideal"
     }
     set runs {}
     foreach r [bench::plan $block] {
@@ -47,8 +53,11 @@ proc cmd_sim {block args} {
 # The stages a block must pass first: known and built (one line and exit 1 otherwise).
 proc cmd_check {block} {
     set b [spec::built $block]
-    puts "block $block: [dict get $b role], built, pins [dict get $b pins]"
+    puts "block $block: [dict get $b role], [dict get $b status], pins [dict get $b pins], views [join [spec::block_views $block] {, }]"
 }
+
+proc cmd_blocks {} { puts [join [spec::scope]] }
+proc cmd_layout {block} { puts [expr {[dict get [spec::built $block] status] eq "built" ? "yes" : "no"}] }
 
 proc cmd_results {} { report::results }
 
@@ -101,7 +110,7 @@ proc cmd_drc {args} {
 }
 
 proc cmd_rule {block} {
-    spec::built $block
+    spec::laid_out $block
     pdk::check
     lassign [rule::check $block $::kit::build] v why
     if {$v ne "pass"} { kit::die "rule $block: $why" }
@@ -109,7 +118,7 @@ proc cmd_rule {block} {
 
 # LVS of the block and of every cell of its layout that has a schematic of its own.
 proc cmd_lvs {block} {
-    spec::built $block
+    spec::laid_out $block
     pdk::check
     set bad {}
     set rows {}
@@ -124,7 +133,7 @@ proc cmd_lvs {block} {
     if {[llength $bad]} { kit::die "lvs: [join $bad {; }]" }
 }
 
-proc cmd_pex {block} { spec::built $block; pdk::check; pex::run $block $::kit::build }
+proc cmd_pex {block} { spec::laid_out $block; pdk::check; pex::run $block $::kit::build }
 proc cmd_pdk {} { puts "kit: [pdk::check]" }
 
 if {[info exists ::scbench_no_main]} return
@@ -138,6 +147,6 @@ if {[catch {cmd_$cmd {*}[lrange $argv 1 end]} msg opts]} {
     if {[string match "wrong # args*" $msg]} { kit::die "scbench $cmd: $msg" }
     return -options $opts $msg
 }
-if {$cmd ni {unmet pdk check}} {
+if {$cmd ni {unmet pdk check blocks layout}} {
     puts [format "stage %s: %.1f s wall" [join $argv] [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }

@@ -75,6 +75,15 @@ proc spec::load {{dir {}}} {
             if {![string is double -strict $v]} { spec::refuse $f $n $field "`$v` is not a number" }
         }
         if {[dict get $x unit] eq ""} { spec::refuse $f $n unit "row `$row` has no unit" }
+        # A bench is its two files under benches/ (or the layout itself); a second route is a bench or `-`.
+        foreach field {bench route2} {
+            set be [dict get $x $field]
+            if {$be eq "-" && $field eq "route2"} continue
+            if {$be eq "layout" && $field eq "bench"} continue
+            foreach ext {cir tcl} {
+                if {![file readable [kit::path benches $be.$ext]]} { spec::refuse $f $n $field "no benches/$be.$ext for bench `$be`" }
+            }
+        }
         dict set rows $row $x
     }
     set f [file join $dir blocks.tsv]
@@ -83,13 +92,24 @@ proc spec::load {{dir {}}} {
         set b [dict get $x block]
         if {[dict exists $blocks $b]} { spec::refuse $f $n block "block `$b` given twice" }
         spec::oneof $f $n role $x {central reference}
-        spec::oneof $f $n status $x {built planned}
+        if {[dict get $x status] ni {built schematic planned}} {
+            spec::refuse $f $n status "`[dict get $x status]` is none of built, schematic, planned"
+        }
+        # What the status claims must be there: the schematic, and for `built` the layout script too.
+        set need [dict create built {spice tcl} schematic {spice} planned {}]
+        foreach ext [dict get $need [dict get $x status]] {
+            if {![file readable [kit::path cells $b.$ext]]} { spec::refuse $f $n status "[dict get $x status], but there is no cells/$b.$ext" }
+        }
+        spec::oneof $f $n hold $x {yes no}
+        if {[dict get $x gate] eq ""} { spec::refuse $f $n gate "empty (name the switch's gate node, or -)" }
+        if {[dict get $x hold] eq "yes" && [dict get $x gate] eq "-"} { spec::refuse $f $n hold "yes, but the block names no gate node to hold" }
         dict set x pins [split [dict get $x pins]]
         # Track-and-holds share one pin order; the benches wire it so.
         if {[dict get $x pins] ne $::spec::pins} { spec::refuse $f $n pins "`[dict get $x pins]` is not the pin order `$::spec::pins`" }
         dict set x rows [split [dict get $x rows] ,]
         foreach row [dict get $x rows] {
             if {![dict exists $rows $row]} { spec::refuse $f $n rows "row `$row` is not in rows.tsv" }
+            if {$row eq "vgs" && [dict get $x gate] eq "-"} { spec::refuse $f $n rows "row vgs needs a gate node, and gate is -" }
         }
         spec::number $f $n ideal_c $x 1
         spec::number $f $n ideal_ron $x 1
@@ -136,13 +156,41 @@ proc spec::check_corners {} {
     }
 }
 
-# A block that the stages can run: known and built; anything else stops here with one line.
+# A block that the stages can run: known and with a schematic (built, or schematic only); anything
+# else stops here with one line.
 proc spec::built {name} {
     set b [spec::block $name]
-    if {[dict get $b status] ne "built"} {
-        kit::die "block $name is [dict get $b status], not built: no stage runs on it"
+    if {[dict get $b status] eq "planned"} {
+        kit::die "block $name is planned, not built: no stage runs on it"
     }
     return $b
+}
+
+# A block the layout stages can run: drawn in full. A schematic-only block stops here with one line.
+proc spec::laid_out {name} {
+    set b [spec::built $name]
+    if {[dict get $b status] ne "built"} {
+        kit::die "block $name is schematic only: no layout yet, so no gds, drc, rule, lvs or pex (its extracted rows stand in spec/unmet.tsv)"
+    }
+    return $b
+}
+
+# The views a block runs on: every view for a built block; for a schematic-only block the views whose
+# netlist is under cells/ (the schematic), not the ones the layout makes.
+proc spec::block_views {name} {
+    set b [spec::built $name]
+    if {[dict get $b status] eq "built"} { return [spec::view_names] }
+    lmap v $::spec::views { expr {[string match cells/* [dict get $v netlist]] ? [dict get $v view] : [continue]} }
+}
+
+# The blocks a run covers: BLOCKS from the environment (make sets it), else every block with a schematic.
+proc spec::scope {} {
+    if {[info exists ::env(BLOCKS)] && [string trim $::env(BLOCKS)] ne ""} {
+        set out {}
+        foreach b [split [string trim $::env(BLOCKS)]] { if {$b eq ""} continue; spec::built $b; lappend out $b }
+        return $out
+    }
+    lmap b [dict keys $::spec::blocks] { expr {[dict get $::spec::blocks $b status] eq "planned" ? [continue] : $b} }
 }
 
 proc spec::cond {name} {
@@ -185,6 +233,8 @@ proc spec::netlist {block view} {
         if {[dict get $v view] eq $view} {
             set p [string map [list BLOCK $block] [dict get $v netlist]]
             if {[string match BUILD/* $p]} { return [kit::bpath {*}[lrange [file split $p] 1 end]] }
+            # A planted schematic fault (tests) runs the benches on an edited copy of cells/.
+            if {[string match cells/* $p] && [info exists ::kit::cells_dir]} { return [file join $::kit::cells_dir {*}[lrange [file split $p] 1 end]] }
             return [kit::path {*}[file split $p]]
         }
     }

@@ -37,10 +37,14 @@ test cli-bad-2 {an unknown block: one line, non-zero} {
     list $rc [string match "spec: unknown block `th_nothing`*" $out] [one_line $out]
 } {1 1 1}
 
-test cli-bad-3 {a planned block is not simulated as if built} {
-    lassign [scbench sim th_boot] rc out
-    list $rc $out
-} {1 {block th_boot is planned, not built: no stage runs on it}}
+test cli-bad-3 {a block with a schematic only is not laid out, extracted or simulated on a view it lacks} {
+    set r {}
+    foreach cmd {{rule th_boot} {lvs th_boot} {pex th_boot} {sim th_boot pex}} {
+        lassign [scbench {*}$cmd] rc out
+        lappend r [list $rc [one_line $out] [regexp {^(block th_boot is schematic only: no layout yet|sim: th_boot has no view `pex` yet)} $out]]
+    }
+    lsort -unique $r
+} {{1 1 1}}
 
 test cli-bad-4 {a missing argument: one line, non-zero} {
     lassign [scbench sim] rc out

@@ -2,8 +2,13 @@
 # list must stay true both ways.
 
 test gate-min-1 {a min row just under its limit misses; at the limit it passes} {
-    list [spec::verdict sfdr 65.99] [spec::verdict sfdr 66] [spec::verdict bw 9.99e6] [spec::verdict bw 10e6]
-} {miss pass miss pass}
+    list [spec::verdict sfdr 65.99] [spec::verdict sfdr 66] [spec::verdict bw 19.99e6] [spec::verdict bw 20e6] \
+        [spec::verdict snr 72.99] [spec::verdict snr 73] [spec::verdict ripple 39.99] [spec::verdict ripple 40]
+} {miss pass miss pass miss pass miss pass}
+
+test gate-min-2 {the milestone's revised limits are the ones in force: the brief's figure no longer passes} {
+    list [spec::verdict bw 10e6] [spec::verdict ripple 34]
+} {miss miss}
 
 test gate-max-1 {a max row just over its limit misses; at the limit it passes} {
     list [spec::verdict idd 50.01e-6] [spec::verdict idd 50e-6] [spec::verdict vgs 0.0501] [spec::verdict vgs 0.05]
@@ -16,6 +21,7 @@ test gate-sense-1 {min for max: the sense is read from the row, so a min row's l
 test gate-stretch-1 {a stretch row without a limit gates nothing} {
     spec::verdict area 1e9
 } -
+
 
 # Results in which every central binding row of every corner and view passes, built from spec/.
 proc passing_results {{block th_boot}} {
@@ -39,13 +45,20 @@ proc results_with {results block row corner view value} {
     }
 }
 
-test gate-list-1 {the committed list covers the unbuilt central block row by row} {
-    gate::check {}
+# The central block's schematic rows only, as a block without layout measures them.
+proc sch_results {} { lmap x [passing_results] { expr {[dict get $x view] eq "sch" ? $x : [continue]} } }
+
+test gate-list-1 {the committed list holds th_boot's extracted rows, which wait for its layout; its schematic rows pass} {
+    gate::check [sch_results]
 } {}
+
+test gate-list-1b {without its schematic figures the gate names each of them} {
+    llength [gate::check {}]
+} 18
 
 test gate-list-2 {every row passing while the list still holds them: each listed row that passes fails} {
     llength [gate::check [passing_results]]
-} 36
+} 18
 
 test gate-list-3 {an empty list and every row at its limit: the gate holds} {
     gate::check [passing_results] [kit::path tests cases unmet_empty.tsv]
@@ -76,3 +89,8 @@ test gate-reference-1 {a reference block's misses gate nothing} {
     gate::check [concat [passing_results] [results_with [passing_results th_plain] th_plain sfdr tt sch 14]] \
         [kit::path tests cases unmet_empty.tsv]
 } {}
+
+test gate-stretch-2 {a stretch row with a limit reads a verdict (stress against VDD + 10%), but the gate holds it to nothing} {
+    set r [concat [passing_results] [list [dict create block th_boot view sch corner tt row stress value 2.2 unit V]]]
+    list [spec::verdict stress 1.99] [spec::verdict stress 1.98] [gate::check $r [kit::path tests cases unmet_empty.tsv]]
+} {miss pass {}}

@@ -4,12 +4,26 @@
 # its run is missing, when a figure lies outside the plan of spec/, when the deck's window, sample
 # count or tone do not match its waveform, when a sample instant sits near a clock edge, when the
 # supply current is negative or the ideal's is not zero, and when only one SFDR reading is past the
-# solver's floor. Each case edits a copy; the signed-off build is only read.
+# solver's floor. Those cases edit copies of th_plain's signed-off runs, which are only read.
+# The rows of th_boot (snr, vgs with its slow-ramp route, ripple, stress, bw from the step) run on a
+# set of their own under build/tests (th_boot sch tt and its ideal, spec/ with tt as the only corner):
+# each is off by 2x (6 dB), sampled in the track phase, read as the min for the max, or given a
+# .noise total halved, and must disagree.
 puts "== recheck: the DISAGREE lines of planted cases below are expected; a test fails only when one is missed"
 
 set results [kit::bpath report results.tsv]
 set rows [kit::read_tsv $results]
 set runs [kit::bpath runs]
+# The blocks of the signed-off run (make exports BLOCKS); the cases below edit th_plain's figures alone.
+set blocks [spec::scope]
+set prows [lmap r $rows { expr {[dict get $r block] eq "th_plain" ? $r : [continue]} }]
+proc recheck_plain {args} { recheck {*}$args --blocks th_plain }
+proc results_file {name rows} {
+    set f [file join [scratch recheck-$name] results.tsv]
+    kit::write_tsv $f $report::header $rows
+    return $f
+}
+set presults [results_file plain $prows]
 # The checker's floor (checker/recheck.py SFDR_FLOOR), equal to the kit's setting.
 set floor [bench::setting sfdr_floor]
 
@@ -21,7 +35,7 @@ proc key_is {r block view corner row} {
 # A copy of results.tsv with one figure changed by a script of `value`.
 proc results_changed {name block view corner row script} {
     set out {}
-    foreach r $::rows {
+    foreach r $::prows {
         if {[key_is $r $block $view $corner $row]} {
             set value [dict get $r value]
             dict set r value [eval $script]
@@ -31,25 +45,20 @@ proc results_changed {name block view corner row script} {
     return [results_file $name $out]
 }
 
-proc results_file {name rows} {
-    set f [file join [scratch recheck-$name] results.tsv]
-    kit::write_tsv $f $report::header $rows
-    return $f
-}
 
 # The one output line of a figure.
 proc line_of {out what} { lsearch -inline -glob [split $out \n] "* $what:*" }
 
-test recheck-agree-1 {numpy agrees with every figure of the run, the whole plan present} {
-    lassign [recheck --results $results --runs $runs] rc out
-    list $rc [regexp {recheck: \d+ agree, 0 disagree} $out] [regexp DISAGREE $out] [regexp -line {^skip     th_boot: status planned} $out]
-} {0 1 0 1}
+test recheck-agree-1 {numpy agrees with every figure of the run, the whole plan of its blocks present} {
+    lassign [recheck --results $results --runs $runs --blocks $blocks] rc out
+    list $rc [regexp "recheck: [llength $rows] agree, 0 disagree" $out] [regexp DISAGREE $out]
+} {0 1 0}
 
 foreach {row fault} {sfdr {expr {2 * $value}} sfdr {expr {$value + 6.02}} sfdr {expr {$value / 2}}
                      idd {expr {2 * $value}} idd {expr {$value / 2}} bw {expr {2 * $value}} bw {expr {$value / 2}}} {
     test recheck-factor-$row-[string map {" " ""} [lindex $fault 1]] "numpy disagrees with $row changed by [lindex $fault 1]" {
         set f [results_changed x th_plain sch tt $row $fault]
-        lassign [recheck --results $f --runs $runs] rc out
+        lassign [recheck_plain --results $f --runs $runs] rc out
         list $rc [regexp "DISAGREE th_plain sch tt $row" $out]
     } {1 1}
 }
@@ -57,56 +66,61 @@ foreach {row fault} {sfdr {expr {2 * $value}} sfdr {expr {$value + 6.02}} sfdr {
 # --- The plan is spec/'s, not the kit's ---------------------------------------------------------------
 
 test recheck-plan-missing {a results.tsv with one planned figure removed fails, naming it} {
-    set f [results_file missing [lmap r $rows { expr {[key_is $r th_plain pex ss bw] ? [continue] : $r} }]]
-    lassign [recheck --results $f --runs $runs] rc out
+    set f [results_file missing [lmap r $prows { expr {[key_is $r th_plain pex ss bw] ? [continue] : $r} }]]
+    lassign [recheck_plain --results $f --runs $runs] rc out
     list $rc [regexp -line {^DISAGREE missing: th_plain pex ss bw \(planned, not in } $out] [regexp {recheck: \d+ agree, 1 disagree} $out]
 } {1 1 1}
 
 # A copy of the signed-off runs tree, for a case that edits or removes one run.
 proc runs_copy {name} {
     set d [file join [scratch recheck-$name] runs]
-    file copy $::runs $d
+    file mkdir $d
+    file copy [file join $::runs th_plain] $d
     return $d
 }
 
 test recheck-plan-run {a planned figure in results.tsv whose run folder is gone fails, naming it} {
     set d [runs_copy norun]
     file delete -force [file join $d th_plain pex ss step]
-    lassign [recheck --results $results --runs $d] rc out
+    lassign [recheck_plain --results $presults --runs $d] rc out
     list $rc [regexp -line {^DISAGREE missing: th_plain pex ss bw \(in results.tsv, but no \S+/th_plain/pex/ss/step\)} $out]
 } {1 1}
 
 test recheck-plan-extra {a figure of a view outside spec/views.tsv fails as extra} {
-    set extra [lmap r $rows { expr {[key_is $r th_plain sch tt sfdr] ? [dict replace $r view rcx] : [continue]} }]
-    set f [results_file extra [concat $rows $extra]]
-    lassign [recheck --results $f --runs $runs] rc out
+    set extra [lmap r $prows { expr {[key_is $r th_plain sch tt sfdr] ? [dict replace $r view rcx] : [continue]} }]
+    set f [results_file extra [concat $prows $extra]]
+    lassign [recheck_plain --results $f --runs $runs] rc out
     list $rc [regexp -line {^DISAGREE extra: th_plain rcx tt sfdr \(not in the plan of spec/} $out] [regexp {recheck: \d+ agree, 1 disagree} $out]
 } {1 1 1}
 
 test recheck-plan-duplicate {a planned figure given twice fails} {
-    set twice [lmap r $rows { expr {[key_is $r th_plain sch ff idd] ? $r : [continue]} }]
-    set f [results_file dup [concat $rows $twice]]
-    lassign [recheck --results $f --runs $runs] rc out
+    set twice [lmap r $prows { expr {[key_is $r th_plain sch ff idd] ? $r : [continue]} }]
+    set f [results_file dup [concat $prows $twice]]
+    lassign [recheck_plain --results $f --runs $runs] rc out
     list $rc [regexp -line {^DISAGREE duplicate: th_plain sch ff idd \(2 lines in } $out]
 } {1 1}
 
-test recheck-plan-skip {a built block's row that no bench measures yet is skipped, and says so} {
+test recheck-plan-skip {a block's row that recheck has no route for is skipped, and says so} {
     set sp [file join [scratch recheck-skip] spec]
     file copy [kit::path spec] $sp
+    set f [file join $sp rows.tsv]
+    kit::spit $f "[string trimright [kit::slurp $f] \n]\nthd\tmax\t-\t-\tdB\tstretch\ttran\t-\ttotal harmonic distortion\n"
     set f [file join $sp blocks.tsv]
-    kit::spit $f [string map [list "\tsfdr,bw,idd,area\t" "\tsfdr,snr,bw,idd,area\t"] [kit::slurp $f]]
-    set snr [lmap r $rows { expr {[key_is $r th_plain sch tt sfdr] ? [dict replace $r row snr] : [continue]} }]
-    set rf [results_file skip-results [concat $rows $snr]]
-    lassign [recheck --results $rf --runs $runs --spec $sp] rc out
-    list $rc [regexp -line {^skip     th_plain snr: no bench measures it yet and recheck has no route for it$} $out] \
-        [regexp -line {^skip     th_plain sch tt snr: kit \S+; recheck has no route for this row yet$} $out] [regexp DISAGREE $out]
+    set text [kit::slurp $f]
+    regexp -line {^th_plain\t\S+\t\S+\t[^\t]+\t(\S+)\t} $text -> prow
+    kit::spit $f [string map [list "\t$prow\t" "\t$prow,thd\t"] $text]
+    set thd [lmap r $prows { expr {[key_is $r th_plain sch tt sfdr] ? [dict replace $r row thd] : [continue]} }]
+    set rf [results_file skip-results [concat $prows $thd]]
+    lassign [recheck_plain --results $rf --runs $runs --spec $sp] rc out
+    list $rc [regexp -line {^skip     th_plain thd: no bench measures it yet and recheck has no route for it$} $out] \
+        [regexp -line {^skip     th_plain sch tt thd: kit \S+; recheck has no route for this row yet$} $out] [regexp DISAGREE $out]
 } {0 1 1 0}
 
 test recheck-meta-1 {the checker reads no meta.tsv: with every one deleted it still agrees with the whole plan} {
     set d [runs_copy nometa]
     foreach m [glob [file join $d * * * * meta.tsv]] { file delete $m }
-    lassign [recheck --results $results --runs $d] rc out
-    list $rc [regexp {recheck: 22 agree, 0 disagree} $out] [llength [glob -nocomplain [file join $d * * * * meta.tsv]]]
+    lassign [recheck_plain --results $presults --runs $d] rc out
+    list $rc [regexp "recheck: [llength $prows] agree, 0 disagree" $out] [llength [glob -nocomplain [file join $d * * * * meta.tsv]]]
 } {0 1 0}
 
 # --- Window, count and tone from the deck and the waveform (no rerun: the raw file stays) ---------------
@@ -131,14 +145,14 @@ regexp -line {^VIN vin 0 sin\((\S+) (\S+) (\S+)\)$} $deck vin_line vcm amp fin
 
 test recheck-window-1 {a record window a quarter period short of whole periods fails on idd} {
     set d [deck_edited window [list $idd_line [string map [list "to=$t1" "to=[expr {$t1 - $T / 4}]"] $idd_line]]]
-    lassign [recheck --results $results --runs $d] rc out
+    lassign [recheck_plain --results $presults --runs $d] rc out
     list $rc [regexp {not whole periods} [line_of $out "th_plain sch tt idd"]] [string match DISAGREE* [line_of $out "th_plain sch tt idd"]]
 } {1 1 1}
 
 test recheck-count-1 {a deck measuring one sample fewer than the hold phases of its record fails} {
     set last [lindex [regexp -all -line -inline {^meas tran s\d+ find v\(vout\) at=\S+$} $deck] end]
     set d [deck_edited count [list "$last\n" ""]]
-    lassign [recheck --results $results --runs $d] rc out
+    lassign [recheck_plain --results $presults --runs $d] rc out
     list $rc [regexp "DISAGREE th_plain sch tt sfdr: numpy finds $N hold phases in the deck's record .*, the deck measures [expr {$N - 1}] samples" $out]
 } {1 1}
 
@@ -146,7 +160,7 @@ test recheck-tone-1 {a deck whose tone is not the bin numpy's FFT finds fails} {
     set k [expr {round($fin * $N * $T)}]
     set other [expr {($k - 2) / ($N * $T)}]
     set d [deck_edited tone [list $vin_line "VIN vin 0 sin($vcm $amp $other)"]]
-    lassign [recheck --results $results --runs $d] rc out
+    lassign [recheck_plain --results $presults --runs $d] rc out
     list $rc [regexp "DISAGREE th_plain sch tt sfdr: numpy's FFT of $N held samples puts the tone at bin $k; .* is bin [expr {$k - 2}] " $out]
 } {1 1}
 
@@ -206,7 +220,7 @@ proc recheck_run {d} {
     set new {}
     foreach r [kit::read_tsv [file join $d result.tsv]] { dict set new [dict get $r row] [dict get $r value] }
     set out {}
-    foreach r $::rows {
+    foreach r $::prows {
         if {[dict get $r block] eq "th_plain" && [dict get $r view] eq "sch" && [dict get $r corner] eq "tt"
             && [dict exists $new [dict get $r row]]} { dict set r value [dict get $new [dict get $r row]] }
         lappend out $r
@@ -214,17 +228,17 @@ proc recheck_run {d} {
     set root [file dirname [file dirname [file dirname [file dirname $d]]]]
     set f [file join [file dirname $root] results.tsv]
     kit::write_tsv $f $report::header $out
-    recheck --results $f --runs $root
+    recheck_plain --results $f --runs $root
 }
 
 test recheck-edge-1 {the kit reading the track phase instead of the hold phase is caught} {
     lassign [recheck_run [dict get $rdir early]] rc out
-    list $rc [regexp {DISAGREE th_plain sch tt sfdr: kit's held samples differ} $out]
+    list $rc [regexp {DISAGREE th_plain sch tt sfdr: kit's held samples of vout differ} $out]
 } {1 1}
 
 test recheck-edge-2 {a bench clock of swapped sense (CLK low in the first half) is caught} {
     lassign [recheck_run [dict get $rdir inverted]] rc out
-    list $rc [regexp {DISAGREE th_plain sch tt sfdr: kit's held samples differ} $out]
+    list $rc [regexp {DISAGREE th_plain sch tt sfdr: kit's held samples of vout differ} $out]
 } {1 1}
 
 test recheck-edge-3 {a block of swapped sense (holds while CLK is high) is caught} {
@@ -251,7 +265,7 @@ test recheck-edge-rise5 {sample instants 5% of a period before the rising clock 
 
 test recheck-idd-negative {a negative supply current of a built block fails, naming the sign} {
     set f [results_changed neg th_plain sch tt idd {expr {-$value}}]
-    lassign [recheck --results $f --runs $runs] rc out
+    lassign [recheck_plain --results $f --runs $runs] rc out
     list $rc [regexp {DISAGREE th_plain sch tt idd: negative supply current: kit -\S+ A} $out]
 } {1 1}
 
@@ -262,14 +276,14 @@ test recheck-idd-flipped {a bench whose supply is turned round: kit and numpy ag
 
 test recheck-idd-ideal {the ideal reference drawing any current fails} {
     set f [results_changed ideal th_plain ideal nom idd {expr {1e-9}}]
-    lassign [recheck --results $f --runs $runs] rc out
+    lassign [recheck_plain --results $f --runs $runs] rc out
     list $rc [regexp {DISAGREE th_plain ideal nom idd: the ideal reference draws kit 1e-09 A, numpy \S+ A: not 0} $out]
 } {1 1}
 
 # --- SFDR as measured, past the solver's floor -----------------------------------------------------------
 
 test recheck-sfdr-floor-1 {the ideal's SFDR, reported unclamped, agrees with a flag, numpy's reading unclamped too} {
-    lassign [recheck --results $results --runs $runs] rc out
+    lassign [recheck_plain --results $presults --runs $runs] rc out
     set l [line_of $out "th_plain ideal nom sfdr"]
     set ok [regexp {^agree    th_plain ideal nom sfdr: kit (\S+), numpy (\S+) \(.*\) \(under the solver's floor\)$} $l -> kit np]
     list $rc $ok [expr {$ok && $np > $floor}]
@@ -277,13 +291,13 @@ test recheck-sfdr-floor-1 {the ideal's SFDR, reported unclamped, agrees with a f
 
 test recheck-sfdr-floor-2 {a kit reading exactly at the floor (clamped) with numpy past it is the floor case} {
     set f [results_changed floor2 th_plain ideal nom sfdr [list expr $floor]]
-    lassign [recheck --results $f --runs $runs] rc out
+    lassign [recheck_plain --results $f --runs $runs] rc out
     list $rc [regexp {agree    th_plain ideal nom sfdr: kit 100, numpy \S+ .*\(under the solver's floor\)} $out]
 } {0 1}
 
 test recheck-sfdr-floor-3 {a kit reading just under the floor with numpy past it must agree within tolerance, and does not} {
     set f [results_changed floor3 th_plain ideal nom sfdr [list expr [expr {$floor - 0.1}]]]
-    lassign [recheck --results $f --runs $runs] rc out
+    lassign [recheck_plain --results $f --runs $runs] rc out
     list $rc [regexp {DISAGREE th_plain ideal nom sfdr: kit 99.9, numpy \S+ \(\|diff\| \S+ dB, tol 0.5 dB\)$} [line_of $out "th_plain ideal nom sfdr"]]
 } {1 1}
 
@@ -294,6 +308,255 @@ test recheck-minmax-1 {SFDR taken against the smallest spur instead of the large
     set spurs [lreplace [lrange $m 1 end] [expr {$k - 1}] [expr {$k - 1}]]
     set wrong [expr {20 * log10([lindex $m $k] / [tcl::mathfunc::min {*}$spurs])}]
     set f [results_changed minmax th_plain sch tt sfdr [list expr $wrong]]
-    lassign [recheck --results $f --runs $runs] rc out
+    lassign [recheck_plain --results $f --runs $runs] rc out
     list $rc [regexp {DISAGREE th_plain sch tt sfdr} $out]
 } {1 1}
+
+# --- th_boot: a run set of its own (sch tt and the ideal, spec/ with tt alone) ---------------------------
+
+# spec/ with tt as the only corner, so th_boot's plan is sch tt and ideal nom.
+set bscr [scratch recheck-boot]
+set bspec [file join $bscr spec]
+file copy [kit::path spec] $bspec
+set cf [file join $bspec corners.tsv]
+kit::spit $cf [join [lmap l [split [kit::slurp $cf] \n] { expr {[regexp {^(ss|ff)\t} $l] ? [continue] : $l} }] \n]
+set bruns [file join $bscr runs]
+set brow_names [dict get [spec::block th_boot] rows]
+
+# The kit writes the decks into the scratch build (its runs go under kit::bpath).
+proc in_build {dir script} {
+    set keep $::kit::build
+    set ::kit::build $dir
+    try { uplevel 1 $script } finally { set ::kit::build $keep }
+}
+set bdirs {}
+in_build $bscr {
+    foreach {view corner} {sch tt ideal nom} {
+        foreach be [bench::for_rows $brow_names] { lappend bdirs [bench::write th_boot $view $corner $be] }
+    }
+}
+# A rerun of the tran deck with every gate window half a period late (in the hold phase): the kit's
+# vgs then reads the gate in hold.
+set vgshold [file join $bscr vgshold]
+file mkdir $vgshold
+foreach f {deck.cir .spiceinit meta.tsv} { file copy [file join $bruns th_boot sch tt tran $f] $vgshold }
+set map {}
+foreach l [split [kit::slurp [file join $vgshold deck.cir]] \n] {
+    if {[regexp {^(meas tran g(?:max|min)\d+ \S+ vg from=)(\S+) to=(\S+)$} $l -> head a b]} {
+        lappend map $l "$head[expr {$a + 0.5 * $T}] to=[expr {$b + 0.5 * $T}]"
+    }
+}
+if {![llength $map]} { error "recheck.test: no gate window in the th_boot tran deck" }
+kit::spit [file join $vgshold deck.cir] [string map $map [kit::slurp [file join $vgshold deck.cir]]]
+set failed [pool::run [concat $bdirs [list $vgshold]]]
+if {[llength $failed]} { error "recheck.test: th_boot runs failed: $failed" }
+in_build $bscr { foreach d [concat $bdirs [list $vgshold]] { bench::parse $d } }
+
+# results.tsv of the th_boot set, as the kit's `results` writes it.
+set brows {}
+foreach {view corner} {sch tt ideal nom} {
+    foreach row $brow_names {
+        set be [dict get [spec::row $row] bench]
+        foreach x [kit::read_tsv [file join $bruns th_boot $view $corner $be result.tsv]] {
+            if {[dict get $x row] ne $row} continue
+            lappend brows [report::line th_boot $view $corner $row [dict get $x value] [dict get $x unit] [dict get $x note]]
+        }
+    }
+}
+set bresults [file join $bscr results.tsv]
+kit::write_tsv $bresults $report::header $brows
+
+proc recheck_boot {results runs args} { recheck --results $results --runs $runs --spec $::bspec --blocks th_boot {*}$args }
+
+# A copy of th_boot's results with one figure changed by a script of `value` (and `note`).
+proc boot_changed {name view corner row script {notescript {set note}}} {
+    set out {}
+    foreach r $::brows {
+        if {[key_is $r th_boot $view $corner $row]} {
+            set value [dict get $r value]
+            set note [dict get $r note]
+            dict set r value [eval $script]
+            dict set r note [eval $notescript]
+        }
+        lappend out $r
+    }
+    set f [file join [scratch recheck-boot-$name] results.tsv]
+    kit::write_tsv $f $report::header $out
+    return $f
+}
+
+# A runs tree whose run folders link to the th_boot set, except `edit` (a path below runs), copied to be
+# changed; `from` (a path below runs) puts another run in its place.
+proc boot_runs {name edit {from {}}} {
+    set root [file join [scratch recheck-boot-$name] runs]
+    foreach d [glob [file join $::bruns th_boot * * *]] {
+        if {![file isdirectory $d]} continue
+        set rel [string range $d [string length $::bruns]+1 end]
+        file mkdir [file dirname [file join $root $rel]]
+        if {$rel eq $edit} {
+            file copy [expr {$from eq "" ? $d : [file join $::bruns $from]}] [file join $root $rel]
+        } else {
+            file link -symbolic [file join $root $rel] $d
+        }
+    }
+    return $root
+}
+
+# Edit a file of a copied run by a string map; the map must change something.
+proc edit_file {f map} {
+    set text [kit::slurp $f]
+    set new [string map $map $text]
+    if {$new eq $text} { error "edit_file $f: the map changes nothing" }
+    kit::spit $f $new
+}
+
+test recheck-boot-agree {numpy agrees with every figure of th_boot sch tt and its ideal, by its own routes} {
+    lassign [recheck_boot $bresults $bruns] rc out
+    list $rc [regexp "recheck: [llength $brows] agree, 0 disagree" $out] [llength $brows] \
+        [regexp -line {^agree    th_boot sch tt vgs: kit \S+ V, numpy tran \S+ V \(.*\); vramp \S+ V, vramp/tran \S+, tol x1.6$} $out] \
+        [regexp -line {^agree    th_boot sch tt stress: kit \S+ V \((\S+) \|?V(gs|gd|ds)\|?\), numpy \S+ V \(\1 \|V\2\|;} $out] \
+        [regexp -line {^agree    th_boot sch tt snr: .*\(held samples minus the noiseless twin's\), \.noise vn} $out] \
+        [regexp -line {^agree    th_boot ideal nom ripple: .*\(no deviation: past the solver's floor\)$} $out] \
+        [regexp -line {^agree    th_boot ideal nom vgs: kit 0 V, .*\(no variation\)$} $out] \
+        [regexp -line {^agree    th_boot ideal nom stress: kit 0 V \(no devices\), numpy: no MOS device} $out] \
+        [regexp -line {^agree    th_boot sch tt bw: kit .ac \S+ Hz, numpy step} $out] [regexp -line {^agree    th_boot ideal nom bw: } $out]
+} {0 1 14 1 1 1 1 1 1 1 1}
+
+test recheck-boot-plan {a schematic-only block has no extracted view and no layout row: such figures are extra} {
+    set r0 [lindex $brows 0]
+    set f [file join [scratch recheck-boot-plan] results.tsv]
+    kit::write_tsv $f $report::header [concat $brows [list [dict replace $r0 view pex] [dict replace $r0 view lay corner - row area]]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line "^DISAGREE extra: th_boot pex tt [dict get $r0 row] " $out] [regexp -line {^DISAGREE extra: th_boot lay - area } $out] \
+        [regexp {recheck: \d+ agree, 2 disagree} $out]
+} {1 1 1 1}
+
+foreach {row fault} {snr {expr {$value + 6.02}} snr {expr {$value - 6.02}} vgs {expr {2 * $value}} vgs {expr {$value / 2}}
+                     ripple {expr {$value + 6.02}} ripple {expr {$value - 6.02}} stress {expr {2 * $value}} stress {expr {$value / 2}}} {
+    test recheck-boot-factor-$row-[string map {" " "" $ "" "{" "" "}" ""} [lrange $fault 1 end]] "numpy disagrees with th_boot's $row changed by [lindex $fault 1]" {
+        set f [boot_changed x sch tt $row $fault]
+        lassign [recheck_boot $f $bruns] rc out
+        list $rc [regexp -line "^DISAGREE th_boot sch tt $row: " $out] [regexp {recheck: \d+ agree, 1 disagree} $out]
+    } {1 1 1}
+}
+
+# --- Sample instants in the track phase, gate windows in hold --------------------------------------------
+
+# Every `meas tran PREFIXn find` instant of a deck moved by `shift` periods.
+proc instants_shifted {deck prefixes shift} {
+    set map {}
+    foreach l [split $deck \n] {
+        if {[regexp {^(meas tran ([a-z]+)\d+ find v\(\w+\) at=)(\S+)$} $l -> head p at] && $p in $prefixes} {
+            lappend map $l "$head[expr {$at + $shift * $::T}]"
+        }
+    }
+    return $map
+}
+
+foreach {be prefixes} {snr {s q} ripple {s r}} {
+    test recheck-boot-track-$be "$be: the deck's sample instants moved half a period, into the track phase, are caught" {
+        set d [boot_runs track-$be th_boot/sch/tt/$be]
+        set f [file join $d th_boot sch tt $be deck.cir]
+        edit_file $f [instants_shifted [kit::slurp $f] $prefixes -0.5]
+        lassign [recheck_boot $bresults $d] rc out
+        list $rc [regexp -line "^DISAGREE th_boot sch tt $be: sample s0 of v\\(vout\\) at \\S+ s lies in the track phase \\S+ s, not in a hold phase$" $out]
+    } {1 1}
+}
+
+test recheck-boot-vgs-hold {the kit reading the gate in the hold phase instead of the track phase is caught} {
+    foreach r [kit::read_tsv [file join $vgshold result.tsv]] { if {[dict get $r row] eq "vgs"} { set v [dict get $r value] } }
+    set f [boot_changed vgshold sch tt vgs [list expr $v]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt vgs: kit \S+ V, numpy tran \S+ V \(rel diff} $out] [expr {$v > 0.5}]
+} {1 1 1}
+
+test recheck-boot-step-hold {a step that comes in a hold phase is caught} {
+    set d [boot_runs step-hold th_boot/sch/tt/step]
+    set f [file join $d th_boot sch tt step deck.cir]
+    regexp -line {^VIN vin 0 pulse\((\S+) (\S+) (\S+) } [kit::slurp $f] -> lo hi at
+    edit_file $f [list "pulse($lo $hi $at " "pulse($lo $hi [expr {$at - 0.5 * $T}] "]
+    lassign [recheck_boot $bresults $d] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt bw: the step at \S+ s lies in a hold phase } $out]
+} {1 1}
+
+# --- Min for max ---------------------------------------------------------------------------------------
+
+# Measures of a run's log: name -> value.
+proc log_meas {dir} {
+    set m {}
+    foreach l [split [kit::slurp [file join $dir ngspice.log]] \n] {
+        if {[regexp {^([a-z][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)} $l -> k v]} { dict set m $k $v }
+    }
+    return $m
+}
+set tranlog [log_meas [file join $bruns th_boot sch tt tran]]
+
+test recheck-boot-vgs-min {the kit's vgs as the smallest gate-source voltage instead of the peak-to-peak is caught} {
+    set lo [tcl::mathfunc::min {*}[dict values [dict filter $tranlog key gmin*]]]
+    set f [boot_changed vgsmin sch tt vgs [list expr $lo]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt vgs: } $out]
+} {1 1}
+
+# Each device's largest terminal voltage from the kit's own measures, named as the kit names them.
+set devs [stress::devices [dict create netlist [spec::netlist th_boot sch] block th_boot]]
+set per {}
+set i 0
+foreach dev $devs {
+    set v [tcl::mathfunc::max {*}[lmap p {gs gd ds} { dict get $tranlog st${i}_$p }]]
+    set p [lindex {gs gd ds} [lsearch -exact [lmap p {gs gd ds} { dict get $tranlog st${i}_$p }] $v]]
+    lappend per [list $v "[string range [lindex $dev 0] 5 end] |V$p|"]
+    incr i
+}
+set least [lindex [lsort -real -index 0 $per] 0]
+
+test recheck-boot-stress-min {the kit's stress as the least stressed device instead of the most is caught} {
+    set f [boot_changed stressmin sch tt stress [list expr [lindex $least 0]] [list set x [lindex $least 1]]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line "^DISAGREE th_boot sch tt stress: kit \\S+ V \\([string map {| \\|} [lindex $least 1]]\\), numpy" $out] [expr {[llength $devs] > 10}]
+} {1 1 1}
+
+test recheck-boot-stress-device {the largest stress at the right value but named on another device is caught} {
+    set f [boot_changed stressname sch tt stress {set value} [list set x [lindex $least 1]]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line "^DISAGREE th_boot sch tt stress: .*: the kit names [string map {| \\|} [lindex $least 1]], which numpy reads at \\S+ V, not the largest$" $out]
+} {1 1}
+
+test recheck-boot-stress-ideal {the ideal reference, which has no device, showing any stress is caught} {
+    set f [boot_changed stressideal ideal nom stress {expr 1.8}]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line {^DISAGREE th_boot ideal nom stress: kit 1.8 V .*: the stress must be 0$} $out]
+} {1 1}
+
+# --- The noise source against .noise, and the second routes -----------------------------------------------
+
+test recheck-boot-vn-halved {a .noise total (vn) halved in the log gives the trnoise disagreement} {
+    set d [boot_runs vn th_boot/sch/tt/snr]
+    set f [file join $d th_boot sch tt snr ngspice.log]
+    regexp -line {^vn = (\S+)$} [kit::slurp $f] line vn
+    edit_file $f [list $line "vn = [expr {$vn / 2.0}]"]
+    lassign [recheck_boot $bresults $d] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt snr: .*\.noise vn \S+ V rms \(\+[5-7]\.\d\d dB, tol -3\.\.\+1\.5 dB\): trnoise sized wrong against \.noise$} $out]
+} {1 1}
+
+test recheck-boot-vramp-route {a slow-ramp run that does not agree with the sine (the ideal's in its place) is caught} {
+    set d [boot_runs vramp th_boot/sch/tt/vramp th_boot/ideal/nom/vramp]
+    lassign [recheck_boot $bresults $d] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt vgs: .*; vramp \S+ V, vramp/tran \S+, tol x1.6: the slow ramp's p-p does not agree with the sine's$} $out]
+} {1 1}
+
+# --- --blocks -------------------------------------------------------------------------------------------
+
+test recheck-blocks-unknown {--blocks naming a block spec/ does not hold is one error line} {
+    lassign [recheck --results $bresults --runs $bruns --spec $bspec --blocks "th_boot th_nosuch"] rc out
+    list $rc [string map [list $bspec SPEC] $out]
+} {1 {recheck: --blocks: `th_nosuch` is not a block of SPEC/blocks.tsv (th_plain, th_boot)}}
+
+test recheck-blocks-planned {--blocks naming a planned block is one error line} {
+    set sp [file join [scratch recheck-blocks-planned] spec]
+    file copy $bspec $sp
+    set f [file join $sp blocks.tsv]
+    kit::spit $f [regsub -line {^(th_boot\t\S+\t)schematic\t} [kit::slurp $f] "\\1planned\t"]
+    lassign [recheck --results $bresults --runs $bruns --spec $sp --blocks th_boot] rc out
+    list $rc $out
+} {1 {recheck: --blocks: block `th_boot` is planned, not built: nothing of it to recheck}}

@@ -11,20 +11,27 @@ set M(cond) {fs 1e6 vcm 0.9 vdd 1.8 tone_vpp 1.0 tone_frac 0.45 ripple_vpp 0.05 
 set M(corners) {tt {tt 27 1.8} ss {ss 27 1.8} ff {ff 27 1.8}}
 # Views: before and after extraction.
 set M(views) {sch pex}
-# Rows: sense, the brief's figure, the limit in force, unit, kind. No limit has moved yet.
+# Rows: sense, the brief's figure, the limit in force, unit, kind. The first milestone (spec/milestone.md)
+# moved two, each once and within 2x of the brief: bw 10 -> 20 MHz, ripple 34 -> 40 dB; the table is fixed.
 set M(rows) {
     sfdr   {min 66    66    dB  binding}
     snr    {min 73    73    dB  binding}
-    bw     {min 10e6  10e6  Hz  binding}
+    bw     {min 10e6  20e6  Hz  binding}
     vgs    {max 0.05  0.05  V   binding}
-    ripple {min 34    34    dB  binding}
+    ripple {min 34    40    dB  binding}
     idd    {max 50e-6 50e-6 A   binding}
     area   {max -     -     um2 stretch}
+    stress {max -     1.98  V   stretch}
 }
-# Benches of each built block, and their solver settings in the short form: reltol, max step (s).
+# The stress row's limit is not the mission's: the devices' rating, VDD + 10% (1.8 V x 1.1).
+# Benches of each block with a schematic, and the views each runs on (th_boot: no layout yet), and their
+# solver settings in the short form: reltol, max step (s).
 # TOOL-FACTS: reltol 1e-4 with 10 ns steps for an honest SFDR; the step bench resolves a 2 mV step.
-set M(benches) {th_plain {tran ac step}}
-set M(solver) {tran {1e-4 10e-9} ac {1e-4 -} step {1e-6 20e-12}}
+set M(benches) {th_plain {tran snr ac step ripple} th_boot {tran snr ac step ripple vramp}}
+set M(block_views) {th_plain {sch pex} th_boot {sch}}
+set M(solver) {tran {1e-4 10e-9} ac {1e-4 -} step {1e-6 20e-12} snr {1e-4 10e-9} ripple {1e-4 10e-9} vramp {1e-4 10e-9}}
+# Which node is each block's switch gate, and whether .ac and .noise hold it (a bootstrapped gate floats).
+set M(gate) {th_plain {- no} th_boot {G yes}}
 set M(nom) {27 1.8}   ;# the ideal reference: no models, 27 C, 1.8 V
 
 proc deck_of {dir} { kit::slurp [file join $dir deck.cir] }
@@ -34,7 +41,7 @@ proc runs_of {block} {
 }
 # First line of a deck that starts with a word; its fields.
 proc card {deck word} {
-    foreach l [split $deck \n] { if {[lindex $l 0] eq $word} { return $l } }
+    foreach l [split $deck \n] { if {[lindex [regexp -inline {\S+} $l] 0] eq $word} { return $l } }
     return {}
 }
 proc pulse_of {line} {
@@ -42,6 +49,29 @@ proc pulse_of {line} {
     return $p
 }
 proc near {a b} { expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))} }
+# A clocked deck: CLK from 0 to VDD with period T, high (track) for the first half of each period.
+proc check_clock {d vdd T} {
+    lassign [pulse_of [card $d VCLK]] v1 v2 td tr tf pw per
+    if {![near $per $T]} { return "clock period $per, want $T" }
+    # A deck that holds CLK high for .ac/.noise raises the low level by a parameter, 0 while clocked.
+    if {$v1 eq "clk_lo"} {
+        if {![regexp -line {^\.param .*\mclk_lo=0(\s|$)} $d]} { return "clock low level clk_lo not 0 at the start" }
+        set at [string first "\nnoise " $d]
+        if {$at >= 0 && [string first "alterparam clk_lo = 0\n" $d $at] < 0} { return "clock not back to 0 V low after .noise" }
+        set v1 0
+    }
+    if {$v1 != 0 || ![near $v2 $vdd] || $td != 0 || abs($tr + $pw - $T / 2) > 1e-15} {
+        return "clock [card $d VCLK] does not track while high for half a period"
+    }
+    return ""
+}
+# A deck that must hold a bootstrapped gate for .ac/.noise: a source from that gate to VIN, closed by alterparam.
+proc hold_check {d ghold gnode pvar} {
+    upvar $pvar p
+    set has [regexp -line "^Rhold_xdut xdut\\.$gnode " $d]
+    if {$ghold eq "yes" && (!$has || ![string match "*alterparam hold_r = 1e-3*" $d])} { lappend p "gate xdut.$gnode not held for the small-signal analysis" }
+    if {$ghold eq "no" && [regexp -line {^Rhold} $d]} { lappend p "a gate held that the block drives itself" }
+}
 
 # ---- spec/ against the table -----------------------------------------------------------------------
 test settings-spec-conditions {spec/conditions.tsv holds the mission's clock, Vcm, VDD, tone and ripple} {
@@ -91,6 +121,10 @@ test settings-spec-limits-2x {a limit in force stands within a factor of 2 (6 dB
         set lim [dict get $r limit]; set fig [dict get $r brief]
         set ok [expr {[dict get $r unit] eq "dB" ? abs($lim - $fig) <= 6.0206 : ($lim / $fig <= 2.0 && $fig / $lim <= 2.0)}]
         if {!$ok} { lappend p "$row limit $lim moved more than a factor of 2 from $fig" }
+        # A limit that moved says why, and where the hand analysis stands.
+        if {$lim != $fig && ![string match "*Milestone 1 (spec/milestone.md section *): revised*because*" [dict get $r note]]} {
+            lappend p "$row limit $lim differs from the brief's $fig without the milestone's reason"
+        }
     }
     set p
 } {}
@@ -98,7 +132,7 @@ test settings-spec-limits-2x {a limit in force stands within a factor of 2 (6 dB
 # ---- The decks that ran, against the table -----------------------------------------------------------
 dict for {block benches} $M(benches) {
     set want {}
-    foreach view $M(views) { foreach corner [dict keys $M(corners)] { foreach be $benches { lappend want [file join $block $view $corner $be] } } }
+    foreach view [dict get $M(block_views) $block] { foreach corner [dict keys $M(corners)] { foreach be $benches { lappend want [file join $block $view $corner $be] } } }
     foreach be $benches { lappend want [file join $block ideal nom $be] }
     test settings-plan-$block "$block ran every bench on every view at every corner of the mission, and the ideal" {
         set got [runs_of $block]
@@ -134,46 +168,84 @@ dict for {block benches} $M(benches) {
             if {![string match "*set num_threads=1*" $si] || ![string match "*set ngbehavior=hsa*" $si]} { lappend p ".spiceinit: [string map {\n ;} $si]" }
             set vcm [dict get $M(cond) vcm]
             set T [expr {1.0 / [dict get $M(cond) fs]}]
+            lassign [dict get $M(gate) $b] gnode ghold
+            if {$view eq "ideal"} { set ghold no }
             switch -- $be {
-                tran {
+                tran - snr - ripple {
                     if {![near [lindex [card $d tran] 4] $maxstep]} { lappend p "max step [card $d tran], want $maxstep" }
-                    lassign [pulse_of [card $d VCLK]] v1 v2 td tr tf pw per
-                    if {![near $per $T]} { lappend p "clock period $per, want $T" }
-                    # Track while CLK is high: low before 0, high from 0 to T/2.
-                    if {$v1 != 0 || ![near $v2 $vdd] || $td != 0 || abs($tr + $pw - $T / 2) > 1e-15} {
-                        lappend p "clock [card $d VCLK] does not track while high for half a period"
-                    }
-                    regexp {sin\(([^)]*)\)} [card $d VIN] -> s
+                    if {[check_clock $d $vdd $T] ne ""} { lappend p [check_clock $d $vdd $T] }
+                    set src [expr {$be eq "snr" ? "VSIG" : "VIN"}]
+                    regexp {sin\(([^)]*)\)} [card $d $src] -> s
                     lassign $s off amp fin
-                    if {![near $off $vcm]} { lappend p "VIN offset $off" }
+                    if {$be eq "snr"} {
+                        # The amplitude is a parameter, zero while the hold reads Vgs, the tone's after.
+                        if {![regexp -line "^alterparam amp = (\\S+)" $d -> amp]} { lappend p "no amplitude set before the SNR record" }
+                    }
+                    if {![near $off $vcm]} { lappend p "$src offset $off" }
                     if {![near [expr {2 * $amp}] [dict get $M(cond) tone_vpp]]} { lappend p "tone $amp V peak" }
-                    regexp {from=(\S+) to=(\S+)} [card $d meas] -> t0 t1
-                    set N [expr {round(($t1 - $t0) / $T)}]
-                    if {![near [expr {($t1 - $t0) / $T}] $N]} { lappend p "idd over [expr {($t1 - $t0) / $T}] periods" }
+                    set times {}
+                    foreach l [split $d \n] { if {[regexp {^meas tran s\d+ find v\(vout\) at=(\S+)} $l -> at]} { lappend times $at } }
+                    set N [llength $times]
+                    set t0 [expr {[lindex $times 0] - 0.75 * $T}]
+                    set t1 [expr {$t0 + $N * $T}]
+                    if {$be eq "tran"} {
+                        regexp {from=(\S+) to=(\S+)} [card $d meas] -> t0 t1
+                        if {![near [expr {($t1 - $t0) / $T}] $N]} { lappend p "idd over [expr {($t1 - $t0) / $T}] periods, $N samples" }
+                    }
                     set k [expr {$fin * $N * $T}]
-                    if {abs($k - round($k)) > 1e-9 || abs($fin * $T - [dict get $M(cond) tone_frac]) > 1.0 / $N} {
+                    if {$N < 8 || abs($k - round($k)) > 1e-9 || abs($fin * $T - [dict get $M(cond) tone_frac]) > 1.0 / $N} {
                         lappend p "tone $fin Hz not coherent near [dict get $M(cond) tone_frac] fs in $N samples"
                     }
-                    set n 0
-                    foreach l [split $d \n] {
-                        if {[regexp {^meas tran s\d+ find v\(vout\) at=(\S+)} $l -> at]} {
-                            incr n
-                            set ph [expr {fmod($at, $T) / $T}]
-                            if {$ph <= 0.5 || $at < $t0 || $at > $t1} { lappend p "sample at $at is not in a hold phase of the record" }
-                        }
+                    foreach at $times {
+                        set ph [expr {fmod($at, $T) / $T}]
+                        if {$ph <= 0.5 || $at < $t0 || $at > $t1} { lappend p "sample at $at is not in a hold phase of the record" }
                     }
-                    if {$n != $N} { lappend p "$n samples in a record of $N periods" }
+                    if {$be eq "tran" && $b eq "th_boot" && $view ne "ideal" && ![string match "*let vg = v(xdut.$gnode) - v(vin)*" $d]} {
+                        lappend p "no gate-source probe on xdut.$gnode"
+                    }
+                    if {$be eq "snr"} {
+                        # .noise from the signal source, then the noise source sized to its total and
+                        # drawn every half period on the clock's edges.
+                        if {![regexp -line {^noise v\(vout\) vsig } $d]} { lappend p "no .noise of v(vout) from vsig" }
+                        if {![string match "*let na_v = vn * 1\n*" $d]} { lappend p "noise source not sized 1x to .noise's vn" }
+                        if {[lrange [card $d ENOISE] 1 end] ne {vin vsig nunit 0 na}} { lappend p "noise source [card $d ENOISE]" }
+                        set pts [regexp -all -inline {([-0-9.e]+) [-0-9.e]+\n\+?} [string range $d [string first "pwl(" $d] end]]
+                        regexp {pwl\(([-0-9.e]+) ([-0-9.e]+)\n\+ ([-0-9.e]+)} $d -> ta va tb
+                        if {![near [expr {$tb - $ta}] [expr {$T / 2}]] || $ta != 0} { lappend p "noise draws not every half period from 0" }
+                        if {[lrange [card $d XQ] 1 5] ne {vdd vss clk vsig voutq}} { lappend p "noiseless twin [card $d XQ]" }
+                        hold_check $d $ghold $gnode p
+                    }
+                    if {$be eq "ripple"} {
+                        lassign [pulse_of [card $d VDDR]] lo hi td tr tf pw per
+                        if {![near [expr {$hi - $lo}] [dict get $M(cond) ripple_vpp]] || ![near [expr {($hi + $lo) / 2}] $vdd]} { lappend p "ripple [card $d VDDR]" }
+                        # Not commensurate with fs within the record: no whole number of ripple periods in up to N clock periods.
+                        for {set m 1} {$m <= $N} {incr m} { set r [expr {$m * $T / $per}]; if {abs($r - round($r)) < 1e-6} { lappend p "ripple period $per repeats after $m clock periods"; break } }
+                        if {[lrange [card $d XRIP] 1 5] ne {vddr vss clk vin voutr}} { lappend p "rippled copy [card $d XRIP]" }
+                    }
                 }
                 ac {
-                    if {![near [lindex [card $d VCLK] 3] $vdd]} { lappend p "switch not on in .ac: [card $d VCLK]" }
+                    # CLK is held high (track) for .ac: the pulse's low level is raised to VDD before it.
+                    if {![regexp -line "^alterparam clk_lo = (\\S+)" $d -> lo] || ![near $lo $vdd]} { lappend p "switch not on in .ac" }
                     lassign [lrange [card $d VIN] 3 6] dc v ac one
                     if {$dc ne "dc" || ![near $v $vcm] || $ac ne "ac" || $one != 1} { lappend p "VIN [card $d VIN]" }
+                    hold_check $d $ghold $gnode p
                 }
-                step {
+                step - vramp {
                     if {![near [lindex [card $d tran] 4] $maxstep]} { lappend p "max step [card $d tran], want $maxstep" }
-                    if {![near [lindex [card $d VCLK] 3] $vdd]} { lappend p "switch not on in the step: [card $d VCLK]" }
-                    lassign [pulse_of [card $d VIN]] lo hi
-                    if {abs(($lo + $hi) / 2.0 - $vcm) > 1e-12} { lappend p "step not centred on Vcm" }
+                    if {[check_clock $d $vdd $T] ne ""} { lappend p [check_clock $d $vdd $T] }
+                    if {$be eq "step"} {
+                        lassign [pulse_of [card $d VIN]] lo hi td
+                        if {abs(($lo + $hi) / 2.0 - $vcm) > 1e-12} { lappend p "step not centred on Vcm" }
+                        # The step and the record after it lie inside one track phase (CLK high: 0..T/2).
+                        set ph [expr {fmod($td, $T) / $T}]
+                        set tend [lindex [card $d tran] 2]
+                        if {$ph <= 0 || $ph >= 0.5 || ($tend - $td) / $T + $ph >= 0.5} { lappend p "step at $td s, record to $tend s: not inside a track phase" }
+                    } else {
+                        regexp {pwl\(([^)]*)\)} [card $d VIN] -> w
+                        lassign $w ta va tb vb tc vc
+                        set A [expr {[dict get $M(cond) tone_vpp] / 2}]
+                        if {![near $va [expr {$vcm - $A}]] || ![near $vc [expr {$vcm + $A}]]} { lappend p "ramp $va to $vc, want the tone's range" }
+                    }
                 }
             }
             set p
@@ -203,7 +275,7 @@ test settings-limits-results {results.tsv: each figure's limit and verdict are t
 
 # Physics: a slow corner's switch conducts less, a fast one's more; the track bandwidth must follow.
 dict for {block benches} $M(benches) {
-    foreach view $M(views) {
+    foreach view [dict get $M(block_views) $block] {
         test settings-order-bw-$block-$view "$block $view: track bandwidth at ss < tt < ff" {
             set bw {}
             foreach r $results {
@@ -254,7 +326,7 @@ proc flat_devices {file subckt} {
     expand $defs $subckt $map
 }
 
-foreach block [spec::block_names built] {
+foreach block [dict keys $M(benches)] {
     test settings-ideal-c-$block "the ideal reference's capacitor is $block's MiM units between VOUT and VSS" {
         set c 0.0
         foreach d [flat_devices [spec::netlist $block sch] $block] {

@@ -26,20 +26,25 @@ proc scbench_spec {dir args} {
 
 foreach {name file map want} {
     limit-text rows.tsv {"dB\tbinding\ttran" "dB\tbinding\ttran" "66\t66\tdB" "66\tsixty-six\tdB"}
-        {rows.tsv:5: field limit: `sixty-six` is not a number}
-    sense rows.tsv {"sfdr\tmin" "sfdr\tmni"} {rows.tsv:5: field sense: `mni` is neither min nor max}
-    row-twice rows.tsv {"snr\tmin" "sfdr\tmin"} {rows.tsv:6: field row: row `sfdr` given twice}
-    kind rows.tsv {"dB\tbinding\ttran" "dB\tbindng\ttran"} {rows.tsv:5: field kind: `bindng` is neither binding nor stretch}
-    no-limit rows.tsv {"50e-6\t50e-6" "50e-6\t-"} {rows.tsv:10: field limit: `-` is not a number}
+        {rows.tsv:8: field limit: `sixty-six` is not a number}
+    sense rows.tsv {"sfdr\tmin" "sfdr\tmni"} {rows.tsv:8: field sense: `mni` is neither min nor max}
+    row-twice rows.tsv {"snr\tmin" "sfdr\tmin"} {rows.tsv:9: field row: row `sfdr` given twice}
+    kind rows.tsv {"dB\tbinding\ttran" "dB\tbindng\ttran"} {rows.tsv:8: field kind: `bindng` is neither binding nor stretch}
+    no-limit rows.tsv {"50e-6\t50e-6" "50e-6\t-"} {rows.tsv:13: field limit: `-` is not a number}
     cond-text conditions.tsv {"vcm\t0.9" "vcm\tnine-tenths"} {conditions.tsv:4: field value: `nine-tenths` is not a number}
     cond-sense conditions.tsv {"track_when\thigh" "track_when\tsideways"} {conditions.tsv:6: field value: track_when `sideways` is neither high nor low}
     corner-temp corners.tsv {"ff\tff\t27" "ff\tff\thot"} {corners.tsv:8: field temp_c: `hot` is not a number}
     corner-twice corners.tsv {"ff\tff\t27" "tt\tff\t27"} {corners.tsv:8: field corner: `tt` given twice}
     view-own views.tsv {"pex\tBUILD" "ideal\tBUILD"} {views.tsv:5: field view: `ideal` is the kit's own view, not a netlist}
     view-path views.tsv {"cells/BLOCK.spice" "/tmp/BLOCK.spice"} {views.tsv:4: field netlist: `/tmp/BLOCK.spice` is neither cells/...BLOCK... nor BUILD/...BLOCK...}
-    pins blocks.tsv {"reference\tbuilt\tVDD VSS CLK VIN VOUT" "reference\tbuilt\tVDD VSS CLK VOUT VIN"} {blocks.tsv:8: field pins: `VDD VSS CLK VOUT VIN` is not the pin order `VDD VSS CLK VIN VOUT`}
-    block-row blocks.tsv {"sfdr,bw,idd,area" "sfdr,bw,idd,aera"} {blocks.tsv:8: field rows: row `aera` is not in rows.tsv}
-    status blocks.tsv {"reference\tbuilt" "reference\tbuilding"} {blocks.tsv:8: field status: `building` is neither built nor planned}
+    pins blocks.tsv {"reference\tbuilt\tVDD VSS CLK VIN VOUT" "reference\tbuilt\tVDD VSS CLK VOUT VIN"} {blocks.tsv:14: field pins: `VDD VSS CLK VOUT VIN` is not the pin order `VDD VSS CLK VIN VOUT`}
+    block-row blocks.tsv {"sfdr,snr,bw,ripple,idd,area" "sfdr,snr,bw,ripple,idd,aera"} {blocks.tsv:14: field rows: row `aera` is not in rows.tsv}
+    status blocks.tsv {"reference\tbuilt" "reference\tbuilding"} {blocks.tsv:14: field status: `building` is none of built, schematic, planned}
+    status-no-layout blocks.tsv {"central\tschematic" "central\tbuilt"} {blocks.tsv:15: field status: built, but there is no cells/th_boot.tcl}
+    hold blocks.tsv {"G\tyes" "G\tmaybe"} {blocks.tsv:15: field hold: `maybe` is neither yes nor no}
+    hold-no-gate blocks.tsv {"G\tyes" "-\tyes"} {blocks.tsv:15: field hold: yes, but the block names no gate node to hold}
+    bench-missing rows.tsv {"binding\tripple\t-" "binding\tripples\t-"} {rows.tsv:12: field bench: no benches/ripples.cir for bench `ripples`}
+    route2-missing rows.tsv {"binding\tac\tstep" "binding\tac\tstepp"} {rows.tsv:10: field route2: no benches/stepp.cir for bench `stepp`}
 } {
     test spec-refuse-$name "a spec with $name is refused at load: one line naming file, line and field" {
         set d [spec_with $name $file $map]
@@ -67,9 +72,10 @@ test spec-block-unknown {an unknown block stops every stage with one line} {
 } {{1 1 1}}
 
 test spec-block-planned {a planned block stops every stage with one line} {
+    set d [spec_with planned blocks.tsv {"central\tschematic" "central\tplanned"}]
     set r {}
     foreach cmd {check sim rule lvs pex} {
-        lassign [scbench $cmd th_boot] rc out
+        lassign [scbench_spec $d $cmd th_boot] rc out
         lappend r [list $rc $out]
     }
     lsort -unique $r

@@ -1,0 +1,61 @@
+# sch_faults.test: the planted faults of a block's schematic and of its benches (tests/cases/sch_faults.tsv)
+# are caught by the rows or the run they name, and their nominal twins pass. Each case runs its bench on
+# an edited copy of cells/ in its own build folder, all cases side by side.
+
+puts "== schematic and bench faults: the failure lines printed below are expected; a test fails only when a fault is missed"
+set cases [kit::read_tsv [kit::path tests cases sch_faults.tsv]]
+set saved [list $::kit::build $::bench::knobs]
+set runs {}
+foreach c $cases {
+    dict with c {
+        set ::kit::build [lindex $saved 0]
+        set root [scratch sch_fault_$name]
+        set cdir [file join $root cells]
+        file mkdir $cdir
+        foreach f [glob [kit::path cells *.spice]] { file copy $f $cdir }
+        if {$edit ne "-"} {
+            set f [file join $cdir $block.spice]
+            set text [kit::slurp $f]
+            source [kit::path tests cases $edit.tcl]
+            kit::spit $f $text
+        }
+        set ::kit::cells_dir $cdir
+        set ::kit::build [file join $root build]
+        set ::bench::knobs [expr {$knobs eq "-" ? {} : [string map {= " " , " "} $knobs]}]
+        foreach corner [split $corners ,] { dict lappend runs $name [bench::write $block sch $corner $bench] }
+    }
+}
+lassign $saved ::kit::build ::bench::knobs
+unset ::kit::cells_dir
+set failed [pool::run [concat {*}[dict values $runs]]]
+
+foreach c $cases {
+    dict with c {
+        test sch-fault-$name "planted $name ($why): $check [expr {$check eq {rows} ? $rows : {run}}] must $expect" {
+            set p {}
+            foreach dir [dict get $runs $name] {
+                set corner [lindex [file split $dir] end-1]
+                if {$dir in $failed} { lappend p "$corner: ngspice failed: [bench::failure $dir]"; continue }
+                set ::kit::planted $name
+                set rc [catch {bench::parse $dir} res]
+                set ::kit::planted ""
+                if {$check eq "run"} {
+                    set v [expr {$rc ? "fail" : "pass"}]
+                    puts "   $name $corner: $v: [expr {$rc ? $res : [lindex $res 0 3]}]"
+                    if {$v ne $expect} { lappend p "$corner: run $v: $res" } elseif {$v eq "fail" && ![string match $reason $res]} { lappend p "$corner: failed for another reason: $res" }
+                    continue
+                }
+                if {$rc} { lappend p "$corner: $res"; continue }
+                puts "   $name $corner: [join [lmap r $res { format {%s %.4g %s} {*}[lrange $r 0 2] }] {, }]"
+                foreach row [split $rows ,] {
+                    set r [lsearch -index 0 -inline $res $row]
+                    if {$r eq ""} { lappend p "$corner: no $row"; continue }
+                    set v [spec::verdict $row [lindex $r 1]]
+                    if {$v ne $expect} { lappend p "$corner: $row [lindex $r 1] [lindex $r 2] is a $v" }
+                }
+            }
+            set p
+        } {}
+    }
+}
+puts "== schematic and bench faults end"

@@ -8,8 +8,9 @@ row by row, how far each block falls short of an ideal switch and an ideal capac
 On a fresh machine with the tools below and `PDK_ROOT` pointing at the folder that holds sky130A
 (`.ci/run` installs the Debian packages first, and takes `/opt/pdk` when `PDK_ROOT` is unset):
 
-    make          # the main job on the default block th_plain: GDS, DRC, layout rule, LVS, PEX,
-                  # short-form benches at tt/ss/ff on schematic and extracted netlists, report, gate
+    make          # the main job on every block with a schematic: th_plain (drawn in full: GDS, DRC, layout
+                  # rule, LVS, PEX) and th_boot (schematic only so far); short-form benches at tt/ss/ff on
+                  # the views each has and on the ideal reference; numpy recheck, report, gate
     make test     # the same, then every test; ends with `N passed, N failed`
 
 CI runs `.ci/run`: `apt-get update`, `apt-get install tcllib python3-numpy make`, a `nokit:` line and a stop
@@ -22,7 +23,7 @@ if ngspice, magic, netgen, klayout or `$PDK_ROOT/sky130A` is missing, then `make
 |---|---|
 | `spec/` | the mission's table (`rows.tsv`: sense, brief's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners, views, blocks, and `unmet.tsv`, the one list of binding figures not yet met |
 | `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand |
-| `benches/` | ngspice deck templates (`tran`, `ac`, `step`), the ideal reference `th_ideal.spice`, bench counts (`settings.tsv`) |
+| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`; the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers; `kit/magic/` runs inside Magic |
 | `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route |
 | `tests/` | tcltest files, `all.tcl`; `cases/` inputs the project wrote, `fixtures/` files from elsewhere |
@@ -30,9 +31,12 @@ if ngspice, magic, netgen, klayout or `$PDK_ROOT/sky130A` is missing, then `make
 
 ## Make targets
 
-`gds drc rule lvs pex sim results recheck report gate signoff test unmet clean`; `BLOCK=th_plain` by default.
-Every stage first checks that `BLOCK` is known and built (`scbench check`): an unknown or planned block stops
-there with one line, before any layout or bench runs. `JOBS=N` caps the workers (default `nproc`): ngspice runs,
+`gds drc rule lvs pex sim results recheck report gate signoff test unmet clean`. Without `BLOCK` a target covers
+every block with a schematic (`spec/blocks.tsv`); `BLOCK=th_boot` covers that one (`make BLOCK=th_boot sim` runs
+th_boot's benches on the views it has). Every stage first checks that each block is known and built
+(`scbench check`): an unknown or planned block stops there with one line, before any layout or bench runs. A
+block with a schematic only says so and skips the layout steps (`gds drc rule lvs pex`); its extracted rows stand
+in `spec/unmet.tsv` until its layout lands. `JOBS=N` caps the workers (default `nproc`): ngspice runs,
 one thread and one folder a run, and the DRC decks, one cell a worker.
 
 `make signoff` runs drc, rule and lvs, then `sim` (which needs `pex`), `results` (the current plan's figures into
@@ -49,12 +53,13 @@ reports), `pex/` (extracted netlist, `<block>.mim.tsv`: what was taken out of th
 (DRC counts per cell and deck, layout rule, LVS, recheck) and each row beside the ideal reference with the gap:
 a difference in dB for dB rows, a ratio otherwise. `.ci/run` prints it at the end.
 
-Measured on this machine (8 cores): `make` (sign-off of th_plain, 21 ngspice runs) about 30 s; `make test`
-about 80 s. Pinned to 2 cores: `make` about 45 s (drc 11 s, sim 30 s), `make test` 2 min 6 s.
+Measured on this machine (8 cores): `make` (th_plain's sign-off and 35 ngspice runs, th_boot's 24 runs on its
+schematic) RUNTIME_8; `make test` TEST_8. Pinned to 2 cores: `make` RUNTIME_2, `make test` TEST_2.
+Each stage prints its wall time and `sim` the number of ngspice runs.
 
 `FORM=long make ...` runs the long form of every bench (`benches/settings.tsv`, column `long`): 256 held
-samples instead of 64 after 8 settling periods instead of 4, harmonics to the 7th, 100 .ac points a decade;
-the same reltol and step limits. The short form is what CI and `make` run.
+samples instead of 64 after 8 settling periods instead of 4 (1024 for SNR instead of 256), harmonics to the 7th,
+100 .ac points a decade; the same reltol and step limits. The short form is what CI and `make` run.
 
 `SPEC=dir` hands the kit another specification folder (the tests use it for broken copies). Every table of
 `spec/` is checked when it is loaded: numbers where numbers belong, senses min or max, no row, corner or view
@@ -67,10 +72,40 @@ each refusal is one line naming file, line and field.
   with its guard ring) on a 2x2 common-centroid MiM sampling capacitor with a ring of dummy units (1.84 pF),
   gate driven from CLK through two clock inverters. Tracks while CLK is high. Measured on the central block's
   rows; gates nothing.
-- `th_boot` (central, planned): the bootstrapped track-and-hold. All its binding rows stand in
-  `spec/unmet.tsv` until it is built.
+- `th_boot` (central, schematic): lecture 7's bootstrapped track-and-hold, `cells/th_boot.spice`. The same 5 um
+  switch with dummies and 1.84 pF array as th_plain; a bootstrap capacitor of 4 cap_mim_m3_1 units (3.5 um,
+  107 fF) charged to VDD in hold and put between VIN and the switch gate in track (Abo-Gray style: XM3, XM8 with
+  their body on the boosted node, XM9-XM12, XM5), the gate pulled off in hold through XMA and XM7 so no device
+  but the switch sees more than VDD + 10%; three clock inverters make its phases from CLK. The first milestone
+  (`spec/milestone.md`) fixed the table: hand analysis of each limit for this block, two limits tightened
+  (track bandwidth 10 to 20 MHz, ripple rejection 34 to 40 dB) with their reasons, the brief's figure printed
+  beside. Its schematic meets every binding row at tt/ss/ff; its 18 extracted rows wait for its layout.
 
 Pins of every track-and-hold: `VDD VSS CLK VIN VOUT`.
+
+## Benches and rows
+
+Each row of `spec/rows.tsv` names its bench and its second route (`bench`, `route2`); a block's rows are in
+`spec/blocks.tsv`. A bench is added by writing `benches/NAME.cir` and `benches/NAME.tcl` and naming it in a row:
+nothing in `kit/` changes. Every figure is printed beside the same bench on the ideal reference (a 100 ohm
+resistor behind an ideal switch, an ideal capacitor), with the gap.
+
+| row | bench: what it does | second route (numpy) |
+|---|---|---|
+| sfdr | `tran`: coherent sine, 1 Vpp near 0.45 fs; FFT of the held samples | numpy's own mid-hold samples and FFT |
+| idd | `tran`: supply current averaged over whole clock periods | numpy's integral of i(VDD) |
+| vgs | `tran`: gate minus VIN over the settled part (0.2..0.48 T) of each track phase, peak-to-peak | numpy from the raw waveform, and `vramp`, a slow ramp across the input range |
+| stress | `tran`: each device's largest \|Vgs\|, \|Vgd\|, \|Vds\| over the record (devices read from the netlist) | numpy flattens the netlist itself |
+| snr | `snr`: `.noise` in track at Vcm (a bootstrapped gate held at its tracking Vgs by a bench-side source), a noise source in series with VIN sized so each held sample carries one draw of .noise's total; FFT of the held samples; a noiseless twin in the same transient checks the held noise against .noise (3 dB) | numpy's FFT, and its noise against .noise |
+| bw | `ac`: -3 dB of VIN to VOUT in track at Vcm (gate held as for snr) | `step`: a 2 mV step a quarter period into a real track phase |
+| ripple | `ripple`: two copies of the block in one transient, one on VDD plus a 50 mVpp square at 0.1618 fs; held samples differenced | numpy's own held samples |
+| area | layout bounding box (Magic) | KLayout on the GDS |
+
+The noise source: ngspice 45's `trnoise` is not repeatable (its Gaussian pool is filled from the process id at
+start-up; `setseed` does not refill it: one deck gives other draws on each run), so the kit draws the same white
+Gaussian sequence itself from a fixed seed (`noise_seed`, Tcl's generator) and applies it as trnoise would,
+linear between draws, one draw every half period on the clock's edges. `tests/noise.test` holds it against a
+case of known answer (the ideal: kT/C) over five seeds and prints the spread.
 
 ## Sign-off, as the kit runs it
 
@@ -91,10 +126,16 @@ Pins of every track-and-hold: `VDD VSS CLK VIN VOUT`.
   rest (the VOUT trunk's real coupling, 18.1 fF on th_plain) is kept; `kit/pex.tcl` says why and how much.
 - Every figure is read again by `checker/recheck.py`: numpy on the raw waveforms, with the record window and
   sample instants from the deck and the clock edges from the waveform (each instant at least 10% of a period
-  from both edges); the step response against `.ac`; KLayout's area against Magic's. It builds the plan from
-  `spec/` itself and fails on a figure missing, extra or given twice. SFDR is reported as measured and flagged
-  where it is past the solver's floor (100 dB).
-- Planted faults (`tests/cases/faults.tsv`: block, knobs or a Magic Tcl edit, check, expected verdict, the
+  from both edges, in a hold phase); SFDR, SNR and ripple from numpy's own held samples and FFT (SNR's noise also
+  against the `.noise` total in the log); Vgs from numpy's own windows of each track phase and again from the
+  slow ramp (`vramp`); stress from numpy's own flattening of the netlist; the step response (in a real track
+  phase) against `.ac`; KLayout's area against Magic's. It builds the plan from `spec/` itself (each block on the
+  views its status gives, `--blocks` from make) and fails on a figure missing, extra or given twice. SFDR and
+  ripple are reported as measured and flagged where they are past the solver's floor.
+- Planted schematic and bench faults (`tests/cases/sch_faults.tsv`): th_boot's bootstrap capacitor cut to a
+  tenth (caught by SFDR and Vgs at tt, ss and ff), its switch gate tied to VDD (SFDR at ss), the noise source
+  sized 2x (caught against .noise), each beside its nominal twin that passes.
+- Planted layout faults (`tests/cases/faults.tsv`: block, knobs or a Magic Tcl edit, check, expected verdict, the
   reason's glob) must each be caught by their check for the reason named; a fault at a limit (a spacing,
   the deep n-well's edge, the ring's metal, a device width) has a twin just inside it that must pass. `make test` prints the failure lines they cause marked `(planted ..., expected)`.
 
