@@ -30,8 +30,8 @@ all: signoff
 blockcheck:
 	@for b in $(BLOCKS); do $(KIT) check $$b || exit 1; done
 
-# Layout: every cell from its Magic Tcl script, one GDS a cell.
-gds: $(GDS)
+# Layout: every cell from its Magic Tcl script, one GDS a cell (when a block of the run is drawn).
+gds: $(if $(LAID),$(GDS)) | nolayout
 $(GDS): $(CELLS_TCL) | blockcheck
 	$(KIT) gds
 	@touch $@
@@ -41,15 +41,15 @@ nolayout:
 	@for b in $(filter-out $(LAID),$(BLOCKS)); do echo "$$b: schematic only, no layout yet: gds, drc, rule, lvs and pex do not run on it; its extracted rows stand in spec/unmet.tsv"; done
 
 # DRC on every cell: Magic drc(full) and the KLayout deck with FEOL and BEOL on; 0 or fail.
-drc: $(GDS) | blockcheck nolayout
-	$(KIT) drc
+drc: $(if $(LAID),$(GDS)) | blockcheck nolayout
+	$(if $(LAID),$(KIT) drc,@true)
 
 # The layout rule in Magic Tcl: the switch sits inside the deep n-well and its guard ring.
-rule: $(GDS) | blockcheck nolayout
+rule: $(if $(LAID),$(GDS)) | blockcheck nolayout
 	@for b in $(LAID); do echo "$(KIT) rule $$b"; $(KIT) rule $$b || exit 1; done
 
 # LVS: Magic extraction against the schematic in netgen; unique match, no property errors.
-lvs: $(GDS) $(CELLS_SPICE) | blockcheck nolayout
+lvs: $(if $(LAID),$(GDS)) $(CELLS_SPICE) | blockcheck nolayout
 	@for b in $(LAID); do echo "$(KIT) lvs $$b"; $(KIT) lvs $$b || exit 1; done
 
 # PEX: Magic extraction with parasitic capacitance, the netlist the benches also run.

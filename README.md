@@ -54,7 +54,8 @@ reports), `pex/` (extracted netlist, `<block>.mim.tsv`: what was taken out of th
 a difference in dB for dB rows, a ratio otherwise. `.ci/run` prints it at the end.
 
 Measured on this machine (8 cores): `make` (th_plain's sign-off and 35 ngspice runs, th_boot's 24 runs on its
-schematic) RUNTIME_8; `make test` TEST_8. Pinned to 2 cores: `make` RUNTIME_2, `make test` TEST_2.
+schematic) about 1 min 30 s (each block's sim about 40 s); `make test` about 4 min. Pinned to 2 cores: `make`
+about 5 min (sim th_plain 123 s, th_boot 145 s), `make test` 8 min 30 s (`.ci/run` on a clean clone).
 Each stage prints its wall time and `sim` the number of ngspice runs.
 
 `FORM=long make ...` runs the long form of every bench (`benches/settings.tsv`, column `long`): 256 held

@@ -3,186 +3,214 @@
 This note checks each binding row of `rows.tsv` against hand analysis of the drawn schematic
 (`cells/th_boot.spice`). A row is either confirmed or revised once, by 2x (6 dB) at most. A revision
 has to come from what the system needs or what the physics allows. Helping the block pass is not a
-reason.
+reason. This version covers the current schematic, which has three changes: XI3 drives XM12; the gate
+pull-down is XMA (gate on Y) in series with XM7 (w=0.5, gate on VDD, source on CK); and Cb is 4 units
+of 3.5 × 3.5 um.
 
-**Conditions:** 1.8 V, Vcm 0.9 V, fs 1 MS/s, tone amplitude A = 0.5 V (1 Vpp) at about 0.45 fs,
-so w = 2π·0.45 MHz = 2.83e6 rad/s.
-**Drawn sizes:** Cs = 4 × 2 fF/um² × (15.15 um)² = 1.836 pF. Cb = 4 × 2 fF/um² × (4.15 um)² = 137.8 fF.
+**Conditions:** 1.8 V, Vcm 0.9 V, fs 1 MS/s, A = 0.5 V (1 Vpp) at about 0.45 fs, so w = 2.83e6 rad/s.
+**Drawn sizes:** Cs = 4 × 2 fF/um² × (15.15 um)² = 1.836 pF. Cb = 4 × 2 fF/um² × (3.65 um)² = 106.6 fF.
 The switch is 2 × 2.5/0.15 um nfet_01v8 with its body on VSS.
-**Device data:** from my own scratch runs in `/tmp/milestone/` (not in the kit). They use sky130.lib.spice
-tt/ss/ff with hsa and one thread:
-- a .dc of the switch at a constant Vgs = 1.613 V (the tracking value at Vcm, tt) for vin 0.4..1.4 V;
-- a 1 MHz .ac of the switch's gate-to-drain capacitance, gate stepped from VSS up to vin + 1.613 V;
-- a 1 MHz .ac of th_boot held in track, with Y biased through 1 GΩ;
-- short transients of th_boot with VIN held at DC, used only to check the hand models.
 
-The model's nfet has toxe = 4.148 nm, so Cox = 8.33 fF/um² and W·L·Cox = 6.24 fF. The model's
-cgdo is 0.245 fF/um, which gives 1.23 fF on each side of the 5 um switch.
-"Measured" below always means measured on the schematic by the kit, in the order tt/ss/ff.
+**Device data:** from my scratch runs in `/tmp/milestone2/` (sky130.lib.spice tt/ss/ff, hsa, one thread,
+reltol 1e-4). They are:
+- a .dc of the switch at its tracking Vgs (1.618 / 1.620 / 1.616 V);
+- a .ac of its Cdg as the gate steps up from VSS;
+- a 1 MHz .ac of th_boot held in track, with Y biased through 1 GΩ (the bias trimmed for the leakage drop);
+- .op charges of every device on G and Y, in the hold state and in the track state;
+- short transients with VIN at DC, some of them with 0 V ammeters in the branches.
 
-| from the .dc at Vgs 1.613 V | tt | ss | ff |
+Cox = 8.33 fF/um², so W·L·Cox = 6.24 fF. cgdo = 0.245 fF/um, i.e. 1.23 fF on each side of the switch.
+"Measured" means measured on the schematic by the kit, in the order tt/ss/ff.
+
+| from the .dc at the tracking Vgs | tt | ss | ff |
 |---|---|---|---|
 | Vth at vin 0.4 / 0.9 / 1.4 V | 0.801 / 0.860 / 0.902 | 0.833 / 0.898 / 0.945 | 0.767 / 0.818 / 0.854 |
-| R = R0 + r1 v + r2 v² (v = vin − Vcm, cubic fit) | 195.4 Ω, 18.7 Ω/V, −6.0 Ω/V² | 223.9, 27.3, −6.8 | 170.0, 11.6, −5.0 |
-| dR/dVgs at Vcm | −171 Ω/V | −212 | −138 |
+| R = R0 + r1 v + r2 v² (v = vin − Vcm, cubic fit) | 194.5 Ω, 18.5 Ω/V, −5.9 Ω/V² | 222.5, 26.8, −6.8 | 169.6, 11.6, −4.9 |
+| dR/dVgs at Vcm | −166 Ω/V | −205 | −134 |
 
 ## 1. SFDR ≥ 66 dB
 
-**Charge injection.** At turn-off the drain side (VOUT) takes half of the channel charge (Ward-Dutton
-split at Vds = 0, which holds for fast edges). It also takes the overlap charge over the whole gate
-swing, from vin + Vgs down to 0.
-- The channel charge is Qch = W·L·Cox·(Vgs − Vth) = 6.24 fF × 0.753 V = 4.7 fC. The model's intrinsic
-  charge is 4.45 fC.
-- The pedestal is ΔQ/Cs = ∫Cdg dVg / Cs = 5.32 fC / 1.836 pF = 2.90 mV at Vcm.
-- As a check, a transient with VIN held at DC shows a pedestal of 2.85 mV.
+**Charge injection.** VOUT takes half the channel charge (the Ward-Dutton split at Vds = 0) plus the
+overlap charge over the whole gate swing.
+- Qch = 6.24 fF × (1.618 − 0.860) V = 4.7 fC. The pedestal is 5.34 fC / Cs = 2.91 mV; the DC transient
+  reads 2.84 mV.
+- The gate is a constant Vgs above vin, so ΔQ moves with the signal only through Vth(vin) (0.100 V/V,
+  curvature −0.034 V/V²) and the Vgs slope.
+- This gives c1 = 0.83 fF (a gain error of 4.5e-4) and c2 = 0.087 fF/V: HD2 = c2·A/(2Cs) = **−98.5 dB**.
 
-Because the gate is boosted to a constant Vgs, ΔQ depends on the signal only through Vth(vin):
-- The body-effect slope is dVth/dvin = 0.100 V/V. Together with the overlap term it gives
-  c1 = 0.98 fF, which is a gain error of 5e-4 and no distortion.
-- The curvature of Vth is −0.034 V/V², which gives c2 = 0.087 fF/V.
-- HD2 = c2·A/(2Cs) = 1.2e-5, i.e. **−98.5 dB**. The cubic term gives HD3 = c3·A²/(4Cs) at −121 dB.
+**Track-phase R(vin)** (lecture 6). Vgs falls 40 mV per volt of input (section 4), so r1 = 25.1 / 34.9 /
+16.9 Ω/V and τ1 = Cs·r1 = 46 / 64 / 31 ps/V. HD2 = A·w·τ1/2 = **−89.7 / −86.9 / −93.2 dB**; HD3 is about −114 dB.
 
-**Track-phase R(vin)** (lecture 6). Vgs also falls by 31 mV per volt of input (section 4). This adds
-dR/dVgs × 0.031 to r1, so r1 = 24.0 / 33.8 / 15.9 Ω/V.
-- HD2 = C·A·w·r1/2 = 1.836p × 0.5 × 2.83e6 × 24.0 / 2 = 3.1e-5, i.e. **−90.1 / −87.1 / −93.7 dB**.
-- HD3 = C·A²·w·r2/4 is about −114 dB.
+**Signal-dependent turn-off (larger with this pull-down).**
+- After the clock edge, G starts to fall at 203 / 199 / 193 ps for vin 0.4 / 0.9 / 1.4 V (tt). It crosses
+  vin + Vth(vin) at 322 / 269 / 246 ps.
+- At low vin the gate must reach a lower absolute level, where the XMA–XM7 stack into CK has little
+  drive left.
+- The fall time T_f = 119 / 70 / 53 ps is short against R0·Cs = 0.36 ns. The conductance therefore falls
+  about linearly, and the output keeps charging for about T_f/2.
+- The effective sampling instant, t_start + T_f/2, moves by −43 / −49 / −36 ps/V. This acts with the
+  same sign as τ1, for 89 / 113 / 67 ps/V in all: HD2 = **−84.0 / −81.9 / −86.5 dB**.
+- The previous pull-down (XM7 + XM4 to VSS) moved the Vth crossing by 21 ps/V, against 76 ps/V now (tt).
+  XM7 at w=1 would give 50 ps/V.
 
-**Total.** The R term goes as v·dv/dt, which is sin 2wt; the injection term goes as v², which is
-cos 2wt. The two are in quadrature, so their powers add: HD2 = **−89.5 / −86.8 / −92.6 dB**.
-- Hand SFDR: 89.5 / 86.8 / 92.6 dB.
-- Measured: 88.6 / 86.3 / 91.4 dB. The ideal reference reads 123 dB, which is the solver floor.
-- The corner ordering (ss worst) matches, because ss has the largest r1.
+**Total.** The injection term (cos 2wt) adds in power to the delay terms (sin 2wt).
+- Hand SFDR: **83.9 / 81.8 / 86.3 dB**. Measured: 85.3 / 83.1 / 87.4 dB; the ideal reference reads
+  123 dB, which is the solver floor.
+- On the previous schematic the same model gives 87.2 dB, against 88.6 dB then measured (tt). So the model
+  predicts the 3.3 dB lost with the new pull-down.
 
-**Verdict: 66 dB confirmed.** It is the client's linearity target. The physics allows about 87 dB at
-ss, so nothing here argues for moving it.
+**Verdict: 66 dB confirmed.** It is the client's linearity target; physics allows about 82 dB at ss.
 
 ## 2. SNR ≥ 73 dB
 
-- The held sample carries kT/C: sqrt(1.381e-23 × 300 / 1.836e-12) = 47.5 uV rms.
-- Against a 0.354 V rms tone, SNR = 20·log(0.354/47.5e-6) = **77.4 dB**.
-- The BSIM channel noise of the triode switch integrates to 43.3 uV at VOUT in .noise, slightly under
-  kT/C. That corresponds to 78.2 dB.
-- Measured: 77.9 / 78.2 / 78.2 dB. The ideal reference reads 77.5 dB.
-- Reaching 73 dB needs Cs ≥ kT/(0.354/10^3.65)² = 0.66 pF. The drawn Cs is 2.8 times that, a 4.4 dB
-  margin.
+- kT/C = sqrt(1.381e-23 × 300 / 1.836e-12) = 47.5 uV rms, i.e. 20·log(0.354/47.5e-6) = **77.4 dB**.
+- The switch's channel noise integrates to 43.3 uV at VOUT in .noise (tt), i.e. 78.2 dB.
+- Measured: 78.6 / 78.5 / 78.6 dB; the ideal reference reads 77.8 dB.
+- 73 dB needs Cs ≥ kT/(0.354/10^3.65)² = 0.66 pF; the drawn Cs is 2.8 times that (4.4 dB).
+- Fault: a noise source sized 2x reads +5.8 dB against .noise (6.0 dB by hand). The 3 dB tolerance catches it.
 
-**Verdict: 73 dB confirmed.** It sits 4.4 dB under what kT/C allows with the drawn Cs. Raising the
-limit would leave no margin against physics, and there is no reason to lower it.
+**The bench's noise.**
+- The source is sized so that each held sample carries one draw of rms vn. vn is .noise's integral at
+  VOUT with the gate held at its tracking voltage.
+- ngspice 45's trnoise draws are not repeatable: its Gaussian pool is filled from the process id at
+  start-up, and setseed does not refill it.
+- The kit therefore draws the same white Gaussian sequence itself, from a fixed seed (Tcl srand/rand,
+  Box-Muller). It applies the draws as trnoise would: one every half period on the clock edges, linear
+  between them.
+
+Seeds 11..15, run by me with the kit:
+
+| | SNR (dB) | mean, rms, min–max | held noise |
+|---|---|---|---|
+| th_boot sch tt | 78.57 / 78.44 / 77.78 / 78.59 / 78.03 | 78.28, 0.36, 77.78–78.59 | 41.7..45.9 uV against .noise's 43.3 (−0.33..+0.51 dB) |
+| ideal (100 Ω, 1.836 pF) | 77.79 / 77.65 / 76.98 / 77.81 / 77.24 | 77.49, 0.37, 76.98–77.81 | within 0.5 dB of 47.5 uV each time |
+
+- The two rows differ by 0.79 dB at every seed, which is 20·log(47.5/43.3). The spread belongs to the
+  shared draw sequence.
+- A power estimate from 256 samples spreads by sqrt(2/256) = 8.8%, i.e. 0.38 dB rms, as seen.
+- That spread is more than 10x inside the 5 dB margin.
+
+**Verdict: 73 dB confirmed.** It sits 4.4 dB under what kT/C allows with the drawn Cs.
 
 ## 3. Track bandwidth ≥ 10 MHz
 
-- f = 1/(2π·R0·Cs) = 1/(2π × 195.4 × 1.836p) = **444 / 387 / 510 MHz**.
-- Measured: 442 / 387 / 507 MHz. The ideal reference (100 Ω) reads 864 MHz.
+f = 1/(2π·R0·Cs) = **446 / 390 / 511 MHz**. Measured: 444 / 389 / 509 MHz; the ideal (100 Ω) reads 864 MHz.
 
-**What the system needs:**
-- **Linear settling.** At 0.45 fs, successive samples differ by almost the full 1 V. The track window
-  is about 495 ns. Settling a 1 V step below the kT/C noise takes ln(1/47.5e-6) = 10 τ, so τ ≤ 50 ns,
-  which is f ≥ 3.2 MHz. By this measure 10 MHz is enough. But this error is a linear memory term (gain
-  and phase), not a spur.
-- **Distortion.** The spur comes from R(vin). Written in τ, lecture 6 reads HD2 = A·w·τ·(r1/R0)/2.
-  - For this block, with the body on VSS, r1/R0 is about η/Vov. From the .dc, r1/R0 = 0.096 / 0.122 /
-    0.068 per volt from the body effect alone, and 0.12 / 0.15 / 0.094 per volt with the Vgs slope.
-  - A switch at exactly 10 MHz therefore gives HD2 = −57 / −55 / −60 dB, about 10 dB short of the
-    66 dB SFDR row.
-  - Keeping HD2 under −66 dB needs 28 / 34 / 21 MHz (22 / 27 / 15 MHz from the body effect alone).
+**What the system needs.**
+- **Settling.** Settling a 1 V step below kT/C in the 495 ns track needs only 3.2 MHz. That error is
+  linear, not a spur.
+- **Distortion.** The spur comes from R(vin): HD2 = A·w·τ·(r1/R0)/2.
+  - r1/R0 = 0.095 / 0.120 / 0.068 per volt from the body effect alone, and 0.129 / 0.157 / 0.100 with
+    the Vgs slope.
+  - At exactly 10 MHz that gives HD2 = −57 / −55 / −59 dB, about 10 dB short of the SFDR row.
+  - −66 dB needs 29 / 35 / 22 MHz (21 / 27 / 15 MHz from the body effect alone).
+  - The turn-off term of section 1 does not scale with the bandwidth; it only adds to this.
 
-**Verdict: revised to 20 MHz (2x).** The SFDR row needs more than 10 MHz from this block's kind of
-switch, and 20 MHz is the largest move the rule allows (HD2 at 20 MHz: −63 / −61 / −66 dB). The block
-has a 20x margin either way.
+**Verdict: revised to 20 MHz (2x), kept.** 20 MHz is the largest move the rule allows (HD2 −63 / −61 /
+−65 dB). The block clears it 20x.
 
 ## 4. Gate-source variation ≤ 50 mV
 
-**Charge sharing.** In hold, Cb is charged to VDD while G sits at VSS. In track, Y+G is one floating node:
-Vgs = [(Cb+Cy)·VDD − (Cp+Cy)·vin − Q0]/(Cb+Cl). Here Cl is the gate-node load and Cp is the part of it
-that is not bootstrapped. In the schematic Cy is 0, because ad/as are not given and no well is drawn.
+**Vgs at Vcm, by a charge budget.** In hold, Cb sits at VDD and G on VSS. In track, Y and G form one
+floating node, so Cb·(VDD − Vgs) = Q_L − Q_CK.
+- Q_L is the charge the devices on G and Y take from the hold state to the track state (.op intrinsic
+  charges, overlaps by hand). At tt it is **24.8 fC**: switch 13.0 (6.8 intrinsic, 6.2 overlap), XM11
+  4.7, XM8 3.6, XM3 1.7, XM9 1.3, XMA 0.5.
+- Q_CK comes from outside the node. CK rises while the pull-down still holds G, so it pushes **5.7 fC**
+  into G through XM7 and XMA. XM3 gives 0.45 fC as Y dips. The ammeters read 6.2 / 5.8 / 6.5 fC in all.
+- Result: Vgs = 1.8 − 18.6/106.6 = **1.625 V**. The transient reads 1.618 / 1.620 / 1.616 V.
+- Without CK's charge it would be 1.567 V. The small-signal VDD·Cb/(Cb+Cl) gives 1.583 V: most of Cl is
+  the switch's channel, which only exists above threshold.
 
-- **Total load.** The .ac (current into G) reads Cb + Cl = 152.3 fF, so Cl = 14.5 fF. Most of it
-  rides on vin: the switch's and XM11's channels, and XM9.
-- **Track-phase Cp.** The .ac from VIN reads dVgs/dvin = 11.7 / 11.3 / 12.3 mV/V, so Cp = 1.8 fF.
-  That is the overlaps of XM3 and XM7 plus the switch's own body effect on its gate charge.
-- **Hold-phase term.** At VSS, the gate's overlap charge to VIN and VOUT is −Cov·vin
-  (2.46 fF for the switch, 0.49 fF for XM11). This adds 2.95/152.3 = 19.4 mV/V.
-- **Hand result.** Cp,eff = 4.7 fF, and the variation is Cp,eff/(Cb+Cl) = **31 mV** across the 1 V
-  range. A transient with VIN held at DC, from 0.4 to 1.4 V, reads 32.6 / 31.1 / 36.0 mV.
-- **Measured (sine):** 23.9 / 22.6 / 25.6 mV. With a sine, the hold-phase term takes vin at the start
-  of the track phase, so the two terms are partly out of phase.
-- **Gate voltage.** The hand estimate is Vgs ≈ VDD·Cb/(Cb+Cl) = 1.63 V; the tracking value measured at
-  Vcm (tt) is 1.613 V.
+**Variation.**
+- The .ac into G reads Cb + Cl = 121.2 fF, so Cl = 14.6 fF.
+- In track, the .ac from VIN reads 15.4 / 15.0 / 16.0 mV/V, i.e. Cp = 1.9 fF: the load that does not ride
+  on vin (gate-to-body charge of the switch and XM11, XM3's gate to VDD, XMA's gate to M).
+- In hold, the gate's overlap charge to VIN and VOUT is −Cov·vin (2.46 fF from the switch, 0.49 fF from
+  XM11), which adds 24.3 mV/V.
+- Cp,eff = 4.8 fF, so Cp,eff/(Cb+Cl) = **40 mV** across 1 V. The DC transient reads 41.4 / 40.1 / 43.5 mV.
+- **Measured (sine): 30.4 / 29.5 / 32.6 mV.** The hold term takes vin at the start of track, so with a
+  sine it is partly out of phase with the track term. The ratio is 0.73, as in the first version.
 
-**Why 50 mV.**
-- 50 mV over Vov = 0.75 V is a 6.6% change in Ron across the range, so it adds r1 = 0.066·R0 per volt.
-- Then HD2 = A·w·τ·0.066/2. At this block's 0.36 ns that is −95.5 dB. At the 20 MHz limit it is
-  −68.6 dB, which still holds 66 dB. At 10 MHz it would be −62.5 dB.
-- Through injection, Cdg·ΔVgs/Cs = 3.76 fF × 50 mV / 1.836 pF = 0.1 mV, which is linear and only a gain
-  error.
+**Why 50 mV.** 50 mV over Vov = 0.76 V is a 6.6% change in Ron, i.e. r1 = 0.066·R0 per volt.
+- HD2 = A·w·τ·0.066/2 is −95.5 dB at this block's 0.36 ns, and −68.6 dB at the 20 MHz limit, which still
+  holds 66 dB.
+- Through injection it is 3.76 fF × 50 mV / Cs = 0.1 mV, a gain error only.
 
-**Cb/10 fault.** Cb = 13.8 fF is now smaller than Cl.
-- Vgs falls to about 1.8 × 13.8/28.3 = 0.88 V at Vcm. The transient reads 0.893 V (tt).
-- Cp,eff is now a sixth of the node (4.7/28.3), and Vth rises 0.1 V/V. The DC transient reads
-  Vgs = 1.165 / 0.893 / 0.793 V at vin 0.4 / 0.9 / 1.4 V, about a third of the input range.
-- At the top, Vth(1.4 V) = 0.90 V, so the overdrive is −0.11 V. The switch is below threshold and does
-  not track.
-- Measured Vgs p-p: 322 / 265 / 388 mV. Measured SFDR: 39 / 33 / 44 dB. Both rows catch it.
+**Cb/10 fault** (units of 1.004 um, Cb = 10.65 fF, now smaller than the load).
+- The same budget gives Q_L = 15.4 fC, of which CK supplies 6.8 fC, so Vgs = 1.8 − 8.6/10.65 = **0.99 V**.
+  The transient reads 0.945 V (tt).
+- At vin 1.4 V the DC transient reads Vgs = 0.835 V against Vth = 0.902 V: the switch is below threshold
+  and does not track. At vin 0.4 V it reads 1.09 to 1.17 V.
+- Measured: Vgs p-p 274 / 228 / 327 mV, SFDR 49.3 / 43.6 / 54.4 dB. Both rows catch it at every corner.
 
-**Gate-on-VDD fault** (which is th_plain). Vgs = 1.8 − vin meets Vth(vin) at vin ≈ 0.94 V (tt) and
-0.90 V (ss), so the switch is off over the upper half of the swing. SFDR is about 13 dB at ss, against
-12.8 dB for th_plain.
+**Gate-on-VDD fault.** Vgs = 1.8 − vin meets Vth(vin) at vin ≈ 0.94 V (tt) and 0.90 V (ss), so the
+switch is off over the upper half of the swing. Measured SFDR: 12.6 dB at ss.
 
-**Verdict: 50 mV confirmed.** It is the variation that keeps a switch at the bandwidth limit inside
-66 dB.
+**Verdict: 50 mV confirmed.** It is the variation that keeps a switch at the bandwidth limit inside 66 dB.
 
 ## 5. Ripple rejection ≥ 34 dB
 
 How VDD reaches the held sample:
-1. **Cb refresh.** Cb is refreshed to VDD in hold, so the next track's Vgs moves by
-   Cb/(Cb+Cl) = 0.905 of ΔVDD, i.e. 45.2 mV per 50 mV. The DC transient at VDD ± 25 mV reads 44.9 mV.
-   - The held charge then moves by Cdg(track)·ΔVgs. Cdg is 3.76 fF: 2.53 fF is half the channel and
-     1.23 fF is overlap.
-   - ΔVout = 3.76f × 45.2 mV / 1.836p = 92.6 uV, so the rejection is 20·log(50 mV/92.6 uV) =
-     **54.6 dB**.
-2. **Overlaps in track.** VDD reaches the floating gate through the overlaps of XM3 and XM7 at
-   3.2 mV/V (.ac), which is negligible.
-3. **Hold.** In hold, G is held at VSS through XM7/XM4, and Cs and the body sit on VSS, so the schematic
-   has no VDD path to the held node.
-4. **Edge timing.** The inverters' and XM7's edges shift by a few ps per 50 mV. Against an input slope
-   of up to 1.4 V/us that is about 10 uV, which is the 1 to 1.5 dB between the hand figure and the
-   measurement.
+1. **Cb refresh.** The next track's Vgs moves by Cb/(Cb+Cl) = 0.880 of ΔVDD, i.e. 44.0 mV per 50 mV.
+   - The DC transient at VDD ± 25 mV reads 45.4 mV: CK's charge scales with VDD too.
+   - The held charge moves by Cdg·ΔVgs, with Cdg = 3.76 fF in track (2.53 fF half the channel, 1.23 fF
+     overlap).
+   - ΔVout = 3.76f × 44.0 mV / 1.836p = 90 uV, i.e. **54.9 dB**. The transient's held outputs differ by
+     82.5 uV (55.7 dB).
+2. **Track overlaps.** VDD reaches the floating gate through XM3, and through XM7 via CK, at 2.4 mV/V (.ac).
+3. **Hold.** G is held at VSS through XMA and XM7 into CK, which is low (XI2's nfet). Cs and the body are
+   on VSS, so there is no VDD path to the held node.
+4. **Edge timing.** The inverters' edges shift a few ps per 50 mV. On an input slope of up to 1.4 V/us
+   that is about 10 uV, roughly the 1 to 2 dB between hand and measurement.
 
-Measured: 53.1 / 52.9 / 53.6 dB. The static transient reads 55.3 dB.
+Measured: 53.4 / 53.1 / 53.8 dB. The ideal reference has no path; this measure's solver floor is about 78 dB.
 
 **What the system needs.** The mission's environment is a 50 mVpp square from the microcontroller.
-- At 34 dB, that leaves 1.0 mV p-p on the held samples.
-- Its fundamental, (4/π)·0.5 mV, is a spur at **−57.9 dBc** against the 1 Vpp tone. That is 8 dB worse
-  than the SFDR row.
-- Matching 66 dBc would need 42 dB.
+34 dB leaves 1.0 mV p-p on the held samples. Its fundamental, (4/π)·0.5 mV, is a spur at **−57.9 dBc**,
+8 dB worse than the SFDR row; 66 dBc would need 42 dB.
 
-**Verdict: revised to 40 dB (6 dB).** This is the largest allowed move (spur −63.9 dBc), and the
-block's physics gives 54 dB. If the client's core is quiet while the block samples, 34 dB can stand;
-the lead should confirm.
+**Verdict: revised to 40 dB (6 dB), kept.** It is the largest allowed move (spur −63.9 dBc), and the block
+gives 53 dB. If the client's core is quiet while the block samples, 34 dB could stand; the lead should confirm.
 
 ## 6. Supply current ≤ 50 uA
 
-Charge drawn from VDD each period, I = Q·fs:
+Charge drawn from VDD per period at tt, vin at Vcm (I = Q·fs):
 
-| item | charge per period |
-|---|---|
-| Cb refresh: Cb·(VDD − Vgs) = 137.8f × 0.187 | 25.8 fC |
-| The two inverters' loads, CKB (XI2, XM12, XM4 gates) and CK (XM5, XM10): C·V = 12 fF × 1.8 V | 22 fC |
-| Node P: 4 fF × (VDD − vin) | 3.6 fC |
-| **Total, at 1 MHz** | **≈ 52 fC → 52 nA** |
+| item | hand | branch, DC transient |
+|---|---|---|
+| Cb refill through XM3: Cb·(VDD − Vgs) = 106.6f × 0.182 | 19.4 fC | XM3: 26.8 fC |
+| CK's push into G at the start of track (section 4) | 5.7 fC | inside XI2 |
+| clock nodes × 1.8 V: CKB 5.3 fF, CK 7.3 fF (XI3, XM5, XM10, XM7), CKB2 2.5 fF, with the drivers' overlaps | 27.2 fC | XI1+XI2+XI3: 34.0 fC (28.3 without the push) |
+| node P: XM8's gate (3.6 fC, section 4) and the drain overlaps | 3.9 fC | XM5: 12.0 fC |
+| **total, at 1 MHz** | **56 fC → 56 nA** | **72.8 fC → 72.8 nA** |
 
-The Vin source, not VDD, charges X and Cs. Measured: 58 / 56 / 68 nA (my DC transients: 56 to 60 nA, tt).
+The ammeters name most of the 17 fC the hand count misses. Both items are overlaps at the start of hold:
+- XM5 raises P while G is still high and XM9 still joins P to X (7 fC).
+- Y loses 5 fC through XM8 into the pull-down before P is up, and XM3 refills it.
 
-**Verdict: 50 uA confirmed.** It is the client's budget, and the block uses about 1/900 of it. Even a
-tenfold rise from extraction parasitics would stay far inside, and physics gives no reason to move it.
+Vin, not VDD, charges X and Cs. Measured: 72.5 / 69.5 / 84.7 nA (the first version drew 58 nA).
+
+**Verdict: 50 uA confirmed.** It is the client's budget, and the block uses about 1/690 of it.
+
+## Stress (stretch row, VDD + 10% = 1.98 V)
+
+- At the start of track, G jumps to vin + 1.62 V while VOUT still holds the sample taken half a period
+  earlier. At 0.45 fs the input moves up to 2A·sin(0.225π) = 0.65 V in that time, so an instant rise
+  would give 2.27 V.
+- In fact the switch charges Cs while G rises (about 0.2 ns, against τ = 0.36 ns). Measured: 2.10 /
+  2.11 / 2.10 V on the switch's gate-to-VOUT, lasting about 0.3 ns. This is inherent to a gate
+  referenced to VIN.
+- Every other device stays at or below 1.95 V (XM12's Vgs reads 1.93 V).
 
 ## Summary
 
 | row | brief | limit in force | verdict | one-line reason | hand estimate | measured tt/ss/ff (sch) |
 |---|---|---|---|---|---|---|
-| sfdr | 66 dB | 66 dB | confirmed | client's linearity; physics allows ~87 dB at ss | 89.5 / 86.8 / 92.6 dB | 88.6 / 86.3 / 91.4 dB |
-| snr | 73 dB | 73 dB | confirmed | kT/C of the drawn 1.836 pF allows 77.4 dB | 77.4 dB (78.2 with .noise's 43.3 uV) | 77.9 / 78.2 / 78.2 dB |
-| bw | 10 MHz | 20 MHz | revised (2x) | R(vin) with r1/R0 ≈ 0.1/V (body effect) needs > 20 MHz for 66 dB; 10 MHz gives HD2 ≈ −57 dB | 444 / 387 / 510 MHz | 442 / 387 / 507 MHz |
-| vgs | 50 mV | 50 mV | confirmed | 50 mV = 6.6% of Ron, i.e. HD2 −69 dB at the 20 MHz limit | 31 mV (Cp,eff 4.7 fF of 152 fF) | 23.9 / 22.6 / 25.6 mV |
-| ripple | 34 dB | 40 dB | revised (6 dB) | 34 dB leaves a −58 dBc spur from the 50 mVpp square, against SFDR 66 | 54.6 dB | 53.1 / 52.9 / 53.6 dB |
-| idd | 50 uA | 50 uA | confirmed | client's budget; the block draws C·V·f ≈ 52 nA | 52 nA | 58 / 56 / 68 nA |
+| sfdr | 66 dB | 66 dB | confirmed | client's linearity; physics allows ~82 dB at ss | 83.9 / 81.8 / 86.3 dB (R(vin), turn-off instant, injection) | 85.3 / 83.1 / 87.4 dB |
+| snr | 73 dB | 73 dB | confirmed | kT/C of the drawn 1.836 pF allows 77.4 dB | 77.4 dB (78.2 with .noise's 43.3 uV) | 78.6 / 78.5 / 78.6 dB (tt, seeds 11..15: 78.28 ± 0.36) |
+| bw | 10 MHz | 20 MHz | revised (2x) | R(vin) with r1/R0 ≈ 0.1/V (body effect) needs > 20 MHz for 66 dB; 10 MHz gives HD2 ≈ −57 dB | 446 / 390 / 511 MHz | 444 / 389 / 509 MHz |
+| vgs | 50 mV | 50 mV | confirmed | 50 mV = 6.6% of Ron, i.e. HD2 −69 dB at the 20 MHz limit | 40 mV (Cp,eff 4.8 of 121 fF); 1.625 V at Vcm | 30.4 / 29.5 / 32.6 mV |
+| ripple | 34 dB | 40 dB | revised (6 dB) | 34 dB leaves a −58 dBc spur from the 50 mVpp square, against SFDR 66 | 54.9 dB | 53.4 / 53.1 / 53.8 dB |
+| idd | 50 uA | 50 uA | confirmed | client's budget; C·V·f ≈ 56 nA plus edge overlaps | 56 nA | 72.5 / 69.5 / 84.7 nA |
+| stress (stretch) | – | 1.98 V | exceeded, inherent | switch gate-to-VOUT at track start, ~0.3 ns; all else ≤ 1.95 V | < 2.27 V | 2.10 / 2.11 / 2.10 V |
