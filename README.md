@@ -76,8 +76,8 @@ each refusal is one line naming file, line and field.
 - `th_boot` (central, schematic): lecture 7's bootstrapped track-and-hold, `cells/th_boot.spice`. The same 5 um
   switch with dummies and 1.84 pF array as th_plain; a bootstrap capacitor of 4 cap_mim_m3_1 units (3.5 um,
   107 fF) charged to VDD in hold and put between VIN and the switch gate in track (Abo-Gray style: XM3, XM8 with
-  their body on the boosted node, XM9-XM12, XM5), the gate pulled off in hold through XMA and XM7 so no device
-  but the switch sees more than VDD + 10%; three clock inverters make its phases from CLK. The first milestone
+  their body on the boosted node, XM9-XM12, XM5), the gate pulled off in hold through XMA and XM7; every device
+  stays inside VDD + 10% (the stress row: 1.96 V at most); three clock inverters make its phases from CLK. The first milestone
   (`spec/milestone.md`) fixed the table: hand analysis of each limit for this block, two limits tightened
   (track bandwidth 10 to 20 MHz, ripple rejection 34 to 40 dB) with their reasons, the brief's figure printed
   beside. Its schematic meets every binding row at tt/ss/ff; its 18 extracted rows wait for its layout.

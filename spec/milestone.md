@@ -11,7 +11,7 @@ of 3.5 × 3.5 um.
 **Drawn sizes:** Cs = 4 × 2 fF/um² × (15.15 um)² = 1.836 pF. Cb = 4 × 2 fF/um² × (3.65 um)² = 106.6 fF.
 The switch is 2 × 2.5/0.15 um nfet_01v8 with its body on VSS.
 
-**Device data:** from my scratch runs in `/tmp/milestone2/` (sky130.lib.spice tt/ss/ff, hsa, one thread,
+**Device data:** from hand-run decks outside the kit (sky130.lib.spice tt/ss/ff, hsa, one thread,
 reltol 1e-4). They are:
 - a .dc of the switch at its tracking Vgs (1.618 / 1.620 / 1.616 V);
 - a .ac of its Cdg as the gate steps up from VSS;
@@ -54,7 +54,8 @@ overlap charge over the whole gate swing.
   XM7 at w=1 would give 50 ps/V.
 
 **Total.** The injection term (cos 2wt) adds in power to the delay terms (sin 2wt).
-- Hand SFDR: **83.9 / 81.8 / 86.3 dB**. Measured: 85.3 / 83.1 / 87.4 dB; the ideal reference reads
+- Hand SFDR: **83.9 / 81.8 / 86.3 dB**. Measured: 87.8 / 85.4 / 89.8 dB (85.3 / 83.1 / 87.4 dB before XM8
+  was narrowed to 0.5 um, see Stress: the slower turn-on, which this model leaves out, gains 2.4 dB); the ideal reference reads
   123 dB, which is the solver floor.
 - On the previous schematic the same model gives 87.2 dB, against 88.6 dB then measured (tt). So the model
   predicts the 3.3 dB lost with the new pull-down.
@@ -78,7 +79,8 @@ overlap charge over the whole gate swing.
   Box-Muller). It applies the draws as trnoise would: one every half period on the clock edges, linear
   between them.
 
-Seeds 11..15, run by me with the kit:
+Seeds 11..15, run with the kit (with XM8 at 2 um; the noise path is the switch and Cs, and seed 11 reads
+the same 78.6 dB at tt after XM8 was narrowed):
 
 | | SNR (dB) | mean, rms, min–max | held noise |
 |---|---|---|---|
@@ -94,7 +96,7 @@ Seeds 11..15, run by me with the kit:
 
 ## 3. Track bandwidth ≥ 10 MHz
 
-f = 1/(2π·R0·Cs) = **446 / 390 / 511 MHz**. Measured: 444 / 389 / 509 MHz; the ideal (100 Ω) reads 864 MHz.
+f = 1/(2π·R0·Cs) = **446 / 390 / 511 MHz**. Measured: 452 / 396 / 517 MHz; the ideal (100 Ω) reads 864 MHz.
 
 **What the system needs.**
 - **Settling.** Settling a 1 V step below kT/C in the 495 ns track needs only 3.2 MHz. That error is
@@ -129,7 +131,7 @@ floating node, so Cb·(VDD − Vgs) = Q_L − Q_CK.
 - In hold, the gate's overlap charge to VIN and VOUT is −Cov·vin (2.46 fF from the switch, 0.49 fF from
   XM11), which adds 24.3 mV/V.
 - Cp,eff = 4.8 fF, so Cp,eff/(Cb+Cl) = **40 mV** across 1 V. The DC transient reads 41.4 / 40.1 / 43.5 mV.
-- **Measured (sine): 30.4 / 29.5 / 32.6 mV.** The hold term takes vin at the start of track, so with a
+- **Measured (sine): 32.9 / 30.8 / 38.5 mV** (30.4 / 29.5 / 32.6 mV with XM8 at 2 um). The hold term takes vin at the start of track, so with a
   sine it is partly out of phase with the track term. The ratio is 0.73, as in the first version.
 
 **Why 50 mV.** 50 mV over Vov = 0.76 V is a 6.6% change in Ron, i.e. r1 = 0.066·R0 per volt.
@@ -142,7 +144,7 @@ floating node, so Cb·(VDD − Vgs) = Q_L − Q_CK.
   The transient reads 0.945 V (tt).
 - At vin 1.4 V the DC transient reads Vgs = 0.835 V against Vth = 0.902 V: the switch is below threshold
   and does not track. At vin 0.4 V it reads 1.09 to 1.17 V.
-- Measured: Vgs p-p 274 / 228 / 327 mV, SFDR 49.3 / 43.6 / 54.4 dB. Both rows catch it at every corner.
+- Measured: Vgs p-p 234 / 197 / 286 mV, SFDR 56.0 / 51.6 / 59.8 dB. Both rows catch it at every corner.
 
 **Gate-on-VDD fault.** Vgs = 1.8 − vin meets Vth(vin) at vin ≈ 0.94 V (tt) and 0.90 V (ss), so the
 switch is off over the upper half of the swing. Measured SFDR: 12.6 dB at ss.
@@ -164,14 +166,14 @@ How VDD reaches the held sample:
 4. **Edge timing.** The inverters' edges shift a few ps per 50 mV. On an input slope of up to 1.4 V/us
    that is about 10 uV, roughly the 1 to 2 dB between hand and measurement.
 
-Measured: 53.4 / 53.1 / 53.8 dB. The ideal reference has no path; this measure's solver floor is about 78 dB.
+Measured: 53.3 / 52.9 / 53.7 dB. The ideal reference has no path; this measure's solver floor is about 78 dB.
 
 **What the system needs.** The mission's environment is a 50 mVpp square from the microcontroller.
 34 dB leaves 1.0 mV p-p on the held samples. Its fundamental, (4/π)·0.5 mV, is a spur at **−57.9 dBc**,
 8 dB worse than the SFDR row; 66 dBc would need 42 dB.
 
 **Verdict: revised to 40 dB (6 dB), kept.** It is the largest allowed move (spur −63.9 dBc), and the block
-gives 53 dB. If the client's core is quiet while the block samples, 34 dB could stand; the lead should confirm.
+gives 53 dB. Only if the client's core were quiet while the block samples could 34 dB stand; the table takes 40 dB.
 
 ## 6. Supply current ≤ 50 uA
 
@@ -189,28 +191,31 @@ The ammeters name most of the 17 fC the hand count misses. Both items are overla
 - XM5 raises P while G is still high and XM9 still joins P to X (7 fC).
 - Y loses 5 fC through XM8 into the pull-down before P is up, and XM3 refills it.
 
-Vin, not VDD, charges X and Cs. Measured: 72.5 / 69.5 / 84.7 nA (the first version drew 58 nA).
+Vin, not VDD, charges X and Cs. Measured: 61.4 / 59.1 / 71.5 nA (72.5 / 69.5 / 84.7 nA with XM8 at 2 um, whose
+wider overlap at the start of hold lost more of Y's charge; the first version drew 58 nA).
 
-**Verdict: 50 uA confirmed.** It is the client's budget, and the block uses about 1/690 of it.
+**Verdict: 50 uA confirmed.** It is the client's budget, and the block uses about 1/810 of it (61.4 nA at tt).
 
 ## Stress (stretch row, VDD + 10% = 1.98 V)
 
 - At the start of track, G jumps to vin + 1.62 V while VOUT still holds the sample taken half a period
   earlier. At 0.45 fs the input moves up to 2A·sin(0.225π) = 0.65 V in that time, so an instant rise
   would give 2.27 V.
-- In fact the switch charges Cs while G rises (about 0.2 ns, against τ = 0.36 ns). Measured: 2.10 /
-  2.11 / 2.10 V on the switch's gate-to-VOUT, lasting about 0.3 ns. This is inherent to a gate
-  referenced to VIN.
-- Every other device stays at or below 1.95 V (XM12's Vgs reads 1.93 V).
+- With XM8 at 2 um, G rose in about 0.2 ns, faster than the switch charges Cs (τ = 0.36 ns): 2.10 /
+  2.11 / 2.10 V on the switch's gate-to-VOUT for about 0.3 ns.
+- XM8 at 0.5 um makes G rise over a few τ, so VOUT follows VIN while G comes up. Measured by the kit's
+  stress row over the SFDR record: **1.95 / 1.96 / 1.95 V** (the switch's gate-to-VOUT at tt and ff, XM9's
+  Vds at ss), every device inside VDD + 10%. The Cb/10 fault is still caught by both rows (section 4), and
+  SFDR rose 2.4 dB. At 0.75 um the switch reads 2.01 V; at 2 um 2.10 V.
 
 ## Summary
 
 | row | brief | limit in force | verdict | one-line reason | hand estimate | measured tt/ss/ff (sch) |
 |---|---|---|---|---|---|---|
-| sfdr | 66 dB | 66 dB | confirmed | client's linearity; physics allows ~82 dB at ss | 83.9 / 81.8 / 86.3 dB (R(vin), turn-off instant, injection) | 85.3 / 83.1 / 87.4 dB |
+| sfdr | 66 dB | 66 dB | confirmed | client's linearity; physics allows ~82 dB at ss | 83.9 / 81.8 / 86.3 dB (R(vin), turn-off instant, injection) | 87.8 / 85.4 / 89.8 dB |
 | snr | 73 dB | 73 dB | confirmed | kT/C of the drawn 1.836 pF allows 77.4 dB | 77.4 dB (78.2 with .noise's 43.3 uV) | 78.6 / 78.5 / 78.6 dB (tt, seeds 11..15: 78.28 ± 0.36) |
-| bw | 10 MHz | 20 MHz | revised (2x) | R(vin) with r1/R0 ≈ 0.1/V (body effect) needs > 20 MHz for 66 dB; 10 MHz gives HD2 ≈ −57 dB | 446 / 390 / 511 MHz | 444 / 389 / 509 MHz |
-| vgs | 50 mV | 50 mV | confirmed | 50 mV = 6.6% of Ron, i.e. HD2 −69 dB at the 20 MHz limit | 40 mV (Cp,eff 4.8 of 121 fF); 1.625 V at Vcm | 30.4 / 29.5 / 32.6 mV |
-| ripple | 34 dB | 40 dB | revised (6 dB) | 34 dB leaves a −58 dBc spur from the 50 mVpp square, against SFDR 66 | 54.9 dB | 53.4 / 53.1 / 53.8 dB |
-| idd | 50 uA | 50 uA | confirmed | client's budget; C·V·f ≈ 56 nA plus edge overlaps | 56 nA | 72.5 / 69.5 / 84.7 nA |
-| stress (stretch) | – | 1.98 V | exceeded, inherent | switch gate-to-VOUT at track start, ~0.3 ns; all else ≤ 1.95 V | < 2.27 V | 2.10 / 2.11 / 2.10 V |
+| bw | 10 MHz | 20 MHz | revised (2x) | R(vin) with r1/R0 ≈ 0.1/V (body effect) needs > 20 MHz for 66 dB; 10 MHz gives HD2 ≈ −57 dB | 446 / 390 / 511 MHz | 452 / 396 / 517 MHz |
+| vgs | 50 mV | 50 mV | confirmed | 50 mV = 6.6% of Ron, i.e. HD2 −69 dB at the 20 MHz limit | 40 mV (Cp,eff 4.8 of 121 fF); 1.625 V at Vcm | 32.9 / 30.8 / 38.5 mV |
+| ripple | 34 dB | 40 dB | revised (6 dB) | 34 dB leaves a −58 dBc spur from the 50 mVpp square, against SFDR 66 | 54.9 dB | 53.3 / 52.9 / 53.7 dB |
+| idd | 50 uA | 50 uA | confirmed | client's budget; C·V·f ≈ 56 nA plus edge overlaps | 56 nA | 61.4 / 59.1 / 71.5 nA |
+| stress (stretch) | – | 1.98 V | met | XM8 at 0.5 um: G rises slower than the switch charges Cs; the switch's gate-to-VOUT at track start is the largest | < 2.27 V for an instant rise | 1.95 / 1.96 / 1.95 V |
