@@ -43,6 +43,19 @@ proc bench::setting {name} {
     dict get $settings $name $form
 }
 
+proc bench::has_setting {name} {
+    bench::setting reltol
+    dict exists $::bench::settings $name
+}
+proc bench::setting_names {pattern} {
+    bench::setting reltol
+    lsort [lmap k [dict keys $::bench::settings] { expr {[string match $pattern $k] ? $k : [continue]} }]
+}
+proc bench::setting_why {name} {
+    bench::setting $name
+    dict get $::bench::settings $name why
+}
+
 # A bench knob (planted faults only): its value, or the default.
 proc bench::knob {name default} {
     variable knobs

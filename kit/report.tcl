@@ -97,8 +97,8 @@ proc report::fmt {v unit {row {}}} {
     if {![string is double -strict $v]} { return $v }
     if {$unit eq "dB"} {
         set s "[format %.1f $v] dB"
-        if {$row eq "sfdr" && $v >= [bench::setting sfdr_floor]} { append s " †" }
-        if {$row eq "ripple" && $v >= [bench::setting ripple_floor]} { append s " ‡" }
+        # A row whose measure has a solver's floor (a `<row>_floor` setting) is flagged past it.
+        if {$row ne "" && [bench::has_setting ${row}_floor] && $v >= [bench::setting ${row}_floor]} { append s " †" }
         return $s
     }
     if {$unit eq "um2"} { return "[format %.0f $v] um2" }
@@ -231,9 +231,7 @@ proc report::markdown {lines} {
                     if {$view ni [spec::block_views $block]} { lappend cells "no layout" -; lappend verdicts -; continue }
                     if {![llength $l]} { lappend cells missing -; lappend verdicts missing; continue }
                     set v [dict get $l value]
-                    set shown [report::fmt $v $unit $row]
-                    if {$row eq "stress" && [dict get $l note] ne "-"} { append shown " ([dict get $l note])" }
-                    lappend cells $shown [report::gap $v $iv $unit]
+                    lappend cells [report::fmt $v $unit $row] [report::gap $v $iv $unit]
                     lappend verdicts [dict get $l verdict]
                 }
                 lappend cells $lim [join $verdicts " / "]
@@ -241,12 +239,19 @@ proc report::markdown {lines} {
             }
         }
     }
-    append md "\n† SFDR past the solver's floor ([bench::setting sfdr_floor] dB, benches/settings.tsv): printed as measured, but the\n"
-    append md "largest spur there is the solver's own error, so the figure says only that SFDR is at least the floor.\n"
-    append md "‡ Ripple past the solver's floor for this measure ([bench::setting ripple_floor] dB, benches/settings.tsv: two copies of the\n"
-    append md "block in one transient, held samples differenced; the difference moves by 5.9 uV p-p from reltol 1e-4 to 1e-5).\n"
-    append md "The ideal reference has no path from VDD to VOUT at all: its held samples do not move (printed at the 1 pV floor of\n"
-    append md "the format). Stress on the ideal is 0: it has no device. SNR on the ideal is kT/C of its capacitor.\n"
+    append md "\n† Past the solver's floor for its measure: printed as measured, but there the figure is the solver's own error\n"
+    append md "and says only that the row is at least the floor (benches/settings.tsv):\n"
+    foreach name [bench::setting_names *_floor] {
+        append md "- [string range $name 0 end-6]: [bench::setting $name] [bench::setting_why $name].\n"
+    }
+    append md "\nThe ideal reference has no path from VDD to VOUT at all: its held samples do not move under ripple (printed at\n"
+    append md "the 1 pV floor of the format). Stress on the ideal is 0: it has no device. SNR on the ideal is kT/C of its capacitor.\n"
+    # What a figure's bench said beside it (the stressed device, the noise against .noise), one line each.
+    set notes {}
+    foreach l $lines {
+        if {[dict get $l note] ni {- ""}} { lappend notes "- [dict get $l block] [dict get $l view] [dict get $l corner] [dict get $l row]: [dict get $l note]" }
+    }
+    if {[llength $notes]} { append md "\n## Notes of the benches\n\n[join $notes \n]\n" }
     set miss [report::missing $lines]
     if {[llength $miss]} {
         append md "\n## Missing figures\n\n[llength $miss] planned figures have no result (an error in gate): [join [lmap m $miss { join $m { } }] {, }].\n"
