@@ -1,14 +1,20 @@
 # idealgap-scbench: `make` runs the main job on the default block; `make test` runs the tests.
 # Each stage prints its wall time; outputs go to build/ and are never committed.
 
-# BLOCK=name runs one block; without it the main job runs every block with a schematic (spec/blocks.tsv),
-# each on the views it has: th_plain drawn in full, th_boot on its schematic until its layout lands.
+# BLOCK=name runs one block. Without it `make` runs the main job on the central block (th_boot), and
+# `make test` signs off every block with a schematic (spec/blocks.tsv), th_plain the reference too, then
+# runs the tests.
 BLOCK  ?=
 # Every output goes under BUILD (build/ by default); the kit reads the same variable.
 BUILD  ?= build
 export BUILD
 KIT    := tclsh kit/scbench.tcl
-BLOCKS := $(or $(BLOCK),$(shell $(KIT) blocks))
+# (a sub-make of signoff inherits its caller's BLOCKS; BLOCK given on the command line always wins)
+ifneq ($(BLOCK),)
+BLOCKS := $(BLOCK)
+else ifneq ($(origin BLOCKS),environment)
+BLOCKS := $(if $(filter test,$(MAKECMDGOALS)),$(shell $(KIT) blocks),$(shell $(KIT) main))
+endif
 export BLOCKS
 # The independent checker needs numpy (and KLayout's Python module for the area): the first python3 with both.
 PYTHON ?= $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy, klayout.db' 2>/dev/null && echo $$p && break; done)

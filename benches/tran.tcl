@@ -12,7 +12,9 @@ proc deck {ctx} {
     set stress "* no stress row for this block"
     set nodes {}
     if {"stress" in [split [dict get $ctx rows] ,]} { lassign [stress::lines $ctx [dict get $tm t0] [dict get $tm t1]] stress nodes }
-    foreach n $nodes { if {"v($n)" ni $save && $n ni {vdd vss vin vout clk 0}} { lappend save v($n) } }
+    # The nodes the stress lines read inside the block (the bench's nets are written anyway); on an
+    # extracted netlist they are kit/pex.tcl's names, each readable in an expression.
+    foreach n $nodes { if {"v($n)" ni $save && $n ni [concat $::stress::bench_nets 0]} { lappend save v($n) } }
     # Half a period past the record, so the last hold phase ends inside the waveform.
     set map [list @AMP@ $amp @FIN@ $fin @TSTEP@ [expr {$T / 1000.0}] @TSTOP@ [expr {[dict get $tm t1] + $T / 2.0}] \
         @T0@ [dict get $tm t0] @T1@ [dict get $tm t1] @SAMPLES@ [bench::sample_lines [dict get $tm samples] vout s] \

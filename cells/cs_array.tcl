@@ -36,8 +36,8 @@ namespace eval ::cell::cs_array {
     variable trunk {A {2}}
 
     # PLANTED-FAULT KNOB: mimcap-to-mimcap gap between neighbouring units.
-    # capm.2a needs 0.84; cut it below that to plant a spacing fault.
-    variable cap_gap 0.84
+    # At capm.2a by default; cut it below that to plant a spacing fault.
+    variable cap_gap [::draw::r capm_space]
     # PLANTED-FAULT KNOB: use-ids of capacitor units whose bridge strap is left
     # out (top plate open), e.g. "u_r1c1" or "u_r1c1,u_r2c2"; the same as
     # erasing m4 on that unit's box in cs_array.straps.
@@ -47,10 +47,11 @@ namespace eval ::cell::cs_array {
     # (capm.5) off the mimcap with room to spare.
     variable frame_w 1.5
     variable bridge_w 2.0        ;# m4 strap width, unit plate -> trunk
-    variable m4_sp    0.4        ;# met4.5a/b: spacing next to wide (>3 um) m4
+    variable m4_sp    [::draw::r m4_wide_space]  ;# trunk to unit plate: spacing next to wide (>3 um) m4
     variable dv_len   2.0        ;# dummy via3 field length (along the gap)
-    variable v3_w     0.32       ;# via3 as Magic draws it: 0.2 cut + 2*0.06 (via3.1, via3.4)
-    variable m4_env   0.005      ;# m4 around Magic's via3 (met4.3 - via3.4)
+    variable v3_w     [::draw::r via3_size]      ;# via3 as Magic draws it
+    variable m4_env   [::draw::r m4_enc_via3]    ;# m4 around Magic's via3
+    variable strap_in 0.5        ;# straps reach this far onto a unit's m4 plate
     # The trunk leaves the field and ends this far below the frame.  Its m3
     # landing pad must stay 1.34 um from any mimcap (Magic capm.11) and
     # 1.2 um from the bottom-plate sheet (capm.2b_a): 3.0 um clears both.
@@ -66,6 +67,9 @@ proc ::cell::cs_array::draw {} {
     set w     $::cell::mim_unit::cap_w
     set l     $::cell::mim_unit::cap_l
     set m4_in $::cell::mim_unit::m4_in
+    set grid  [::draw::r grid]
+    set pad_cut_in 0.1           ;# via3 field inset in a landing pad (m3 and m4 need less past via3)
+    set bot_pin 1.0              ;# BOT port label square
     variable px [expr {$w + $cap_gap}]
     variable py [expr {$l + $cap_gap}]
     variable nrow [llength $map]
@@ -100,7 +104,7 @@ proc ::cell::cs_array::draw {} {
     proc chx {k} { variable px; variable cap_gap; return [expr {$k * $px - $cap_gap / 2.0}] }
     set chan [expr {$cap_gap + 2 * $m4_in}]           ;# m4 plate to m4 plate
     set tw   [expr {$chan - 2 * $m4_sp}]              ;# trunk width
-    if {$tw < 0.3} { error "cs_array: trunk width $tw < 0.3 (met4.1)" }
+    if {$tw < [::draw::r m4_width]} { error "cs_array: trunk width $tw < [::draw::r m4_width] (met4.1)" }
     # each capacitor unit bridges to the first channel of its letter that
     # touches it; a trunk reaches up to its highest unit
     set assign {}
@@ -149,8 +153,8 @@ proc ::cell::cs_array::draw {} {
         set cx [lindex $xs 0]
         set pad [list [expr {$cx - $h}] $yb [expr {$cx + $h}] [expr {$yb + $pad_w}]]
         ::draw::rect m3 {*}$pad
-        ::draw::rect via3 [expr {$cx - $h + 0.1}] [expr {$yb + 0.1}] \
-                          [expr {$cx + $h - 0.1}] [expr {$yb + $pad_w - 0.1}]
+        ::draw::rect via3 [expr {$cx - $h + $pad_cut_in}] [expr {$yb + $pad_cut_in}] \
+                          [expr {$cx + $h - $pad_cut_in}] [expr {$yb + $pad_w - $pad_cut_in}]
         # ports: the capacitor nets in the order of "nets", then BOT
         set idx [expr {[lsearch -exact [dict values $nets] $net] + 1}]
         ::draw::pin $net m4 {*}$pad $idx
@@ -181,13 +185,13 @@ proc ::cell::cs_array::draw {} {
                 # (the centre goes on the 5 nm grid first: with a cap_gap that is an odd number of
                 # grid steps, each edge would snap on its own and the cut could lose a step, via3.1)
                 if {$r < $nrow / 2.0} {
-                    set vy [expr {round(($y0 + $l + $cap_gap / 2.0) / 0.005) * 0.005}]
-                    set sy1 [expr {$y0 + $l - $m4_in - 0.5}]
+                    set vy [expr {round(($y0 + $l + $cap_gap / 2.0) / $grid) * $grid}]
+                    set sy1 [expr {$y0 + $l - $m4_in - $strap_in}]
                     set sy2 [expr {$vy + $v3_w / 2 + $m4_env}]
                 } else {
-                    set vy [expr {round(($y0 - $cap_gap / 2.0) / 0.005) * 0.005}]
+                    set vy [expr {round(($y0 - $cap_gap / 2.0) / $grid) * $grid}]
                     set sy1 [expr {$vy - $v3_w / 2 - $m4_env}]
-                    set sy2 [expr {$y0 + $m4_in + 0.5}]
+                    set sy2 [expr {$y0 + $m4_in + $strap_in}]
                 }
                 set hx [expr {$dv_len / 2.0}]
                 set box [list [expr {$xmid - $hx - $m4_env}] $sy1 [expr {$xmid + $hx + $m4_env}] $sy2]
@@ -201,9 +205,9 @@ proc ::cell::cs_array::draw {} {
                 if {$k == $c} {
                     # trunk on the left of this unit; the strap abuts the
                     # trunk edge (erasing it leaves the trunk whole)
-                    set bx1 [expr {$cx + $tw / 2}]; set bx2 [expr {$x0 + $m4_in + 0.5}]
+                    set bx1 [expr {$cx + $tw / 2}]; set bx2 [expr {$x0 + $m4_in + $strap_in}]
                 } else {
-                    set bx1 [expr {$x0 + $w - $m4_in - 0.5}]; set bx2 [expr {$cx - $tw / 2}]
+                    set bx1 [expr {$x0 + $w - $m4_in - $strap_in}]; set bx2 [expr {$cx - $tw / 2}]
                 }
                 set hb [expr {$bridge_w / 2.0}]
                 set box [list $bx1 [expr {$ymid - $hb}] $bx2 [expr {$ymid + $hb}]]
@@ -216,7 +220,7 @@ proc ::cell::cs_array::draw {} {
     }
 
     # BOT port on the frame (lower-left corner)
-    ::draw::pin BOT m3 -$frame_w -$frame_w [expr {-$frame_w + 1.0}] [expr {-$frame_w + 1.0}] \
+    ::draw::pin BOT m3 -$frame_w -$frame_w [expr {-$frame_w + $bot_pin}] [expr {-$frame_w + $bot_pin}] \
         [expr {[dict size $nets] + 1}]
 }
 ::cell::cs_array::draw

@@ -15,14 +15,17 @@
 namespace eval ::cell::dnw_ring {
     variable in_w  3.8    ;# clear area inside the p-tap ring (x)
     variable in_h  5.4    ;# clear area inside the p-tap ring (y)
-    variable tap_w 0.41   ;# tap ring width: 0.17 contact + 2 x 0.12 (licon.7)
+    # tap ring width: a contact with tap past it on both sides (licon.7)
+    variable tap_w [::draw::snap [expr {[::draw::r licon_size] + 2 * [::draw::r tap_enc_licon]}]]
     # p-tap ring outer edge to n-well inner edge (diff/tap.11 0.13; also keeps
     # the psdm implant 0.125 around the tap off the well edge)
     variable pw_gap 0.30
-    variable nw_in  1.03  ;# n-well inside the dnwell edge (nwell.5a / Magic nwell_missing)
-    variable nw_out 0.40  ;# n-well outside the dnwell edge (nwell.7)
-    variable li_w   0.33  ;# li ring: contact + 0.08 each side (li.5 at the corners)
-    variable m1_w   0.29  ;# m1 ring: mcon + 0.06 each side (met1.5 at the corners)
+    variable nw_in  [::draw::r nwell_dnwell_in]   ;# n-well inside the dnwell edge (Magic nwell_missing)
+    variable nw_out [::draw::r nwell_dnwell_out]  ;# n-well outside the dnwell edge
+    # li ring: contact with li past it on each side (li.5 at the corners)
+    variable li_w   [::draw::snap [expr {[::draw::r licon_size] + 2 * [::draw::r li_enc_licon]}]]
+    # m1 ring: mcon with m1 past it on each side (met1.5 at the corners)
+    variable m1_w   [::draw::snap [expr {[::draw::r mcon_size] + 2 * [::draw::r m1_enc_mcon_dir]}]]
     variable dnwell 1     ;# PLANTED-FAULT KNOB: 0 leaves the deep n-well out
 }
 ::draw::override dnw_ring
@@ -31,13 +34,13 @@ proc ::cell::dnw_ring::draw {} {
     # knobs (namespace variables) visible here; everything else is local
     foreach v [info vars [namespace current]::*] { variable [namespace tail $v] }
     ::draw::begin dnw_ring
-    set ct 0.17
 
     # one contacted tap ring: tap layer, contact layer, offset d of its inner
     # edge outside the clear area; returns the m1 ring's outer box
     proc tapring {tap cont d} {
         variable in_w; variable in_h; variable tap_w; variable li_w; variable m1_w
-        set ct 0.17
+        set ct [::draw::r licon_size]
+        set mc [::draw::r mcon_size]
         set x1 [expr {-$d - $tap_w}]; set y1 $x1
         set x2 [expr {$in_w + $d + $tap_w}]; set y2 [expr {$in_h + $d + $tap_w}]
         ::draw::ring $tap $x1 $y1 $x2 $y2 $tap_w
@@ -45,8 +48,8 @@ proc ::cell::dnw_ring::draw {} {
         ::draw::ring $cont [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}] $ct
         set e [expr {($tap_w - $li_w) / 2}]
         ::draw::ring li [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}] $li_w
-        set e [expr {($tap_w - $ct) / 2}]
-        ::draw::ring mcon [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}] $ct
+        set e [expr {($tap_w - $mc) / 2}]
+        ::draw::ring mcon [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}] $mc
         set e [expr {($tap_w - $m1_w) / 2}]
         set m1 [list [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]]
         ::draw::ring m1 {*}$m1 $m1_w

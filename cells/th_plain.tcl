@@ -24,8 +24,9 @@ namespace eval ::cell::th_plain {
     variable vss_gap  1.0    ;# VSS bus below the ring's n-well / left of inv1
     variable wr       0.40   ;# m2 route width (met2.1 0.14)
     variable vin_out  1.5    ;# VIN wire beyond the ring's n-well edge
-    variable v1  0.26        ;# via1 as Magic draws it (0.15 cut + 2 x 0.055)
-    variable v2  0.28        ;# via2 as Magic draws it (0.20 cut + 2 x 0.04)
+    variable v1  [::draw::r via1_size]   ;# via1 as Magic draws it
+    variable v2  [::draw::r via2_size]   ;# via2 as Magic draws it
+    variable v2_pad 0.05     ;# m2/m3 past a via2 on every side (via2.4a - via2.4 0.045, met3.4 0.025)
     variable ring 1          ;# PLANTED-FAULT KNOB: 0 leaves the guard-ring instance out
     # PLANTED-FAULT KNOBS for LVS (the defaults draw the block as designed):
     variable vout_via 1      ;# 0 leaves out the via2 that lands the VOUT route on the array's TOP pad
@@ -76,10 +77,13 @@ proc ::cell::th_plain::draw {} {
         lassign $b x1 y1 x2 y2
         return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
     }
-    # via1 / via2 with square landing pads (0.03 / 0.05 past the via on
-    # every side: via.5a, met2.5, via2.4a; met3.4 0.025)
-    proc via1 {x y} { upvar v1 v1; ::draw::via via1 m1 m2 $x $y $v1 0.03 }
-    proc via2 {x y} { upvar v2 v2; ::draw::via via2 m2 m3 $x $y $v2 0.05 }
+    # via1 / via2 with square landing pads, as far past the via on every side as the
+    # one-direction rules ask (via1) or v2_pad (via2)
+    set m1v [::draw::r m1_enc_via1]
+    set m2v [::draw::r m2_enc_via1]
+    proc via1 {x y} { upvar v1 v1 m1v m1v m2v m2v; ::draw::via via1 m1 m2 $x $y $v1 $m1v $m2v }
+    proc via2 {x y} { upvar v2 v2 v2_pad v2_pad; ::draw::via via2 m2 m3 $x $y $v2 $v2_pad }
+    set v1_m1 [expr {$v1 / 2 + $m1v}]       ;# half the m1 landing pad of a via1
     set hw [expr {$wr / 2}]
 
     # inverters: G wire height = sw's G pad centre; inv2.Y pad at that height
@@ -93,7 +97,7 @@ proc ::cell::th_plain::draw {} {
     ::draw::place clk_inv inv2 $inv2_x $iy
 
     # ---- G: inv2.Y -> sw.G on m2 -----------------------------------------
-    set yv_x [expr {$inv2_x + [lindex $i_y 2] - 0.16}]
+    set yv_x [expr {$inv2_x + [lindex $i_y 2] - $v1_m1}]
     if {!$gate_vdd} { via1 $yv_x $gy }
     via1 $gx $gy
     ::draw::rect m2 $yv_x [expr {$gy - $hw}] $gx [expr {$gy + $hw}]
@@ -102,7 +106,8 @@ proc ::cell::th_plain::draw {} {
     set so [swb $sw_vout]
     set vy [expr {($py1 + $py2) / 2}]
     ::draw::rect m2 [expr {$vx - $hw}] [expr {[lindex $so 3] - 0.3}] [expr {$vx + $hw}] $vy
-    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[off [list -0.19 -0.19 0.19 0.19] $vx $vy] }
+    set v2_h [expr {$v2 / 2 + $v2_pad}]
+    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[off [list -$v2_h -$v2_h $v2_h $v2_h] $vx $vy] }
     set vout_pin [list [expr {$vx - $hw}] [expr {$py1 - $ring_gap}] [expr {$vx + $hw}] [expr {$py1 - 0.3}]]
 
     # ---- VIN: sw VIN bar carried right, out of the ring ---------------------
@@ -129,7 +134,7 @@ proc ::cell::th_plain::draw {} {
         # an m1 drop from this VDD strap, between inv2 and the ring, and a via1 onto the G route
         set xj [expr {([lindex $rail 2] + [lindex $nw 0]) / 2}]
         via1 $xj $gy
-        ::draw::rect m1 [expr {$xj - 0.16}] $gy [expr {$xj + 0.16}] [lindex $rail 3]
+        ::draw::rect m1 [expr {$xj - $v1_m1}] $gy [expr {$xj + $v1_m1}] [lindex $rail 3]
     }
 
     # ---- VSS ------------------------------------------------------------------
@@ -152,16 +157,24 @@ proc ::cell::th_plain::draw {} {
     # inverter VSS rail: m1 carried left to the bus
     set vss_rail [off $i_vss $inv1_x $iy]
     lassign [mid $vss_rail] - vry
-    ::draw::rect m1 [expr {$bus_x - 0.16}] [lindex $vss_rail 1] [lindex $vss_rail 0] [lindex $vss_rail 3]
+    ::draw::rect m1 [expr {$bus_x - $v1_m1}] [lindex $vss_rail 1] [lindex $vss_rail 0] [lindex $vss_rail 3]
     via1 $bus_x $vry
-    # labelled substrate tap on the bus (ties the substrate node to VSS)
+    # labelled substrate tap on the bus (ties the substrate node to VSS): a contact strip with
+    # li and mcon on it, m1 past the mcon (met1.5) and wide enough for the via1 onto the bus
     set tx [expr {$bus_x + 1.5}]
     set ty $bus_y
-    ::draw::rect psd  [expr {$tx - 0.6}] [expr {$ty - 0.3}] [expr {$tx + 0.6}] [expr {$ty + 0.3}]
-    ::draw::rect psc  [expr {$tx - 0.45}] [expr {$ty - 0.085}] [expr {$tx + 0.45}] [expr {$ty + 0.085}]
-    ::draw::rect li   [expr {$tx - 0.53}] [expr {$ty - 0.085}] [expr {$tx + 0.53}] [expr {$ty + 0.085}]
-    ::draw::rect mcon [expr {$tx - 0.45}] [expr {$ty - 0.085}] [expr {$tx + 0.45}] [expr {$ty + 0.085}]
-    set subtap [list [expr {$tx - 0.51}] [expr {$ty - 0.16}] [expr {$tx + 0.51}] [expr {$ty + 0.16}]]
+    set st_hl  0.45                          ;# contact strip half-length
+    set st_tl  0.6                           ;# tap half-length (licon.7 past the strip)
+    set st_th  0.3                           ;# tap half-height
+    set ct [::draw::r licon_size]
+    set mc [::draw::r mcon_size]
+    set sx [expr {$st_hl + [::draw::r li_enc_licon]}]
+    set mx [expr {$st_hl + [::draw::r m1_enc_mcon_dir]}]
+    ::draw::rect psd  {*}[off [list -$st_tl -$st_th $st_tl $st_th] $tx $ty]
+    ::draw::rect psc  {*}[off [list -$st_hl [expr {-$ct/2}] $st_hl [expr {$ct/2}]] $tx $ty]
+    ::draw::rect li   {*}[off [list -$sx [expr {-$ct/2}] $sx [expr {$ct/2}]] $tx $ty]
+    ::draw::rect mcon {*}[off [list -$st_hl [expr {-$mc/2}] $st_hl [expr {$mc/2}]] $tx $ty]
+    set subtap [off [list -$mx -$v1_m1 $mx $v1_m1] $tx $ty]
     ::draw::rect m1 {*}$subtap
     via1 $tx $ty
 

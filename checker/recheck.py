@@ -546,7 +546,7 @@ def read_subckts(path, defs=None, seen=None):
         raise Problem(f"cannot read the netlist {path}")
     cur = None
     for l in spice_lines(path):
-        toks = l.replace(" = ", "=").split()
+        toks = re.sub(r"\s*=\s*", "=", l).split()
         key = toks[0].lower()
         if key in (".include", ".inc"):
             f = toks[1].strip("\"'")
@@ -585,8 +585,11 @@ def flatten(defs, sub, nets, prefix):
 
 
 def stress_figures(run, fig):
-    """Each MOS device's largest |Vgs|, |Vgd|, |Vds| over the deck's record window: {(device, pair): V}
-    with device the path below xdut, as the kit names it."""
+    """Each MOS device's largest |Vgs|, |Vgd|, |Vds| over the deck's record window: ({(device, pair): V},
+    {device: (d, g, s)}) with device the path below xdut and its terminals' nets as the block names them
+    (below xdut without the prefix, a bench net as the block's port it is on), all in lower case. A flat
+    extracted block reads the same way: its devices are X lines of the one .subckt; its parasitic C
+    lines and the MiM devices are no MOS device."""
     deck, w, t = fig["deck"], fig["w"], fig["w"]["time"]
     if "xdut" not in deck["inst"]:
         raise Problem(f"{deck['path']} has no XDUT instance")
@@ -595,6 +598,10 @@ def stress_figures(run, fig):
     for f in deck["includes"]:
         read_subckts(f, defs, files)
     devs = [d for d in flatten(defs, sub, nets, "xdut") if "fet" in d[1]]
+    port_of = dict(zip(nets, defs[sub][0]))
+
+    def net_name(n):
+        return n[len("xdut."):] if n.startswith("xdut.") else port_of.get(n, n)
     t0, t1 = deck["window"]
     raw = os.path.join(run, "out.raw")
     newer = sorted(f for f in files if os.path.getmtime(f) > os.path.getmtime(raw))
@@ -607,14 +614,15 @@ def stress_figures(run, fig):
         raise Problem(f"{raw} holds no v({n}) and the deck sets no DC source on it: cannot read the stress"
                       + (f" ({', '.join(newer)} changed after the run: rerun it)" if newer else ""))
 
-    out = {}
+    out, terminals = {}, {}
     for path, model, nodes in devs:
         dn, gn, sn = (volts(n) for n in nodes[:3])
         name = path[len("xdut."):]
+        terminals[name] = tuple(net_name(n) for n in nodes[:3])
         out[(name, "gs")] = float(np.max(np.abs(gn - sn)))
         out[(name, "gd")] = float(np.max(np.abs(gn - dn)))
         out[(name, "ds")] = float(np.max(np.abs(dn - sn)))
-    return out
+    return out, terminals
 
 
 def step_bw(run, spec_cond):
@@ -875,6 +883,7 @@ def main(argv=None):
                 if isinstance(got, Problem):
                     report(False, what, str(got))
                     continue
+                got, terminals = got
                 if not got:
                     ok = abs(kit) < STRESS_FLOOR
                     report(ok, what, f"kit {kit:.6g} V ({note}), numpy: no MOS device in the netlist"
@@ -882,8 +891,10 @@ def main(argv=None):
                     continue
                 top = max(got, key=got.get)
                 best = got[top]
-                m = re.match(r"^(\S+) (\|V(gs|gd|ds)\||V(gs|gd|ds))$", note)
+                # `dev Vxy`, optionally with the device's nets: `dev Vxy (d NET, g NET, s NET)`.
+                m = re.match(r"^(\S+) (\|V(gs|gd|ds)\||V(gs|gd|ds))(?: \(d (\S+), g (\S+), s (\S+)\))?$", note)
                 named = (m.group(1).lower(), m.group(3) or m.group(4)) if m else None
+                said = tuple(x.lower() for x in m.group(5, 6, 7)) if m and m.group(5) else None
                 ok, detail, _ = agree(row, kit, best)
                 head = f"kit {kit:.6g} V ({note}), numpy {best:.6g} V ({top[0]} |V{top[1]}|; {detail})"
                 if named is None:
@@ -893,6 +904,10 @@ def main(argv=None):
                 elif got[named] < best * (1 - TOL["stress"][1]):
                     report(False, what, head + f": the kit names {note}, which numpy reads at {got[named]:.6g} V, "
                            f"not the largest")
+                elif said is not None and said != terminals[named[0]]:
+                    report(False, what, head + f": the kit puts {named[0]} on d {said[0]}, g {said[1]}, s {said[2]}; "
+                           f"numpy's flattening on d {terminals[named[0]][0]}, g {terminals[named[0]][1]}, "
+                           f"s {terminals[named[0]][2]}")
                 else:
                     report(ok, what, head)
                 continue

@@ -29,14 +29,25 @@
 # the array (2.6 fF, the block less the array alone). A unit size with no figure, or a removal larger
 # than what Magic extracted between the pair, stops the run naming it. The amounts go at the top of
 # the netlist and into CELL.mim.tsv, which tests/pex.test reads.
+#
+# Node names: Magic names a net by its label and the path of the cell that holds it (`sw/G`), or by a
+# point of it (`a_123_45#`), and may keep `[`, `]` and `.` of a label. The benches read nodes inside
+# ngspice expressions (`let x = v(xdut.sw/G) - v(vin)`), where those characters are operators. Every
+# node is renamed to [A-Za-z0-9_] before anything else reads the netlist (pex::rename): each other
+# character becomes `_`; a name already made of those (the ports, the top cell's labels such as G) is
+# kept. Two nodes that would then read alike to ngspice, which ignores case, stop the run naming both.
+# CELL.names.tsv maps every node of Magic's netlist to its name in CELL.spice.
 
 namespace eval pex {
     variable tsv_header {net_a net_b w l units unit_fF removed_fF extracted_fF kept_fF unit_cell}
+    variable names_header {magic spice kind}
 }
 
 proc pex::run {cell bdir} {
     set bdir [file normalize $bdir]
-    set raw [kit::slurp [pex::extract $cell $bdir]]
+    lassign [pex::rename [kit::slurp [pex::extract $cell $bdir]] $cell] raw names
+    kit::write_tsv [file join $bdir pex $cell.names.tsv] $::pex::names_header $names
+    pex::gate_check $cell $names
     set figures [pex::unit_figures $bdir]
     lassign [pex::subtract_mim $raw $figures] text rows
     set head [list "* $cell, extracted by Magic with parasitic capacitance (kit/pex.tcl)."]
@@ -67,6 +78,88 @@ proc pex::run {cell bdir} {
         $cell [regexp -all -line {^X} $text] [regexp -all -line {^C} $text] $removed \
         [join [lmap r $rows { format "%s-%s kept %.4g fF" [dict get $r net_a] [dict get $r net_b] [dict get $r kept_fF] }] {, }]]
     return $out
+}
+
+# Node positions of one netlist line (continuations joined): the indices of its words that are nodes,
+# {} for a line with none (comments, control lines, .ends), or `?` for an element whose nodes this does
+# not know how to find. X: every word between the name and the model (the last word without `=`).
+proc pex::node_slots {words} {
+    set key [string tolower [lindex $words 0]]
+    if {$key eq "" || [string index $key 0] eq "*"} { return {} }
+    switch -glob -- $key {
+        .ends - .end - .param - .option* - .lib - .inc* { return {} }
+        .subckt { return [lmap i [pex::range 2 [llength $words]] { expr {[string first = [lindex $words $i]] < 0 ? $i : [continue]} }] }
+        x* {
+            set last [lindex [lmap i [pex::range 0 [llength $words]] { expr {[string first = [lindex $words $i]] < 0 ? $i : [continue]} }] end]
+            return [pex::range 1 $last]
+        }
+        m* { return {1 2 3 4} }
+        c* - r* - l* - d* { return {1 2} }
+        default { return ? }
+    }
+}
+proc pex::range {a b} { set out {}; for {set i $a} {$i < $b} {incr i} { lappend out $i }; return $out }
+
+# Rename every node of TEXT (Magic's netlist of CELL) to [A-Za-z0-9_] (see the head of this file).
+# Returns {text rows}: the netlist with continuations joined, each line with a renamed node rewritten
+# (the others as Magic wrote them), and one row a node {magic spice kind}, kind `port` (of the
+# .subckt line), `label` (kept: already a readable name) or `renamed`.
+proc pex::rename {text cell} {
+    set lines [split [regsub -all {\n\+} $text " "] \n]
+    set ports {}
+    set order {}
+    set parsed {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+        set slots [pex::node_slots $words]
+        if {$slots eq "?"} { kit::die "pex $cell: cannot tell the nodes of the line `$line` (element [string index $line 0])" }
+        if {[string tolower [lindex $words 0]] eq ".subckt"} { lappend ports {*}[lmap i $slots { lindex $words $i }] }
+        foreach i $slots { set n [lindex $words $i]; if {![dict exists $order $n]} { dict set order $n 1 } }
+        lappend parsed [list $line $words $slots]
+    }
+    set map {}
+    set rows {}
+    set seen {}
+    foreach n [dict keys $order] {
+        set new [regsub -all {[^A-Za-z0-9_]} $n _]
+        set kind [expr {$n in $ports ? "port" : ($new eq $n ? "label" : "renamed")}]
+        if {$kind eq "port" && $new ne $n} { kit::die "pex $cell: port `$n` is not made of \[A-Za-z0-9_\]: rename its label in the layout" }
+        # ngspice reads names without case, and 0 and gnd as its ground.
+        set low [string tolower $new]
+        if {$low in {0 gnd} && $n ni {0 gnd}} { kit::die "pex $cell: node `$n`[expr {$new eq $n ? "" : " (as `$new`)"}] is ngspice's ground (0 and gnd, without case): rename its label" }
+        if {[dict exists $seen $low]} {
+            lassign [dict get $seen $low] first firstnew
+            kit::die "pex $cell: nodes `$first` and `$n` would both be `$new`[expr {$firstnew eq $new ? "" : " (as `$firstnew`, the same to ngspice, which ignores case)"}]: rename a label"
+        }
+        dict set seen $low [list $n $new]
+        if {$new ne $n} { dict set map $n $new }
+        lappend rows [dict create magic $n spice $new kind $kind]
+    }
+    set out {}
+    foreach p $parsed {
+        lassign $p line words slots
+        set hit 0
+        foreach i $slots {
+            set n [lindex $words $i]
+            if {[dict exists $map $n]} { lset words $i [dict get $map $n]; set hit 1 }
+        }
+        lappend out [expr {$hit ? [join $words " "] : $line}]
+    }
+    list [join $out \n] $rows
+}
+
+# The switch's gate node that the benches probe (spec/blocks.tsv `gate`, as v(xdut.<gate>) and the
+# .ac/.noise hold) must be a node of the extracted block: a label of that name in the top cell. A label
+# inside a subcell extracts as `sub/G` (renamed sub_G), and ngspice would find no xdut.G.
+proc pex::gate_check {cell names} {
+    if {![dict exists [spec::block $cell] gate]} return
+    set g [dict get [spec::block $cell] gate]
+    if {$g eq "-"} return
+    set have [lmap r $names { dict get $r spice }]
+    if {[string tolower $g] in [string tolower $have]} return
+    set like [lmap n $have { expr {[string match -nocase *$g $n] ? $n : [continue]} }]
+    kit::die "pex $cell: the gate node `$g` (spec/blocks.tsv) is no node of the extracted netlist: label the switch's\
+        gate net `$g` in the top cell[expr {[llength $like] ? " (nodes ending so: [join $like {, }])" : ""}]"
 }
 
 # Magic's pex extraction of one built cell alone; returns the raw netlist's path.

@@ -1,6 +1,7 @@
 # report.tcl: gathers the figures of the current plan into build/report/results.tsv, and writes
 # build/report/report.md: the conditions used, the sign-off status, and each row beside the ideal
-# reference (ideal switch, ideal capacitor) with the gap between them.
+# reference (ideal switch, ideal capacitor) with the gap of each step: ideal to schematic, schematic to
+# extracted.
 
 namespace eval report {
     variable header {block view corner row value unit limit verdict note}
@@ -105,12 +106,37 @@ proc report::fmt {v unit {row {}}} {
     return "[kit::eng $v]$unit"
 }
 
-# Gap of a figure to the ideal reference: a difference in dB for dB rows, a ratio otherwise.
-proc report::gap {v iv unit} {
-    if {![string is double -strict $v] || ![string is double -strict $iv]} { return "-" }
-    if {$unit eq "dB"} { return "[format %+.1f [expr {$v - $iv}]] dB" }
-    if {$iv == 0} { return "ideal 0" }
-    return "x[format %.3g [expr {double($v) / $iv}]]"
+# The gap of one step (ideal to schematic, schematic to extracted) from the figure BEFORE to AFTER, as
+# what the step costs the row: a loss reads negative (a ratio below x1), a gain positive, whichever way
+# the row's SENSE (min, max) counts as worse. dB rows: the difference in dB. Hz rows: the ratio, a
+# bandwidth's natural reading (x0.5: half of it left). V and A rows: the difference in the row's unit,
+# since the ideal's supply current, gate-source variation and stress are 0, where a ratio says nothing.
+# Returns {number text}: the number (dB, ratio or difference, signed as above; {} where there is none).
+proc report::gap {before after unit sense} {
+    if {![string is double -strict $before] || ![string is double -strict $after]} { return {{} -} }
+    if {$sense ni {min max}} { kit::die "report: sense `$sense` is neither min nor max" }
+    set s [expr {$sense eq "min" ? 1.0 : -1.0}]
+    if {$unit eq "dB"} {
+        set g [expr {$s * ($after - $before)}]
+        return [list $g "[format %+.2f $g] dB"]
+    }
+    if {$unit eq "Hz"} {
+        set num [expr {$sense eq "min" ? double($after) : double($before)}]
+        set den [expr {$sense eq "min" ? double($before) : double($after)}]
+        if {$den == 0} { return {{} -} }
+        set g [expr {$num / $den}]
+        return [list $g "x[format %.3g $g]"]
+    }
+    set g [expr {$s * ($after - $before)}]
+    return [list $g "[expr {$g < 0 ? "-" : "+"}][kit::eng [expr {abs($g)}]]$unit"]
+}
+
+# The one line of the report that says how to read a gap (see report::gap).
+proc report::gap_line {} {
+    return "Gap of each step (ideal to [lindex [spec::view_names] 0], then each view to the next): what the step costs\
+        the row, negative when it makes the row worse (lower for a min row, higher for a max row), positive when\
+        better: the difference in dB for dB rows, the ratio for Hz rows (below x1 worse), the difference in the\
+        row's unit for V and A rows."
 }
 
 proc report::tool_versions {} {
@@ -195,49 +221,61 @@ proc report::signoff {} {
     return $md
 }
 
+# The table of one block: each row at each corner, the ideal, each view with the gap of its step (from
+# the ideal for the first view, from the view before for the others, at the same corner), the limit and
+# the verdicts; a layout row once.
+proc report::table {lines block} {
+    set b [spec::block $block]
+    set head [list row corner ideal]
+    set prev ideal
+    foreach view [spec::view_names] { lappend head $view "gap $prev->$view"; set prev $view }
+    lappend head "limit (brief)" "verdict [join [spec::view_names] { / }]"
+    set md "| [join $head { | }] |\n|[string repeat ---| [llength $head]]\n"
+    foreach row [dict get $b rows] {
+        set r [spec::row $row]
+        set unit [dict get $r unit]
+        set lim "[dict get $r sense] [report::fmt [dict get $r limit] $unit] (brief [report::fmt [dict get $r brief] $unit])"
+        if {[dict get $r kind] eq "stretch"} { append lim ", stretch" }
+        if {[dict get $r bench] eq "layout"} {
+            set l [report::find $lines $block lay - $row]
+            set v [expr {[llength $l] ? [report::fmt [dict get $l value] $unit] : "-"}]
+            set cells [list $row layout -]
+            foreach view [spec::view_names] { lappend cells [expr {$view eq [lindex [spec::view_names] 0] ? $v : ""}] "" }
+            lappend cells $lim [expr {[llength $l] ? [dict get $l verdict] : "-"}]
+            append md "| [join $cells { | }] |\n"
+            continue
+        }
+        set id [report::find $lines $block ideal nom $row]
+        set iv [expr {[llength $id] ? [dict get $id value] : "-"}]
+        foreach corner [spec::corner_names] {
+            set cells [list $row $corner [report::fmt $iv $unit $row]]
+            set verdicts {}
+            set before $iv
+            foreach view [spec::view_names] {
+                set l [report::find $lines $block $view $corner $row]
+                if {$view ni [spec::block_views $block]} { lappend cells "no layout" -; lappend verdicts -; set before -; continue }
+                if {![llength $l]} { lappend cells missing -; lappend verdicts missing; set before -; continue }
+                set v [dict get $l value]
+                lappend cells [report::fmt $v $unit $row] [lindex [report::gap $before $v $unit [dict get $r sense]] 1]
+                lappend verdicts [dict get $l verdict]
+                set before $v
+            }
+            lappend cells $lim [join $verdicts " / "]
+            append md "| [join $cells { | }] |\n"
+        }
+    }
+    return $md
+}
+
 proc report::markdown {lines} {
-    set md "# Results\n\nEach figure beside the same bench on an ideal switch and an ideal capacitor (`ideal`), and the gap:\n"
-    append md "the difference in dB for dB rows, the ratio to the ideal otherwise. A `reference` block gates nothing;\n"
-    append md "a `central` block is gated on every binding row. Limits from spec/rows.tsv, the brief's figure beside.\n\n"
+    set md "# Results\n\nEach figure beside the same bench on an ideal switch and an ideal capacitor (`ideal`).\n"
+    append md "[report::gap_line]\n"
+    append md "A `reference` block gates nothing; a `central` block is gated on every binding row. Limits from spec/rows.tsv,\n"
+    append md "the brief's figure beside.\n\n"
     append md [report::conditions]\n[report::signoff]
     foreach block [spec::scope] {
         set b [spec::block $block]
-        append md "\n## $block ([dict get $b role], [dict get $b status])\n\n"
-        set head [list row corner ideal]
-        foreach view [spec::view_names] { lappend head $view "gap $view" }
-        lappend head "limit (brief)" "verdict [join [spec::view_names] { / }]"
-        append md "| [join $head { | }] |\n|[string repeat ---| [llength $head]]\n"
-        foreach row [dict get $b rows] {
-            set r [spec::row $row]
-            set unit [dict get $r unit]
-            set lim "[dict get $r sense] [report::fmt [dict get $r limit] $unit] (brief [report::fmt [dict get $r brief] $unit])"
-            if {[dict get $r kind] eq "stretch"} { append lim ", stretch" }
-            if {[dict get $r bench] eq "layout"} {
-                set l [report::find $lines $block lay - $row]
-                set v [expr {[llength $l] ? [report::fmt [dict get $l value] $unit] : "-"}]
-                set cells [list $row layout -]
-                foreach view [spec::view_names] { lappend cells [expr {$view eq [lindex [spec::view_names] 0] ? $v : ""}] "" }
-                lappend cells $lim [expr {[llength $l] ? [dict get $l verdict] : "-"}]
-                append md "| [join $cells { | }] |\n"
-                continue
-            }
-            set id [report::find $lines $block ideal nom $row]
-            set iv [expr {[llength $id] ? [dict get $id value] : "-"}]
-            foreach corner [spec::corner_names] {
-                set cells [list $row $corner [report::fmt $iv $unit $row]]
-                set verdicts {}
-                foreach view [spec::view_names] {
-                    set l [report::find $lines $block $view $corner $row]
-                    if {$view ni [spec::block_views $block]} { lappend cells "no layout" -; lappend verdicts -; continue }
-                    if {![llength $l]} { lappend cells missing -; lappend verdicts missing; continue }
-                    set v [dict get $l value]
-                    lappend cells [report::fmt $v $unit $row] [report::gap $v $iv $unit]
-                    lappend verdicts [dict get $l verdict]
-                }
-                lappend cells $lim [join $verdicts " / "]
-                append md "| [join $cells { | }] |\n"
-            }
-        }
+        append md "\n## $block ([dict get $b role], [dict get $b status])\n\n[report::table $lines $block]"
     }
     append md "\n† Past the solver's floor for its measure: printed as measured, but there the figure is the solver's own error\n"
     append md "and says only that the row is at least the floor (benches/settings.tsv):\n"

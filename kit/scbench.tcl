@@ -2,6 +2,7 @@
 # scbench: the kit's one command. Usage: tclsh kit/scbench.tcl COMMAND ?ARGS?
 #   check BLOCK            stop with one line unless BLOCK is known and built (make runs it first)
 #   blocks                 the blocks a run covers: BLOCKS if set, else every block with a schematic
+#   main                   the block `make` runs by default: the central block (spec/blocks.tsv)
 #   layout BLOCK           `yes` when BLOCK is drawn in full (make runs the layout steps on it), else `no`
 #   sim BLOCK ?VIEW ...?   write and run the benches of BLOCK (the views it has, and the ideal)
 #   results                gather the current plan's figures into build/report/results.tsv
@@ -57,6 +58,12 @@ proc cmd_check {block} {
 }
 
 proc cmd_blocks {} { puts [join [spec::scope]] }
+proc cmd_main {} {
+    set c [lmap b [dict keys $::spec::blocks] { expr {[dict get $::spec::blocks $b role] eq "central" ? $b : [continue]} }]
+    if {[llength $c] != 1} { kit::die "main: spec/blocks.tsv must name one central block, not [llength $c]" }
+    spec::built [lindex $c 0]
+    puts [lindex $c 0]
+}
 proc cmd_layout {block} { puts [expr {[dict get [spec::built $block] status] eq "built" ? "yes" : "no"}] }
 
 proc cmd_results {} { report::results }
@@ -147,6 +154,6 @@ if {[catch {cmd_$cmd {*}[lrange $argv 1 end]} msg opts]} {
     if {[string match "wrong # args*" $msg]} { kit::die "scbench $cmd: $msg" }
     return -options $opts $msg
 }
-if {$cmd ni {unmet pdk check blocks layout}} {
+if {$cmd ni {unmet pdk check blocks main layout}} {
     puts [format "stage %s: %.1f s wall" [join $argv] [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }

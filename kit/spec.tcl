@@ -98,7 +98,7 @@ proc spec::load {{dir {}}} {
         # What the status claims must be there: the schematic, and for `built` the layout script too.
         set need [dict create built {spice tcl} schematic {spice} planned {}]
         foreach ext [dict get $need [dict get $x status]] {
-            if {![file readable [kit::path cells $b.$ext]]} { spec::refuse $f $n status "[dict get $x status], but there is no cells/$b.$ext" }
+            if {![file readable [spec::cell_file $b.$ext]]} { spec::refuse $f $n status "[dict get $x status], but there is no cells/$b.$ext" }
         }
         spec::oneof $f $n hold $x {yes no}
         if {[dict get $x gate] eq ""} { spec::refuse $f $n gate "empty (name the switch's gate node, or -)" }
@@ -227,14 +227,19 @@ proc spec::block_names {{status {}}} {
     return $out
 }
 
+# A file of cells/; a planted schematic fault (tests) runs on an edited copy of cells/ (::kit::cells_dir).
+proc spec::cell_file {args} {
+    if {[info exists ::kit::cells_dir]} { return [file join $::kit::cells_dir {*}$args] }
+    kit::path cells {*}$args
+}
+
 # The netlist of a block's view, from spec/views.tsv.
 proc spec::netlist {block view} {
     foreach v $::spec::views {
         if {[dict get $v view] eq $view} {
             set p [string map [list BLOCK $block] [dict get $v netlist]]
             if {[string match BUILD/* $p]} { return [kit::bpath {*}[lrange [file split $p] 1 end]] }
-            # A planted schematic fault (tests) runs the benches on an edited copy of cells/.
-            if {[string match cells/* $p] && [info exists ::kit::cells_dir]} { return [file join $::kit::cells_dir {*}[lrange [file split $p] 1 end]] }
+            if {[string match cells/* $p]} { return [spec::cell_file {*}[lrange [file split $p] 1 end]] }
             return [kit::path {*}[file split $p]]
         }
     }

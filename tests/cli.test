@@ -38,9 +38,10 @@ test cli-bad-2 {an unknown block: one line, non-zero} {
 } {1 1 1}
 
 test cli-bad-3 {a block with a schematic only is not laid out, extracted or simulated on a view it lacks} {
+    set d [spec_with sch-only blocks.tsv {"central\tbuilt" "central\tschematic"}]
     set r {}
     foreach cmd {{rule th_boot} {lvs th_boot} {pex th_boot} {sim th_boot pex}} {
-        lassign [scbench {*}$cmd] rc out
+        lassign [scbench_spec $d {*}$cmd] rc out
         lappend r [list $rc [one_line $out] [regexp {^(block th_boot is schematic only: no layout yet|sim: th_boot has no view `pex` yet)} $out]]
     }
     lsort -unique $r

@@ -4,10 +4,10 @@
 
 set bdir $::kit::build
 
-test layout-drc-1 {every cell of the build is 0 in Magic drc(full) and in the KLayout deck} {
+test layout-drc-1 {every cell of the build (every cells/*.tcl) is 0 in Magic drc(full) and in the KLayout deck} {
     set rows [kit::read_tsv [kit::bpath drc summary.tsv]]
     list [lsort [lmap r $rows { dict get $r cell }]] [lsort -unique [concat {*}[lmap r $rows { list [dict get $r magic] [dict get $r klayout] }]]]
-} [list [lsort {mim_unit cs_array sw_nmos clk_inv dnw_ring th_plain}] 0]
+} [list [lsort [lmap f [glob [kit::path cells *.tcl]] { file rootname [file tail $f] }]] 0]
 
 # A child's exit code, stdout and stderr apart (the failure line must be the only line on stderr).
 proc run_split {args} {

@@ -45,20 +45,17 @@ proc results_with {results block row corner view value} {
     }
 }
 
-# The central block's schematic rows only, as a block without layout measures them.
-proc sch_results {} { lmap x [passing_results] { expr {[dict get $x view] eq "sch" ? $x : [continue]} } }
-
-test gate-list-1 {the committed list holds th_boot's extracted rows, which wait for its layout; its schematic rows pass} {
-    gate::check [sch_results]
+test gate-list-1 {the committed list is empty: every binding row of th_boot passing at every corner on both views holds} {
+    gate::check [passing_results]
 } {}
 
-test gate-list-1b {without its schematic figures the gate names each of them} {
+test gate-list-1b {without its figures the gate names each of them: 6 rows, 3 corners, 2 views} {
     llength [gate::check {}]
-} 18
+} 36
 
-test gate-list-2 {every row passing while the list still holds them: each listed row that passes fails} {
-    llength [gate::check [passing_results]]
-} 18
+test gate-list-2 {a listed row that passes fails: the list must stay true both ways} {
+    gate::check [passing_results] [kit::path tests cases unmet_sfdr_ss_pex.tsv]
+} {{th_boot sfdr ss pex: 66 dB now passes; take it off the unmet list}}
 
 test gate-list-3 {an empty list and every row at its limit: the gate holds} {
     gate::check [passing_results] [kit::path tests cases unmet_empty.tsv]

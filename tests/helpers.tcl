@@ -36,8 +36,8 @@ proc failure {script} {
 
 # Build a planted layout fault into build/faults/NAME: the cells with KNOBS, then an optional
 # Magic Tcl edit tests/cases/EDIT.tcl on the top cell. Return its build folder.
-proc fault_build {name knobs edit {top th_plain}} {
-    set bdir [kit::bpath faults $name]
+proc fault_build {name knobs edit {top th_plain} {bdir {}}} {
+    if {$bdir eq ""} { set bdir [kit::bpath faults $name] }
     file delete -force $bdir
     layout::build $bdir {} [expr {$knobs eq "-" ? "" : $knobs}]
     if {$edit ne "-"} {
@@ -47,4 +47,22 @@ proc fault_build {name knobs edit {top th_plain}} {
         if {![file exists $res] || [string trim [kit::slurp $res]] ne "OK"} { error "fault $name: edit failed; see $log" }
     }
     return $bdir
+}
+
+# A copy of spec/ with FILE's text mapped by MAP (string map pairs); its folder.
+proc spec_with {name file map} {
+    set d [scratch spec-$name]
+    foreach f [glob [kit::path spec *.tsv]] { file copy $f $d }
+    set t [kit::slurp [file join $d $file]]
+    set u [string map $map $t]
+    if {$u eq $t} { error "spec_with $name: the map changed nothing in $file" }
+    kit::spit [file join $d $file] $u
+    return $d
+}
+# The kit's command line on a spec folder: {exit-code output}.
+proc scbench_spec {dir args} {
+    set ::env(SPEC) $dir
+    set r [scbench {*}$args]
+    unset ::env(SPEC)
+    return $r
 }

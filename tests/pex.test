@@ -136,3 +136,77 @@ test layout-pex-8 {a removal larger than Magic extracted between the pair stops 
     list [failure { pex::subtract_mim [pex_synth 37.99f] $pexfig }] \
         [regexp -line -inline {^C0 .*$} [lindex $in 0]]
 } {{pex: between A and B Magic extracted 37.99 fF, less than the 38 fF of MiM double count to take out: the per-unit figure does not fit this layout} {{C0 A B 0.01f}}}
+
+# --- Node names: every node of the extracted netlist readable inside an ngspice expression --------------
+
+set namestsv [kit::read_tsv [kit::bpath pex th_plain.names.tsv]]
+
+# The nodes of a netlist's device and capacitor lines, and of its .subckt line (read here, not with the kit).
+proc pex_nodes {text} {
+    set nodes {}
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $w 0]] {
+            .subckt { set ns [lrange $w 2 end] }
+            x* { set ns [lrange [lmap t $w { expr {[string first = $t] < 0 ? $t : [continue]} }] 1 end-1] }
+            c* { set ns [lrange $w 1 2] }
+            default { set ns {} }
+        }
+        foreach n $ns { dict set nodes $n 1 }
+    }
+    lsort [dict keys $nodes]
+}
+
+test layout-pex-9 {every node of the extracted netlist is [A-Za-z0-9_], unique without case; names.tsv maps each of Magic's nodes to it, the ports and plain labels kept} {
+    set nodes [pex_nodes $pexnet]
+    set bad [lmap n $nodes { expr {[regexp {^[A-Za-z0-9_]+$} $n] ? [continue] : $n} }]
+    set map [dict create {*}[concat {*}[lmap r $namestsv { list [dict get $r magic] [dict get $r spice] }]]]
+    set mapped [lsort -unique [lmap n [pex_nodes $pexraw] { dict get $map $n }]]
+    set kept [lmap r $namestsv { expr {[dict get $r kind] in {port label} && [dict get $r magic] ne [dict get $r spice] ? $r : [continue]} }]
+    list $bad [llength [lsort -unique [string tolower $nodes]]] [llength $nodes] [expr {$mapped eq $nodes}] $kept \
+        [lmap r $namestsv { expr {[dict get $r kind] eq "port" ? [dict get $r spice] : [continue]} }] \
+        [expr {[dict get $map sw/G] eq "sw_G"}]
+} [list {} [llength [pex_nodes $pexnet]] [llength [pex_nodes $pexnet]] 1 {} {VDD VSS CLK VIN VOUT} 1]
+
+test layout-pex-10 {renaming: Magic's names made readable, only lines with a renamed node rewritten; two nodes that would read alike, even by case, stop the kit naming both} {
+    set syn ".subckt blk VDD G\nX0 a_12_n3# G VDD VDD nfet w=1 l=0.15\n+ ad=1\nC1 sw/G\[0\] a_12_n3# 1f\nC2 G VDD 2f\n.ends"
+    lassign [pex::rename $syn blk] text rows
+    list $text [lmap r $rows { dict get $r kind }] \
+        [failure { pex::rename ".subckt b A\nX1 A a/b a_b m\n.ends" b }] \
+        [failure { pex::rename ".subckt b A\nX1 A a.b A_B m\n.ends" b }] \
+        [failure { pex::rename ".subckt b A\nX1 A GND m\n.ends" b }] \
+        [failure { pex::rename ".subckt b A\nQ1 A a/b A m\n.ends" b }]
+} [list ".subckt blk VDD G\nX0 a_12_n3_ G VDD VDD nfet w=1 l=0.15 ad=1\nC1 sw_G_0_ a_12_n3_ 1f\nC2 G VDD 2f\n.ends" \
+    {port port renamed renamed} \
+    {pex b: nodes `a/b` and `a_b` would both be `a_b`: rename a label} \
+    {pex b: nodes `a.b` and `A_B` would both be `A_B` (as `a_b`, the same to ngspice, which ignores case): rename a label} \
+    {pex b: node `GND` is ngspice's ground (0 and gnd, without case): rename its label} \
+    {pex b: cannot tell the nodes of the line `Q1 A a/b A m` (element Q)}]
+
+test layout-pex-11 {the gate node the benches probe (spec/blocks.tsv `gate`) must be a node of the extracted block: a label G inside a subcell (sw/G) stops the kit, naming it} {
+    set inner [lindex [pex::rename ".subckt th_boot VDD\nX1 VDD sw/G VDD m\n.ends" th_boot] 1]
+    set top [lindex [pex::rename ".subckt th_boot VDD\nX1 VDD G VDD m\n.ends" th_boot] 1]
+    list [failure { pex::gate_check th_boot $inner }] [pex::gate_check th_boot $top] [pex::gate_check th_plain $inner]
+} {{pex th_boot: the gate node `G` (spec/blocks.tsv) is no node of the extracted netlist: label the switch's gate net `G` in the top cell (nodes ending so: sw_G)} {} {}}
+
+# The stress row on an extracted block: its devices directly in the .subckt (X lines), the MiM devices
+# and the parasitic C lines not among the MOS devices watched.
+set pexctx [dict create netlist [kit::bpath pex th_plain.spice] block th_plain view pex]
+set pexdevs [stress::devices $pexctx]
+
+test layout-pex-12 {stress on th_plain's extracted netlist: its MOS devices (not the MiM units, not the parasitic capacitors), on the flat names ngspice gives them} {
+    set mos [regexp -all -line {^X\S*\s.*\msky130_fd_pr__[np]fet_01v8\M} $pexnet]
+    list [llength $pexdevs] $mos [lsort -unique [lmap d $pexdevs { lindex $d 1 }]] \
+        [lsearch -inline -index 0 $pexdevs xdut.X1] [lsearch -inline -index 0 $pexdevs xdut.X22]
+} {8 8 {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} {xdut.X1 sky130_fd_pr__nfet_01v8 vout xdut.sw_G vin} {xdut.X22 sky130_fd_pr__nfet_01v8 xdut.sw_G xdut.inv2_A vss}}
+
+test layout-pex-13 {the stress lines on the extracted netlist read nodes ngspice expressions can read; the worst device is named with its terminals' nets} {
+    lassign [stress::lines $pexctx 0 1e-6] lines nodes
+    set args [lsort -unique [regexp -all -inline {v\([^)]*\)} $lines]]
+    set bad [lmap a $args { expr {[regexp {^v\([A-Za-z0-9_.]+\)$} $a] ? [continue] : $a} }]
+    # A planted set of measures where X22's |Vds| is the largest.
+    set meas {}
+    set i 0
+    foreach d $pexdevs { foreach p {gs gd ds} { dict set meas st${i}_$p [expr {[lindex $d 0] eq "xdut.X22" && $p eq "ds" ? 1.9 : 0.5}] }; incr i }
+    list $bad [llength $nodes] [stress::worst $meas $pexctx /nowhere]
+} {{} 7 {1.9 {X22 Vds (d sw_G, g inv2_A, s VSS)}}}

@@ -320,6 +320,12 @@ set bspec [file join $bscr spec]
 file copy [kit::path spec] $bspec
 set cf [file join $bspec corners.tsv]
 kit::spit $cf [join [lmap l [split [kit::slurp $cf] \n] { expr {[regexp {^(ss|ff)\t} $l] ? [continue] : $l} }] \n]
+# th_boot as a schematic-only block in this copy, whatever its status in spec/: the set reads the rows'
+# routes on the schematic (the extracted view's routes are th_plain's signed-off pex runs above), and
+# the cases below plant a pex figure and a layout figure as extra, and a planned status.
+set bf [file join $bspec blocks.tsv]
+kit::spit $bf [regsub -line {^(th_boot\t[^\t]+\t)[^\t]+\t} [kit::slurp $bf] "\\1schematic\t"]
+if {![regexp -line {^th_boot\t[^\t]+\tschematic\t} [kit::slurp $bf]]} { error "recheck.test: th_boot's status not set in $bf" }
 set bruns [file join $bscr runs]
 set brow_names [dict get [spec::block th_boot] rows]
 
@@ -414,7 +420,7 @@ test recheck-boot-agree {numpy agrees with every figure of th_boot sch tt and it
     lassign [recheck_boot $bresults $bruns] rc out
     list $rc [regexp "recheck: [llength $brows] agree, 0 disagree" $out] [llength $brows] \
         [regexp -line {^agree    th_boot sch tt vgs: kit \S+ V, numpy tran \S+ V \(.*\); vramp \S+ V, vramp/tran \S+, tol x1.6$} $out] \
-        [regexp -line {^agree    th_boot sch tt stress: kit \S+ V \((\S+) \|?V(gs|gd|ds)\|?\), numpy \S+ V \(\1 \|V\2\|;} $out] \
+        [regexp -nocase -line {^agree    th_boot sch tt stress: kit \S+ V \((\S+) \|?V(gs|gd|ds)\|? \(d \S+, g \S+, s \S+\)\), numpy \S+ V \(\1 \|V\2\|;} $out] \
         [regexp -line {^agree    th_boot sch tt snr: .*\(held samples minus the noiseless twin's\), \.noise vn} $out] \
         [regexp -line {^agree    th_boot ideal nom ripple: .*\(no deviation: past the solver's floor\)$} $out] \
         [regexp -line {^agree    th_boot ideal nom vgs: kit 0 V, .*\(no variation\)$} $out] \
@@ -521,6 +527,14 @@ test recheck-boot-stress-device {the largest stress at the right value but named
     lassign [recheck_boot $f $bruns] rc out
     list $rc [regexp -line "^DISAGREE th_boot sch tt stress: .*: the kit names [string map {| \\|} [lindex $least 1]], which numpy reads at \\S+ V, not the largest$" $out]
 } {1 1}
+
+test recheck-boot-stress-nets {the most stressed device named right but with a gate net numpy's flattening does not give it is caught} {
+    set f [boot_changed stressnets sch tt stress {set value} {regsub {, g \S+, } $note {, g nosuch, }}]
+    foreach r $::brows { if {[key_is $r th_boot sch tt stress]} { set note [dict get $r note] } }
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt stress: .*: the kit puts \S+ on d \S+, g nosuch, s \S+; numpy's flattening on d \S+, g \S+, s \S+$} $out] \
+        [regexp {^\S+ V(gs|gd|ds) \(d \S+, g \S+, s \S+\)$} $note]
+} {1 1 1}
 
 test recheck-boot-stress-ideal {the ideal reference, which has no device, showing any stress is caught} {
     set f [boot_changed stressideal ideal nom stress {expr 1.8}]

@@ -1,6 +1,8 @@
-# sch_faults.test: the planted faults of a block's schematic and of its benches (tests/cases/sch_faults.tsv)
-# are caught by the rows or the run they name, and their nominal twins pass. Each case runs its bench on
-# an edited copy of cells/ in its own build folder, all cases side by side.
+# sch_faults.test: the planted faults that the benches must catch (tests/cases/sch_faults.tsv), in a block's
+# schematic, in its layout (measured on the extracted netlist) or in a bench, are caught by the rows or the
+# run they name, and their nominal twins pass. Each case runs its bench on an edited copy of cells/ (view
+# sch), or on the extraction of a layout built with the case's knobs (view pex), in its own build folder,
+# all cases side by side.
 
 puts "== schematic and bench faults: the failure lines printed below are expected; a test fails only when a fault is missed"
 set cases [kit::read_tsv [kit::path tests cases sch_faults.tsv]]
@@ -21,8 +23,15 @@ foreach c $cases {
         }
         set ::kit::cells_dir $cdir
         set ::kit::build [file join $root build]
+        if {$view eq "pex"} {
+            # the layout with the case's knobs, built and extracted into this case's build folder
+            fault_build $name $layout - $block $::kit::build
+            pex::run $block $::kit::build
+        } elseif {$layout ne "-"} {
+            error "sch_faults.tsv: $name: layout knobs on view $view"
+        }
         set ::bench::knobs [expr {$knobs eq "-" ? {} : [string map {= " " , " "} $knobs]}]
-        foreach corner [split $corners ,] { dict lappend runs $name [bench::write $block sch $corner $bench] }
+        foreach corner [split $corners ,] { dict lappend runs $name [bench::write $block $view $corner $bench] }
     }
 }
 lassign $saved ::kit::build ::bench::knobs
@@ -31,7 +40,7 @@ set failed [pool::run [concat {*}[dict values $runs]]]
 
 foreach c $cases {
     dict with c {
-        test sch-fault-$name "planted $name ($why): $check [expr {$check eq {rows} ? $rows : {run}}] must $expect" {
+        test sch-fault-$name "planted $name ($why): $check [expr {$check eq {rows} ? $rows : {run}}] on $view must $expect" {
             set p {}
             foreach dir [dict get $runs $name] {
                 set corner [lindex [file split $dir] end-1]

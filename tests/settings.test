@@ -24,11 +24,11 @@ set M(rows) {
     stress {max -     1.98  V   stretch}
 }
 # The stress row's limit is not the mission's: the devices' rating, VDD + 10% (1.8 V x 1.1).
-# Benches of each block with a schematic, and the views each runs on (th_boot: no layout yet), and their
+# Benches of each block with a schematic, and the views each runs on (both drawn in full), and their
 # solver settings in the short form: reltol, max step (s).
 # TOOL-FACTS: reltol 1e-4 with 10 ns steps for an honest SFDR; the step bench resolves a 2 mV step.
 set M(benches) {th_plain {tran snr ac step ripple} th_boot {tran snr ac step ripple vramp}}
-set M(block_views) {th_plain {sch pex} th_boot {sch}}
+set M(block_views) {th_plain {sch pex} th_boot {sch pex}}
 set M(solver) {tran {1e-4 10e-9} ac {1e-4 -} step {1e-6 20e-12} snr {1e-4 10e-9} ripple {1e-4 10e-9} vramp {1e-4 10e-9}}
 # Which node is each block's switch gate, and whether .ac and .noise hold it (a bootstrapped gate floats).
 set M(gate) {th_plain {- no} th_boot {G yes}}

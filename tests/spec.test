@@ -7,23 +7,6 @@
 proc one_line {out} { expr {[llength [split [string trim $out] \n]] == 1} }
 
 # A copy of spec/ with FILE's text changed by a string map, as the SPEC folder of a child kit.
-proc spec_with {name file map} {
-    set d [scratch spec-$name]
-    foreach f [glob [kit::path spec *.tsv]] { file copy $f $d }
-    set t [kit::slurp [file join $d $file]]
-    set u [string map $map $t]
-    if {$u eq $t} { error "spec_with $name: the map changed nothing in $file" }
-    kit::spit [file join $d $file] $u
-    return $d
-}
-# The kit's command line on a spec folder: {exit-code output}.
-proc scbench_spec {dir args} {
-    set ::env(SPEC) $dir
-    set r [scbench {*}$args]
-    unset ::env(SPEC)
-    return $r
-}
-
 foreach {name file map want} {
     limit-text rows.tsv {"dB\tbinding\ttran" "dB\tbinding\ttran" "66\t66\tdB" "66\tsixty-six\tdB"}
         {rows.tsv:8: field limit: `sixty-six` is not a number}
@@ -40,7 +23,6 @@ foreach {name file map want} {
     pins blocks.tsv {"reference\tbuilt\tVDD VSS CLK VIN VOUT" "reference\tbuilt\tVDD VSS CLK VOUT VIN"} {blocks.tsv:14: field pins: `VDD VSS CLK VOUT VIN` is not the pin order `VDD VSS CLK VIN VOUT`}
     block-row blocks.tsv {"sfdr,snr,bw,ripple,idd,area" "sfdr,snr,bw,ripple,idd,aera"} {blocks.tsv:14: field rows: row `aera` is not in rows.tsv}
     status blocks.tsv {"reference\tbuilt" "reference\tbuilding"} {blocks.tsv:14: field status: `building` is none of built, schematic, planned}
-    status-no-layout blocks.tsv {"central\tschematic" "central\tbuilt"} {blocks.tsv:15: field status: built, but there is no cells/th_boot.tcl}
     hold blocks.tsv {"G\tyes" "G\tmaybe"} {blocks.tsv:15: field hold: `maybe` is neither yes nor no}
     hold-no-gate blocks.tsv {"G\tyes" "-\tyes"} {blocks.tsv:15: field hold: yes, but the block names no gate node to hold}
     bench-missing rows.tsv {"binding\tripple\t-" "binding\tripples\t-"} {rows.tsv:12: field bench: no benches/ripples.cir for bench `ripples`}
@@ -71,8 +53,19 @@ test spec-block-unknown {an unknown block stops every stage with one line} {
     lsort -unique $r
 } {{1 1 1}}
 
+# Every block of the committed spec is drawn: the missing layout script is a cells/ copy without it.
+test spec-refuse-status-no-layout {a block `built` without its layout script is refused at load: one line naming file, line and field} {
+    set c [scratch status-no-layout-cells]
+    foreach f [glob [kit::path cells *]] { if {[file tail $f] ne "th_boot.tcl"} { file copy $f $c } }
+    set ::kit::cells_dir $c
+    set msg [failure { spec::load [kit::path spec] }]
+    unset ::kit::cells_dir
+    spec::load
+    regsub {^spec: \S*/} $msg {spec: }
+} {spec: blocks.tsv:15: field status: built, but there is no cells/th_boot.tcl}
+
 test spec-block-planned {a planned block stops every stage with one line} {
-    set d [spec_with planned blocks.tsv {"central\tschematic" "central\tplanned"}]
+    set d [spec_with planned blocks.tsv {"central\tbuilt" "central\tplanned"}]
     set r {}
     foreach cmd {check sim rule lvs pex} {
         lassign [scbench_spec $d $cmd th_boot] rc out
@@ -100,7 +93,7 @@ test spec-plan-missing {a planned figure missing from the results is named, and 
     set lines [report::collect]
     set cut [lmap l $lines { expr {[dict get $l view] eq "pex" && [dict get $l corner] eq "ss" && [dict get $l row] eq "bw" ? [continue] : $l} }]
     list [report::missing $lines] [report::missing $cut]
-} {{} {{th_plain pex ss bw}}}
+} {{} {{th_plain pex ss bw} {th_boot pex ss bw}}}
 
 test spec-plan-gate {gate exits 1 naming a missing figure} {
     set b [scratch gate-missing]

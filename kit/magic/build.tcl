@@ -5,37 +5,87 @@
 #         kit/magic/build.tcl </dev/null
 #
 # SCB_ROOT defaults to the repo holding this script, SCB_BUILD to $SCB_ROOT/build.
-# SCB_CELLS (optional) limits the build to the listed cells and whatever they
-# need below them.
+# The cells are every cells/*.tcl, built in dependency order: a cell after every
+# cell it places or whose ::cell::NAME namespace it reads (read from the script's
+# text, see build::needs).  SCB_CELLS (optional) limits the build to the listed
+# cells and whatever they need below them.
 # Writes <build>/mag/<cell>.mag and <build>/gds/<cell>.gds for every cell, and
 # <build>/mag/build.result: "OK <cells>" or "FAIL <message>".  Magic exits 0
 # even after a Tcl error, so callers must read build.result; this script ends
 # with "exit 0" only on success.
 
-namespace eval build {
-    # dependency order: a cell comes after every cell it instantiates
-    variable order {mim_unit cs_array sw_nmos clk_inv dnw_ring th_plain}
-    variable deps
-    array set deps {
-        mim_unit {} cs_array {mim_unit} sw_nmos {} clk_inv {} dnw_ring {}
-        th_plain {clk_inv sw_nmos cs_array dnw_ring}
+namespace eval build {}
+
+# The cells a cell script needs built before it, read from the script's text before it runs: every
+# cell it places (`::draw::place NAME`) and every cell whose namespace it reads (`::cell::NAME`),
+# itself left out.  A placed name must be a literal word: a $variable or [command] there is only
+# known once the script runs, too late to order the build.
+proc build::needs {root cell} {
+    set script [file join $root cells $cell.tcl]
+    set f [open $script]; set text [read $f]; close $f
+    set need {}
+    foreach {- word} [regexp -all -inline {\mdraw::place\s+(\S+)} $text] {
+        if {![regexp {^(?:([A-Za-z0-9_]+)|\{([A-Za-z0-9_]+)\}|"([A-Za-z0-9_]+)")$} $word -> a b c]} {
+            error "cells/$cell.tcl: ::draw::place `$word`: the placed cell's name must be a literal word"
+        }
+        lappend need $a$b$c
     }
+    foreach {- name} [regexp -all -inline {::cell::([A-Za-z0-9_]+)} $text] { lappend need $name }
+    lsort -unique [lsearch -all -inline -not -exact $need $cell]
 }
 
-proc build::closure {cells} {
-    variable deps
-    set want {}
+# Dependency dict cell -> needed cells, over CELLS and everything they need below them.
+proc build::graph {root cells} {
+    set deps {}
     set todo $cells
     while {[llength $todo]} {
-        set c [lindex $todo 0]; set todo [lrange $todo 1 end]
-        if {![info exists deps($c)]} { error "unknown cell '$c'" }
-        if {$c ni $want} { lappend want $c; lappend todo {*}$deps($c) }
+        set todo [lassign $todo c]
+        if {[dict exists $deps $c]} continue
+        if {![file exists [file join $root cells $c.tcl]]} { error "unknown cell '$c': no cells/$c.tcl" }
+        set need [needs $root $c]
+        foreach n $need {
+            if {![file exists [file join $root cells $n.tcl]]} {
+                error "cells/$c.tcl places or reads cell '$n', which has no script cells/$n.tcl"
+            }
+        }
+        dict set deps $c $need
+        lappend todo {*}$need
     }
-    return $want
+    return $deps
+}
+
+# Build order: each cell after every cell it needs; among cells ready together, alphabetical.
+# A cycle is an error naming it.
+proc build::order {deps} {
+    set done {}
+    set left [lsort [dict keys $deps]]
+    while {[llength $left]} {
+        set next {}
+        foreach c $left {
+            set ready 1
+            foreach n [dict get $deps $c] { if {$n ni $done} { set ready 0; break } }
+            if {$ready} { set next $c; break }
+        }
+        if {$next eq ""} { error "cell dependency cycle: [join [cycle $deps $left] { -> }]" }
+        lappend done $next
+        set left [lsearch -all -inline -not -exact $left $next]
+    }
+    return $done
+}
+
+# One cycle among the cells LEFT (each of which needs another of them): walk from the first along
+# its first need inside LEFT until a cell repeats.
+proc build::cycle {deps left} {
+    set path [list [lindex $left 0]]
+    while 1 {
+        foreach n [dict get $deps [lindex $path end]] { if {$n in $left} break }
+        set i [lsearch -exact $path $n]
+        if {$i >= 0} { return [concat [lrange $path $i end] [list $n]] }
+        lappend path $n
+    }
 }
 
 proc build::run {} {
-    variable order
     set here [file dirname [file normalize [info script]]]
     if {[info exists ::env(SCB_ROOT)] && $::env(SCB_ROOT) ne ""} {
         set root [file normalize $::env(SCB_ROOT)]
@@ -47,17 +97,18 @@ proc build::run {} {
     } else {
         set bdir [file join $root build]
     }
-    set cells $order
+    # every cell script, or the SCB_CELLS and the cells they need
     if {[info exists ::env(SCB_CELLS)] && [string trim $::env(SCB_CELLS)] ne ""} {
-        set want [closure [string trim $::env(SCB_CELLS)]]
-        set cells {}
-        foreach c $order { if {$c in $want} { lappend cells $c } }
+        set want [string trim $::env(SCB_CELLS)]
+    } else {
+        set want [lmap f [glob -nocomplain -directory [file join $root cells] *.tcl] { file rootname [file tail $f] }]
     }
     set magdir [file join $bdir mag]
     set gdsdir [file join $bdir gds]
     file mkdir $magdir $gdsdir
     set ::build::result [file join $magdir build.result]
     file delete -force $::build::result
+    set cells [order [graph $root $want]]
 
     uplevel #0 [list source [file join $root kit magic draw.tcl]]
 
@@ -73,7 +124,6 @@ proc build::run {} {
     set ::build::bdir $bdir
     foreach c $cells {
         set script [file join $root cells $c.tcl]
-        if {![file exists $script]} { error "missing cell script $script" }
         uplevel #0 [list source $script]
         # the script leaves its cell as the edit cell
         if {[cellname list self] ne $c} {

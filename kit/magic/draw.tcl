@@ -4,12 +4,51 @@
 # manufacturing grid (x.1b offgrid rule) before it reaches Magic.
 
 namespace eval ::draw {
-    variable grid 0.005
+    # the design-rule table of the cells beside this kit: <root>/cells/rules.tsv
+    variable rules_file [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
+        cells rules.tsv]
+}
+
+# The value in um of the design rule NAME from cells/rules.tsv, e.g. [::draw::r licon_size] -> 0.17.
+# An unknown name is an error naming it: a misspelled rule must not draw with an empty value.
+proc ::draw::r {name} {
+    variable rules
+    if {![info exists rules]} { set rules [read_rules] }
+    if {![dict exists $rules $name]} { error "unknown design rule `$name` (no row in cells/rules.tsv)" }
+    return [dict get $rules $name]
+}
+
+# cells/rules.tsv as a dict name -> value; a row given twice, a row that is not four fields or a
+# value that is not a number is an error naming its line.
+proc ::draw::read_rules {} {
+    variable rules_file
+    set f [open $rules_file]; set lines [split [read $f] \n]; close $f
+    set rules {}
+    set n 0
+    foreach line $lines {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line \t]
+        if {[llength $fields] != 4} { error "cells/rules.tsv:$n: [llength $fields] fields, not 4 (name value rule why)" }
+        lassign $fields name value
+        if {[dict exists $rules $name]} { error "cells/rules.tsv:$n: rule `$name` given twice" }
+        if {![string is double -strict $value]} { error "cells/rules.tsv:$n: value `$value` of `$name` is not a number" }
+        dict set rules $name $value
+    }
+    return $rules
+}
+
+# A sum of rules as a knob's default: V on the grid, as the decimal a cell would have typed (0.41,
+# not 0.41000000000000003), so that a computed default draws exactly as the typed value did, also
+# where a later midpoint falls half-way between two grid steps.
+proc ::draw::snap {v} {
+    set grid [r grid]
+    return [format %.10g [expr {round(double($v) / $grid) * $grid}]]
 }
 
 # Snap a micron value to the 5 nm grid and format it for Magic ("1.235um").
 proc ::draw::um {v} {
-    variable grid
+    set grid [r grid]
     set n [expr {round(double($v) / $grid)}]
     return [format %.3fum [expr {$n * $grid}]]
 }
@@ -46,11 +85,13 @@ proc ::draw::ring {layer x1 y1 x2 y2 w} {
 }
 
 # A square via CUT of side SIZE centred on (x,y), with square landing pads on the metal below
-# (LOWER) and above (UPPER) reaching PAD past the cut on every side.
-proc ::draw::via {cut lower upper x y size pad} {
+# (LOWER) and above (UPPER) reaching PAD (UPAD on the upper metal, default PAD) past the cut on
+# every side.
+proc ::draw::via {cut lower upper x y size pad {upad {}}} {
+    if {$upad eq ""} { set upad $pad }
     set h [expr {$size / 2.0}]
-    set p [expr {$h + $pad}]
-    foreach layer [list $lower $upper] {
+    foreach layer [list $lower $upper] e [list $pad $upad] {
+        set p [expr {$h + $e}]
         rect $layer [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
     }
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -104,7 +145,7 @@ proc ::draw::bbox_um {} {
     set b [box values]
     select clear
     set out {}
-    foreach v $b { lappend out [expr {$v * 0.005}] }
+    foreach v $b { lappend out [expr {$v * [r grid]}] }   ;# Magic's internal unit is the 5 nm grid
     return $out
 }
 

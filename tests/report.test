@@ -1,0 +1,65 @@
+# report.test: the gap of each step in report.md (kit/report.tcl), from literal figures; no build read.
+# A gap is what the step costs the row: negative (a ratio below x1) when the step makes the row worse
+# in the row's own sense (spec/rows.tsv), positive when better.
+
+test report-gap-1 {gap arithmetic on literal figures: dB difference, Hz ratio, V and A difference, each signed by the row's sense} {
+    list [report::gap 70 66 dB min] [report::gap 66 67 dB min] [report::gap 20e6 10e6 Hz min] \
+        [lindex [report::gap 21.3e-9 31.7e-9 A max] 1] [lindex [report::gap 0.03 0.02 V max] 1] \
+        [lindex [report::gap 0 0.03 V max] 1] [lindex [report::gap 2e6 1e6 Hz max] 0]
+} {{-4.0 {-4.00 dB}} {1.0 {+1.00 dB}} {0.5 x0.5} {-10.4 nA} {+10 mV} {-30 mV} 2.0}
+
+test report-gap-2 {no gap where a figure is missing or a ratio has nothing to divide by} {
+    list [report::gap - 66 dB min] [report::gap 70 missing dB min] [report::gap 0 1e6 Hz min]
+} {{{} -} {{} -} {{} -}}
+
+# For every row with a limit: a step from just passing to missing by a factor of 2 (6 dB), judged by
+# the gate's own verdict, must read as a loss; the step back as a gain.
+test report-gap-sense {a step that turns a row's verdict from pass to miss reads as a loss in every row, whatever its sense and unit} {
+    set bad {}
+    dict for {row r} $::spec::rows {
+        set lim [dict get $r limit]
+        if {$lim eq "-"} continue
+        set unit [dict get $r unit]
+        set sense [dict get $r sense]
+        set worse [expr {$unit eq "dB" ? ($sense eq "min" ? $lim - 6.02 : $lim + 6.02) : ($sense eq "min" ? $lim / 2.0 : $lim * 2.0)}]
+        if {[spec::verdict $row $lim] ne "pass" || [spec::verdict $row $worse] ne "miss"} { lappend bad "$row: planted values wrong"; continue }
+        set loss [lindex [report::gap $lim $worse $unit $sense] 0]
+        set gain [lindex [report::gap $worse $lim $unit $sense] 0]
+        set cut [expr {$unit eq "Hz" ? 1.0 : 0.0}]
+        if {!($loss < $cut && $gain > $cut)} { lappend bad "$row ($sense, $unit): loss $loss, gain $gain" }
+    }
+    set bad
+} {}
+
+# A literal results table of th_plain (sch and pex), tt only: each step from the figure before it.
+proc report_lines {} {
+    set out {}
+    foreach {view corner row value unit} {
+        ideal nom sfdr 80 dB   sch tt sfdr 70 dB   pex tt sfdr 66.5 dB
+        ideal nom bw 1e9 Hz    sch tt bw 50e6 Hz   pex tt bw 40e6 Hz
+        ideal nom idd 0 A      sch tt idd 20e-9 A  pex tt idd 30e-9 A
+        ideal nom snr 77 dB    pex ss snr 40 dB
+    } { lappend out [report::line th_plain $view $corner $row $value $unit] }
+    return $out
+}
+# The gap cells of a row at a corner in the table: {ideal->sch sch->pex}.
+proc report_gaps {md row corner} {
+    set line [lsearch -inline -glob [split $md \n] "| $row | $corner |*"]
+    set f [lmap x [split [string trim $line |] |] { string trim $x }]
+    list [lindex $f 4] [lindex $f 6]
+}
+
+test report-table-1 {th_plain's table from a literal results table: ideal->sch from the ideal, sch->pex from sch at the same corner} {
+    set md [report::table [report_lines] th_plain]
+    list [regexp {\| gap ideal->sch \| pex \| gap sch->pex \|} $md] \
+        [report_gaps $md sfdr tt] [report_gaps $md bw tt] [report_gaps $md idd tt]
+} {1 {{-10.00 dB} {-3.50 dB}} {x0.05 x0.8} {{-20 nA} {-10 nA}}}
+
+test report-table-2 {a step whose figure before it is missing has no gap} {
+    set md [report::table [report_lines] th_plain]
+    list [report_gaps $md snr ss] [report_gaps $md snr tt]
+} {{- -} {- -}}
+
+test report-table-3 {report.md says in one line how a gap reads} {
+    regexp {^Gap of each step \(ideal to sch, then each view to the next\): .*negative when it makes the row worse.*dB rows.*Hz rows.*V and A rows\.$} [report::gap_line]
+} 1
