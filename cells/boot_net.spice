@@ -8,7 +8,7 @@ XM3 Y G VDD Y sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XM12 X CKB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XMA G Y M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XM7 M VDD CK VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XM8 G P Y Y sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XM8 G P Y Y sky130_fd_pr__pfet_01v8 w=0.5 l=0.3
 XM11 X G VIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XM5 P CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XM9 P G X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15

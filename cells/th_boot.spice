@@ -10,8 +10,9 @@
 * capacitor voltage above VIN; XM9 keeps P on X once G is up, so XM8 sees VDD at most. XM7's source on CK
 * (high in track) keeps its drain-source voltage under VDD while G is boosted.
 * The pfets XM3 and XM8 have their body on Y, the boosted node, in an n-well of their own. XM8 is narrow
-* (0.5 um) on purpose: G then rises over a few RonCs, so VOUT, still at the last sample, follows VIN before
-* G is fully up, and the switch's gate-to-VOUT voltage stays under VDD + 10% (with 2 um it reached 2.1 V).
+* and long (0.5 / 0.3 um) on purpose: G then rises over a few RonCs, so VOUT, still at the last sample,
+* follows VIN before G is fully up, and the switch's gate-to-VOUT voltage stays under VDD + 10% (with
+* 2 / 0.15 um it reached 2.1 V; with 0.5 / 0.15 um and the resized CB, 2.07 V on the schematic).
 * The bootstrap network's devices are one cell, boot_net (cells/boot_net.spice, listed there).
 * CB is sized on the boosted node's load, not on the sampling capacitor. The gate-source voltage of the
 * switch moves with the input by that load over CB plus the load (the load's far side sits on fixed nets).

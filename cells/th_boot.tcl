@@ -43,11 +43,9 @@ namespace eval ::cell::th_boot {
     variable inv_gap  2.5    ;# inverter row to boot_net (room for the X and Y m3 drops)
     variable cb_gap   2.0    ;# boot_net's p-tap rail to cb's top
     variable cb_in    1.2    ;# cb's left edge right of boot_net's: its mimcaps 1.34 um off the Y drop (capm.11)
-    variable wr       0.32   ;# m2 route width (= via1 pad)
     variable wr3      0.40   ;# m3 route width (met3.1 0.3)
     variable vin_out  1.5    ;# VIN wire beyond the ring's n-well edge
-    variable v1  0.26        ;# via1 as Magic draws it (0.15 cut + 2 x 0.055)
-    variable v2  0.28        ;# via2 as Magic draws it (0.20 cut + 2 x 0.04)
+    variable v2_pad   0.05   ;# m2/m3 past a via2 on every side (via2.4a, met3.4), as th_plain
     variable ring 1          ;# PLANTED-FAULT KNOB: 0 leaves the guard-ring instance out
     # PLANTED-FAULT KNOBS for LVS and the benches (the defaults draw the block as designed):
     variable vout_via 1      ;# 0 leaves out the via2 that lands the VOUT route on the array's TOP pad
@@ -66,7 +64,7 @@ proc ::cell::th_boot::draw {} {
         vss_box i_vss  width i_wd  x0 i_x0  x1 i_x1
     namespace upvar ::cell::cs_array pads cs_pads  frame_w cs_frame
     namespace upvar ::cell::boot_net port_box bn_port  track_y bn_ty  left bn_l  right bn_r \
-        bottom bn_b  top bn_t
+        bottom bn_b  top bn_t  ptap_rail bn_rail
     namespace upvar ::cell::cb_array top_m2 cb_top  bot_m2 cb_bot  bbox cb_bb
 
     ::draw::begin th_boot
@@ -81,8 +79,12 @@ proc ::cell::th_boot::draw {} {
         list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
     }
     # via1 / via2 with square landing pads (via.5a, met2.5, via2.4a; met3.4)
-    proc via1 {x y} { upvar v1 v1; ::draw::via via1 m1 m2 $x $y $v1 0.03 }
-    proc via2 {x y} { upvar v2 v2; ::draw::via via2 m2 m3 $x $y $v2 0.05 }
+    set v1 [::draw::r via1_size]
+    set v1p [::draw::r m1_enc_via1]
+    set v2 [::draw::r via2_size]
+    proc via1 {x y} { upvar v1 v1 v1p v1p; ::draw::via via1 m1 m2 $x $y $v1 $v1p }
+    proc via2 {x y} { upvar v2 v2 v2_pad v2_pad; ::draw::via via2 m2 m3 $x $y $v2 $v2_pad }
+    set wr [expr {$v1 + 2 * $v1p}]                 ;# m2 route width: the via1 pad
     set hw [expr {$wr / 2}]
     set hw3 [expr {$wr3 / 2}]
     # an m2 (or m3) wire of the route width through points, as horizontal and vertical runs
@@ -165,7 +167,8 @@ proc ::cell::th_boot::draw {} {
     set so [swb $sw_vout]
     set vy [expr {($py1 + $py2) / 2}]
     ::draw::rect m2 [expr {$vx - $hw}] [expr {[lindex $so 3] - 0.3}] [expr {$vx + $hw}] $vy
-    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[off [list -0.19 -0.19 0.19 0.19] $vx $vy] }
+    set v2h [expr {$v2 / 2 + $v2_pad}]
+    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[off [list -$v2h -$v2h $v2h $v2h] $vx $vy] }
     set vout_pin [list [expr {$vx - $hw}] [expr {$py1 - $ring_gap}] [expr {$vx + $hw}] [expr {$py1 - 0.3}]]
 
     # ---- VIN: sw VIN bar carried right, out of the ring (pin at its end) ----------------------------
@@ -200,11 +203,11 @@ proc ::cell::th_boot::draw {} {
     ::draw::place clk_inv inv3 $inv3_x $iy
     # CKB2: inv3.Y pad -> via1 -> m2 right onto the CKB2 track's left end
     set y3 [off $i_y $inv3_x $iy]
-    set xk2 [expr {[lindex $y3 2] - 0.16}]
+    set xk2 [expr {[lindex $y3 2] - $hw}]
     via1 $xk2 [bny CKB2]
     ::draw::rect m2 $xk2 [expr {[bny CKB2] - $hw}] $bnL [expr {[bny CKB2] + $hw}]
     # CK: the inv2/inv3 junction (inv3's left edge) -> via1 -> m2 up to the CK track, right onto it
-    set xk [expr {$inv3_x + $i_x0 + 0.16}]
+    set xk [expr {$inv3_x + $i_x0 + $hw}]
     via1 $xk [bny CKB2]
     wire m2 $wr $xk [bny CKB2] $xk [bny CK] $bnL [bny CK]
     # names for the clock nets in the extracted netlist (labels on th_boot's own paint)
@@ -229,7 +232,7 @@ proc ::cell::th_boot::draw {} {
     set vss_rail [off $i_vss $inv3_x $iy]
     lassign [mid $vss_rail] - yvr
     set xq [expr {[lindex $vss_rail 2] - 0.3}]
-    set yq [expr {$bn_y + $bn_b + 0.145}]
+    set yq [expr {$bn_y + ($bn_b + [lindex $bn_rail 3]) / 2}]    ;# boot_net's p-tap rail's middle
     set xq2 $bn_x                                 ;# boot_net's tap column stands on its rail there
     via1 $xq $yvr
     wire m2 $wr $xq $yvr $xq $yq $xq2 $yq
@@ -237,13 +240,8 @@ proc ::cell::th_boot::draw {} {
     # labelled substrate tap under the inverters' VSS rail (ties the substrate node to VSS)
     set tx [expr {$inv1_x + $i_x0 + 0.7}]
     set ty [expr {[lindex $vss_rail 1] - 1.0}]
-    ::draw::rect psd  [expr {$tx - 0.6}] [expr {$ty - 0.3}] [expr {$tx + 0.6}] [expr {$ty + 0.3}]
-    ::draw::rect psc  [expr {$tx - 0.45}] [expr {$ty - 0.085}] [expr {$tx + 0.45}] [expr {$ty + 0.085}]
-    ::draw::rect li   [expr {$tx - 0.53}] [expr {$ty - 0.085}] [expr {$tx + 0.53}] [expr {$ty + 0.085}]
-    ::draw::rect mcon [expr {$tx - 0.45}] [expr {$ty - 0.085}] [expr {$tx + 0.45}] [expr {$ty + 0.085}]
-    set subtap [list [expr {$tx - 0.51}] [expr {$ty - 0.16}] [expr {$tx + 0.51}] [expr {$ty + 0.16}]]
-    ::draw::rect m1 {*}$subtap
-    ::draw::rect m1 [expr {$tx - 0.16}] [lindex $subtap 3] [expr {$tx + 0.16}] [lindex $vss_rail 1]
+    set subtap [::draw::subtap $tx $ty]
+    ::draw::rect m1 [expr {$tx - $hw}] [lindex $subtap 3] [expr {$tx + $hw}] [lindex $vss_rail 1]
 
     # ---- cb below boot_net's left end, upside down (v) so that its two m2 pads face boot_net -----------
     # X and Y leave boot_net's left edge on m2, rise to m3 at once (so they cross the CK, CKB2 and VDD m2

@@ -159,23 +159,10 @@ proc ::cell::th_plain::draw {} {
     lassign [mid $vss_rail] - vry
     ::draw::rect m1 [expr {$bus_x - $v1_m1}] [lindex $vss_rail 1] [lindex $vss_rail 0] [lindex $vss_rail 3]
     via1 $bus_x $vry
-    # labelled substrate tap on the bus (ties the substrate node to VSS): a contact strip with
-    # li and mcon on it, m1 past the mcon (met1.5) and wide enough for the via1 onto the bus
+    # labelled substrate tap on the bus (ties the substrate node to VSS)
     set tx [expr {$bus_x + 1.5}]
     set ty $bus_y
-    set st_hl  0.45                          ;# contact strip half-length
-    set st_tl  0.6                           ;# tap half-length (licon.7 past the strip)
-    set st_th  0.3                           ;# tap half-height
-    set ct [::draw::r licon_size]
-    set mc [::draw::r mcon_size]
-    set sx [expr {$st_hl + [::draw::r li_enc_licon]}]
-    set mx [expr {$st_hl + [::draw::r m1_enc_mcon_dir]}]
-    ::draw::rect psd  {*}[off [list -$st_tl -$st_th $st_tl $st_th] $tx $ty]
-    ::draw::rect psc  {*}[off [list -$st_hl [expr {-$ct/2}] $st_hl [expr {$ct/2}]] $tx $ty]
-    ::draw::rect li   {*}[off [list -$sx [expr {-$ct/2}] $sx [expr {$ct/2}]] $tx $ty]
-    ::draw::rect mcon {*}[off [list -$st_hl [expr {-$mc/2}] $st_hl [expr {$mc/2}]] $tx $ty]
-    set subtap [off [list -$mx -$v1_m1 $mx $v1_m1] $tx $ty]
-    ::draw::rect m1 {*}$subtap
+    set subtap [::draw::subtap $tx $ty]
     via1 $tx $ty
 
     # ---- ports ------------------------------------------------------------

@@ -97,6 +97,24 @@ proc ::draw::via {cut lower upper x y size pad {upad {}}} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# A substrate tap at (x, y): p-tap diffusion, a contact strip with li and mcon on it, and an m1 pad past
+# the mcon (met1.5) tall enough for a via1 landing. A block labels its VSS port on it, so that the
+# substrate node of the extraction is VSS. Returns the m1 pad's box.
+proc ::draw::subtap {x y {strip_hl 0.45} {tap_hl 0.6} {tap_hh 0.3}} {
+    set ct [r licon_size]
+    set mc [r mcon_size]
+    set lx [expr {$strip_hl + [r li_enc_licon]}]
+    set mx [expr {$strip_hl + [r m1_enc_mcon_dir]}]
+    set my [expr {[r via1_size] / 2 + [r m1_enc_via1]}]
+    rect psd  [expr {$x - $tap_hl}] [expr {$y - $tap_hh}] [expr {$x + $tap_hl}] [expr {$y + $tap_hh}]
+    rect psc  [expr {$x - $strip_hl}] [expr {$y - $ct / 2}] [expr {$x + $strip_hl}] [expr {$y + $ct / 2}]
+    rect li   [expr {$x - $lx}] [expr {$y - $ct / 2}] [expr {$x + $lx}] [expr {$y + $ct / 2}]
+    rect mcon [expr {$x - $strip_hl}] [expr {$y - $mc / 2}] [expr {$x + $strip_hl}] [expr {$y + $mc / 2}]
+    set box [list [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]]
+    rect m1 {*}$box
+    return $box
+}
+
 # Erase LAYER on a rectangle.
 proc ::draw::clear {layer x1 y1 x2 y2} {
     layer $layer

@@ -8,10 +8,11 @@ row by row, how far each block falls short of an ideal switch and an ideal capac
 On a fresh machine with the tools below and `PDK_ROOT` pointing at the folder that holds sky130A
 (`.ci/run` installs the Debian packages first, and takes `/opt/pdk` when `PDK_ROOT` is unset):
 
-    make          # the main job on every block with a schematic: th_plain (drawn in full: GDS, DRC, layout
-                  # rule, LVS, PEX) and th_boot (schematic only so far); short-form benches at tt/ss/ff on
-                  # the views each has and on the ideal reference; numpy recheck, report, gate
-    make test     # the same, then every test; ends with `N passed, N failed`
+    make          # the main job on the central block, th_boot: GDS, DRC (both decks), layout rule, LVS, PEX,
+                  # the short-form benches at tt/ss/ff on its schematic and its extraction and on the
+                  # ideal reference; numpy recheck, report, gate
+    make test     # signs off every block (th_plain, the reference, too), then every test; ends with
+                  # `N passed, N failed`
 
 CI runs `.ci/run`: `apt-get update`, `apt-get install tcllib python3-numpy make`, a `nokit:` line and a stop
 if ngspice, magic, netgen, klayout or `$PDK_ROOT/sky130A` is missing, then `make test`, then it prints
@@ -22,7 +23,7 @@ if ngspice, magic, netgen, klayout or `$PDK_ROOT/sky130A` is missing, then `make
 | folder | holds |
 |---|---|
 | `spec/` | the mission's table (`rows.tsv`: sense, brief's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners, views, blocks, and `unmet.tsv`, the one list of binding figures not yet met |
-| `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand |
+| `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand; `rules.tsv`, the design rules the scripts draw to, one rule a line (read by `::draw::r NAME`). The build order comes from the scripts: a cell is built after every cell it places (`::draw::place NAME`) or reads (`::cell::NAME::`), so a new cell is a new file |
 | `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`; the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers; `kit/magic/` runs inside Magic |
 | `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route |
@@ -32,8 +33,8 @@ if ngspice, magic, netgen, klayout or `$PDK_ROOT/sky130A` is missing, then `make
 ## Make targets
 
 `gds drc rule lvs pex sim results recheck report gate signoff test unmet clean`. Without `BLOCK` a target covers
-every block with a schematic (`spec/blocks.tsv`); `BLOCK=th_boot` covers that one (`make BLOCK=th_boot sim` runs
-th_boot's benches on the views it has). Every stage first checks that each block is known and built
+the central block (`spec/blocks.tsv`, role `central`: th_boot), and `make test` every block with a schematic;
+`BLOCK=th_plain` covers that one (`make BLOCK=th_plain sim` runs th_plain's benches on the views it has). Every stage first checks that each block is known and built
 (`scbench check`): an unknown or planned block stops there with one line, before any layout or bench runs. A
 block with a schematic only says so and skips the layout steps (`gds drc rule lvs pex`); its extracted rows stand
 in `spec/unmet.tsv` until its layout lands. `JOBS=N` caps the workers (default `nproc`): ngspice runs,
@@ -50,12 +51,13 @@ reports), `pex/` (extracted netlist, `<block>.mim.tsv`: what was taken out of th
 `runs/<block>/<view>/<corner>/<bench>/` (deck, log, raw waveform, `result.tsv`), `report/` (`results.tsv`,
 `recheck.txt`, `report.md`), `faults/` and `tests/` (what the tests build). `report.md` holds the conditions
 (tone in Hz and as k/N, N, amplitude, Vcm, VDD, temperature, form, tool versions, commit), the sign-off status
-(DRC counts per cell and deck, layout rule, LVS, recheck) and each row beside the ideal reference with the gap:
-a difference in dB for dB rows, a ratio otherwise. `.ci/run` prints it at the end.
+(DRC counts per cell and deck, layout rule, LVS, recheck) and each row beside the ideal reference with the gap
+of each step, ideal to schematic and schematic to extracted, at the same corner: a difference in dB for dB
+rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the row worse reads negative. `.ci/run` prints it at the end.
 
-Measured on this machine (8 cores): `make` (th_plain's sign-off and 35 ngspice runs, th_boot's 24 runs on its
-schematic) about 1 min 30 s (each block's sim about 40 s); `make test` about 4 min. Pinned to 2 cores: `make`
-about 5 min (sim th_plain 123 s, th_boot 145 s), `make test` 8 min 30 s (`.ci/run` on a clean clone).
+Measured on this machine (8 cores): `make` (th_boot: GDS 0.5 s, DRC of the 10 cells in both decks 8 s, layout
+rule 0.5 s, LVS 3.4 s, PEX 1.6 s, 42 ngspice runs 77 s) 95 s; `make test` (th_plain's sign-off and 35 runs too,
+then the tests) 6 min 30 s. Pinned to 2 cores: `make` 4 min (sim 210 s).
 Each stage prints its wall time and `sim` the number of ngspice runs.
 
 `FORM=long make ...` runs the long form of every bench (`benches/settings.tsv`, column `long`): 256 held
@@ -73,14 +75,32 @@ each refusal is one line naming file, line and field.
   with its guard ring) on a 2x2 common-centroid MiM sampling capacitor with a ring of dummy units (1.84 pF),
   gate driven from CLK through two clock inverters. Tracks while CLK is high. Measured on the central block's
   rows; gates nothing.
-- `th_boot` (central, schematic): lecture 7's bootstrapped track-and-hold, `cells/th_boot.spice`. The same 5 um
-  switch with dummies and 1.84 pF array as th_plain; a bootstrap capacitor of 4 cap_mim_m3_1 units (3.5 um,
-  107 fF) charged to VDD in hold and put between VIN and the switch gate in track (Abo-Gray style: XM3, XM8 with
-  their body on the boosted node, XM9-XM12, XM5), the gate pulled off in hold through XMA and XM7; every device
-  stays inside VDD + 10% (the stress row: 1.96 V at most); three clock inverters make its phases from CLK. The first milestone
-  (`spec/milestone.md`) fixed the table: hand analysis of each limit for this block, two limits tightened
-  (track bandwidth 10 to 20 MHz, ripple rejection 34 to 40 dB) with their reasons, the brief's figure printed
-  beside. Its schematic meets every binding row at tt/ss/ff; its 18 extracted rows wait for its layout.
+- `th_boot` (central, built, the default block): lecture 7's bootstrapped track-and-hold, `cells/th_boot.spice`
+  and `cells/th_boot.tcl`. The same 5 um switch with dummies and 1.84 pF array as th_plain; a bootstrap
+  capacitor Cb of 4 cap_mim_m3_1 units (10 um, 824 fF) charged to VDD in hold and put between VIN and the
+  switch gate in track (Abo-Gray style: XM3, XM8 with their body on the boosted node, XM9-XM12, XM5), the gate
+  pulled off in hold through XMA and XM7; three clock inverters make its phases from CLK. The first milestone
+  (`spec/milestone.md`) fixed the table: hand analysis of each limit, two limits tightened (track bandwidth
+  10 to 20 MHz, ripple rejection 34 to 40 dB) with their reasons, the brief's figure printed beside. Its
+  section "After extraction" tells why Cb grew from 107 fF and XM8 from 0.15 to 0.3 um long after the first
+  extraction, and gives every row at tt/ss/ff on the ideal, the schematic and the extraction: all met, the
+  tightest Vgs at 25.7 mV against 50 (extracted, ff).
+
+  Its layout, 67.8 x 108.6 um (7357 um2), one cell a file, each drawn by hand in Magic Tcl:
+
+  | cell | what | size (um) |
+  |---|---|---|
+  | `sw_nmos` | the switch, 2 x 2.5/0.15 um with a dummy gate at each end | 2.75 x 4.20 |
+  | `dnw_ring` | deep n-well, its n-tap guard ring on VDD, the isolated p-well's tap ring | 8.08 x 9.68 |
+  | `cs_array`, `mim_unit` | Cs: 2x2 15 um units in the middle of a 4x4 field, dummies around | 65.5 x 68.5 |
+  | `boot_net` | the nine bootstrap devices: nfet row, pfet row (n-well on Y, n-well on VDD), and between them one m2 track per net | 18.7 x 11.0 |
+  | `cb_array`, `mim_cb_unit` | Cb: 2x2 10 um units, plates landed on two m2 pads | 21.7 x 23.1 |
+  | `clk_inv` | the clock inverter, three abutted in a row | 2.01 x 5.38 |
+
+  The boosted gate runs about 6 um from boot_net to the switch, guarded by X below and VIN above, two nets
+  that follow the input while the switch tracks. A grounded shield would be a fixed load on the boosted
+  node instead (`cells/th_boot.tcl` says why). The bootstrap network sits outside the ring, because its
+  pfets need an n-well on the boosted node.
 
 Pins of every track-and-hold: `VDD VSS CLK VIN VOUT`.
 
@@ -123,8 +143,11 @@ case of known answer (the ideal: kT/C) over five seeds and prints the spread.
   `topology of CELL: ...`, `property errors in CELL: ...` or `pins of CELL: ...`.
 - PEX: Magic's flat extraction with all coupling capacitance. Magic also couples each MiM unit's m4 to its own
   bottom plate through the top plate, which the cap_mim_m3_1 device already is: per unit, the figure Magic
-  extracts for the lone `mim_unit` cell (18.98 fF for 15x15 um) is taken out between the two plate nets, and the
-  rest (the VOUT trunk's real coupling, 18.1 fF on th_plain) is kept; `kit/pex.tcl` says why and how much.
+  extracts for the lone unit cell (18.98 fF for the 15x15 um `mim_unit`, 8.42 fF for the 10x10 um
+  `mim_cb_unit`) is taken out between the two plate nets, and the rest (the VOUT trunk's real coupling, 18.2 fF
+  on both blocks) is kept; `kit/pex.tcl` says why and how much. Node names are made readable to ngspice
+  (`sw/G` becomes `sw_G`; `pex/<block>.names.tsv` maps them back); labels of the top cell keep their names,
+  so th_boot's boosted gate is `G` in every view.
 - Every figure is read again by `checker/recheck.py`: numpy on the raw waveforms, with the record window and
   sample instants from the deck and the clock edges from the waveform (each instant at least 10% of a period
   from both edges, in a hold phase); SFDR, SNR and ripple from numpy's own held samples and FFT (SNR's noise also
@@ -133,12 +156,19 @@ case of known answer (the ideal: kT/C) over five seeds and prints the spread.
   phase) against `.ac`; KLayout's area against Magic's. It builds the plan from `spec/` itself (each block on the
   views its status gives, `--blocks` from make) and fails on a figure missing, extra or given twice. SFDR and
   ripple are reported as measured and flagged where they are past the solver's floor.
-- Planted schematic and bench faults (`tests/cases/sch_faults.tsv`): th_boot's bootstrap capacitor cut to a
-  tenth (caught by SFDR and Vgs at tt, ss and ff), its switch gate tied to VDD (SFDR at ss), the noise source
-  sized 2x (caught against .noise), each beside its nominal twin that passes.
+- Planted faults that the benches must catch (`tests/cases/sch_faults.tsv`, on the schematic or on the
+  extraction of a layout built with the case's knobs): th_boot's Cb cut to a tenth in the layout (Vgs on the
+  extracted netlist at tt, ss and ff; on the schematic a tenth still meets every row, so the schematic case
+  is a hundredth, caught by SFDR and Vgs), the switch gate tied to VDD (SFDR at ss, on the schematic and on
+  the extracted layout), the noise source sized 2x (caught against .noise), each beside a nominal twin
+  that passes.
 - Planted layout faults (`tests/cases/faults.tsv`: block, knobs or a Magic Tcl edit, check, expected verdict, the
   reason's glob) must each be caught by their check for the reason named; a fault at a limit (a spacing,
-  the deep n-well's edge, the ring's metal, a device width) has a twin just inside it that must pass. `make test` prints the failure lines they cause marked `(planted ..., expected)`.
+  the deep n-well's edge, the ring's metal, a device width) has a twin just inside it that must pass. On
+  th_boot: half of Cs's units opened (LVS), Cs's MiM spacing 5 nm under capm.2a (both DRC decks), the ring
+  and the deep n-well removed (layout rule), the switch's gate pad fed from VDD, a VIN-VOUT short, the VOUT via
+  opened, the switch 2% narrow, Cb a tenth (LVS), an m1 gap 5 nm under met1.2 and the two bootstrap n-wells
+  5 nm under nwell.2a (both DRC decks). `make test` prints the failure lines they cause marked `(planted ..., expected)`.
 
 ## Tools and kit
 

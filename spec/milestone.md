@@ -219,3 +219,55 @@ wider overlap at the start of hold lost more of Y's charge; the first version dr
 | ripple | 34 dB | 40 dB | revised (6 dB) | 34 dB leaves a −58 dBc spur from the 50 mVpp square, against SFDR 66 | 54.9 dB | 53.3 / 52.9 / 53.7 dB |
 | idd | 50 uA | 50 uA | confirmed | client's budget; C·V·f ≈ 56 nA plus edge overlaps | 56 nA | 61.4 / 59.1 / 71.5 nA |
 | stress (stretch) | – | 1.98 V | met | XM8 at 0.5 um: G rises slower than the switch charges Cs; the switch's gate-to-VOUT at track start is the largest | < 2.27 V for an instant rise | 1.95 / 1.96 / 1.95 V |
+
+## After extraction: th_boot laid out (issue 7)
+
+The limits above stand; nothing in `rows.tsv` changed. What changed is the schematic, twice, for what the
+first extraction showed. Figures are tt / ss / ff, from `make` (tran, 64 held samples, reltol 1e-4).
+
+**The first extraction missed Vgs by 3x.** With Cb at 4 × 3.5 um (107 fF), the drawn layout read Vgs
+variation 149 / 149 / 150 mV against 50, SFDR 77.9 / 75.2 / 80.5 dB and stress 2.00 / 2.01 / 1.98 V. Section 4
+says why: the variation is Cp,eff / (Cb + Cl) across 1 V, where Cp,eff is the part of the boosted node's
+load whose far side does not ride the input. On the schematic Cp,eff was 4.8 fF (40 mV). The extraction
+added about 15 fF of it:
+- G: 4.1 fF to VSS and 2.7 fF to VDD, mostly from the VSS and VDD tracks that the first draw ran beside G
+  as shields, plus 0.5 fF to CK and 0.1 fF to M;
+- Y: 5.1 fF to VSS and 2.1 fF to VDD (its track beside VDD, its route to Cb, the pfets' n-well on Y
+  at 120 aF/um², Cb's top-plate tail).
+So (4.8 + 15) / (107 + 30) ≈ 14%, about 140 mV across 1 V. Scaling only Cb in the extracted netlist read 150 / 87 /
+48 mV at 1x / 2x / 4x (ff), which fits Cp,eff ≈ 20 fF.
+
+**The fixes.**
+1. Layout: the boosted node is guarded by nets that ride the input, not shielded by fixed ones. In
+   boot_net the track order puts G between X and VIN, Y above VIN, and the fixed nets (VSS, VDD, CK, CKB2,
+   M) at the bottom of the channel. VIN runs the length of G's track, and X is carried on beside G to the
+   ring. In track X and P sit on VIN and G on VIN plus the bootstrap voltage, so G–X (3.2 fF) and G–VIN
+   (2.8 fF) take no charge. Extracted now: G to fixed nets 2.4 fF (VSS 1.6, VDD 0.57, CK 0.16, M 0.10),
+   Y to fixed nets 8.1 fF (VSS 7.0, VDD 0.56, M 0.27, CK 0.22, CKB2 0.08). About a third of Y's is the
+   n-well and Cb's tail, which the layout cannot shed.
+2. Schematic: Cb is sized on the extracted load. It is now 4 units of 10 um (824 fF, 25 times the
+   extracted load of about 35 fF). Expected (4.8 + 10.5) / (824 + 35) ≈ 18 mV.
+   Measured extracted: **23.1 / 22.4 / 25.7 mV**. A Cb of 426 fF (7.15 um units) read 39 to 40 mV, a
+   1.25x margin, too thin for mismatch. Cb's refill costs C·V·f more supply charge: 136 / 136 / 145 nA
+   extracted, against a 50 uA limit.
+3. XM8 0.5 / 0.3 um (was 0.5 / 0.15). With the larger Cb the boost on the schematic is 1.77 V instead of
+   1.58 V. At 0.15 um the switch's gate-to-VOUT at the start of track read 2.07 V on the schematic,
+   though 1.89 V extracted. The longer XM8 slows G's rise: schematic 1.946 / 1.958 / 1.929 V, extracted
+   1.889 / 1.891 / 1.879 V, all inside VDD + 10%.
+
+**Cb/10 fault, now.** A tenth of 824 fF is 82 fF, a little less than the first milestone's 107 fF, which
+met every row on the schematic. On the schematic a tenth nearly does again: Vgs 46.8 / 40.2 / 61.1 mV
+(over 50 at ff only), SFDR 86.9 / 84.8 / 88.2 dB. The layout's load is what 82 fF cannot carry. With the tenth drawn, the extracted netlist reads Vgs
+**146.0 / 146.0 / 149.8 mV**, caught at every corner, and SFDR 77.6 / 74.7 / 80.3 dB, which still passes
+66. LVS catches it too, as a property error. The schematic fault is now a hundredth (8.2 fF): Vgs
+321 / 273 / 379 mV, SFDR 44.2 / 37.6 / 49.7 dB.
+
+| row | limit | ideal | schematic tt / ss / ff | extracted tt / ss / ff | worst margin (extracted) |
+|---|---|---|---|---|---|
+| sfdr | ≥ 66 dB | 123 dB (solver floor) | 89.9 / 87.7 / 92.2 dB | 86.6 / 84.3 / 88.5 dB | 18.3 dB (ss) |
+| snr | ≥ 73 dB | 77.8 dB | 78.7 / 78.6 / 78.7 dB | 78.7 / 78.7 / 78.8 dB | 5.7 dB |
+| bw | ≥ 20 MHz | 864 MHz | 499 / 440 / 569 MHz | 482 / 424 / 550 MHz | 21x (ss) |
+| vgs | ≤ 50 mV | 0 | 6.5 / 5.4 / 8.8 mV | 23.1 / 22.4 / 25.7 mV | 1.9x (ff) |
+| ripple | ≥ 40 dB | no VDD path | 53.4 / 53.2 / 53.5 dB | 53.4 / 53.1 / 53.7 dB | 13.1 dB (ss) |
+| idd | ≤ 50 uA | 0 | 64 / 62 / 74 nA | 136 / 136 / 145 nA | 340x |
+| stress (stretch) | ≤ 1.98 V | 0 | 1.946 / 1.958 / 1.929 V | 1.889 / 1.891 / 1.879 V | 0.09 V |
