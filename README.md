@@ -57,7 +57,8 @@ rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the ro
 
 Measured on this machine (8 cores): `make` (th_boot: GDS 0.5 s, DRC of the 10 cells in both decks 8 s, layout
 rule 0.5 s, LVS 3.4 s, PEX 1.6 s, 42 ngspice runs 77 s) 95 s; `make test` (th_plain's sign-off and 35 runs too,
-then the tests) 6 min 30 s. Pinned to 2 cores: `make` 4 min (sim 210 s).
+then the tests) 6 min 30 s. Pinned to 2 cores: `make` 4 min (sim 210 s); `.ci/run` on a clean clone 10 min 50 s
+(`make test` 646 s: sim th_plain 114 s, th_boot 231 s, DRC 26 s, then the tests).
 Each stage prints its wall time and `sim` the number of ngspice runs.
 
 `FORM=long make ...` runs the long form of every bench (`benches/settings.tsv`, column `long`): 256 held
