@@ -27,12 +27,8 @@ proc ::cell::cb_array::draw {} {
     # knobs (namespace variables) visible here; everything else is local
     foreach v [info vars [namespace current]::*] { variable [namespace tail $v] }
     namespace upvar ::cell::mim_cb_unit cap_w w  cap_l l  m3_ext e  m4_in m4_in  cc_w cc_w
-    set v2   [::draw::r via2_size]
-    set v3   [::draw::r via3_size]
-    set m2v2 [::draw::r m2_enc_via2]
-    set m3v2 [::draw::r m3_enc_via2]
-    set m3v3 [::draw::r m3_enc_via3]
-    set m4v3 [::draw::r m4_enc_via3]
+    ::draw::rules v2 via2_size v3 via3_size m2v2 m2_enc_via2 m3v2 m3_enc_via2 m3v3 m3_enc_via3 \
+        m4v3 m4_enc_via3
     set fx [expr {2 * $w + $gap}]           ;# field of mimcaps: [0, fx] x [0, fy]
     set fy [expr {2 * $l + $gap}]
     if {$land < $v2 + 2 * $m2v2} { error "cb_array: m2 landing $land too small for a via2" }

@@ -31,15 +31,8 @@ proc ::cell::clk_inv::draw {} {
     # knobs (namespace variables) visible here; everything else is local
     foreach v [info vars [namespace current]::*] { variable [namespace tail $v] }
     ::draw::begin clk_inv
-    set ct   [::draw::r licon_size]
-    set mc   [::draw::r mcon_size]
-    set cap  [::draw::r poly_endcap]
-    set pe   [::draw::r poly_enc_pc]
-    set ped  [::draw::r poly_enc_pc_dir]
-    set te   [::draw::r tap_enc_licon]
-    set le   [::draw::r li_enc_licon]
-    set me   [::draw::r m1_enc_mcon]
-    set med  [::draw::r m1_enc_mcon_dir]
+    ::draw::rules ct licon_size mc mcon_size cap poly_endcap pe poly_enc_pc ped poly_enc_pc_dir \
+        te tap_enc_licon le li_enc_licon me m1_enc_mcon med m1_enc_mcon_dir
     set li_area_extra 0.04 ;# A contact's li pad this much longer (left) than li.5 needs (li.6 area)
     set xg1 $sd
     set xg2 [expr {$sd + $l}]

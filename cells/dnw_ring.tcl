@@ -82,3 +82,22 @@ proc ::cell::dnw_ring::draw {} {
     variable nwell_off $nwo
 }
 ::cell::dnw_ring::draw
+
+# For a parent cell: place sw_nmos (use-id sw) mirrored top to bottom, its VOUT column at x = XC, centred
+# in a dnw_ring (use-id ring) whose n-well's top edge is at y = YTOP; RING 0 leaves the ring out (a
+# planted fault). Origins on the grid. Returns {rx ry sw_x sw_y}: the ring's clear-area corner and the
+# switch's origin, in the parent's coordinates.
+proc ::cell::dnw_ring::place_around_switch {xc ytop {ring 1}} {
+    variable in_w; variable in_h; variable nwell_off
+    namespace upvar ::cell::sw_nmos vout_x sw_vx  xmax sw_xmax  ymin sw_ymin  ymax sw_ymax
+    set ry [::draw::snap [expr {$ytop - $nwell_off - $in_h}]]
+    set sw_x [::draw::snap [expr {$xc - $sw_vx}]]
+    set rx [::draw::snap [expr {$sw_x - ($in_w - $sw_xmax) / 2}]]
+    set sw_h [expr {$sw_ymax - $sw_ymin}]
+    if {$sw_xmax > $in_w || $sw_h > $in_h} { error "dnw_ring: sw_nmos does not fit the ring" }
+    set sw_y [::draw::snap [expr {$ry + ($in_h - $sw_h) / 2 + $sw_ymax}]]
+    if {$ring} { ::draw::place dnw_ring ring $rx $ry }
+    ::draw::place sw_nmos sw $sw_x $sw_y v
+    list $rx $ry $sw_x $sw_y
+}
+

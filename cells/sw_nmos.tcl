@@ -39,18 +39,9 @@ proc ::cell::sw_nmos::draw {} {
     # knobs (namespace variables) visible here; everything else is local
     foreach v [info vars [namespace current]::*] { variable [namespace tail $v] }
     ::draw::begin sw_nmos
-    set ct   [::draw::r licon_size]
-    set mc   [::draw::r mcon_size]
-    set v1   [::draw::r via1_size]
-    set cap  [::draw::r poly_endcap]
-    set pe   [::draw::r poly_enc_pc]
-    set ped  [::draw::r poly_enc_pc_dir]
-    set te   [::draw::r tap_enc_licon]
-    set le   [::draw::r li_enc_licon]
-    set me   [::draw::r m1_enc_mcon]
-    set med  [::draw::r m1_enc_mcon_dir]
-    set m1v  [::draw::r m1_enc_via1]
-    set m2v  [::draw::r m2_enc_via1]
+    ::draw::rules ct licon_size mc mcon_size v1 via1_size cap poly_endcap pe poly_enc_pc \
+        ped poly_enc_pc_dir te tap_enc_licon le li_enc_licon me m1_enc_mcon med m1_enc_mcon_dir \
+        m1v m1_enc_via1 m2v m2_enc_via1
     # design margins of this cell (not rules)
     set li_area_extra 0.02 ;# G contact's li pad this much longer than li.5 needs (li.6 area)
     set col_top  0.12      ;# m1 column past the contact strip's top: room for the VIN via1

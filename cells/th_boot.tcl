@@ -56,9 +56,8 @@ namespace eval ::cell::th_boot {
 
 proc ::cell::th_boot::draw {} {
     foreach v [info vars [namespace current]::*] { variable [namespace tail $v] }
-    namespace upvar ::cell::sw_nmos  vout_x sw_vx  ymin sw_ymin  g_box sw_g \
-        b_box sw_b  vin_box sw_vin  vout_box sw_vout  xmax sw_xmax  ymax sw_ymax
-    namespace upvar ::cell::dnw_ring in_w r_w  in_h r_h  dnw_off r_dnw \
+    namespace upvar ::cell::sw_nmos  g_box sw_g  b_box sw_b  vin_box sw_vin  vout_box sw_vout
+    namespace upvar ::cell::dnw_ring in_w r_w  dnw_off r_dnw \
         nwell_off r_nwo  pw_m1_box r_pw  nw_m1_box r_nw  m1_w r_m1w
     namespace upvar ::cell::clk_inv a_box i_a  y_box i_y  vdd_box i_vdd \
         vss_box i_vss  width i_wd  x0 i_x0  x1 i_x1
@@ -70,14 +69,6 @@ proc ::cell::th_boot::draw {} {
     ::draw::begin th_boot
     # Every instance origin below is snapped to the grid: an origin between two grid steps would put a
     # cell's edge 5 nm off the wire drawn to it here (each snapped on its own).
-    proc off {b dx dy} {
-        lassign $b x1 y1 x2 y2
-        list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-    }
-    proc mid {b} {
-        lassign $b x1 y1 x2 y2
-        list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
-    }
     # via1 / via2 with square landing pads (via.5a, met2.5, via2.4a; met3.4)
     set v1 [::draw::r via1_size]
     set v1p [::draw::r m1_enc_via1]
@@ -101,29 +92,17 @@ proc ::cell::th_boot::draw {} {
     ::draw::place cs_array cs 0 0
     lassign [dict get $cs_pads TOP] px1 py1 px2 py2
     set vx [expr {($px1 + $px2) / 2}]
-    set ry [::draw::snap [expr {$py1 - $ring_gap - $r_nwo - $r_h}]]
-    set sw_x [::draw::snap [expr {$vx - $sw_vx}]]
-    set rx [::draw::snap [expr {$sw_x - ($r_w - $sw_xmax) / 2}]]
-    set sw_h [expr {$sw_ymax - $sw_ymin}]
-    if {$sw_xmax > $r_w || $sw_h > $r_h} { error "th_boot: sw_nmos does not fit the ring" }
-    set sw_y [::draw::snap [expr {$ry + ($r_h - $sw_h) / 2 + $sw_ymax}]]
-    if {$ring} { ::draw::place dnw_ring ring $rx $ry }
-    ::draw::place sw_nmos sw $sw_x $sw_y v
-    proc swb {b} {
-        upvar sw_x X sw_y Y
-        lassign $b x1 y1 x2 y2
-        list [expr {$X + $x1}] [expr {$Y - $y2}] [expr {$X + $x2}] [expr {$Y - $y1}]
-    }
-    lassign [mid [swb $sw_g]] gx gy
-    set nw [off $r_nw $rx $ry]                    ;# ring n-tap m1, outer box
-    set pw [off $r_pw $rx $ry]                    ;# ring p-tap m1, outer box
+    lassign [::cell::dnw_ring::place_around_switch $vx [expr {$py1 - $ring_gap}] $ring] rx ry sw_x sw_y
+    lassign [::draw::mid [::draw::flipv $sw_g $sw_x $sw_y]] gx gy
+    set nw [::draw::off $r_nw $rx $ry]                    ;# ring n-tap m1, outer box
+    set pw [::draw::off $r_pw $rx $ry]                    ;# ring p-tap m1, outer box
     set dnw_left [expr {$rx - $r_dnw}]
 
     # ---- boot_net: its G track level with the G pad ------------------------------------------------
     set bn_x [::draw::snap [expr {$dnw_left - $bn_gap - $bn_r}]]
     set bn_y [::draw::snap [expr {$gy - [dict get $bn_ty G]}]]
     ::draw::place boot_net bn $bn_x $bn_y
-    proc bnp {net} { upvar bn_port P bn_x X bn_y Y; off [dict get $P $net] $X $Y }
+    proc bnp {net} { upvar bn_port P bn_x X bn_y Y; ::draw::off [dict get $P $net] $X $Y }
     proc bny {net} { upvar bn_ty T bn_y Y; expr {[dict get $T $net] + $Y} }
     set bnR [expr {$bn_x + $bn_r}]                ;# boot_net's edges: its tracks end on them
     set bnL [expr {$bn_x + $bn_l}]
@@ -148,7 +127,7 @@ proc ::cell::th_boot::draw {} {
     # the route overlaps the bar's left end), and X below, ended short of the p-tap wall. Both ride
     # the input in track, so their coupling to G costs the bootstrap nothing (boot_net.tcl).
     set yvin [bny VIN]
-    set sv [swb $sw_vin]
+    set sv [::draw::flipv $sw_vin $sw_x $sw_y]
     ::draw::rect m2 $bnR [expr {$yvin - $hw}] [expr {[lindex $sv 0] + 0.3}] [expr {$yvin + $hw}]
     set yx [bny X]
     ::draw::rect m2 $bnR [expr {$yx - $hw}] [expr {[lindex $pw 0] - 0.3}] [expr {$yx + $hw}]
@@ -164,11 +143,11 @@ proc ::cell::th_boot::draw {} {
     via1 $xs $ypb
 
     # ---- VOUT: sw VOUT strip up to the array's TOP pad ---------------------------------------------
-    set so [swb $sw_vout]
+    set so [::draw::flipv $sw_vout $sw_x $sw_y]
     set vy [expr {($py1 + $py2) / 2}]
     ::draw::rect m2 [expr {$vx - $hw}] [expr {[lindex $so 3] - 0.3}] [expr {$vx + $hw}] $vy
     set v2h [expr {$v2 / 2 + $v2_pad}]
-    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[off [list -$v2h -$v2h $v2h $v2h] $vx $vy] }
+    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[::draw::off [list -$v2h -$v2h $v2h $v2h] $vx $vy] }
     set vout_pin [list [expr {$vx - $hw}] [expr {$py1 - $ring_gap}] [expr {$vx + $hw}] [expr {$py1 - 0.3}]]
 
     # ---- VIN: sw VIN bar carried right, out of the ring (pin at its end) ----------------------------
@@ -182,7 +161,7 @@ proc ::cell::th_boot::draw {} {
     }
 
     # ---- VSS: switch body to the p-tap ring, the ring to the array's bottom-plate frame -------------
-    set sb [swb $sw_b]
+    set sb [::draw::flipv $sw_b $sw_x $sw_y]
     set bx [expr {[lindex $sb 0] + 0.5}]
     ::draw::rect m1 $bx [lindex $sb 1] [expr {$bx + 0.5}] [expr {[lindex $pw 3] - 0.01}]
     set fx [expr {[lindex $pw 0] + 1.0}]            ;# clear of the wall corner and of the body strap
@@ -193,7 +172,7 @@ proc ::cell::th_boot::draw {} {
     via2 $fx $fy
 
     # ---- clock inverters left of boot_net: inv3.Y (CKB2) level with the CKB2 track -----------------
-    lassign [mid $i_y] - iyc
+    lassign [::draw::mid $i_y] - iyc
     set iy [::draw::snap [expr {[bny CKB2] - $iyc}]]
     set inv3_x [::draw::snap [expr {$bn_x + $bn_l - $inv_gap - $i_x1}]]
     set inv2_x [expr {$inv3_x - $i_wd}]
@@ -202,7 +181,7 @@ proc ::cell::th_boot::draw {} {
     ::draw::place clk_inv inv2 $inv2_x $iy
     ::draw::place clk_inv inv3 $inv3_x $iy
     # CKB2: inv3.Y pad -> via1 -> m2 right onto the CKB2 track's left end
-    set y3 [off $i_y $inv3_x $iy]
+    set y3 [::draw::off $i_y $inv3_x $iy]
     set xk2 [expr {[lindex $y3 2] - $hw}]
     via1 $xk2 [bny CKB2]
     ::draw::rect m2 $xk2 [expr {[bny CKB2] - $hw}] $bnL [expr {[bny CKB2] + $hw}]
@@ -219,18 +198,18 @@ proc ::cell::th_boot::draw {} {
     name CKB2 m2 [expr {$bnL - 0.3}] [expr {[bny CKB2] - $hw}] $bnL [expr {[bny CKB2] + $hw}]
     name CK   m2 [expr {$bnL - 0.3}] [expr {[bny CK] - $hw}] $bnL [expr {[bny CK] + $hw}]
     set xj [expr {$inv2_x + $i_x0}]                ;# inv1.Y meets inv2.A here
-    name CKB  m1 [expr {$xj - 0.1}] [lindex [off $i_a $inv2_x $iy] 1] [expr {$xj + 0.1}] [lindex [off $i_a $inv2_x $iy] 3]
+    name CKB  m1 [expr {$xj - 0.1}] [lindex [::draw::off $i_a $inv2_x $iy] 1] [expr {$xj + 0.1}] [lindex [::draw::off $i_a $inv2_x $iy] 3]
     # VDD: the inverters' rail (inv1's left end, clear of the CK riser) -> via1 -> m2 up above the row
     # and right onto the VDD track's left end
-    set rail [off $i_vdd $inv1_x $iy]
+    set rail [::draw::off $i_vdd $inv1_x $iy]
     set xd [expr {[lindex $rail 0] + 0.3}]
-    lassign [mid $rail] - ydr
+    lassign [::draw::mid $rail] - ydr
     via1 $xd $ydr
     wire m2 $wr $xd $ydr $xd [bny VDD] $bnL [bny VDD]
-    set vdd_pin [off $i_vdd $inv1_x $iy]
+    set vdd_pin [::draw::off $i_vdd $inv1_x $iy]
     # VSS: the inverters' rail -> via1 -> m2 down and right -> via1 onto boot_net's p-tap rail
-    set vss_rail [off $i_vss $inv3_x $iy]
-    lassign [mid $vss_rail] - yvr
+    set vss_rail [::draw::off $i_vss $inv3_x $iy]
+    lassign [::draw::mid $vss_rail] - yvr
     set xq [expr {[lindex $vss_rail 2] - 0.3}]
     set yq [expr {$bn_y + ($bn_b + [lindex $bn_rail 3]) / 2}]    ;# boot_net's p-tap rail's middle
     set xq2 $bn_x                                 ;# boot_net's tap column stands on its rail there
@@ -252,18 +231,13 @@ proc ::cell::th_boot::draw {} {
     set cb_x [::draw::snap [expr {$bnL + $cb_in - $cbx1}]]
     set cb_y [::draw::snap [expr {$bn_y + $bn_b - $cb_gap + $cby1}]]          ;# v: cb's lowest edge becomes its top
     ::draw::place cb_array cb $cb_x $cb_y v
-    proc cbb {b} {
-        upvar cb_x X cb_y Y
-        lassign $b x1 y1 x2 y2
-        list [expr {$X + $x1}] [expr {$Y - $y2}] [expr {$X + $x2}] [expr {$Y - $y1}]
-    }
-    set pad_y2 [expr {max([lindex [cbb $cb_top] 3], [lindex [cbb $cb_bot] 3])}]
+    set pad_y2 [expr {max([lindex [::draw::flipv $cb_top $cb_x $cb_y] 3], [lindex [::draw::flipv $cb_bot $cb_x $cb_y] 3])}]
     foreach net {X Y} box [list $cb_bot $cb_top] dx {-1.7 -0.9} dup {0.6 1.2} {
         set yt [bny $net]
         set xt [expr {$bnL + $dx}]
         set xm [expr {$xt + 0.2}]                  ;# the m3 drop's x
         set yrun [expr {$pad_y2 + $dup}]           ;# the m2 run's level over the pads
-        lassign [mid [cbb $box]] cx cy
+        lassign [::draw::mid [::draw::flipv $box $cb_x $cb_y]] cx cy
         ::draw::rect m2 $xt [expr {$yt - $hw}] $bnL [expr {$yt + $hw}]
         via2 $xm $yt
         wire m3 $wr3 $xm $yt $xm $yrun
@@ -276,7 +250,7 @@ proc ::cell::th_boot::draw {} {
     # ---- ports -----------------------------------------------------------------------------------------
     ::draw::pin VDD  m1 {*}$vdd_pin 1
     ::draw::pin VSS  m1 {*}$subtap 2
-    ::draw::pin CLK  m1 {*}[off $i_a $inv1_x $iy] 3
+    ::draw::pin CLK  m1 {*}[::draw::off $i_a $inv1_x $iy] 3
     ::draw::pin VIN  m2 {*}$vin_pin 4
     ::draw::pin VOUT m2 {*}$vout_pin 5
 }

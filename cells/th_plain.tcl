@@ -39,9 +39,8 @@ namespace eval ::cell::th_plain {
 proc ::cell::th_plain::draw {} {
     # knobs (namespace variables) visible here; everything else is local
     foreach v [info vars [namespace current]::*] { variable [namespace tail $v] }
-    namespace upvar ::cell::sw_nmos  vout_x sw_vx  ymin sw_ymin  g_box sw_g \
-        b_box sw_b  vin_box sw_vin  vout_box sw_vout  xmax sw_xmax  ymax sw_ymax
-    namespace upvar ::cell::dnw_ring in_w r_w  in_h r_h  dnw_off r_dnw \
+    namespace upvar ::cell::sw_nmos  g_box sw_g  b_box sw_b  vin_box sw_vin  vout_box sw_vout
+    namespace upvar ::cell::dnw_ring in_w r_w  dnw_off r_dnw \
         nwell_off r_nwo  pw_m1_box r_pw  nw_m1_box r_nw  m1_w r_m1w
     namespace upvar ::cell::clk_inv a_box i_a  y_box i_y  vdd_box i_vdd \
         vss_box i_vss  width i_wd  x0 i_x0  x1 i_x1  nwell_box i_nw
@@ -55,28 +54,7 @@ proc ::cell::th_plain::draw {} {
     set vx [expr {($px1 + $px2) / 2}]                  ;# VOUT column x
 
     # ring: clear area lower-left (rx, ry); sw centred in it, mirrored (v)
-    set ry [expr {$py1 - $ring_gap - $r_nwo - $r_h}]
-    set sw_x [expr {$vx - $sw_vx}]
-    set rx [expr {$sw_x - ($r_w - $sw_xmax) / 2}]
-    set sw_h [expr {$sw_ymax - $sw_ymin}]
-    if {$sw_xmax > $r_w || $sw_h > $r_h} { error "th_plain: sw_nmos does not fit the ring" }
-    set sw_y [expr {$ry + ($r_h - $sw_h) / 2 + $sw_ymax}]
-    if {$ring} { ::draw::place dnw_ring ring $rx $ry }
-    ::draw::place sw_nmos sw $sw_x $sw_y v
-    # sw (v-mirrored) box -> th_plain coordinates
-    proc swb {b} {
-        upvar sw_x X sw_y Y
-        lassign $b x1 y1 x2 y2
-        return [list [expr {$X + $x1}] [expr {$Y - $y2}] [expr {$X + $x2}] [expr {$Y - $y1}]]
-    }
-    proc off {b dx dy} {
-        lassign $b x1 y1 x2 y2
-        return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-    }
-    proc mid {b} {
-        lassign $b x1 y1 x2 y2
-        return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
-    }
+    lassign [::cell::dnw_ring::place_around_switch $vx [expr {$py1 - $ring_gap}] $ring] rx ry sw_x sw_y
     # via1 / via2 with square landing pads, as far past the via on every side as the
     # one-direction rules ask (via1) or v2_pad (via2)
     set m1v [::draw::r m1_enc_via1]
@@ -87,8 +65,8 @@ proc ::cell::th_plain::draw {} {
     set hw [expr {$wr / 2}]
 
     # inverters: G wire height = sw's G pad centre; inv2.Y pad at that height
-    lassign [mid [swb $sw_g]] gx gy
-    lassign [mid $i_y] - iyc
+    lassign [::draw::mid [::draw::flipv $sw_g $sw_x $sw_y]] gx gy
+    lassign [::draw::mid $i_y] - iyc
     set iy [expr {$gy - $iyc}]
     set dnw_left [expr {$rx - $r_dnw}]
     set inv2_x [expr {$dnw_left - $inv_gap - [lindex $i_nw 2]}]
@@ -103,15 +81,15 @@ proc ::cell::th_plain::draw {} {
     ::draw::rect m2 $yv_x [expr {$gy - $hw}] $gx [expr {$gy + $hw}]
 
     # ---- VOUT: sw VOUT strip up to the array's TOP pad ---------------------
-    set so [swb $sw_vout]
+    set so [::draw::flipv $sw_vout $sw_x $sw_y]
     set vy [expr {($py1 + $py2) / 2}]
     ::draw::rect m2 [expr {$vx - $hw}] [expr {[lindex $so 3] - 0.3}] [expr {$vx + $hw}] $vy
     set v2_h [expr {$v2 / 2 + $v2_pad}]
-    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[off [list -$v2_h -$v2_h $v2_h $v2_h] $vx $vy] }
+    if {$vout_via} { via2 $vx $vy } else { ::draw::rect m2 {*}[::draw::off [list -$v2_h -$v2_h $v2_h $v2_h] $vx $vy] }
     set vout_pin [list [expr {$vx - $hw}] [expr {$py1 - $ring_gap}] [expr {$vx + $hw}] [expr {$py1 - 0.3}]]
 
     # ---- VIN: sw VIN bar carried right, out of the ring ---------------------
-    set sv [swb $sw_vin]
+    set sv [::draw::flipv $sw_vin $sw_x $sw_y]
     set vin_x2 [expr {$rx + $r_w + $r_nwo + $vin_out}]
     ::draw::rect m2 [lindex $sv 2] [lindex $sv 1] $vin_x2 [lindex $sv 3]
     set vin_pin [list [expr {$vin_x2 - 0.5}] [lindex $sv 1] $vin_x2 [lindex $sv 3]]
@@ -123,13 +101,13 @@ proc ::cell::th_plain::draw {} {
     }
 
     # ---- VDD: inverter VDD rail -> ring n-tap ring (m1) -------------------
-    set rail [off $i_vdd $inv2_x $iy]
-    set nw [off $r_nw $rx $ry]
+    set rail [::draw::off $i_vdd $inv2_x $iy]
+    set nw [::draw::off $r_nw $rx $ry]
     if {[lindex $rail 1] < [lindex $nw 1] || [lindex $rail 3] > [lindex $nw 3]} {
         error "th_plain: VDD rail misses the n-tap ring's side"
     }
     ::draw::rect m1 [lindex $rail 2] [lindex $rail 1] [expr {[lindex $nw 0] + $r_m1w}] [lindex $rail 3]
-    set vdd_pin [off $i_vdd $inv1_x $iy]
+    set vdd_pin [::draw::off $i_vdd $inv1_x $iy]
     if {$gate_vdd} {
         # an m1 drop from this VDD strap, between inv2 and the ring, and a via1 onto the G route
         set xj [expr {([lindex $rail 2] + [lindex $nw 0]) / 2}]
@@ -139,8 +117,8 @@ proc ::cell::th_plain::draw {} {
 
     # ---- VSS ------------------------------------------------------------------
     # sw.B -> p-tap ring (top side), m1 strap inside the ring
-    set sb [swb $sw_b]
-    set pw [off $r_pw $rx $ry]
+    set sb [::draw::flipv $sw_b $sw_x $sw_y]
+    set pw [::draw::off $r_pw $rx $ry]
     set bx [expr {[lindex $sb 0] + 0.5}]
     ::draw::rect m1 $bx [lindex $sb 1] [expr {$bx + 0.5}] [expr {[lindex $pw 3] - 0.01}]
     # p-tap ring (bottom side) -> via1 -> m2 down to the VSS bus
@@ -155,8 +133,8 @@ proc ::cell::th_plain::draw {} {
     ::draw::rect m2 [expr {$bus_x - $hw}] [expr {$bus_y - $hw}] [expr {$bus_x + $hw}] $fy
     via2 $bus_x $fy
     # inverter VSS rail: m1 carried left to the bus
-    set vss_rail [off $i_vss $inv1_x $iy]
-    lassign [mid $vss_rail] - vry
+    set vss_rail [::draw::off $i_vss $inv1_x $iy]
+    lassign [::draw::mid $vss_rail] - vry
     ::draw::rect m1 [expr {$bus_x - $v1_m1}] [lindex $vss_rail 1] [lindex $vss_rail 0] [lindex $vss_rail 3]
     via1 $bus_x $vry
     # labelled substrate tap on the bus (ties the substrate node to VSS)
@@ -168,7 +146,7 @@ proc ::cell::th_plain::draw {} {
     # ---- ports ------------------------------------------------------------
     ::draw::pin VDD  m1 {*}$vdd_pin 1
     ::draw::pin VSS  m1 {*}$subtap 2
-    ::draw::pin CLK  m1 {*}[off $i_a $inv1_x $iy] 3
+    ::draw::pin CLK  m1 {*}[::draw::off $i_a $inv1_x $iy] 3
     if {$pin_swap} { lassign [list $vout_pin $vin_pin] vin_pin vout_pin }
     ::draw::pin VIN  m2 {*}$vin_pin 4
     ::draw::pin VOUT m2 {*}$vout_pin 5

@@ -97,6 +97,29 @@ proc ::draw::via {cut lower upper x y size pad {upad {}}} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Set the caller's variables to design rules of cells/rules.tsv: `::draw::rules ct licon_size mc mcon_size`.
+proc ::draw::rules {args} {
+    foreach {var name} $args {
+        upvar 1 $var v
+        set v [r $name]
+    }
+}
+
+# Box arithmetic in um on boxes {x1 y1 x2 y2}: a box moved by (dx, dy); its centre {x y}; and the box, in
+# the parent's coordinates, of a box of an instance placed at (x, y) mirrored top to bottom (orientation v).
+proc ::draw::off {b dx dy} {
+    lassign $b x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+proc ::draw::mid {b} {
+    lassign $b x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+}
+proc ::draw::flipv {b x y} {
+    lassign $b x1 y1 x2 y2
+    list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]
+}
+
 # A substrate tap at (x, y): p-tap diffusion, a contact strip with li and mcon on it, and an m1 pad past
 # the mcon (met1.5) tall enough for a via1 landing. A block labels its VSS port on it, so that the
 # substrate node of the extraction is VSS. Returns the m1 pad's box.
