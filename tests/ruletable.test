@@ -5,12 +5,16 @@
 set rules_rows [kit::read_tsv [kit::path cells rules.tsv]]
 set rules_names [lmap r $rules_rows { dict get $r name }]
 
-# Every ::draw::r call in the cell scripts: {file word}.
+# Every rule the cell scripts read, by `::draw::r NAME` or `::draw::rules VAR NAME ...`: {file word}.
 proc rule_calls {} {
     set calls {}
     foreach f [lsort [glob [kit::path cells *.tcl]]] {
-        foreach {- w} [regexp -all -inline {::draw::r\s+([^\s\]\}]+)} [kit::slurp $f]] {
+        set text [regsub -all {\\\n\s*} [kit::slurp $f] " "]
+        foreach {- w} [regexp -all -inline {::draw::r\s+([^\s\]\}]+)} $text] {
             lappend calls [list [file tail $f] $w]
+        }
+        foreach {- args} [regexp -all -inline -line {::draw::rules\s+([^\n;\]]*)} $text] {
+            foreach {var w} $args { lappend calls [list [file tail $f] $w] }
         }
     }
     return $calls
@@ -21,7 +25,7 @@ test ruletable-unique {no two rows of cells/rules.tsv share a name; every value 
         [lmap r $rules_rows { expr {[string is double -strict [dict get $r value]] ? [continue] : [dict get $r name]} }]
 } {1 {}}
 
-test ruletable-known {every ::draw::r in cells/*.tcl names a row of the table, by a literal name} {
+test ruletable-known {every ::draw::r and ::draw::rules in cells/*.tcl names a row of the table, by a literal name} {
     lmap c [rule_calls] {
         lassign $c f w
         expr {[regexp {^[A-Za-z0-9_]+$} $w] && $w in $::rules_names ? [continue] : "$f: $w"}
