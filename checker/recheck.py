@@ -68,7 +68,9 @@ VRAMP_RATIO = 1.6
 # element with one terminal on the net at XDUT's VOUT pin; a dummy with both plates on one net holds
 # nothing), and computes kT/C at the deck's temperature, which must be the corner's of spec/corners.tsv.
 # cap_mim_m3_1 in libs.tech/combined/continuous/models_capacitors.spice is sw_cap_mim_ca x (w + dw) x
-# (l + dw), with continuous/parameters_cap_nom.spice (tt, ss, ff): 2e-15 F/um2 and dw = 0.15 um.
+# (l + dw), with continuous/parameters_cap_nom.spice (tt, ss, ff): 2e-15 F/um2 and dw = 0.15 um. The
+# resistor and capacitor corners (hh, ll) load parameters_cap_high / _low: numpy reads the section the deck
+# loads in the library itself (mim_params) and takes its figures.
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM_CA = 2e-15         # F/um2
 MIM_DW = 0.15          # um
@@ -224,6 +226,9 @@ def read_deck(run):
                 d["na"] = spice_num(m.group(1))
             except ValueError:
                 d["na"] = m.group(1)
+        m = re.match(r"(?i)^\.lib\s+(\S+)\s+(\S+)$", l)
+        if m:
+            d["lib"] = (m.group(1).strip("\"'"), m.group(2))
         m = re.match(r"(?i)^\.inc(?:lude)?\s+(\S+)", l)
         if m:
             f = m.group(1).strip("\"'")
@@ -623,6 +628,45 @@ def flatten(defs, sub, nets, prefix):
     return out
 
 
+_MIM_PARAMS = {}
+
+
+def mim_params(lib, section):
+    """(sw_cap_mim_ca in F/um2, sw_cap_mim_dw in um) that SECTION of the model library LIB loads: the
+    section's own corner_factor and the parameters_cap_*.spice file it includes, whose figures read
+    {NOMINAL+corner_factor*DELTA} (the process term after them is off outside the library's mc section)."""
+    key = (lib, section.lower())
+    if key in _MIM_PARAMS:
+        return _MIM_PARAMS[key]
+    body, inside = [], False
+    for line in open(lib, errors="replace"):
+        m = re.match(r"(?i)^\.lib\s+(\S+)\s*$", line)
+        if m:
+            inside = m.group(1).lower() == section.lower()
+            continue
+        if re.match(r"(?i)^\.endl", line):
+            inside = False
+        elif inside:
+            body.append(line)
+    if not body:
+        raise Problem(f"no section {section} in {lib}")
+    text = "".join(body)
+    cf = re.search(r"(?im)^\.param\s+corner_factor\s*=\s*(\S+)\s*$", text)
+    cf = float(cf.group(1)) if cf else 1.0
+    inc = re.search(r"(?im)^\.include\s+(\S*parameters_cap_\S+\.spice)\s*$", text)
+    if not inc:
+        raise Problem(f"section {section} of {lib} includes no parameters_cap file")
+    params = open(os.path.join(os.path.dirname(lib), inc.group(1)), errors="replace").read()
+    out = []
+    for name, scale in (("sw_cap_mim_ca", 1.0), ("sw_cap_mim_dw", 1e6)):
+        m = re.search(r"(?m)^\.param\s+" + name + r"\s*=\s*\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}", params)
+        if not m:
+            raise Problem(f"cannot read {name} in {inc.group(1)}")
+        out.append((float(m.group(1)) + cf * float(m.group(2))) * scale)
+    _MIM_PARAMS[key] = tuple(out)
+    return _MIM_PARAMS[key]
+
+
 def sampling_c(deck):
     """The capacitance on the net at XDUT's VOUT pin of the netlist the deck includes, by numpy's own
     flattening: (farads, MiM units counted, C elements counted, their farads, dummies skipped)."""
@@ -637,6 +681,7 @@ def sampling_c(deck):
     if "vout" not in defs[sub][0]:
         raise Problem(f"subcircuit `{sub}` has no port VOUT")
     node = dict(zip(defs[sub][0], nets))["vout"]
+    ca, dw = mim_params(*deck["lib"]) if "lib" in deck else (MIM_CA, MIM_DW)
     c = celem_c = 0.0
     mims = celems = dummies = 0
     for path, model, nodes, params in flatten(defs, sub, nets, "xdut"):
@@ -652,7 +697,7 @@ def sampling_c(deck):
             mult = spice_num(params.get("m", "1"))
             if model == MIM_MODEL:
                 w, l = spice_num(params["w"]), spice_num(params["l"])
-                c += mult * MIM_CA * (w + MIM_DW) * (l + MIM_DW)
+                c += mult * ca * (w + dw) * (l + dw)
                 mims += 1
             else:
                 v = mult * spice_num(params["c"])

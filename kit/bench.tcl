@@ -239,7 +239,7 @@ proc bench::ktc_meta {c} {
 }
 
 proc bench::ktc {ctx} {
-    set c [netlist::cap_on [dict get $ctx netlist] [dict get $ctx subckt] $::stress::bench_nets vout]
+    set c [netlist::cap_on [dict get $ctx netlist] [dict get $ctx subckt] $::stress::bench_nets vout [expr {[dict exists $ctx lib] ? [dict get $ctx lib] : ""}]]
     if {[dict get $c c] <= 0} { kit::die "bench: no capacitance on VOUT in [dict get $ctx netlist] (subcircuit [dict get $ctx subckt])" }
     dict set c temp_k [expr {[dict get $ctx temp] + 273.15}]
     dict set c ktc [expr {sqrt($::bench::boltzmann * [dict get $c temp_k] / [dict get $c c])}]
@@ -301,6 +301,7 @@ proc bench::prepare {block view corner be {template {}}} {
         set netlist [bench::ideal_netlist $block]
         set subckt th_ideal
         set libline "* ideal reference: no device models"
+        set lib {}
         set temp 27
         set vdd [spec::cond vdd]
         # The ideal's gate is a behavioural node at VIN + VDD in track; it never floats.
@@ -311,14 +312,15 @@ proc bench::prepare {block view corner be {template {}}} {
         if {![file readable $netlist]} { kit::die "bench: no $view netlist of $block at $netlist (run make [expr {$view eq {pex} ? {pex} : {gds}}])" }
         set subckt $block
         set c [spec::corner $corner]
-        set libline ".lib \"[pdk::models]\" [dict get $c lib]"
+        set lib [dict get $c lib]
+        set libline ".lib \"[pdk::models]\" $lib"
         set temp [dict get $c temp_c]
         set vdd [dict get $c vdd_v]
         set gate [dict get $b gate]
         set hold [dict get $b hold]
     }
     set vcm [spec::cond vcm]
-    set ctx [dict create block $block view $view corner $corner bench $be dir $dir netlist $netlist subckt $subckt \
+    set ctx [dict create block $block view $view corner $corner lib $lib bench $be dir $dir netlist $netlist subckt $subckt \
         vdd $vdd vcm $vcm temp $temp gate $gate hold $hold rows [join [dict get $b rows] ,]]
     set map [list @LIBLINE@ $libline @NETLIST@ $netlist @SUBCKT@ $subckt @TEMP@ $temp @VDD@ $vdd @VCM@ $vcm \
         @RELTOL@ [bench::setting reltol] @MAXSTEP@ [bench::setting maxstep] {*}[bench::clock_map $vdd] \

@@ -98,24 +98,34 @@ proc netlist::value {s {who netlist}} {
 # The MiM device of sky130A: cap_mim_m3_1 is a subcircuit of one capacitor (libs.tech/combined/
 # continuous/models_capacitors.spice) of sw_cap_mim_ca x (w + dw)(l + dw), where the tt, ss and ff
 # sections load continuous/parameters_cap_nom.spice: sw_cap_mim_ca = 2e-15 F/um2, sw_cap_mim_dw =
-# 1.5e-7 m (0.15 um). Its `mult` parameter enters only the mismatch term; the instance multiplier m
-# multiplies the device (TOOL-FACTS). tests/ktc.test reads both figures from the PDK's file.
+# 1.5e-7 m (0.15 um), the figures below; hh and ll load the high and low files, which pdk::mim reads for a
+# run at such a corner (SECTION). Its `mult` parameter enters only the mismatch term; the instance
+# multiplier m multiplies the device (TOOL-FACTS). tests/ktc.test reads every figure from the PDK's files.
 namespace eval netlist {
     variable mim_model sky130_fd_pr__cap_mim_m3_1
     variable mim_ca 2e-15
     variable mim_dw 0.15
 }
-proc netlist::mim_c {params} {
+proc netlist::mim_c {params {section {}}} {
     foreach k {w l} { if {![dict exists $params $k]} { kit::die "netlist: $::netlist::mim_model without $k ($params)" } }
     set m [expr {[dict exists $params m] ? [netlist::value [dict get $params m]] : 1}]
-    expr {$m * $::netlist::mim_ca * ([netlist::value [dict get $params w]] + $::netlist::mim_dw) * ([netlist::value [dict get $params l]] + $::netlist::mim_dw)}
+    if {$section eq ""} {
+        set ca $::netlist::mim_ca
+        set dw $::netlist::mim_dw
+    } else {
+        set p [pdk::mim $section]
+        set ca [dict get $p ca]
+        set dw [dict get $p dw]
+    }
+    expr {$m * $ca * ([netlist::value [dict get $params w]] + $dw) * ([netlist::value [dict get $params l]] + $dw)}
 }
 
 # The capacitance on NODE of SUBCKT flattened as XDUT on NETS (the bench's nets): every MiM unit and every
 # C element with one terminal on NODE and the other elsewhere. A dummy (both plates on one net, NODE or
-# not) holds no charge from NODE and is not counted. Returns a dict: c (F), mim (units), mim_c (F),
+# not) holds no charge from NODE and is not counted. The MiM units at the model library's SECTION (a
+# corner's: hh and ll move them), nominal without one. Returns a dict: c (F), mim (units), mim_c (F),
 # celems (count), celems_c (F), dummies (MiM units skipped), and how (one line saying so).
-proc netlist::cap_on {file subckt nets node} {
+proc netlist::cap_on {file subckt nets node {section {}}} {
     set out [dict create c 0.0 mim 0 mim_c 0.0 celems 0 celems_c 0.0 dummies 0]
     foreach dev [netlist::flatten [netlist::read $file] $subckt $nets] {
         lassign $dev path model nodes params
@@ -125,7 +135,7 @@ proc netlist::cap_on {file subckt nets node} {
         if {$mim && $a eq $b} { dict incr out dummies; continue }
         if {($a eq $node) == ($b eq $node)} continue
         if {$mim} {
-            set c [netlist::mim_c $params]
+            set c [netlist::mim_c $params $section]
             dict incr out mim
             dict set out mim_c [expr {[dict get $out mim_c] + $c}]
         } else {
@@ -142,7 +152,8 @@ proc netlist::cap_on {file subckt nets node} {
         set n [dict get $out $k]
         if {$n} { lappend parts "$n $what[expr {$n > 1 ? "s" : ""}] [kit::eng [dict get $out ${k}_c] 4]F" }
     }
-    dict set out how "[expr {[llength $parts] ? [join $parts { + }] : {nothing}}] on [string toupper $node]"
+    set at [expr {$section ne "" && [dict get $out mim] && [dict get [pdk::mim $section] file] ne [dict get [pdk::mim tt] file] ? " (MiM at [string tolower $section]: [file rootname [file tail [dict get [pdk::mim $section] file]]])" : ""}]
+    dict set out how "[expr {[llength $parts] ? [join $parts { + }] : {nothing}}] on [string toupper $node]$at"
     return $out
 }
 

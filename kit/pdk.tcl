@@ -28,3 +28,54 @@ proc pdk::models {} { file join [pdk::check] libs.tech combined sky130.lib.spice
 proc pdk::magicrc {} { set n [pdk::name]; file join [pdk::check] libs.tech magic $n.magicrc }
 proc pdk::netgen_setup {} { set n [pdk::name]; file join [pdk::check] libs.tech netgen ${n}_setup.tcl }
 proc pdk::klayout_drc {} { set n [pdk::name]; file join [pdk::check] libs.tech klayout drc ${n}_mr.drc }
+
+# The MiM's capacitance per area (F/um2) and edge growth dw (um) that a section of the model library loads:
+# cap_mim_m3_1 is sw_cap_mim_ca x (w + dw)(l + dw) (continuous/models_capacitors.spice), and each section
+# includes one continuous/parameters_cap_*.spice, whose figures are `{NOMINAL+corner_factor*DELTA}` (plus a
+# process term that only MC_PR_SWITCH turns on). tt, ss and ff load the nominal file; hh and ll the high and
+# low ones. Read from the library's own text, with the section's own corner_factor.
+# The lines of a section of the model library (without .lib and .endl); empty when it has none.
+proc pdk::section {section} {
+    variable section_cache
+    set sec [string tolower $section]
+    if {[info exists section_cache] && [dict exists $section_cache $sec]} { return [dict get $section_cache $sec] }
+    set body {}
+    set inside 0
+    foreach l [split [kit::slurp [pdk::models]] \n] {
+        if {[regexp -nocase {^\.lib\s+(\S+)\s*$} $l -> s]} { set inside [string equal -nocase $s $section]; continue }
+        if {[regexp -nocase {^\.endl\M} $l]} { set inside 0; continue }
+        if {$inside} { lappend body $l }
+    }
+    dict set section_cache $sec $body
+    return $body
+}
+
+# The parameter files (continuous/parameters_*.spice) a section includes, sorted.
+proc pdk::section_files {section} {
+    lsort [lmap l [pdk::section $section] { expr {[regexp -nocase {^\.include\s+(\S*parameters_\S+\.spice)} $l -> f] ? $f : [continue]} }]
+}
+
+proc pdk::mim {section} {
+    variable mim_cache
+    set sec [string tolower $section]
+    if {[info exists mim_cache] && [dict exists $mim_cache $sec]} { return [dict get $mim_cache $sec] }
+    set lib [pdk::models]
+    set body [pdk::section $section]
+    if {![llength $body]} { kit::die "pdk: no section `$section` in [file tail $lib]" }
+    set body [join $body \n]
+    set cf 1.0
+    regexp -nocase -line {^\.param\s+corner_factor\s*=\s*(\S+)\s*$} $body -> cf
+    if {![regexp -nocase -line {^\.include\s+(\S*parameters_cap_\S+\.spice)\s*$} $body -> inc]} {
+        kit::die "pdk: section `$section` of [file tail $lib] includes no parameters_cap file"
+    }
+    set params [kit::slurp [file join [file dirname $lib] $inc]]
+    set out [dict create section $section file $inc]
+    foreach {name field scale} {sw_cap_mim_ca ca 1.0 sw_cap_mim_dw dw 1e6} {
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)\\+corner_factor\\*(\[-+0-9.eE\]+)\\}" $params -> nom delta]} {
+            kit::die "pdk: cannot read $name in $inc"
+        }
+        dict set out $field [expr {($nom + $cf * $delta) * $scale}]
+    }
+    dict set mim_cache $sec $out
+    return $out
+}

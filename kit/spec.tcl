@@ -3,7 +3,7 @@
 namespace eval spec {
     variable cond {}    ;# name -> value
     variable cond_line {} ;# name -> its line in conditions.tsv
-    variable corners {} ;# list of dicts: corner lib temp_c vdd_v
+    variable corners {} ;# list of dicts: corner lib mc_lib temp_c vdd_v
     variable views {}   ;# list of dicts: view netlist
     variable rows {}    ;# row -> dict
     variable blocks {}  ;# block -> dict
@@ -44,6 +44,7 @@ proc spec::load {{dir {}}} {
         lassign $r n x
         spec::unique $f $n corner $x corners
         if {[dict get $x lib] eq ""} { spec::refuse $f $n lib "corner [dict get $x corner] names no library section" }
+        if {![dict exists $x mc_lib] || [dict get $x mc_lib] eq ""} { spec::refuse $f $n mc_lib "corner [dict get $x corner] names no Monte Carlo section" }
         spec::number $f $n temp_c $x
         spec::number $f $n vdd_v $x 1
         lappend corners $x
@@ -186,8 +187,15 @@ proc spec::check_corners {} {
     set f [file join $::kit::spec corners.tsv]
     foreach r [kit::read_tsv_numbered $f] {
         lassign $r n x
-        if {[string tolower [dict get $x lib]] ni $have} {
-            spec::refuse $f $n lib "`[dict get $x lib]` is not a section of [file tail $lib]"
+        foreach k {lib mc_lib} {
+            if {[string tolower [dict get $x $k]] ni $have} {
+                spec::refuse $f $n $k "`[dict get $x $k]` is not a section of [file tail $lib]"
+            }
+        }
+        # A draw at a corner is that corner's process point with mismatch on: both sections load the same
+        # fet, resistor and capacitor parameter files.
+        if {[pdk::section_files [dict get $x lib]] ne [pdk::section_files [dict get $x mc_lib]]} {
+            spec::refuse $f $n mc_lib "`[dict get $x mc_lib]` loads other parameters than `[dict get $x lib]`: a draw would leave the corner"
         }
     }
 }

@@ -68,6 +68,26 @@ dict for {block want} $ktc_pex {
     } [list 4 $ktc_n 1 1 1]
 }
 
+# The resistor and capacitor corners: hh and ll load parameters_cap_high / _low (sw_cap_mim_ca 2e-15 +2.3e-16 /
+# -2.2e-16 F/um2, sw_cap_mim_dw 0.15 +-0.095 um, read off the PDK's files and written here); tt, ss and ff
+# the nominal one. Each side of a 15 um unit grows by dw: 4 x 2.23e-15 x 15.245^2 = 2.07310 pF at hh,
+# 4 x 1.78e-15 x 15.055^2 = 1.61377 pF at ll, 4 x 2e-15 x 15.15^2 = 1.83618 pF at tt, ss and ff.
+set ktc_corner {tt {2e-15 0.15 1.83618e-12} ss {2e-15 0.15 1.83618e-12} ff {2e-15 0.15 1.83618e-12} hh {2.23e-15 0.245 2.07310e-12} ll {1.78e-15 0.055 1.61377e-12}}
+test ktc-corners {each corner's section loads the MiM figures written here (pdk::mim reads them from the library), and th_boot's 4 units on VOUT follow: 2.073 pF at hh, 1.614 pF at ll} {
+    set p {}
+    dict for {corner want} $ktc_corner {
+        lassign $want ca dw total
+        set sec [dict get [spec::corner $corner] lib]
+        set m [pdk::mim $sec]
+        if {![within [dict get $m ca] $ca 1e-9] || ![within [dict get $m dw] $dw 1e-9]} { lappend p "$corner ($sec): ca [dict get $m ca] dw [dict get $m dw], want $ca $dw" }
+        set c [netlist::cap_on [spec::netlist th_boot sch] th_boot {vdd vss clk vin vout} vout $sec]
+        if {![within [dict get $c c] $total 1e-4]} { lappend p "$corner: [dict get $c c] F on VOUT, want $total" }
+        set mc [dict get [spec::corner $corner] mc_lib]
+        if {[pdk::mim $mc] ne [dict replace $m section $mc]} { lappend p "$corner: its Monte Carlo section $mc loads [pdk::mim $mc]" }
+    }
+    set p
+} {}
+
 test ktc-ideal {the ideal reference's capacitor, a C element on VOUT, is spec/blocks.tsv's ideal_c = 1.836 pF} {
     # written into a scratch build: a netlist rewritten under this run's results would make them stale
     set keep $::kit::build

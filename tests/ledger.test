@@ -18,8 +18,9 @@ set BRIEF {
     ci.short_form ci.one_list ci.release ci.stretch ci.edges ci.settings ci.independent ci.nokit
     byob next.gmc_biquad next.ptat_bias next.diff_sampler
 }
-# The six binding rows of the mission at tt, ss and ff, before and after extraction, for the central block.
-foreach row {sfdr snr bw vgs ripple idd} { foreach corner {tt ss ff} { foreach view {sch pex} { lappend BRIEF th_boot.$row.$corner.$view } } }
+# The six binding rows of the mission at tt, ss and ff, and at the passives' corners hh and ll, before and
+# after extraction, for the central block.
+foreach row {sfdr snr bw vgs ripple idd} { foreach corner {tt ss ff hh ll} { foreach view {sch pex} { lappend BRIEF th_boot.$row.$corner.$view } } }
 
 test ledger-items {every item of the brief has one line in spec/brief.tsv, and every line is an item of the brief} {
     set have [lmap l [ledger::load] { dict get $l item }]
@@ -58,7 +59,7 @@ foreach {name map want} {
     bad-status          {"cell.clk_inv\tcell\tmet" "cell.clk_inv\tcell\tdone"}                            {field status: `done` is none of met, not met, not built, out of reach}
     twice               {"cell.dnw_ring\tcell" "cell.clk_inv\tcell"}                                      {field item: `cell.clk_inv` given twice (first on line *)}
     row-stretch         {"th_boot.idd.ff.sch\trow" "th_boot.stress.ff.sch\trow"}                          {field item: row stress is stretch, not binding}
-    row-corner          {"th_boot.idd.ff.sch\trow" "th_boot.idd.sf.sch\trow"}                             {field item: unknown corner `sf` (spec/corners.tsv has tt ss ff)}
+    row-corner          {"th_boot.idd.ff.sch\trow" "th_boot.idd.sf.sch\trow"}                             {field item: unknown corner `sf` (spec/corners.tsv has tt ss ff hh ll)}
     row-reference       {"th_boot.idd.ff.sch\trow" "th_plain.idd.ff.sch\trow"}                            {field item: th_plain is a reference block: it gates nothing}
     row-proof           {"th_boot.idd.ff.sch\trow\tmet\tgate" "th_boot.idd.ff.sch\trow\tmet\tgate-min-1"}  {field proof: a binding figure is proved by the gate: `gate`}
 } {
@@ -101,7 +102,7 @@ test ledger-stretch-stress {th_boot's stress is measured at every corner and vie
     set r [results_of th_boot stress]
     list [lsort [lmap x $r { expr {[dict get $x view] eq "ideal" ? [continue] : "[dict get $x view].[dict get $x corner]"} }]] \
         [regexp {\| stress \| tt \| } [kit::slurp [kit::bpath report report.md]]]
-} {{pex.ff pex.ss pex.tt sch.ff sch.ss sch.tt} 1}
+} {{pex.ff pex.hh pex.ll pex.ss pex.tt sch.ff sch.hh sch.ll sch.ss sch.tt} 1}
 
 # ---- The release gate -----------------------------------------------------------------------------
 test release-refuse {make release refuses while the one list holds a line: it prints the list and one refusal line} {

@@ -6,9 +6,12 @@
 # ---- The table, from the mission -------------------------------------------------------------------
 # Conditions: 1 MS/s, Vcm 0.9 V, 1.8 V, 1 Vpp near 0.45 fs, 50 mVpp ripple; track while CLK is high.
 set M(cond) {fs 1e6 vcm 0.9 vdd 1.8 tone_vpp 1.0 tone_frac 0.45 ripple_vpp 0.05 track_when high}
-# Corners tt, ss, ff: library section of sky130.lib.spice, temperature (C), VDD (V). The mission names
-# no temperature or supply spread: 27 C and 1.8 V at each (ss and ff move both devices alike).
-set M(corners) {tt {tt 27 1.8} ss {ss 27 1.8} ff {ff 27 1.8}}
+# Corners tt, ss, ff (the mission's), and hh and ll, the library's resistor and capacitor corners (tt fets,
+# resistors and MiM capacitors high or low: tt, ss and ff all load the nominal passives): library section
+# of sky130.lib.spice, the section a Monte Carlo draw at the corner loads (the same process point with
+# per-instance mismatch on), temperature (C), VDD (V). The mission names no temperature or supply spread:
+# 27 C and 1.8 V at each (ss and ff move both devices alike).
+set M(corners) {tt {tt tt_mm 27 1.8} ss {ss ss_mm 27 1.8} ff {ff ff_mm 27 1.8} hh {hh hh_mm 27 1.8} ll {ll ll_mm 27 1.8}}
 # Views: before and after extraction.
 set M(views) {sch pex}
 # Rows: sense, the brief's figure, the limit in force, unit, kind. The first milestone (spec/milestone.md)
@@ -37,6 +40,10 @@ set M(nom) {27 1.8}   ;# the ideal reference: no models, 27 C, 1.8 V
 # source"): 4 MiM units of 2 fF/um2 x (15.15 um)^2 = 1.836 pF on each schematic and on the ideal; the
 # extraction adds its C elements on VOUT (measured: th_plain 19.17 fF, th_boot 19.28 fF).
 set M(c_vout) {th_plain {sch 1.836e-12 pex 1.8553e-12} th_boot {sch 1.836e-12 pex 1.8555e-12} ideal 1.836e-12}
+# At hh and ll the 4 MiM units move with the library's capacitor corner (2.23e-15 F/um2 and dw 0.245 um, 1.78e-15
+# and 0.055 um): 4 x 2.23e-15 x 15.245^2 = 2.0731 pF and 4 x 1.78e-15 x 15.055^2 = 1.6138 pF instead of 1.8362 pF;
+# the extraction's C elements stay.
+set M(c_mim) {tt 1.8362e-12 ss 1.8362e-12 ff 1.8362e-12 hh 2.0731e-12 ll 1.6138e-12}
 
 proc deck_of {dir} { kit::slurp [file join $dir deck.cir] }
 # The run folders that hold a deck, as block/view/corner/bench.
@@ -87,15 +94,15 @@ test settings-spec-conditions {spec/conditions.tsv holds the mission's clock, Vc
     set p
 } {}
 
-test settings-spec-corners {spec/corners.tsv is the mission's tt, ss, ff with their sections, 27 C and 1.8 V} {
+test settings-spec-corners {spec/corners.tsv is the mission's tt, ss, ff and the passives' hh, ll, with their sections, their Monte Carlo sections, 27 C and 1.8 V} {
     set got {}
-    foreach c $::spec::corners { lappend got [dict get $c corner] [list [dict get $c lib] [dict get $c temp_c] [dict get $c vdd_v]] }
+    foreach c $::spec::corners { lappend got [dict get $c corner] [list [dict get $c lib] [dict get $c mc_lib] [dict get $c temp_c] [dict get $c vdd_v]] }
     set p {}
     if {[dict keys $got] ne [dict keys $M(corners)]} { lappend p "corners [dict keys $got]" }
     dict for {c w} $M(corners) {
         if {![dict exists $got $c]} continue
-        lassign [dict get $got $c] lib t v
-        if {$lib ne [lindex $w 0] || ![near $t [lindex $w 1]] || ![near $v [lindex $w 2]]} { lappend p "$c [dict get $got $c], mission $w" }
+        lassign [dict get $got $c] lib mclib t v
+        if {$lib ne [lindex $w 0] || $mclib ne [lindex $w 1] || ![near $t [lindex $w 2]] || ![near $v [lindex $w 3]]} { lappend p "$c [dict get $got $c], specification $w" }
     }
     set p
 } {}
@@ -156,7 +163,7 @@ dict for {block benches} $M(benches) {
                 if {![string match *th_ideal.spice* [card $d .include]]} { lappend p "ideal runs [card $d .include]" }
                 lassign $M(nom) temp vdd
             } else {
-                lassign [dict get $M(corners) $corner] lib temp vdd
+                lassign [dict get $M(corners) $corner] lib mclib temp vdd
                 if {[lindex [card $d .lib] end] ne $lib} { lappend p "library section [lindex [card $d .lib] end], mission $lib" }
                 if {![string match "*/combined/sky130.lib.spice*" [card $d .lib]]} { lappend p "models [card $d .lib]" }
                 set inc [string trim [lindex [card $d .include] 1] \"]
@@ -212,7 +219,7 @@ dict for {block benches} $M(benches) {
                         # to kT/C of the capacitance on VOUT at the corner's temperature, drawn every half
                         # period on the clock's edges.
                         if {![regexp -line {^noise v\(vout\) vsig } $d]} { lappend p "no .noise of v(vout) from vsig" }
-                        set c [expr {$view eq "ideal" ? [dict get $M(c_vout) ideal] : [dict get $M(c_vout) $b $view]}]
+                        set c [expr {$view eq "ideal" ? [dict get $M(c_vout) ideal] : [dict get $M(c_vout) $b $view] + [dict get $M(c_mim) $corner] - [dict get $M(c_mim) tt]}]
                         set want [expr {sqrt(1.380649e-23 * ($temp + 273.15) / $c)}]
                         set na "not set"
                         if {![regexp -line {^alterparam na = (\S+)$} $d -> na] || abs($na / $want - 1) > 1e-3} {
@@ -279,15 +286,17 @@ test settings-limits-results {results.tsv: each figure's limit and verdict are t
     set p
 } {}
 
-# Physics: a slow corner's switch conducts less, a fast one's more; the track bandwidth must follow.
+# Physics: a slow corner's switch conducts less, a fast one's more, and a high corner's capacitor is larger; the
+# track bandwidth must follow.
 dict for {block benches} $M(benches) {
     foreach view [dict get $M(block_views) $block] {
-        test settings-order-bw-$block-$view "$block $view: track bandwidth at ss < tt < ff" {
+        test settings-order-bw-$block-$view "$block $view: track bandwidth at ss < tt < ff, and at hh < tt < ll (the sampling capacitor high, low)" {
             set bw {}
             foreach r $results {
                 if {[dict get $r block] eq $block && [dict get $r view] eq $view && [dict get $r row] eq "bw"} { dict set bw [dict get $r corner] [dict get $r value] }
             }
-            expr {[dict size $bw] == 3 && [dict get $bw ss] < [dict get $bw tt] && [dict get $bw tt] < [dict get $bw ff]}
+            expr {[dict size $bw] == 5 && [dict get $bw ss] < [dict get $bw tt] && [dict get $bw tt] < [dict get $bw ff] \
+                && [dict get $bw hh] < [dict get $bw tt] && [dict get $bw tt] < [dict get $bw ll]}
         } 1
     }
 }
