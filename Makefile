@@ -91,7 +91,7 @@ results:
 report:
 	$(KIT) report
 
-# The figures against spec/ and the ledger of the brief (spec/brief.tsv); numpy's second reading of every figure.
+# The figures against spec/ and the ledger of requirements (spec/requirements.tsv); numpy's second reading of every figure.
 gate:
 	$(KIT) gate
 recheck:
@@ -104,7 +104,7 @@ signoff: drc rule lvs
 	@$(MAKE) --no-print-directory recheck; rc=$$?; $(MAKE) --no-print-directory report && exit $$rc
 	$(MAKE) --no-print-directory gate
 
-# The one list: every line of the ledger of the brief (spec/brief.tsv) not yet built or met.
+# The one list: every line of the ledger of requirements (spec/requirements.tsv) not yet built or met.
 unmet:
 	@$(KIT) unmet
 
@@ -125,7 +125,8 @@ datasheet: signoff
 datasheet-commit: datasheet
 	$(KIT) datasheet-commit
 
-# The model benches (spec/models.tsv, kit/model.tcl): the lectures' switch model against the simulator on the
+# The model benches (spec/models.tsv, kit/model.tcl): the switch model of VLSI Data Conversion Circuits
+# (Lecture 6, Distortion in a Sampling Switch; Lecture 7, Gate Boosted Switches - 1) against the simulator on the
 # schematics, into $(BUILD)/report/models.tsv and models.md, then numpy's reading (models-recheck.txt).
 # MODEL="hd ..." runs those (and the fits they need). tests/models.test runs them all in `make test`.
 MODEL ?=
@@ -147,7 +148,7 @@ islandload: $(BUILD)/pex/th_boot.spice
 	tclsh studies/island_load.tcl
 cbsweep: $(BUILD)/pex/th_boot.spice
 	tclsh studies/cb_sweep.tcl $(CBSWEEP)
-# th_boot beyond the brief: hot fast-NMOS corners at VDD +-10% (gates nothing).
+# th_boot beyond the specification: hot fast-NMOS corners at VDD +-10% (gates nothing).
 pvt: $(BUILD)/pex/th_boot.spice
 	tclsh studies/pvt.tcl
 # A benchmark, not a test: the kit's sim of th_boot, every run forced (RERUN=1), against bare ngspice (xargs

@@ -1,4 +1,5 @@
-# hd: the model bench of lecture 7's HD2 and HD3 (benches/hd.cir says what one run does). Its figures, each
+# hd: the model bench of HD2 and HD3 as VLSI Data Conversion Circuits, Lecture 7, Gate Boosted Switches - 1
+# predicts them (slide 13:07; benches/hd.cir says what one run does). Its figures, each
 # from the coherent FFT of N samples at the tone k/N fs: hd2, hd3 of the tracking record (dBc) and the
 # signed r1, r2 they imply by the lecture's own algebra (VOUT = VIN - i R(v), i = C dVIN/dt: VOUT carries
 # -C A^2 w r1 / 2 sin 2wt and +C A^3 w r2 / 4 cos 3wt); hd2_held, hd3_held of the held samples, and of the

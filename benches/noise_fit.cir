@@ -1,4 +1,4 @@
-* noise_fit: the brief's model bench "size the trnoise source from .noise and check it against a static
+* noise_fit: the specification's model bench "size the trnoise source from .noise and check it against a static
 * .noise case". Not a row of spec/rows.tsv: tests/noise_fit.test runs it.
 * In track at Vcm (the gate held as for `ac`), .noise integrates the output noise at VOUT (vn, V rms);
 * the noise source in series with VIN is then sized to vn and the clocked sine of the snr bench runs

@@ -1,4 +1,5 @@
-* rfit: the model bench of lecture 6's R(vin) = R0 + r1 v + r2 v^2 (v = vin - Vcm). Not a row of rows.tsv:
+* rfit: the model bench of R(vin) = R0 + r1 v + r2 v^2 (v = vin - Vcm) of VLSI Data Conversion Circuits,
+* Lecture 6, Distortion in a Sampling Switch (slide 42:36). Not a row of rows.tsv:
 * kit/model.tcl runs it (spec/models.tsv). The switch is biased as in tracking: CLK held high at DC (th_plain's
 * inverters then put VDD on its gate); a bootstrapped gate, which floats at DC, is held at VIN plus the
 * tracking gate-source voltage that a short clocked transient reads first (as for `ac`). VDS holds VOUT a

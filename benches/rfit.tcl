@@ -1,4 +1,5 @@
-# rfit: the model bench of lecture 6's R(vin) (benches/rfit.cir says how it biases the switch). Its figures:
+# rfit: the model bench of R(vin) = R0 + r1 v + r2 v^2 (VLSI Data Conversion Circuits, Lecture 6, Distortion
+# in a Sampling Switch, slide 42:36; benches/rfit.cir says how it biases the switch). Its figures:
 # r0, r1, r2 of a least-squares fit about Vcm over the block's fit range (spec/model_blocks.tsv) with the
 # fit's rms and largest residual; the same fit of the .ac points (route 2) and the largest difference
 # between the two routes at those points; R at the ends of the widest swing the hd bench runs. The sweep

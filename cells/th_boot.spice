@@ -1,4 +1,5 @@
-* th_boot: bootstrapped track-and-hold (lecture 7), the kit's central block. Tracks while CLK is high.
+* th_boot: bootstrapped track-and-hold (VLSI Data Conversion Circuits, Lecture 7, Gate Boosted Switches - 1,
+* slide 41:47), the kit's central block. Tracks while CLK is high.
 * CLK is the only clock in: XI1 makes CKB (high in hold), XI2 makes CK (high in track), XI3 makes CKB2,
 * CKB one inverter later, so that X is let go only after CK has started the gate.
 * Hold: the bootstrap capacitor CB (XCB, cells/cb_array.spice: four 10 um MiM units, 824 fF; top plate Y,
@@ -22,7 +23,7 @@
 * the extracted layout. 4 units of 10 um (824 fF) hold it to 6 mV and 22 mV (spec/milestone.md).
 * XCR (cells/ride_cap.spice, 75 fF) runs from G to X. Both sit at VSS in hold, so in track it loads G as a
 * capacitor that rides the input: the boost drops by its share, the variation with it, and a bootstrap
-* capacitor cut to a tenth (the brief's planted fault) sags the boost until SFDR catches it as well as
+* capacitor cut to a tenth (the specification's planted fault) sags the boost until SFDR catches it as well as
 * Vgs. Without it a tenth of 824 fF still boosted enough for 75 dB of SFDR (spec/milestone.md).
 .include clk_inv.spice
 .include sw_nmos.spice

@@ -1,4 +1,5 @@
-* th_plain: track-and-hold on a plain NMOS switch (lecture 6), the kit's reference block.
+* th_plain: track-and-hold on a plain NMOS switch (VLSI Data Conversion Circuits, Lecture 6, Distortion in a
+* Sampling Switch, slide 23:01), the kit's reference block.
 * Tracks while CLK is high: two inverters in a chain put CLK, buffered, on the gate.
 * The switch body is the isolated p-well of the deep n-well, tied to VSS; the guard
 * ring (n-tap on the deep n-well edge) sits on VDD and holds no device.

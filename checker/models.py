@@ -26,7 +26,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import recheck as rc  # noqa: E402  (the first checker's readers: tables, SPICE lines, the netlist's C on VOUT)
 
-# The brief's figures (the issue), written here, not read from the kit.
+# The specification's figures, written here, not read from the kit.
 HOLD_DB = 3.0          # a prediction holds within 3 dB of the FFT
 TRADE_DB = 1.0         # the trade-off's deltas within 1 dB
 HD2_RISE = 20 * math.log10(2)

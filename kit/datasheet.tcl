@@ -158,14 +158,14 @@ proc ds::span {gaps unit} {
     expr {$lo == $hi ? [lindex $f 0] : "[lindex $f 0] .. [lindex $f 1]"}
 }
 
-# The first table of a datasheet: for each row of the block, its limit beside the brief's figure, the
+# The first table of a datasheet: for each row of the block, its limit beside the mission's figure, the
 # ideal, min / typ / max over the corners on each view, the gap of each step over the corners (ideal to
 # the first view, each view to the next, at the same corner; report::gap's sign: negative is worse), the
 # margin of the worst corner of the last view against the limit, and the verdict.
 proc ds::glance {block lines} {
     set views [spec::block_views $block]
     set typ [ds::typ_corner]
-    set head [list row "limit (brief)" ideal]
+    set head [list row "limit (mission)" ideal]
     foreach v $views { lappend head "$v min / $typ / max" }
     set prev ideal
     foreach v $views { lappend head "gap $prev→$v"; set prev $v }
@@ -176,7 +176,7 @@ proc ds::glance {block lines} {
         set unit [dict get $r unit]
         set sense [dict get $r sense]
         set lim [dict get $r limit]
-        set limtxt "[dict get $r sense] [report::fmt $lim $unit] (brief [report::fmt [dict get $r brief] $unit])"
+        set limtxt "[dict get $r sense] [report::fmt $lim $unit] (mission [report::fmt [dict get $r mission] $unit])"
         if {[dict get $r kind] eq "stretch"} { append limtxt ", stretch" }
         set cells [list "$row: [ds::title $row]" $limtxt]
         if {[dict get $r bench] eq "layout"} {

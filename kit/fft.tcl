@@ -1,4 +1,5 @@
-# fft.tcl: coherent single-tone analysis of held samples (lectures 6 and 7 measure a switch by its spurs).
+# fft.tcl: coherent single-tone analysis of held samples (VLSI Data Conversion Circuits, Lecture 7, Gate
+# Boosted Switches - 1, measures a switch by its harmonics against the tone: HD2 and HD3, slide 03:08).
 # The tone must fall on a whole number of cycles in the record, with a cycle count prime to the record
 # length, so every sample phase is distinct and no window is needed. Harmonics that fold onto the tone,
 # onto DC or onto each other cannot be told apart: such a tone is refused by name.

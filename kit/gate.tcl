@@ -1,5 +1,5 @@
-# gate.tcl: holds the measured figures against the specification and the ledger of the brief
-# (spec/brief.tsv, kit/ledger.tcl). A central block's binding row at each corner and view has a line
+# gate.tcl: holds the measured figures against the specification and the ledger of requirements
+# (spec/requirements.tsv, kit/ledger.tcl). A central block's binding row at each corner and view has a line
 # there: `met` must pass, a line that is not met (it stands in the one list) must still miss; a listed
 # row that passes fails too (the list must stay true both ways).
 
@@ -25,7 +25,7 @@ proc gate::check {results {ledgerfile {}}} {
                             && [dict get $x corner] eq $corner && [dict get $x view] eq $view} { set l $x }
                     }
                     set item [join $key .]
-                    if {![dict exists $byrow $key]} { lappend problems "$item: no line in the ledger (spec/brief.tsv)"; continue }
+                    if {![dict exists $byrow $key]} { lappend problems "$item: no line in the ledger (spec/requirements.tsv)"; continue }
                     set st [dict get $byrow $key status]
                     set is_listed [expr {$st ne "met"}]
                     if {![llength $l]} {

@@ -1,4 +1,4 @@
-# ledger.tcl: the ledger of the brief (spec/brief.tsv), one line per requirement, and THE ONE LIST: every
+# ledger.tcl: the ledger of requirements (spec/requirements.tsv), one line per requirement, and THE ONE LIST: every
 # line whose status is not `met`. A binding figure of the central block is a line `BLOCK.ROW.CORNER.VIEW`
 # whose truth the gate holds against results.tsv; every other line names the tests that prove it, and
 # tests/all.tcl holds the line against what those tests did (ledger::proofs).
@@ -8,10 +8,10 @@ namespace eval ledger {
 }
 
 proc ledger::path {} {
-    file join $::kit::spec brief.tsv
+    file join $::kit::spec requirements.tsv
 }
 
-# The ledger's lines, checked: each a dict of item kind status proof best brief, and `line` (its line
+# The ledger's lines, checked: each a dict of item kind status proof best requirement, and `line` (its line
 # number). A refusal names file, line and field, as the spec's do.
 proc ledger::load {{f {}}} {
     if {$f eq ""} { set f [ledger::path] }
@@ -32,7 +32,7 @@ proc ledger::load {{f {}}} {
             spec::refuse $f $n best "the line says `$st`: give its best measured figure"
         }
         if {[dict get $x kind] eq "row"} { ledger::check_row $f $n $x }
-        if {[dict get $x brief] eq ""} { spec::refuse $f $n brief "empty: quote the brief" }
+        if {[dict get $x requirement] eq ""} { spec::refuse $f $n requirement "empty: quote the specification" }
         dict set x line $n
         lappend out $x
     }
@@ -67,7 +67,7 @@ proc ledger::print {{lines {}}} {
     puts "The one list ($rel, every line not met): [llength $open] [expr {[llength $open] == 1 ? {item} : {items}}]"
     foreach l $open {
         set best [expr {[dict get $l best] eq "-" ? "" : " -- best: [dict get $l best]"}]
-        puts [format "  %-22s %-12s %s%s" [dict get $l item] [dict get $l status] [dict get $l brief] $best]
+        puts [format "  %-22s %-12s %s%s" [dict get $l item] [dict get $l status] [dict get $l requirement] $best]
     }
 }
 
@@ -99,7 +99,7 @@ proc ledger::proofs {lines outcomes observed} {
         set obs [expr {[dict exists $observed $item] ? [lindex [dict get $observed $item] 0] : ""}]
         if {$st eq "met" && $obs eq "not met"} { lappend p "$item says met, but a test measured it not met: [lindex [dict get $observed $item] 1]" }
         if {$st ne "met" && $obs eq ""} { lappend p "$item says $st, but no test measured it" }
-        if {$st ne "met" && $obs eq "met"} { lappend p "$item is now met ([lindex [dict get $observed $item] 1]): mark it met in spec/brief.tsv" }
+        if {$st ne "met" && $obs eq "met"} { lappend p "$item is now met ([lindex [dict get $observed $item] 1]): mark it met in spec/requirements.tsv" }
     }
     return $p
 }

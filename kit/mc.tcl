@@ -1,4 +1,4 @@
-# mc.tcl: Monte Carlo of a block at the brief's typical corner (spec/mc.tsv), process and mismatch together.
+# mc.tcl: Monte Carlo of a block at the specification's typical corner (spec/mc.tsv), process and mismatch together.
 #
 # A draw is one die: ngspice's `setseed SEED` then `mc_source` re-reads the circuit, and every agauss of the
 # model library is drawn again in the same order, so a seed gives the same die in every bench (XDUT is the
@@ -531,7 +531,7 @@ proc mc::problems {lines} {
 }
 
 # The yield gate, at the CI's count of draws: a binding row of the central block whose yield is under 100% stands
-# in the one list as a line `mc.yield.ROW.VIEW` (spec/brief.tsv) that is not met, with its yield as its best
+# in the one list as a line `mc.yield.ROW.VIEW` (spec/requirements.tsv) that is not met, with its yield as its best
 # figure; a row at 100% has no such line not met. Returns the problems (empty when the ledger agrees).
 proc mc::gate {summary {ledgerfile {}}} {
     set lines [expr {$ledgerfile eq "" ? [ledger::load] : [ledger::load $ledgerfile]}]
@@ -545,7 +545,7 @@ proc mc::gate {summary {ledgerfile {}}} {
         set fig "[dict get $s pass]/[dict get $s draws] ([format %.1f [expr {100.0 * [dict get $s yield]}]]%)"
         set listed [expr {[dict exists $by $item] && [dict get $by $item status] ne "met"}]
         if {[dict get $s pass] < [dict get $s draws] && !$listed} {
-            lappend p "$block [dict get $s row] [dict get $s view]: yield $fig under 100%, but the one list holds no line $item not met (spec/brief.tsv)"
+            lappend p "$block [dict get $s row] [dict get $s view]: yield $fig under 100%, but the one list holds no line $item not met (spec/requirements.tsv)"
         }
         if {[dict get $s pass] == [dict get $s draws] && $listed} {
             lappend p "$block [dict get $s row] [dict get $s view]: yield $fig now; $item says [dict get $by $item status]: mark it met"

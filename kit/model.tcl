@@ -1,18 +1,19 @@
 # model.tcl: the model benches (spec/models.tsv): the lectures' switch model against the simulator.
-# Lecture 6 (../shared/seeds/000_*.txt) models the switch's resistance as R(vin) = R0 + r1 vin + r2 vin^2
-# and finds the drop across it from i = C dVIN/dt; lecture 7 (001_*.txt) turns that drop into HD2 = C A w r1
-# / 2 and HD3 = C A^2 w r2 / 4, halves A while quadrupling C (HD2 up 6 dB, HD3 and SNR put), and folds the
-# harmonics of fin = 400 kHz at fs = 1 MHz onto 200 kHz. Each model here is a bench run on the blocks'
-# schematics (and on a behavioural model of the fitted switch) that says where the model holds and where
-# it stops. No row of spec/rows.tsv: nothing here gates; `scbench model ?NAME?` (make models) runs them and
-# writes BUILD/report/models.tsv and models.md; tests/models.test runs them in `make test`;
+# VLSI Data Conversion Circuits, Lecture 6, Distortion in a Sampling Switch (slide 42:36) models the switch's
+# resistance as R(vin) = R0 + r1 vin + r2 vin^2 and finds the drop across it from i = C dVIN/dt. Lecture 7 of
+# the same course, Gate Boosted Switches - 1, turns that drop into HD2 = C A w r1 / 2 and HD3 = C A^2 w r2 / 4
+# (slide 13:07), halves A while quadrupling C (HD2 up 6 dB, HD3 and SNR put; slide 24:55), and folds the
+# harmonics of fin = 400 kHz at fs = 1 MHz onto 200 kHz (slide 13:07). Each model here is a bench run on
+# the blocks' schematics (and on a behavioural model of the fitted switch) that says where the model holds
+# and where it stops. No row of spec/rows.tsv: nothing here gates; `scbench model ?NAME?` (make models)
+# runs them and writes BUILD/report/models.tsv and models.md; tests/models.test runs them in `make test`;
 # checker/models.py reads every figure again from the raw waveforms.
 # Runs: BUILD/models/runs/<model>/<block>/<view>/<corner>/<case>/, one folder and one thread a run (kit/pool).
 
 namespace eval model {
     variable models {}    ;# model -> dict (spec/models.tsv)
     variable blocks {}    ;# block -> dict (spec/model_blocks.tsv)
-    # The brief's figures (the issue): a prediction holds within 3 dB of the FFT; the trade-off's HD3 and SNR
+    # The specification's figures: a prediction holds within 3 dB of the FFT; the trade-off's HD3 and SNR
     # stay put within 1 dB, and HD2 rises 20 log10(2) = 6.02 dB within the same 1 dB; A halves, C x4.
     variable hold_db 3.0
     variable trade_db 1.0
@@ -28,7 +29,7 @@ namespace eval model {
     # The switch counts as cut off inside a swing where its resistance rises past 10 x R0.
     variable cutoff_ratio 10.0
     # A polynomial term that moves R by more than 10% of R0 over the swing is no longer a small correction
-    # (lecture 6: "R1 V in and R2 V in square ... much smaller than ... R on").
+    # (the sampling-switch lecture, slide 48:11: "R1 V in and R2 V in square ... much smaller than ... R on").
     variable small 0.1
     variable views {sch model}
     variable cases {dc amps tradeoff}
@@ -149,8 +150,9 @@ proc model::wrdata {f} {
     return $out
 }
 
-# The signed r1, r2 a record X at instants T implies for a tone of amplitude AMP at W on C: lecture 6's drop
-# C A w cos(wt) (R0 + r1 A sin + r2 A^2 sin^2) leaves VOUT with -C A^2 w r1/2 sin(2wt) + C A^3 w r2/4 cos(3wt).
+# The signed r1, r2 a record X at instants T implies for a tone of amplitude AMP at W on C: the
+# sampling-switch lecture's drop C A w cos(wt) (R0 + r1 A sin + r2 A^2 sin^2) leaves VOUT with
+# -C A^2 w r1/2 sin(2wt) + C A^3 w r2/4 cos(3wt).
 # The record is coherent, so its projections on sin(2wt) and cos(3wt) at the instants are those amplitudes.
 proc model::signed {x ts w amp c} {
     set N [llength $x]
@@ -164,7 +166,7 @@ proc model::signed {x ts w amp c} {
     list [expr {-2.0 * $a2 / ($c * $amp ** 2 * $w)}] [expr {4.0 * $a3 / ($c * $amp ** 3 * $w)}]
 }
 
-# Lecture 7's predictions, dBc: HD2 = C A w |r1| / 2, HD3 = C A^2 w |r2| / 4.
+# The gate-boosting lecture's predictions, dBc: HD2 = C A w |r1| / 2, HD3 = C A^2 w |r2| / 4.
 proc model::predict {c amp w r1 r2} {
     list [expr {20 * log10(max($c * $amp * $w * abs($r1) / 2.0, 1e-300))}] [expr {20 * log10(max($c * $amp ** 2 * $w * abs($r2) / 4.0, 1e-300))}]
 }
@@ -211,7 +213,7 @@ proc model::model_netlist {block corner factor fit} {
     set vcm [spec::cond vcm]
     set f [kit::bpath models netlists model_${block}_${corner}_c$factor.spice]
     kit::spit $f [join [list \
-        "* th_model: lecture 6's switch model of $block at $corner (kit/model.tcl, from the rfit bench), bench-side only:" \
+        "* th_model: the sampling-switch lecture's model of $block at $corner (kit/model.tcl, from the rfit bench), bench-side only:" \
         "* R(v) = [format %.6g $r0] + [format %.6g $r1] v + [format %.6g $r2] v^2 ohm, v = V(VIN) - [format %g $vcm] V; an ideal clocked switch;" \
         "* an ideal capacitor of $factor x $block's capacitance on VOUT." \
         ".subckt th_model VDD VSS CLK VIN VOUT" \
@@ -383,7 +385,7 @@ proc model::figures {done fits names} {
             set p {}
             foreach {fig want} [list hd2 [expr {20 * log10(2)}] hd3 0 snr 0 snr_noise 0 hd2_held - hd3_held - hd2_ped - hd3_ped -] {
                 set dd [expr {[dict get $f1 $fig] - [dict get $f0 $fig]}]
-                set note [expr {$want eq "-" ? "printed: what the [expr {[string match *_ped $fig] ? {hold phase's own part} : {held samples}}] do" : [format "lecture 7: %+.2f dB, within %g dB" $want $::model::trade_db]}]
+                set note [expr {$want eq "-" ? "printed: what the [expr {[string match *_ped $fig] ? {hold phase's own part} : {held samples}}] do" : [format "the gate-boosting lecture: %+.2f dB, within %g dB" $want $::model::trade_db]}]
                 lappend lines [list $m $b $v $c delta d_$fig $dd dB $note]
                 if {$want ne "-" && abs($dd - $want) > $::model::trade_db} { lappend p [format "d_%s %+.2f dB, not %+.2f" $fig $dd $want] }
             }
@@ -464,7 +466,7 @@ proc model::f {x fmt} {
 
 proc model::markdown {lines} {
     set md {}
-    lappend md "# Model benches" "" "The lectures' switch model against the simulator (spec/models.tsv; kit/model.tcl). Nothing here gates: each table says where the model holds and where it stops." ""
+    lappend md "# Model benches" "" "The switch model of VLSI Data Conversion Circuits (Lecture 6, Distortion in a Sampling Switch; Lecture 7, Gate Boosted Switches - 1) against the simulator (spec/models.tsv; kit/model.tcl). Nothing here gates: each table says where the model holds and where it stops." ""
     set keys {}
     foreach l $lines { set k [lrange $l 0 4]; if {$k ni $keys} { lappend keys $k } }
     if {[llength [lsearch -all -inline -index 0 $lines rfit]]} {
@@ -511,7 +513,7 @@ proc model::markdown {lines} {
     }
     set deltas [lmap k $keys { expr {[lindex $k 4] eq "delta" ? $k : [continue]} }]
     if {[llength $deltas]} {
-        lappend md "## The trade-off: A/2 and 4C against A and C (lecture 7: HD2 +6.02 dB, HD3 and SNR put)" "" \
+        lappend md "## The trade-off: A/2 and 4C against A and C (the gate-boosting lecture: HD2 +6.02 dB, HD3 and SNR put)" "" \
             "| block | view | corner | dHD2 track | dHD3 track | dSNR FFT | dSNR .noise | dHD2 held | dHD3 held | dHD2 / dHD3 hold part | claim |" "|---|---|---|---|---|---|---|---|---|---|---|"
         foreach k $deltas {
             lassign $k m b v c case

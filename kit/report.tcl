@@ -242,12 +242,12 @@ proc report::table {lines block} {
     set head [list row corner ideal]
     set prev ideal
     foreach view [spec::view_names] { lappend head $view "gap $prev->$view"; set prev $view }
-    lappend head "limit (brief)" "verdict [join [spec::view_names] { / }]"
+    lappend head "limit (mission)" "verdict [join [spec::view_names] { / }]"
     set md "| [join $head { | }] |\n|[string repeat ---| [llength $head]]\n"
     foreach row [dict get $b rows] {
         set r [spec::row $row]
         set unit [dict get $r unit]
-        set lim "[dict get $r sense] [report::fmt [dict get $r limit] $unit] (brief [report::fmt [dict get $r brief] $unit])"
+        set lim "[dict get $r sense] [report::fmt [dict get $r limit] $unit] (mission [report::fmt [dict get $r mission] $unit])"
         if {[dict get $r kind] eq "stretch"} { append lim ", stretch" }
         if {[dict get $r bench] eq "layout"} {
             set l [report::find $lines $block lay - $row]
@@ -332,7 +332,7 @@ proc report::markdown {lines} {
     set md "# Results\n\nEach figure beside the same bench on an ideal switch and an ideal capacitor (`ideal`).\n"
     append md "[report::gap_line]\n"
     append md "A `reference` block gates nothing; a `central` block is gated on every binding row. Limits from spec/rows.tsv,\n"
-    append md "the brief's figure beside.\n\n"
+    append md "the mission's figure beside.\n\n"
     append md [report::conditions]\n[report::signoff]
     foreach block [spec::scope] {
         set b [spec::block $block]
@@ -365,12 +365,12 @@ proc report::markdown {lines} {
     append md [mc::report_section]
     # The one list, as `make unmet` prints it: every line of the ledger not met.
     set open [ledger::open]
-    append md "\n## The one list (spec/brief.tsv): [llength $open] items not yet built or met\n\n"
-    append md "Every requirement of the brief has a line in spec/brief.tsv; the lines below are not met. No release is cut\n"
+    append md "\n## The one list (spec/requirements.tsv): [llength $open] items not yet built or met\n\n"
+    append md "Every requirement of the specification has a line in spec/requirements.tsv; the lines below are not met. No release is cut\n"
     append md "while one stands here.\n\n"
     if {[llength $open]} {
-        append md "| item | status | the brief | best figure |\n|---|---|---|---|\n"
-        foreach l $open { append md "| [dict get $l item] | [dict get $l status] | [dict get $l brief] | [dict get $l best] |\n" }
+        append md "| item | status | requirement | best figure |\n|---|---|---|---|\n"
+        foreach l $open { append md "| [dict get $l item] | [dict get $l status] | [dict get $l requirement] | [dict get $l best] |\n" }
     }
     return $md
 }

@@ -12,8 +12,8 @@
 #   results                gather the current plan's figures into build/report/results.tsv
 #   recheck                numpy's second reading (checker/recheck.py) into build/report/recheck.txt
 #   report                 build/report/report.md: conditions, sign-off status, each row beside the ideal
-#   gate                   hold the figures against spec/ and the ledger (spec/brief.tsv); print the one list
-#   unmet                  print the one list: every line of spec/brief.tsv not met
+#   gate                   hold the figures against spec/ and the ledger (spec/requirements.tsv); print the one list
+#   unmet                  print the one list: every line of spec/requirements.tsv not met
 #   release                refuse, printing the list, while the one list holds a line; else copy the report of
 #                          this commit into BUILD/release/<commit>/
 #   pdk                    check the process kit (nokit when unknown or missing)
@@ -111,7 +111,7 @@ proc cmd_gate {} {
     lappend p {*}[user::gate]
     foreach x $p { puts "gate: $x" }
     if {[llength $p]} { kit::die "gate: [llength $p] problems" }
-    puts "gate: the measured figures and the ledger (spec/brief.tsv) agree"
+    puts "gate: the measured figures and the ledger (spec/requirements.tsv) agree"
 }
 
 proc cmd_unmet {} { gate::print_unmet }
@@ -253,7 +253,7 @@ proc cmd_mc {block args} {
     if {$draws == [mc::setting draws_ci] && ![llength $rowsel]} {
         set g [mc::gate $summary]
         foreach x $g { puts "mc yield gate: $x" }
-        if {![llength $g]} { puts "mc yield gate: the yields of the binding rows and the one list (spec/brief.tsv) agree" }
+        if {![llength $g]} { puts "mc yield gate: the yields of the binding rows and the one list (spec/requirements.tsv) agree" }
         lappend p {*}$g
     } else {
         puts "mc yield gate: held at the CI's [mc::setting draws_ci] draws of every row (spec/mc.tsv draws_ci); these $draws draws are reported"

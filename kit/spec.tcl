@@ -7,7 +7,7 @@ namespace eval spec {
     variable views {}   ;# list of dicts: view netlist
     variable rows {}    ;# row -> dict
     variable blocks {}  ;# block -> dict
-    # The pin order every track-and-hold shares (brief): the benches wire XDUT in this order.
+    # The pin order every track-and-hold shares (the specification's): the benches wire XDUT in this order.
     variable pins {VDD VSS CLK VIN VOUT}
 }
 
@@ -71,7 +71,7 @@ proc spec::load {{dir {}}} {
         spec::oneof $f $n sense $x {min max}
         set kind [dict get $x kind]
         spec::oneof $f $n kind $x {binding stretch}
-        foreach field {brief limit} {
+        foreach field {mission limit} {
             set v [dict get $x $field]
             # Only a stretch row may go without a figure.
             if {$v eq "-" && $kind eq "stretch"} continue
@@ -206,7 +206,7 @@ proc spec::built {name} {
 proc spec::laid_out {name} {
     set b [spec::built $name]
     if {[dict get $b status] ne "built"} {
-        kit::die "block $name is schematic only: no layout yet, so no gds, drc, rule, lvs or pex (its extracted rows stand in the one list (spec/brief.tsv))"
+        kit::die "block $name is schematic only: no layout yet, so no gds, drc, rule, lvs or pex (its extracted rows stand in the one list (spec/requirements.tsv))"
     }
     return $b
 }

@@ -523,7 +523,7 @@ proc user::step {step block} {
     set b [spec::built $block]
     if {![user::is $block]} {
         if {$step eq "nolayout" && [dict get $b status] ne "built"} {
-            puts "$block: schematic only, no layout yet: gds, drc, rule, lvs and pex do not run on it; its extracted rows stand in the one list (spec/brief.tsv)"
+            puts "$block: schematic only, no layout yet: gds, drc, rule, lvs and pex do not run on it; its extracted rows stand in the one list (spec/requirements.tsv)"
         }
         return
     }

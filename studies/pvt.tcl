@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# pvt.tcl -- th_boot beyond the brief: the tran bench (sfdr, vgs, stress) on the extracted block at hot,
+# pvt.tcl -- th_boot beyond the specification: the tran bench (sfdr, vgs, stress) on the extracted block at hot,
 # fast-NMOS corners and a supply 10% either side of 1.8 V, where the boosted node's leakage is largest and
 # a smaller bootstrap capacitor droops fastest. These gate nothing: the mission names tt, ss and ff at
 # 27 C and 1.8 V (spec/corners.tsv). The points are written here, not in spec/.

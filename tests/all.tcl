@@ -11,7 +11,7 @@ set ::kit::raise_errors 1
 spec::load
 source [file join $here helpers.tcl]
 
-# Every test's outcome, by name, for the ledger of the brief: a line of spec/brief.tsv that says built
+# Every test's outcome, by name, for the ledger of requirements: a line of spec/requirements.tsv that says built
 # names the tests that prove it, and those must have run and passed (ledger::proofs, below).
 set ::ledger::outcomes {}
 set ::ledger::observed {}
@@ -30,7 +30,7 @@ foreach f [tcltest::getMatchingFiles] {
 # its tests in this very run. Only a whole run can say so: a run of some files (-file) leaves it out.
 if {[tcltest::configure -file] eq "*.test" && [tcltest::configure -notfile] eq "l.*.test" && [tcltest::configure -match] eq "*"} {
     puts "== the ledger's proofs"
-    test ledger-proofs {every line of spec/brief.tsv that says built was proved by its tests in this run, and what they measured agrees} {
+    test ledger-proofs {every line of spec/requirements.tsv that says built was proved by its tests in this run, and what they measured agrees} {
         ledger::proofs [ledger::load] $::ledger::outcomes $::ledger::observed
     } {}
 }

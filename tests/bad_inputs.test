@@ -179,7 +179,7 @@ test stale-recheck-fresh {report.md of this run's sign-off gives the recheck's v
         [string match "*not run on these results*" $md]
 } {1 0}
 
-# The reviewer's steps on a copy of this run's figures: a corner removed from spec/, then report (the plan
+# A stale recheck, step by step, on a copy of this run's figures: a corner removed from spec/, then report (the plan
 # changed under the recheck), then results and report (results.tsv rewritten after it).
 test stale-recheck-corner {after a corner is removed, report.md says the recheck was not run on these results, before and after make results} {
     set root [bad_copy stale-recheck]
@@ -204,7 +204,7 @@ test stale-recheck-corner {after a corner is removed, report.md says the recheck
     # ss out of the corners and of the ledger's lines
     set f [file join $root spec corners.tsv]
     kit::spit $f [regsub -line {^ss\t.*\n} [kit::slurp $f] {}]
-    set f [file join $root spec brief.tsv]
+    set f [file join $root spec requirements.tsv]
     kit::spit $f [regsub -all -line {^th_boot\.[a-z]+\.ss\.[a-z]+\t.*\n} [kit::slurp $f] {}]
     eval $report
     lassign [bad_run kit $blocks results $root] rc out

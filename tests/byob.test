@@ -74,7 +74,7 @@ test byob-plain-signoff {make BLOCK=ext_plain runs the main job on the user's bl
         {^pex ext_plain: .*/pex/ext_plain\.spice: 24 devices, .* ports VDD=AVDD VSS=AVSS CLK=CK VIN=VI VOUT=VO1$}
         {^sim ext_plain: 35 ngspice runs on \d+ workers}
         {^recheck: \d+ agree, 0 disagree$}
-        {^gate: the measured figures and the ledger \(spec/brief.tsv\) agree$}
+        {^gate: the measured figures and the ledger \(spec/requirements.tsv\) agree$}
     } { if {![regexp -line $re $byob_plain_out]} { lappend p "no line matching $re" } }
     set md [kit::slurp [file join $byob_plain report report.md]]
     foreach s {{## ext_plain (user, built)} {- Verdict: signed off: both DRC decks clean on its GDS, LVS matched through the map, its extraction measured, no ideal element.}

@@ -72,10 +72,10 @@ test datasheet-contents {a datasheet holds its description, pins, conditions, si
             if {![regexp -line -- $re $t]} { lappend p "$b: no `$re`" }
         }
         foreach pin [dict get [spec::block $b] pins] { if {![regexp -line "^\\| $pin \\| " $t]} { lappend p "$b: no pin $pin" } }
-        # Each row of the block in the first table, with its limit and brief's figure, the ideal and a margin.
+        # Each row of the block in the first table, with its limit and the mission's figure, the ideal and a margin.
         set first [ds::first_table $t]
         foreach row [dict get [spec::block $b] rows] {
-            if {![regexp -line "^\\| $row: \[^|\]+\\| (min|max) \[^|\]*\\(brief \[^|\]*\\)\[^|\]* \\| " $first]} { lappend p "$b: row $row not in the first table" }
+            if {![regexp -line "^\\| $row: \[^|\]+\\| (min|max) \[^|\]*\\(mission \[^|\]*\\)\[^|\]* \\| " $first]} { lappend p "$b: row $row not in the first table" }
         }
         if {[file exists [kit::bpath report mc.tsv]]} {
             if {[string first "No Monte Carlo in this run" $t] >= 0} { lappend p "$b: mc.tsv is there, and the datasheet says no Monte Carlo" }

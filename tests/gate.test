@@ -1,12 +1,12 @@
 # gate.test: each spec gate has a case just past its limit, on each side, that must fail; the ledger's
-# binding-figure lines (spec/brief.tsv) must stay true both ways.
+# binding-figure lines (spec/requirements.tsv) must stay true both ways.
 
 test gate-min-1 {a min row just under its limit misses; at the limit it passes} {
     list [spec::verdict sfdr 65.99] [spec::verdict sfdr 66] [spec::verdict bw 19.99e6] [spec::verdict bw 20e6] \
         [spec::verdict snr 72.99] [spec::verdict snr 73] [spec::verdict ripple 39.99] [spec::verdict ripple 40]
 } {miss pass miss pass miss pass miss pass}
 
-test gate-min-2 {the milestone's revised limits are the ones in force: the brief's figure no longer passes} {
+test gate-min-2 {the milestone's revised limits are the ones in force: the mission's figure no longer passes} {
     list [spec::verdict bw 10e6] [spec::verdict ripple 34]
 } {miss miss}
 
@@ -47,9 +47,9 @@ proc results_with {results block row corner view value} {
 
 # A copy of the ledger with the line of ITEM changed to STATUS and BEST; its path.
 proc ledger_with {name item status best} {
-    set l [lsearch -inline -glob [split [kit::slurp [kit::path spec brief.tsv]] \n] "$item\t*"]
-    set d [spec_with $name brief.tsv [list $l [join [lreplace [split $l \t] 2 4 $status gate $best] \t]]]
-    file join $d brief.tsv
+    set l [lsearch -inline -glob [split [kit::slurp [kit::path spec requirements.tsv]] \n] "$item\t*"]
+    set d [spec_with $name requirements.tsv [list $l [join [lreplace [split $l \t] 2 4 $status gate $best] \t]]]
+    file join $d requirements.tsv
 }
 
 test gate-list-1 {the committed ledger: every binding row of th_boot passing at every corner on both views holds} {
@@ -82,10 +82,10 @@ test gate-list-7 {a row measured nowhere, on a line that says met, fails} {
 } {{th_boot.sfdr.tt.sch: not measured, but the ledger says met}}
 
 test gate-list-8 {a binding figure with no line in the ledger fails} {
-    set l [lsearch -inline -glob [split [kit::slurp [kit::path spec brief.tsv]] \n] "th_boot.vgs.ff.pex\t*"]
-    set d [spec_with no-vgs-line brief.tsv [list "$l\n" ""]]
-    gate::check [passing_results] [file join $d brief.tsv]
-} {{th_boot.vgs.ff.pex: no line in the ledger (spec/brief.tsv)}}
+    set l [lsearch -inline -glob [split [kit::slurp [kit::path spec requirements.tsv]] \n] "th_boot.vgs.ff.pex\t*"]
+    set d [spec_with no-vgs-line requirements.tsv [list "$l\n" ""]]
+    gate::check [passing_results] [file join $d requirements.tsv]
+} {{th_boot.vgs.ff.pex: no line in the ledger (spec/requirements.tsv)}}
 
 test gate-reference-1 {a reference block's misses gate nothing} {
     gate::check [concat [passing_results] [results_with [passing_results th_plain] th_plain sfdr tt sch 14]]

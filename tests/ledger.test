@@ -1,11 +1,11 @@
-# ledger.test: the ledger of the brief (spec/brief.tsv) and the one list. The brief's items are written
-# below from ../shared/mission.md and what the kit adds to it, not read from the ledger: an item with no line,
-# or a line for no item, fails. The ledger's form is refused line by line; what each line claims is held
-# against this run (ledger-proofs in tests/all.tcl, and the gate for the binding figures). `make release`
-# refuses while the list holds a line.
+# ledger.test: the ledger of requirements (spec/requirements.tsv) and the one list. The specification's items
+# are written below from ../shared/mission.md and what the kit adds to it, not read from the ledger: an item
+# with no line, or a line for no item, fails. The ledger's form is refused line by line; what each line claims
+# is held against this run (ledger-proofs in tests/all.tcl, and the gate for the binding figures). `make
+# release` refuses while the list holds a line.
 
-# ---- The brief's items, from the mission -------------------------------------------------------------
-set BRIEF {
+# ---- The specification's items, from the mission -----------------------------------------------------
+set REQUIRED {
     cell.sw_nmos cell.mim_unit cell.clk_inv cell.dnw_ring cell.cs_array
     cell.boot_net cell.cb_array cell.mim_cb_unit cell.th_boot block.th_plain milestone
     snr.ktc stretch.area stretch.stress
@@ -19,11 +19,11 @@ set BRIEF {
     byob next.gmc_biquad next.ptat_bias next.diff_sampler
 }
 # The six binding rows of the mission at tt, ss and ff, before and after extraction, for the central block.
-foreach row {sfdr snr bw vgs ripple idd} { foreach corner {tt ss ff} { foreach view {sch pex} { lappend BRIEF th_boot.$row.$corner.$view } } }
+foreach row {sfdr snr bw vgs ripple idd} { foreach corner {tt ss ff} { foreach view {sch pex} { lappend REQUIRED th_boot.$row.$corner.$view } } }
 
-test ledger-items {every item of the brief has one line in spec/brief.tsv, and every line is an item of the brief} {
+test ledger-items {every item of the specification has one line in spec/requirements.tsv, and every line is an item of the specification} {
     set have [lmap l [ledger::load] { dict get $l item }]
-    list [lmap i $BRIEF { expr {$i in $have ? [continue] : "no line: $i"} }] [lmap i $have { expr {$i in $BRIEF ? [continue] : "not an item of the brief: $i"} }]
+    list [lmap i $REQUIRED { expr {$i in $have ? [continue] : "no line: $i"} }] [lmap i $have { expr {$i in $REQUIRED ? [continue] : "not an item of the specification: $i"} }]
 } {{} {}}
 
 test ledger-rows-gate {the binding figures' lines agree with this run's results (the gate over results.tsv)} {
@@ -37,7 +37,7 @@ test ledger-list-print {`scbench unmet` prints every line not met, and no line t
     set open [ledger::open $lines]
     set p {}
     if {$rc} { lappend p "exit $rc" }
-    if {![string match "The one list (spec/brief.tsv, every line not met): [llength $open] item*" [lindex [split $out \n] 0]]} { lappend p "head: [lindex [split $out \n] 0]" }
+    if {![string match "The one list (spec/requirements.tsv, every line not met): [llength $open] item*" [lindex [split $out \n] 0]]} { lappend p "head: [lindex [split $out \n] 0]" }
     foreach l $lines {
         set shown [regexp -line "^  [dict get $l item] " $out]
         if {$shown != ([dict get $l status] ne "met")} { lappend p "[dict get $l item] ([dict get $l status]) shown $shown" }
@@ -47,10 +47,10 @@ test ledger-list-print {`scbench unmet` prints every line not met, and no line t
 
 # ---- The form, refused line by line -----------------------------------------------------------------
 proc ledger_case {name map} {
-    set d [spec_with $name brief.tsv $map]
-    return [file join $d brief.tsv]
+    set d [spec_with $name requirements.tsv $map]
+    return [file join $d requirements.tsv]
 }
-set L [kit::slurp [kit::path spec brief.tsv]]
+set L [kit::slurp [kit::path spec requirements.tsv]]
 foreach {name map want} {
     met-no-proof        {"cell.clk_inv\tcell\tmet\tsignoff-cell-clk_inv" "cell.clk_inv\tcell\tmet\t-"}   {field proof: the line says `met`: it names the tests that prove it}
     notbuilt-proof      {"next.gmc_biquad\tblock\tnot built\t-" "next.gmc_biquad\tblock\tnot built\tfft-tone-1"} {field proof: `fft-tone-1`, but the line is not built: a line not built names no proof}
@@ -65,13 +65,13 @@ foreach {name map want} {
     test ledger-refuse-$name "a ledger with $name is refused in one line naming file, line and field" -body {
         set f [ledger_case $name $map]
         set msg [failure { ledger::load $f }]
-        list [string match "spec: *brief.tsv:*: $want" $msg] $msg
+        list [string match "spec: *requirements.tsv:*: $want" $msg] $msg
     } -result {1 *} -match glob
 }
 
 # ---- What a line claims, against what its tests did (ledger::proofs) ----------------------------------
 proc proof_lines {args} {
-    lmap {item status proof} $args { dict create item $item kind cell status $status proof $proof best 1 brief x line 1 }
+    lmap {item status proof} $args { dict create item $item kind cell status $status proof $proof best 1 requirement x line 1 }
 }
 test ledger-proofs-met {a met line needs each of its tests run and passed} {
     set l [proof_lines a met t1,t2 b met t3 c met t4]
@@ -83,7 +83,7 @@ test ledger-proofs-met-pass {a met line whose tests passed holds} {
 test ledger-proofs-notmet {a line not met must be measured not met: measured met, it must leave the list; unmeasured, it fails} {
     set l [proof_lines a {not met} t1 b {not met} t1 c {not met} t1 d met t1]
     ledger::proofs $l {t1 passed} {a {met {SFDR 60 dB}} c {{not met} {SFDR 70 dB}} d {{not met} {SFDR 70 dB}}}
-} {{a is now met (SFDR 60 dB): mark it met in spec/brief.tsv} {b says not met, but no test measured it} {d says met, but a test measured it not met: SFDR 70 dB}}
+} {{a is now met (SFDR 60 dB): mark it met in spec/requirements.tsv} {b says not met, but no test measured it} {d says met, but a test measured it not met: SFDR 70 dB}}
 test ledger-proofs-notbuilt {a line not built claims nothing} {
     ledger::proofs [proof_lines a {not built} -] {} {}
 } {}
@@ -105,7 +105,7 @@ test ledger-stretch-stress {th_boot's stress is measured at every corner and vie
 
 # ---- The release gate -----------------------------------------------------------------------------
 test release-refuse {make release refuses while the one list holds a line: it prints the list and one refusal line} {
-    set d [spec_with release-refuse brief.tsv {"cell.clk_inv\tcell\tmet\tsignoff-cell-clk_inv\t-" "cell.clk_inv\tcell\tnot met\tsignoff-cell-clk_inv\t3 fingers"}]
+    set d [spec_with release-refuse requirements.tsv {"cell.clk_inv\tcell\tmet\tsignoff-cell-clk_inv\t-" "cell.clk_inv\tcell\tnot met\tsignoff-cell-clk_inv\t3 fingers"}]
     with_build [scratch release-refuse-build] {
         lassign [scbench_spec $d release] rc out
     }
@@ -119,7 +119,7 @@ test release-refuse {make release refuses while the one list holds a line: it pr
 proc release_case {name commit} {
     set d [scratch spec-$name]
     foreach f [glob [kit::path spec *.tsv]] { file copy $f $d }
-    kit::spit [file join $d brief.tsv] [join [lmap l [split [kit::slurp [kit::path spec brief.tsv]] \n] {
+    kit::spit [file join $d requirements.tsv] [join [lmap l [split [kit::slurp [kit::path spec requirements.tsv]] \n] {
         expr {[string match "#*" $l] || [lindex [split $l \t] 2] eq "met" ? $l : [continue]}
     }] \n]
     set b [scratch $name-build]

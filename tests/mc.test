@@ -147,15 +147,15 @@ proc mc_synth {row good edge} {
     return $out
 }
 proc mc_ledger_with {name line} {
-    set d [spec_with $name brief.tsv [list "mc.yield\tmc\t" "$line\nmc.yield\tmc\t"]]
-    file join $d brief.tsv
+    set d [spec_with $name requirements.tsv [list "mc.yield\tmc\t" "$line\nmc.yield\tmc\t"]]
+    file join $d requirements.tsv
 }
 test mc-gate-min {yield gate on a min row (sfdr): a draw at 66 dB passes (30/30, the gate holds); at 65.99 dB it fails (29/30, not listed: the gate fails; listed not met with its yield: it holds)} {
     set at [mc::summary [mc_synth sfdr 76 66]]
     set past [mc::summary [mc_synth sfdr 76 65.99]]
     set listed [mc_ledger_with yield-sfdr "mc.yield.sfdr.pex\tmc\tnot met\tmc-gate-min\t29/30 (96.7%)\tplanted: sfdr yield under 100%"]
     list [dict get [lindex $at 0] pass] [mc::gate $at] [dict get [lindex $past 0] pass] [mc::gate $past] [mc::gate $past $listed] [mc::gate $at $listed]
-} {30 {} 29 {{th_boot sfdr pex: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.sfdr.pex not met (spec/brief.tsv)}} {} {{th_boot sfdr pex: yield 30/30 (100.0%) now; mc.yield.sfdr.pex says not met: mark it met}}}
+} {30 {} 29 {{th_boot sfdr pex: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.sfdr.pex not met (spec/requirements.tsv)}} {} {{th_boot sfdr pex: yield 30/30 (100.0%) now; mc.yield.sfdr.pex says not met: mark it met}}}
 
 test mc-gate-max {yield gate on a max row (vgs): a draw at 50 mV passes (30/30); at 50.01 mV it fails (29/30) and names its draw and seed} {
     set at [mc::summary [mc_synth vgs 0.024 0.05]]
@@ -163,7 +163,7 @@ test mc-gate-max {yield gate on a max row (vgs): a draw at 50 mV passes (30/30);
     set f [lindex [dict get [lindex $past 0] failing] 0]
     list [dict get [lindex $at 0] pass] [mc::gate $at] [dict get [lindex $past 0] pass] [mc::gate $past] [dict get $f draw] [dict get $f seed] \
         [dict get [lindex $past 0] worst_draw] [format %.4f [dict get [lindex $past 0] lower]]
-} {30 {} 29 {{th_boot vgs pex: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.vgs.pex not met (spec/brief.tsv)}} 7 1007 7 0.8514}
+} {30 {} 29 {{th_boot vgs pex: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.vgs.pex not met (spec/requirements.tsv)}} 7 1007 7 0.8514}
 
 test mc-gate-stretch {the stress row (stretch) is measured and its yield printed, but the yield gate holds it to nothing} {
     set past [mc::summary [mc_synth stress 1.88 1.99]]

@@ -1,11 +1,13 @@
 # models.test: the model benches (spec/models.tsv, kit/model.tcl): the lectures' switch model against the
 # simulator, run here on th_plain and th_boot's schematics (16 ngspice runs, about a minute on 2 workers), then
-# read again by numpy (checker/models.py). The figures are printed; what the lectures claim is held here:
-# lecture 6's R(vin) = R0 + r1 v + r2 v^2 with r1 > 0, fitted and agreeing with a second route (.ac); lecture 7's
-# HD2 = C A w r1 / 2, HD3 = C A^2 w r2 / 4 against the coherent FFT, holding within 3 dB where the polynomial
-# holds and stopping, for a named reason, where it does not; the trade-off (A/2, 4C: HD2 +6 dB, HD3 and SNR
-# put within 1 dB); the aliasing example (the tone command). A fit that swaps r1 and r2, a prediction off by
-# 2x and a flipped sign of r1 must each fail, against the FFT and against numpy.
+# read again by numpy (checker/models.py). The figures are printed; what the lectures claim is held here: R(vin)
+# = R0 + r1 v + r2 v^2 with r1 > 0 (VLSI Data Conversion Circuits, Lecture 6, Distortion in a Sampling Switch,
+# slide 42:36), fitted and agreeing with a second route (.ac); HD2 = C A w r1 / 2, HD3 = C A^2 w r2 / 4 (VLSI
+# Data Conversion Circuits, Lecture 7, Gate Boosted Switches - 1, slide 13:07) against the coherent FFT, holding
+# within 3 dB where the polynomial holds and stopping, for a named reason, where it does not; the trade-off
+# (A/2, 4C: HD2 +6 dB, HD3 and SNR put within 1 dB; slide 24:55); the aliasing example (the tone command; slide
+# 13:07). A fit that swaps r1 and r2, a prediction off by 2x and a flipped sign of r1 must each fail, against
+# the FFT and against numpy.
 
 model::load
 set mlines [model::run]
@@ -15,7 +17,7 @@ proc mnote {m b v c case fig} { model::note $::mlines $m $b $v $c $case $fig }
 set A0 [expr {[spec::cond tone_vpp] / 2.0}]
 set A1 [expr {$A0 * $::model::trade_a}]
 
-# ---- lecture 6: R(vin) -------------------------------------------------------------------------------
+# ---- the sampling-switch lecture: R(vin) -------------------------------------------------------------
 test model-fit-known {the kit's least-squares fit returns R0, r1, r2 in that order, of their signs, from a known polynomial} {
     set xs {}; set ys {}
     for {set i -10} {$i <= 10} {incr i} { set v [expr {$i * 0.05}]; lappend xs $v; lappend ys [expr {190.0 + 18.0 * $v - 6.0 * $v * $v}] }
@@ -23,7 +25,7 @@ test model-fit-known {the kit's least-squares fit returns R0, r1, r2 in that ord
     lmap x [concat $c $res] { format %.6f $x }
 } {190.000000 18.000000 -6.000000 0.000000 0.000000}
 
-test model-rfit-figures {R0, r1, r2 of both blocks at tt/ss/ff, about Vcm over the stated range: r1 > 0 (lecture 6: R rises with the input), R0 ordered ss > tt > ff, the residual small where the range is the switch's} {
+test model-rfit-figures {R0, r1, r2 of both blocks at tt/ss/ff, about Vcm over the stated range: r1 > 0 (the sampling-switch lecture: R rises with the input), R0 ordered ss > tt > ff, the residual small where the range is the switch's} {
     set p {}
     foreach b {th_boot th_plain} {
         foreach c {tt ss ff} {
@@ -53,7 +55,7 @@ test model-rfit-route2 {the second route (.ac small-signal R at 11 points) agree
     set p
 } {}
 
-test model-rfit-boost {lecture 7's point: the bootstrapped switch's r1/R0 is under a hundredth of the plain switch's at each corner} {
+test model-rfit-boost {the gate-boosting lecture's point: the bootstrapped switch's r1/R0 is under a hundredth of the plain switch's at each corner} {
     set p {}
     foreach c {tt ss ff} {
         set boot [expr {[mfig rfit th_boot sch $c dc r1] / [mfig rfit th_boot sch $c dc r0]}]
@@ -64,7 +66,7 @@ test model-rfit-boost {lecture 7's point: the bootstrapped switch's r1/R0 is und
     set p
 } {}
 
-# ---- lecture 7: HD2 and HD3 against the FFT ----------------------------------------------------------
+# ---- the gate-boosting lecture: HD2 and HD3 against the FFT ------------------------------------------
 proc hd_table {m b v case} {
     set c tt
     foreach fig {hd2 hd3} {
@@ -137,7 +139,7 @@ test model-hd-faults {th_boot's tracking HD2 holds with the true fit and stops w
     lmap how {none swap twice sign} { doctored $how }
 } {holds stops stops stops}
 
-# ---- lecture 7: the trade-off -------------------------------------------------------------------------
+# ---- the gate-boosting lecture: the trade-off ---------------------------------------------------------
 proc trade_line {v} {
     set f [lmap x {d_hd2 d_hd3 d_snr d_snr_noise d_hd2_held d_hd3_held} { mfig tradeoff th_boot $v tt delta $x }]
     puts [format "   th_boot %-5s A/2, 4C against A, C: HD2 %+.2f dB, HD3 %+.2f dB, SNR %+.2f dB (FFT) %+.2f dB (.noise); held HD2 %+.2f, HD3 %+.2f -- %s" \
@@ -227,7 +229,7 @@ test model-cli-unknown {`scbench model NAME` refuses an unknown model in one lin
     list $rc [string match "model: unknown model `nosuch` (spec/models.tsv has rfit hd tradeoff)" [string trim $out]]
 } {1 1}
 
-# ---- lecture 7's aliasing example: the tone command ----------------------------------------------------
+# ---- the gate-boosting lecture's aliasing example: the tone command ------------------------------------
 test tone-400k {`scbench tone 400e3`: the lecture's fin = 400 kHz at fs = 1 MHz is refused by name, after its fold map (HD2 and HD3 both at 200 kHz, bin 12.8 of 64)} {
     lassign [scbench tone 400e3] rc out
     puts [join [lmap l [split $out \n] { string cat "   " $l }] \n]

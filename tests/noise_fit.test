@@ -1,4 +1,4 @@
-# noise_fit.test: the brief's model bench "size the trnoise source from .noise and check it against a
+# noise_fit.test: the specification's model bench "size the trnoise source from .noise and check it against a
 # static .noise case" (benches/noise_fit), on th_boot at tt on its schematic and its extraction (make pex)
 # and on the ideal reference, each in a scratch build. It is no row of spec/rows.tsv and not in `make
 # sim`'s plan. Its figures are printed: .noise at VOUT (vn), kT/C of the netlist's capacitance on VOUT,

@@ -2,7 +2,7 @@
 # schematic, in its layout (measured on the extracted netlist) or in a bench, are caught by the rows or the
 # run they name, and their nominal twins pass. Each case runs its bench on an edited copy of cells/ (view
 # sch), or on the extraction of a layout built with the case's knobs (view pex), in its own build folder,
-# all cases side by side. A case that names a line of the ledger (spec/brief.tsv) holds that line true
+# all cases side by side. A case that names a line of the ledger (spec/requirements.tsv) holds that line true
 # (see sch_faults.tsv), and tells the ledger's check what it measured.
 
 puts "== schematic and bench faults: the failure lines printed below are expected; a test fails only when a fault is missed"

@@ -1,5 +1,5 @@
 # settings.test: the settings of the benches that `make sim` ran, read back from the written decks,
-# held against a table typed here from the mission (../shared/mission.md) and the brief, and against
+# held against a table typed here from the mission (../shared/mission.md) and the specification, and against
 # spec/. Nothing in the table comes from the kit's code or from spec/: a corner's library section
 # changed, a view, a corner or a bench dropped, a limit moved, each fails a test below.
 
@@ -11,8 +11,8 @@ set M(cond) {fs 1e6 vcm 0.9 vdd 1.8 tone_vpp 1.0 tone_frac 0.45 ripple_vpp 0.05 
 set M(corners) {tt {tt 27 1.8} ss {ss 27 1.8} ff {ff 27 1.8}}
 # Views: before and after extraction.
 set M(views) {sch pex}
-# Rows: sense, the brief's figure, the limit in force, unit, kind. The first milestone (spec/milestone.md)
-# moved two, each once and within 2x of the brief: bw 10 -> 20 MHz, ripple 34 -> 40 dB; the table is fixed.
+# Rows: sense, the mission's figure, the limit in force, unit, kind. The first milestone (spec/milestone.md)
+# moved two, each once and within 2x of the mission's: bw 10 -> 20 MHz, ripple 34 -> 40 dB; the table is fixed.
 set M(rows) {
     sfdr   {min 66    66    dB  binding}
     snr    {min 73    73    dB  binding}
@@ -33,7 +33,7 @@ set M(solver) {tran {1e-4 10e-9} ac {1e-4 -} step {1e-6 20e-12} snr {1e-4 10e-9}
 # Which node is each block's switch gate, and whether .ac and .noise hold it (a bootstrapped gate floats).
 set M(gate) {th_plain {- no} th_boot {G yes}}
 set M(nom) {27 1.8}   ;# the ideal reference: no models, 27 C, 1.8 V
-# The SNR row's source carries kT/C of the sampling capacitance on VOUT (the brief: "a kT/C-sized trnoise
+# The SNR row's source carries kT/C of the sampling capacitance on VOUT (the specification: "a kT/C-sized trnoise
 # source"): 4 MiM units of 2 fF/um2 x (15.15 um)^2 = 1.836 pF on each schematic and on the ideal; the
 # extraction adds its C elements on VOUT (measured: th_plain 19.17 fF, th_boot 19.28 fF).
 set M(c_vout) {th_plain {sch 1.836e-12 pex 1.8553e-12} th_boot {sch 1.836e-12 pex 1.8555e-12} ideal 1.836e-12}
@@ -104,13 +104,13 @@ test settings-spec-views {spec/views.tsv is the schematic and the extracted netl
     spec::view_names
 } $M(views)
 
-test settings-spec-rows {spec/rows.tsv: each row's sense, brief figure, limit, unit and kind are the mission's} {
+test settings-spec-rows {spec/rows.tsv: each row's sense, figure, limit in force, unit and kind are the mission's} {
     set p {}
     dict for {row w} $M(rows) {
-        lassign $w sense brief limit unit kind
+        lassign $w sense mission limit unit kind
         if {[catch {spec::row $row} r]} { lappend p "no row $row"; continue }
         foreach f {sense unit kind} { if {[dict get $r $f] ne [set $f]} { lappend p "$row $f [dict get $r $f], mission [set $f]" } }
-        foreach f {brief limit} {
+        foreach f {mission limit} {
             set v [dict get $r $f]
             if {[set $f] eq "-" ? $v ne "-" : (![string is double -strict $v] || ![near $v [set $f]])} { lappend p "$row $f $v, mission [set $f]" }
         }
@@ -118,16 +118,16 @@ test settings-spec-rows {spec/rows.tsv: each row's sense, brief figure, limit, u
     set p
 } {}
 
-test settings-spec-limits-2x {a limit in force stands within a factor of 2 (6 dB) of the brief's figure} {
+test settings-spec-limits-2x {a limit in force stands within a factor of 2 (6 dB) of the mission's figure} {
     set p {}
     dict for {row r} $::spec::rows {
         if {[dict get $r kind] ne "binding"} continue
-        set lim [dict get $r limit]; set fig [dict get $r brief]
+        set lim [dict get $r limit]; set fig [dict get $r mission]
         set ok [expr {[dict get $r unit] eq "dB" ? abs($lim - $fig) <= 6.0206 : ($lim / $fig <= 2.0 && $fig / $lim <= 2.0)}]
         if {!$ok} { lappend p "$row limit $lim moved more than a factor of 2 from $fig" }
         # A limit that moved says why, and where the hand analysis stands.
         if {$lim != $fig && ![string match "*Milestone 1 (spec/milestone.md section *): revised*because*" [dict get $r note]]} {
-            lappend p "$row limit $lim differs from the brief's $fig without the milestone's reason"
+            lappend p "$row limit $lim differs from the mission's $fig without the milestone's reason"
         }
     }
     set p
@@ -268,7 +268,7 @@ set results [kit::read_tsv [kit::bpath report results.tsv]]
 test settings-limits-results {results.tsv: each figure's limit and verdict are the mission's, recomputed here} {
     set p {}
     foreach r $results {
-        lassign [dict get $M(rows) [dict get $r row]] sense brief limit
+        lassign [dict get $M(rows) [dict get $r row]] sense mission limit
         if {$limit eq "-"} { set v - } elseif {![string is double -strict [dict get $r value]]} { set v - } else {
             set x [dict get $r value]
             set v [expr {($sense eq "min" ? $x >= $limit : $x <= $limit) ? "pass" : "miss"}]

@@ -1,7 +1,7 @@
 # signoff.test: each cell of the central block, and each block, is signed off in this run's build: its
 # own script (one cell per file), clean in both DRC decks, matched in LVS where it has a schematic, the
-# layout rule for the blocks, and the sampling capacitor in common centroid. The ledger of the brief
-# (spec/brief.tsv) names these tests as the proof of its cell and block lines.
+# layout rule for the blocks, and the sampling capacitor in common centroid. The ledger of requirements
+# (spec/requirements.tsv) names these tests as the proof of its cell and block lines.
 
 set drc_rows [kit::read_tsv [kit::bpath drc summary.tsv]]
 set lvs_rows [kit::read_tsv [kit::bpath lvs summary.tsv]]

@@ -38,8 +38,9 @@ overlap charge over the whole gate swing.
   curvature −0.034 V/V²) and the Vgs slope.
 - This gives c1 = 0.83 fF (a gain error of 4.5e-4) and c2 = 0.087 fF/V: HD2 = c2·A/(2Cs) = **−98.5 dB**.
 
-**Track-phase R(vin)** (lecture 6). Vgs falls 40 mV per volt of input (section 4), so r1 = 25.1 / 34.9 /
-16.9 Ω/V and τ1 = Cs·r1 = 46 / 64 / 31 ps/V. HD2 = A·w·τ1/2 = **−89.7 / −86.9 / −93.2 dB**; HD3 is about −114 dB.
+**Track-phase R(vin)** (VLSI Data Conversion Circuits, Lecture 6, Distortion in a Sampling Switch, slide 42:36). Vgs
+falls 40 mV per volt of input (section 4), so r1 = 25.1 / 34.9 / 16.9 Ω/V and τ1 = Cs·r1 = 46 / 64 / 31 ps/V. HD2 =
+A·w·τ1/2 = **−89.7 / −86.9 / −93.2 dB**; HD3 is about −114 dB.
 
 **Signal-dependent turn-off (larger with this pull-down).**
 - After the clock edge, G starts to fall at 203 / 199 / 193 ps for vin 0.4 / 0.9 / 1.4 V (tt). It crosses
@@ -218,7 +219,7 @@ wider overlap at the start of hold lost more of Y's charge; the first version dr
 
 ## Summary
 
-| row | brief | limit in force | verdict | one-line reason | hand estimate | measured tt/ss/ff (sch) |
+| row | mission | limit in force | verdict | one-line reason | hand estimate | measured tt/ss/ff (sch) |
 |---|---|---|---|---|---|---|
 | sfdr | 66 dB | 66 dB | confirmed | client's linearity; physics allows ~82 dB at ss | 83.9 / 81.8 / 86.3 dB (R(vin), turn-off instant, injection) | 87.8 / 85.4 / 89.8 dB |
 | snr | 73 dB | 73 dB | confirmed | kT/C of the drawn 1.836 pF allows 77.4 dB | 77.4 dB (78.2 with .noise's 43.3 uV) | 78.6 / 78.5 / 78.6 dB (tt, seeds 11..15: 78.28 ± 0.36) |
@@ -643,9 +644,9 @@ It fails stress (2.028 to 2.047 V against 1.98) and does not take a tenth's SFDR
 
 - No candidate is drawn. The ride unit's fringe and route are the 2 or 4 fF above, and a cut is a fraction of
   an extracted coupling moved onto X; only a drawn and extracted layout can confirm them.
-- The tenth is emulated as the reviewer did: the four units are resized in the netlist copy. The layout knob
-  (`cb_tenth_pex`, units of 3.06 um) was not used, so cb_array's cross fringe (3.18 fF Y–X) and its top-plate
-  tail keep their drawn size.
+- The tenth is emulated on netlist copies: the four units are resized in the copy. The layout knob (`cb_tenth_pex`,
+  units of 3.06 um) was not used, so cb_array's cross fringe (3.18 fF Y–X) and its top-plate tail keep their drawn
+  size.
 - No Monte Carlo, MiM corner (±11.5 %) or long form was run on the candidates.
 
 ## Issue: the tenth of Cb — the chosen design, after
@@ -724,7 +725,7 @@ turn-off instant moves by 0.26 ns over the record instead of 0.05 ns. The supply
 The extracted tenth's SFDR is 13.7 dB under the 63 dB target at its best corner (ff) and its Vgs 78 mV over
 100 mV at its lowest (ss). The ledger's fault.cb_tenth is met.
 
-**Beyond the brief, recorded** (`make pvt`: the tran bench on the extraction at 125 °C; gates nothing; the
+**Beyond the specification, recorded** (`make pvt`: the tran bench on the extraction at 125 °C; gates nothing; the
 library's `fs` section is slow NMOS / fast PMOS as measured, `sf` its mirror):
 
 | section | VDD | sfdr | vgs | stress |
@@ -743,15 +744,16 @@ tt / ss / ff at 27 °C and 1.8 V.
 
 ## Model benches
 
-The lectures' switch model held against the simulator (issue "Model benches: the lectures' switch model
-against the simulator"). Lecture 6 (`../shared/seeds/000_*.txt`) writes the switch as R(vin) = R0 + r1 v + r2 v²
-and the drop across it as i·R(vin) with i ≈ C dVIN/dt; lecture 7 (`001_*.txt`) turns that into HD2 = C A w r1 / 2
-and HD3 = C A² w r2 / 4, halves A while quadrupling C, and folds the harmonics of 400 kHz at 1 MS/s. Each is a
-model bench (`spec/models.tsv`, `spec/model_blocks.tsv`, `kit/model.tcl`, benches `rfit` and `hd`), not a row:
-nothing in `rows.tsv` changed. `tests/models.test` runs them (16 ngspice runs, 45 to 65 s on 2 workers) and
-`checker/models.py` reads every figure again with numpy from the raw waveforms: 344 figures agree, and a kit
-whose fit swaps r1 and r2, whose HD2 prediction is 2x off or whose r1 has its sign flipped is caught (DISAGREE
-on r1 and r2, on hd2_pred, on r1). All figures: schematic, 27 °C, 1.8 V.
+The lectures' switch model held against the simulator (issue "Model benches: the lectures' switch model against the
+simulator"). VLSI Data Conversion Circuits, Lecture 6, Distortion in a Sampling Switch, writes the switch as
+R(vin) = R0 + r1 v + r2 v² and the drop across it as i·R(vin) with i ≈ C dVIN/dt (slide 42:36); Lecture 7 of the same
+course, Gate Boosted Switches - 1, turns that into HD2 = C A w r1 / 2 and HD3 = C A² w r2 / 4 (slide 13:07), halves
+A while quadrupling C (slide 24:55), and folds the harmonics of 400 kHz at 1 MS/s (slide 13:07). Each is a model
+bench (`spec/models.tsv`, `spec/model_blocks.tsv`, `kit/model.tcl`, benches `rfit` and `hd`), not a row: nothing in
+`rows.tsv` changed. `tests/models.test` runs them (16 ngspice runs, 45 to 65 s on 2 workers) and `checker/models.py`
+reads every figure again with numpy from the raw waveforms: 344 figures agree, and a kit whose fit swaps r1 and r2,
+whose HD2 prediction is 2x off or whose r1 has its sign flipped is caught (DISAGREE on r1 and r2, on hd2_pred, on
+r1). All figures: schematic, 27 °C, 1.8 V.
 
 ### R(vin), the fit (`rfit`)
 
@@ -760,7 +762,7 @@ gate held at VIN + 1.629 V (tt), the tracking Vgs that a 3-period clocked transi
 two .dc sweeps of VIN, VOUT at VIN + 1 mV and VIN − 1 mV: R = 2 mV / ΔI, the slope at Vds = 0 with both terminals at
 VIN (a one-sided 1 mV step reads R at VIN + 0.5 mV: 0.6% off on th_plain). Route 2: .ac at 11 points of the fit
 range, R = −1/Re(I). Fit: least squares about Vcm = 0.9 V, v = VIN − Vcm, over the range where the switch
-conducts: th_boot 0.4..1.4 V (the brief's 1 Vpp); th_plain 0.85..0.95 V, because with VDD on its gate its
+conducts: th_boot 0.4..1.4 V (the specification's 1 Vpp); th_plain 0.85..0.95 V, because with VDD on its gate its
 overdrive at Vcm is about 40 mV (section 1's Vth 0.860 V) and it is off above about 1.1 V (R 1.35 GΩ at 1.4 V).
 
 | block | corner | R0 (Ω) | r1 (Ω/V) | r2 (Ω/V²) | residual rms / max (% of R0) | .ac route R0, r1, r2 | routes apart | R at 0.4 / 1.4 V |
@@ -772,10 +774,10 @@ overdrive at Vcm is about 40 mV (section 1's Vth 0.860 V) and it is off above ab
 | th_plain | ss | 3247 | 5.758e4 | 5.989e5 | 3.23 / 7.49 | 3248, 5.834e4, 6.052e5 | 0.151% | 261 Ω / 6.65 GΩ |
 | th_plain | ff | 1138 | 1.233e4 | 1.008e5 | 1.29 / 2.94 | 1138, 1.244e4, 1.015e5 | 0.084% | 198 Ω / 249 MΩ |
 
-- r1 > 0 on both, as lecture 6 argues (R rises with the input). th_boot's matches section 1's hand fit at the
-  tracking Vgs (194.5 Ω, 18.5 Ω/V, −5.9 Ω/V², a cubic fit at tt).
-- The bootstrap is what lecture 7 promises: r1/R0 is 0.094 / 0.119 / 0.068 per volt on th_boot against 14.1 /
-  17.7 / 10.8 per volt on th_plain, 150 times less.
+- r1 > 0 on both, as the sampling-switch lecture argues (R rises with the input; slide 42:36). th_boot's matches
+  section 1's hand fit at the tracking Vgs (194.5 Ω, 18.5 Ω/V, −5.9 Ω/V², a cubic fit at tt).
+- The bootstrap is what the gate-boosting lecture promises (a constant Vgs, r1 and r2 zero; slide 36:15): r1/R0 is
+  0.094 / 0.119 / 0.068 per volt on th_boot against 14.1 / 17.7 / 10.8 per volt on th_plain, 150 times less.
 - th_plain's quadratic leaves 2% (rms) over only ±50 mV: near threshold R is closer to an exponential than a
   polynomial. The .ac route's r1 and r2 (11 points) sit 1% from the .dc route's (21 points) for that reason;
   point by point the two routes agree within 0.15%.
@@ -808,17 +810,17 @@ Where it holds and where it stops, and why:
   the drop's fundamental drifts and spreads into the bins beside the tone (28 and 30). With the gate held by an
   ideal source instead (a hand-run copy of the deck with the bench-side hold kept closed) those bins fall to
   −186 dBc.
-- **th_boot, held samples: the hold phase.** The held record reads 15 dB (HD2) and 24 dB (HD3) above the
-  prediction at every amplitude, and the hold phase's own part (held sample minus the track value at the
-  falling edge: charge injection and the signal-dependent turn-off instant of section 1) alone reads within
-  1.5 dB of the held record. Lecture 6's model is a track-phase model; the block's SFDR row (77.1 dB at tt) is set
-  by what happens after the edge, as the first milestone found.
+- **th_boot, held samples: the hold phase.** The held record reads 15 dB (HD2) and 24 dB (HD3) above the prediction
+  at every amplitude, and the hold phase's own part (held sample minus the track value at the falling edge: charge
+  injection and the signal-dependent turn-off instant of section 1) alone reads within 1.5 dB of the held record.
+  The sampling-switch lecture's model is a track-phase model; the block's SFDR row (77.1 dB at tt) is set by what
+  happens after the edge, as the first milestone found.
 - **th_plain at 50 and 20 mV: holds,** within 1 dB on both records; its track-phase distortion is so large
   (−49 dBc at 50 mV) that the hold phase's part (−91 dBc) does not show.
-- **th_plain at 0.5 V, the brief's tone: cut-off.** The switch is off for the upper half of the swing (R reaches
-  1.35 GΩ), no polynomial describes it (lecture 7 says so of a switch driven into cut-off): HD2 reads 15 dB above
-  the prediction; HD3 reads 0.4 dB from it, but the record's r2 is −2440 Ω/V² against the fit's +2.46e5: the sign
-  test refuses the coincidence.
+- **th_plain at 0.5 V, the specification's tone: cut-off.** The switch is off for the upper half of the swing (R
+  reaches 1.35 GΩ), no polynomial describes it (the gate-boosting lecture says so of a switch driven into cut-off,
+  near 10:17, before slide 13:07): HD2 reads 15 dB above the prediction; HD3 reads 0.4 dB from it, but the record's
+  r2 is −2440 Ω/V² against the fit's +2.46e5: the sign test refuses the coincidence.
 
 ### The trade-off: A/2 and 4C (`tradeoff`)
 
@@ -834,16 +836,17 @@ the kit checks the copy holds 4.0000 x the original's C on VOUT).
 | model | +6.02 | −0.00 | +0.02 | −0.00 | +5.93 | −1.46 | (under −120 dBc) | holds |
 | th_boot sch | +6.03 | +1.78 | +0.01 | −0.01 | −3.39 | −10.69 | −7.95 / −12.44 | stops: HD3 |
 
-- On the model, lecture 7's algebra is exact: HD2 up 20 log 2 = 6.02 dB, HD3 and SNR put to 0.02 dB.
+- On the model, the gate-boosting lecture's algebra is exact: HD2 up 20 log 2 = 6.02 dB, HD3 and SNR put to 0.02 dB.
 - On th_boot, HD2 rises 6.03 dB and SNR stays put (FFT 79.73 → 79.74 dB; .noise 78.24 → 78.23 dB), but **HD3 rises
   1.78 dB**, past the claim's 1 dB. The record's r2 moves from −6.07 to −7.45 Ω/V² (the fit: −5.82). What the real
   switch does differently, from hand-run copies of the two decks: with the gate held by an ideal source (G = VIN +
   1.629 V throughout) ΔHD3 is still +1.19 dB (−114.30 → −113.11 dBc), so most of it is the switch itself, the rest
   the bootstrap's droop over the 65 µs record; reltol 1e-7 or a 2 ns step change nothing (0.01 dB). The ideal-gated
-  switch's in-phase third harmonic exceeds the model's by 1.4% at (A, C) and by 16% at (A/2, 4C): a part that
-  grows with the current through the switch, which doubles, not with the swing, which halves. Lecture 6's model
-  lets R depend on VIN alone; a MOSFET's channel also depends on Vds, i.e. on the drop, and the quadrature second
-  harmonic (cos 2wt) that a Vds² term makes rose 4.0x with the current (9.4e-8 → 3.8e-7 V), as it should.
+  switch's in-phase third harmonic exceeds the model's by 1.4% at (A, C) and by 16% at (A/2, 4C): a part that grows
+  with the current through the switch, which doubles, not with the swing, which halves. The sampling-switch
+  lecture's model lets R depend on VIN alone; a MOSFET's channel also depends on Vds, i.e. on the drop, and the
+  quadrature second harmonic (cos 2wt) that a Vds² term makes rose 4.0x with the current (9.4e-8 → 3.8e-7 V), as it
+  should.
 - The held samples go the other way (HD2 −3.4 dB, HD3 −10.7 dB): the hold phase's part falls by 8 and 12 dB when
   half the swing injects into four times the capacitance, so the held record moves toward the tracking one.
 - The absolute SNR by FFT (79.7 dB) sits 2.3 dB over kT/C's 77.4 dB at both points: the 64 draws that land on the
