@@ -156,18 +156,25 @@ pvt: $(BUILD)/pex/th_boot.spice
 speed: $(BUILD)/pex/th_boot.spice
 	tclsh studies/speed.tcl $(SPEED)
 
-# Monte Carlo (spec/mc.tsv, kit/mc.tcl): MC_DRAWS draws (unset: the mission's 500, spec/mc.tsv draws_make) of every
-# row of the block at tt on MC_VIEWS (default its extraction; "pex sch" both), process and per-instance mismatch
-# together, draw i at seed 1000 + i, chunks of draws in one ngspice process each over JOBS workers (else nproc).
-# Into $(BUILD)/report/mc.tsv (every draw), mc-yield.tsv and mc.md (yield, mean, sigma, margin, worst draw and the
-# command that reruns it). MC_KEEP=1 keeps every draw's waveforms and has numpy read them all (checker/mc.py).
-# CI runs 30 draws of both views in make test (tests/mc.test).
-MC_DRAWS ?=
-MC_VIEWS ?= pex
-MC_KEEP  ?=
-mc: $(if $(filter pex,$(MC_VIEWS)),$(PEX))
-	@for b in $(BLOCKS); do echo "$(KIT) mc $$b $(MC_VIEWS) --draws $(or $(MC_DRAWS),make)$(if $(MC_KEEP), --keep)"; \
-		$(KIT) mc $$b $(MC_VIEWS) --draws $(or $(MC_DRAWS),make)$(if $(MC_KEEP), --keep) || exit 1; done
+# Monte Carlo (spec/mc.tsv, kit/mc.tcl), a die a draw: the corner is the die's process point, the draw its devices'
+# mismatch (the corner's Monte Carlo section of spec/corners.tsv). MC_DRAWS draws (unset: the mission's 500,
+# spec/mc.tsv draws_make) of every row of the block on MC_VIEWS (default its extraction; "pex sch" both) at
+# MC_CORNERS (default make: the typical corner, and each row's worst corner in this run's results, so the sim and
+# results stages run first; or a comma list of corners and worst), draw i at seed 1000 + i, chunks of draws in one
+# ngspice process each over JOBS workers (else nproc). Into $(BUILD)/report/mc.tsv (every draw), mc-yield.tsv and
+# mc.md (yield, mean, sigma, margin, worst draw and the command that reruns it). MC_KEEP=1 keeps every draw's
+# waveforms and has numpy read them all (checker/mc.py). CI runs 30 draws at tt on both views and at ss on the
+# extraction in make test (tests/mc.test).
+MC_DRAWS   ?=
+MC_VIEWS   ?= pex
+MC_CORNERS ?= make
+MC_KEEP    ?=
+comma := ,
+MC_WORST = $(filter make worst,$(subst $(comma), ,$(MC_CORNERS)))
+mc: $(if $(MC_WORST),sim,$(if $(filter pex,$(MC_VIEWS)),$(PEX)))
+	$(if $(MC_WORST),$(KIT) results)
+	@for b in $(BLOCKS); do echo "$(KIT) mc $$b $(MC_VIEWS) --corners $(MC_CORNERS) --draws $(or $(MC_DRAWS),make)$(if $(MC_KEEP), --keep)"; \
+		$(KIT) mc $$b $(MC_VIEWS) --corners $(MC_CORNERS) --draws $(or $(MC_DRAWS),make)$(if $(MC_KEEP), --keep) || exit 1; done
 	$(if $(MC_KEEP),@$(PYTHON) checker/mc.py > $(BUILD)/report/mc-recheck.txt; rc=$$?; tail -1 $(BUILD)/report/mc-recheck.txt; grep '^DISAGREE' $(BUILD)/report/mc-recheck.txt; exit $$rc)
 
 # A benchmark, not a test: Monte Carlo draws in a loop inside one ngspice process (the library loaded once) against

@@ -10,10 +10,14 @@ transients of one die (clean.raw and out.raw), numpy's own held samples of each;
 the draw wrote (complex raw, -3 dB of VOUT against its lowest frequency). On the first draws, where the second
 routes ran too, the slow ramp's gate-source p-p against the sine's and the step's bandwidth against .ac.
 
-And what the draws must show: draw i at seed seed_base + i (spec/mc.tsv); a row whose draws all read the same
-figure did not redraw; one seed with two figures did not repeat.
+And what the draws must show: draw i at seed seed_base + i (spec/mc.tsv), each at its corner's Monte Carlo
+section (the deck loads spec/corners.tsv's mc_lib of the line's corner); a row whose draws all read the same
+figure did not redraw; one seed with two figures did not repeat. Then the summary the kit wrote beside mc.tsv
+(mc-yield.tsv): per block, view, corner and row numpy counts the draws and the passes against spec/rows.tsv's
+sense and limit, and takes the min, the max, the mean and the worst draw (the lowest of a min row, the highest of a
+max row) itself; a summary that differs (a sense swapped, min taken for max, a pass miscounted) disagrees.
 
-usage: mc.py [--mc B/report/mc.tsv] [--build B] [--spec spec]
+usage: mc.py [--mc B/report/mc.tsv] [--yield B/report/mc-yield.tsv] [--build B] [--spec spec]
 Prints one line a figure and `mc recheck: N agree, M disagree`; exits 1 on any disagreement.
 """
 import argparse, glob, math, os, sys
@@ -91,12 +95,15 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--build", default=os.environ.get("BUILD") or "build")
     ap.add_argument("--mc", default=None)
+    ap.add_argument("--yield", dest="yld", default=None)
     ap.add_argument("--spec", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
     a = ap.parse_args(argv)
     mcfile = a.mc or os.path.join(a.build, "report", "mc.tsv")
     cond = {r["name"]: r["value"] for r in rc.read_tsv(os.path.join(a.spec, "conditions.tsv"))}
     mcset = {r["name"]: r["value"] for r in rc.read_tsv(os.path.join(a.spec, "mc.tsv"))}
-    temps = {r["corner"]: float(r["temp_c"]) for r in rc.read_tsv(os.path.join(a.spec, "corners.tsv"))}
+    corners = {r["corner"]: r for r in rc.read_tsv(os.path.join(a.spec, "corners.tsv"))}
+    temps = {c: float(r["temp_c"]) for c, r in corners.items()}
+    rows_spec = {r["row"]: r for r in rc.read_tsv(os.path.join(a.spec, "rows.tsv"))}
     gates = {r["block"]: r["gate"] for r in rc.read_tsv(os.path.join(a.spec, "blocks.tsv"))}
     base, r2 = int(mcset["seed_base"]), int(mcset["route2_draws"])
     lines = rc.read_tsv(mcfile)
@@ -112,7 +119,7 @@ def main(argv=None):
     # What the draws must show, before any waveform.
     byrow, byseed = {}, {}
     for l in lines:
-        key = (l["block"], l["view"], l["row"])
+        key = (l["block"], l["view"], l["corner"], l["row"])
         byrow.setdefault(key, []).append(l["value"])
         if int(l["seed"]) != base + int(l["draw"]):
             report(False, " ".join(key), f"draw {l['draw']} ran at seed {l['seed']}, not seed_base + draw = {base + int(l['draw'])}")
@@ -136,13 +143,13 @@ def main(argv=None):
                 cache[(kind, run)] = rc.Problem(str(e))
         return cache[(kind, run)]
 
-    def route2(block, view, bench, seed):
-        hits = sorted(glob.glob(os.path.join(a.build, "mc", block, view, bench, "draws*", f"d{seed}", "out.raw")))
+    def route2(block, view, corner, bench, seed):
+        hits = sorted(glob.glob(os.path.join(a.build, "mc", block, view, corner, bench, "draws*", f"d{seed}", "out.raw")))
         return os.path.dirname(hits[0]) if hits else None
 
     for l in lines:
-        block, view, row, seed, draw = l["block"], l["view"], l["row"], l["seed"], int(l["draw"])
-        what = f"{block} {view} draw {draw} (seed {seed}) {row}"
+        block, view, corner, row, seed, draw = l["block"], l["view"], l["corner"], l["row"], l["seed"], int(l["draw"])
+        what = f"{block} {view} {corner} draw {draw} (seed {seed}) {row}"
         run = os.path.join(a.build, l["run"], f"d{seed}")
         try:
             kit = float(l["value"])
@@ -151,6 +158,13 @@ def main(argv=None):
             continue
         if not os.path.isfile(os.path.join(run, "deck.cir")):
             report(False, what, f"{run} holds no deck: the draw kept no waveform (scbench mc --keep)")
+            continue
+        if corner not in corners:
+            report(False, what, f"corner {corner} is not in {a.spec}/corners.tsv")
+            continue
+        deck = rc.read_deck(run)
+        if deck.get("lib", ("", ""))[1].lower() != corners[corner]["mc_lib"].lower():
+            report(False, what, f"the deck loads section {deck.get('lib', ('', '-'))[1]}, not {corner}'s Monte Carlo section {corners[corner]['mc_lib']}")
             continue
         gate = gates.get(block, "-")
         if row in ("sfdr", "idd", "vgs", "stress"):
@@ -178,7 +192,7 @@ def main(argv=None):
             ok, detail, flag = rc.agree(row, kit, fig[row])
             line = f"kit {kit:.6g}, numpy {fig[row]:.6g} ({detail}){flag}"
             if row == "vgs" and draw < r2:
-                ramp_run = route2(block, view, "vramp", seed)
+                ramp_run = route2(block, view, corner, "vramp", seed)
                 if ramp_run is None:
                     ok, line = False, line + f"; no vramp waveform of seed {seed} (the second route runs on draws 0..{r2 - 1})"
                 else:
@@ -192,7 +206,7 @@ def main(argv=None):
                         line += f"; vramp {ramp:.6g} V, vramp/tran {ratio:.3g}, tol x{rc.VRAMP_RATIO}" + ("" if rok else ": the slow ramp disagrees")
             report(ok, what, line)
         elif row == "snr":
-            temp = temps[mcset["corner"]]
+            temp = temps[corner]
             fig = cached("snr", run, lambda: rc.snr_figures(run, cond, temp))
             if isinstance(fig, rc.Problem):
                 report(False, what, str(fig))
@@ -229,7 +243,7 @@ def main(argv=None):
             ok = rel <= BW_TOL
             line = f"kit .ac {kit:.6g} Hz, numpy's -3 dB of the same response {got:.6g} Hz (rel diff {rel:.3g}, tol {BW_TOL})"
             if draw < r2:
-                step_run = route2(block, view, "step", seed)
+                step_run = route2(block, view, corner, "step", seed)
                 if step_run is None:
                     ok, line = False, line + f"; no step waveform of seed {seed} (the second route runs on draws 0..{r2 - 1})"
                 else:
@@ -243,6 +257,47 @@ def main(argv=None):
             report(ok, what, line)
         else:
             report(False, what, "numpy has no route for this row")
+
+    # The kit's summary, counted again from the draws against spec/rows.tsv.
+    yfile = a.yld or os.path.join(os.path.dirname(mcfile), "mc-yield.tsv")
+    if os.path.isfile(yfile):
+        groups = {}
+        for l in lines:
+            groups.setdefault((l["block"], l["view"], l["corner"], l["row"]), []).append(l)
+        seen = set()
+        for y in rc.read_tsv(yfile):
+            key = (y["block"], y["view"], y["corner"], y["row"])
+            what = "yield " + " ".join(key)
+            seen.add(key)
+            if key not in groups:
+                report(False, what, f"{yfile} sums draws that mc.tsv does not hold")
+                continue
+            spec_row = rows_spec[y["row"]]
+            sense, lim = spec_row["sense"], spec_row["limit"]
+            vals = np.array([float(l["value"]) for l in groups[key]])
+            draws = [int(l["draw"]) for l in groups[key]]
+            if lim == "-":
+                npass = None
+            else:
+                npass = int(np.sum(vals >= float(lim)) if sense == "min" else np.sum(vals <= float(lim)))
+            wi = int(np.argmin(vals)) if sense == "min" else int(np.argmax(vals))
+            probs = []
+            if y["sense"] != sense:
+                probs.append(f"sense {y['sense']}, spec/rows.tsv says {sense}")
+            if int(y["draws"]) != len(vals):
+                probs.append(f"{y['draws']} draws, mc.tsv holds {len(vals)}")
+            if npass is not None and (y["pass"] == "-" or int(y["pass"]) != npass):
+                probs.append(f"{y['pass']} pass, numpy counts {npass} against {sense} {lim}")
+            for k, v in (("min", vals.min()), ("max", vals.max()), ("mean", vals.mean())):
+                if abs(float(y[k]) - v) > 1e-9 * max(1.0, abs(v)):
+                    probs.append(f"{k} {y[k]}, numpy {v:.9g}")
+            if abs(float(y["worst_value"]) - vals[wi]) > 1e-12 * max(1.0, abs(vals[wi])) or int(y["worst_draw"]) != draws[wi]:
+                probs.append(f"worst draw {y['worst_draw']} ({y['worst_value']}), numpy's worst of a {sense} row is draw {draws[wi]} ({vals[wi]:.9g})")
+            report(not probs, what, "; ".join(probs) if probs else
+                   f"{len(vals)} draws, {npass if npass is not None else '-'} pass ({sense} {lim}), worst draw {draws[wi]} {vals[wi]:.6g}, "
+                   f"min {vals.min():.6g}, max {vals.max():.6g}")
+        for key in sorted(set(groups) - seen):
+            report(False, "yield " + " ".join(key), f"mc.tsv's draws have no line in {yfile}")
     print(f"mc recheck: {good} agree, {bad} disagree")
     return 1 if bad or not good else 0
 

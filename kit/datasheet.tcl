@@ -561,6 +561,9 @@ proc ds::mc_read {path} {
         }
         if {![dict exists $d row]} { incr skipped; continue }
         foreach k {block view draw seed verdict rerun value yield yield_lo n dir} { if {![dict exists $d $k]} { dict set d $k - } }
+        # A corner column (the kit's mc.tsv: a die's process point) goes with the view: draws at two corners are
+        # two sets of draws.
+        if {[dict exists $d corner] && [dict get $d corner] ni {- ""}} { dict set d view "[dict get $d view] [dict get $d corner]" }
         # A draw's own folder and no command: rerun its deck there.
         if {[dict get $d rerun] in {- ""} && [dict get $d dir] ni {- ""}} { dict set d rerun "cd [dict get $d dir] && ngspice -b deck.cir" }
         set isdraw [string is integer -strict [dict get $d draw]]
@@ -620,7 +623,8 @@ proc ds::mc_section {block dir} {
     }
     append md "From [join [lmap f [concat [list $path] $more] { kit::rel $f }] { and }] ([llength $draws] draw lines of $block[expr {[dict get $mc skipped] ? ", [dict get $mc skipped] line[expr {[dict get $mc skipped] > 1 ? "s" : ""}] not read" : ""}]).\
         Yield is the share of draws that meet the row's limit; the bound is the one-sided 95% lower confidence bound\
-        (from mc.tsv's summary where it gives one, else Clopper-Pearson on the draws).\n\n"
+        (from mc.tsv's summary where it gives one, else Clopper-Pearson on the draws). A draw is a die: its process\
+        point the corner named beside the view, its devices' mismatch drawn each its own: [mc::varies].\n\n"
     append md "| row | view | draws | yield | 95% lower bound | mean | sigma | worst draw (seed) | worst value | rerun the worst draw |\n|---|---|---|---|---|---|---|---|---|---|\n"
     set plots {}
     set figs {}

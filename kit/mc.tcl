@@ -1,17 +1,18 @@
-# mc.tcl: Monte Carlo of a block at the specification's typical corner (spec/mc.tsv), process and mismatch together.
+# mc.tcl: Monte Carlo of a block (spec/mc.tsv): at the typical corner and at others, a die a draw.
 #
-# A draw is one die: ngspice's `setseed SEED` then `mc_source` re-reads the circuit, and every agauss of the
-# model library is drawn again in the same order, so a seed gives the same die in every bench (XDUT is the
-# first instance of each deck) and the same figures in every process and on every machine. Draw i uses seed
-# seed_base + i. The model library is loaded once a process: the MC form of a bench's deck wraps its
+# A draw is one die: its process point is the corner (spec/corners.tsv), and the draw its devices' mismatch,
+# from the corner's Monte Carlo section (`mc_lib`: tt_mm, ss_mm, ...; MC_MM_SWITCH=1). ngspice's `setseed
+# SEED` then `mc_source` re-reads the circuit, and every agauss of the model library is drawn again in the
+# same order, so a seed gives the same die in every bench (XDUT is the first instance of each deck) and the
+# same figures in every process and on every machine. Draw i uses seed seed_base + i. The model library is loaded once a process: the MC form of a bench's deck wraps its
 # .control in `foreach mc_seed SEEDS` (kit/mc.tcl, mc::variant) and runs a chunk of draws; chunks spread
 # over the pool's workers (kit/pool.tcl), one thread and one folder each, the longest first.
 #
-#   BUILD/mc/<block>/<view>/<bench>/draws<first>-<last>/   deck.cir .spiceinit meta.tsv ngspice.log draws.tsv
+#   BUILD/mc/<block>/<view>/<corner>/<bench>/draws<first>-<last>/   deck.cir .spiceinit meta.tsv ngspice.log draws.tsv
 #       d<seed>/   the draw's own slice of the log, its samples, and (with --keep) its waveforms and deck.cir
-#   BUILD/mc/<block>/<view>/<bench>/rerun<draw>/            one draw alone (--draw), its waveform kept
-#   BUILD/report/mc.tsv        every draw's figure: one line a draw, row and view (the datasheet's histograms)
-#   BUILD/report/mc-yield.tsv  per row and view: yield, its lower bound, mean, sigma, min, max, margin, worst draw
+#   BUILD/mc/<block>/<view>/<corner>/<bench>/rerun<draw>/            one draw alone (--draw), its waveform kept
+#   BUILD/report/mc.tsv        every draw's figure: one line a draw, row, view and corner (the datasheet's histograms)
+#   BUILD/report/mc-yield.tsv  per row, view and corner: yield, its lower bound, mean, sigma, min, max, margin, worst draw
 #   BUILD/report/mc.md         the summary; report.md carries it too
 #
 # A bench's Monte Carlo form is benches/<bench>.mc.cir when there is one (a deck whose single die must stand
@@ -20,8 +21,8 @@
 
 namespace eval mc {
     variable header {block view corner draw seed row value unit limit verdict note run}
-    variable yheader {block view row kind sense limit unit draws pass yield lower mean sigma min max margin_sigma worst_draw worst_seed worst_value rerun}
-    variable names {corner section mismatch seed_base draws_ci draws_make rows route2_draws confidence}
+    variable yheader {block view corner row kind sense limit unit draws pass yield lower mean sigma min max margin_sigma worst_draw worst_seed worst_value rerun}
+    variable names {corner ci_corner seed_base draws_ci draws_make rows route2_draws confidence}
 }
 
 # spec/mc.tsv, read and checked once; a refusal names file, line and field as the spec's do.
@@ -42,9 +43,7 @@ proc mc::load {} {
         if {$k ni $::mc::names} { spec::refuse $f $n name "`$k` is no setting of the Monte Carlo ([join $::mc::names {, }])" }
         if {[dict exists $settings $k]} { spec::refuse $f $n name "setting `$k` given twice" }
         switch -- $k {
-            corner { if {$v ni [spec::corner_names]} { spec::refuse $f $n value "corner `$v` is not in spec/corners.tsv ([spec::corner_names])" } }
-            section { if {![regexp {^[A-Za-z0-9_]+$} $v]} { spec::refuse $f $n value "`$v` is not a section name of the model library" } }
-            mismatch { if {$v ni {0 1}} { spec::refuse $f $n value "MC_MM_SWITCH `$v` is neither 0 nor 1" } }
+            corner - ci_corner { if {$v ni [spec::corner_names]} { spec::refuse $f $n value "corner `$v` is not in spec/corners.tsv ([spec::corner_names])" } }
             seed_base - draws_ci - draws_make {
                 if {![regexp {^[1-9][0-9]*$} $v]} { spec::refuse $f $n value "$k `$v` is not a whole number above 0" }
             }
@@ -66,13 +65,38 @@ proc mc::load {} {
 
 proc mc::seed {draw} { expr {[mc::setting seed_base] + $draw} }
 
-# The section must be in the model library (spec::check_corners does the same for the corners).
-proc mc::check_section {} {
-    set sec [mc::setting section]
-    set have [lmap {all s} [regexp -all -inline -line -nocase {^\.lib\s+(\S+)\s*$} [kit::slurp [pdk::models]]] { string tolower $s }]
-    if {[string tolower $sec] ni $have} {
-        spec::refuse [file join $::kit::spec mc.tsv] - value "section `$sec` is not a section of [file tail [pdk::models]]"
+# Every corner's Monte Carlo section must be in the model library and keep the corner's own parameters
+# (spec::check_corners).
+proc mc::check_section {} { spec::check_corners }
+
+# The Monte Carlo section of a corner (spec/corners.tsv `mc_lib`).
+proc mc::section {corner} { dict get [spec::corner $corner] mc_lib }
+
+# Each row's worst corner on each of VIEWS, from this run's results (BUILD/report/results.tsv): the corner of the
+# smallest margin to its limit (the lowest figure of a min row, the highest of a max row). Returns a dict
+# corner -> the rows whose worst corner it is (on any of the views).
+proc mc::worst {block views rows} {
+    set f [kit::bpath report results.tsv]
+    if {![file readable $f]} { kit::die "mc: no results of $block to find each row's worst corner in ([kit::rel $f]): run make signoff first" }
+    set by {}
+    foreach r [kit::read_tsv $f] {
+        if {[dict get $r block] ne $block || [dict get $r view] ni $views || [dict get $r row] ni $rows} continue
+        if {[dict get $r corner] ni [spec::corner_names] || ![string is double -strict [dict get $r value]]} continue
+        dict set by [list [dict get $r view] [dict get $r row]] [dict get $r corner] [dict get $r value]
     }
+    set out {}
+    foreach view $views {
+        foreach row $rows {
+            if {![dict exists $by [list $view $row]]} { kit::die "mc: results.tsv holds no $row of $block on $view: run make signoff first" }
+            set sense [dict get [spec::row $row] sense]
+            set worst {}
+            dict for {c v} [dict get $by [list $view $row]] {
+                if {$worst eq "" || ($sense eq "min" ? $v < $wv : $v > $wv)} { set worst $c; set wv $v }
+            }
+            if {$worst ni [dict keys $out] || $row ni [dict get $out $worst]} { dict lappend out $worst $row }
+        }
+    }
+    return $out
 }
 
 # What a draw of a bench costs, s on one thread, and the library's load once a process (benches/mc_costs.tsv).
@@ -126,41 +150,47 @@ proc mc::benches {block rowsel} {
 # share of the whole run a chunk (at least eight library loads), the tail a sixth of that (at least four).
 # Simulated on the chunk times of a 500-draw run on 8 workers, longest first: 1.04x the summed draws over the
 # workers, against 1.17x with one size of a quarter's share (README, Monte Carlo).
-proc mc::plan {block views draws benches route2 {single {}}} {
+proc mc::plan {block views draws benches route2 {single {}} {corner {}} {raw 0}} {
+    if {$corner eq ""} { set corner [mc::setting corner] }
     set jobs {}
     foreach view $views {
         foreach be [dict keys $benches] {
-            if {$single ne ""} { lappend jobs [list $view $be $single 1]; continue }
-            lappend jobs [list $view $be 0 $draws]
+            if {$single ne ""} { lappend jobs [list $view $corner $be $single 1]; continue }
+            lappend jobs [list $view $corner $be 0 $draws]
         }
         foreach be [dict keys $route2] {
             if {[dict exists $benches $be]} continue
             if {$single ne ""} {
-                if {$single < [mc::setting route2_draws]} { lappend jobs [list $view $be $single 1] }
+                if {$single < [mc::setting route2_draws]} { lappend jobs [list $view $corner $be $single 1] }
                 continue
             }
             set n [expr {min($draws, [mc::setting route2_draws])}]
-            if {$n > 0} { lappend jobs [list $view $be 0 $n] }
+            if {$n > 0} { lappend jobs [list $view $corner $be 0 $n] }
         }
     }
-    if {$single ne ""} { return $jobs }
+    if {$single ne "" || $raw} { return $jobs }
+    mc::split_chunks $jobs
+}
+
+# Jobs {view corner bench first count} cut into chunks (below), over all the jobs of a run together.
+proc mc::split_chunks {jobs} {
     set total 0.0
-    foreach j $jobs { lassign $j view be first n; set total [expr {$total + $n * [mc::cost $be]}] }
+    foreach j $jobs { lassign $j view corner be first n; set total [expr {$total + $n * [mc::cost $be]}] }
     set bulk [expr {max($total / (3.0 * [pool::workers]), 8.0 * [mc::cost load])}]
     set tail [expr {max($bulk / 6.0, 4.0 * [mc::cost load])}]
     set out {}
     foreach j $jobs {
-        lassign $j view be first n
+        lassign $j view corner be first n
         # A bench of less than two bulk chunks (a second route's few draws) is not worth a tail's loads.
         set nt [expr {$n * [mc::cost $be] < 2.0 * $bulk ? 0 : int(round($n / 4.0))}]
-        lappend out {*}[mc::chunks $view $be $first [expr {$n - $nt}] $bulk]
-        lappend out {*}[mc::chunks $view $be [expr {$first + $n - $nt}] $nt $tail]
+        lappend out {*}[mc::chunks $view $corner $be $first [expr {$n - $nt}] $bulk]
+        lappend out {*}[mc::chunks $view $corner $be [expr {$first + $n - $nt}] $nt $tail]
     }
     return $out
 }
 
 # N draws of a bench from FIRST in chunks of about COST s each, as even as whole draws allow.
-proc mc::chunks {view be first n cost} {
+proc mc::chunks {view corner be first n cost} {
     if {$n <= 0} { return {} }
     set size [expr {max(1, int(round($cost / [mc::cost $be])))}]
     set k [expr {($n + $size - 1) / $size}]
@@ -168,26 +198,28 @@ proc mc::chunks {view be first n cost} {
     set at $first
     for {set i 0} {$i < $k} {incr i} {
         set c [expr {($n - ($at - $first)) / ($k - $i)}]
-        lappend out [list $view $be $at $c]
+        lappend out [list $view $corner $be $at $c]
         incr at $c
     }
     return $out
 }
 
-proc mc::dir {block view be first count {single 0}} {
-    if {$single} { return [kit::bpath mc $block $view $be rerun$first] }
-    kit::bpath mc $block $view $be "draws$first-[expr {$first + $count - 1}]"
+proc mc::dir {block view corner be first count {single 0}} {
+    if {$single} { return [kit::bpath mc $block $view $corner $be rerun$first] }
+    kit::bpath mc $block $view $corner $be "draws$first-[expr {$first + $count - 1}]"
 }
 
-# The Monte Carlo form of a bench's deck as bench::prepare wrote it: the corner's library section replaced by
-# spec/mc.tsv's section with MC_MM_SWITCH after it, and the .control wrapped in a loop over the seeds. Each
+# The Monte Carlo form of a bench's deck as bench::prepare wrote it at CORNER: the corner's library section
+# replaced by its Monte Carlo section (spec/corners.tsv `mc_lib`: the same parameters, mismatch on), and the
+# .control wrapped in a loop over the seeds. Each
 # `reset` of the bench (an alterparam taking effect) is preceded by `setseed` of the draw, so the circuit it
 # re-reads is the same die; each `write FILE` goes into the draw's own folder d<seed>/ (KEEP), else is left out.
 #
 # ngspice keeps an `alterparam` across `mc_source`: a draw would start where the one before it ended (measured:
 # the second draw of ripple.mc.cir ran both transients rippled). So each draw first sets every parameter its
 # body alters back to the deck's own `.param` value, and a draw reads the same whatever ran before it.
-proc mc::variant {deck seeds keep} {
+proc mc::variant {deck seeds keep {corner {}}} {
+    if {$corner eq ""} { set corner [mc::setting corner] }
     set params {}
     foreach l [split $deck \n] {
         if {![regexp -nocase {^\s*\.param\s+(.*)$} $l -> rest]} continue
@@ -200,7 +232,9 @@ proc mc::variant {deck seeds keep} {
         if {"alterparam $k = [dict get $params $k]" ni $restore} { lappend restore "alterparam $k = [dict get $params $k]" }
     }
     set models [pdk::models]
-    set corner [dict get [spec::corner [mc::setting corner]] lib]
+    set cname $corner
+    set corner [dict get [spec::corner $cname] lib]
+    set section [mc::section $cname]
     set out {}
     set libs 0
     set inside 0
@@ -212,9 +246,9 @@ proc mc::variant {deck seeds keep} {
                 kit::die "mc: the deck loads `[string trim $l]`, not the corner $corner of [file tail $models]"
             }
             incr libs
-            lappend out "* Monte Carlo (kit/mc.tcl, spec/mc.tsv): the library's section [mc::setting section] (its process switch MC_PR_SWITCH as" \
-                "* the section sets it) with per-instance mismatch MC_MM_SWITCH=[mc::setting mismatch] after it; the corner's temperature and supply" \
-                ".lib \"$models\" [mc::setting section]" ".param MC_MM_SWITCH=[mc::setting mismatch]"
+            lappend out "* Monte Carlo (kit/mc.tcl, spec/corners.tsv): a die at corner $cname, its devices' mismatch drawn: the section" \
+                "* $section loads $corner's parameters with MC_MM_SWITCH=1 (per-instance mismatch) and MC_PR_SWITCH=0" \
+                ".lib \"$models\" $section"
             continue
         }
         if {[regexp -nocase {^\s*\.control\s*$} $l]} { set inside 1; incr controls; continue }
@@ -246,21 +280,22 @@ proc mc::writes {deck} {
 }
 
 # One chunk of draws, prepared in memory (as bench::prepare): {dir files inputs hash seeds keep writes}.
-proc mc::prepare {block view be first count keep {single 0}} {
+proc mc::prepare {block view be first count keep {single 0} {corner {}}} {
+    if {$corner eq ""} { set corner [mc::setting corner] }
     set tpl [kit::path benches $be.mc.cir]
     if {![file readable $tpl]} { set tpl {} }
-    set prep [bench::prepare $block $view [mc::setting corner] $be $tpl]
+    set prep [bench::prepare $block $view $corner $be $tpl]
     set seeds {}
     for {set i 0} {$i < $count} {incr i} { lappend seeds [mc::seed [expr {$first + $i}]] }
     set files [dict get $prep files]
-    set deck [mc::variant [dict get $files deck.cir] $seeds $keep]
+    set deck [mc::variant [dict get $files deck.cir] $seeds $keep $corner]
     set est [expr {[mc::cost load] + $count * [mc::cost $be]}]
     set meta [dict get $files meta.tsv]
-    append meta "mc_section\t[mc::setting section]\nmc_mismatch\t[mc::setting mismatch]\nmc_first\t$first\nmc_count\t$count\n"
+    append meta "mc_section\t[mc::section $corner]\nmc_first\t$first\nmc_count\t$count\n"
     append meta "mc_seeds\t[join $seeds]\nmc_keep\t$keep\nest_s\t[format %.1f $est]\n"
     dict set files deck.cir $deck
     dict set files meta.tsv $meta
-    set dir [mc::dir $block $view $be $first $count $single]
+    set dir [mc::dir $block $view $corner $be $first $count $single]
     set inputs [bench::inputs $dir $files]
     dict create dir $dir files $files inputs $inputs hash [bench::sha256 $inputs] seeds $seeds keep $keep writes [mc::writes $deck]
 }
@@ -289,8 +324,9 @@ proc mc::put {prep} {
 }
 
 # The command that reruns one draw alone, its waveform kept.
-proc mc::rerun_cmd {block view draw {rows {}}} {
+proc mc::rerun_cmd {block view draw {rows {}} {corner {}}} {
     set c "tclsh kit/scbench.tcl mc $block $view --draw $draw"
+    if {$corner ne "" && $corner ne [mc::setting corner]} { append c " --corner $corner" }
     if {[llength $rows]} { append c " --rows [join $rows ,]" }
     append c " --keep"
 }
@@ -324,7 +360,7 @@ proc mc::parse {dir} {
         set why "draw $draw (seed $seed) of $be in [kit::rel $dir]"
         if {![dict exists $segs $seed]} {
             close $fh
-            kit::die "mc: $why did not run (no `mc_draw $seed` in its log); rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw]"
+            kit::die "mc: $why did not run (no `mc_draw $seed` in its log); rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw {} [dict get $meta corner]]"
         }
         set seg [dict get $segs $seed]
         set ddir [file join $dir d$seed]
@@ -333,7 +369,7 @@ proc mc::parse {dir} {
         foreach line [split $seg \n] {
             if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {\merror\M.*(line|unknown|singular|abort)} [string tolower $line]]} {
                 close $fh
-                kit::die "mc: ngspice reported `[string trim $line]` in $why; rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw]"
+                kit::die "mc: ngspice reported `[string trim $line]` in $why; rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw {} [dict get $meta corner]]"
             }
         }
         set meas {}
@@ -342,7 +378,7 @@ proc mc::parse {dir} {
         }
         if {[catch {kit::raising { ::benches::${be}::parse $meas $meta $ddir }} res]} {
             close $fh
-            kit::die "mc: $why: $res; rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw]"
+            kit::die "mc: $why: $res; rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw {} [dict get $meta corner]]"
         }
         foreach r $res {
             lassign $r row value unit note
@@ -360,19 +396,32 @@ proc mc::parse {dir} {
     return $out
 }
 
-# Run the Monte Carlo of BLOCK on VIEWS: DRAWS draws (draw 0 up), or with SINGLE one draw alone. ROWSEL: some
-# rows only. KEEP: every draw's waveforms. Returns the mc.tsv lines (dicts) of the draws run.
-proc mc::run {block views draws rowsel keep {single {}}} {
+# Run the Monte Carlo of BLOCK on TARGETS, each {view corner rows} (rows: the Monte Carlo rows the block
+# measures, or some of them): DRAWS draws (draw 0 up), or with SINGLE one draw alone. KEEP: every draw's
+# waveforms. Returns the mc.tsv lines (dicts) of the draws run.
+proc mc::run {block targets draws keep {single {}}} {
     set force [expr {[info exists ::env(RERUN)] && $::env(RERUN) ni {"" 0}}]
-    lassign [mc::benches $block $rowsel] rows benches route2
-    if {![llength $rows]} { kit::die "mc: $block measures none of the Monte Carlo rows ([mc::setting rows])" }
-    set jobs [mc::plan $block $views $draws $benches $route2 $single]
+    set jobs {}
+    set want {}
+    set allrows {}
+    set benches_of {}
+    foreach t $targets {
+        lassign $t view corner rowsel
+        lassign [mc::benches $block $rowsel] rows benches route2
+        if {![llength $rows]} { kit::die "mc: $block measures none of the Monte Carlo rows ([mc::setting rows])" }
+        foreach row $rows { dict set want [list $view $corner $row] 1; if {$row ni $allrows} { lappend allrows $row } }
+        foreach be [dict keys $benches] { dict set benches_of [list $view $corner] $be 1 }
+        foreach be [dict keys $route2] { dict set benches_of [list $view $corner] $be 1 }
+        foreach j [mc::plan $block [list $view] $draws $benches $route2 $single $corner 1] { if {$j ni $jobs} { lappend jobs $j } }
+    }
+    # The chunks over all the targets' jobs together (a bench of one view and corner named twice runs once).
+    if {$single eq ""} { set jobs [mc::split_chunks $jobs] }
     set todo {}
     set all {}
     set reused 0
     foreach j $jobs {
-        lassign $j view be first count
-        set prep [mc::prepare $block $view $be $first $count $keep [expr {$single ne ""}]]
+        lassign $j view corner be first count
+        set prep [mc::prepare $block $view $be $first $count $keep [expr {$single ne ""}] $corner]
         lappend all [list $j [dict get $prep dir]]
         if {!$force && [mc::finished $prep]} { incr reused; continue }
         lappend todo [mc::put $prep]
@@ -380,18 +429,19 @@ proc mc::run {block views draws rowsel keep {single {}}} {
     # Chunks of an earlier plan (another count of draws or of workers) are not read again: their folders go.
     if {$single eq ""} {
         set keepdirs [lmap a $all { lindex $a 1 }]
-        foreach view $views {
-            foreach be [concat [dict keys $benches] [dict keys $route2]] {
-                foreach d [glob -nocomplain -type d [kit::bpath mc $block $view $be draws*]] {
+        dict for {vc bes} $benches_of {
+            lassign $vc view corner
+            foreach be [dict keys $bes] {
+                foreach d [glob -nocomplain -type d [kit::bpath mc $block $view $corner $be draws*]] {
                     if {$d ni $keepdirs} { file delete -force $d }
                 }
             }
         }
     }
     set ndraws [expr {$single ne "" ? 1 : $draws}]
-    puts [format "mc %s %s: %d draw%s (seeds %d..%d), %s, %d chunks of ngspice to run on %d workers (%s)" $block [join $views ,] \
+    puts [format "mc %s: %d draw%s (seeds %d..%d) at %s, %d chunks of ngspice to run on %d workers (%s)" $block \
         $ndraws [expr {$ndraws == 1 ? "" : "s"}] [mc::seed [expr {$single ne "" ? $single : 0}]] [mc::seed [expr {$single ne "" ? $single : $draws - 1}]] \
-        [join [lmap be [dict keys $benches] { format "%s (%s)" $be [join [dict get $benches $be] ,] }] ", "] \
+        [join [lmap t $targets { lassign $t v c r; format "%s %s (%s, section %s)" $v $c [join [lindex [mc::benches $block $r] 0] ,] [mc::section $c] }] "; "] \
         [llength $todo] [pool::workers] [expr {$force ? "RERUN set: every chunk forced" : "$reused of [llength $all] unchanged"}]]
     flush stdout
     set t [clock milliseconds]
@@ -402,15 +452,14 @@ proc mc::run {block views draws rowsel keep {single {}}} {
     set lines {}
     foreach a $all {
         lassign $a j dir
-        lassign $j view be first count
+        lassign $j view corner be first count
         foreach {seed res} [mc::parse $dir] {
             foreach r $res {
                 lassign $r row value unit note
-                if {$row ni $rows} continue
-                # A second route's own figures are numpy's to read; only the row benches give mc.tsv's lines.
-                if {![dict exists $benches $be]} continue
+                # A second route's own figures are numpy's to read; only the rows a target names give mc.tsv's lines.
+                if {![dict exists $want [list $view $corner $row]] || [dict get [spec::row $row] bench] ne $be} continue
                 if {$note eq ""} { set note - }
-                lappend lines [dict create block $block view $view corner [mc::setting corner] draw [expr {$seed - [mc::setting seed_base]}] \
+                lappend lines [dict create block $block view $view corner $corner draw [expr {$seed - [mc::setting seed_base]}] \
                     seed $seed row $row value $value unit $unit limit [dict get [spec::row $row] limit] \
                     verdict [spec::verdict $row $value] note $note run [string map [list [kit::bpath]/ ""] $dir]]
             }
@@ -422,7 +471,7 @@ proc mc::run {block views draws rowsel keep {single {}}} {
 }
 
 proc mc::line_order {a b} {
-    foreach k {view draw row} {
+    foreach k {view corner draw row} {
         set x [dict get $a $k]; set y [dict get $b $k]
         set c [expr {$k eq "draw" ? ($x < $y ? -1 : $x > $y) : [string compare $x $y]}]
         if {$c} { return $c }
@@ -471,10 +520,10 @@ proc mc::lower {n k {conf {}}} {
 # sigmas (positive on the passing side), and the worst draw with the command that reruns it.
 proc mc::summary {lines} {
     set groups {}
-    foreach l $lines { dict lappend groups [list [dict get $l block] [dict get $l view] [dict get $l row]] $l }
+    foreach l $lines { dict lappend groups [list [dict get $l block] [dict get $l view] [dict get $l corner] [dict get $l row]] $l }
     set out {}
     foreach key [lsort [dict keys $groups]] {
-        lassign $key block view row
+        lassign $key block view corner row
         set ls [dict get $groups $key]
         set r [spec::row $row]
         set sense [dict get $r sense]
@@ -496,12 +545,12 @@ proc mc::summary {lines} {
         } else {
             set margin [expr {($sense eq "min" ? $mean >= $lim : $mean <= $lim) ? "inf" : "-inf"}]
         }
-        lappend out [dict create block $block view $view row $row kind [dict get $r kind] sense $sense limit $lim unit [dict get $r unit] \
+        lappend out [dict create block $block view $view corner $corner row $row kind [dict get $r kind] sense $sense limit $lim unit [dict get $r unit] \
             draws $n pass [expr {$lim eq "-" ? "-" : $pass}] yield [expr {$lim eq "-" ? "-" : double($pass) / $n}] \
             lower [expr {$lim eq "-" ? "-" : [mc::lower $n $pass]}] mean $mean sigma $sigma \
             min [tcl::mathfunc::min {*}$vals] max [tcl::mathfunc::max {*}$vals] margin_sigma $margin \
             worst_draw [dict get $worst draw] worst_seed [dict get $worst seed] worst_value [dict get $worst value] \
-            rerun [mc::rerun_cmd $block $view [dict get $worst draw] $row] \
+            rerun [mc::rerun_cmd $block $view [dict get $worst draw] $row $corner] \
             failing [lmap l $ls { expr {[spec::verdict $row [dict get $l value]] eq "miss" ? $l : [continue]} }]]
     }
     return $out
@@ -515,10 +564,10 @@ proc mc::problems {lines} {
     set byrow {}
     set byseed {}
     foreach l $lines {
-        dict lappend byrow [list [dict get $l block] [dict get $l view] [dict get $l row]] [dict get $l value]
-        set k [list [dict get $l block] [dict get $l view] [dict get $l row] [dict get $l seed]]
+        dict lappend byrow [list [dict get $l block] [dict get $l view] [dict get $l corner] [dict get $l row]] [dict get $l value]
+        set k [list [dict get $l block] [dict get $l view] [dict get $l corner] [dict get $l row] [dict get $l seed]]
         if {[dict exists $byseed $k] && [dict get $byseed $k] ne [dict get $l value]} {
-            lappend p "[join [lrange $k 0 2]]: seed [dict get $l seed] (draw [dict get $l draw]) gives two figures, [dict get $byseed $k] and [dict get $l value]: the draw does not repeat"
+            lappend p "[join [lrange $k 0 3]]: seed [dict get $l seed] (draw [dict get $l draw]) gives two figures, [dict get $byseed $k] and [dict get $l value]: the draw does not repeat"
         }
         dict set byseed $k [dict get $l value]
     }
@@ -530,9 +579,10 @@ proc mc::problems {lines} {
     return $p
 }
 
-# The yield gate, at the CI's count of draws: a binding row of the central block whose yield is under 100% stands
-# in the one list as a line `mc.yield.ROW.VIEW` (spec/requirements.tsv) that is not met, with its yield as its best
-# figure; a row at 100% has no such line not met. Returns the problems (empty when the ledger agrees).
+# The yield gate, at the CI's count of draws: a binding row of the central block whose yield at a corner is under
+# 100% stands in the one list as a line `mc.yield.ROW.VIEW.CORNER` (spec/requirements.tsv) that is not met, with
+# its yield as its best figure; a row at 100% has no such line not met. Returns the problems (empty when the
+# ledger agrees).
 proc mc::gate {summary {ledgerfile {}}} {
     set lines [expr {$ledgerfile eq "" ? [ledger::load] : [ledger::load $ledgerfile]}]
     set by {}
@@ -541,14 +591,14 @@ proc mc::gate {summary {ledgerfile {}}} {
     foreach s $summary {
         set block [dict get $s block]
         if {[dict get [spec::block $block] role] ne "central" || [dict get $s kind] ne "binding"} continue
-        set item "mc.yield.[dict get $s row].[dict get $s view]"
+        set item "mc.yield.[dict get $s row].[dict get $s view].[dict get $s corner]"
         set fig "[dict get $s pass]/[dict get $s draws] ([format %.1f [expr {100.0 * [dict get $s yield]}]]%)"
         set listed [expr {[dict exists $by $item] && [dict get $by $item status] ne "met"}]
         if {[dict get $s pass] < [dict get $s draws] && !$listed} {
-            lappend p "$block [dict get $s row] [dict get $s view]: yield $fig under 100%, but the one list holds no line $item not met (spec/requirements.tsv)"
+            lappend p "$block [dict get $s row] [dict get $s view] [dict get $s corner]: yield $fig under 100%, but the one list holds no line $item not met (spec/requirements.tsv)"
         }
         if {[dict get $s pass] == [dict get $s draws] && $listed} {
-            lappend p "$block [dict get $s row] [dict get $s view]: yield $fig now; $item says [dict get $by $item status]: mark it met"
+            lappend p "$block [dict get $s row] [dict get $s view] [dict get $s corner]: yield $fig now; $item says [dict get $by $item status]: mark it met"
         }
     }
     return $p
@@ -570,19 +620,22 @@ proc mc::markdown {summary {title "## Monte Carlo"}} {
     set s0 [lindex $summary 0]
     set n [dict get $s0 draws]
     set md "$title\n\n"
-    append md "[dict get $s0 block] at [mc::setting corner], library section [mc::setting section] with MC_MM_SWITCH=[mc::setting mismatch] (process and\
-        per-instance mismatch), $n draws a row and view, draw i at seed [mc::setting seed_base] + i (spec/mc.tsv). Yield: the draws\
-        that pass the limit in force; its lower bound is one-sided Clopper-Pearson at [mc::setting confidence]. Margin: the mean's distance\
-        to the limit in sigmas, positive on the passing side. Every draw's figure is in mc.tsv.\n\n"
-    append md "| row | view | draws | yield | lower bound | mean | sigma | min | max | limit | margin | worst draw (seed) | rerun it alone |\n"
-    append md "|[string repeat ---| 13]\n"
+    set corners [lsort -unique [lmap x $summary { dict get $x corner }]]
+    append md "[dict get $s0 block]: a draw is a die, its process point the corner and its devices' mismatch drawn, each device\
+        its own (the corner's Monte Carlo section: [join [lmap c $corners { format "%s at %s" [mc::section $c] $c }] {, }]; MC_MM_SWITCH=1,\
+        MC_PR_SWITCH=0: [mc::varies]). $n draws a row, view and corner, draw i at seed [mc::setting seed_base] + i (spec/mc.tsv), the\
+        same mismatch pattern at every corner. Yield: the draws that pass the limit in force; its lower bound is one-sided\
+        Clopper-Pearson at [mc::setting confidence]. Margin: the mean's distance to the limit in sigmas, positive on the passing side.\
+        Every draw's figure is in mc.tsv.\n\n"
+    append md "| row | view | corner | draws | yield | lower bound | mean | sigma | min | max | limit | margin | worst draw (seed) | rerun it alone |\n"
+    append md "|[string repeat ---| 14]\n"
     foreach s $summary {
         set u [dict get $s unit]
         set lim [expr {[dict get $s limit] eq "-" ? "-" : "[dict get $s sense] [mc::fmt [dict get $s limit] $u]"}]
         if {[dict get $s kind] eq "stretch"} { append lim ", stretch" }
         set m [dict get $s margin_sigma]
         set m [expr {[string is double -strict $m] ? [format "%.1f sigma" $m] : $m}]
-        append md "| [dict get $s row] | [dict get $s view] | [dict get $s draws] | [dict get $s pass]/[dict get $s draws] ([mc::pct [dict get $s yield]])\
+        append md "| [dict get $s row] | [dict get $s view] | [dict get $s corner] | [dict get $s draws] | [dict get $s pass]/[dict get $s draws] ([mc::pct [dict get $s yield]])\
             | [mc::pct [dict get $s lower]] | [mc::fmt [dict get $s mean] $u] | [mc::fmt [dict get $s sigma] $u] | [mc::fmt [dict get $s min] $u]\
             | [mc::fmt [dict get $s max] $u] | $lim | $m | [dict get $s worst_draw] ([dict get $s worst_seed]): [mc::fmt [dict get $s worst_value] $u]\
             | `[dict get $s rerun]` |\n"
@@ -590,8 +643,8 @@ proc mc::markdown {summary {title "## Monte Carlo"}} {
     set fails {}
     foreach s $summary {
         foreach l [dict get $s failing] {
-            lappend fails "- [dict get $s row] [dict get $s view]: draw [dict get $l draw] (seed [dict get $l seed]) [mc::fmt [dict get $l value] [dict get $s unit]]\
-                misses [dict get $s sense] [mc::fmt [dict get $s limit] [dict get $s unit]]: `[mc::rerun_cmd [dict get $s block] [dict get $s view] [dict get $l draw] [dict get $s row]]`"
+            lappend fails "- [dict get $s row] [dict get $s view] [dict get $s corner]: draw [dict get $l draw] (seed [dict get $l seed]) [mc::fmt [dict get $l value] [dict get $s unit]]\
+                misses [dict get $s sense] [mc::fmt [dict get $s limit] [dict get $s unit]]: `[mc::rerun_cmd [dict get $s block] [dict get $s view] [dict get $l draw] [dict get $s row] [dict get $s corner]]`"
         }
     }
     if {[llength $fails]} {
@@ -600,6 +653,26 @@ proc mc::markdown {summary {title "## Monte Carlo"}} {
         append md "\nNo draw misses its limit.\n"
     }
     return $md
+}
+
+# What a draw varies, in words, with the spreads measured on twin devices (studies/mc_vary.tcl, make mcvary,
+# tests/mc_die.test: BUILD/studies/mc_vary/vary.tsv) when this build holds them.
+proc mc::varies {} {
+    set t "each fet's threshold by sw_mm_vth0 / sqrt(L W), each MiM unit's capacitance by sw_mm_cmim / sqrt(wc lc), 0.47% um"
+    set f [kit::bpath studies mc_vary vary.tsv]
+    if {![file readable $f] || [catch {kit::read_tsv $f} rows]} { return "$t; the spreads on twin devices: make mcvary" }
+    set m {}
+    foreach r $rows { if {[dict exists $r config] && [dict get $r config] eq "tt_mm"} { set m $r } }
+    if {![llength $m]} { return "$t; the spreads on twin devices: make mcvary" }
+    set parts {}
+    foreach {k model fmt} {nfet_vth_mv nfet_vth_model_mv "a 2.5/0.15 um nfet's Vth %s mV (model %s)" nfet_corr - "its twin's correlation %s" \
+            pfet_vth_mv pfet_vth_model_mv "a 1/0.15 um pfet's %s mV (model %s)" mim15_sigma mim15_model "a 15 um MiM unit %s%% (model %s%%)" \
+            mim_small_sigma mim_small_model "a 5 um unit %s%% (model %s%%)" ratio_sigma ratio_model "C1/C2 of four 10 um units to one %s%% (model %s%%)"} {
+        if {![dict exists $m $k] || [dict get $m $k] in {- ""}} continue
+        lappend parts [format $fmt [dict get $m $k] [expr {$model ne "-" && [dict exists $m $model] ? [dict get $m $model] : "-"}]]
+    }
+    if {![llength $parts]} { return $t }
+    return "$t; measured at tt over [dict get $m draws] draws (make mcvary): [join $parts {, }]"
 }
 
 # mc.tsv's lines as the kit wrote them, or {} when there is none.
@@ -621,24 +694,24 @@ proc mc::write {lines} {
     kit::write_tsv [kit::bpath report mc.tsv] $::mc::header $lines
     set summary [mc::summary $lines]
     kit::write_tsv [kit::bpath report mc-yield.tsv] $::mc::yheader $summary
-    kit::spit [kit::bpath report mc.md] "# Monte Carlo\n\n[mc::markdown $summary {## Yield per row and view}]"
+    kit::spit [kit::bpath report mc.md] "# Monte Carlo\n\n[mc::markdown $summary {## Yield per row, view and corner}]"
     return $summary
 }
 
-# The summary as the command prints it: one line a row and view, then each draw that misses its limit, named.
+# The summary as the command prints it: one line a row, view and corner, then each draw that misses its limit, named.
 proc mc::print {summary} {
     foreach s $summary {
         set u [dict get $s unit]
         set m [dict get $s margin_sigma]
-        puts [format "mc %s %s %-6s %s: yield %s (%s, lower bound %s), mean %s, sigma %s, min %s, max %s, limit %s, margin %s sigma; worst draw %s (seed %s): %s" \
-            [dict get $s block] [dict get $s view] [dict get $s row] [dict get $s kind] "[dict get $s pass]/[dict get $s draws]" [mc::pct [dict get $s yield]] \
+        puts [format "mc %s %s %s %-6s %s: yield %s (%s, lower bound %s), mean %s, sigma %s, min %s, max %s, limit %s, margin %s sigma; worst draw %s (seed %s): %s" \
+            [dict get $s block] [dict get $s view] [dict get $s corner] [dict get $s row] [dict get $s kind] "[dict get $s pass]/[dict get $s draws]" [mc::pct [dict get $s yield]] \
             [mc::pct [dict get $s lower]] [mc::fmt [dict get $s mean] $u] [mc::fmt [dict get $s sigma] $u] [mc::fmt [dict get $s min] $u] \
             [mc::fmt [dict get $s max] $u] "[dict get $s sense] [mc::fmt [dict get $s limit] $u]" \
             [expr {[string is double -strict $m] ? [format %.1f $m] : $m}] [dict get $s worst_draw] [dict get $s worst_seed] [dict get $s rerun]]
         foreach l [dict get $s failing] {
-            puts [format "mc %s %s %s: draw %d (seed %d) %s misses %s %s: rerun it alone: %s" [dict get $s block] [dict get $s view] [dict get $s row] \
+            puts [format "mc %s %s %s %s: draw %d (seed %d) %s misses %s %s: rerun it alone: %s" [dict get $s block] [dict get $s view] [dict get $s corner] [dict get $s row] \
                 [dict get $l draw] [dict get $l seed] [mc::fmt [dict get $l value] $u] [dict get $s sense] [mc::fmt [dict get $s limit] $u] \
-                [mc::rerun_cmd [dict get $s block] [dict get $s view] [dict get $l draw] [dict get $s row]]]
+                [mc::rerun_cmd [dict get $s block] [dict get $s view] [dict get $l draw] [dict get $s row] [dict get $s corner]]]
         }
     }
 }

@@ -29,10 +29,12 @@
 #   datasheet              BUILD/datasheet/<block>.md and its plots for each block of the run (kit/datasheet.tcl)
 #   datasheet-commit       copy BUILD/datasheet's signed-off datasheets into datasheets/, and the central
 #                          block's first table into README.md
-#   mc BLOCK ?VIEW ...? ?--draws N|ci|make? ?--draw K? ?--rows ROW,...? ?--keep?
-#                          Monte Carlo at spec/mc.tsv's corner (kit/mc.tcl): N draws (default ci, spec/mc.tsv's
-#                          draws_ci) of every row on the views (default all) into build/report/mc.tsv, mc-yield.tsv,
-#                          mc.md and report.md; --draw K reruns draw K alone and holds it against mc.tsv
+#   mc BLOCK ?VIEW|VIEW@CORNER ...? ?--corners C,...|worst? ?--draws N|ci|make? ?--draw K ?--corner C?? ?--rows ROW,...? ?--keep?
+#                          Monte Carlo (kit/mc.tcl), a die a draw: N draws (default ci, spec/mc.tsv's draws_ci) of
+#                          every row on each view (default all) at each corner of --corners (default spec/mc.tsv's
+#                          typical; worst: each row's worst corner in this run's results; make: both) and on each VIEW@CORNER,
+#                          into build/report/mc.tsv, mc-yield.tsv, mc.md and report.md; --draw K reruns draw K alone
+#                          (at --corner C) and holds it against mc.tsv
 #   mcyield ?FILE?         the yield of mc.tsv's draws against the current spec/, printed; writes nothing
 
 set kitdir [file dirname [file normalize [info script]]]
@@ -191,7 +193,9 @@ proc cmd_preflight {args} { inputs::preflight {*}$args }
 
 # Monte Carlo (kit/mc.tcl). A failure to run or to read a draw, rows whose draws do not redraw or a seed read with
 # two figures stop it (exit 1) after mc.tsv is written; at the CI's count of draws (draws_ci) the yield gate
-# holds the ledger too.
+# holds the ledger too. Where: each VIEW at each corner of --corners (a comma list of corners of spec/corners.tsv
+# and `worst`, each row's worst corner in this run's results; default spec/mc.tsv's typical corner), and each
+# VIEW@CORNER on its own (CI: pex sch pex@ss).
 proc cmd_mc {block args} {
     spec::built $block
     # The Monte Carlo holds the central block's rows; a reference block gates nothing (and th_plain's distortion
@@ -201,50 +205,89 @@ proc cmd_mc {block args} {
         return
     }
     set views {}
+    set pairs {}
     set draws ci
     set single {}
+    set corner {}
+    set corners {}
     set rowsel {}
     set keep 0
+    set opts "--draws N|ci|make, --corners C,...|worst, --draw K, --corner C, --rows ROW,..., --keep"
     for {set i 0} {$i < [llength $args]} {incr i} {
         set a [lindex $args $i]
         switch -- $a {
             --draws { set draws [lindex $args [incr i]] }
             --draw { set single [lindex $args [incr i]] }
+            --corner { set corner [lindex $args [incr i]] }
+            --corners { set corners [split [lindex $args [incr i]] ,] }
             --rows { set rowsel [split [lindex $args [incr i]] ,] }
             --keep { set keep 1 }
             default {
-                if {[string match -* $a]} { kit::die "mc: unknown option `$a` (options: --draws N|ci|make, --draw K, --rows ROW,..., --keep)" }
+                if {[string match -* $a]} { kit::die "mc: unknown option `$a` (options: $opts)" }
+                set c {}
+                if {[regexp {^([^@]+)@(.+)$} $a -> a c] && $c ni [spec::corner_names]} { kit::die "mc: unknown corner `$c` in `$a@$c` (spec/corners.tsv has [spec::corner_names])" }
                 if {$a ni [spec::view_names]} { kit::die "mc: unknown view `$a` (spec/views.tsv has [spec::view_names])" }
                 if {$a ni [spec::block_views $block]} { kit::die "mc: $block has no view `$a` yet" }
-                lappend views $a
+                if {$c eq ""} { lappend views $a } else { lappend pairs [list $a $c] }
             }
         }
     }
     if {$draws in {ci make}} { set draws [mc::setting draws_$draws] }
     if {![regexp {^[1-9][0-9]*$} $draws]} { kit::die "mc: --draws `$draws` is not a whole number above 0 (or ci, make)" }
     if {$single ne "" && ![regexp {^(0|[1-9][0-9]*)$} $single]} { kit::die "mc: --draw `$single` is not a draw number (0 up)" }
-    if {![llength $views]} { set views [spec::block_views $block] }
+    if {$corner ne "" && $single eq ""} { kit::die "mc: --corner goes with --draw (a run names its corners with --corners or VIEW@CORNER)" }
+    if {$single ne "" && ([llength $corners] || [llength $pairs])} { kit::die "mc: --draw reruns one draw at one corner: name it with --corner" }
+    if {$corner eq ""} { set corner [mc::setting corner] }
+    # make mc's plan: the typical corner and each row's worst.
+    if {$corners eq "make"} { set corners [list [mc::setting corner] worst] }
+    foreach c [concat $corner $corners] {
+        if {$c ne "worst" && $c ni [spec::corner_names]} { kit::die "mc: unknown corner `$c` (spec/corners.tsv has [spec::corner_names], or worst)" }
+    }
+    foreach row $rowsel { if {$row ni [mc::setting rows]} { kit::die "mc: row `$row` is not a Monte Carlo row (spec/mc.tsv: [mc::setting rows])" } }
+    if {![llength $views] && ![llength $pairs]} { set views [spec::block_views $block] }
     pdk::check
     mc::check_section
-    inputs::sim $block $views
+    inputs::sim $block [lsort -unique [concat $views [lmap p $pairs { lindex $p 0 }]]]
     if {$single ne ""} {
-        set lines [mc::run $block $views 1 $rowsel 1 $single]
+        set lines [mc::run $block [lmap v $views { list $v $corner $rowsel }] 1 1 $single]
         set old {}
-        foreach l [mc::read_lines] { dict set old [list [dict get $l view] [dict get $l draw] [dict get $l row]] [dict get $l value] }
+        foreach l [mc::read_lines] { dict set old [list [dict get $l view] [dict get $l corner] [dict get $l draw] [dict get $l row]] [dict get $l value] }
         set bad {}
         foreach l $lines {
-            set k [list [dict get $l view] [dict get $l draw] [dict get $l row]]
+            set k [list [dict get $l view] [dict get $l corner] [dict get $l draw] [dict get $l row]]
             # (not through expr, which would give a number back in its own form)
             set was [if {[dict exists $old $k]} { dict get $old $k } else { list }]
             set same [expr {$was eq "" ? "not in mc.tsv" : ($was eq [dict get $l value] ? "the same in mc.tsv" : "mc.tsv says $was")}]
-            puts [format "mc %s %s draw %d (seed %d) %s: %s %s (%s; %s)" $block [dict get $l view] [dict get $l draw] [dict get $l seed]                 [dict get $l row] [dict get $l value] [dict get $l unit] [dict get $l verdict] $same]
-            if {$was ne "" && $was ne [dict get $l value]} { lappend bad "[dict get $l row] [dict get $l view]: [dict get $l value] here, $was in mc.tsv" }
+            puts [format "mc %s %s %s draw %d (seed %d) %s: %s %s (%s; %s)" $block [dict get $l view] [dict get $l corner] [dict get $l draw] [dict get $l seed] \
+                [dict get $l row] [dict get $l value] [dict get $l unit] [dict get $l verdict] $same]
+            if {$was ne "" && $was ne [dict get $l value]} { lappend bad "[dict get $l row] [dict get $l view] [dict get $l corner]: [dict get $l value] here, $was in mc.tsv" }
         }
-        puts "mc: the waveforms are in [kit::rel [kit::bpath mc $block]]/<view>/<bench>/rerun$single/d[mc::seed $single]/"
+        puts "mc: the waveforms are in [kit::rel [kit::bpath mc $block]]/<view>/$corner/<bench>/rerun$single/d[mc::seed $single]/"
         if {[llength $bad]} { kit::die "mc: draw $single (seed [mc::seed $single]) gives two figures: [join $bad {; }]" }
         return
     }
-    set lines [mc::run $block $views $draws $rowsel $keep]
+    # The targets {view corner rows}: each view at each corner named (worst: each row at its worst corner on that
+    # view, from this run's results), then each VIEW@CORNER; one target a view and corner.
+    if {![llength $corners]} { set corners [list [mc::setting corner]] }
+    set rows [lindex [mc::benches $block $rowsel] 0]
+    set want {}
+    foreach view $views {
+        foreach c $corners {
+            if {$c eq "worst"} {
+                dict for {wc wrows} [mc::worst $block [list $view] $rows] { foreach r $wrows { dict set want [list $view $wc] $r 1 } }
+            } else {
+                foreach r $rows { dict set want [list $view $c] $r 1 }
+            }
+        }
+    }
+    foreach p $pairs { foreach r $rows { dict set want $p $r 1 } }
+    set targets {}
+    dict for {vc rs} $want {
+        lassign $vc v c
+        # All of the rows: no selection (mc::benches takes an empty one as every row).
+        lappend targets [list $v $c [expr {[llength [dict keys $rs]] == [llength $rows] && ![llength $rowsel] ? {} : [dict keys $rs]}]]
+    }
+    set lines [mc::run $block $targets $draws $keep]
     set summary [mc::write $lines]
     if {[file readable [kit::bpath report results.tsv]]} { report::write }
     mc::print $summary

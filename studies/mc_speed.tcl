@@ -69,8 +69,8 @@ proc make_runs {mode n {only {}} {workers 0}} {
         set jobs [mc::plan $::block [list $::view] $n $b {}]
         set ::env(JOBS) $keep
         foreach j $jobs {
-            lassign $j v be first count
-            lappend dirs [copy_run [mc::prepare $::block $v $be $first $count 0] [file join $::out $mode $be $first-$count]]
+            lassign $j v corner be first count
+            lappend dirs [copy_run [mc::prepare $::block $v $be $first $count 0 0 $corner] [file join $::out $mode $be $first-$count]]
         }
     } else {
         foreach be $bs {

@@ -10,7 +10,7 @@ set REQUIRED {
     cell.boot_net cell.cb_array cell.mim_cb_unit cell.th_boot block.th_plain milestone
     snr.ktc stretch.area stretch.stress
     model.rfit model.hd model.tradeoff model.noise_fit model.alias
-    mc.ci mc.make mc.yield datasheet
+    mc.ci mc.die mc.make mc.yield datasheet
     block.sc_integrator stretch.sc_integrator
     acc.recheck acc.drc acc.lvs
     fault.cb_tenth fault.gate_vdd fault.mim_open_half fault.mim_spacing fault.ring_removed fault.dnwell_removed fault.trnoise_2x

@@ -1,9 +1,12 @@
 # mc.test: the Monte Carlo (spec/mc.tsv, kit/mc.tcl, checker/mc.py). CI's short fixed-seed Monte Carlo runs
-# here: draws_ci draws (30) of every row of th_boot on its extraction and its schematic at tt, process and
-# mismatch together, every waveform kept, then numpy reads every draw again. What must fail, fails: rows whose
-# draws do not move, a seed read with two figures, a limit tightened on a copy of spec/ (some draws miss it, and
-# the yield and the failing seeds say so), the yield gate just past its limit on each side. The make target runs
-# the mission's 500 (`make mc`; a count of 2 here, in a scratch build).
+# here: draws_ci draws (30) of every row of th_boot, a die a draw (the corner's process point, each device's
+# mismatch drawn), at tt on its extraction and its schematic and at the extreme corner ci_corner (ss) on its
+# extraction, every waveform kept, then numpy reads every draw again and counts the yields itself. What must
+# fail, fails: rows whose draws do not move, a seed read with two figures, a limit tightened on a copy of spec/
+# (some draws miss it, and the yield and the failing seeds say so), the yield gate just past its limit on each
+# side for every binding row and view, numpy against a draw's figure doubled or negated and against a summary
+# whose sense is swapped or whose worst draw is the best. The make target runs the mission's 500 at tt and at
+# each row's worst corner (`make mc`; a count of 2 here, in a scratch build).
 
 set MCN [mc::setting draws_ci]
 set mcyield [kit::bpath report mc-yield.tsv]
@@ -26,12 +29,23 @@ test mc-lower-bound {the one-sided Clopper-Pearson lower bound: alpha^(1/n) at n
 set vdeck [join [list "* a bench" ".lib \"[pdk::models]\" tt" ".param hold_r=1e15 clk_lo=0" "XDUT a b c d e th_boot" ".control" \
     "tran 1n 1u" "meas tran x find v(a) at=1n" "alterparam hold_r = 1e-3" "alterparam clk_lo = 1.8" "reset" "ac dec 5 1 1e9" \
     "write out.raw v(a)" ".endc" ".end"] \n]
-test mc-variant {the MC form: the section of spec/mc.tsv with MC_MM_SWITCH after it, a loop over the seeds that first sets back each altered parameter, setseed before mc_source and before each reset, each waveform into the draw's folder} {
+test mc-variant {the MC form at tt: the corner's Monte Carlo section tt_mm (its own parameters, mismatch on) in place of tt, no process section, a loop over the seeds that first sets back each altered parameter, setseed before mc_source and before each reset, each waveform into the draw's folder} {
     set d [mc::variant $vdeck {1000 1001 1002} 1]
     set ctl [lrange [split $d \n] [lsearch [split $d \n] .control] end]
-    list [regexp -line "^\\.lib \"[pdk::models]\" mc$" $d] [regexp -line {^\.param MC_MM_SWITCH=1$} $d] [regexp -line {^\.lib .* tt$} $d] \
+    list [regexp -line "^\\.lib \"[pdk::models]\" tt_mm$" $d] [regexp -line {^\.param MC_} $d] [regexp -line {^\.lib .* (tt|mc)$} $d] \
         [lrange $ctl 2 8] [lrange $ctl 10 15] [lindex $ctl 16] [lrange $ctl end-2 end]
-} {1 1 0 {{foreach mc_seed 1000 1001 1002} {alterparam hold_r = 1e15} {alterparam clk_lo = 0} {setseed $mc_seed} mc_source {echo mc_draw $mc_seed} {tran 1n 1u}} {{alterparam hold_r = 1e-3} {alterparam clk_lo = 1.8} {setseed $mc_seed} reset {ac dec 5 1 1e9} {write d$mc_seed/out.raw v(a)}} {destroy all} {end .endc .end}}
+} {1 0 0 {{foreach mc_seed 1000 1001 1002} {alterparam hold_r = 1e15} {alterparam clk_lo = 0} {setseed $mc_seed} mc_source {echo mc_draw $mc_seed} {tran 1n 1u}} {{alterparam hold_r = 1e-3} {alterparam clk_lo = 1.8} {setseed $mc_seed} reset {ac dec 5 1 1e9} {write d$mc_seed/out.raw v(a)}} {destroy all} {end .endc .end}}
+
+test mc-variant-corner {the MC form at another corner: a deck written at ss loads ss_mm, at ll ll_mm (the library's sections, each the corner's own parameters with MC_MM_SWITCH=1 and MC_PR_SWITCH=0)} {
+    set p {}
+    foreach {c sec} {ss ss_mm ll ll_mm hh hh_mm ff ff_mm} {
+        set d [mc::variant [string map [list "\" tt" "\" $c"] $vdeck] {1000} 0 $c]
+        if {![regexp -line "^\\.lib \"[pdk::models]\" $sec$" $d]} { lappend p "$c: [regexp -all -inline -line {^\.lib .*$} $d]" }
+        set body [join [pdk::section $sec] \n]
+        if {![regexp -line {^\.param MC_MM_SWITCH=1$} $body] || ![regexp -line {^\.param MC_PR_SWITCH=0$} $body]} { lappend p "$sec does not switch mismatch on and process off" }
+    }
+    set p
+} {}
 
 test mc-variant-nokeep {without --keep a draw writes no waveform} {
     regexp -all -line {^write } [mc::variant $vdeck {1000} 0]
@@ -45,33 +59,34 @@ test mc-variant-refuse {a deck that loops already, alters a parameter it never s
     "mc: the deck alters the parameter `clk_lo`, which no .param of it sets: a draw could not start from it" \
     "mc: the deck loads `.lib \"[pdk::models]\" ss`, not the corner tt of sky130.lib.spice"]
 
-# ---- CI's Monte Carlo: 30 draws of every row, extraction and schematic --------------------------------------
+# ---- CI's Monte Carlo: 30 draws of every row, extraction and schematic at tt, extraction at ss ----------------
 set mc_t0 [clock milliseconds]
-lassign [scbench mc th_boot pex sch --draws ci --keep] mc_rc mc_out
+set mcx [mc::setting ci_corner]
+lassign [scbench mc th_boot pex sch pex@$mcx --draws ci --keep] mc_rc mc_out
 set mc_wall [expr {([clock milliseconds] - $mc_t0) / 1000.0}]
 puts [join [lmap l [split $mc_out \n] { expr {[string match "mc *" $l] || [string match "stage *" $l] ? "   $l" : [continue]} }] \n]
 puts "   (CI's Monte Carlo: $mc_wall s wall on [pool::workers] workers)"
 set mclines [mc::read_lines]
 
-test mc-ci-run {CI runs draws_ci fixed-seed draws of every Monte Carlo row of th_boot on its extraction and schematic: draw i at seed_base + i, one line a draw, row and view in mc.tsv} {
+test mc-ci-run {CI runs draws_ci fixed-seed draws of every Monte Carlo row of th_boot on its extraction and schematic at tt and on its extraction at ss: draw i at seed_base + i, one line a draw, row, view and corner in mc.tsv, each chunk's deck loading its corner's Monte Carlo section} {
     set rows [lsort [lmap r [mc::setting rows] { expr {$r in [dict get [spec::block th_boot] rows] ? $r : [continue]} }]]
     set p {}
     if {$mc_rc} { lappend p "exit $mc_rc: [lindex [split $mc_out \n] end]" }
-    foreach view {pex sch} {
+    foreach {view corner sec} [list pex tt tt_mm sch tt tt_mm pex $mcx ${mcx}_mm] {
         foreach row $rows {
-            set ls [lmap l $mclines { expr {[dict get $l view] eq $view && [dict get $l row] eq $row ? $l : [continue]} }]
+            set ls [lmap l $mclines { expr {[dict get $l view] eq $view && [dict get $l corner] eq $corner && [dict get $l row] eq $row ? $l : [continue]} }]
             set draws [lmap l $ls { dict get $l draw }]
             set want {}
             for {set i 0} {$i < $MCN} {incr i} { lappend want $i }
-            if {$draws ne $want} { lappend p "$view $row: draws $draws" }
+            if {$draws ne $want} { lappend p "$view $corner $row: draws $draws" }
             foreach l $ls {
                 if {[dict get $l seed] != [mc::setting seed_base] + [dict get $l draw]} { lappend p "$view $row draw [dict get $l draw] at seed [dict get $l seed]" }
-                if {[dict get $l corner] ne [mc::setting corner]} { lappend p "$view $row at [dict get $l corner]" }
+                if {![regexp -line "^\\.lib \"\[^\"\]+\" $sec$" [kit::slurp [file join [kit::bpath] [dict get $l run] deck.cir]]]} { lappend p "$view $corner $row: [dict get $l run] does not load $sec" }
             }
         }
     }
     list [llength $mclines] $p
-} [list [expr {$MCN * 7 * 2}] {}]
+} [list [expr {$MCN * 7 * 3}] {}]
 
 test mc-ci-recheck {numpy reads every CI draw again from its own waveforms (checker/mc.py): every figure agrees, the second routes on the first draws too} {
     lassign [run_child [inputs::python] [kit::path checker mc.py] --build $::kit::build] rc out
@@ -86,29 +101,30 @@ test mc-redraw {every row of each view moves from draw to draw, and no seed read
 } {}
 
 test mc-redraw-caught {draws that did not redraw fail: a copy of the CI's lines with one row's figures all alike; and a seed read with two figures} {
-    set same [lmap l $mclines { if {[dict get $l row] eq "vgs" && [dict get $l view] eq "pex"} { dict set l value 0.0242 }; set l }]
+    set same [lmap l $mclines { if {[dict get $l row] eq "vgs" && [dict get $l view] eq "pex" && [dict get $l corner] eq "tt"} { dict set l value 0.0242 }; set l }]
     set two [concat $mclines [list [dict replace [lindex $mclines 0] value 1.5]]]
     set l0 [lindex $mclines 0]
     list [mc::problems $same] [mc::problems $two]
-} [list [list "th_boot pex vgs: all $MCN draws read 0.0242: the draws did not redraw"] \
-    [list "th_boot [dict get [lindex $mclines 0] view] [dict get [lindex $mclines 0] row]: seed 1000 (draw 0) gives two figures, [dict get [lindex $mclines 0] value] and 1.5: the draw does not repeat"]]
+} [list [list "th_boot pex tt vgs: all $MCN draws read 0.0242: the draws did not redraw"] \
+    [list "th_boot [dict get [lindex $mclines 0] view] [dict get [lindex $mclines 0] corner] [dict get [lindex $mclines 0] row]: seed 1000 (draw 0) gives two figures, [dict get [lindex $mclines 0] value] and 1.5: the draw does not repeat"]]
 
 # ---- Yield per row and view, and the gate ------------------------------------------------------------------
 set mcsum [mc::summary $mclines]
-test mc-yield-report {mc-yield.tsv and report.md hold, per row and view, the yield, its lower bound, mean, sigma, min, max, the margin in sigmas and the worst draw with the command that reruns it} {
+test mc-yield-report {mc-yield.tsv and report.md hold, per row, view and corner, the yield, its lower bound, mean, sigma, min, max, the margin in sigmas and the worst draw with the command that reruns it} {
     set y [kit::read_tsv $mcyield]
     set md [kit::slurp [kit::bpath report report.md]]
     set p {}
     foreach s $y {
         foreach k $::mc::yheader { if {[dict get $s $k] eq ""} { lappend p "[dict get $s row] [dict get $s view]: no $k" } }
-        if {[dict get $s rerun] ne "tclsh kit/scbench.tcl mc th_boot [dict get $s view] --draw [dict get $s worst_draw] --rows [dict get $s row] --keep"} { lappend p "rerun: [dict get $s rerun]" }
-        if {![regexp "\\| [dict get $s row] \\| [dict get $s view] \\| $MCN \\| " $md]} { lappend p "report.md: no line of [dict get $s row] [dict get $s view]" }
-        puts [format "   %-6s %s: %s/%s, lower %.3f, mean %.6g, sigma %.3g, %.6g..%.6g, margin %s sigma, worst draw %s" [dict get $s row] [dict get $s view] \
+        set at [expr {[dict get $s corner] eq [mc::setting corner] ? "" : " --corner [dict get $s corner]"}]
+        if {[dict get $s rerun] ne "tclsh kit/scbench.tcl mc th_boot [dict get $s view] --draw [dict get $s worst_draw]$at --rows [dict get $s row] --keep"} { lappend p "rerun: [dict get $s rerun]" }
+        if {![regexp "\\| [dict get $s row] \\| [dict get $s view] \\| [dict get $s corner] \\| $MCN \\| " $md]} { lappend p "report.md: no line of [dict get $s row] [dict get $s view] [dict get $s corner]" }
+        puts [format "   %-6s %s %s: %s/%s, lower %.3f, mean %.6g, sigma %.3g, %.6g..%.6g, margin %s sigma, worst draw %s" [dict get $s row] [dict get $s view] [dict get $s corner] \
             [dict get $s pass] [dict get $s draws] [expr {[string is double -strict [dict get $s lower]] ? [dict get $s lower] : 0}] [dict get $s mean] [dict get $s sigma] \
             [dict get $s min] [dict get $s max] [expr {[string is double -strict [dict get $s margin_sigma]] ? [format %.1f [dict get $s margin_sigma]] : [dict get $s margin_sigma]}] [dict get $s worst_draw]]
     }
     list [llength $y] [regexp {## Monte Carlo} $md] [expr {[string first "## Monte Carlo" $md] < [string first "## The one list" $md]}] $p
-} {14 1 1 {}}
+} {21 1 1 {}}
 
 test mc-gate-ci {the yield gate at the CI's 30 draws: the binding rows' yields and the one list agree (a row under 100% stands in it with its yield)} {
     set g [mc::gate $mcsum]
@@ -120,28 +136,28 @@ test mc-gate-ci {the yield gate at the CI's 30 draws: the binding rows' yields a
 # A spec/ copy with the vgs limit set between the CI draws' extremes (in the copy only: spec/rows.tsv stays):
 # some draws miss it, and the yield and the failing seeds say so.
 test mc-planted-limit {a vgs limit tightened on a copy of spec/ (planted): the yield falls under 100% and each failing draw is named with its seed and the command that reruns it} {
-    set v [lsort -real [lmap l $mclines { expr {[dict get $l row] eq "vgs" && [dict get $l view] eq "pex" ? [dict get $l value] : [continue]} }]]
+    set v [lsort -real [lmap l $mclines { expr {[dict get $l row] eq "vgs" && [dict get $l view] eq "pex" && [dict get $l corner] eq "tt" ? [dict get $l value] : [continue]} }]]
     set lim [format %.6f [lindex $v [expr {[llength $v] / 2}]]]
-    set want [lsort -integer [lmap l $mclines { expr {[dict get $l row] eq "vgs" && [dict get $l view] eq "pex" && [dict get $l value] > $lim ? [dict get $l seed] : [continue]} }]]
+    set want [lsort -integer [lmap l $mclines { expr {[dict get $l row] eq "vgs" && [dict get $l view] eq "pex" && [dict get $l corner] eq "tt" && [dict get $l value] > $lim ? [dict get $l seed] : [continue]} }]]
     set d [spec_with mc-vgs-tight rows.tsv [list "vgs\tmax\t0.05\t0.05\t" "vgs\tmax\t0.05\t$lim\t"]]
     set ::kit::planted "vgs limit $lim V in a copy of spec/"
     try {
         lassign [scbench_spec $d mcyield] rc out
     } finally { set ::kit::planted "" }
-    set named [lsort -integer [lmap {all s} [regexp -all -inline -line {^mc th_boot pex vgs: draw \d+ \(seed (\d+)\) .* misses max .*: rerun it alone: tclsh kit/scbench.tcl mc th_boot pex --draw \d+ --rows vgs --keep$} $out] { set s }]]
-    regexp -line {^mc th_boot pex vgs +binding: yield (\d+)/(\d+)} $out -> k n
+    set named [lsort -integer [lmap {all s} [regexp -all -inline -line {^mc th_boot pex tt vgs: draw \d+ \(seed (\d+)\) .* misses max .*: rerun it alone: tclsh kit/scbench.tcl mc th_boot pex --draw \d+ --rows vgs --keep$} $out] { set s }]]
+    regexp -line {^mc th_boot pex tt vgs +binding: yield (\d+)/(\d+)} $out -> k n
     puts "   (planted: vgs limit $lim V in a copy) yield $k/$n, failing seeds $named"
     list $rc [expr {$k < $n && $k == $n - [llength $want]}] [expr {$named eq $want && [llength $want] > 0}] [file exists [kit::path spec rows.tsv]] \
         [string match "*vgs\tmax\t0.05\t0.05\t*" [kit::slurp [kit::path spec rows.tsv]]]
 } {0 1 1 1 1}
 
-# The yield gate just past its limit, each side: a min row's draw at its limit passes and 0.01 under it fails; a
-# max row's draw at its limit passes and 0.0001 over it fails. The gate: a row under 100% must stand in the one
-# list (a line mc.yield.ROW.VIEW not met), and a row at 100% must not.
-proc mc_synth {row good edge} {
+# The yield gate just past its limit, each side: a min row's draw at its limit passes and just under it fails; a
+# max row's draw at its limit passes and just over it fails. The gate: a row under 100% at a corner must stand in
+# the one list (a line mc.yield.ROW.VIEW.CORNER not met), and a row at 100% must not.
+proc mc_synth {row good edge {view pex} {corner tt}} {
     set out {}
     for {set i 0} {$i < 30} {incr i} {
-        lappend out [dict create block th_boot view pex corner tt draw $i seed [expr {1000 + $i}] row $row value [expr {$i == 7 ? $edge : $good + $i * 1e-4}] \
+        lappend out [dict create block th_boot view $view corner $corner draw $i seed [expr {1000 + $i}] row $row value [expr {$i == 7 ? $edge : $good + $i * 1e-4 * abs($good)}] \
             unit [dict get [spec::row $row] unit] limit [dict get [spec::row $row] limit] verdict - note - run -]
     }
     return $out
@@ -153,9 +169,9 @@ proc mc_ledger_with {name line} {
 test mc-gate-min {yield gate on a min row (sfdr): a draw at 66 dB passes (30/30, the gate holds); at 65.99 dB it fails (29/30, not listed: the gate fails; listed not met with its yield: it holds)} {
     set at [mc::summary [mc_synth sfdr 76 66]]
     set past [mc::summary [mc_synth sfdr 76 65.99]]
-    set listed [mc_ledger_with yield-sfdr "mc.yield.sfdr.pex\tmc\tnot met\tmc-gate-min\t29/30 (96.7%)\tplanted: sfdr yield under 100%"]
+    set listed [mc_ledger_with yield-sfdr "mc.yield.sfdr.pex.tt\tmc\tnot met\tmc-gate-min\t29/30 (96.7%)\tplanted: sfdr yield under 100%"]
     list [dict get [lindex $at 0] pass] [mc::gate $at] [dict get [lindex $past 0] pass] [mc::gate $past] [mc::gate $past $listed] [mc::gate $at $listed]
-} {30 {} 29 {{th_boot sfdr pex: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.sfdr.pex not met (spec/requirements.tsv)}} {} {{th_boot sfdr pex: yield 30/30 (100.0%) now; mc.yield.sfdr.pex says not met: mark it met}}}
+} {30 {} 29 {{th_boot sfdr pex tt: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.sfdr.pex.tt not met (spec/requirements.tsv)}} {} {{th_boot sfdr pex tt: yield 30/30 (100.0%) now; mc.yield.sfdr.pex.tt says not met: mark it met}}}
 
 test mc-gate-max {yield gate on a max row (vgs): a draw at 50 mV passes (30/30); at 50.01 mV it fails (29/30) and names its draw and seed} {
     set at [mc::summary [mc_synth vgs 0.024 0.05]]
@@ -163,41 +179,72 @@ test mc-gate-max {yield gate on a max row (vgs): a draw at 50 mV passes (30/30);
     set f [lindex [dict get [lindex $past 0] failing] 0]
     list [dict get [lindex $at 0] pass] [mc::gate $at] [dict get [lindex $past 0] pass] [mc::gate $past] [dict get $f draw] [dict get $f seed] \
         [dict get [lindex $past 0] worst_draw] [format %.4f [dict get [lindex $past 0] lower]]
-} {30 {} 29 {{th_boot vgs pex: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.vgs.pex not met (spec/requirements.tsv)}} 7 1007 7 0.8514}
+} {30 {} 29 {{th_boot vgs pex tt: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.vgs.pex.tt not met (spec/requirements.tsv)}} 7 1007 7 0.8514}
+
+# Every binding row on every view, at the typical and the extreme corner: one draw at the limit passes and is the
+# worst draw (the lowest of a min row, the highest of a max row), one draw a ten-thousandth past it fails the
+# yield gate for that row, view and corner alone, while the other rows' draws pass.
+foreach row [lmap r [dict keys $::spec::rows] { expr {[dict get [spec::row $r] kind] eq "binding" && $r in [mc::setting rows] ? $r : [continue]} }] {
+    foreach view {pex sch} {
+        foreach corner [list [mc::setting corner] [mc::setting ci_corner]] {
+            test mc-gate-edge-$row-$view-$corner "yield gate, $row on $view at $corner: a draw at the limit passes and is the worst; a ten-thousandth past it fails this row, view and corner alone" {
+                set r [spec::row $row]
+                set lim [dict get $r limit]
+                set min [expr {[dict get $r sense] eq "min"}]
+                set good [expr {$min ? 1.2 * $lim : 0.5 * $lim}]
+                set past [expr {$min ? $lim - 1e-4 * abs($lim) : $lim + 1e-4 * abs($lim)}]
+                # The other rows pass on the same draws.
+                set others {}
+                foreach o [mc::setting rows] {
+                    if {$o eq $row || [dict get [spec::row $o] limit] eq "-"} continue
+                    set ol [dict get [spec::row $o] limit]
+                    set og [expr {[dict get [spec::row $o] sense] eq "min" ? 1.2 * $ol : 0.5 * $ol}]
+                    lappend others {*}[mc_synth $o $og $og $view $corner]
+                }
+                set at [mc::summary [concat [mc_synth $row $good $lim $view $corner] $others]]
+                set bad [mc::summary [concat [mc_synth $row $good $past $view $corner] $others]]
+                set mine [lmap x $at { expr {[dict get $x row] eq $row ? $x : [continue]} }]
+                list [dict get [lindex $mine 0] pass] [dict get [lindex $mine 0] worst_draw] [mc::gate $at] [mc::gate $bad]
+            } [list 30 7 {} [list "th_boot $row $view $corner: yield 29/30 (96.7%) under 100%, but the one list holds no line mc.yield.$row.$view.$corner not met (spec/requirements.tsv)"]]
+        }
+    }
+}
 
 test mc-gate-stretch {the stress row (stretch) is measured and its yield printed, but the yield gate holds it to nothing} {
     set past [mc::summary [mc_synth stress 1.88 1.99]]
     list [dict get [lindex $past 0] pass] [mc::gate $past]
 } {29 {}}
 
-proc mc_sum_of {row view} {
-    foreach x $::mcsum { if {[dict get $x row] eq $row && [dict get $x view] eq $view} { return $x } }
-    error "no summary of $row $view"
+proc mc_sum_of {row view {corner tt}} {
+    foreach x $::mcsum { if {[dict get $x row] eq $row && [dict get $x view] eq $view && [dict get $x corner] eq $corner} { return $x } }
+    error "no summary of $row $view $corner"
 }
 # ---- One draw alone, again ------------------------------------------------------------------------------------
 # The worst vgs draw's named command, run as printed (RERUN: really simulated again, in one process of its own):
-# the same figures to the last digit as its chunk of the CI's run; and every row of the worst sfdr draw.
-test mc-repeat {the command that reruns a named draw alone gives its figures bit for bit, with its waveform kept} {
+# the same figures to the last digit as its chunk of the CI's run; and every row of the worst sfdr draw at the
+# extreme corner.
+test mc-repeat {the command that reruns a named draw alone gives its figures bit for bit, with its waveform kept, at the typical and at the extreme corner} {
     set p {}
     set sv [mc_sum_of vgs pex]
     set cmd [dict get $sv rerun]
-    set sf [mc_sum_of sfdr pex]
+    set sf [mc_sum_of sfdr pex $mcx]
     set ::env(RERUN) 1
     try {
         lassign [scbench {*}[lrange $cmd 2 end]] rc1 out1
-        lassign [scbench mc th_boot pex --draw [dict get $sf worst_draw]] rc2 out2
+        lassign [scbench {*}[lrange [dict get $sf rerun] 2 end-3] --keep] rc2 out2
     } finally { unset ::env(RERUN) }
     foreach rc [list $rc1 $rc2] out [list $out1 $out2] {
         if {$rc} { lappend p "exit $rc: $out" }
-        foreach l [regexp -all -inline -line {^mc th_boot pex draw .*$} $out] {
+        foreach l [regexp -all -inline -line {^mc th_boot pex \S+ draw .*$} $out] {
             puts "   $l"
             if {![string match "*the same in mc.tsv)" $l]} { lappend p $l }
         }
     }
     set w [dict get $sv worst_draw]
-    lappend p {*}[lmap f {deck.cir out.raw ngspice.log} { expr {[file exists [kit::bpath mc th_boot pex tran rerun$w d[mc::seed $w] $f]] ? [continue] : "no $f"} }]
-    list [regexp -all -line {^mc th_boot pex draw .* the same in mc.tsv\)$} "$out1\n$out2"] $p
-} {8 {}}
+    lappend p {*}[lmap f {deck.cir out.raw ngspice.log} { expr {[file exists [kit::bpath mc th_boot pex tt tran rerun$w d[mc::seed $w] $f]] ? [continue] : "no $f"} }]
+    list [regexp -all -line {^mc th_boot pex tt draw .* the same in mc.tsv\)$} $out1] [regexp -all -line "^mc th_boot pex $mcx draw .* the same in mc.tsv\\)$" $out2] \
+        [string match "*--corner $mcx*" [dict get $sf rerun]] $p
+} {1 7 1 {}}
 
 # A draw that does not repeat is caught: the schematic's draw 0 rerun in a scratch build whose mc.tsv says
 # otherwise (planted) fails, naming the draw and both figures.
@@ -210,19 +257,74 @@ test mc-nonrepeat-caught {a draw whose rerun differs from mc.tsv fails, naming i
     try {
         with_build $b { lassign [scbench mc th_boot sch --draw 0 --rows vgs] rc out }
     } finally { set ::kit::planted "" }
-    list $rc [regexp -line "^mc: draw 0 \\(seed 1000\\) gives two figures: vgs sch: \[0-9.e+-\]+ here, 0.0123 in mc.tsv$" $out]
+    list $rc [regexp -line "^mc: draw 0 \\(seed 1000\\) gives two figures: vgs sch tt: \[0-9.e+-\]+ here, 0.0123 in mc.tsv$" $out]
 } {1 1}
 
 # ---- make mc ------------------------------------------------------------------------------------------------
-test mc-make-target {`make mc` runs the mission's 500 draws (spec/mc.tsv draws_make) on the extraction; MC_DRAWS=N and MC_VIEWS override (2 draws on the schematic, in a scratch build); a reference block says it has none} {
+test mc-make-target {`make mc` runs the mission's 500 draws (spec/mc.tsv draws_make) on the extraction at the typical corner and each row's worst (after sim and results); MC_DRAWS=N, MC_VIEWS and MC_CORNERS override (2 draws on the schematic at tt and ll, in a scratch build); a reference block says it has none} {
     set b [scratch mc-make]
     # As a user types it: without the BLOCKS that make test's own make exports.
     lassign [run_child env -u BLOCKS make -C $::kit::root -n mc] rc0 dry
-    lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b mc MC_DRAWS=2 MC_VIEWS=sch] rc out
-    lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b BLOCK=th_plain mc MC_DRAWS=2 MC_VIEWS=sch] rc2 out2
+    lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b mc MC_DRAWS=2 MC_VIEWS=sch MC_CORNERS=tt,ll] rc out
+    lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b BLOCK=th_plain mc MC_DRAWS=2 MC_VIEWS=sch MC_CORNERS=tt] rc2 out2
     set l [mc::read_lines [file join $b report mc.tsv]]
-    list [mc::setting draws_make] $rc0 [regexp {kit/scbench.tcl mc \$b pex --draws make} $dry] $rc \
-        [llength $l] [lsort -unique [lmap x $l { dict get $x draw }]] [lsort -unique [lmap x $l { dict get $x view }]] \
+    list [mc::setting draws_make] $rc0 [regexp {kit/scbench.tcl results} $dry] [regexp {kit/scbench.tcl mc \$b pex --corners make --draws make} $dry] $rc \
+        [llength $l] [lsort -unique [lmap x $l { dict get $x draw }]] [lsort -unique [lmap x $l { dict get $x view }]] [lsort -unique [lmap x $l { dict get $x corner }]] \
         [file exists [file join $b report mc-yield.tsv]] [file exists [file join $b report mc.md]] \
         $rc2 [regexp -line {^mc th_plain: a reference block, gated on nothing: no Monte Carlo} $out2]
-} {500 0 1 0 14 {0 1} sch 1 1 0 1}
+} {500 0 1 1 0 28 {0 1} sch {ll tt} 1 1 0 1}
+
+# Each row's worst corner, as make mc takes it (mc::worst, from this run's results.tsv), against the corner of the
+# lowest figure of each min row and the highest of each max row, found here from results.tsv.
+test mc-worst-corners {make mc's worst corners: each row's corner of least margin on the extraction, read from this run's results} {
+    set want {}
+    foreach r [kit::read_tsv [kit::bpath report results.tsv]] {
+        if {[dict get $r block] ne "th_boot" || [dict get $r view] ne "pex" || [dict get $r row] ni [mc::setting rows]} continue
+        set row [dict get $r row]
+        set v [dict get $r value]
+        set min [expr {[dict get [spec::row $row] sense] eq "min"}]
+        if {![dict exists $want $row] || ($min ? $v < [lindex [dict get $want $row] 1] : $v > [lindex [dict get $want $row] 1])} { dict set want $row [list [dict get $r corner] $v] }
+    }
+    set got {}
+    dict for {c rows} [mc::worst th_boot pex [mc::setting rows]] { foreach row $rows { dict set got $row $c } }
+    puts "   worst corners on the extraction: [join [lmap row [lsort [dict keys $got]] { format %s:%s $row [dict get $got $row] }] {, }]"
+    lmap row [lsort [dict keys $want]] { expr {[dict get $got $row] eq [lindex [dict get $want $row] 0] ? [continue] : "$row: [dict get $got $row], want [dict get $want $row]"} }
+} {}
+
+# numpy (checker/mc.py) against planted faults in a copy of the CI's mc.tsv and mc-yield.tsv: a draw's figure
+# doubled, a draw's figure negated (a dB figure of the wrong sense), a summary whose pass count takes the other
+# sense, a summary whose worst draw of a min row is its highest (min for max). Each must disagree, naming it.
+proc mc_checker_with {name lines summary} {
+    set d [scratch mc-checker-$name]
+    kit::write_tsv [file join $d mc.tsv] $::mc::header $lines
+    kit::write_tsv [file join $d mc-yield.tsv] $::mc::yheader $summary
+    set ::kit::planted "checker/mc.py against $name"
+    try {
+        lassign [run_child [inputs::python] [kit::path checker mc.py] --build $::kit::build --mc [file join $d mc.tsv] --yield [file join $d mc-yield.tsv]] rc out
+    } finally { set ::kit::planted "" }
+    list $rc [lmap l [split $out \n] { expr {[string match DISAGREE* $l] ? $l : [continue]} }]
+}
+test mc-checker-planted {numpy catches a draw's figure doubled or negated, a yield counted with the sense swapped and a worst draw taken from the wrong end; the unplanted copy agrees} {
+    set pick [lmap l $mclines { expr {[dict get $l view] eq "pex" && [dict get $l corner] eq "tt" && [dict get $l draw] == 5 && [dict get $l row] in {vgs sfdr bw ripple} ? $l : [continue]} }]
+    set keys [lmap l $pick { list [dict get $l row] [dict get $l draw] }]
+    set sub [lmap l $mclines { expr {[dict get $l view] eq "pex" && [dict get $l corner] eq "tt" && [dict get $l draw] < 8 && [dict get $l row] in {vgs sfdr bw ripple} ? $l : [continue]} }]
+    set sum [mc::summary $sub]
+    set p {}
+    lassign [mc_checker_with clean $sub $sum] rc bad
+    if {$rc || [llength $bad]} { lappend p "clean copy: exit $rc $bad" }
+    foreach {name row how} {double vgs x2 negated ripple neg double_bw bw x2} {
+        set lines [lmap l $sub { if {[dict get $l row] eq $row && [dict get $l draw] == 5} { dict set l value [expr {$how eq "x2" ? 2 * [dict get $l value] : -[dict get $l value]}] }; set l }]
+        lassign [mc_checker_with $name $lines [mc::summary $lines]] rc bad
+        if {!$rc || ![llength [lsearch -all -glob $bad "*draw 5 (seed 1005) $row:*"]]} { lappend p "$name: exit $rc, $bad" }
+    }
+    # A summary counted with the other sense: sfdr read as a max row (every draw then misses 66 dB).
+    set swapped [lmap x $sum { if {[dict get $x row] eq "sfdr"} { dict set x sense max; dict set x pass 0 }; set x }]
+    lassign [mc_checker_with sense $sub $swapped] rc bad
+    if {!$rc || ![llength [lsearch -all -glob $bad "*yield th_boot pex tt sfdr: sense max*"]]} { lappend p "sense: exit $rc, $bad" }
+    # min for max: the worst draw of sfdr (a min row) taken as its highest.
+    set hi [lindex [lsort -command {apply {{a b} { expr {[dict get $a value] < [dict get $b value] ? -1 : 1} }}} [lmap l $sub { expr {[dict get $l row] eq "sfdr" ? $l : [continue]} }]] end]
+    set minmax [lmap x $sum { if {[dict get $x row] eq "sfdr"} { dict set x worst_draw [dict get $hi draw]; dict set x worst_value [dict get $hi value] }; set x }]
+    lassign [mc_checker_with minmax $sub $minmax] rc bad
+    if {!$rc || ![llength [lsearch -all -glob $bad "*yield th_boot pex tt sfdr: worst draw*"]]} { lappend p "min for max: exit $rc, $bad" }
+    set p
+} {}
