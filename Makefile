@@ -20,7 +20,7 @@ export PYTHON
 # the run covers. A refusal is one line on stderr, and no stage runs. make's variables go by name: make 4.3
 # hands command-line variables to no $(shell).
 quote  = '$(subst ','\'',$(1))'
-passed = $(foreach v,BLOCK BLOCKS BUILD JOBS PYTHON PDK PDK_ROOT SPEC FORM,$(if $(filter undefined,$(origin $(v))),,$(v)=$(call quote,$($(v)))))
+passed = $(foreach v,BLOCK BLOCKS BUILD JOBS PYTHON PDK PDK_ROOT SPEC FORM MC_DRAWS MC_VIEWS MC_CORNERS,$(if $(filter undefined,$(origin $(v))),,$(v)=$(call quote,$($(v)))))
 SCOPE := $(shell $(KIT) preflight $(passed) -- $(MAKECMDGOALS))
 ifneq ($(.SHELLSTATUS),0)
 # Refused: every goal stops at once (the kit has said why); make adds its own line after the kit's.

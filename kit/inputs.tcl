@@ -26,7 +26,7 @@ namespace eval inputs {
     # Goals that run benches: each corner must be a section of the model library first.
     variable sims {sim all signoff test islandload cbsweep pvt datasheet datasheet-commit mc mcspeed mcvary}
     # The make variables the kit reads from the environment, which make hands to the preflight by name.
-    variable passed {BLOCK BLOCKS BUILD JOBS PYTHON PDK PDK_ROOT SPEC FORM}
+    variable passed {BLOCK BLOCKS BUILD JOBS PYTHON PDK PDK_ROOT SPEC FORM MC_DRAWS MC_VIEWS MC_CORNERS}
 }
 
 # JOBS and BUILD as the environment gives them.
@@ -126,8 +126,29 @@ proc inputs::preflight {args} {
     if {![llength $laid] && "test" ni $goals} { set need [lmap t $need { expr {$t in $::inputs::layout_tools ? [continue] : $t} }] }
     if {$pdk} { pdk::check }
     if {$sim} { spec::check_corners }
+    if {"mc" in $goals} { inputs::mc }
     inputs::tools {*}[lmap t {magic klayout netgen ngspice python gnuplot} { expr {$t in $need ? $t : [continue]} }]
     puts [join $scope]
+}
+
+# make mc's own variables (kit/mc.tcl reads them again as options): MC_DRAWS a whole number above 0, MC_VIEWS views
+# of spec/views.tsv, MC_CORNERS corners of spec/corners.tsv, `worst` or `make`, separated by commas.
+proc inputs::mc {} {
+    if {[info exists ::env(MC_DRAWS)] && $::env(MC_DRAWS) ne "" && ![regexp {^[1-9][0-9]*$} $::env(MC_DRAWS)]} {
+        kit::die "MC_DRAWS=$::env(MC_DRAWS): the draws are a whole number above 0, or unset for spec/mc.tsv's draws_make"
+    }
+    if {[info exists ::env(MC_VIEWS)]} {
+        foreach v [regexp -all -inline {\S+} $::env(MC_VIEWS)] {
+            if {$v ni [spec::view_names]} { kit::die "MC_VIEWS=$::env(MC_VIEWS): `$v` is not a view of spec/views.tsv ([spec::view_names])" }
+        }
+    }
+    if {[info exists ::env(MC_CORNERS)] && $::env(MC_CORNERS) ne ""} {
+        foreach c [split $::env(MC_CORNERS) ,] {
+            if {$c ni [concat [spec::corner_names] worst make]} {
+                kit::die "MC_CORNERS=$::env(MC_CORNERS): `$c` is none of spec/corners.tsv's corners ([spec::corner_names]), worst or make"
+            }
+        }
+    }
 }
 
 # sim's inputs, before any deck is written: ngspice, and each view's netlist that a stage makes in the build

@@ -10,7 +10,7 @@
 #               load), one ideal capacitor inside, clock sense low, a pin tied and a pin left open, no GDS:
 #               measured on every bench, its ideal capacitor named, the layout steps not run, refused sign-off.
 # The bad inputs of a row are cases of tests/cases/bad_inputs.tsv (byob-*, tests/bad_inputs.test).
-# Cost: the two main jobs, 35 + 24 ngspice runs, and DRC, LVS and PEX of one small block (about 4 min on 2
+# Cost: the two main jobs, 55 + 36 ngspice runs at the five corners, and DRC, LVS and PEX of one small block (about 4 min on 2
 # workers; th_plain's own runs are not rerun: its figures are this run's sign-off's).
 
 set byob_dir [scratch byob]
@@ -72,10 +72,14 @@ test byob-plain-signoff {make BLOCK=ext_plain runs the main job on the user's bl
         {^rule ext_plain: not run: }
         {^lvs ext_plain: .* tah_flat against tests/cases/byob/ext_plain\.spice tah_flat: pass unique match, no property errors, pins AVDD=VDD AVSS=VSS CK=CLK VI=VIN VO1=VOUT matched through the map$}
         {^pex ext_plain: .*/pex/ext_plain\.spice: 24 devices, .* ports VDD=AVDD VSS=AVSS CLK=CK VIN=VI VOUT=VO1$}
-        {^sim ext_plain: 35 ngspice runs on \d+ workers}
+        {^sim ext_plain: @RUNS@ ngspice runs on \d+ workers}
         {^recheck: \d+ agree, 0 disagree$}
         {^gate: the measured figures and the ledger \(spec/requirements.tsv\) agree$}
-    } { if {![regexp -line $re $byob_plain_out]} { lappend p "no line matching $re" } }
+    } {
+        # Five benches at each corner on both views, and on the ideal.
+        set re [string map [list @RUNS@ [expr {5 * (2 * [llength [spec::corner_names]] + 1)}]] $re]
+        if {![regexp -line $re $byob_plain_out]} { lappend p "no line matching $re" }
+    }
     set md [kit::slurp [file join $byob_plain report report.md]]
     foreach s {{## ext_plain (user, built)} {- Verdict: signed off: both DRC decks clean on its GDS, LVS matched through the map, its extraction measured, no ideal element.}
         {- Ideal elements in its netlist: none; every leaf is a device of sky130A.} {- Pin map: AVDD=VDD AVSS=VSS CK=CLK VI=VIN VO1=VOUT.}} {
@@ -135,7 +139,8 @@ test byob-idealc-refused {make BLOCK=ext_idealc measures the block on every benc
     foreach step {drc rule lvs pex} {
         if {![regexp -line "^ext_idealc: no GDS \\(spec/user_blocks.tsv:\\d+\\): $step not run; the block cannot be signed off\$" $byob_idealc_out]} { lappend p "no not-run line for $step" }
     }
-    foreach re {{^sim ext_idealc: 24 ngspice runs on \d+ workers} {^recheck: \d+ agree, 0 disagree$}} {
+    # Six benches (vgs's second route too) at each corner on the schematic, and on the ideal.
+    foreach re [list "^sim ext_idealc: [expr {6 * ([llength [spec::corner_names]] + 1)}] ngspice runs on \\d+ workers" {^recheck: \d+ agree, 0 disagree$}] {
         if {![regexp -line $re $byob_idealc_out]} { lappend p "no line matching $re" }
     }
     set gate [lsearch -all -inline -glob [split $byob_idealc_out \n] "gate: ext_idealc*"]
@@ -153,7 +158,7 @@ test byob-idealc-named {the report names the ideal capacitor by instance and sub
     }
     set res [byob_results [file join $byob_idealc report results.tsv]]
     foreach row {sfdr snr bw vgs ripple idd stress} {
-        foreach vc {{sch tt} {sch ss} {sch ff} {ideal nom}} {
+        foreach vc [concat [lmap c [spec::corner_names] { list sch $c }] {{ideal nom}}] {
             if {![dict exists $res [list ext_idealc {*}$vc $row]]} { lappend p "no figure $vc $row" }
         }
     }

@@ -101,7 +101,14 @@ test noise-boot-seeds {th_boot sch tt's SNR is no more than 0.3 dB above its ide
     set p
 } {}
 
-test noise-results-ideal {results.tsv of the signed-off run: th_boot's SNR at each corner and view is no more than 0.3 dB above its ideal reference's (same seed)} {
+# The capacitance on VOUT a signed-off snr run sized its source to (its noise.tsv).
+proc noise_c {block view corner} {
+    foreach r [kit::read_tsv [kit::bpath runs $block $view $corner snr noise.tsv]] { if {[dict get $r name] eq "c_vout"} { return [dict get $r value] } }
+    error "no c_vout in the $block $view $corner snr run's noise.tsv"
+}
+# A corner that moves the capacitors (hh, ll) moves kT/C with them: the ideal's SNR is taken to the run's own
+# capacitance on VOUT (10 log of the ratio, read from each run's noise.tsv) before the two are held together.
+test noise-results-ideal {results.tsv of the signed-off run: th_boot's SNR at each corner and view is no more than 0.3 dB above its ideal reference's (same seed) at the run's own capacitance on VOUT} {
     set rs [kit::read_tsv [kit::bpath report results.tsv]]
     set ideal {}
     set p {}
@@ -111,8 +118,11 @@ test noise-results-ideal {results.tsv of the signed-off run: th_boot's SNR at ea
     foreach r $rs {
         if {[dict get $r block] ne "th_boot" || [dict get $r row] ne "snr" || [dict get $r view] eq "ideal"} continue
         incr n
-        set gap [expr {[dict get $r value] - $ideal}]
-        if {$gap > $above} { lappend p "[dict get $r view] [dict get $r corner]: [dict get $r value] dB, [format %+.2f $gap] dB above the ideal's $ideal" }
+        set cr [noise_c th_boot [dict get $r view] [dict get $r corner]]
+        set ci [noise_c th_boot ideal nom]
+        set at [expr {$ideal + 10 * log10($cr / $ci)}]
+        set gap [expr {[dict get $r value] - $at}]
+        if {$gap > $above} { lappend p "[dict get $r view] [dict get $r corner]: [dict get $r value] dB, [format %+.2f $gap] dB above the ideal's $ideal taken to [format %.4g $cr] F" }
     }
     if {$n != 2 * [llength [spec::corner_names]]} { lappend p "$n SNR figures of th_boot, want every corner on sch and pex" }
     set p

@@ -16,8 +16,9 @@ foreach {name file map want} {
     no-limit rows.tsv {"50e-6\t50e-6" "50e-6\t-"} {rows.tsv:13: field limit: `-` is not a number}
     cond-text conditions.tsv {"vcm\t0.9" "vcm\tnine-tenths"} {conditions.tsv:4: field value: `nine-tenths` is not a number}
     cond-sense conditions.tsv {"track_when\thigh" "track_when\tsideways"} {conditions.tsv:6: field value: track_when `sideways` is neither high nor low}
-    corner-temp corners.tsv {"ff\tff\t27" "ff\tff\thot"} {corners.tsv:8: field temp_c: `hot` is not a number}
-    corner-twice corners.tsv {"ff\tff\t27" "tt\tff\t27"} {corners.tsv:8: field corner: `tt` given twice}
+    corner-temp corners.tsv {"ff\tff\tff_mm\t27" "ff\tff\tff_mm\thot"} {corners.tsv:17: field temp_c: `hot` is not a number}
+    corner-twice corners.tsv {"ff\tff\tff_mm\t27" "tt\tff\tff_mm\t27"} {corners.tsv:17: field corner: `tt` given twice}
+    corner-no-mc corners.tsv {"ff\tff\tff_mm\t27" "ff\tff\t\t27"} {corners.tsv:17: field mc_lib: corner ff names no Monte Carlo section}
     view-own views.tsv {"pex\tBUILD" "ideal\tBUILD"} {views.tsv:5: field view: `ideal` is the kit's own view, not a netlist}
     view-path views.tsv {"cells/BLOCK.spice" "/tmp/BLOCK.spice"} {views.tsv:4: field netlist: `/tmp/BLOCK.spice` is neither cells/...BLOCK... nor BUILD/...BLOCK...}
     pins blocks.tsv {"reference\tbuilt\tVDD VSS CLK VIN VOUT" "reference\tbuilt\tVDD VSS CLK VOUT VIN"} {blocks.tsv:14: field pins: `VDD VSS CLK VOUT VIN` is not the pin order `VDD VSS CLK VIN VOUT`}
@@ -36,13 +37,24 @@ foreach {name file map want} {
 }
 
 test spec-corner-xx {a corner whose section the model library lacks is refused before any deck is written} {
-    set d [spec_with corner-xx corners.tsv {"ff\tff\t27\t1.8\n" "ff\tff\t27\t1.8\nxx\txx\t27\t1.8\n"}]
+    set d [spec_with corner-xx corners.tsv {"ff\tff\tff_mm\t27\t1.8\n" "ff\tff\tff_mm\t27\t1.8\nxx\txx\txx_mm\t27\t1.8\n"}]
     set b [scratch corner-xx-build]
     set ::env(BUILD) $b
     lassign [scbench_spec $d sim th_plain] rc out
     unset ::env(BUILD)
     list $rc [one_line $out] [regsub {^spec: \S*/} [string trim $out] {spec: }] [file exists [file join $b runs]]
-} {1 1 {spec: corners.tsv:9: field lib: `xx` is not a section of sky130.lib.spice} 0}
+} {1 1 {spec: corners.tsv:18: field lib: `xx` is not a section of sky130.lib.spice} 0}
+
+# A corner's Monte Carlo section must be the same process point with mismatch on: ss drawn from tt_mm would leave
+# the corner (its draws would be tt's dice), and is refused before any deck is written.
+test spec-corner-mc-other {a corner whose Monte Carlo section loads other parameters than its own section is refused before any deck is written} {
+    set d [spec_with corner-mc-other corners.tsv {"ss\tss\tss_mm\t" "ss\tss\ttt_mm\t"}]
+    set b [scratch corner-mc-other-build]
+    set ::env(BUILD) $b
+    lassign [scbench_spec $d sim th_plain] rc out
+    unset ::env(BUILD)
+    list $rc [one_line $out] [regsub {^spec: \S*/} [string trim $out] {spec: }] [file exists [file join $b runs]]
+} {1 1 {spec: corners.tsv:16: field mc_lib: `tt_mm` loads other parameters than `ss`: a draw would leave the corner} 0}
 
 test spec-block-unknown {an unknown block stops every stage with one line} {
     set r {}

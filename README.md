@@ -9,8 +9,8 @@ On a fresh machine with the tools below and `PDK_ROOT` pointing at the folder th
 (`.ci/run` installs the Debian packages first, and takes `/opt/pdk` when `PDK_ROOT` is unset):
 
     make          # the main job on the central block, th_boot: GDS, DRC (both decks), layout rule, LVS, PEX,
-                  # the short-form benches at tt/ss/ff on its schematic and its extraction and on the
-                  # ideal reference; numpy recheck, report, gate
+                  # the short-form benches at tt/ss/ff and the passives' corners hh/ll on its schematic
+                  # and its extraction and on the ideal reference; numpy recheck, report, gate
     make test     # signs off every block (th_plain, the reference, too), then every test; ends with
                   # `N passed, N failed`
 
@@ -91,7 +91,7 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 
 | folder | holds |
 |---|---|
-| `spec/` | the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners, views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's corner, section, seeds and counts (`mc.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
+| `spec/` | the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners (`corners.tsv`: each with its library section and its Monte Carlo section), views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's typical and extreme corner, seeds and counts (`mc.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
 | `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand; `rules.tsv`, the design rules the scripts draw to, one rule a line (read by `::draw::r NAME`). The build order comes from the scripts: a cell is built after every cell it places (`::draw::place NAME`) or reads (`::cell::NAME::`), so a new cell is a new file |
 | `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers, the Monte Carlo (`mc.tcl`); `kit/magic/` runs inside Magic |
@@ -117,7 +117,7 @@ pex`); its extracted rows stand in the one list until its layout lands. `JOBS=N`
 ngspice runs, one thread and one folder a run, and the DRC decks, one cell a worker.
 
 Bad input stops a run in one line before any stage: `make` has the kit check the whole run first (`scbench
-preflight`, `kit/inputs.tcl`): `JOBS` a positive whole number, `BUILD` a path without spaces, every table of `spec/`
+preflight`, `kit/inputs.tcl`): `JOBS` a positive whole number, `BUILD` a path without spaces, `make mc`'s `MC_DRAWS`, `MC_VIEWS` and `MC_CORNERS`, every table of `spec/`
 and `benches/settings.tsv` (the tone coherent, below Nyquist, its harmonics folding onto nothing), each `BLOCK`
 known and not planned, the process kit, and the tools the goals need (`nokit: ngspice is not on PATH`; the same
 for magic, netgen, klayout and the checker's python3 with numpy). The line names file, line and field where there is
@@ -139,7 +139,7 @@ Everything goes under `BUILD` (default `build/`, never committed; `make BUILD=/t
 reports), `pex/` (extracted netlist, `<block>.mim.tsv`: what was taken out of the MiM double count),
 `runs/<block>/<view>/<corner>/<bench>/` (deck, log, raw waveform, `result.tsv`; the snr runs' `noise.tsv`: C on VOUT, kT/C, `.noise`, held noise;
 `inputs.tsv`, `inputs.sha256` and `time.tsv`, below), `report/` (`results.tsv`,
-`recheck.txt`, `report.md`; the Monte Carlo's `mc.tsv`, `mc-yield.tsv`, `mc.md`), `mc/<block>/<view>/<bench>/draws<first>-<last>/`
+`recheck.txt`, `report.md`; the Monte Carlo's `mc.tsv`, `mc-yield.tsv`, `mc.md`), `mc/<block>/<view>/<corner>/<bench>/draws<first>-<last>/`
 (a chunk of Monte Carlo draws: its deck, log and `draws.tsv`, and `d<seed>/` for each draw: its slice of the log,
 its samples and, kept, its waveforms; `rerun<draw>/` for a draw run alone; a chunk whose inputs are unchanged is
 reused as a run is, and a run of another count clears the chunks of the last), `datasheet/` (`<block>.md`, and in
@@ -217,9 +217,9 @@ each refusal is one line naming file, line and field.
   gate like a capacitor that rides the input; it lowers the gate-source variation as Cb does, and a bootstrap
   capacitor cut to a tenth (the specification's planted fault) then sags the boost until SFDR catches it as well as
   Vgs (extracted: SFDR 41 / 31 / 49 dB, Vgs 214 / 178 / 256 mV at tt / ss / ff). It costs about 10 dB of SFDR
-  (76.5 / 74.8 / 77.6 dB extracted, 8.8 dB over the limit at ss). Every binding row is met at tt/ss/ff on the schematic
-  and the extraction; the tightest margins after extraction: SFDR 8.8 dB (ss), Vgs 28.3 mV against 50 (ff), SNR
-  4.8 dB.
+  (76.5 / 74.8 / 77.6 dB extracted, 8.8 dB over the limit at ss). Every binding row is met at tt/ss/ff and at
+  the resistor and capacitor corners hh/ll (Corners, below) on the schematic and the extraction; the tightest
+  margins after extraction: SFDR 8.8 dB (ss), Vgs 28.3 mV against 50 (ff), SNR 4.3 dB (ll, where Cs is 12% small).
 
   Its layout, 73.3 x 108.6 um (7954 um2), one cell a file, each drawn by hand in Magic Tcl:
 
@@ -275,7 +275,7 @@ nor low, a block with no capacitance on VOUT and no load. Then
 wraps your subcircuit in an adapter, a subcircuit named as the block with the kit's pins in the kit's order
 (`BUILD/user/my_tah/my_tah.sch.spice`: a copy of the subcircuits the block reaches, and XU, yours, on the
 map's nets), which the benches include as the block's schematic, and runs every row of `spec/rows.tsv` on it
-(vgs with a gate node) at tt, ss and ff beside the ideal reference of the same capacitance on VOUT (its own
+(vgs with a gate node) at every corner of `spec/corners.tsv` beside the ideal reference of the same capacitance on VOUT (its own
 and the load), then the numpy recheck, as for a drawn block. With a GDS it also runs, on the file as given,
 Magic's DRC (Magic's `gds read` into its own cells, `BUILD/user/my_tah/mag/`) and KLayout's deck (reading the
 file itself); LVS of the GDS against your subcircuits in netgen, the layout's ports read through the map (a
@@ -328,7 +328,8 @@ where kT/C of its 1.836 pF is 47.5 uV (sized from `.noise`, th_boot read 0.9 dB 
 The capacitance is read from the netlist the run includes (`kit/netlist.tcl`, `netlist::cap_on`): on a schematic
 the cap_mim_m3_1 units on VOUT, each 2 fF/um2 x (W + 0.15)(L + 0.15) (the model in
 `libs.tech/combined/continuous/models_capacitors.spice` with `parameters_cap_nom.spice`, which tt, ss and ff
-load; `tests/ktc.test` reads both), 1.836 pF on both blocks; on the extraction those units plus every extracted
+load; `tests/ktc.test` reads both), 1.836 pF on both blocks, and at hh and ll the figures of the section the run
+loads (`pdk::mim`: 2.23 fF/um2 and 0.245 um, 1.78 fF/um2 and 0.055 um; 2.073 pF and 1.614 pF); on the extraction those units plus every extracted
 C element on VOUT (19.3 fF on th_boot, 19.2 fF on th_plain); on the ideal its capacitor. The report prints,
 beside each view's SNR, C, kT/C and the `.noise` integral against it, flagged where `.noise` falls under kT/C.
 ngspice 45's `trnoise` is not repeatable (its Gaussian pool is filled from the process id at start-up;
@@ -379,141 +380,159 @@ What they find (tt unless named; `spec/milestone.md`, section "Model benches", h
   and SNR stays put, but HD3 rises 1.78 dB: the real switch's drop also depends on the current it carries,
   which doubles (the ledger's `model.tradeoff` stays not met, with these figures).
 
+## Corners
+
+`spec/corners.tsv`: the mission's tt, ss and ff, and the model library's resistor and capacitor corners hh and ll,
+each at 27 C and 1.8 V. tt, ss and ff all load the nominal resistors and capacitors (`parameters_res_nom`,
+`parameters_cap_nom`), so without hh and ll no corner moves Cs or Cb: kT/C, the track bandwidth and Cb against its
+load would never see the passives' spread. hh and ll keep the tt fets and move the resistors and the MiM together:
+capacitance per area +11.5% / -11%, the plate's edge growth dw 0.15 +-0.095 um, so a 15 um unit +12.9% / -12.1%
+and a 10 um unit +13.6% / -12.7%. The kT/C that sizes the SNR row's source, and numpy's, take the figures of the
+section the run loads (`pdk::mim`, `checker/recheck.py` `mim_params`, each reading the library's own files):
+Cs is 2.073 pF at hh and 1.614 pF at ll. Each corner also names its Monte Carlo section (`mc_lib`, below). The
+ledger holds every binding row at hh and ll on both views as at the other corners (`th_boot.ROW.CORNER.VIEW`),
+and `tests/settings.test` holds the corner table (sections, Monte Carlo sections, temperature, VDD) against its
+own, and the track bandwidth's order (ss < tt < ff, hh < tt < ll).
+
+th_boot at hh and ll (make signoff, short form):
+
+| row | view | tt | hh | ll | margin at hh | margin at ll | worst of the five corners |
+|---|---|---|---|---|---|---|---|
+| sfdr | sch | 77.05 dB | 75.94 dB | 77.58 dB | +9.94 dB | +11.58 dB | ss: 74.94 dB (+8.94 dB) |
+| sfdr | pex | 76.48 dB | 75.73 dB | 77.05 dB | +9.73 dB | +11.05 dB | ss: 74.75 dB (+8.75 dB) |
+| snr | sch | 77.78 dB | 78.31 dB | 77.20 dB | +5.31 dB | +4.20 dB | ll: 77.20 dB (+4.20 dB) |
+| snr | pex | 77.83 dB | 78.36 dB | 77.27 dB | +5.36 dB | +4.27 dB | ll: 77.27 dB (+4.27 dB) |
+| bw | sch | 449 MHz | 397 MHz | 510 MHz | x19.9 | x25.5 | ss: 393 MHz (x19.6) |
+| bw | pex | 431 MHz | 384 MHz | 487 MHz | x19.2 | x24.4 | ss: 376 MHz (x18.8) |
+| vgs | sch | 9.0 mV | 9.1 mV | 10.2 mV | +40.9 mV | +39.8 mV | ff: 13.9 mV (+36.1 mV) |
+| vgs | pex | 24.2 mV | 21.7 mV | 27.2 mV | +28.3 mV | +22.8 mV | ff: 28.3 mV (+21.7 mV) |
+| ripple | sch | 54.89 dB | 54.99 dB | 54.70 dB | +14.99 dB | +14.70 dB | ss: 54.15 dB (+14.15 dB) |
+| ripple | pex | 54.12 dB | 54.32 dB | 53.67 dB | +14.32 dB | +13.67 dB | ss: 53.23 dB (+13.23 dB) |
+| idd | sch | 208 nA | 230 nA | 188 nA | +49.8 uA | +49.8 uA | hh: 230 nA (+49.8 uA) |
+| idd | pex | 280 nA | 303 nA | 260 nA | +49.7 uA | +49.7 uA | hh: 303 nA (+49.7 uA) |
+
+What the passives move, as the circuit says: the larger Cs at hh takes the bandwidth down 11% and the SNR up
+0.53 dB (10 log of 1.129), the smaller Cs at ll the reverse (-0.56 dB): SNR's tightest corner is now ll, 4.3 dB
+over its limit where tt leaves 4.8. The extracted Vgs variation rises at ll to 27.2 mV: Cb shrinks with Cs while
+the boosted node's parasitic load does not, so the boost divides down more. SFDR falls 0.75 dB at hh (a slower
+track) and rises at ll. The supply current follows the charge the clock drivers move (+8% at hh).
+
+A fet extreme paired with a passive extreme is not a section of the library. Its effect, estimated by adding the
+two steps from tt (they act through different devices): ss with the capacitors high, SFDR 74.75 - 0.75 = 74.0 dB
+extracted (+8 dB), bandwidth 376 x 0.89 = 334 MHz; ff with them low, Vgs 28.3 + 3.0 = 31.3 mV (+18.7 mV); ll's SNR
+does not depend on the fets. No verdict moves, so no paired corner is run.
+
 ## Monte Carlo
 
 The mission's "30 fixed-seed runs in CI, and 500 runs by a make target; report yield against each row": every
-binding row (sfdr, snr, bw, vgs, ripple, idd) and the stress row of th_boot, at tt (the specification's typical corner,
-27 C, 1.8 V), on its extraction and its schematic, process and mismatch together. `spec/mc.tsv` holds the corner,
-the library section, the seeds and the counts; `kit/mc.tcl` runs it; `checker/mc.py` reads every draw again.
+binding row (sfdr, snr, bw, vgs, ripple, idd) and the stress row of th_boot, a die a draw, at the typical corner
+and where each row is tightest. `spec/mc.tsv` holds the typical and CI's extreme corner, the seeds and the counts;
+`spec/corners.tsv` each corner's Monte Carlo section; `kit/mc.tcl` runs it; `checker/mc.py` reads every draw
+again.
 
-    make mc                         # 500 draws of every row on the extraction (MC_DRAWS=N; MC_VIEWS="pex sch"; MC_KEEP=1
-                                    # keeps every waveform and has numpy read them all)
-    tclsh kit/scbench.tcl mc th_boot pex sch --draws ci --keep          # what CI runs (tests/mc.test): 30 draws
-    tclsh kit/scbench.tcl mc th_boot pex --draw 191 --rows vgs --keep   # one draw alone, its waveform kept
+    make mc                         # 500 draws of every row on the extraction at tt, and of each row at its worst
+                                    # corner in this run's results (MC_DRAWS=N; MC_VIEWS="pex sch"; MC_CORNERS=tt,ss
+                                    # or worst; MC_KEEP=1 keeps every waveform and has numpy read them all)
+    tclsh kit/scbench.tcl mc th_boot pex sch pex@ss --draws ci --keep   # what CI runs (tests/mc.test): 30 draws at tt
+                                    # on both views and at ss on the extraction
+    tclsh kit/scbench.tcl mc th_boot pex --draw 13 --corner ss --rows sfdr --keep   # one draw alone, its waveform kept
     tclsh kit/scbench.tcl mcyield   # mc.tsv's yields against the current spec/ (SPEC=DIR: a copy), nothing written
 
-Outputs: `BUILD/report/mc.tsv`, every draw's figure, one line a draw, row and view (`block view corner draw seed
-row value unit limit verdict note run`: ready for a datasheet's histograms); `mc-yield.tsv` and `mc.md`, per row
-and view the draws, passes, yield, its 95% lower confidence bound (one-sided Clopper-Pearson, computed in Tcl:
-bisection on the binomial tail, checked against tcllib's beta distribution; 30 of 30 reads 90.5%, 500 of 500
-99.4%), mean, sigma, min, max, the margin of the mean to the limit in sigmas, and the worst draw with its seed and
-the one command that reruns it alone with its waveform kept. `report.md` carries the same table, and names every
-draw that misses a limit. The one list holds any binding row whose 30-draw yield is under 100% (a line
-`mc.yield.ROW.VIEW`, not met, with its yield): today none.
+Outputs: `BUILD/report/mc.tsv`, every draw's figure, one line a draw, row, view and corner (`block view corner draw
+seed row value unit limit verdict note run`: ready for a datasheet's histograms); `mc-yield.tsv` and `mc.md`, per
+row, view and corner the draws, passes, yield, its 95% lower confidence bound (one-sided Clopper-Pearson, computed
+in Tcl: bisection on the binomial tail, checked against tcllib's beta distribution; 30 of 30 reads 90.5%, 500 of
+500 99.4%), mean, sigma, min, max, the margin of the mean to the limit in sigmas, and the worst draw (the lowest of
+a min row, the highest of a max row) with its seed and the one command that reruns it alone with its waveform
+kept. `report.md` carries the same table, and names every draw that misses a limit. The one list holds any binding
+row whose 30-draw yield at a corner is under 100% (a line `mc.yield.ROW.VIEW.CORNER`, not met, with its yield):
+today none.
 
-**What a draw varies.** No section of the combined library gives both: `mc` sets MC_PR_SWITCH=1 and
-MC_MM_SWITCH=0, `tt_mm` the reverse. The kit loads `mc` and sets `.param MC_MM_SWITCH=1` after it; the override
-takes (measured below: the spreads add as process and mismatch should). `make mcvary` (`studies/mc_vary.tcl`)
-measures what moves, on two identical switch-sized nfets (2.5/0.15 um), two pfets (1/0.15 um) and two 15 x 15 um
-MiM units (Cs's unit), 40 draws a configuration:
+**A draw is a die.** A die has one process point and each of its devices its own mismatch. The kit draws the
+mismatch at each process corner: a draw at corner C loads the library's section `C_mm` (`spec/corners.tsv`,
+`mc_lib`: tt_mm, ss_mm, ff_mm, hh_mm, ll_mm; MC_MM_SWITCH=1, MC_PR_SWITCH=0), so every device's process part is
+the corner's, the same for every instance, and each instance draws its own mismatch: a fet's Vth by
+`sw_mm_vth0 / sqrt(l w mult)` (times the nfet subcircuit's geometry factors), a MiM unit's capacitance by
+`sw_mm_cmim / sqrt(wc lc mult)`, 0.47% um with wc = W + dw. The spread from die to die is what the corners bound
+(tt, ss and ff for the fets; hh and ll for the resistors and capacitors), where every binding row is gated too.
+The library's own process section `mc` is no die in ngspice 45, measured (below): it draws every process term
+again at each device reference (two identical nfets of one draw are uncorrelated, and two resistors sharing one
+`.param p = agauss(0,1,1)` get two values), the fets' process Vth terms (`sw_vth0_*_mc`) are 0, the MiM's
+capacitance per area `sw_cap_mim_ca` is `GAUSS(0, 0.027, 1)` added to its nominal, which ngspice evaluates
+relative to a nominal of 0, that is 0 on every seed, and each MiM unit's W and L take a `dw` draw of their own,
+7 to 8 times the model's own mismatch term. Drawing the library's global parameters once a die by the kit's own
+generator would need the process sigmas the combined library does not carry for the fets' Vth; the corners carry
+the foundry's die-level spread instead.
 
-| section | nfet Id sigma | twins' correlation | pfet Id sigma | twins | MiM C sigma | twins | a seed repeats / two seeds differ |
+`make mcvary` (`studies/mc_vary.tcl`) measures what a draw varies, 200 draws a section, drawn as the kit draws
+(seeds 1000..1199), on two nfet twins of 2.5/0.15 um (the switch's finger), two pfet twins of 1/0.15 um, MiM
+units of 15 x 15 um (Cs's) and 5 x 5 um, and C1 of four 10 x 10 um units against C2 of one (an SC integrator's
+ratio); `tests/mc_die.test` holds the same on tt_mm and ss_mm against figures written in the test:
+
+| section | nfet Vth sigma (model) | pfet Vth sigma (model) | twins' r: nfet / pfet / MiM | twins' difference / (sqrt 2 x a twin's) nfet / pfet | 15 um MiM (model) | 5 um MiM (model) | C1/C2 (model) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | - | 0 | - | 0 | - | yes / no |
-| tt_mm (mismatch) | 1.30% | -0.12 | 1.76% | -0.15 | 0.031% | 0.11 | yes / yes |
-| mc (process) | 1.64% | -0.01 | 1.95% | -0.21 | 0.24% | 0.22 | yes / yes |
-| mc + MC_MM_SWITCH=1 (the kit's) | 1.96% | -0.08 | 2.52% | 0.02 | 0.24% | 0.23 | yes / yes |
+| tt_mm | 9.68 mV (9.49) | 15.26 mV (15.12) | -0.06 / 0.11 / -0.07 | 1.03 / 0.94 | 0.0295% (0.0310%) | 0.0915% (0.0913%) | 0.0512% (0.0518%) |
+| ss_mm | 9.68 mV (9.49) | 15.31 mV (15.12) | the same draws | 1.03 / 0.94 | 0.0295% (0.0310%) | 0.0915% (0.0913%) | 0.0512% (0.0518%) |
+| hh_mm / ll_mm | as tt_mm | as tt_mm | the same draws | as tt_mm | 0.0293% / 0.0297% | 0.0898% / 0.0932% | 0.0507% / 0.0517% |
+| mc (not used) | 0.16 mV | 25.3 mV (x1.67) | 0.02 / 0.10 / -0.11 | 0.99 / 0.95 | 0.245% (x7.9) | 0.686% (x7.5) | 0.380% (x7.3) |
 
-- Process (MC_PR_SWITCH, `continuous/parameters_fet_tt.spice`, `parameters_cap_nom.spice`): for this block's
-  devices what moves is `sw_polycd` (1.5 nm sigma: every fet's L), `sw_activecd` (5 nm: its W) and
-  `sw_cap_mim_dw` (24 nm: each MiM unit's side). The fets' process Vth terms (`sw_vth0_*_mc`) are 0 in the combined
-  library (their distributions stand in comments only), and `sw_cap_mim_ca` and the junction capacitances are
-  `GAUSS(0, rel, 1)` added to the nominal: a relative spread of a zero nominal, zero in ngspice. So the MiM's
-  capacitance per area does not move (TOOL-FACTS' 2.7% does not act): a 15 um unit spreads 0.24%, what dw drawn
-  once for its width and once for its length gives (2.4e-2 / 15.15 x sqrt 2 = 0.22%).
-- ngspice 45 draws these process parameters again at every reference, not once a die: the two identical nfets
-  of one draw correlate -0.01 over 40 draws (a die-level shift would read 1), and a `.param p = agauss(...)`
-  referenced twice gives two values (ngspice's manual of an older release says one). So `mc`'s process acts as
-  a second, per-device spread beside the mismatch; the die-level spread is what the ss and ff corners bound,
-  where every binding row is gated too.
-- Mismatch (MC_MM_SWITCH): per instance, each fet's Vth by `sw_mm_vth0 / sqrt(l w mult)` (3.356 mV um nfet,
-  5.856 mV um pfet), each MiM unit by `sw_mm_cmim / sqrt(wc lc mult)` (0.47% um). Together: 1.96% of the nfet's
-  current, as 1.64% and 1.30% add in quadrature (2.09%).
+- The process part is the corner's: each twin's mean over the draws is its corner's nominal within 1.5 standard
+  errors, and ss moves both nfet twins by the nominal's +26.2 mV of Vth, both pfets by +101 mV.
+- The mismatch is each device's own: the twins correlate -0.06 (nfet), 0.11 (pfet) and -0.07 (MiM), and their
+  difference spreads sqrt 2 times a twin's within 6%. C1/C2 spreads the unit's term times sqrt(1/4 + 1), each
+  array the sum of its own independent units.
+- One seed, one die at every corner: a seed draws the same mismatch at tt, ss and ff (each MiM unit the same to
+  12 digits, the fets' offsets correlating above 0.99999), so a row's draw at ss is the same die's mismatch at
+  the slow process point. A seed drawn again after 200 others repeats every figure to the last digit.
+- `tests/mc_die.test` plants the `mc` section (each MiM unit and C1/C2 fail the 20% window around the model's
+  term, x7 to x8; the fets' Vth fail theirs), a spread twice the model's term, twins that share a per-draw shift
+  and a twin read at the other corner: each fails its check.
 
-**One draw, one die.** Draw i runs `setseed 1000 + i` then `mc_source`, which reads the circuit again with every
-agauss drawn in order; XDUT is the first instance of every deck, so a seed draws the same die in every bench.
-Each bench's deck is wrapped in a `foreach mc_seed ...` loop (`mc::variant`): each `reset` (an `alterparam`
-taking effect) follows a `setseed` of the draw, so the circuit it reads again is the same die, and each draw first
-sets every altered parameter back to its `.param` value, because ngspice keeps an `alterparam` across
-`mc_source` (measured: without it the second draw of the ripple bench ran both transients rippled and read 214
-dB). Where the plain bench compares two copies of the block, the copies would be two dice: two copies with no
-ripple at all differ by 19..85 uV p-p in their held samples on th_boot pex (against about 100 uV of ripple), and
-the held-minus-twin noise of one draw read 52.8 uV against 45.6 uV of noise. So `benches/ripple.mc.cir` runs one
-copy twice, clean then rippled (two transients of one die: the solver's floor of that difference, about 9 uV
-p-p, stands far under the 100 uV read), and `benches/snr.mc.cir` drops the noiseless twin and reads the noise from
-the FFT's noise bins, against the same kT/C within the same 3 dB (the SNR is XDUT's own in both forms; the twin
-gone, the bench takes about half the time). The noise sequence is the kit's fixed one (seed 11) in every draw: the
-SNR's spread is the die's (0.01 dB); the noise estimate's own spread over seeds (0.4 dB rms) is
-`tests/noise.test`'s. The Monte Carlo runs on the central block; th_plain, a reference, gates nothing and gets
-none (its distortion past the 7th harmonic would read as noise without the twin).
+**Where it draws.** `make mc` draws every row at the typical corner tt and each row again at its worst corner on
+the view, the corner of its smallest margin in this run's results (`mc::worst`; on th_boot's extraction: sfdr, bw,
+ripple and stress at ss, vgs at ff, snr at ll, idd at hh). CI draws every row at tt on both views and at ss
+(`ci_corner`, where the tightest binding margins stand) on the extraction.
+
+**One draw, one die in every bench.** Draw i runs `setseed 1000 + i` then `mc_source`, which reads the circuit
+again with every agauss drawn in order; XDUT is the first instance of every deck, so a seed draws the same die in
+every bench. Each bench's deck is wrapped in a `foreach mc_seed ...` loop (`mc::variant`): each `reset` (an
+`alterparam` taking effect) follows a `setseed` of the draw, so the circuit it reads again is the same die, and
+each draw first sets every altered parameter back to its `.param` value, because ngspice keeps an `alterparam`
+across `mc_source` (measured: without it the second draw of the ripple bench ran both transients rippled and read
+214 dB). Where the plain bench compares two copies of the block, the copies would be two dice: two copies with no
+ripple at all differ by 19..85 uV p-p in their held samples on th_boot pex (against about 100 uV of ripple). So
+`benches/ripple.mc.cir` runs one copy twice, clean then rippled (two transients of one die: the solver's floor of
+that difference, about 9 uV p-p, stands far under the 100 uV read), and `benches/snr.mc.cir` drops the noiseless
+twin and reads the noise from the FFT's noise bins, against the same kT/C (the SNR is XDUT's own in both forms; the
+twin gone, the bench takes about half the time). The noise sequence is the kit's fixed one in every draw: the
+SNR's spread is the die's; the noise estimate's own spread over seeds is `tests/noise.test`'s. The Monte Carlo runs
+on the central block; th_plain, a reference, gates nothing and gets none (its distortion past the 7th harmonic
+would read as noise without the twin).
 
 **Repeats, and fails when it does not.** A draw alone in a process of its own gives every figure of its chunk to
-the last digit (`mc-repeat` runs the worst vgs draw's printed command and every row of the worst sfdr draw; `make
-mcspeed` compares 56 figures of 8 draws in chunks and one process a draw: the same). The draws of a 500-draw run
-at 8 workers and of the CI's 30 at 2 read the same figures for the same seeds. The kit fails a run whose rows do
-not move from draw to draw, or whose seed reads two figures (`mc-redraw-caught`, `mc-nonrepeat-caught`, planted),
-and numpy (`checker/mc.py`) reads every CI draw again from its own waveforms: SFDR, idd, Vgs and stress from the
-tran waveform, SNR and kT/C from the snr waveform and the netlist, ripple from the two transients, bandwidth from
-the .ac response, the second routes (vramp, step) on the first three draws; 434 figures agree, 0 disagree.
-`mc-planted-limit` tightens the vgs limit in a copy of `spec/` to the median of the 30 draws: the yield reads
-16/30 and each failing draw is named with its seed and rerun command; `mc-gate-min` and `mc-gate-max` put one
-draw at a limit (passes) and just past it (66 against 65.99 dB, 50 against 50.01 mV: 29/30, fails unless the
-one list holds it).
+the last digit (`mc-repeat` runs the worst vgs draw's printed command at tt and every row of the worst sfdr draw's
+at ss). The kit fails a run whose rows do not move from draw to draw, or whose seed reads two figures
+(`mc-redraw-caught`, `mc-nonrepeat-caught`, planted), and numpy (`checker/mc.py`) reads every CI draw again from
+its own waveforms (SFDR, idd, Vgs and stress from the tran waveform, SNR and kT/C from the snr waveform and the
+netlist at the corner's capacitor figures, ripple from the two transients, bandwidth from the .ac response, the
+second routes vramp and step on the first three draws), checks that each draw's deck loads its corner's Monte
+Carlo section, and counts each row's yield, min, max, mean and worst draw from the draws against `spec/rows.tsv`
+itself, against `mc-yield.tsv`: 672 figures agree, 0 disagree on CI's 630 draws. `mc-checker-planted` doubles a
+draw's vgs and bw, negates a draw's ripple (a dB figure of the wrong sense), counts sfdr's passes as a max row and
+takes sfdr's highest draw as its worst (min for max): numpy disagrees on each, naming it. `mc-planted-limit`
+tightens the vgs limit in a copy of `spec/` to the median of the 30 draws: the yield falls and each failing draw
+is named with its seed and rerun command; `mc-gate-min`, `mc-gate-max` and `mc-gate-edge-ROW-VIEW-CORNER` (every
+binding row on both views at tt and ss) put one draw at a limit (passes, and is the row's worst draw) and one a
+ten-thousandth past it (29/30: fails that row, view and corner alone unless the one list holds it).
 
-**Yields measured** (th_boot at tt; 500 draws on the extraction by `make mc`, 30 on the schematic by CI):
+**Yields measured** (th_boot, 500 draws on the extraction by `make mc`, at tt and at each row's worst corner):
 
-| row | view | draws | yield (95% lower bound) | mean | sigma | min .. max | limit | margin | worst draw (seed): figure | rerun it alone |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sfdr | pex | 500 | 100% (99.4%) | 76.39 dB | 0.42 dB | 74.53 .. 77.58 dB | min 66 dB | 24.9 sigma | 13 (1013): 74.53 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 13 --rows sfdr --keep` |
-| snr | pex | 500 | 100% (99.4%) | 77.83 dB | 0.007 dB | 77.81 .. 77.85 dB | min 73 dB | 661 sigma | 234 (1234): 77.81 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 234 --rows snr --keep` |
-| bw | pex | 500 | 100% (99.4%) | 431.4 MHz | 8.22 MHz | 408.4 .. 457.1 MHz | min 20 MHz | 50.1 sigma | 398 (1398): 408.4 MHz | `tclsh kit/scbench.tcl mc th_boot pex --draw 398 --rows bw --keep` |
-| vgs | pex | 500 | 100% (99.4%) | 24.23 mV | 0.51 mV | 22.97 .. 25.90 mV | max 50 mV | 50.6 sigma | 191 (1191): 25.90 mV | `tclsh kit/scbench.tcl mc th_boot pex --draw 191 --rows vgs --keep` |
-| ripple | pex | 500 | 100% (99.4%) | 54.11 dB | 0.17 dB | 53.69 .. 54.72 dB | min 40 dB | 85.1 sigma | 14 (1014): 53.69 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 14 --rows ripple --keep` |
-| idd | pex | 500 | 100% (99.4%) | 281.0 nA | 4.94 nA | 266.8 .. 296.5 nA | max 50 uA | 10063 sigma | 367 (1367): 296.5 nA | `tclsh kit/scbench.tcl mc th_boot pex --draw 367 --rows idd --keep` |
-| stress (stretch) | pex | 500 | 100% (99.4%) | 1.886 V | 3.69 mV | 1.877 .. 1.899 V | max 1.98 V | 25.4 sigma | 76 (1076): 1.899 V | `tclsh kit/scbench.tcl mc th_boot pex --draw 76 --rows stress --keep` |
-| sfdr | sch | 30 | 100% (90.5%) | 76.74 dB | 0.51 dB | 75.49 .. 77.60 dB | min 66 dB | 21.0 sigma | 27 (1027): 75.49 dB | `tclsh kit/scbench.tcl mc th_boot sch --draw 27 --rows sfdr --keep` |
-| snr | sch | 30 | 100% (90.5%) | 77.78 dB | 0.020 dB | 77.73 .. 77.81 dB | min 73 dB | 243 sigma | 24 (1024): 77.73 dB | `tclsh kit/scbench.tcl mc th_boot sch --draw 24 --rows snr --keep` |
-| bw | sch | 30 | 100% (90.5%) | 448.7 MHz | 6.93 MHz | 433.0 .. 464.7 MHz | min 20 MHz | 61.8 sigma | 19 (1019): 433.0 MHz | `tclsh kit/scbench.tcl mc th_boot sch --draw 19 --rows bw --keep` |
-| vgs | sch | 30 | 100% (90.5%) | 9.61 mV | 0.73 mV | 8.40 .. 11.11 mV | max 50 mV | 55.3 sigma | 25 (1025): 11.11 mV | `tclsh kit/scbench.tcl mc th_boot sch --draw 25 --rows vgs --keep` |
-| ripple | sch | 30 | 100% (90.5%) | 54.18 dB | 0.76 dB | 52.41 .. 54.99 dB | min 40 dB | 18.8 sigma | 29 (1029): 52.41 dB | `tclsh kit/scbench.tcl mc th_boot sch --draw 29 --rows ripple --keep` |
-| idd | sch | 30 | 100% (90.5%) | 208.9 nA | 4.20 nA | 202.7 .. 216.6 nA | max 50 uA | 11861 sigma | 18 (1018): 216.6 nA | `tclsh kit/scbench.tcl mc th_boot sch --draw 18 --rows idd --keep` |
-| stress (stretch) | sch | 30 | 100% (90.5%) | 1.933 V | 5.98 mV | 1.921 .. 1.943 V | max 1.98 V | 7.8 sigma | 27 (1027): 1.943 V | `tclsh kit/scbench.tcl mc th_boot sch --draw 27 --rows stress --keep` |
+@@YIELDS@@
 
-The margins are large: the die's spread moves SFDR by 0.4 dB and Vgs by 0.5 mV where the limits stand 10 dB and 26
-mV away. The tightest binding margins are the schematic's ripple (18.8 sigma: two transients' held samples
-differ by the ripple and by how the die's switch turns off) and SFDR (21.0 sigma on the schematic, 24.9 on the
-extraction); the schematic's stress, a stretch row, reads 7.8 sigma under VDD + 10%. The 30 CI draws of the
-extraction are the first 30 of the 500, to the last digit.
-
-**Speed.** A chunk of draws runs in one ngspice process: the library loads once (2.9 s), and each draw pays only
-`mc_source` (10 ms: a loop of mc_source alone ran 21 draws in 3.20 s against 1 in 2.99 s) and its analyses. One
-draw of each bench, alone on one worker (`make mcspeed`, th_boot pex): tran 1.47 s, snr 5.49 s (the twin-less
-form), ac 0.14 s, ripple 2.93 s: 10.0 s a draw of every row (step, 10.7 s, and vramp run on the first 3 draws
-only). Chunks spread over the pool, longest first; the last quarter of each bench's draws goes in chunks a sixth
-the size, so the workers end together. `make mc` (500 draws on the extraction, 8 workers, before the guided chunks) ran 956 s (0.52
-draws/s) on a machine shared with other jobs (load average about 9 on its 8 cores; the run's own CPU 88 min):
-its chunks summed 6700 s, 1.30x the draws' cost measured alone (500 x 10.0 s and the loads), and the pool ended
-1.14x after their sum over 8 workers; against the summed per-draw time alone spread over 8 cores (627 s) that is
-1.52x, past the 1.2x aimed at, the machine's other load the larger part. The guided chunks since: the same chunk
-times scheduled longest first end at 1.04x their sum over the workers instead of 1.17x (simulated), so 500 draws
-on an idle 8-core machine should take about 660 s (1.05x of 627 s, expected, not measured). Measured with them,
-`make JOBS=3 mc MC_DRAWS=100` took 468 s (0.21 draws/s) while the load average rose from 0.2 to 10: the pool
-ended 1.02x after its chunks' sum over 3 workers (1.07x with the library's loads), 1.35x after the draws' cost
-alone (346 s), the slower draws again the others' load. A loop against one process a draw (`make mcspeed`, 8
-draws of the four row benches, 3 workers): 0.201 against 0.129 draws/s, 1.56x; with many draws one process a
-draw tends to (4 x 2.9 + 10.0) / 10.0 = 2.2x as slow.
-
-CI (`tests/mc.test` in `make test`): the 30 draws of both views took 385 s pinned to 2 cores (`taskset -c 0,1`,
-JOBS=2, a quiet machine) and the whole file, with numpy's reading of all 420 figures, the reruns and the make
-target, 7 min 26 s: CI's added cost on 2 cores (`.ci/run` took 10 min 50 s there before, so about 18 min now,
-well under 60). On 8 cores at JOBS=3 the 30 draws took 270 s, and the whole `make test` 11 min 36 s (458 passed). The schematic is half of it: the extraction alone
-would save about 3 minutes on 2 cores.
-
-A faster SNR bench would buy the most: it is 55% of a draw (5.5 of 10.0 s). The twin-less Monte Carlo form
-already halves it (the plain bench with its twin costs 13.9 s a draw); halving it again (128 held samples
-instead of 256, at the cost of a noisier estimate: about 0.6 dB rms instead of 0.4) would take `make mc` from
-500 x 10.0 s to 500 x 7.3 s of draws, 27% less; dropping the .noise sweep in the Monte Carlo form (printed,
-never gated) another few percent.
+**Speed.** A chunk of draws runs in one ngspice process: the library loads once, and each draw pays only
+`mc_source` and its analyses (`make mcspeed` compares a loop against one process a draw). Chunks spread over the
+pool, longest first; the last quarter of each bench's draws goes in chunks a sixth the size, so the workers end
+together. @@SPEED@@
 
 ## Sign-off, as the kit runs it
 
