@@ -171,7 +171,11 @@ MC_CORNERS ?= make
 MC_KEEP    ?=
 comma := ,
 MC_WORST = $(filter make worst,$(subst $(comma), ,$(MC_CORNERS)))
-mc: $(if $(MC_WORST),sim,$(if $(filter pex,$(MC_VIEWS)),$(PEX)))
+# What a draw varies, measured on twin devices (studies/mc_vary.tcl), once a build: mc.md and the datasheet quote it.
+MC_VARY := $(BUILD)/studies/mc_vary/vary.tsv
+$(MC_VARY): studies/mc_vary.tcl
+	tclsh studies/mc_vary.tcl $(MCVARY)
+mc: $(if $(MC_WORST),sim,$(if $(filter pex,$(MC_VIEWS)),$(PEX))) | $(MC_VARY)
 	$(if $(MC_WORST),$(KIT) results)
 	@for b in $(BLOCKS); do echo "$(KIT) mc $$b $(MC_VIEWS) --corners $(MC_CORNERS) --draws $(or $(MC_DRAWS),make)$(if $(MC_KEEP), --keep)"; \
 		$(KIT) mc $$b $(MC_VIEWS) --corners $(MC_CORNERS) --draws $(or $(MC_DRAWS),make)$(if $(MC_KEEP), --keep) || exit 1; done
