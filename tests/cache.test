@@ -114,7 +114,7 @@ test cache-failed {a run that failed is never reused: a missing result.tsv, a ti
 } {th_plain/ideal/nom/tran {th_plain/ideal/nom/ripple th_plain/ideal/nom/ac th_plain/ideal/nom/step} {1 1} {th_plain/sch/tt/ac th_plain/sch/tt/tran} {}}
 
 test cache-corner {a corner changed (tt at 28 C) reruns exactly that corner's runs; the ideal reference, at its own nominal, stays} {
-    set d [spec_with cache-corner corners.tsv [list "tt\ttt\t27\t1.8" "tt\ttt\t28\t1.8"]]
+    set d [spec_with cache-corner corners.tsv [list "tt\ttt\ttt_mm\t27\t1.8" "tt\ttt\ttt_mm\t28\t1.8"]]
     spec::load $d
     try { set a [cache_sim] } finally { spec::load }
     set a

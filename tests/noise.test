@@ -101,18 +101,26 @@ test noise-boot-seeds {th_boot sch tt's SNR is no more than 0.3 dB above its ide
     set p
 } {}
 
-test noise-results-ideal {results.tsv of the signed-off run: th_boot's SNR at each corner and view is no more than 0.3 dB above its ideal reference's (same seed)} {
+# C on VOUT of a signed-off snr run (its noise.tsv): the ideal capacitor a view and corner is held against has
+# that C, so the ideal's SNR moves by 10 log10(C / C_ideal) (the capacitor corners hh and ll: +0.53 / -0.56 dB).
+proc run_c {view corner} {
+    foreach r [kit::read_tsv [kit::bpath runs th_boot $view $corner snr noise.tsv]] { if {[dict get $r name] eq "c_vout"} { return [dict get $r value] } }
+    error "no c_vout in th_boot $view $corner snr noise.tsv"
+}
+test noise-results-ideal {results.tsv of the signed-off run: th_boot's SNR at each corner and view is no more than 0.3 dB above its ideal reference's (same seed), the ideal's taken at the view's own C on VOUT} {
     set rs [kit::read_tsv [kit::bpath report results.tsv]]
     set ideal {}
     set p {}
     foreach r $rs { if {[dict get $r block] eq "th_boot" && [dict get $r row] eq "snr" && [dict get $r view] eq "ideal"} { set ideal [dict get $r value] } }
     if {$ideal eq ""} { return "no ideal SNR of th_boot in results.tsv" }
+    set ci [run_c ideal nom]
     set n 0
     foreach r $rs {
         if {[dict get $r block] ne "th_boot" || [dict get $r row] ne "snr" || [dict get $r view] eq "ideal"} continue
         incr n
-        set gap [expr {[dict get $r value] - $ideal}]
-        if {$gap > $above} { lappend p "[dict get $r view] [dict get $r corner]: [dict get $r value] dB, [format %+.2f $gap] dB above the ideal's $ideal" }
+        set own [expr {$ideal + 10 * log10([run_c [dict get $r view] [dict get $r corner]] / $ci)}]
+        set gap [expr {[dict get $r value] - $own}]
+        if {$gap > $above} { lappend p "[dict get $r view] [dict get $r corner]: [dict get $r value] dB, [format %+.2f $gap] dB above the ideal's [format %.2f $own] dB at its C" }
     }
     if {$n != 2 * [llength [spec::corner_names]]} { lappend p "$n SNR figures of th_boot, want every corner on sch and pex" }
     set p

@@ -319,7 +319,7 @@ set bscr [scratch recheck-boot]
 set bspec [file join $bscr spec]
 file copy [kit::path spec] $bspec
 set cf [file join $bspec corners.tsv]
-kit::spit $cf [join [lmap l [split [kit::slurp $cf] \n] { expr {[regexp {^(ss|ff)\t} $l] ? [continue] : $l} }] \n]
+kit::spit $cf [join [lmap l [split [kit::slurp $cf] \n] { expr {[regexp {^([a-z]\S*)\t} $l -> c] && $c ne "tt" ? [continue] : $l} }] \n]
 # th_boot as a schematic-only block in this copy, whatever its status in spec/: the set reads the rows'
 # routes on the schematic (the extracted view's routes are th_plain's signed-off pex runs above), and
 # the cases below plant a pex figure and a layout figure as extra, and a planned status.
