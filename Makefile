@@ -43,7 +43,7 @@ PEX    := $(foreach b,$(LAID),$(BUILD)/pex/$(b).spice)
 OTHER  := $(filter-out $(LAID),$(BLOCKS))
 user    = @for b in $(OTHER); do $(KIT) user $(1) $$b || exit 1; done
 
-.PHONY: all refused nolayout userpex signoff gds drc rule lvs pex sim results report gate recheck unmet release test clean islandload cbsweep pvt speed models tone datasheet datasheet-commit mc mcspeed mcvary
+.PHONY: all refused nolayout userpex signoff gds drc rule lvs pex sim results report gate recheck unmet release test clean islandload cbsweep pvt speed models tone datasheet datasheet-commit mc mcspeed mcvary noiseseeds
 
 all: signoff
 
@@ -177,6 +177,10 @@ mcspeed: $(BUILD)/pex/th_boot.spice
 # What a draw of the model library moves (tt, tt_mm, mc, mc with MC_MM_SWITCH=1): spreads, twins' correlation, repeats.
 mcvary:
 	tclsh studies/mc_vary.tcl $(MCVARY)
+# The noise benches' held-noise reading over noise seeds (20 on each block and view at tt, every corner at the first,
+# 200 on the ideal): the spread benches/noise_tol.tsv's windows are set from (NOISESEEDS='-seeds 20 -ideal 200').
+noiseseeds: $(PEX)
+	tclsh studies/noise_seeds.tcl $(NOISESEEDS)
 
 clean:
 	rm -rf $(BUILD)

@@ -2,9 +2,10 @@
 # and its harmonics, scaled to the whole band (a block that distorts past those harmonics reads it as
 # noise, as an FFT of its samples would). The noise source is sized to kT/C of the capacitance on VOUT
 # that the run's own netlist holds, at the run's temperature (bench::ktc); the noise alone (held
-# samples minus the noiseless twin's) must equal that kT/C within noise_tol_db in every run, so a
-# source sized wrong (2x, or a tenth) fails by name. The .noise integral at VOUT is read and kept beside
-# kT/C (noise.tsv, the note), for the report.
+# samples minus the noiseless twin's) must sit within the block's window about that kT/C
+# (benches/noise_tol.tsv) in every run, so a source sized wrong (2x in power, or a tenth) fails by name,
+# naming the dB it reads and the window. The .noise integral at VOUT is read and kept beside kT/C
+# (noise.tsv, the note), for the report.
 
 proc deck {ctx} {
     lassign [bench::noise_record $ctx] map meta
@@ -38,15 +39,16 @@ proc parse {meas meta dir} {
     bench::write_samples $dir $cols
     set ktc [dict get $meta ktc]
     set off [expr {20 * log10($got / $ktc)}]
-    set tol [bench::setting noise_tol_db]
-    if {abs($off) > $tol} {
-        kit::die "snr: trnoise sized wrong against kT/C: the held samples carry [kit::eng $got]V rms of noise,\
+    lassign [bench::noise_window snr [dict get $meta block] [dict get $meta view]] lo hi row
+    set window [format "window %+.2f..%+.2f dB" $lo $hi]
+    if {$off < $lo || $off > $hi} {
+        kit::die "snr: noise source sized wrong against kT/C: the held samples carry [kit::eng $got]V rms of noise,\
             kT/C of [kit::eng [dict get $meta c_vout] 4]F on VOUT at [dict get $meta temp_k] K is [kit::eng $ktc]V rms\
-            ([format %+.2f $off] dB, tolerance +-$tol dB) in $dir"
+            ([format %+.2f $off] dB, $window, benches/noise_tol.tsv `$row`) in $dir"
     }
     kit::write_tsv [file join $dir noise.tsv] {name value unit} [lmap {n v u} [list \
         c_vout [dict get $meta c_vout] F temp_k [dict get $meta temp_k] K ktc $ktc V vn $vn V held $got V] {
         dict create name $n value $v unit $u }]
-    list [list snr [dict get $a snr] dB [format "$what %sV rms against kT/C %sV rms (%+.2f dB; %s, %s K); .noise %sV rms (%+.2f dB against kT/C)" \
-        [kit::eng $got] [kit::eng $ktc] $off [dict get $meta c_how] [dict get $meta temp_k] [kit::eng $vn] [expr {20 * log10($vn / $ktc)}]]]
+    list [list snr [dict get $a snr] dB [format "$what %sV rms against kT/C %sV rms (%+.2f dB, %s; %s, %s K); .noise %sV rms (%+.2f dB against kT/C)" \
+        [kit::eng $got] [kit::eng $ktc] $off $window [dict get $meta c_how] [dict get $meta temp_k] [kit::eng $vn] [expr {20 * log10($vn / $ktc)}]]]
 }

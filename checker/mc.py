@@ -5,15 +5,16 @@ For each line of mc.tsv (one draw, row and view) it reads the draw's folder (RUN
 and the waveforms that draw wrote) and recomputes the figure by checker/recheck.py's routes, without the kit's
 code: SFDR, supply current, gate-source variation and stress from the tran waveform; SNR from numpy's own held
 samples of the snr waveform, its noise (the FFT's noise bins: the Monte Carlo form has no twin) against numpy's
-own kT/C of the netlist's capacitance on VOUT and the deck's source amplitude against it; ripple from the two
-transients of one die (clean.raw and out.raw), numpy's own held samples of each; bandwidth from the .ac response
-the draw wrote (complex raw, -3 dB of VOUT against its lowest frequency). On the first draws, where the second
-routes ran too, the slow ramp's gate-source p-p against the sine's and the step's bandwidth against .ac.
+own kT/C of the netlist's capacitance on VOUT (within the block's window of benches/noise_tol.tsv, which numpy
+reads itself) and the deck's source amplitude against it; ripple from the two transients of one die (clean.raw
+and out.raw), numpy's own held samples of each; bandwidth from the .ac response the draw wrote (complex raw,
+-3 dB of VOUT against its lowest frequency). On the first draws, where the second routes ran too, the slow ramp's
+gate-source p-p against the sine's and the step's bandwidth against .ac.
 
 And what the draws must show: draw i at seed seed_base + i (spec/mc.tsv); a row whose draws all read the same
 figure did not redraw; one seed with two figures did not repeat.
 
-usage: mc.py [--mc B/report/mc.tsv] [--build B] [--spec spec]
+usage: mc.py [--mc B/report/mc.tsv] [--build B] [--spec spec] [--benches benches]
 Prints one line a figure and `mc recheck: N agree, M disagree`; exits 1 on any disagreement.
 """
 import argparse, glob, math, os, sys
@@ -92,7 +93,9 @@ def main(argv=None):
     ap.add_argument("--build", default=os.environ.get("BUILD") or "build")
     ap.add_argument("--mc", default=None)
     ap.add_argument("--spec", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
+    ap.add_argument("--benches", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
     a = ap.parse_args(argv)
+    windows = rc.noise_windows(a.benches)
     mcfile = a.mc or os.path.join(a.build, "report", "mc.tsv")
     cond = {r["name"]: r["value"] for r in rc.read_tsv(os.path.join(a.spec, "conditions.tsv"))}
     mcset = {r["name"]: r["value"] for r in rc.read_tsv(os.path.join(a.spec, "mc.tsv"))}
@@ -199,17 +202,22 @@ def main(argv=None):
                 continue
             why = rc.samples_problem(run, {"vout": fig["x"]})
             off = 20 * math.log10(fig["noise_rms"] / fig["ktc"])
+            try:
+                wlo, whi, wrow = rc.noise_window(windows, "snr", block, view)
+            except rc.Problem as e:
+                report(False, what, str(e))
+                continue
             tol = rc.TOL["snr"][1]
             ok = fig["snr"] - fig["allow"] - tol <= kit <= fig["snr"] + tol
             line = (f"kit {kit:.6g} dB, numpy {fig['snr']:.6g} dB (tol {tol} dB); noise {fig['noise_rms']:.4g} V rms "
                     f"({fig['noise_how']}) against kT/C {fig['ktc']:.4g} V rms of {fig['c'] * 1e12:.6g} pF ({off:+.2f} dB, "
-                    f"tol {rc.KTC_TOL_DB[0]:+g}..{rc.KTC_TOL_DB[1]:+g} dB)")
+                    f"window {wlo:+g}..{whi:+g} dB, {rc.NOISE_TOL} `{wrow}`)")
             if why:
                 ok, line = False, line + f"; {why}"
             if not isinstance(fig["na"], float) or abs(fig["na"] / fig["ktc"] - 1) > rc.NA_TOL:
                 ok, line = False, line + f"; the deck's source amplitude {fig['na']} is not numpy's kT/C"
-            if not rc.KTC_TOL_DB[0] <= off <= rc.KTC_TOL_DB[1]:
-                ok, line = False, line + ": trnoise sized wrong against kT/C"
+            if not wlo <= off <= whi:
+                ok, line = False, line + ": noise source sized wrong against kT/C"
             report(ok, what, line)
         elif row == "ripple":
             fig = cached("ripple", run, lambda: ripple_mc(run, cond))

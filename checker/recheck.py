@@ -5,13 +5,13 @@ waveform), its own FFT, its own integral of the supply current, its own flatteni
 netlist for the device stress, the track bandwidth from a step response instead of .ac, the gate-source
 variation again from a slow VIN ramp, and the layout's area from the GDS through KLayout instead of Magic.
 
-It reads only spec/, each run's deck.cir, out.raw and ngspice.log, the netlist files the deck includes,
-the kit's results.tsv and samples.tsv, and the GDS; never the kit's meta.tsv, so a wrong window or count
-written there by the kit cannot agree with itself. The plan (every figure that must exist) is built here
+It reads only spec/, the noise benches' windows (benches/noise_tol.tsv), each run's deck.cir, out.raw and
+ngspice.log, the netlist files the deck includes, the kit's results.tsv and samples.tsv, and the GDS; never
+the kit's meta.tsv, so a wrong window or count written there by the kit cannot agree with itself. The plan (every figure that must exist) is built here
 from spec/, not taken from the kit.
 
 usage: recheck.py [--results B/report/results.tsv] [--runs B/runs] [--spec spec] [--gds B/gds]
-                  [--blocks "a b"]
+                  [--benches benches] [--blocks "a b"]
 where B is $BUILD (build/ when unset) and --blocks names the blocks this run covers (default: every
 block of spec/blocks.tsv that is not planned). Prints one line a figure and `recheck: N agree, M
 disagree`; exits 1 on any disagreement, on a planned figure that is missing and on a figure outside
@@ -76,12 +76,12 @@ MIM_CA = 2e-15         # F/um2
 MIM_DW = 0.15          # um
 BOLTZMANN = 1.380649e-23
 IDEAL_TEMP_C = 27.0    # the ideal reference runs at 27 C, the temperature of every corner of spec/
-# numpy's sampled noise rms (held samples minus the noiseless twin's) against its own kT/C, in dB:
-# (below, above). The held samples carry the source's draw through the track network, whose gain is 1
-# when it settles and less when it does not (a plain switch near cut-off at the top of the range),
-# never more; above, only the seed's spread (about 0.4 dB rms at 256 samples; at seed 11 th_boot and
-# the ideal read -0.26..-0.24 dB). A source sized 2x reads +6 dB, a C read 4x (dummies counted) -6 dB.
-KTC_TOL_DB = (-3.0, 1.5)
+# numpy's sampled noise rms (held samples minus the noiseless twin's) against its own kT/C, in dB, must sit in
+# the block's window of benches/noise_tol.tsv, which numpy reads itself (noise_windows): a block's own row,
+# else the bench's `*` row; the ideal reference takes the `*` row. The windows are set from the seed's measured
+# spread at the record length (README, "Benches and rows"), so that a source sized 2x in power (+3.01 dB) is
+# caught with margin and a block's nominal source passes at every corner and view.
+NOISE_TOL = "noise_tol.tsv"
 # The amplitude the deck gives its source (`alterparam na = ...`) against numpy's kT/C, relative: the
 # deck writes 6 digits. Leaving out the extracted C elements on VOUT (1% of C on th_boot) reads 0.5% off.
 NA_TOL = 1e-3
@@ -118,6 +118,30 @@ def read_tsv(path):
             fail(f"{path}:{n}: data before the `# column...` header line")
         rows.append(dict(zip(header, [f.strip() for f in line.rstrip("\n").split("\t")])))
     return rows
+
+
+def noise_windows(benches):
+    """benches/noise_tol.tsv as numpy reads it: {(bench, block): (below dB, above dB)}."""
+    path = os.path.join(benches, NOISE_TOL)
+    out = {}
+    for r in read_tsv(path):
+        key = (r.get("bench"), r.get("block"))
+        try:
+            lo, hi = float(r["below"]), float(r["above"])
+        except (KeyError, ValueError):
+            fail(f"{path}: row {key}: below and above must be numbers")
+        if key in out or not lo < hi:
+            fail(f"{path}: row {key} given twice, or its below is not under its above")
+        out[key] = (lo, hi)
+    return out
+
+
+def noise_window(windows, bench, block, view):
+    """(below, above, row) of BENCH's window on BLOCK in VIEW: the block's row, else `*`; the ideal takes `*`."""
+    for key in ((bench, "*" if view == "ideal" else block), (bench, "*")):
+        if key in windows:
+            return windows[key] + (" ".join(key),)
+    raise Problem(f"no row of bench {bench} for block {block} and no `*` row in {NOISE_TOL}")
 
 
 def read_raw(path):
@@ -909,12 +933,14 @@ def main(argv=None):
     ap.add_argument("--runs", default=build_default("runs"))
     ap.add_argument("--spec", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
     ap.add_argument("--gds", default=build_default("gds"))
+    ap.add_argument("--benches", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
     ap.add_argument("--blocks", default=None, help="space-separated blocks this run covers")
     a = ap.parse_args(argv)
     cond = {r["name"]: r["value"] for r in read_tsv(os.path.join(a.spec, "conditions.tsv"))}
     corner_temp = {r["corner"]: float(r["temp_c"]) for r in read_tsv(os.path.join(a.spec, "corners.tsv"))}
     blocks = a.blocks.split() if a.blocks is not None and a.blocks.strip() else None
     planned, skips, unrouted, gates, layouts = plan(a.spec, blocks)
+    windows = noise_windows(a.benches)
     results = read_tsv(a.results)
     for n, r in enumerate(results, 1):
         lack = [c for c in ("block", "view", "corner", "row", "value") if c not in r]
@@ -1087,6 +1113,11 @@ def main(argv=None):
                 continue
             ktc = fig["ktc"]
             off = 20 * math.log10(fig["noise_rms"] / ktc)
+            try:
+                wlo, whi, wrow = noise_window(windows, "snr", block, view)
+            except Problem as e:
+                report(False, what, str(e))
+                continue
             tol, lo = TOL["snr"][1], fig["snr"] - fig["allow"] - TOL["snr"][1]
             ok = lo <= kit <= fig["snr"] + tol
             extra = (f"; HD{KIT_HARMONICS + 1}..HD{HARMONICS} as noise would read {fig['allow']:.2g} dB lower"
@@ -1094,7 +1125,7 @@ def main(argv=None):
             line = (f"kit {kit:.6g} dB, numpy {fig['snr']:.6g} dB (harmonics 2..{HARMONICS} out{extra}; kit must be within {lo:.4g}.."
                     f"{fig['snr'] + tol:.4g} dB, tol {tol} dB); noise {fig['noise_rms']:.4g} V rms ({fig['noise_how']}), "
                     f"kT/C {ktc:.4g} V rms of {fig['c'] * 1e12:.6g} pF ({fig['c_how']}) at {fig['temp_k']:g} K "
-                    f"({off:+.2f} dB, tol {KTC_TOL_DB[0]:+g}..{KTC_TOL_DB[1]:+g} dB); .noise vn {fig['vn']:.4g} V rms "
+                    f"({off:+.2f} dB, window {wlo:+g}..{whi:+g} dB, {NOISE_TOL} `{wrow}`); .noise vn {fig['vn']:.4g} V rms "
                     f"({20 * math.log10(fig['vn'] / ktc):+.2f} dB against kT/C, not checked)")
             na = fig["na"]
             if not isinstance(na, float):
@@ -1104,8 +1135,8 @@ def main(argv=None):
                 report(False, what, line + f": the deck sizes its noise source to {na:.6g} V rms, "
                        f"{na / ktc:.4g} x numpy's kT/C (tol {NA_TOL:g})")
                 continue
-            if not KTC_TOL_DB[0] <= off <= KTC_TOL_DB[1]:
-                report(False, what, line + ": trnoise sized wrong against kT/C")
+            if not wlo <= off <= whi:
+                report(False, what, line + ": noise source sized wrong against kT/C")
                 continue
             report(ok, what, line)
         elif row == "ripple":

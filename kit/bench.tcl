@@ -268,6 +268,45 @@ proc bench::noise_record {ctx} {
     list $map [dict create N $N k $k fin $fin amp $amp]
 }
 
+# The window of a noise bench (benches/noise_tol.tsv): {below above row why}: how far (dB) the held noise may
+# sit from what bench BE sized its source to, on BLOCK in VIEW, and the row it comes from (`BE BLOCK` or `BE *`).
+# A block takes its own row, else the bench's `*` row; the ideal reference (view `ideal`, the kit's ideal switch
+# and capacitor beside every block) takes the `*` row.
+proc bench::noise_window {be block view} {
+    set tol [bench::noise_tol]
+    foreach k [list [list $be [expr {$view eq "ideal" ? "*" : $block}]] [list $be *]] {
+        if {[dict exists $tol $k]} { return [dict get $tol $k] }
+    }
+    kit::die "bench: no row of bench `$be` in [kit::rel [bench::noise_tol_path]]"
+}
+
+# The table itself, read and checked once (spec::load reads it, so a bad table stops a run before any stage; a
+# test may point ::bench::noise_tol_file at a copy and unset ::bench::noise_tol): below and above numbers, below
+# under above, no pair twice, each bench with its `*` row. A refusal names file, line and field, as the spec's do.
+proc bench::noise_tol {} {
+    variable noise_tol
+    if {[info exists noise_tol]} { return $noise_tol }
+    set f [bench::noise_tol_path]
+    set tol {}
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        set k [list [dict get $x bench] [dict get $x block]]
+        if {[dict exists $tol $k]} { spec::refuse $f $n block "bench `[lindex $k 0]` on block `[lindex $k 1]` given twice" }
+        foreach side {below above} { spec::number $f $n $side $x }
+        if {[dict get $x below] >= [dict get $x above]} {
+            spec::refuse $f $n above "`[dict get $x above]` is not above `below` ([dict get $x below])"
+        }
+        dict set tol $k [list [dict get $x below] [dict get $x above] [join $k] [dict get $x why]]
+    }
+    foreach be [lsort -unique [lmap k [dict keys $tol] { lindex $k 0 }]] {
+        if {![dict exists $tol [list $be *]]} { spec::refuse $f - block "bench `$be` has no `*` row, the window of a block it does not name" }
+    }
+    set noise_tol $tol
+}
+proc bench::noise_tol_path {} {
+    expr {[info exists ::bench::noise_tol_file] ? $::bench::noise_tol_file : [kit::path benches noise_tol.tsv]}
+}
+
 # The held samples of a noise record's run (s and q, see noise_record) and the noise alone: the rms
 # about its mean of XDUT's held samples minus the noiseless twin's, which takes the tone and the
 # block's distortion out. Returns {x q rms}.

@@ -177,7 +177,7 @@ proc report::conditions {} {
     append md "- SNR: N = $Ns held samples, tone [kit::eng $fins 6]Hz = $ks/$Ns fs; noise source in series with VIN sized to\
         kT/C of the capacitance on VOUT that the view's own netlist holds (MiM units and C elements; dummies left out) at the\
         corner's temperature, one Gaussian draw every half period (seed [bench::setting noise_seed]); held noise against that\
-        kT/C within [bench::setting noise_tol_db] dB. `.noise` in track at Vcm is printed beside it, not used.\n"
+        kT/C within the block's window of benches/noise_tol.tsv. `.noise` in track at Vcm is printed beside it, not used.\n"
     append md "- Ripple: [spec::cond ripple_vpp] Vpp square about VDD at [kit::eng [expr {[bench::setting ripple_frac] * $fs}] 6]Hz\
         ([bench::setting ripple_frac] fs), edges [kit::eng [bench::setting ripple_edge]]s; the same tone as SFDR.\n"
     append md "- Gate-source variation: gate minus VIN over [bench::setting vgs_from]..[bench::setting vgs_to] of each period\
@@ -340,8 +340,11 @@ proc report::markdown {lines} {
         if {[user::is $block]} { append md [user::report $block] }
         set noise [report::noise_records $lines $block]
         if {[llength $noise]} {
+            lassign [bench::noise_window snr $block sch] lo hi row
+            lassign [bench::noise_window snr $block ideal] ilo ihi
             append md "\nSNR's noise: the source carries kT/C of the capacitance on VOUT read from each view's netlist;\
-                `.noise` in track at Vcm beside it.\n\n[report::noise_table $noise][report::noise_flag_note $noise]"
+                `.noise` in track at Vcm beside it. The held noise must read [format %+.2f..%+.2f $lo $hi] dB against kT/C\
+                (benches/noise_tol.tsv `$row`; the ideal [format %+.2f..%+.2f $ilo $ihi] dB).\n\n[report::noise_table $noise][report::noise_flag_note $noise]"
         }
     }
     append md "\n† Past the solver's floor for its measure: printed as measured, but there the figure is the solver's own error\n"

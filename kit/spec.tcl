@@ -124,6 +124,7 @@ proc spec::load {{dir {}}} {
     # A user's own blocks (spec/user_blocks.tsv, kit/user.tcl) join them, each row checked.
     user::load
     spec::check_tone
+    bench::noise_tol
 }
 
 # The tone and the FFT settings, when spec/ loads: for each form (benches/settings.tsv, short and long) and

@@ -72,11 +72,22 @@ test cache-setting {a bench's setting changed reruns exactly that bench's runs, 
     list $a [cache_sim] [cache_sim]
 } {{th_plain/ideal/nom/ac th_plain/sch/tt/ac} {th_plain/ideal/nom/ac th_plain/sch/tt/ac} {}}
 
-test cache-parse-setting {a setting only the parse reads reruns nothing but is read afresh: a run it now refuses fails, and is rerun next time} {
+# Run SCRIPT with the snr bench's `*` window of benches/noise_tol.tsv set to BELOW..ABOVE in a copy.
+proc cache_with_window {below above script} {
+    set f [file join [kit::bpath] noise_tol-window.tsv]
+    set t [kit::slurp [kit::path benches noise_tol.tsv]]
+    if {![regsub -line {^snr\t\*\t[^\t]+\t[^\t]+\t} $t "snr\t*\t$below\t$above\t" u]} { error "cache_with_window: no `snr *` row" }
+    kit::spit $f $u
+    set ::bench::noise_tol_file $f
+    unset -nocomplain ::bench::noise_tol
+    try { uplevel 1 $script } finally { unset ::bench::noise_tol_file; unset -nocomplain ::bench::noise_tol }
+}
+
+test cache-parse-setting {a window only the parse reads (benches/noise_tol.tsv) reruns nothing but is read afresh: a run it now refuses fails, and is rerun next time} {
     set logs [cache_logs]
-    cache_with_setting noise_tol_db 0.01 { set msg [failure { bench::sim cache $cache_runs }] }
+    cache_with_window -0.01 0.01 { set msg [failure { bench::sim cache $cache_runs }] }
     set gone [cache_rel [lmap r $cache_runs { expr {[file exists [file join [bench::dir {*}$r] result.tsv]] ? [continue] : [bench::dir {*}$r]} }]]
-    list [expr {[cache_logs] eq $logs}] [string match "sim cache: 1 of 7 runs failed: snr: trnoise sized wrong against kT/C:*" $msg] $gone [cache_sim]
+    list [expr {[cache_logs] eq $logs}] [string match "sim cache: 1 of 7 runs failed: snr: noise source sized wrong against kT/C:* window -0.01..+0.01 dB, benches/noise_tol.tsv `snr \*`) in *" $msg] $gone [cache_sim]
 } {1 1 th_plain/ideal/nom/snr th_plain/ideal/nom/snr}
 
 test cache-netlist {a cell netlist edited reruns exactly the runs that include it (through th_plain.spice); a cell they do not include, or a file touched, reruns nothing} {

@@ -1,10 +1,11 @@
-# noise.test: the SNR row's noise, against cases of known answer. The snr bench sizes its source to kT/C
-# of the capacitance on VOUT that the view's netlist holds: the held samples must carry that kT/C, for
-# each of five seeds, on the ideal reference (a resistor and an ideal capacitor behind an ideal switch,
-# where .noise must integrate kT/C too) and on th_boot's schematic at tt; their spread is printed. A
-# sampler in equilibrium cannot beat kT/C of its own capacitor: th_boot's SNR may not read above its
-# ideal reference's at the same seed, here at five seeds and in the signed-off results at every corner
-# and view.
+# noise.test: the SNR row's noise, against cases of known answer. The snr bench sizes its source (the kit's
+# seeded Gaussian PWL in trnoise's shape) to kT/C of the capacitance on VOUT that the view's netlist holds: the
+# held samples must carry that kT/C, for each of five seeds, on the ideal reference (a resistor and an ideal
+# capacitor behind an ideal switch, where .noise must integrate kT/C too) and on th_boot's schematic at tt;
+# their spread is printed. Each block's window (benches/noise_tol.tsv) holds its nominal source and refuses
+# the source sized 2x in power at each of the five seeds, th_plain's schematic at tt too. A sampler in
+# equilibrium cannot beat kT/C of its own capacitor: th_boot's SNR may not read above its ideal reference's
+# at the same seed, here at five seeds and in the signed-off results at every corner and view.
 
 # kT/C at 27 C of the ideal's capacitor, 4 units of 2 fF/um2 x (15.15 um)^2, which th_boot's schematic
 # also holds on VOUT (tests/ktc.test): the known answer, computed here, not by the kit.
@@ -39,13 +40,14 @@ foreach seed $seeds {
     unset ::bench::settings
     set ::kit::build [file join $root build]
     foreach {view corner} {ideal nom sch tt} { dict set dirs $seed $view [bench::write th_boot $view $corner snr] }
+    dict set dirs $seed plain [bench::write th_plain sch tt snr]
 }
 lassign $saved ::kit::build ::bench::settings
 unset ::bench::settings_file
 set failed [pool::run [concat {*}[lmap s $seeds { dict values [dict get $dirs $s] }]]]
 set parsed {}
 foreach seed $seeds {
-    foreach view {ideal sch} {
+    foreach view {ideal sch plain} {
         set d [dict get $dirs $seed $view]
         if {$d in $failed} { dict set parsed $seed $view "failed: [bench::failure $d]"; continue }
         if {[catch {bench::parse $d} r]} { dict set parsed $seed $view "parse: $r"; continue }
@@ -123,6 +125,29 @@ test noise-results-ideal {results.tsv of the signed-off run: th_boot's SNR at ea
         if {$gap > $above} { lappend p "[dict get $r view] [dict get $r corner]: [dict get $r value] dB, [format %+.2f $gap] dB above the ideal's [format %.2f $own] dB at its C" }
     }
     if {$n != 2 * [llength [spec::corner_names]]} { lappend p "$n SNR figures of th_boot, want every corner on sch and pex" }
+    set p
+} {}
+
+test noise-window-seeds {each block's window of benches/noise_tol.tsv holds its nominal source and refuses it sized 2x in power (+3.01 dB) at each of five seeds: the ideal, th_boot sch tt, th_plain sch tt; the readings' spread is printed} {
+    set p {}
+    foreach {view block} {ideal th_boot sch th_boot plain th_plain} {
+        lassign [bench::noise_window snr $block [expr {$view eq "plain" ? "sch" : $view}]] lo hi
+        set offs {}
+        foreach seed $seeds {
+            set r [dict get $parsed $seed $view]
+            if {[llength $r] != 2} { lappend p "$view seed $seed: $r"; continue }
+            set off [expr {20 * log10([lindex $r 1] / $ktc)}]
+            lappend offs $off
+            if {$off < $lo || $off > $hi} { lappend p "$block $view seed $seed: [format %+.2f $off] dB outside $lo..$hi dB" }
+            if {$off + 20 * log10(sqrt(2)) <= $hi} { lappend p "$block $view seed $seed: 2x in power would read [format %+.2f [expr {$off + 3.01}]] dB, inside $lo..$hi dB" }
+        }
+        if {[llength $offs] < 2} continue
+        set m [expr {[tcl::mathop::+ {*}$offs] / double([llength $offs])}]
+        set sd [expr {sqrt([tcl::mathop::+ {*}[lmap x $offs { expr {($x - $m) ** 2} }]] / ([llength $offs] - 1.0))}]
+        puts [format "   %-8s %-5s held noise against kT/C over %d seeds: mean %+.2f dB, spread %.2f dB rms, %+.2f..%+.2f dB; window %+.2f..%+.2f dB (2x in power: %+.2f..%+.2f dB)" \
+            $block $view [llength $offs] $m $sd [tcl::mathfunc::min {*}$offs] [tcl::mathfunc::max {*}$offs] $lo $hi \
+            [expr {[tcl::mathfunc::min {*}$offs] + 3.01}] [expr {[tcl::mathfunc::max {*}$offs] + 3.01}]]
+    }
     set p
 } {}
 

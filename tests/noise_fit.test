@@ -1,10 +1,11 @@
 # noise_fit.test: the specification's model bench "size the trnoise source from .noise and check it against a
-# static .noise case" (benches/noise_fit), on th_boot at tt on its schematic and its extraction (make pex)
-# and on the ideal reference, each in a scratch build. It is no row of spec/rows.tsv and not in `make
+# static .noise case" (benches/noise_fit; the source is the kit's seeded Gaussian PWL in trnoise's shape, since
+# ngspice 45's trnoise does not repeat under any seed), on th_boot at tt on its schematic and its extraction
+# (make pex) and on the ideal reference, each in a scratch build. It is no row of spec/rows.tsv and not in `make
 # sim`'s plan. Its figures are printed: .noise at VOUT (vn), kT/C of the netlist's capacitance on VOUT,
 # the held noise of the .noise-sized source, the static .noise of a resistor and that capacitance, and
-# the SNR the .noise-sized source gives. Its planted fault (the source sized 2x) is trnoise_2x in
-# tests/cases/sch_faults.tsv.
+# the SNR the .noise-sized source gives. Its planted faults (the source sized 2x, 2x in power, just inside
+# and just past its window, x0.7) are trnoise_* in tests/cases/sch_faults.tsv.
 
 # The capacitance on VOUT of each view, measured on these netlists (tests/ktc.test holds it), and kT/C at
 # 27 C computed here, not by the kit.
@@ -61,7 +62,7 @@ test noise-fit-rc {the static .noise of 1 kOhm and the view's capacitance on VOU
     set p
 } {}
 
-test noise-fit-held {the source sized from .noise: the held samples (against the noiseless twin, read here from samples.tsv) carry the .noise total within noise_tol_db, on each view} {
+test noise-fit-held {the source sized from .noise: the held samples (against the noiseless twin, read here from samples.tsv) carry the .noise total within the window of benches/noise_tol.tsv, on each view} {
     set p {}
     foreach view {ideal sch pex} {
         if {[catch {fit_figures $view} f]} { lappend p "$view: $f"; continue }
@@ -71,7 +72,8 @@ test noise-fit-held {the source sized from .noise: the held samples (against the
         set held [expr {sqrt([tcl::mathop::+ {*}[lmap v $x { expr {($v - $m) ** 2} }]] / ([llength $x] - 1.0))}]
         regexp -line {^vn\s+=\s+(\S+)} [kit::slurp [file join $d ngspice.log]] -> vn
         set off [expr {20 * log10($held / $vn)}]
-        if {abs($off) > [bench::setting noise_tol_db]} { lappend p "$view: held $held V against .noise $vn V ($off dB)" }
+        lassign [bench::noise_window noise_fit th_boot $view] lo hi
+        if {$off < $lo || $off > $hi} { lappend p "$view: held $held V against .noise $vn V ($off dB, window $lo..$hi dB)" }
     }
     set p
 } {}

@@ -361,11 +361,18 @@ set ktc2x [in_build [file join $bscr ktc2x] {
     set ::bench::knobs {snr.noise_scale 2}
     try { bench::write th_boot sch tt snr } finally { set ::bench::knobs {} }
 }]
-set failed [pool::run [concat $bdirs [list $vgshold $ktc2x]]]
+# And sized 2x in power (x1.414 in amplitude, +3.01 dB): the kit refuses it too (tests/cases/sch_faults.tsv ktc_sqrt2).
+set ktcsqrt2 [in_build [file join $bscr ktcsqrt2] {
+    set ::bench::knobs {snr.noise_scale 1.4142}
+    try { bench::write th_boot sch tt snr } finally { set ::bench::knobs {} }
+}]
+set failed [pool::run [concat $bdirs [list $vgshold $ktc2x $ktcsqrt2]]]
 if {[llength $failed]} { error "recheck.test: th_boot runs failed: $failed" }
 in_build $bscr { foreach d [concat $bdirs [list $vgshold]] { bench::parse $d } }
 # The kit refuses the 2x run, after writing its held samples (which numpy compares with its own).
-if {![catch {bench::parse $ktc2x} why] || ![string match "snr: trnoise sized wrong against kT/C:*" $why]} { error "recheck.test: the kit did not refuse the 2x SNR run: $why" }
+foreach {d what} [list $ktc2x 2x $ktcsqrt2 "2x in power"] {
+    if {![catch {bench::parse $d} why] || ![string match "snr: noise source sized wrong against kT/C:*" $why]} { error "recheck.test: the kit did not refuse the $what SNR run: $why" }
+}
 
 # results.tsv of the th_boot set, as the kit's `results` writes it.
 set brows {}
@@ -430,7 +437,7 @@ test recheck-boot-agree {numpy agrees with every figure of th_boot sch tt and it
     list $rc [regexp "recheck: [llength $brows] agree, 0 disagree" $out] [llength $brows] \
         [regexp -line {^agree    th_boot sch tt vgs: kit \S+ V, numpy tran \S+ V \(.*\); vramp \S+ V, vramp/tran \S+, tol x1.6$} $out] \
         [regexp -nocase -line {^agree    th_boot sch tt stress: kit \S+ V \((\S+) \|?V(gs|gd|ds)\|? \(d \S+, g \S+, s \S+\)\), numpy \S+ V \(\1 \|V\2\|;} $out] \
-        [regexp -line {^agree    th_boot sch tt snr: .*\(held samples minus the noiseless twin's\), kT/C \S+ V rms of 1\.83618 pF \(4 MiM units on VOUT, 12 dummies left out\) at 300\.15 K \([-+]0\.\d\d dB, tol -3\.\.\+1\.5 dB\); \.noise vn \S+ V rms \(-0\.\d\d dB against kT/C, not checked\)$} $out] \
+        [regexp -line {^agree    th_boot sch tt snr: .*\(held samples minus the noiseless twin's\), kT/C \S+ V rms of 1\.83618 pF \(4 MiM units on VOUT, 12 dummies left out\) at 300\.15 K \([-+]0\.\d\d dB, window -1\.5\.\.\+1\.5 dB, noise_tol\.tsv `snr \*`\); \.noise vn \S+ V rms \(-0\.\d\d dB against kT/C, not checked\)$} $out] \
         [regexp -line {^agree    th_boot ideal nom ripple: .*\(no deviation: past the solver's floor\)$} $out] \
         [regexp -line {^agree    th_boot ideal nom vgs: kit 0 V, .*\(no variation\)$} $out] \
         [regexp -line {^agree    th_boot ideal nom stress: kit 0 V \(no devices\), numpy: no MOS device} $out] \
@@ -568,8 +575,43 @@ test recheck-boot-ktc-2x {an SNR run whose noise source was sized 2x its kT/C, i
     lassign [deck_na [file join $run deck.cir]] line2
     edit_file [file join $run deck.cir] [list $line2 $line1]
     lassign [recheck_boot $bresults $d] rc out
-    list $rc [regexp -line {^DISAGREE th_boot sch tt snr: .*kT/C \S+ V rms of 1\.83618 pF .* \(\+[5-7]\.\d\d dB, tol -3\.\.\+1\.5 dB\); .*: trnoise sized wrong against kT/C$} $out]
+    list $rc [regexp -line {^DISAGREE th_boot sch tt snr: .*kT/C \S+ V rms of 1\.83618 pF .* \(\+[5-7]\.\d\d dB, window -1\.5\.\.\+1\.5 dB, noise_tol\.tsv `snr \*`\); .*: noise source sized wrong against kT/C$} $out]
 } {1 1}
+
+test recheck-boot-ktc-sqrt2 {an SNR run whose noise source was sized 2x in power (x1.414), its deck's amplitude line put back to 1x, gives numpy's kT/C disagreement against the window} {
+    set d [boot_runs ktcsqrt2 th_boot/sch/tt/snr]
+    set run [file join $d th_boot sch tt snr]
+    file delete -force $run
+    file copy $ktcsqrt2 $run
+    lassign [deck_na [file join $bruns th_boot sch tt snr deck.cir]] line1
+    lassign [deck_na [file join $run deck.cir]] line2
+    edit_file [file join $run deck.cir] [list $line2 $line1]
+    lassign [recheck_boot $bresults $d] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt snr: .*kT/C \S+ V rms of 1\.83618 pF .* \(\+2\.7\d dB, window -1\.5\.\.\+1\.5 dB, noise_tol\.tsv `snr \*`\); .*: noise source sized wrong against kT/C$} $out]
+} {1 1}
+
+# A copy of benches/ whose noise_tol.tsv has its text mapped by MAP: numpy reads the windows from it itself.
+proc benches_with {name map} {
+    set d [scratch benches-$name]
+    file copy [kit::path benches noise_tol.tsv] $d
+    edit_file [file join $d noise_tol.tsv] $map
+    return $d
+}
+test recheck-noise-window-own {numpy reads the noise windows itself (--benches): the snr `*` row moved under th_boot's and the ideal's reading refuses both} {
+    set d [benches_with window-own [list "\nsnr\t*\t-1.5\t1.5\t" "\nsnr\t*\t-1.5\t-0.5\t"]]
+    lassign [recheck_boot $bresults $bruns --benches $d] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt snr: .*\(-0\.2\d dB, window -1\.5\.\.-0\.5 dB, noise_tol\.tsv `snr \*`\); .*: noise source sized wrong against kT/C$} $out] \
+        [regexp -line {^DISAGREE th_boot ideal nom snr: .*: noise source sized wrong against kT/C$} $out]
+} {1 1 1}
+test recheck-noise-window-plain {th_plain's signed-off SNR runs read by numpy in th_plain's own window; without its row (the `*` row's) every corner and view is refused, its ideal still agrees} {
+    lassign [recheck_plain --results $presults --runs $runs] rc0 out0
+    set d [benches_with window-plain [list "\nsnr\tth_plain\t" "\nsnr\tth_other\t"]]
+    lassign [recheck_plain --results $presults --runs $runs --benches $d] rc out
+    set n [llength [regexp -all -inline -line {^DISAGREE th_plain (?:sch|pex) \S+ snr: .*window -1\.5\.\.\+1\.5 dB, noise_tol\.tsv `snr \*`\); .*: noise source sized wrong against kT/C$} $out]]
+    set want [expr {2 * [llength [spec::corner_names]]}]
+    list $rc0 [expr {[regexp -all -line {^agree    th_plain (?:sch|pex) \S+ snr: .*noise_tol\.tsv `snr th_plain`} $out0] == $want}] \
+        $rc [expr {$n == $want}] [regexp -line {^agree    th_plain ideal nom snr: .*noise_tol\.tsv `snr \*`} $out]
+} {0 1 1 1 1}
 
 test recheck-boot-na-2x {a deck that sizes its noise source to 2x numpy's kT/C of the netlist's capacitance on VOUT is caught} {
     set d [boot_runs na2x th_boot/sch/tt/snr]

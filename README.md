@@ -93,11 +93,11 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 |---|---|
 | `spec/` | the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners, views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's corner, section, seeds and counts (`mc.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
 | `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand; `rules.tsv`, the design rules the scripts draw to, one rule a line (read by `::draw::r NAME`). The build order comes from the scripts: a cell is built after every cell it places (`::draw::place NAME`) or reads (`::cell::NAME::`), so a new cell is a new file |
-| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
+| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers, the Monte Carlo (`mc.tcl`); `kit/magic/` runs inside Magic |
 | `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route; `models.py`: the same for the model benches; `mc.py`: the same for every Monte Carlo draw that kept its waveforms |
 | `tests/` | tcltest files, `all.tcl`; `cases/` inputs the project wrote, `fixtures/` files from elsewhere |
-| `studies/` | design studies on a block's extraction, built on the kit's procs: `island_load.tcl` (th_boot's boosted node: its load by net pair and by cause, cross-checked by simulation), `cb_sweep.tcl` (Cb swept beside its tenth on netlist copies, with a ride capacitor and emulated layout cuts), `pvt.tcl` (th_boot's tran bench at hot fast-NMOS corners and VDD +-10%, beyond the specification); `mc_vary.tcl` (what a draw of the model library moves); `speed.tcl` and `mc_speed.tcl`, the benchmarks of the kit's `sim` against bare ngspice and of Monte Carlo draws in a loop against one process a draw; outputs in `BUILD/studies/`, figures in `spec/milestone.md` |
+| `studies/` | design studies on a block's extraction, built on the kit's procs: `island_load.tcl` (th_boot's boosted node: its load by net pair and by cause, cross-checked by simulation), `cb_sweep.tcl` (Cb swept beside its tenth on netlist copies, with a ride capacitor and emulated layout cuts), `pvt.tcl` (th_boot's tran bench at hot fast-NMOS corners and VDD +-10%, beyond the specification); `mc_vary.tcl` (what a draw of the model library moves); `noise_seeds.tcl` (the noise benches' held-noise reading over seeds, at every corner and view: what `benches/noise_tol.tsv` is set from); `speed.tcl` and `mc_speed.tcl`, the benchmarks of the kit's `sim` against bare ngspice and of Monte Carlo draws in a loop against one process a draw; outputs in `BUILD/studies/`, figures in `spec/milestone.md` |
 | `datasheet/` | what the datasheets are drawn with: the gnuplot scripts (`spectrum.gp`, `vgs.gp`, `ac.gp`, `hist.gp`, `gap.gp`), KLayout's `layout.py`, and the words (`blocks.tsv` descriptions, `pins.tsv`, `rows.tsv` row names) |
 | `datasheets/` | the committed datasheets: `<block>.md`, `<block>/*.png` and `<block>/figures.tsv`, written by `make datasheet-commit` |
 | `build/` | everything the flow makes (GDS, extraction, runs, reports); never committed |
@@ -108,7 +108,8 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 `datasheet-commit` (below), `models` and `tone`
 (the model benches, below), `mc` (the Monte Carlo, below), three studies of
 th_boot's extraction, `islandload`, `cbsweep` and `pvt` (`CBSWEEP='-cb "824 426" -ride 75 -full'`; `studies/cb_sweep.tcl` lists the options),
-the study `mcvary` (what a draw of the model library moves), and the benchmarks `speed` (the kit's `sim` against
+the studies `mcvary` (what a draw of the model library moves) and `noiseseeds` (the noise benches' reading over
+seeds: the spread the noise windows are set from), and the benchmarks `speed` (the kit's `sim` against
 bare ngspice, below) and `mcspeed` (Monte Carlo draws in a loop against one process a draw). Without `BLOCK` a target covers
 the central block (`spec/blocks.tsv`, role `central`: th_boot), and `make test` every block with a schematic;
 `BLOCK=th_plain` covers that one (`make BLOCK=th_plain sim` runs th_plain's benches on the views it has; several
@@ -117,8 +118,8 @@ pex`); its extracted rows stand in the one list until its layout lands. `JOBS=N`
 ngspice runs, one thread and one folder a run, and the DRC decks, one cell a worker.
 
 Bad input stops a run in one line before any stage: `make` has the kit check the whole run first (`scbench
-preflight`, `kit/inputs.tcl`): `JOBS` a positive whole number, `BUILD` a path without spaces, every table of `spec/`
-and `benches/settings.tsv` (the tone coherent, below Nyquist, its harmonics folding onto nothing), each `BLOCK`
+preflight`, `kit/inputs.tcl`): `JOBS` a positive whole number, `BUILD` a path without spaces, every table of `spec/`,
+`benches/settings.tsv` (the tone coherent, below Nyquist, its harmonics folding onto nothing) and `benches/noise_tol.tsv`, each `BLOCK`
 known and not planned, the process kit, and the tools the goals need (`nokit: ngspice is not on PATH`; the same
 for magic, netgen, klayout and the checker's python3 with numpy). The line names file, line and field where there is
 one, and make adds its own `make: *** ... Error 1`; nothing is touched. A cell script's error names its file and line
@@ -316,7 +317,7 @@ resistor behind an ideal switch, an ideal capacitor), with the gap.
 | idd | `tran`: supply current averaged over whole clock periods | numpy's integral of i(VDD) |
 | vgs | `tran`: gate minus VIN over the settled part (0.2..0.48 T) of each track phase, peak-to-peak | numpy from the raw waveform, and `vramp`, a slow ramp across the input range |
 | stress | `tran`: each device's largest \|Vgs\|, \|Vgd\|, \|Vds\| over the record (devices read from the netlist) | numpy flattens the netlist itself |
-| snr | `snr`: a noise source in series with VIN sized so each held sample carries one draw of kT/C of the capacitance on VOUT that the view's own netlist holds (the MiM units and C elements with a terminal on VOUT, the block flattened as XDUT; dummies left out) at the corner's temperature; FFT of the held samples; a noiseless twin in the same transient checks the held noise against that kT/C (3 dB). `.noise` in track at Vcm (a bootstrapped gate held at its tracking Vgs by a bench-side source) still runs and is reported beside kT/C | numpy's FFT; its own flattening of the netlist for C on VOUT, its own kT/C, held noise against it and the deck's source amplitude against it |
+| snr | `snr`: a noise source in series with VIN sized so each held sample carries one draw of kT/C of the capacitance on VOUT that the view's own netlist holds (the MiM units and C elements with a terminal on VOUT, the block flattened as XDUT; dummies left out) at the corner's temperature; FFT of the held samples; a noiseless twin in the same transient checks the held noise against that kT/C, within the block's window (`benches/noise_tol.tsv`, below). `.noise` in track at Vcm (a bootstrapped gate held at its tracking Vgs by a bench-side source) still runs and is reported beside kT/C | numpy's FFT; its own flattening of the netlist for C on VOUT, its own kT/C, held noise against it in the same window (numpy reads the table itself) and the deck's source amplitude against it |
 | bw | `ac`: -3 dB of VIN to VOUT in track at Vcm (gate held as for snr) | `step`: a 2 mV step a quarter period into a real track phase |
 | ripple | `ripple`: two copies of the block in one transient, one on VDD plus a 50 mVpp square at 0.1618 fs; held samples differenced | numpy's own held samples |
 | area | layout bounding box (Magic) | KLayout on the GDS |
@@ -334,13 +335,38 @@ beside each view's SNR, C, kT/C and the `.noise` integral against it, flagged wh
 ngspice 45's `trnoise` is not repeatable (its Gaussian pool is filled from the process id at start-up;
 `setseed` does not refill it: one deck gives other draws on each run), so the kit draws the same white
 Gaussian sequence itself from a fixed seed (`noise_seed`, Tcl's generator) and applies it as trnoise would,
-linear between draws, one draw every half period on the clock's edges. `tests/noise.test` holds the held
-noise against kT/C over five seeds on the ideal and on th_boot (their spread printed), and holds th_boot's SNR
-to at most 0.3 dB above its ideal reference's at the same seed, there and at every corner and view of the
+linear between draws, one draw every half period on the clock's edges: a seeded Gaussian PWL in trnoise's shape.
+`tests/noise.test` holds the held noise against kT/C over five seeds on the ideal and on th_boot (their spread
+printed) and each block's window against the same five seeds (th_plain's schematic too), and holds th_boot's
+SNR to at most 0.3 dB above its ideal reference's at the same seed, there and at every corner and view of the
 signed-off results. The specification's model bench "size the trnoise source from .noise and check it against a static
 .noise case" is `noise_fit`, which `tests/noise_fit.test` runs on th_boot at tt (schematic, extraction) and on
-the ideal: its source is sized from `.noise` and its held noise checked against it, and in the same deck a
-static `.noise` of 1 kOhm and the block's capacitance on VOUT must integrate kT/C within 1%.
+the ideal: its source is sized from `.noise` and its held noise checked against it (its own rows of the windows
+below), and in the same deck a static `.noise` of 1 kOhm and the block's capacitance on VOUT must integrate kT/C
+within 1%.
+
+The noise windows (`benches/noise_tol.tsv`: bench, block, below, above, why). The held noise of one record is an
+estimate: its power from N held samples spreads as sqrt(2/N), 0.37 dB rms at the short form's 256. `make
+noiseseeds` (`studies/noise_seeds.tcl`) measures the reading over seeds: 0.42 dB rms over 200 seeds on the ideal
+(mean -0.11 dB, -1.06..+0.79), 0.35 over 20 on th_boot's schematic and extraction at tt, which read within 0.02 dB
+of the ideal at every seed, corner and view (at the kit's seed 11, -0.26 dB everywhere). A source sized 2x in power
+reads 3.01 dB higher. The `*` row, -1.5..+1.5 dB, is 3.6 rms each way: every nominal seed measured passes, and 2x
+in power is caught at every seed measured (lowest +1.95 dB; at seed 11 +2.75 dB, 1.25 dB past). th_plain's switch
+nearly cuts off at the top of the swing and carries less of the source onto its held samples, by an amount that
+moves with the seed (0.4 dB rms against its ideal at the same seed): over 20 seeds it reads -1.92 +-0.48 dB at tt,
+-2.19 +-0.50 at ss and -1.84 +-0.55 at ff (`NOISESEEDS='-blocks th_plain -views sch -benches snr -every "tt ss
+ff"'`), the same on both views; at seed 11 -2.86 (ss) .. -2.26 dB (ff). Its row is +-1.5 dB about that mean,
+-3.5..-0.5 dB: every nominal seed measured passes (2.4 rms to spare at ff), and 2x in power is caught at every seed
+measured (lowest 0.00 dB, at ss; at seed 11 +0.15..+0.75 dB). One window of +-3 dB for both blocks passed 2x in
+power on each (th_boot +2.75 dB, th_plain +0.15..+0.75) and stood 0.14 dB from th_plain's nominal at ss (-3.01 dB
+at one seed in 20). `noise_fit` reads the same held noise against the source's amplitude, which does not depend on
+what sized it: its readings equal the snr bench's within 0.01 dB at every seed, corner and view measured, so its
+rows are the same. A block not in the table takes its bench's `*` row, and the ideal reference takes it too; a
+block that needs its own window gets a row, nothing in `kit/` changes. The benches read the table
+(`bench::noise_window`), and so does numpy, itself (`recheck.py`, `mc.py`); a run refused names its
+reading, the window and its row: `snr: noise source sized wrong against kT/C: ... (+2.75 dB, window -1.50..+1.50
+dB, benches/noise_tol.tsv` and the row, `snr *`. The long form's 1024 samples halve the spread; the same windows
+hold.
 
 ## Model benches
 
@@ -441,7 +467,7 @@ ripple at all differ by 19..85 uV p-p in their held samples on th_boot pex (agai
 the held-minus-twin noise of one draw read 52.8 uV against 45.6 uV of noise. So `benches/ripple.mc.cir` runs one
 copy twice, clean then rippled (two transients of one die: the solver's floor of that difference, about 9 uV
 p-p, stands far under the 100 uV read), and `benches/snr.mc.cir` drops the noiseless twin and reads the noise from
-the FFT's noise bins, against the same kT/C within the same 3 dB (the SNR is XDUT's own in both forms; the twin
+the FFT's noise bins, against the same kT/C within the same window (the SNR is XDUT's own in both forms; the twin
 gone, the bench takes about half the time). The noise sequence is the kit's fixed one (seed 11) in every draw: the
 SNR's spread is the die's (0.01 dB); the noise estimate's own spread over seeds (0.4 dB rms) is
 `tests/noise.test`'s. The Monte Carlo runs on the central block; th_plain, a reference, gates nothing and gets
@@ -539,7 +565,8 @@ never gated) another few percent.
   sample instants from the deck and the clock edges from the waveform (each instant at least 10% of a period
   from both edges, in a hold phase); SFDR, SNR and ripple from numpy's own held samples and FFT (SNR's held noise
   against numpy's own kT/C of the capacitance on VOUT of the netlist the deck includes, at the corner's
-  temperature, and the deck's source amplitude against the same kT/C); Vgs from numpy's own windows of each track phase and again from the
+  temperature, in the block's window of `benches/noise_tol.tsv`, which numpy reads itself, and the deck's source
+  amplitude against the same kT/C); Vgs from numpy's own windows of each track phase and again from the
   slow ramp (`vramp`); stress from numpy's own flattening of the netlist; the step response (in a real track
   phase) against `.ac`; KLayout's area against Magic's. It builds the plan from `spec/` itself (each block on the
   views its status gives, `--blocks` from make) and fails on a figure missing, extra or given twice. SFDR and
@@ -550,7 +577,11 @@ never gated) another few percent.
   `fault.cb_tenth` true) and on the schematic; a hundredth on the schematic, an extra case caught by SFDR and
   Vgs; the switch gate tied to VDD (SFDR at ss, on the schematic and on the extracted layout),
   the noise source of `noise_fit` sized 2x (caught against .noise), the SNR row's source sized 2x its kT/C
-  (caught against kT/C), each beside a nominal twin that passes.
+  (caught against kT/C), each beside a nominal twin that passes; each source also sized 2x in power (x1.414:
+  +2.75 dB at seed 11, caught by the snr bench and by noise_fit each on its own), 0.1 dB inside each bound of its
+  window (passes) and 0.1 dB past it (fails), and x0.7 (half the power, -3.36 dB: fails); th_plain's SNR source
+  2x in power at every corner (+0.15..+0.75 dB against its window's -0.5: fails) and 0.1 dB either side of each
+  bound of its own window at tt.
 - Planted layout faults (`tests/cases/faults.tsv`: block, knobs or a Magic Tcl edit, check, expected verdict, the
   reason's glob) must each be caught by their check for the reason named; a fault at a limit (a spacing,
   the deep n-well's edge, the ring's metal, a device width) has a twin just inside it that must pass. On

@@ -103,6 +103,27 @@ capacitor. The row's source now carries kT/C of the capacitance on VOUT read fro
 schematic and 77.82..77.83 dB on the extraction at tt/ss/ff, against 77.78 dB on the ideal; the margin to
 73 dB is 4.8 dB, not the 5.7 dB of the tables below, which were read with the `.noise`-sized source.
 
+**Later: the noise windows.** The held noise against what the source was sized to (kT/C in `snr`, .noise in
+`noise_fit`) was held to one window of ±3 dB, which passed a source sized 2x in power (+3.01 dB): th_boot read
++2.75 dB at seed 11. Measured over noise seeds at 256 held samples (`make noiseseeds`, studies/noise_seeds.tcl;
+sqrt(2/256) in power is 0.37 dB rms), in dB against the source's reference:
+
+| | seeds | mean | rms | min..max | at seed 11 |
+|---|---|---|---|---|---|
+| ideal | 11..210 | −0.11 | 0.42 | −1.06..+0.79 | −0.25 |
+| th_boot sch / pex tt | 11..30 | −0.07 / −0.07 | 0.35 / 0.35 | −0.66..+0.50 | −0.26 (every corner and view) |
+| th_plain sch tt | 11..30 | −1.92 | 0.48 | −2.87..−0.88 | −2.72 |
+| th_plain sch ss | 11..30 | −2.19 | 0.50 | −3.01..−1.11 | −2.86 |
+| th_plain sch ff | 11..30 | −1.84 | 0.55 | −2.62..−0.82 | −2.26 |
+
+- th_boot reads its ideal's figure within 0.02 dB at every seed; th_plain's reading against its ideal moves with
+  the seed (0.39..0.45 dB rms): its switch nearly cuts off at the top of the swing. pex reads as sch within 0.01 dB.
+- noise_fit's readings equal snr's within 0.01 dB at every seed, corner and view measured.
+- Windows (benches/noise_tol.tsv): −1.5..+1.5 dB for any block (3.6 rms each way; 2x in power lowest +1.95 dB over
+  the 200 seeds), −3.5..−0.5 dB for th_plain (±1.5 dB about its mean; 2x in power lowest 0.00 dB, nominal highest
+  −0.82 dB over the 20 seeds at tt, ss and ff). At seed 11, 2x in power reads +2.75 dB on th_boot and
+  +0.15..+0.75 dB on th_plain: each caught.
+
 ## 3. Track bandwidth ≥ 10 MHz
 
 f = 1/(2π·R0·Cs) = **446 / 390 / 511 MHz**. Measured: 452 / 396 / 517 MHz; the ideal (100 Ω) reads 864 MHz.
