@@ -4,7 +4,7 @@
 # 2x in power fails by name, naming the dB it reads and the window; and a static .noise of a resistor
 # (noise_fit_r) and the block's own capacitance on VOUT must integrate kT/C within noise_fit_tol. It gives
 # no row: its figures (held noise, .noise at VOUT, kT/C, the static case, the SNR of the .noise-sized
-# record) are printed by the tests that run it.
+# record) are printed by the tests that run it, and numpy reads them again (checker/models.py, noise_fit).
 
 proc deck {ctx} {
     lassign [bench::noise_record $ctx] map meta

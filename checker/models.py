@@ -14,11 +14,19 @@ kit's code or its meta.tsv, samples.tsv or wrdata files:
   VOUT by recheck.py's own flattening of the netlist; SNR from XDUT's held samples; A^2/2 over the .noise
   total in the log; the predictions C A w |r1| / 2, C A^2 w |r2| / 4 from numpy's own fit; whether each
   holds (within 3 dB, the record's coefficient of the fit's sign); the trade-off's deltas and its claim.
+- noise_fit (the model bench tests/noise_fit.test runs, named by its run folders: --noise-fit): the held noise
+  from numpy's own mid-hold samples of XDUT minus the noiseless twin's, the .noise totals from the log (vn at
+  VOUT, vn_rc of the static case), C on VOUT by recheck.py's flattening of the netlist and its kT/C, the SNR of
+  its own FFT; each against the kit's figure of the run (its result.tsv; the kit's samples.tsv against numpy's,
+  as recheck.py holds them), the held noise against vn in the block's window of benches/noise_tol.tsv, the
+  static case against kT/C within noise_fit_tol (benches/settings.tsv).
 
 It builds the plan of runs from spec/ itself and fails on a figure missing, extra or given twice.
 usage: models.py [--models B/report/models.tsv] [--runs B/models/runs] [--spec spec] [--benches benches]
                  [--only "NAME ..."]   (the models a partial run covered, as `scbench model NAME ...`)
-Prints one line a figure and `models-recheck: N agree, M disagree`; exits 1 on any disagreement.
+       models.py --noise-fit RUN ... [--spec spec] [--benches benches]
+Prints one line a figure and `models-recheck: N agree, M disagree` (`noise_fit recheck: ...`); exits 1 on any
+disagreement.
 """
 import argparse, math, os, re, sys
 import numpy as np
@@ -270,6 +278,97 @@ def hd_figures(run, H):
     return out
 
 
+# noise_fit (benches/noise_fit, run by tests/noise_fit.test; no row, no line of spec/models.tsv): numpy's reading
+# of a run from its raw waveform, log and deck, against the kit's figures of the same run (its result.tsv). How far
+# the kit may sit from numpy, each still catching a figure off by 2x (6 dB) or 2x in power (3 dB): the held noise is
+# the same samples read by two readers (the kit at the deck's instants, numpy mid-hold in the same phases), 0.05%
+# apart on th_boot sch tt and ll (0.5% is ten times that); the .noise totals are the log's own printed digits; C on
+# VOUT and kT/C two flattenings of one netlist.
+NOISE_FIT_TOL = {"held": ("rel", 0.005), "vn": ("rel", 1e-6), "vn_rc": ("rel", 1e-6), "c_vout": ("rel", 1e-9),
+                 "ktc": ("rel", 1e-6), "snr": ("abs", 0.5)}
+NOISE_FIT_FIGS = ("held", "vn", "ktc", "vn_rc", "c_vout", "snr")
+
+
+def noise_fit_figures(run, spec_cond, temp_c, fit_tol):
+    """numpy's figures of a noise_fit run: the held noise (its own mid-hold samples of XDUT minus the noiseless
+    twin XQ, rms about the mean), the .noise totals the log printed (vn at VOUT, vn_rc of the static case), C on
+    VOUT by recheck.py's own flattening of the netlist the deck includes and kT/C at the deck's temperature (which
+    must be the corner's), the SNR of its own FFT, and the two checks the bench makes: the held noise against vn
+    (dB, `off`) and the static case against kT/C (relative, `rc_rel`). The deck's static capacitor must be numpy's
+    C on VOUT and its source must be sized to vn times the deck's own scale (1 unless planted)."""
+    fig = rc.snr_figures(run, spec_cond, temp_c)
+    if "xq" not in fig:
+        raise Problem(f"{run}/out.raw holds no noiseless twin v(voutq)")
+    out = {"held": fig["noise_rms"], "c_vout": fig["c"], "ktc": fig["ktc"], "snr": fig["snr"], "x": fig["x"], "xq": fig["xq"]}
+    out["vn"], out["vn_rc"] = log_value(run, "vn"), log_value(run, "vn_rc")
+    lines = deck_lines(run)
+    cfit = [m for m in (re.match(r"(?i)^cfit\s+\S+\s+0\s+(\S+)$", l) for l in lines) if m]
+    scale = [m for m in (re.match(r"(?i)^let\s+na_v\s*=\s*vn\s*\*\s*(\S+)$", l) for l in lines) if m]
+    if not cfit or not scale:
+        raise Problem(f"{run}/deck.cir: no static capacitor `CFIT nrc 0 C` or no `let na_v = vn * SCALE`")
+    cf = rc.spice_num(cfit[0].group(1))
+    if abs(cf / fig["c"] - 1) > 1e-5:
+        raise Problem(f"{run}/deck.cir: the static case's CFIT {cf:.6g} F is not numpy's C on VOUT {fig['c']:.6g} F")
+    out["scale"] = rc.spice_num(scale[0].group(1))
+    out["off"] = 20 * math.log10(out["held"] / out["vn"])
+    out["rc_rel"] = out["vn_rc"] / out["ktc"] - 1
+    out["fit_tol"] = fit_tol
+    return out
+
+
+def noise_fit_check(run, spec, benches, windows=None):
+    """One noise_fit run read again: a list of (ok, what, detail). The block, view and corner come from the run's
+    path (.../<block>/<view>/<corner>/noise_fit), the corner's temperature from spec/corners.tsv (the ideal's:
+    27 C), the window from benches/noise_tol.tsv (numpy's own reading), the static case's tolerance from
+    benches/settings.tsv (noise_fit_tol)."""
+    parts = os.path.normpath(run).split(os.sep)
+    block, view, corner = parts[-4:-1]
+    what = f"noise_fit {block} {view} {corner}"
+    cond = {r["name"]: r["value"] for r in rc.read_tsv(os.path.join(spec, "conditions.tsv"))}
+    temps = {r["corner"]: float(r["temp_c"]) for r in rc.read_tsv(os.path.join(spec, "corners.tsv"))}
+    form = os.environ.get("FORM") or "short"
+    fit_tol = float(next(r[form] for r in rc.read_tsv(os.path.join(benches, "settings.tsv")) if r["name"] == "noise_fit_tol"))
+    windows = windows if windows is not None else rc.noise_windows(benches)
+    temp = rc.IDEAL_TEMP_C if view == "ideal" else temps.get(corner)
+    if temp is None:
+        return [(False, what, f"corner {corner} is not in {spec}/corners.tsv")]
+    try:
+        f = noise_fit_figures(run, cond, temp, fit_tol)
+        lo, hi, row = rc.noise_window(windows, "noise_fit", block, view)
+    except (Problem, rc.Problem, ValueError, OSError, KeyError, StopIteration) as e:
+        return [(False, what, f"numpy cannot read the run: {e}")]
+    res = []
+    kit = {}
+    rfile = os.path.join(run, "result.tsv")
+    if os.path.isfile(rfile):
+        for r in rc.read_tsv(rfile):
+            kit[r.get("row")] = r.get("value")
+    for fig in NOISE_FIT_FIGS:
+        w = f"{what} {fig}"
+        if fig not in kit:
+            res.append((False, w, f"numpy {f[fig]:.6g}; the kit gave no figure ({rfile})"))
+            continue
+        try:
+            kv = float(kit[fig])
+        except ValueError:
+            res.append((False, w, f"kit's value `{kit[fig]}` is not a number"))
+            continue
+        kind, tol = NOISE_FIT_TOL[fig]
+        ok = abs(kv - f[fig]) <= (tol if kind == "abs" else tol * abs(f[fig]))
+        res.append((ok, w, f"kit {kv:.6g}, numpy {f[fig]:.6g} (tol {tol:g}{'' if kind == 'abs' else ' relative'})"))
+    why = rc.samples_problem(run, {"vout": f["x"], "voutq": f["xq"]})
+    res.append((why is None, f"{what} samples", why or "the kit's held samples are numpy's mid-hold samples"))
+    ok = lo <= f["off"] <= hi
+    res.append((ok, f"{what} held/vn", f"numpy's held noise {f['held']:.4g} V rms against .noise {f['vn']:.4g} V rms: "
+                f"{f['off']:+.2f} dB, window {lo:+g}..{hi:+g} dB ({rc.NOISE_TOL} `{row}`); source vn x {f['scale']:g}"
+                + ("" if ok else ": noise source sized wrong against .noise")))
+    ok = abs(f["rc_rel"]) <= fit_tol
+    res.append((ok, f"{what} static", f"static .noise {f['vn_rc']:.6g} V rms against numpy's kT/C {f['ktc']:.6g} V rms of "
+                f"{f['c_vout'] * 1e12:.6g} pF at {temp + 273.15:g} K: {100 * f['rc_rel']:+.3f}% (tol {100 * fit_tol:g}%)"
+                + ("" if ok else ": the static case misses kT/C")))
+    return res
+
+
 def verdict(meas, pred, eff, coef):
     return "holds" if abs(meas - pred) <= HOLD_DB and eff * coef > 0 else "stops"
 
@@ -330,7 +429,17 @@ def main(argv=None):
     ap.add_argument("--spec", default=os.path.join(here, "..", "spec"))
     ap.add_argument("--benches", default=os.path.join(here, "..", "benches"))
     ap.add_argument("--only", default="", help="the models a partial run covered")
+    ap.add_argument("--noise-fit", nargs="+", metavar="RUN", help="read these noise_fit run folders instead")
     a = ap.parse_args(argv)
+    if a.noise_fit:
+        good = bad = 0
+        windows = rc.noise_windows(a.benches)
+        for run in a.noise_fit:
+            for ok, what, detail in noise_fit_check(run, a.spec, a.benches, windows):
+                good, bad = good + ok, bad + (not ok)
+                print(f"{'agree   ' if ok else 'DISAGREE'} {what}: {detail}")
+        print(f"noise_fit recheck: {good} agree, {bad} disagree")
+        return 1 if bad or not good else 0
     runs, mb, cond, amp0 = plan(a.spec, a.only.split())
     vcm = float(cond["vcm"])
     form = os.environ.get("FORM") or "short"

@@ -4,8 +4,10 @@
 # (make pex) and on the ideal reference, each in a scratch build. It is no row of spec/rows.tsv and not in `make
 # sim`'s plan. Its figures are printed: .noise at VOUT (vn), kT/C of the netlist's capacitance on VOUT,
 # the held noise of the .noise-sized source, the static .noise of a resistor and that capacitance, and
-# the SNR the .noise-sized source gives. Its planted faults (the source sized 2x, 2x in power, just inside
-# and just past its window, x0.7) are trnoise_* in tests/cases/sch_faults.tsv.
+# the SNR the .noise-sized source gives; numpy reads them again (checker/models.py --noise-fit), and must
+# refuse a copy with a figure doubled and a run whose source was sized 2x in power. Its planted faults (the
+# source sized 2x, 2x in power, just inside and just past its window, x0.7) are trnoise_* in
+# tests/cases/sch_faults.tsv.
 
 # The capacitance on VOUT of each view, measured on these netlists (tests/ktc.test holds it), and kT/C at
 # 27 C computed here, not by the kit.
@@ -25,8 +27,13 @@ foreach {view corner} {sch tt pex tt ideal nom} {
     }
     dict set fit_dirs $view [bench::write th_boot $view $corner noise_fit]
 }
+# The source sized 2x in power (x1.414 in amplitude) on th_boot sch tt: the kit refuses it (sch_faults.tsv
+# fit_sqrt2); numpy must refuse it by its own reading.
+set ::kit::build [file join $root sqrt2]
+set ::bench::knobs {noise_fit.noise_scale 1.4142}
+try { set fit_sqrt2 [bench::write th_boot sch tt noise_fit] } finally { set ::bench::knobs {} }
 set ::kit::build $keep
-set fit_failed [pool::run [dict values $fit_dirs]]
+set fit_failed [pool::run [concat [dict values $fit_dirs] [list $fit_sqrt2]]]
 
 # The figures of a run, parsed by the kit (its checks raise an error): {name value} of each result row.
 proc fit_figures {view} {
@@ -87,3 +94,50 @@ test noise-fit-tnoimod {.noise on the ideal's resistor is kT/C within 1%; on th_
     }
     set p
 } {}
+
+# numpy's second reading of the runs (checker/models.py --noise-fit): {exit-code output}.
+proc fit_numpy {args} {
+    set py [expr {[info exists ::env(PYTHON)] && $::env(PYTHON) ne "" ? $::env(PYTHON) : "python3"}]
+    run_child $py [kit::path checker models.py] --noise-fit {*}$args
+}
+# A copy of the schematic's run under scratch NAME (block/view/corner/bench kept in its path, which numpy reads).
+proc fit_copy {name} {
+    set d [file join [scratch noise_fit-$name] th_boot sch tt noise_fit]
+    file mkdir [file dirname $d]
+    file copy [dict get $::fit_dirs sch] $d
+    return $d
+}
+
+test noise-fit-numpy {numpy reads every figure of noise_fit again from each view's raw waveform, log and deck, and agrees: held noise, .noise totals, C on VOUT, kT/C, SNR, the held noise in its window, the static case} {
+    foreach view {ideal sch pex} { catch {fit_figures $view} }
+    lassign [fit_numpy {*}[lmap v {ideal sch pex} { dict get $fit_dirs $v }]] rc out
+    foreach l [split $out \n] { if {[string match "* held/vn:*" $l] || [string match "* static:*" $l] || [string match DISAGREE* $l]} { puts "   $l" } }
+    list $rc [regexp -line {^noise_fit recheck: 27 agree, 0 disagree$} $out]
+} {0 1}
+
+test noise-fit-numpy-doubled {numpy refuses a copy of the schematic's run with a figure doubled: the kit's held noise in result.tsv, or .noise's vn in the log} {
+    set a [fit_copy held2x]
+    set f [file join $a result.tsv]
+    regexp -line {^held\t(\S+)\t} [kit::slurp $f] -> held
+    kit::spit $f [regsub -line {^held\t\S+\t} [kit::slurp $f] "held\t[expr {2 * $held}]\t"]
+    lassign [fit_numpy $a] rc1 out1
+    set b [fit_copy vn2x]
+    set f [file join $b ngspice.log]
+    regexp -line {^vn = (\S+)$} [kit::slurp $f] line vn
+    kit::spit $f [string map [list $line "vn = [expr {2 * $vn}]"] [kit::slurp $f]]
+    lassign [fit_numpy $b] rc2 out2
+    list $rc1 [regexp -line {^DISAGREE noise_fit th_boot sch tt held: kit \S+, numpy \S+ \(tol 0\.005 relative\)$} $out1] \
+        $rc2 [regexp -line {^DISAGREE noise_fit th_boot sch tt vn: } $out2] \
+        [regexp -line {^DISAGREE noise_fit th_boot sch tt held/vn: .*: -6\.2\d dB, window .*: noise source sized wrong against \.noise$} $out2]
+} {1 1 1 1 1}
+
+test noise-fit-numpy-sqrt2 {a run whose source was sized 2x in power (x1.414): the kit refuses it, naming its dB and window, and numpy refuses it by its own reading} {
+    set d $fit_sqrt2
+    if {$d in $fit_failed} { return "ngspice failed: [bench::failure $d]" }
+    set rc0 [catch {kit::raising { bench::parse $d }} why]
+    lassign [fit_numpy $d] rc out
+    puts "   kit: $why"
+    puts "   numpy: [lsearch -inline -glob [split $out \n] {* held/vn:*}]"
+    list $rc0 [string match "noise_fit: noise source sized wrong against .noise: * (+2.7? dB, window *" $why] $rc \
+        [regexp -line {^DISAGREE noise_fit th_boot sch tt held/vn: .*: \+2\.7\d dB, window .*; source vn x 1\.4142: noise source sized wrong against \.noise$} $out]
+} {1 1 1 1}

@@ -343,7 +343,12 @@ signed-off results. The specification's model bench "size the trnoise source fro
 .noise case" is `noise_fit`, which `tests/noise_fit.test` runs on th_boot at tt (schematic, extraction) and on
 the ideal: its source is sized from `.noise` and its held noise checked against it (its own rows of the windows
 below), and in the same deck a static `.noise` of 1 kOhm and the block's capacitance on VOUT must integrate kT/C
-within 1%.
+within 1%. numpy reads its figures again (`checker/models.py --noise-fit RUN...`): the held noise from its own
+mid-hold samples of XDUT minus the twin's, `.noise`'s totals from the log, C on VOUT by its own flattening of the
+netlist and its kT/C, the SNR of its own FFT, each against the kit's figure of the run (the held noise within
+0.5%, measured 0.05% apart), the held noise against `.noise` in the window and the static case within 1%;
+`tests/noise_fit.test` runs it on the three views and on copies with a figure doubled (the kit's held noise, or
+`.noise`'s total in the log), which it refuses, and on a run sized 2x in power, which it refuses by its own reading.
 
 The noise windows (`benches/noise_tol.tsv`: bench, block, below, above, why). The held noise of one record is an
 estimate: its power from N held samples spreads as sqrt(2/N), 0.37 dB rms at the short form's 256. `make
@@ -363,7 +368,7 @@ at one seed in 20). `noise_fit` reads the same held noise against the source's a
 what sized it: its readings equal the snr bench's within 0.01 dB at every seed, corner and view measured, so its
 rows are the same. A block not in the table takes its bench's `*` row, and the ideal reference takes it too; a
 block that needs its own window gets a row, nothing in `kit/` changes. The benches read the table
-(`bench::noise_window`), and so does numpy, itself (`recheck.py`, `mc.py`); a run refused names its
+(`bench::noise_window`), and so does numpy, itself (`recheck.py`, `models.py`, `mc.py`); a run refused names its
 reading, the window and its row: `snr: noise source sized wrong against kT/C: ... (+2.75 dB, window -1.50..+1.50
 dB, benches/noise_tol.tsv` and the row, `snr *`. The long form's 1024 samples halve the spread; the same windows
 hold.
