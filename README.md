@@ -358,7 +358,7 @@ of the ideal at every seed, corner and view (at the kit's seed 11, -0.26 dB ever
 reads 3.01 dB higher. The `*` row, -1.5..+1.5 dB, is 3.6 rms each way: every nominal seed measured passes, and 2x
 in power is caught at every seed measured (lowest +1.95 dB; at seed 11 +2.75 dB, 1.25 dB past). th_plain's switch
 nearly cuts off at the top of the swing and carries less of the source onto its held samples, by an amount that
-moves with the seed (0.4 dB rms against its ideal at the same seed): over 20 seeds it reads -1.92 +-0.48 dB at tt,
+moves with the seed (0.38..0.45 dB rms against its ideal at the same seed): over 20 seeds it reads -1.92 +-0.48 dB at tt,
 -2.19 +-0.50 at ss and -1.84 +-0.55 at ff (`NOISESEEDS='-blocks th_plain -views sch -benches snr -every "tt ss
 ff"'`), the same on both views; at seed 11 -2.86 (ss) .. -2.26 dB (ff). Its row is +-1.5 dB about that mean,
 -3.5..-0.5 dB: every nominal seed measured passes (2.4 rms to spare at ff), and 2x in power is caught at every seed
@@ -586,7 +586,8 @@ never gated) another few percent.
   +2.75 dB at seed 11, caught by the snr bench and by noise_fit each on its own), 0.1 dB inside each bound of its
   window (passes) and 0.1 dB past it (fails), and x0.7 (half the power, -3.36 dB: fails); th_plain's SNR source
   2x in power at every corner (+0.15..+0.75 dB against its window's -0.5: fails) and 0.1 dB either side of each
-  bound of its own window at tt.
+  bound of its own window at tt. These noise cases cost `make test` 21 ngspice runs (490 s on one thread, 23 s a
+  run, measured with the machine shared), and the windows' five-seed check of th_plain in `tests/noise.test` 5 more.
 - Planted layout faults (`tests/cases/faults.tsv`: block, knobs or a Magic Tcl edit, check, expected verdict, the
   reason's glob) must each be caught by their check for the reason named; a fault at a limit (a spacing,
   the deep n-well's edge, the ring's metal, a device width) has a twin just inside it that must pass. On

@@ -117,7 +117,7 @@ sqrt(2/256) in power is 0.37 dB rms), in dB against the source's reference:
 | th_plain sch ff | 11..30 | −1.84 | 0.55 | −2.62..−0.82 | −2.26 |
 
 - th_boot reads its ideal's figure within 0.02 dB at every seed; th_plain's reading against its ideal moves with
-  the seed (0.39..0.45 dB rms): its switch nearly cuts off at the top of the swing. pex reads as sch within 0.01 dB.
+  the seed (0.38..0.45 dB rms): its switch nearly cuts off at the top of the swing. pex reads as sch within 0.01 dB.
 - noise_fit's readings equal snr's within 0.01 dB at every seed, corner and view measured.
 - Windows (benches/noise_tol.tsv): −1.5..+1.5 dB for any block (3.6 rms each way; 2x in power lowest +1.95 dB over
   the 200 seeds), −3.5..−0.5 dB for th_plain (±1.5 dB about its mean; 2x in power lowest 0.00 dB, nominal highest
