@@ -1,10 +1,11 @@
-# noise.test: the SNR row's noise, against cases of known answer. The snr bench sizes its source to kT/C
-# of the capacitance on VOUT that the view's netlist holds: the held samples must carry that kT/C, for
-# each of five seeds, on the ideal reference (a resistor and an ideal capacitor behind an ideal switch,
-# where .noise must integrate kT/C too) and on th_boot's schematic at tt; their spread is printed. A
-# sampler in equilibrium cannot beat kT/C of its own capacitor: th_boot's SNR may not read above its
-# ideal reference's at the same seed, here at five seeds and in the signed-off results at every corner
-# and view.
+# noise.test: the SNR row's noise, against cases of known answer. The snr bench sizes its source (the kit's
+# seeded Gaussian PWL in trnoise's shape) to kT/C of the capacitance on VOUT that the view's netlist holds: the
+# held samples must carry that kT/C, for each of five seeds, on the ideal reference (a resistor and an ideal
+# capacitor behind an ideal switch, where .noise must integrate kT/C too) and on th_boot's schematic at tt;
+# their spread is printed. Each block's window (benches/noise_tol.tsv) holds its nominal source and refuses
+# the source sized 2x in power at each of the five seeds, th_plain's schematic at tt too. A sampler in
+# equilibrium cannot beat kT/C of its own capacitor: th_boot's SNR may not read above its ideal reference's
+# at the same seed, here at five seeds and in the signed-off results at every corner and view.
 
 # kT/C at 27 C of the ideal's capacitor, 4 units of 2 fF/um2 x (15.15 um)^2, which th_boot's schematic
 # also holds on VOUT (tests/ktc.test): the known answer, computed here, not by the kit.
@@ -39,13 +40,14 @@ foreach seed $seeds {
     unset ::bench::settings
     set ::kit::build [file join $root build]
     foreach {view corner} {ideal nom sch tt} { dict set dirs $seed $view [bench::write th_boot $view $corner snr] }
+    dict set dirs $seed plain [bench::write th_plain sch tt snr]
 }
 lassign $saved ::kit::build ::bench::settings
 unset ::bench::settings_file
 set failed [pool::run [concat {*}[lmap s $seeds { dict values [dict get $dirs $s] }]]]
 set parsed {}
 foreach seed $seeds {
-    foreach view {ideal sch} {
+    foreach view {ideal sch plain} {
         set d [dict get $dirs $seed $view]
         if {$d in $failed} { dict set parsed $seed $view "failed: [bench::failure $d]"; continue }
         if {[catch {bench::parse $d} r]} { dict set parsed $seed $view "parse: $r"; continue }
@@ -101,30 +103,51 @@ test noise-boot-seeds {th_boot sch tt's SNR is no more than 0.3 dB above its ide
     set p
 } {}
 
-# The capacitance on VOUT a signed-off snr run sized its source to (its noise.tsv).
-proc noise_c {block view corner} {
-    foreach r [kit::read_tsv [kit::bpath runs $block $view $corner snr noise.tsv]] { if {[dict get $r name] eq "c_vout"} { return [dict get $r value] } }
-    error "no c_vout in the $block $view $corner snr run's noise.tsv"
+# C on VOUT of a signed-off snr run (its noise.tsv): the ideal capacitor a view and corner is held against has
+# that C, so the ideal's SNR moves by 10 log10(C / C_ideal) (the capacitor corners hh and ll: +0.53 / -0.56 dB).
+proc run_c {view corner} {
+    foreach r [kit::read_tsv [kit::bpath runs th_boot $view $corner snr noise.tsv]] { if {[dict get $r name] eq "c_vout"} { return [dict get $r value] } }
+    error "no c_vout in th_boot $view $corner snr noise.tsv"
 }
-# A corner that moves the capacitors (hh, ll) moves kT/C with them: the ideal's SNR is taken to the run's own
-# capacitance on VOUT (10 log of the ratio, read from each run's noise.tsv) before the two are held together.
-test noise-results-ideal {results.tsv of the signed-off run: th_boot's SNR at each corner and view is no more than 0.3 dB above its ideal reference's (same seed) at the run's own capacitance on VOUT} {
+test noise-results-ideal {results.tsv of the signed-off run: th_boot's SNR at each corner and view is no more than 0.3 dB above its ideal reference's (same seed), the ideal's taken at the view's own C on VOUT} {
     set rs [kit::read_tsv [kit::bpath report results.tsv]]
     set ideal {}
     set p {}
     foreach r $rs { if {[dict get $r block] eq "th_boot" && [dict get $r row] eq "snr" && [dict get $r view] eq "ideal"} { set ideal [dict get $r value] } }
     if {$ideal eq ""} { return "no ideal SNR of th_boot in results.tsv" }
+    set ci [run_c ideal nom]
     set n 0
     foreach r $rs {
         if {[dict get $r block] ne "th_boot" || [dict get $r row] ne "snr" || [dict get $r view] eq "ideal"} continue
         incr n
-        set cr [noise_c th_boot [dict get $r view] [dict get $r corner]]
-        set ci [noise_c th_boot ideal nom]
-        set at [expr {$ideal + 10 * log10($cr / $ci)}]
-        set gap [expr {[dict get $r value] - $at}]
-        if {$gap > $above} { lappend p "[dict get $r view] [dict get $r corner]: [dict get $r value] dB, [format %+.2f $gap] dB above the ideal's $ideal taken to [format %.4g $cr] F" }
+        set own [expr {$ideal + 10 * log10([run_c [dict get $r view] [dict get $r corner]] / $ci)}]
+        set gap [expr {[dict get $r value] - $own}]
+        if {$gap > $above} { lappend p "[dict get $r view] [dict get $r corner]: [dict get $r value] dB, [format %+.2f $gap] dB above the ideal's [format %.2f $own] dB at its C" }
     }
     if {$n != 2 * [llength [spec::corner_names]]} { lappend p "$n SNR figures of th_boot, want every corner on sch and pex" }
+    set p
+} {}
+
+test noise-window-seeds {each block's window of benches/noise_tol.tsv holds its nominal source and refuses it sized 2x in power (+3.01 dB) at each of five seeds: the ideal, th_boot sch tt, th_plain sch tt; the readings' spread is printed} {
+    set p {}
+    foreach {view block} {ideal th_boot sch th_boot plain th_plain} {
+        lassign [bench::noise_window snr $block [expr {$view eq "plain" ? "sch" : $view}]] lo hi
+        set offs {}
+        foreach seed $seeds {
+            set r [dict get $parsed $seed $view]
+            if {[llength $r] != 2} { lappend p "$view seed $seed: $r"; continue }
+            set off [expr {20 * log10([lindex $r 1] / $ktc)}]
+            lappend offs $off
+            if {$off < $lo || $off > $hi} { lappend p "$block $view seed $seed: [format %+.2f $off] dB outside $lo..$hi dB" }
+            if {$off + 20 * log10(sqrt(2)) <= $hi} { lappend p "$block $view seed $seed: 2x in power would read [format %+.2f [expr {$off + 3.01}]] dB, inside $lo..$hi dB" }
+        }
+        if {[llength $offs] < 2} continue
+        set m [expr {[tcl::mathop::+ {*}$offs] / double([llength $offs])}]
+        set sd [expr {sqrt([tcl::mathop::+ {*}[lmap x $offs { expr {($x - $m) ** 2} }]] / ([llength $offs] - 1.0))}]
+        puts [format "   %-8s %-5s held noise against kT/C over %d seeds: mean %+.2f dB, spread %.2f dB rms, %+.2f..%+.2f dB; window %+.2f..%+.2f dB (2x in power: %+.2f..%+.2f dB)" \
+            $block $view [llength $offs] $m $sd [tcl::mathfunc::min {*}$offs] [tcl::mathfunc::max {*}$offs] $lo $hi \
+            [expr {[tcl::mathfunc::min {*}$offs] + 3.01}] [expr {[tcl::mathfunc::max {*}$offs] + 3.01}]]
+    }
     set p
 } {}
 
