@@ -78,11 +78,11 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 | row | limit (mission) | ideal | sch min / tt / max | pex min / tt / max | gap ideal→sch | gap sch→pex | margin (worst corner) | verdict |
 |---|---|---|---|---|---|---|---|---|
 | sfdr: SFDR, 1 Vpp near 0.45 fs | min 66.0 dB (mission 66.0 dB) | 123.0 dB † | 74.9 dB / 77.0 dB / 78.1 dB | 74.7 dB / 76.5 dB / 77.6 dB | -48.07 dB .. -44.93 dB | -0.56 dB .. -0.19 dB | +8.75 dB (ss) | pass |
-| snr: SNR, kT/C noise | min 73.0 dB (mission 73.0 dB) | 77.8 dB | 77.7 dB / 77.8 dB / 77.8 dB | 77.8 dB / 77.8 dB / 77.8 dB | -0.04 dB .. +0.00 dB | +0.06 dB .. +0.10 dB | +4.83 dB (tt) | pass |
-| bw: track bandwidth (-3 dB) | min 20 MHz (mission 10 MHz) | 864 MHz | 393 MHz / 449 MHz / 513 MHz | 376 MHz / 431 MHz / 495 MHz | x0.454 .. x0.594 | x0.957 .. x0.965 | x18.8 (ss) | pass |
-| vgs: switch Vgs variation over the input range | max 50 mV (mission 50 mV) | 0 V | 7.05 mV / 8.98 mV / 13.9 mV | 23.1 mV / 24.2 mV / 28.3 mV | -13.9 mV .. -7.05 mV | -16 mV .. -14.4 mV | +21.7 mV (ff) | pass |
-| ripple: ripple rejection, square on VDD | min 40.0 dB (mission 34.0 dB) | 214.0 dB † | 54.2 dB / 54.9 dB / 55.5 dB | 53.2 dB / 54.1 dB / 54.9 dB | -159.82 dB .. -158.49 dB | -0.92 dB .. -0.61 dB | +13.23 dB (ss) | pass |
-| idd: supply current | max 50 uA (mission 50 uA) | 0 A | 204 nA / 208 nA / 220 nA | 277 nA / 280 nA / 291 nA | -220 nA .. -204 nA | -73.6 nA .. -71.3 nA | +49.7 uA (ff) | pass |
+| snr: SNR, kT/C noise | min 73.0 dB (mission 73.0 dB) | 77.8 dB | 77.2 dB / 77.8 dB / 78.3 dB | 77.3 dB / 77.8 dB / 78.4 dB | -0.58 dB .. +0.53 dB | +0.04 dB .. +0.10 dB | +4.27 dB (ll) | pass |
+| bw: track bandwidth (-3 dB) | min 20 MHz (mission 10 MHz) | 864 MHz | 393 MHz / 449 MHz / 513 MHz | 376 MHz / 431 MHz / 495 MHz | x0.454 .. x0.594 | x0.955 .. x0.966 | x18.8 (ss) | pass |
+| vgs: switch Vgs variation over the input range | max 50 mV (mission 50 mV) | 0 V | 7.05 mV / 8.98 mV / 13.9 mV | 21.7 mV / 24.2 mV / 28.3 mV | -13.9 mV .. -7.05 mV | -17 mV .. -12.6 mV | +21.7 mV (ff) | pass |
+| ripple: ripple rejection, square on VDD | min 40.0 dB (mission 34.0 dB) | 214.0 dB † | 54.2 dB / 54.9 dB / 55.5 dB | 53.2 dB / 54.1 dB / 54.9 dB | -159.82 dB .. -158.49 dB | -1.03 dB .. -0.61 dB | +13.23 dB (ss) | pass |
+| idd: supply current | max 50 uA (mission 50 uA) | 0 A | 188 nA / 208 nA / 230 nA | 260 nA / 280 nA / 303 nA | -230 nA .. -188 nA | -73.6 nA .. -71.3 nA | +49.7 uA (hh) | pass |
 | stress: device stress, largest terminal voltage | max 1.98 V (mission -), stretch | 0 V | 1.92 V / 1.93 V / 1.95 V | 1.88 V / 1.89 V / 1.89 V | -1.95 V .. -1.92 V | +39.1 mV .. +57.3 mV | +91 mV (ss) | pass |
 | area: layout area | max - (mission -), stretch | - | - | 7954 um2 (layout) | - | - | - | - |
 <!-- end of datasheet table -->
@@ -559,12 +559,37 @@ ten-thousandth past it (29/30: fails that row, view and corner alone unless the 
 
 **Yields measured** (th_boot, 500 draws on the extraction by `make mc`, at tt and at each row's worst corner):
 
-@@YIELDS@@
+| row | view | corner | draws | yield (95% lower bound) | mean | sigma | min .. max | limit | margin | worst draw (seed): figure | rerun it alone |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sfdr | pex | tt | 500 | 100% (99.4%) | 76.41 dB | 0.355 dB | 75.02 dB .. 77.64 dB | min 66.00 dB | 29.3 sigma | 232 (1232): 75.02 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 232 --rows sfdr --keep` |
+| sfdr | pex | ss | 500 | 100% (99.4%) | 74.73 dB | 0.409 dB | 73.12 dB .. 76.05 dB | min 66.00 dB | 21.3 sigma | 232 (1232): 73.12 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 232 --corner ss --rows sfdr --keep` |
+| snr | pex | tt | 500 | 100% (99.4%) | 77.83 dB | 0.007 dB | 77.80 dB .. 77.85 dB | min 73.00 dB | 673.6 sigma | 184 (1184): 77.80 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 184 --rows snr --keep` |
+| snr | pex | ll | 500 | 100% (99.4%) | 77.27 dB | 0.006 dB | 77.24 dB .. 77.29 dB | min 73.00 dB | 660.5 sigma | 18 (1018): 77.24 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 18 --corner ll --rows snr --keep` |
+| bw | pex | tt | 500 | 100% (99.4%) | 431.2 MHz | 3.90 MHz | 419.3 MHz .. 442.7 MHz | min 20.0 MHz | 105.3 sigma | 465 (1465): 419.3 MHz | `tclsh kit/scbench.tcl mc th_boot pex --draw 465 --rows bw --keep` |
+| bw | pex | ss | 500 | 100% (99.4%) | 375.9 MHz | 3.70 MHz | 364.6 MHz .. 386.9 MHz | min 20.0 MHz | 96.1 sigma | 465 (1465): 364.6 MHz | `tclsh kit/scbench.tcl mc th_boot pex --draw 465 --corner ss --rows bw --keep` |
+| vgs | pex | tt | 500 | 100% (99.4%) | 24.22 mV | 0.411 mV | 23.31 mV .. 25.89 mV | max 50.00 mV | 62.8 sigma | 243 (1243): 25.89 mV | `tclsh kit/scbench.tcl mc th_boot pex --draw 243 --rows vgs --keep` |
+| vgs | pex | ff | 500 | 100% (99.4%) | 28.41 mV | 0.814 mV | 26.63 mV .. 31.58 mV | max 50.00 mV | 26.5 sigma | 243 (1243): 31.58 mV | `tclsh kit/scbench.tcl mc th_boot pex --draw 243 --corner ff --rows vgs --keep` |
+| ripple | pex | tt | 500 | 100% (99.4%) | 54.12 dB | 0.131 dB | 53.71 dB .. 54.46 dB | min 40.00 dB | 107.6 sigma | 403 (1403): 53.71 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 403 --rows ripple --keep` |
+| ripple | pex | ss | 500 | 100% (99.4%) | 53.23 dB | 0.126 dB | 52.84 dB .. 53.57 dB | min 40.00 dB | 104.9 sigma | 237 (1237): 52.84 dB | `tclsh kit/scbench.tcl mc th_boot pex --draw 237 --corner ss --rows ripple --keep` |
+| idd | pex | tt | 500 | 100% (99.4%) | 281.0 nA | 4.34 nA | 268.7 nA .. 293.3 nA | max 50 uA | 11455.7 sigma | 476 (1476): 293.3 nA | `tclsh kit/scbench.tcl mc th_boot pex --draw 476 --rows idd --keep` |
+| idd | pex | hh | 500 | 100% (99.4%) | 303.3 nA | 4.80 nA | 289.7 nA .. 316.8 nA | max 50 uA | 10362.7 sigma | 476 (1476): 316.8 nA | `tclsh kit/scbench.tcl mc th_boot pex --draw 476 --corner hh --rows idd --keep` |
+| stress (stretch) | pex | tt | 500 | 100% (99.4%) | 1.886 V | 3.014 mV | 1.878 V .. 1.895 V | max 1.980 V | 31.1 sigma | 151 (1151): 1.895 V | `tclsh kit/scbench.tcl mc th_boot pex --draw 151 --rows stress --keep` |
+| stress (stretch) | pex | ss | 500 | 100% (99.4%) | 1.889 V | 3.370 mV | 1.879 V .. 1.900 V | max 1.980 V | 27.0 sigma | 151 (1151): 1.900 V | `tclsh kit/scbench.tcl mc th_boot pex --draw 151 --corner ss --rows stress --keep` |
+
+Every row passes every draw at every corner: the 95% lower bound on each yield is 99.4%. The mismatch moves the
+figures little against their margins: SFDR by 0.36 dB (0.41 at ss), Vgs by 0.41 mV (0.81 at ff), the bandwidth by
+0.9%, ripple rejection by 0.13 dB, SNR by 0.01 dB (the noise sequence is the same in every draw). The tightest
+binding margins in sigmas are Vgs at ff (26.5) and SFDR at ss (21.3); the worst SFDR draw is the same die, 232, at
+tt and at ss, and the worst Vgs draw the same die, 243, at tt and at ff: a seed is one mismatch pattern at every
+corner. The worst draw of a min row is its lowest figure, of a max row its highest.
 
 **Speed.** A chunk of draws runs in one ngspice process: the library loads once, and each draw pays only
 `mc_source` and its analyses (`make mcspeed` compares a loop against one process a draw). Chunks spread over the
 pool, longest first; the last quarter of each bench's draws goes in chunks a sixth the size, so the workers end
-together. @@SPEED@@
+together. `make mc` (the 500 draws above: every row at tt, each row at
+its worst corner: 5,000 bench draws in 48 chunks) ran 5954 s on 6 workers of this 8-core machine while other jobs
+shared it (load average 9 to 10); CI's 30 draws at tt on both views and at ss on the extraction (90 draws of
+every row) are in `tests/mc.test`, their time in "Where outputs land, and how long they take".
 
 ## Sign-off, as the kit runs it
 
