@@ -843,7 +843,7 @@ proc ds::write_figures {file block lines mcfigs} {
         append t "result\t[dict get $l view]\t[dict get $l corner]\t[dict get $l row]\t[dict get $l value]\t[dict get $l unit]\n"
     }
     foreach f $mcfigs {
-        foreach k {yield lower} { append t "mc_$k\t[dict get $f view]\t-\t[dict get $f row]\t[dict get $f $k]\t-\n" }
+        foreach k {yield lower draws} { append t "mc_$k\t[dict get $f view]\t-\t[dict get $f row]\t[dict get $f [expr {$k eq "draws" ? "n" : $k}]]\t-\n" }
     }
     kit::spit $file $t
 }
@@ -854,7 +854,7 @@ proc ds::read_figures {file block} {
     foreach r [kit::read_tsv $file] {
         switch -- [dict get $r kind] {
             result { lappend lines [report::line $block [dict get $r view] [dict get $r corner] [dict get $r row] [dict get $r value] [dict get $r unit]] }
-            mc_yield - mc_lower { dict set mc [list [dict get $r view] [dict get $r row] [dict get $r kind]] [dict get $r value] }
+            mc_yield - mc_lower - mc_draws { dict set mc [list [dict get $r view] [dict get $r row] [dict get $r kind]] [dict get $r value] }
         }
     }
     list $lines $mc
@@ -1036,12 +1036,17 @@ proc ds::compare {root block lines tol} {
             lappend p "$block [dict get $o view] [dict get $o corner] [dict get $o row]: in the committed datasheet, not in this run"
         }
     }
-    # The Monte Carlo yields, where both the committed datasheet and this run state one (fixed seeds: the same
-    # draws each run): within two points of a percent.
+    # The Monte Carlo yields, where both the committed datasheet and this run state one of the same count of draws
+    # (fixed seeds: the same draws each run; the committed datasheet's 500 of make mc and CI's 30 are not the same
+    # draws): within two points of a percent.
     set f [kit::bpath datasheet $block figures.tsv]
     if {[file readable $f]} {
         lassign [ds::read_figures $f $block] - mcnow
         dict for {k v} $mcnow {
+            lassign $k view row kind
+            if {$kind eq "mc_draws"} continue
+            set dk [list $view $row mc_draws]
+            if {![dict exists $mc $dk] || ![dict exists $mcnow $dk] || [dict get $mc $dk] ne [dict get $mcnow $dk]} continue
             if {![dict exists $mc $k] || ![string is double -strict $v] || ![string is double -strict [dict get $mc $k]]} continue
             if {abs($v - [dict get $mc $k]) > 0.02} { lappend p "$block Monte Carlo [join $k { }]: committed [dict get $mc $k], this run $v" }
         }
