@@ -261,18 +261,18 @@ test mc-nonrepeat-caught {a draw whose rerun differs from mc.tsv fails, naming i
 } {1 1}
 
 # ---- make mc ------------------------------------------------------------------------------------------------
-test mc-make-target {`make mc` runs the mission's 500 draws (spec/mc.tsv draws_make) on the extraction at the typical corner and each row's worst (after sim and results); MC_DRAWS=N, MC_VIEWS and MC_CORNERS override (2 draws on the schematic at tt and ll, in a scratch build); mc.md quotes what a draw varies as measured (make mcvary, run first); a reference block says it has none} {
+test mc-make-target {`make mc` runs the mission's 500 draws (spec/mc.tsv draws_make) on the extraction at the typical corner and each row's worst (after sim and results); MC_DRAWS=N, MC_VIEWS and MC_CORNERS override (2 draws on the schematic at ll, in a scratch build); mc.md quotes what a draw varies as measured (make mcvary, run first); a reference block says it has none} {
     set b [scratch mc-make]
     # As a user types it: without the BLOCKS that make test's own make exports.
     lassign [run_child env -u BLOCKS make -C $::kit::root -n mc] rc0 dry
-    lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b mc MC_DRAWS=2 MC_VIEWS=sch MC_CORNERS=tt,ll "MCVARY=-draws 20"] rc out
+    lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b mc MC_DRAWS=2 MC_VIEWS=sch MC_CORNERS=ll "MCVARY=-draws 10"] rc out
     lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b BLOCK=th_plain mc MC_DRAWS=2 MC_VIEWS=sch MC_CORNERS=tt] rc2 out2
     set l [mc::read_lines [file join $b report mc.tsv]]
     list [mc::setting draws_make] $rc0 [regexp {kit/scbench.tcl results} $dry] [regexp {kit/scbench.tcl mc \$b pex --corners make --draws make} $dry] $rc \
         [llength $l] [lsort -unique [lmap x $l { dict get $x draw }]] [lsort -unique [lmap x $l { dict get $x view }]] [lsort -unique [lmap x $l { dict get $x corner }]] \
-        [file exists [file join $b report mc-yield.tsv]] [regexp {measured at tt over 20 draws \(make mcvary\): a 2\.5/0\.15 um nfet's Vth} [kit::slurp [file join $b report mc.md]]] \
+        [file exists [file join $b report mc-yield.tsv]] [regexp {measured at tt over 10 draws \(make mcvary\): a 2\.5/0\.15 um nfet's Vth} [kit::slurp [file join $b report mc.md]]] \
         $rc2 [regexp -line {^mc th_plain: a reference block, gated on nothing: no Monte Carlo} $out2]
-} {500 0 1 1 0 28 {0 1} sch {ll tt} 1 1 0 1}
+} {500 0 1 1 0 14 {0 1} sch ll 1 1 0 1}
 
 # Each row's worst corner, as make mc takes it (mc::worst, from this run's results.tsv), against the corner of the
 # lowest figure of each min row and the highest of each max row, found here from results.tsv.

@@ -266,6 +266,11 @@ a GDS from your layout tool), goes through every bench and every sign-off step i
 - `gate`, `hold`: the switch's gate node inside the subcircuit for the vgs row (`-`: no vgs row), and `yes`
   when that gate floats at DC (a bootstrapped switch) so that `.ac` and `.noise` must hold it.
 
+The SNR row's noise source is held to the `*` window of `benches/noise_tol.tsv` (its held noise within 1.5 dB
+of kT/C): a block whose switch nearly cuts off at the top of the swing carries less of the source onto its held
+samples, as th_plain's does, and takes a row of its own there with its measured reading (the tests' fixtures
+`ext_plain` and `ext_idealc` have theirs, th_plain's -3.0..-0.5 dB).
+
 The kit checks the row when `spec/` loads and refuses a bad one in one line naming its line and field, before
 any stage runs (the cases: `tests/cases/bad_inputs.tsv`, `byob-*`): a netlist or GDS file that is not there, a
 subcircuit not in the netlist, a pin left out of the map or mapped twice (a kit pin from two of yours too), a
