@@ -12,6 +12,11 @@ KIT    := tclsh kit/scbench.tcl
 # The independent checker's python3 (numpy, and KLayout's Python module for the area).
 PYTHON ?= python3
 export PYTHON
+# CORNERS="tt ss ff" runs those corners of spec/corners.tsv only (CI's short form: the specification's minimum);
+# unset, every corner.
+ifdef CORNERS
+export CORNERS
+endif
 # A failed recipe leaves no target behind (the extracted netlist of a failed pex, say).
 .DELETE_ON_ERROR:
 
@@ -20,7 +25,7 @@ export PYTHON
 # the run covers. A refusal is one line on stderr, and no stage runs. make's variables go by name: make 4.3
 # hands command-line variables to no $(shell).
 quote  = '$(subst ','\'',$(1))'
-passed = $(foreach v,BLOCK BLOCKS BUILD JOBS PYTHON PDK PDK_ROOT SPEC FORM MC_DRAWS MC_VIEWS MC_CORNERS,$(if $(filter undefined,$(origin $(v))),,$(v)=$(call quote,$($(v)))))
+passed = $(foreach v,BLOCK BLOCKS BUILD JOBS PYTHON PDK PDK_ROOT SPEC FORM CORNERS MC_DRAWS MC_VIEWS MC_CORNERS,$(if $(filter undefined,$(origin $(v))),,$(v)=$(call quote,$($(v)))))
 SCOPE := $(shell $(KIT) preflight $(passed) -- $(MAKECMDGOALS))
 ifneq ($(.SHELLSTATUS),0)
 # Refused: every goal stops at once (the kit has said why); make adds its own line after the kit's.

@@ -876,6 +876,10 @@ def plan(spec_dir, blocks=None):
     rows = {r["row"]: r for r in read_tsv(os.path.join(spec_dir, "rows.tsv"))}
     views = read_tsv(os.path.join(spec_dir, "views.tsv"))
     corners = [r["corner"] for r in read_tsv(os.path.join(spec_dir, "corners.tsv"))]
+    # CORNERS (the environment's, as the kit reads it): the corners the run covers; unset, every corner.
+    only = re.findall(r"[^\s,]+", os.environ.get("CORNERS", ""))
+    if only:
+        corners = [c for c in corners if c in only]
     users, layouts = user_blocks(spec_dir, rows)
     table = read_tsv(os.path.join(spec_dir, "blocks.tsv")) + users
     known = {b["block"]: b for b in table}

@@ -1032,6 +1032,8 @@ proc ds::compare {root block lines tol} {
         if {$off > $t} { lappend p "$block [join $key { }]: committed $a, this run $b ($kind off [format %.3g $off], tolerance $t)" }
     }
     foreach o $old {
+        # A corner this run does not cover (CORNERS: CI's short form) is held by the runs that cover it.
+        if {[dict get $o corner] ni [concat [spec::corner_names] nom -]} continue
         if {![llength [report::find $now $block [dict get $o view] [dict get $o corner] [dict get $o row]]]} {
             lappend p "$block [dict get $o view] [dict get $o corner] [dict get $o row]: in the committed datasheet, not in this run"
         }
@@ -1051,8 +1053,15 @@ proc ds::compare {root block lines tol} {
             if {abs($v - [dict get $mc $k]) > 0.02} { lappend p "$block Monte Carlo [join $k { }]: committed [dict get $mc $k], this run $v" }
         }
     }
-    # The tables of the markdown are the ones its figures give.
-    if {[string first [ds::glance $block $old] $text] < 0} { lappend p "$block: the first table of [kit::rel $md] is not the one its figures.tsv gives" }
-    if {[string first [report::table $old $block] $text] < 0} { lappend p "$block: the table of each corner in [kit::rel $md] is not the one its figures.tsv gives" }
+    # The tables of the markdown are the ones its figures give, over every corner it was made at (a run that
+    # covers some corners only, CORNERS, reads them over all, as make datasheet-commit wrote them).
+    set keep [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : ""}]
+    unset -nocomplain ::env(CORNERS)
+    try {
+        if {[string first [ds::glance $block $old] $text] < 0} { lappend p "$block: the first table of [kit::rel $md] is not the one its figures.tsv gives" }
+        if {[string first [report::table $old $block] $text] < 0} { lappend p "$block: the table of each corner in [kit::rel $md] is not the one its figures.tsv gives" }
+    } finally {
+        if {$keep ne ""} { set ::env(CORNERS) $keep }
+    }
     return $p
 }

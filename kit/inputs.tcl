@@ -26,7 +26,7 @@ namespace eval inputs {
     # Goals that run benches: each corner must be a section of the model library first.
     variable sims {sim all signoff test islandload cbsweep pvt datasheet datasheet-commit mc mcspeed mcvary}
     # The make variables the kit reads from the environment, which make hands to the preflight by name.
-    variable passed {BLOCK BLOCKS BUILD JOBS PYTHON PDK PDK_ROOT SPEC FORM MC_DRAWS MC_VIEWS MC_CORNERS}
+    variable passed {BLOCK BLOCKS BUILD JOBS PYTHON PDK PDK_ROOT SPEC FORM CORNERS MC_DRAWS MC_VIEWS MC_CORNERS}
 }
 
 # JOBS and BUILD as the environment gives them.
@@ -126,9 +126,18 @@ proc inputs::preflight {args} {
     if {![llength $laid] && "test" ni $goals} { set need [lmap t $need { expr {$t in $::inputs::layout_tools ? [continue] : $t} }] }
     if {$pdk} { pdk::check }
     if {$sim} { spec::check_corners }
+    inputs::corners
     if {"mc" in $goals} { inputs::mc }
     inputs::tools {*}[lmap t {magic klayout netgen ngspice python gnuplot} { expr {$t in $need ? $t : [continue]} }]
     puts [join $scope]
+}
+
+# CORNERS, when given: corners of spec/corners.tsv, the ones the run covers (spec::corner_names).
+proc inputs::corners {} {
+    if {![info exists ::env(CORNERS)] || [string trim $::env(CORNERS)] eq ""} return
+    foreach c [regexp -all -inline {[^\s,]+} $::env(CORNERS)] {
+        if {$c ni [spec::all_corner_names]} { kit::die "CORNERS=$::env(CORNERS): `$c` is not a corner of spec/corners.tsv ([spec::all_corner_names])" }
+    }
 }
 
 # make mc's own variables (kit/mc.tcl reads them again as options): MC_DRAWS a whole number above 0, MC_VIEWS views

@@ -49,7 +49,7 @@ proc ledger::check_row {f n x} {
     if {[dict get $::spec::blocks $block role] ne "central"} { spec::refuse $f $n item "$block is a [dict get $::spec::blocks $block role] block: it gates nothing" }
     if {![dict exists $::spec::rows $row]} { spec::refuse $f $n item "unknown row `$row`" }
     if {[dict get $::spec::rows $row kind] ne "binding"} { spec::refuse $f $n item "row $row is [dict get $::spec::rows $row kind], not binding" }
-    if {$corner ni [spec::corner_names]} { spec::refuse $f $n item "unknown corner `$corner` (spec/corners.tsv has [spec::corner_names])" }
+    if {$corner ni [spec::all_corner_names]} { spec::refuse $f $n item "unknown corner `$corner` (spec/corners.tsv has [spec::all_corner_names])" }
     if {$view ni [spec::view_names]} { spec::refuse $f $n item "unknown view `$view` (spec/views.tsv has [spec::view_names])" }
     if {[dict get $x proof] ni {gate -}} { spec::refuse $f $n proof "a binding figure is proved by the gate: `gate`" }
 }

@@ -43,7 +43,7 @@ proc mc::load {} {
         if {$k ni $::mc::names} { spec::refuse $f $n name "`$k` is no setting of the Monte Carlo ([join $::mc::names {, }])" }
         if {[dict exists $settings $k]} { spec::refuse $f $n name "setting `$k` given twice" }
         switch -- $k {
-            corner - ci_corner { if {$v ni [spec::corner_names]} { spec::refuse $f $n value "corner `$v` is not in spec/corners.tsv ([spec::corner_names])" } }
+            corner - ci_corner { if {$v ni [spec::all_corner_names]} { spec::refuse $f $n value "corner `$v` is not in spec/corners.tsv ([spec::all_corner_names])" } }
             seed_base - draws_ci - draws_make {
                 if {![regexp {^[1-9][0-9]*$} $v]} { spec::refuse $f $n value "$k `$v` is not a whole number above 0" }
             }

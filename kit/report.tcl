@@ -182,7 +182,7 @@ proc report::conditions {} {
         ([bench::setting ripple_frac] fs), edges [kit::eng [bench::setting ripple_edge]]s; the same tone as SFDR.\n"
     append md "- Gate-source variation: gate minus VIN over [bench::setting vgs_from]..[bench::setting vgs_to] of each period\
         (track: 0..0.5); .ac and .noise hold a bootstrapped gate at the tracking Vgs read after [bench::setting hold_periods] periods.\n"
-    append md "- Corners: [join [lmap c $::spec::corners { format {%s (library section %s, %s C, VDD %s V)} [dict get $c corner] [dict get $c lib] [dict get $c temp_c] [dict get $c vdd_v] }] {; }];\
+    append md "- Corners: [join [lmap c $::spec::corners { expr {[dict get $c corner] in [spec::corner_names] ? [format {%s (library section %s, %s C, VDD %s V)} [dict get $c corner] [dict get $c lib] [dict get $c temp_c] [dict get $c vdd_v]] : [continue]} }] {; }][expr {[llength [spec::corner_names]] < [llength [spec::all_corner_names]] ? " (CORNERS: this run's; [join [lmap c [spec::all_corner_names] { expr {$c in [spec::corner_names] ? [continue] : $c} }] {, }] by a run without it)" : ""}];\
         the ideal reference at `nom` (27 C, VDD [spec::cond vdd] V).\n"
     append md "- Views: [join [spec::view_names] {, }] ([join [lmap v $::spec::views { dict get $v netlist }] {, }]).\n"
     append md "- Form: $::bench::form (benches/settings.tsv): reltol [bench::setting reltol], max step [kit::eng [bench::setting maxstep]]s.\n"

@@ -244,7 +244,17 @@ proc spec::cond {name} {
     dict get $cond $name
 }
 
-proc spec::corner_names {} { lmap c $::spec::corners { dict get $c corner } }
+# The corners a run covers: every corner of spec/corners.tsv, or those CORNERS names (the environment's, a list of
+# corners): CI's short form runs the specification's minimum, the typical corner and two extremes (.ci/run), and
+# the rest runs by make. Every corner stays known (spec::corner, spec::all_corner_names): the ledger's lines of a
+# corner a run does not cover are held by the runs that cover it.
+proc spec::corner_names {} {
+    set all [spec::all_corner_names]
+    if {![info exists ::env(CORNERS)] || [string trim $::env(CORNERS)] eq ""} { return $all }
+    set want [regexp -all -inline {[^\s,]+} $::env(CORNERS)]
+    lmap c $all { expr {$c in $want ? $c : [continue]} }
+}
+proc spec::all_corner_names {} { lmap c $::spec::corners { dict get $c corner } }
 proc spec::view_names {} { lmap v $::spec::views { dict get $v view } }
 
 proc spec::corner {name} {

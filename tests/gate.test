@@ -56,9 +56,9 @@ test gate-list-1 {the committed ledger: every binding row of th_boot passing at 
     gate::check [passing_results]
 } {}
 
-test gate-list-1b {without its figures the gate names each of them: 6 rows, 5 corners (tt, ss, ff and the passives' hh, ll), 2 views} {
+test gate-list-1b {without its figures the gate names each of them: 6 rows, each corner the run covers (tt, ss, ff and the passives' hh, ll; CI's short form tt, ss, ff), 2 views} {
     llength [gate::check {}]
-} 60
+} [expr {6 * [llength [spec::corner_names]] * 2}]
 
 test gate-list-2 {a listed row that passes fails: the list must stay true both ways} {
     gate::check [passing_results] [ledger_with sfdr-ss-pex th_boot.sfdr.ss.pex {not met} 65.99]

@@ -98,11 +98,11 @@ test ledger-stretch-area {th_boot's area is measured from its layout and printed
     list [llength $r] [expr {[string is double -strict [dict get [lindex $r 0] value]] && [dict get [lindex $r 0] value] > 0}] \
         [regexp {\| area \| layout \| - \| \d+ um2 } [kit::slurp [kit::bpath report report.md]]]
 } {1 1 1}
-test ledger-stretch-stress {th_boot's stress is measured at every corner and view and printed in the report} {
+test ledger-stretch-stress {th_boot's stress is measured at every corner the run covers and on both views, and printed in the report} {
     set r [results_of th_boot stress]
     list [lsort [lmap x $r { expr {[dict get $x view] eq "ideal" ? [continue] : "[dict get $x view].[dict get $x corner]"} }]] \
         [regexp {\| stress \| tt \| } [kit::slurp [kit::bpath report report.md]]]
-} {{pex.ff pex.hh pex.ll pex.ss pex.tt sch.ff sch.hh sch.ll sch.ss sch.tt} 1}
+} [list [lsort [concat {*}[lmap c [spec::corner_names] { list pex.$c sch.$c }]]] 1]
 
 # ---- The release gate -----------------------------------------------------------------------------
 test release-refuse {make release refuses while the one list holds a line: it prints the list and one refusal line} {

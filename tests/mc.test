@@ -1,7 +1,7 @@
 # mc.test: the Monte Carlo (spec/mc.tsv, kit/mc.tcl, checker/mc.py). CI's short fixed-seed Monte Carlo runs
 # here: draws_ci draws (30) of every row of th_boot, a die a draw (the corner's process point, each device's
-# mismatch drawn), at tt on its extraction and its schematic and at the extreme corner ci_corner (ss) on its
-# extraction, every waveform kept, then numpy reads every draw again and counts the yields itself. What must
+# mismatch drawn), on its extraction at tt and at the extreme corner ci_corner (ss) (the schematic by make mc
+# MC_VIEWS="pex sch"), every waveform kept, then numpy reads every draw again and counts the yields itself. What must
 # fail, fails: rows whose draws do not move, a seed read with two figures, a limit tightened on a copy of spec/
 # (some draws miss it, and the yield and the failing seeds say so), the yield gate just past its limit on each
 # side for every binding row and view, numpy against a draw's figure doubled or negated and against a summary
@@ -62,17 +62,17 @@ test mc-variant-refuse {a deck that loops already, alters a parameter it never s
 # ---- CI's Monte Carlo: 30 draws of every row, extraction and schematic at tt, extraction at ss ----------------
 set mc_t0 [clock milliseconds]
 set mcx [mc::setting ci_corner]
-lassign [scbench mc th_boot pex sch pex@$mcx --draws ci --keep] mc_rc mc_out
+lassign [scbench mc th_boot pex pex@$mcx --draws ci --keep] mc_rc mc_out
 set mc_wall [expr {([clock milliseconds] - $mc_t0) / 1000.0}]
 puts [join [lmap l [split $mc_out \n] { expr {[string match "mc *" $l] || [string match "stage *" $l] ? "   $l" : [continue]} }] \n]
 puts "   (CI's Monte Carlo: $mc_wall s wall on [pool::workers] workers)"
 set mclines [mc::read_lines]
 
-test mc-ci-run {CI runs draws_ci fixed-seed draws of every Monte Carlo row of th_boot on its extraction and schematic at tt and on its extraction at ss: draw i at seed_base + i, one line a draw, row, view and corner in mc.tsv, each chunk's deck loading its corner's Monte Carlo section} {
+test mc-ci-run {CI runs draws_ci fixed-seed draws of every Monte Carlo row of th_boot on its extraction at tt and at ss: draw i at seed_base + i, one line a draw, row, view and corner in mc.tsv, each chunk's deck loading its corner's Monte Carlo section} {
     set rows [lsort [lmap r [mc::setting rows] { expr {$r in [dict get [spec::block th_boot] rows] ? $r : [continue]} }]]
     set p {}
     if {$mc_rc} { lappend p "exit $mc_rc: [lindex [split $mc_out \n] end]" }
-    foreach {view corner sec} [list pex tt tt_mm sch tt tt_mm pex $mcx ${mcx}_mm] {
+    foreach {view corner sec} [list pex tt tt_mm pex $mcx ${mcx}_mm] {
         foreach row $rows {
             set ls [lmap l $mclines { expr {[dict get $l view] eq $view && [dict get $l corner] eq $corner && [dict get $l row] eq $row ? $l : [continue]} }]
             set draws [lmap l $ls { dict get $l draw }]
@@ -86,7 +86,7 @@ test mc-ci-run {CI runs draws_ci fixed-seed draws of every Monte Carlo row of th
         }
     }
     list [llength $mclines] $p
-} [list [expr {$MCN * 7 * 3}] {}]
+} [list [expr {$MCN * 7 * 2}] {}]
 
 test mc-ci-recheck {numpy reads every CI draw again from its own waveforms (checker/mc.py): every figure agrees, the second routes on the first draws too} {
     lassign [run_child [inputs::python] [kit::path checker mc.py] --build $::kit::build] rc out
@@ -124,7 +124,7 @@ test mc-yield-report {mc-yield.tsv and report.md hold, per row, view and corner,
             [dict get $s min] [dict get $s max] [expr {[string is double -strict [dict get $s margin_sigma]] ? [format %.1f [dict get $s margin_sigma]] : [dict get $s margin_sigma]}] [dict get $s worst_draw]]
     }
     list [llength $y] [regexp {## Monte Carlo} $md] [expr {[string first "## Monte Carlo" $md] < [string first "## The one list" $md]}] $p
-} {21 1 1 {}}
+} {14 1 1 {}}
 
 test mc-gate-ci {the yield gate at the CI's 30 draws: the binding rows' yields and the one list agree (a row under 100% stands in it with its yield)} {
     set g [mc::gate $mcsum]
@@ -250,7 +250,7 @@ test mc-repeat {the command that reruns a named draw alone gives its figures bit
 # otherwise (planted) fails, naming the draw and both figures.
 test mc-nonrepeat-caught {a draw whose rerun differs from mc.tsv fails, naming its draw, seed and both figures (planted: a doctored mc.tsv in a scratch build)} {
     set b [scratch mc-nonrepeat]
-    set l0 [lmap l $mclines { expr {[dict get $l view] eq "sch" && [dict get $l draw] == 0 && [dict get $l row] eq "vgs" ? $l : [continue]} }]
+    set l0 [lmap l $mclines { expr {[dict get $l view] eq "pex" && [dict get $l corner] eq "tt" && [dict get $l draw] == 0 && [dict get $l row] eq "vgs" ? [dict replace $l view sch] : [continue]} }]
     file mkdir [file join $b report]
     kit::write_tsv [file join $b report mc.tsv] $::mc::header [list [dict replace [lindex $l0 0] value 0.0123]]
     set ::kit::planted "mc.tsv doctored"

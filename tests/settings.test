@@ -12,6 +12,8 @@ set M(cond) {fs 1e6 vcm 0.9 vdd 1.8 tone_vpp 1.0 tone_frac 0.45 ripple_vpp 0.05 
 # per-instance mismatch on), temperature (C), VDD (V). The mission names no temperature or supply spread:
 # 27 C and 1.8 V at each (ss and ff move both devices alike).
 set M(corners) {tt {tt tt_mm 27 1.8} ss {ss ss_mm 27 1.8} ff {ff ff_mm 27 1.8} hh {hh hh_mm 27 1.8} ll {ll ll_mm 27 1.8}}
+# The mission's minimum, which every run covers, CI's short form too: the typical corner and two extremes.
+set M(ci_corners) {tt ss ff}
 # Views: before and after extraction.
 set M(views) {sch pex}
 # Rows: sense, the mission's figure, the limit in force, unit, kind. The first milestone (spec/milestone.md)
@@ -140,10 +142,15 @@ test settings-spec-limits-2x {a limit in force stands within a factor of 2 (6 dB
     set p
 } {}
 
+test settings-ci-corners {every run covers at least the mission's minimum, tt, ss and ff (CORNERS may leave out the passives' hh and ll, which a run without it covers)} {
+    lmap c $M(ci_corners) { expr {$c in [spec::corner_names] ? [continue] : "no $c in this run"} }
+} {}
+
 # ---- The decks that ran, against the table -----------------------------------------------------------
 dict for {block benches} $M(benches) {
     set want {}
-    foreach view [dict get $M(block_views) $block] { foreach corner [dict keys $M(corners)] { foreach be $benches { lappend want [file join $block $view $corner $be] } } }
+    # Every corner of the table that this run covers (CORNERS: CI's short form runs M(ci_corners)).
+    foreach view [dict get $M(block_views) $block] { foreach corner [lmap c [dict keys $M(corners)] { expr {$c in [spec::corner_names] ? $c : [continue]} }] { foreach be $benches { lappend want [file join $block $view $corner $be] } } }
     foreach be $benches { lappend want [file join $block ideal nom $be] }
     test settings-plan-$block "$block ran every bench on every view at every corner of the mission, and the ideal" {
         set got [runs_of $block]
@@ -295,8 +302,8 @@ dict for {block benches} $M(benches) {
             foreach r $results {
                 if {[dict get $r block] eq $block && [dict get $r view] eq $view && [dict get $r row] eq "bw"} { dict set bw [dict get $r corner] [dict get $r value] }
             }
-            expr {[dict size $bw] == 5 && [dict get $bw ss] < [dict get $bw tt] && [dict get $bw tt] < [dict get $bw ff] \
-                && [dict get $bw hh] < [dict get $bw tt] && [dict get $bw tt] < [dict get $bw ll]}
+            expr {[dict size $bw] == [llength [spec::corner_names]] && [dict get $bw ss] < [dict get $bw tt] && [dict get $bw tt] < [dict get $bw ff] \
+                && (![dict exists $bw hh] || [dict get $bw hh] < [dict get $bw tt]) && (![dict exists $bw ll] || [dict get $bw tt] < [dict get $bw ll])}
         } 1
     }
 }

@@ -14,7 +14,9 @@ On a fresh machine with the tools below and `PDK_ROOT` pointing at the folder th
     make test     # signs off every block (th_plain, the reference, too), then every test; ends with
                   # `N passed, N failed`
 
-CI runs `.ci/run`: `apt-get update`, `apt-get install tcllib python3-numpy make coreutils gnuplot-nox`, a `nokit:` line and a
+CI runs `.ci/run` with `CORNERS="tt ss ff"`, the specification's minimum (the typical corner and two extremes; the
+resistor and capacitor corners hh and ll, whose rows gate as every corner's do, run by `make test` or `make
+signoff` without it: every corner on 2 cores would take CI past its time): `apt-get update`, `apt-get install tcllib python3-numpy make coreutils gnuplot-nox`, a `nokit:` line and a
 stop if tclsh (with tcltest), ngspice, magic, netgen, klayout, gnuplot or `$PDK_ROOT/sky130A` is missing, the one list (below),
 then `make test`, then it prints `build/report/report.md`, which ends with the one list again.
 
@@ -118,7 +120,7 @@ pex`); its extracted rows stand in the one list until its layout lands. `JOBS=N`
 ngspice runs, one thread and one folder a run, and the DRC decks, one cell a worker.
 
 Bad input stops a run in one line before any stage: `make` has the kit check the whole run first (`scbench
-preflight`, `kit/inputs.tcl`): `JOBS` a positive whole number, `BUILD` a path without spaces, `make mc`'s `MC_DRAWS`,
+preflight`, `kit/inputs.tcl`): `JOBS` a positive whole number, `BUILD` a path without spaces, `CORNERS` corners of `spec/corners.tsv`, `make mc`'s `MC_DRAWS`,
 `MC_VIEWS` and `MC_CORNERS`, every table of `spec/`, `benches/settings.tsv` (the tone coherent, below Nyquist, its
 harmonics folding onto nothing) and `benches/noise_tol.tsv`, each `BLOCK`
 known and not planned, the process kit, and the tools the goals need (`nokit: ngspice is not on PATH`; the same
@@ -470,8 +472,8 @@ again.
     make mc                         # 500 draws of every row on the extraction at tt, and of each row at its worst
                                     # corner in this run's results (MC_DRAWS=N; MC_VIEWS="pex sch"; MC_CORNERS=tt,ss
                                     # or worst; MC_KEEP=1 keeps every waveform and has numpy read them all)
-    tclsh kit/scbench.tcl mc th_boot pex sch pex@ss --draws ci --keep   # what CI runs (tests/mc.test): 30 draws at tt
-                                    # on both views and at ss on the extraction
+    tclsh kit/scbench.tcl mc th_boot pex pex@ss --draws ci --keep   # what CI runs (tests/mc.test): 30 draws on the
+                                    # extraction at tt and at ss
     tclsh kit/scbench.tcl mc th_boot pex --draw 13 --corner ss --rows sfdr --keep   # one draw alone, its waveform kept
     tclsh kit/scbench.tcl mcyield   # mc.tsv's yields against the current spec/ (SPEC=DIR: a copy), nothing written
 
@@ -527,8 +529,8 @@ ratio); `tests/mc_die.test` holds the same on tt_mm and ss_mm against figures wr
 
 **Where it draws.** `make mc` draws every row at the typical corner tt and each row again at its worst corner on
 the view, the corner of its smallest margin in this run's results (`mc::worst`; on th_boot's extraction: sfdr, bw,
-ripple and stress at ss, vgs at ff, snr at ll, idd at hh). CI draws every row at tt on both views and at ss
-(`ci_corner`, where the tightest binding margins stand) on the extraction.
+ripple and stress at ss, vgs at ff, snr at ll, idd at hh). CI draws every row on the extraction at tt and at ss
+(`ci_corner`, where the tightest binding margins stand); the schematic by `make mc MC_VIEWS="pex sch"`.
 
 **One draw, one die in every bench.** Draw i runs `setseed 1000 + i` then `mc_source`, which reads the circuit
 again with every agauss drawn in order; XDUT is the first instance of every deck, so a seed draws the same die in
