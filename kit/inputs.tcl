@@ -153,8 +153,8 @@ proc inputs::mc {} {
     }
     if {[info exists ::env(MC_CORNERS)] && $::env(MC_CORNERS) ne ""} {
         foreach c [split $::env(MC_CORNERS) ,] {
-            if {$c ni [concat [spec::corner_names] worst make]} {
-                kit::die "MC_CORNERS=$::env(MC_CORNERS): `$c` is none of spec/corners.tsv's corners ([spec::corner_names]), worst or make"
+            if {$c ni [concat [spec::all_corner_names] worst make]} {
+                kit::die "MC_CORNERS=$::env(MC_CORNERS): `$c` is none of spec/corners.tsv's corners ([spec::all_corner_names]), worst or make"
             }
         }
     }

@@ -225,7 +225,7 @@ proc cmd_mc {block args} {
             default {
                 if {[string match -* $a]} { kit::die "mc: unknown option `$a` (options: $opts)" }
                 set c {}
-                if {[regexp {^([^@]+)@(.+)$} $a -> a c] && $c ni [spec::corner_names]} { kit::die "mc: unknown corner `$c` in `$a@$c` (spec/corners.tsv has [spec::corner_names])" }
+                if {[regexp {^([^@]+)@(.+)$} $a -> a c] && $c ni [spec::all_corner_names]} { kit::die "mc: unknown corner `$c` in `$a@$c` (spec/corners.tsv has [spec::all_corner_names])" }
                 if {$a ni [spec::view_names]} { kit::die "mc: unknown view `$a` (spec/views.tsv has [spec::view_names])" }
                 if {$a ni [spec::block_views $block]} { kit::die "mc: $block has no view `$a` yet" }
                 if {$c eq ""} { lappend views $a } else { lappend pairs [list $a $c] }
@@ -241,7 +241,7 @@ proc cmd_mc {block args} {
     # make mc's plan: the typical corner and each row's worst.
     if {$corners eq "make"} { set corners [list [mc::setting corner] worst] }
     foreach c [concat $corner $corners] {
-        if {$c ne "worst" && $c ni [spec::corner_names]} { kit::die "mc: unknown corner `$c` (spec/corners.tsv has [spec::corner_names], or worst)" }
+        if {$c ne "worst" && $c ni [spec::all_corner_names]} { kit::die "mc: unknown corner `$c` (spec/corners.tsv has [spec::all_corner_names], or worst)" }
     }
     foreach row $rowsel { if {$row ni [mc::setting rows]} { kit::die "mc: row `$row` is not a Monte Carlo row (spec/mc.tsv: [mc::setting rows])" } }
     if {![llength $views] && ![llength $pairs]} { set views [spec::block_views $block] }

@@ -153,12 +153,16 @@ reused as a run is, and a run of another count clears the chunks of the last), `
 of each step, ideal to schematic and schematic to extracted, at the same corner: a difference in dB for dB
 rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the row worse reads negative. `.ci/run` prints it at the end.
 
-Measured on this machine, from an empty build: `.ci/run` on a clean clone with an empty HOME, 8 cores (other
-work beside it), 9 min 12 s (`make test` 550 s, 497 tests); pinned to 2 cores (`taskset -c 0,1`, a quiet
-machine), 18 min 51 s (`make test` 1129 s: sign-off with th_plain's 35 ngspice runs in 67 s and th_boot's 42 in
-127 s, then the tests, the Monte Carlo's 30 draws of both views the largest part). Stages on 8 cores: GDS 0.4 s,
-DRC of the 12 cells in both decks 5 s, layout rule 0.3 s a block, LVS 2.5 s a block, PEX 1.2 s a block,
-th_plain's runs 20 s, th_boot's 37 s.
+Measured on this machine (an 8-core Xeon at 2.0 GHz, about 2.4 times slower a run than the host of the earlier
+figures: th_plain's 35 runs of the sign-off took 161 s on 2 cores here against 67 s there), from an empty build,
+`.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`): 53 min 9 s, `make test` 3183 s (sign-off at tt, ss
+and ff with th_plain's 35 ngspice runs in 193 s and th_boot's 42 in 322 s; the Monte Carlo's 60 draws of every row,
+at tt and at ss on the extraction, 797 s). The commit before the passives' corners and the Monte Carlo by corner
+took 41 min 46 s there (`taskset -c 2,3`, beside another CI run on cores 0 and 1); the same CI over all five
+corners and the schematic's Monte Carlo too reached the schematic faults after 50 min, where that commit's took 29,
+on course for more than an hour on 2 cores; so CI runs the specification's minimum
+(`CORNERS="tt ss ff"`, the Monte Carlo on the extraction) and `make test` without it the rest. `make mc` (500
+draws at tt and each row's worst corner) took 5954 s on 6 workers beside other jobs.
 Each stage prints its wall time and `sim` the number of ngspice runs. `make` again with nothing changed: 12 s
 on 8 cores (`sim th_boot: 0 of 42 ngspice runs to do (42 unchanged)`, sim stage 0.7 s; DRC, layout rule, LVS,
 the recheck and the report run again). `make speed` at JOBS=8 (3 repeats, another worktree's test suite running
@@ -556,7 +560,7 @@ its own waveforms (SFDR, idd, Vgs and stress from the tran waveform, SNR and kT/
 netlist at the corner's capacitor figures, ripple from the two transients, bandwidth from the .ac response, the
 second routes vramp and step on the first three draws), checks that each draw's deck loads its corner's Monte
 Carlo section, and counts each row's yield, min, max, mean and worst draw from the draws against `spec/rows.tsv`
-itself, against `mc-yield.tsv`: 672 figures agree, 0 disagree on CI's 630 draws. `mc-checker-planted` doubles a
+itself, against `mc-yield.tsv`: 448 figures agree, 0 disagree on CI's 420 draws. `mc-checker-planted` doubles a
 draw's vgs and bw, negates a draw's ripple (a dB figure of the wrong sense), counts sfdr's passes as a max row and
 takes sfdr's highest draw as its worst (min for max): numpy disagrees on each, naming it. `mc-planted-limit`
 tightens the vgs limit in a copy of `spec/` to the median of the 30 draws: the yield falls and each failing draw
