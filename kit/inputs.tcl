@@ -134,8 +134,7 @@ proc inputs::preflight {args} {
 
 # CORNERS, when given: corners of spec/corners.tsv, the ones the run covers (spec::corner_names).
 proc inputs::corners {} {
-    if {![info exists ::env(CORNERS)] || [string trim $::env(CORNERS)] eq ""} return
-    foreach c [regexp -all -inline {[^\s,]+} $::env(CORNERS)] {
+    foreach c [spec::corners_asked] {
         if {$c ni [spec::all_corner_names]} { kit::die "CORNERS=$::env(CORNERS): `$c` is not a corner of spec/corners.tsv ([spec::all_corner_names])" }
     }
 }

@@ -250,16 +250,21 @@ proc spec::cond {name} {
 # corner a run does not cover are held by the runs that cover it.
 proc spec::corner_names {} {
     set all [spec::all_corner_names]
-    if {![info exists ::env(CORNERS)] || [string trim $::env(CORNERS)] eq ""} { return $all }
-    set want [regexp -all -inline {[^\s,]+} $::env(CORNERS)]
+    set want [spec::corners_asked]
+    if {$want eq ""} { return $all }
     lmap c $all { expr {$c in $want ? $c : [continue]} }
+}
+# The corners CORNERS names, as written (spaces or commas between them); empty when it is unset or blank.
+proc spec::corners_asked {} {
+    if {![info exists ::env(CORNERS)]} { return {} }
+    regexp -all -inline {[^\s,]+} $::env(CORNERS)
 }
 proc spec::all_corner_names {} { lmap c $::spec::corners { dict get $c corner } }
 proc spec::view_names {} { lmap v $::spec::views { dict get $v view } }
 
 proc spec::corner {name} {
     foreach c $::spec::corners { if {[dict get $c corner] eq $name} { return $c } }
-    kit::die "spec: unknown corner `$name` (spec/corners.tsv has [spec::corner_names])"
+    kit::die "spec: unknown corner `$name` (spec/corners.tsv has [spec::all_corner_names])"
 }
 
 proc spec::row {name} {
