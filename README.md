@@ -155,14 +155,19 @@ rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the ro
 
 Measured on this machine (an 8-core Xeon at 2.0 GHz, about 2.4 times slower a run than the host of the earlier
 figures: th_plain's 35 runs of the sign-off took 161 s on 2 cores here against 67 s there), from an empty build,
-`.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`): 53 min 9 s, `make test` 3183 s (sign-off at tt, ss
-and ff with th_plain's 35 ngspice runs in 193 s and th_boot's 42 in 322 s; the Monte Carlo's 60 draws of every row,
-at tt and at ss on the extraction, 797 s). The commit before the passives' corners and the Monte Carlo by corner
-took 41 min 46 s there (`taskset -c 2,3`, beside another CI run on cores 0 and 1); the same CI over all five
-corners and the schematic's Monte Carlo too reached the schematic faults after 50 min, where that commit's took 29,
-on course for more than an hour on 2 cores; so CI runs the specification's minimum
-(`CORNERS="tt ss ff"`, the Monte Carlo on the extraction) and `make test` without it the rest. `make mc` (500
-draws at tt and each row's worst corner) took 5954 s on 6 workers beside other jobs.
+`.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`): 58 min 29 s, `make test`
+3503 s, 570 passed. Where it goes: the sign-off at tt, ss and ff 613 s (th_plain's 35 ngspice runs 179 s,
+th_boot's 42 345 s); tests/mc.test 1140 s (the Monte Carlo's 60 draws of every row, at tt and at ss on the
+extraction, 1894 s of ngspice on 2 workers, then one draw alone at each corner and `make mc` in a scratch build);
+the schematic and bench faults 496 s (the noise source's planted cases, each a run of the snr or noise_fit
+bench); byob.test 312 s; numpy's planted DISAGREE cases 197 s; drc.test 150 s; the planted layout faults 134 s;
+noise.test 127 s; models.test 110 s; the rest under a minute each. The sign-off and CI's Monte Carlo alone take
+29 min here, so 30 minutes on 2 cores is out of this machine's reach; CI's own 2-core machine ran
+`.ci/run` at commit 73061f5 in 1479 s. The commit before the passives' corners and the Monte Carlo by corner took 41 min
+46 s here (`taskset -c 2,3`); the same CI over all five corners and the schematic's Monte Carlo too was on course
+for more than an hour on 2 cores, so CI runs the specification's minimum (`CORNERS="tt ss ff"`, the Monte Carlo
+on the extraction at tt and ss) and `make test` without it the rest. `make mc` (500 draws at tt and each row's
+worst corner) took 5954 s on 6 workers beside other jobs.
 Each stage prints its wall time and `sim` the number of ngspice runs. `make` again with nothing changed: 12 s
 on 8 cores (`sim th_boot: 0 of 42 ngspice runs to do (42 unchanged)`, sim stage 0.7 s; DRC, layout rule, LVS,
 the recheck and the report run again). `make speed` at JOBS=8 (3 repeats, another worktree's test suite running
