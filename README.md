@@ -156,7 +156,7 @@ rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the ro
 Measured on this machine (an 8-core Xeon at 2.0 GHz, about 2.4 times slower a run than the host of the earlier
 figures: th_plain's 35 runs of the sign-off took 161 s on 2 cores here against 67 s there), from an empty build,
 `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`): 58 min 29 s, `make test`
-3503 s, 570 passed. Where it goes: the sign-off at tt, ss and ff 613 s (th_plain's 35 ngspice runs 179 s,
+3503 s, 570 passed (a second run, of commit 1d25b87: 55 min 53 s, 570 passed). Where it goes, in the first: the sign-off at tt, ss and ff 613 s (th_plain's 35 ngspice runs 179 s,
 th_boot's 42 345 s); tests/mc.test 1140 s (the Monte Carlo's 60 draws of every row, at tt and at ss on the
 extraction, 1894 s of ngspice on 2 workers, then one draw alone at each corner and `make mc` in a scratch build);
 the schematic and bench faults 496 s (the noise source's planted cases, each a run of the snr or noise_fit
