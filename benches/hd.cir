@@ -12,6 +12,7 @@
 * For the trade-off's SNR a noise source in series with XDUT's input carries kT/C of the netlist's capacitance
 * on VOUT (the kit's fixed-seed draws, one every half period on the clock's edges, as in `snr`), and XQ, a
 * noiseless twin on VSIG, gives the distortion records; otherwise the source is 0 and XDUT gives them.
+* The gate of that device against its input is read at the tracking record's ends (how far it droops).
 @LIBLINE@
 .include "@NETLIST@"
 .temp @TEMP@
@@ -40,6 +41,7 @@ tran @TSTEP@ @TSTOP@ 0 @MAXSTEP@
 let d = v(@COUT@) - v(vsig)
 let g = v(@COUT@) - @VCM@
 @SQ@
+@VGR@
 @SAMPLES@
 write out.raw v(clk) v(vsig) v(vin) v(vout) @SAVE@
 .endc

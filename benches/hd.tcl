@@ -19,6 +19,13 @@ proc deck {ctx} {
     set N [dict get $tm N]
     set S [dict get $tm S]
     lassign [bench::tone $N] k fin
+    # A study point may move the tone to bin K of the N-sample record (prime to N, its harmonics clear).
+    if {[dict exists $ctx k] && [dict get $ctx k] ne "-"} {
+        set k [dict get $ctx k]
+        if {![string is integer -strict $k] || $k < 1 || $k >= $N / 2 || [fft::gcd $k $N] != 1} { kit::die "hd: tone bin `$k` is not a whole number under N/2 = [expr {$N / 2}] and prime to N = $N" }
+        set fin [expr {double($k) * [spec::cond fs] / $N}]
+        fft::check_overlap $fin [spec::cond fs] [bench::setting harmonics]
+    }
     set amp [dict get $ctx amp]
     set vdd [dict get $ctx vdd]
     set e [bench::setting clk_edge]
@@ -47,6 +54,15 @@ proc deck {ctx} {
         if {$noise} { lappend lines "meas tran s$i find sq at=$th" }
         incr i
     }
+    # The gate of the device whose records are read, against its input, at the tracking record's first and last
+    # sample: how far the bootstrapped gate droops while CLK stays high.
+    set gate [dict get $ctx gate]
+    if {$gate ne "-"} {
+        set vgr [expr {$noise ? "let vgr = v(xq.$gate) - v(vsig)" : "let vgr = v(xdut.$gate) - v(vin)"}]
+        lappend lines "meas tran vgr_first find vgr at=[lindex $trk 0]" "meas tran vgr_last find vgr at=[lindex $trk end]"
+    } else {
+        set vgr "* no gate: no droop to read"
+    }
     if {$noise} {
         set draws [bench::gauss_draws [bench::setting noise_seed] [expr {2 * ($S + $N) + 2}]]
         set pw {}
@@ -63,13 +79,13 @@ proc deck {ctx} {
         set na 0
     }
     set save [expr {$noise ? "v(voutq)" : ""}]
-    if {[dict get $ctx gate] ne "-"} { append save " v(xdut.[dict get $ctx gate])" }
+    if {$gate ne "-"} { append save " v(xdut.$gate)[expr {$noise ? " v(xq.$gate)" : ""}]" }
     set map [list @CLKPWL@ $pwl @AMP@ $amp @FIN@ $fin @DRAWS@ $draws @TWIN@ $twin @HOLD@ $hold @NA@ $na \
         @CVOUT@ [format %.6g [dict get $c c]] @TEMPK@ [dict get $c temp_k] @COUT@ $cout \
         @NPPD@ [bench::setting noise_ppd] @FSTART@ [bench::setting ac_fstart] @NSTOP@ [bench::setting noise_fstop] \
         @TSTEP@ [expr {$T / 1000.0}] @TSTOP@ [expr {($S + 2 * $N + 1) * $T}] @MAXSTEP@ [bench::setting maxstep] \
         @SAMPLES@ [join $lines \n] @SAVE@ [string trim $save] @RELTOL@ $::benches::hd::reltol \
-        @SQ@ [expr {$noise ? "let sq = v(vout) - v($cout)" : "* no twin"}]]
+        @SQ@ [expr {$noise ? "let sq = v(vout) - v($cout)" : "* no twin"}] @VGR@ $vgr]
     list $map [dict create N $N S $S k $k fin $fin amp $amp noise $noise c_vout [dict get $c c] c_how [dict get $c how] \
         temp_k [dict get $c temp_k] ktc [dict get $c ktc] t_track [lindex $trk 0] t_edge [lindex $edge 0]]
 }
@@ -109,6 +125,7 @@ proc parse {meas meta dir} {
     }
     set tr [fft::analyse $x $k $H]
     set he [fft::analyse $h $k $H]
+    set ee [fft::analyse $e $k $H]
     # The hold phase's own part, against the held tone.
     set pm [fft::mags $ped]
     set hm [fft::mags $h]
@@ -123,6 +140,16 @@ proc parse {meas meta dir} {
     set tl [lmap i [model::range $N] { expr {$te + $i * $T} }]
     lassign [model::signed $h $tl $w $amp $c] r1h r2h
     lappend res [list r1_held $r1h ohm/V "signed r1 the held samples imply (instants: the falling clock edges)"] [list r2_held $r2h ohm/V2]
+    # The edge record: the track value at each falling clock edge, clocked as the block runs (the gate refreshed
+    # every period), before the hold phase's own part.
+    lassign [model::signed $e $tl $w $amp $c] r1g r2g
+    lappend res [list hd2_edge [dict get $ee hd2] dBc "the track value at each falling clock edge (clocked)"] [list hd3_edge [dict get $ee hd3] dBc] \
+        [list floor_edge [floor $e $k $H] dBc] [list r1_edge $r1g ohm/V "signed r1 the edge record implies"] [list r2_edge $r2g ohm/V2]
+    if {[dict get $meta gate] ne "-"} {
+        foreach m {vgr_first vgr_last} { if {![dict exists $meas $m]} { kit::die "hd: $m missing from $log" } }
+        lappend res [list droop [expr {[dict get $meas vgr_first] - [dict get $meas vgr_last]}] V \
+            [format "the gate's fall against its input over the tracking record (CLK held high): %.6f V at its first sample, %.6f V at its last" [dict get $meas vgr_first] [dict get $meas vgr_last]]]
+    }
     foreach hh {2 3} {
         set b [expr {($hh * $k) % $N}]
         if {$b > $N / 2} { set b [expr {$N - $b}] }

@@ -7,6 +7,9 @@
 * Route 1, two .dc sweeps of VIN across the input range with VDS at +DV and then -DV: R = 2 DV / (I(-DV) -
 * I(+DV)), the slope of the switch's I(Vds) at Vds = 0, both terminals at VIN. Route 2, .ac at points across the
 * fit range with VDS at 0 and a unit AC: R = -1 / Re(I(VDS)) (the capacitor's current is imaginary).
+* The two-dimensional route, R as a function of the input and of the current the switch carries: at each of
+* the .ac points' VIN, a .dc sweep of VDS across +-DMAX (the drop across the switch, VIN - VOUT = -VDS, and
+* I(VDS) the current it carries from VIN to VOUT), one plot a VIN in ids.raw and ids.txt.
 @LIBLINE@
 .include "@NETLIST@"
 .temp @TEMP@
@@ -34,5 +37,6 @@ wrdata dcneg.txt i(VDS)
 write dc.raw v(vin) i(VDS)
 alter VDS dc = 0
 @ACPOINTS@
+@IDSPOINTS@
 .endc
 .end

@@ -5,15 +5,22 @@ kit's code or its meta.tsv, samples.tsv or wrdata files:
 
 - rfit: R(vin) from the two .dc sweeps in dc.raw (the deck's +-DV on VDS: R = 2 DV / (I(-DV) - I(+DV))),
   numpy's own polyfit over the fit range of spec/model_blocks.tsv; the .ac points from ac.raw (complex,
-  one plot a point, VIN from the deck's `alter VIN` lines): R = -1 / Re(I), their own fit; the routes'
-  largest difference; R at the ends of the deck's sweep.
+  one plot a point, VIN from the deck's `alter VIN` line before each `ac`): R = -1 / Re(I), their own fit; the
+  routes' largest difference; R at the ends of the deck's sweep. The two-dimensional route from ids.raw (one
+  plot a `dc VDS -X X STEP` sweep, VIN from the `alter VIN` line before it): R = (v(vin) - v(vout)) / i(VDS) at
+  every point with a drop, numpy's own least squares of R = c0 + c1 v + c2 v^2 + c3 i + c4 |i| + c5 v i
+  + c6 v |i| (v = VIN - Vcm), its rms residual against c0, and X.
+  A widened switch's fit (a line's point wscale=F) is the rfit case dc_wF of the same block and corner.
 - hd and tradeoff: the clock's edges from v(clk); the held samples a quarter period after each falling
   edge, the track value at each falling edge, the tracking record (VOUT - VIN interpolated from the raw
   at a quarter period past each whole period after the clock stays high, plus the deck's own sine); its
   own FFT for HD2, HD3, the floor and the hold phase's part; the signed r1, r2 by projection; the C on
   VOUT by recheck.py's own flattening of the netlist; SNR from XDUT's held samples; A^2/2 over the .noise
   total in the log; the predictions C A w |r1| / 2, C A^2 w |r2| / 4 from numpy's own fit; whether each
-  holds (within 3 dB, the record's coefficient of the fit's sign); the trade-off's deltas and its claim.
+  holds (within 3 dB, the record's coefficient of the fit's sign); the edge record's own FFT and projections;
+  the gate's droop over the tracking record (a block with a gate, off the model view); the extended model's
+  HD2, HD3 and r2 from numpy's own two-dimensional fit; the trade-off's deltas and its claim. A line's study
+  point (spec/models.tsv, column point: k=BIN, cbase=F, wscale=F) names its cases and its fit.
 - noise_fit (the model bench tests/noise_fit.test runs, named by its run folders: --noise-fit): the held noise
   from numpy's own mid-hold samples of XDUT minus the noiseless twin's, the .noise totals from the log (vn at
   VOUT, vn_rc of the static case), C on VOUT by recheck.py's flattening of the netlist and its kT/C, the SNR of
@@ -62,19 +69,55 @@ TOL = {
     "hd2_pred": ("abs", 0.05), "hd3_pred": ("abs", 0.05),
     "d_hd2": ("abs", 0.5), "d_hd3": ("abs", 0.5), "d_snr": ("abs", 0.5), "d_snr_noise": ("abs", 0.05),
     "d_hd2_held": ("abs", 0.5), "d_hd3_held": ("abs", 0.5), "d_hd2_ped": ("abs", 0.5), "d_hd3_ped": ("abs", 0.5),
+    # The two-dimensional fit: the kit reads ids.txt (wrdata, 9 digits) and solves the normal equations; numpy
+    # reads ids.raw (float64) and solves by SVD. Measured apart on every fit of a full run (th_boot tt/ss/ff and
+    # its 4x-wide switch at tt, th_plain tt/ss/ff): r0_2d 3e-10, r1_2d 7e-9, r2_2d 3e-8, rho_i 1.1e-7, rho_abs
+    # 2.2e-6, rho_vi 5e-7, rho_vabs 1.9e-6 relative, resid_2d 2e-8 (% of r0). The coefficients take the 1-D
+    # fit's classes (r0 1e-4, r1 and r2 1e-3); the current's terms are the fit's less determined ones (their
+    # standard errors from the fit's own residual, th_boot: rho_i 0.3-0.4%, rho_abs 0.6-0.8%, rho_vi 2-7%, rho_vabs
+    # 7-10%), and take 2e-3 and 2e-2: within each term's own determination, and a factor 2, a flipped sign or
+    # a swapped term (rho_vi -242, rho_vabs 329 ohm/VA on th_boot's wide switch) lies 50 times outside or more.
+    # resid_2d 0.005 (% of r0): the 1-D residuals' class halved, against th_boot's smallest 0.0084%.
+    # ids_dmax is the deck's own number on both sides.
+    "r0_2d": ("rel", 1e-4), "r1_2d": ("rel", 1e-3), "r2_2d": ("rel", 1e-3), "rho_i": ("rel", 2e-3), "rho_abs": ("rel", 2e-3),
+    "rho_vi": ("rel", 2e-2), "rho_vabs": ("rel", 2e-2), "resid_2d": ("abs", 0.005), "ids_dmax": ("abs", 1e-12),
+    # The edge record: the kit's measures at the falling edges' starts against numpy's interpolation at the same
+    # PWL corners. Measured apart: hd2_edge 1.3e-5 dB, hd3_edge 2.2e-3 dB (th_boot at A = 0.125 V, -138 dBc),
+    # floor_edge 0.11 dB, r1_edge 1.6e-6 and r2_edge 2.6e-4 relative: the held and tracking records' classes.
+    "hd2_edge": ("abs", 0.5), "hd3_edge": ("abs", 0.5), "r1_edge": ("rel", 0.02), "r2_edge": ("rel", 0.02),
+    # The droop: the kit's measures of the gate against its input print 7 digits of 1.60..1.63 V (1 uV steps); apart
+    # by 0.86 uV at most. 20 uV is that step's twenty times and under half the smallest droop of a full run (48 uV,
+    # th_boot's wide switch at A = 0.5 V), so a droop doubled or of the other sign stands out of it.
+    "droop": ("abs", 2e-5),
+    # The extended model: the same algebra on the two readers' fits (apart by 1e-6 relative and less): measured
+    # hd2_ext 6e-8 dB, hd3_ext 2.5e-7 dB, r2_ext 3e-8 relative; as hd2_pred, hd3_pred (0.05 dB) and r2 (1e-3). The
+    # current's term flipped in sense moves hd3_ext 3.0 dB at (A/2, 4C), th_boot sch tt.
+    "hd2_ext": ("abs", 0.05), "hd3_ext": ("abs", 0.05), "r2_ext": ("rel", 1e-3),
+    # The deltas take their figures' class: measured d_hd2_edge 1.5e-5, d_hd3_edge 7.4e-4, d_hd2_pred and
+    # d_hd3_pred 3e-14, d_hd2_ext and d_hd3_ext 1.3e-7 dB apart.
+    "d_hd2_edge": ("abs", 0.5), "d_hd3_edge": ("abs", 0.5), "d_hd2_pred": ("abs", 0.05), "d_hd3_pred": ("abs", 0.05),
+    "d_hd2_ext": ("abs", 0.05), "d_hd3_ext": ("abs", 0.05),
 }
 # The floor of a record (its largest other bin): numpy's interpolated tracking record reads its own floor;
 # two floors agree within 3 dB, or when both lie under -140 dBc (each route's own resolution: the kit reads
 # the held samples to 0.1 uV). A measured harmonic under -140 dBc on both routes agrees too.
 FLOOR_TOL, FLOOR_DEEP = 3.0, -140.0
-DEEP = ("hd2", "hd3", "hd2_held", "hd3_held", "hd2_ped", "hd3_ped")
+FLOORS = ("floor_track", "floor_held", "floor_edge")
+DEEP = ("hd2", "hd3", "hd2_held", "hd3_held", "hd2_ped", "hd3_ped", "hd2_edge", "hd3_edge")
 VERDICTS = ("holds_hd2", "holds_hd3", "holds_hd2_held", "holds_hd3_held", "claim")
-RFIT_FIGS = ("r0", "r1", "r2", "fit_lo", "fit_hi", "resid_rms", "resid_max", "r0_ac", "r1_ac", "r2_ac", "route_dev", "r_lo", "r_hi")
+RFIT_FIGS = ("r0", "r1", "r2", "fit_lo", "fit_hi", "resid_rms", "resid_max", "r0_ac", "r1_ac", "r2_ac", "route_dev", "r_lo", "r_hi",
+             "r0_2d", "r1_2d", "r2_2d", "rho_i", "rho_abs", "rho_vi", "rho_vabs", "resid_2d", "ids_dmax")
 HD_FIGS = ("hd2", "hd3", "r1_eff", "r2_eff", "hd2_held", "hd3_held", "sfdr_held", "floor_track", "floor_held",
-           "r1_held", "r2_held", "hd2_ped", "hd3_ped", "ped_mean", "vn", "snr_noise", "c_vout", "ktc",
-           "hd2_pred", "hd3_pred", "holds_hd2", "holds_hd3", "holds_hd2_held", "holds_hd3_held")
+           "r1_held", "r2_held", "hd2_edge", "hd3_edge", "floor_edge", "r1_edge", "r2_edge",
+           "hd2_ped", "hd3_ped", "ped_mean", "vn", "snr_noise", "c_vout", "ktc",
+           "hd2_pred", "hd3_pred", "hd2_ext", "hd3_ext", "r2_ext", "holds_hd2", "holds_hd3", "holds_hd2_held", "holds_hd3_held")
+GATE_FIGS = ("droop",)     # a block with a gate (spec/blocks.tsv), on a view other than `model`
 NOISE_FIGS = ("snr", "held_noise")
-DELTA_FIGS = ("d_hd2", "d_hd3", "d_snr", "d_snr_noise", "d_hd2_held", "d_hd3_held", "d_hd2_ped", "d_hd3_ped", "claim")
+# The trade-off's deltas, second case minus first, and the claim's terms: each within TRADE_DB of its value.
+TRADE_FIGS = ("hd2", "hd3", "hd2_edge", "hd3_edge", "snr", "snr_noise", "hd2_pred", "hd3_pred", "hd2_ext", "hd3_ext",
+              "hd2_held", "hd3_held", "hd2_ped", "hd3_ped")
+CLAIM = {"hd2": HD2_RISE, "hd3": 0.0, "hd2_edge": HD2_RISE, "hd3_edge": 0.0, "snr": 0.0, "snr_noise": 0.0}
+DELTA_FIGS = tuple(f"d_{x}" for x in TRADE_FIGS) + ("claim",)
 
 
 class Problem(Exception):
@@ -146,10 +189,24 @@ def quadfit(x, y):
 def rfit_figures(run, vcm, fit_lo, fit_hi):
     lines = deck_lines(run)
     dvs = [rc.spice_num(m.group(1)) for m in (re.match(r"(?i)^alter\s+vds\s+dc\s*=\s*(\S+)$", l) for l in lines) if m]
-    acv = [rc.spice_num(m.group(1)) for m in (re.match(r"(?i)^alter\s+vin\s+dc\s*=\s*(\S+)$", l) for l in lines) if m]
     sweep = [m for m in (re.match(r"(?i)^dc\s+vin\s+(\S+)\s+(\S+)\s+(\S+)$", l) for l in lines) if m]
     if len(dvs) < 2 or not sweep:
         raise Problem(f"{run}/deck.cir: no two `alter VDS dc` steps or no `dc VIN` sweep")
+    # The deck in its order: each `ac` runs at the VIN of the `alter VIN` before it (the .ac route), each
+    # `dc VDS` sweep too (the two-dimensional route).
+    vin, acv, idv, ids = None, [], [], []
+    for l in lines:
+        m = re.match(r"(?i)^alter\s+vin\s+dc\s*=\s*(\S+)$", l)
+        if m:
+            vin = rc.spice_num(m.group(1))
+            continue
+        m = re.match(r"(?i)^dc\s+vds\s+(\S+)\s+(\S+)\s+(\S+)$", l)
+        if re.match(r"(?i)^ac\s", l) or m:
+            if vin is None:
+                raise Problem(f"{run}/deck.cir: `{l}` runs before any `alter VIN dc = ...`")
+            (idv if m else acv).append(vin)
+            if m:
+                ids.append(tuple(rc.spice_num(m.group(i)) for i in (1, 2, 3)))
     lo, hi = rc.spice_num(sweep[0].group(1)), rc.spice_num(sweep[0].group(2))
     plots = read_raws(os.path.join(run, "dc.raw"))
     if len(plots) != 2:
@@ -162,16 +219,67 @@ def rfit_figures(run, vcm, fit_lo, fit_hi):
     (r0, r1, r2), rms, worst = quadfit(v[sel] - vcm, r[sel])
     acp = read_raws(os.path.join(run, "ac.raw"))
     if len(acp) != len(acv):
-        raise Problem(f"{run}/ac.raw holds {len(acp)} plots, the deck alters VIN {len(acv)} times")
+        raise Problem(f"{run}/ac.raw holds {len(acp)} plots, the deck runs `ac` at {len(acv)} VIN")
     rac = np.array([-1.0 / np.real(vec(p, "i(vds)", "ac.raw")[0]) for p in acp])
     acv = np.array(acv)
     (a0, a1, a2), _, _ = quadfit(acv - vcm, rac)
     dev = float(np.max(np.abs(rac / np.interp(acv, v, r) - 1)))
     span = (hi - lo) / 2
-    return {"r0": r0, "r1": r1, "r2": r2, "fit_lo": fit_lo, "fit_hi": fit_hi, "resid_rms": 100 * rms / r0,
-            "resid_max": 100 * worst / r0, "r0_ac": a0, "r1_ac": a1, "r2_ac": a2, "route_dev": 100 * dev,
-            "r_lo": float(np.interp(vcm - span, v, r)), "r_hi": float(np.interp(vcm + span, v, r)),
-            "sweep": (v, r)}
+    out = {"r0": r0, "r1": r1, "r2": r2, "fit_lo": fit_lo, "fit_hi": fit_hi, "resid_rms": 100 * rms / r0,
+           "resid_max": 100 * worst / r0, "r0_ac": a0, "r1_ac": a1, "r2_ac": a2, "route_dev": 100 * dev,
+           "r_lo": float(np.interp(vcm - span, v, r)), "r_hi": float(np.interp(vcm + span, v, r)),
+           "sweep": (v, r)}
+    out.update(two_d(run, idv, ids, vcm))
+    return out
+
+
+def two_d(run, idv, ids, vcm):
+    """The two-dimensional route: ids.raw, one plot a `dc VDS -X X STEP` sweep of the deck (at the VIN of the
+    `alter VIN` before it). At each point with a drop d = v(vin) - v(vout) (|d| > 1e-12 V), R = d / i(VDS)
+    (i(VDS): the current from VIN to VOUT), v = v(vin) - Vcm; least squares of R on 1, v, v^2, i, |i|, v i,
+    v |i| (each column scaled to its largest magnitude). Refused: no ids.raw, a plot count other than the
+    deck's sweeps, a plot on another VIN, sweeps of another range, a drop that carries no current or a
+    current against it."""
+    path = os.path.join(run, "ids.raw")
+    if not ids:
+        raise Problem(f"{run}/deck.cir runs no `dc VDS -X X STEP` sweep (the two-dimensional route)")
+    if not os.path.isfile(path):
+        raise Problem(f"no {path} (the two-dimensional route's sweeps)")
+    plots = read_raws(path)
+    if len(plots) != len(idv):
+        raise Problem(f"{path} holds {len(plots)} plots, the deck sweeps VDS at {len(idv)} VIN")
+    xs = {x for _, x, _ in ids}
+    if len(xs) != 1 or any(abs(a + x) > 1e-15 for a, x, _ in ids):
+        raise Problem(f"{run}/deck.cir: the VDS sweeps are not all -X..X of one X ({ids})")
+    vv, ii, rr = [], [], []
+    for p, want in zip(plots, idv):
+        vi = np.real(vec(p, "v(vin)", "ids.raw"))
+        vo = np.real(vec(p, "v(vout)", "ids.raw"))
+        i = np.real(vec(p, "i(vds)", "ids.raw"))
+        if np.max(np.abs(vi - want)) > 1e-9:
+            raise Problem(f"{path}: the plot of the sweep at VIN {want:g} V reads VIN {vi[np.argmax(np.abs(vi - want))]:.9g} V")
+        d = vi - vo
+        keep = np.abs(d) > 1e-12
+        bad = keep & ((i == 0) | (d * i <= 0))
+        if bad.any():
+            j = int(np.nonzero(bad)[0][0])
+            raise Problem(f"{path}: VIN {vi[j]:.6g} V, drop {d[j]:.6g} V carries "
+                          f"{'no current' if i[j] == 0 else 'a current against it'} ({i[j]:.6g} A)")
+        vv.append(vi[keep] - vcm)
+        ii.append(i[keep])
+        rr.append(d[keep] / i[keep])
+    v, i, r = np.concatenate(vv), np.concatenate(ii), np.concatenate(rr)
+    A = np.column_stack([np.ones_like(v), v, v * v, i, np.abs(i), v * i, v * np.abs(i)])
+    sc = np.max(np.abs(A), axis=0)
+    if np.any(sc <= 0):
+        raise Problem(f"{path}: a term of the two-dimensional fit is 0 at every point")
+    c = np.linalg.lstsq(A / sc, r, rcond=None)[0] / sc
+    e = r - A @ c
+    names = ("r0_2d", "r1_2d", "r2_2d", "rho_i", "rho_abs", "rho_vi", "rho_vabs")
+    out = {n: float(x) for n, x in zip(names, c)}
+    out["resid_2d"] = 100 * float(np.sqrt(np.mean(e * e))) / out["r0_2d"]
+    out["ids_dmax"] = xs.pop()
+    return out
 
 
 def crossings(t, y, level, rising):
@@ -205,7 +313,9 @@ def signed(x, t, w, amp, c):
     return -2.0 * a2 / (c * amp ** 2 * w), 4.0 * a3 / (c * amp ** 3 * w)
 
 
-def hd_figures(run, H):
+def hd_figures(run, H, gate=None):
+    """numpy's figures of one hd run. GATE: the switch's gate node inside the block (spec/blocks.tsv) when a
+    droop is due (a block with a gate, off the model view), else None."""
     lines = deck_lines(run)
     deck = rc.read_deck(run)
     tone = [m for m in (re.match(r"(?i)^vsig\s+\S+\s+\S+\s+.*\bsin\(\s*(\S+)\s+(\S+)\s+([^\s)]+)\)", l) for l in lines) if m]
@@ -255,6 +365,16 @@ def hd_figures(run, H):
                sfdr_held=he["sfdr"], floor_held=he["floor"])
     out["r1_eff"], out["r2_eff"] = signed(x, tt, wv, amp, c)
     out["r1_held"], out["r2_held"] = signed(held, fs_, wv, amp, c)
+    # The edge record: the track value at each falling clock edge (where the edge starts), clocked.
+    _, ee = spectrum(edge, k, H)
+    out.update(hd2_edge=ee["hd2"], hd3_edge=ee["hd3"], floor_edge=ee["floor"])
+    out["r1_edge"], out["r2_edge"] = signed(edge, fs_, wv, amp, c)
+    if gate:
+        # The gate against its input at the tracking record's first and last sample: the noiseless twin XQ's
+        # gate against VSIG when the deck has it (it gives the records), else XDUT's against VIN.
+        g, src = (f"v(xq.{gate})", "v(vsig)") if noise else (f"v(xdut.{gate})", "v(vin)")
+        vgr = np.real(vec(w, g, "out.raw")) - np.real(vec(w, src, "out.raw"))
+        out["droop"] = float(np.interp(tt[0], t, vgr) - np.interp(tt[-1], t, vgr))
     P = np.abs(np.fft.rfft(held - edge))
     b = bins(N, k, H)
     out["hd2_ped"] = 20 * np.log10(max(P[b[0]], 1e-300) / Xh[k])
@@ -374,7 +494,7 @@ def verdict(meas, pred, eff, coef):
 
 
 def agree(fig, kit, ref):
-    if fig in ("floor_track", "floor_held"):
+    if fig in FLOORS:
         ok = abs(kit - ref) <= FLOOR_TOL or (kit <= FLOOR_DEEP and ref <= FLOOR_DEEP)
         return ok, f"tol {FLOOR_TOL} dB, or both under {FLOOR_DEEP} dBc"
     kind, tol = TOL[fig]
@@ -385,11 +505,40 @@ def agree(fig, kit, ref):
     return abs(kit - ref) <= tol * abs(ref), f"tol {tol:g} relative"
 
 
+def point(text, cases, where):
+    """A line's study point (spec/models.tsv, column `point`), numpy's own reading: `-`, or k=BIN, cbase=F,
+    wscale=F words. Returns {k: None or int, cbase: float, wscale: float}."""
+    out = {"k": None, "cbase": 1.0, "wscale": 1.0}
+    if text.strip() in ("", "-"):
+        return out
+    for w in text.split():
+        m = re.match(r"^(k|cbase|wscale)=(\S+)$", w)
+        if not m:
+            raise SystemExit(f"models-recheck: {where}: point `{w}` is not k=BIN, cbase=F or wscale=F")
+        try:
+            x = int(m.group(2)) if m.group(1) == "k" else float(m.group(2))
+        except ValueError:
+            raise SystemExit(f"models-recheck: {where}: point `{w}` is not a number")
+        if x <= 0:
+            raise SystemExit(f"models-recheck: {where}: point `{w}` is not positive")
+        out[m.group(1)] = x
+    if cases != "tradeoff" and (out["k"] is not None or out["cbase"] != 1):
+        raise SystemExit(f"models-recheck: {where}: k and cbase move a trade-off's points; cases `{cases}` runs none")
+    return out
+
+
+def fit_case(wscale):
+    """The rfit case of a switch widened WSCALE times: dc, or dc_w<F> (Tcl's %g)."""
+    return "dc" if wscale == 1 else "dc_w%g" % wscale
+
+
 def plan(spec, only=None):
     """The runs (model, block, view, corner, case) and the figures each must hold, from spec/ (the models
-    ONLY names, with the fits they need; all by default)."""
+    ONLY names, with the fits they need; all by default), and per run what numpy reads it with: the rfit case of
+    its fit (`fit`), the gate whose droop is due (`gate`), for a delta its two cases in order (`pair`)."""
     cond = {r["name"]: r["value"] for r in rc.read_tsv(os.path.join(spec, "conditions.tsv"))}
     mb = {r["block"]: r for r in rc.read_tsv(os.path.join(spec, "model_blocks.tsv"))}
+    gates = {r["block"]: r["gate"] for r in rc.read_tsv(os.path.join(spec, "blocks.tsv"))}
     models = {r["model"]: r for r in rc.read_tsv(os.path.join(spec, "models.tsv"))}
     if only:
         unknown = [m for m in only if m not in models]
@@ -397,27 +546,42 @@ def plan(spec, only=None):
             raise SystemExit(f"models-recheck: unknown model {' '.join(unknown)} (spec/models.tsv has {' '.join(models)})")
         models = {m: r for m, r in models.items() if m in only}
     a = float(cond["tone_vpp"]) / 2
-    runs, fits = {}, []
+    runs, info, fits = {}, {}, []
     for m, r in models.items():
+        pt = point(r.get("point", "-"), r["cases"], f"spec/models.tsv, model {m}")
+        fc = fit_case(pt["wscale"])
         for b in r["blocks"].split():
             for c in r["corners"].split():
-                if (b, c) not in fits:
-                    fits.append((b, c))
+                if (b, c, fc) not in fits:
+                    fits.append((b, c, fc))
                 for v in r["views"].split():
+                    gate = gates.get(b, "-") if v != "model" else "-"
+                    figs = HD_FIGS + (GATE_FIGS if gate != "-" else ())
+                    here = {"fit": fc, "gate": None if gate == "-" else gate.lower()}
                     if r["cases"] == "amps":
                         for amp in mb[b]["amps"].split():
-                            runs[(m, b, v, c, "a" + amp)] = HD_FIGS
+                            runs[(m, b, v, c, "a" + amp)] = figs
+                            info[(m, b, v, c, "a" + amp)] = here
                     elif r["cases"] == "tradeoff":
-                        runs[(m, b, v, c, f"a{fmt(a)}_c1")] = HD_FIGS + NOISE_FIGS
-                        runs[(m, b, v, c, f"a{fmt(a * TRADE_A)}_c{TRADE_C}")] = HD_FIGS + NOISE_FIGS
+                        pair = ("a%g_c%g" % (a, pt["cbase"]), "a%g_c%g" % (a * TRADE_A, pt["cbase"] * TRADE_C))
+                        for case in pair:
+                            runs[(m, b, v, c, case)] = figs + NOISE_FIGS
+                            info[(m, b, v, c, case)] = here
                         runs[(m, b, v, c, "delta")] = DELTA_FIGS
-    for b, c in fits:
-        runs[("rfit", b, "sch", c, "dc")] = RFIT_FIGS
-    return runs, mb, cond, a
+                        info[(m, b, v, c, "delta")] = {"pair": pair}
+    for b, c, fc in fits:
+        runs[("rfit", b, "sch", c, fc)] = RFIT_FIGS
+    return runs, info, mb, cond, a
 
 
-def fmt(x):
-    return repr(float(x))
+def extended(c, amp, w, fit):
+    """The extended model's predictions (kit/model.tcl states the algebra): r2_ext = r2_2d - 32/(15 pi) rho_abs
+    C w / A; HD2 = C A w / 2 |r1_2d + j rho_i C w|; HD3 = C A^2 w / 4 |r2_ext + j rho_vi C w| (dBc)."""
+    cw = c * w
+    r2e = fit["r2_2d"] - 32.0 / (15 * math.pi) * fit["rho_abs"] * cw / amp
+    h2 = c * amp * w / 2 * math.hypot(fit["r1_2d"], fit["rho_i"] * cw)
+    h3 = c * amp ** 2 * w / 4 * math.hypot(r2e, fit["rho_vi"] * cw)
+    return 20 * math.log10(max(h2, 1e-300)), 20 * math.log10(max(h3, 1e-300)), r2e
 
 
 def main(argv=None):
@@ -440,7 +604,7 @@ def main(argv=None):
                 print(f"{'agree   ' if ok else 'DISAGREE'} {what}: {detail}")
         print(f"noise_fit recheck: {good} agree, {bad} disagree")
         return 1 if bad or not good else 0
-    runs, mb, cond, amp0 = plan(a.spec, a.only.split())
+    runs, info, mb, cond, amp0 = plan(a.spec, a.only.split())
     vcm = float(cond["vcm"])
     form = os.environ.get("FORM") or "short"
     H = int(next(r[form] for r in rc.read_tsv(os.path.join(a.benches, "settings.tsv")) if r["name"] == "harmonics"))
@@ -458,29 +622,38 @@ def main(argv=None):
     planned = {k + (f,) for k, figs in runs.items() for f in figs}
     for key, vals in have.items():
         if key not in planned:
-            report(False, " ".join(key), "extra: not in the plan of spec/models.tsv and model_blocks.tsv")
+            report(False, " ".join(key), "extra: not in the plan of spec/ (models.tsv, model_blocks.tsv, blocks.tsv's gate)")
         elif len(vals) > 1:
             report(False, " ".join(key), f"given {len(vals)} times")
     mine = {}
-    for key in sorted(runs, key=lambda k: (k[0] != "rfit", k)):
+    # The fits first, then the runs that use them, then the trade-offs' deltas of those runs.
+    for key in sorted(runs, key=lambda k: (k[0] != "rfit", k[4] == "delta", k)):
         m, b, v, c, case = key
         try:
             if m == "rfit":
                 mine[key] = rfit_figures(os.path.join(a.runs, *key), vcm, float(mb[b]["fit_lo"]), float(mb[b]["fit_hi"]))
             elif case == "delta":
-                lo, hi = (k for k in sorted(runs) if k[:4] == key[:4] and k[4] != "delta")
-                f0, f1 = (mine[lo], mine[hi]) if lo[4].endswith("_c1") else (mine[hi], mine[lo])
-                d = {f"d_{x}": f1[x] - f0[x] for x in ("hd2", "hd3", "snr", "snr_noise", "hd2_held", "hd3_held", "hd2_ped", "hd3_ped")}
-                ok = (abs(d["d_hd2"] - HD2_RISE) <= TRADE_DB and all(abs(d[f"d_{x}"]) <= TRADE_DB for x in ("hd3", "snr", "snr_noise")))
-                d["claim"] = "holds" if ok else "stops"
+                f0, f1 = (mine[key[:4] + (x,)] for x in info[key]["pair"])
+                for x, f in zip(info[key]["pair"], (f0, f1)):
+                    if isinstance(f, Problem):
+                        raise Problem(f"case {x}: {f}")
+                d = {f"d_{x}": f1[x] - f0[x] for x in TRADE_FIGS}
+                d["claim"] = "holds" if all(abs(d[f"d_{x}"] - want) <= TRADE_DB for x, want in CLAIM.items()) else "stops"
                 # A delta of two figures one of which lies under the routes' resolution is not compared.
                 d["deep"] = {f"d_{x}" for x in DEEP if min(f0[x], f1[x]) <= FLOOR_DEEP}
                 mine[key] = d
             else:
-                f = hd_figures(os.path.join(a.runs, *key), H)
-                fit = mine[("rfit", b, "sch", c, "dc")]
+                f = hd_figures(os.path.join(a.runs, *key), H, info[key]["gate"])
+                fk = ("rfit", b, "sch", c, info[key]["fit"])
+                fit = mine[fk]
+                if isinstance(fit, Problem):
+                    raise Problem(f"its fit {' '.join(fk)}: {fit}")
                 f["hd2_pred"] = 20 * math.log10(f["c_vout"] * f["amp"] * f["w"] * abs(fit["r1"]) / 2)
                 f["hd3_pred"] = 20 * math.log10(f["c_vout"] * f["amp"] ** 2 * f["w"] * abs(fit["r2"]) / 4)
+                # The extended model from numpy's own two-dimensional fit; the model view's switch is the
+                # lecture's R(v) itself (numpy's one-dimensional r1, r2), with no term in the current.
+                two = fit if v != "model" else {"r1_2d": fit["r1"], "r2_2d": fit["r2"], "rho_i": 0.0, "rho_abs": 0.0, "rho_vi": 0.0}
+                f["hd2_ext"], f["hd3_ext"], f["r2_ext"] = extended(f["c_vout"], f["amp"], f["w"], two)
                 for fig, pred, eff, coef in (("hd2", "hd2_pred", "r1_eff", "r1"), ("hd3", "hd3_pred", "r2_eff", "r2"),
                                              ("hd2_held", "hd2_pred", "r1_held", "r1"), ("hd3_held", "hd3_pred", "r2_held", "r2")):
                     f[f"holds_{fig}"] = verdict(f[fig], f[pred], f[eff], fit[coef])

@@ -26,11 +26,22 @@ namespace eval model {
     variable sweep_step 5e-3
     variable ac_points 11
     variable fac 1e3
+    # The two-dimensional route of rfit: the drop across the switch swept over +-5 mV in 0.25 mV steps at each
+    # .ac point's VIN. The trade-off's drop peaks near 1 mV (A/2, 4C at tt); the |i| term read over +-2, +-5,
+    # +-10 and +-20 mV moves 1.5%, 2.0% and 3.2% from +-2 mV's (th_boot sch tt), R's higher terms in the drop.
+    variable ids_dmax 5e-3
+    variable ids_step 2.5e-4
     # The switch counts as cut off inside a swing where its resistance rises past 10 x R0.
     variable cutoff_ratio 10.0
     # A polynomial term that moves R by more than 10% of R0 over the swing is no longer a small correction
     # (the sampling-switch lecture, slide 48:11: "R1 V in and R2 V in square ... much smaller than ... R on").
     variable small 0.1
+    # The trade-off's claim, term by term (dB): HD2 up 20 log10(2) and HD3 put on the tracking record and on the
+    # edge record (the track value at each sampling edge, clocked), SNR put by FFT and by .noise.
+    variable claim_terms [dict create hd2 [expr {20 * log10(2)}] hd3 0.0 hd2_edge [expr {20 * log10(2)}] hd3_edge 0.0 snr 0.0 snr_noise 0.0]
+    # Every delta a trade-off prints: the claim's, the lecture's and the extended model's predictions, the held
+    # samples and the hold phase's own part.
+    variable trade_figs {hd2 hd3 hd2_edge hd3_edge snr snr_noise hd2_pred hd3_pred hd2_ext hd3_ext hd2_held hd3_held hd2_ped hd3_ped}
     variable views {sch model}
     variable cases {dc amps tradeoff}
 }
@@ -56,7 +67,7 @@ proc model::load {{dir {}}} {
             if {![string is double -strict $a] || $a <= 0 || $a >= $vcm} { spec::refuse $f $n amps "`$a` is not an amplitude between 0 and Vcm" }
         }
         if {![llength [dict get $x amps]]} { spec::refuse $f $n amps "no amplitude" }
-        if {![file readable [kit::path cells [dict get $x cs_cell].spice]]} { spec::refuse $f $n cs_cell "no cells/[dict get $x cs_cell].spice" }
+        foreach k {cs_cell sw_cell} { if {![file readable [kit::path cells [dict get $x $k].spice]]} { spec::refuse $f $n $k "no cells/[dict get $x $k].spice" } }
         dict set blocks $b $x
     }
     set f [file join $dir models.tsv]
@@ -70,9 +81,44 @@ proc model::load {{dir {}}} {
         foreach v [dict get $x views] { if {$v ni $::model::views} { spec::refuse $f $n views "`$v` is none of $::model::views" } }
         foreach c [dict get $x corners] { if {$c ni [spec::corner_names]} { spec::refuse $f $n corners "unknown corner `$c` (spec/corners.tsv has [spec::corner_names])" } }
         if {[dict get $x cases] ni $::model::cases} { spec::refuse $f $n cases "`[dict get $x cases]` is none of $::model::cases" }
+        dict set x point [model::point_parse $f $n [dict get $x point] [dict get $x cases]]
+        if {[dict get $x in_test] ni {yes no}} { spec::refuse $f $n in_test "`[dict get $x in_test]` is neither yes nor no" }
         dict set models $m $x
     }
     foreach m {rfit hd tradeoff} { if {![dict exists $models $m]} { spec::refuse $f - model "no model `$m`" } }
+}
+
+# A model line's study point (spec/models.tsv, column `point`): `-`, or KEY=VALUE words: k (the tone's bin of the
+# N-sample record, prime to N), cbase (the (A, C) point's capacitance as a factor of the block's: a quarter, a
+# half, 1, 2 ...; the (A/2, 4C) point takes trade_c times it), wscale (the sampling switch's active fets
+# widened by this factor in a bench-side copy). Returns a dict with every key, defaults filled in.
+proc model::point_parse {f n text cases} {
+    set out [dict create k - cbase 1 wscale 1]
+    if {$text eq "-"} { return $out }
+    foreach w $text {
+        if {![regexp {^([a-z]+)=(\S+)$} $w -> k v] || $k ni {k cbase wscale}} { spec::refuse $f $n point "`$w` is not k=BIN, cbase=FACTOR or wscale=FACTOR" }
+        if {$k eq "k"} {
+            if {![string is integer -strict $v] || $v < 1} { spec::refuse $f $n point "k `$v` is not a whole tone bin" }
+        } elseif {![string is double -strict $v] || $v <= 0} { spec::refuse $f $n point "$k `$v` is not a positive factor" }
+        dict set out $k $v
+    }
+    if {$cases ne "tradeoff" && ([dict get $out k] ne "-" || [dict get $out cbase] != 1)} { spec::refuse $f $n point "k and cbase move the trade-off's points: cases `$cases` runs none" }
+    return $out
+}
+
+# The fit a model's runs use on BLOCK: the rfit case of its switch (dc, or dc_wF for a widened copy).
+proc model::fit_case {wscale} { expr {$wscale == 1 ? "dc" : "dc_w[format %g $wscale]"} }
+
+# The trade-off's two runs of a model line's point: {case params} of (A, C) and of (A/2, 4C).
+proc model::trade_runs {point} {
+    set a [expr {[spec::cond tone_vpp] / 2.0}]
+    set a2 [expr {$a * $::model::trade_a}]
+    set cb [dict get $point cbase]
+    set c2 [expr {$cb * $::model::trade_c}]
+    set extra [dict create wscale [dict get $point wscale]]
+    if {[dict get $point k] ne "-"} { dict set extra k [dict get $point k] }
+    list [list [format "a%g_c%g" $a $cb] [dict merge $extra [dict create amp $a cfactor $cb noise 1]]] \
+        [list [format "a%g_c%g" $a2 $c2] [dict merge $extra [dict create amp $a2 cfactor $c2 noise 1]]]
 }
 
 proc model::get {m} {
@@ -80,6 +126,8 @@ proc model::get {m} {
     dict get $::model::models $m
 }
 proc model::block {b} { dict get $::model::blocks $b }
+# The models `make test` runs (spec/models.tsv, in_test yes); `make models` runs every line.
+proc model::test_names {} { lmap m [dict keys $::model::models] { expr {[dict get $::model::models $m in_test] eq "yes" ? $m : [continue]} } }
 proc model::range {n} { set out {}; for {set i 0} {$i < $n} {incr i} { lappend out $i }; return $out }
 
 # ---- arithmetic ---------------------------------------------------------------------------------------
@@ -138,6 +186,55 @@ proc model::interp {rows x} {
     lindex $rows end 1
 }
 
+# Least squares of Y on the columns COLS (a list of equally long lists): {{c0 c1 ...} rms}. Each column is
+# scaled to its largest magnitude, then the normal equations are solved by Gaussian elimination with pivoting.
+proc model::lstsq {cols ys} {
+    set m [llength $cols]
+    set n [llength $ys]
+    if {$n < $m} { kit::die "model: a least-squares fit of $m terms needs $m points or more, not $n" }
+    set sc {}
+    foreach c $cols {
+        if {[llength $c] != $n} { kit::die "model: a fit's column holds [llength $c] points, not $n" }
+        set s [tcl::mathfunc::max {*}[lmap x $c { expr {abs($x)} }]]
+        if {$s <= 0} { kit::die "model: a term of the fit is 0 at every point" }
+        lappend sc $s
+    }
+    set A {}
+    for {set i 0} {$i < $m} {incr i} { lappend A [lrepeat [expr {$m + 1}] 0.0] }
+    for {set p 0} {$p < $n} {incr p} {
+        set row [lmap c $cols s $sc { expr {[lindex $c $p] / $s} }]
+        set y [lindex $ys $p]
+        for {set i 0} {$i < $m} {incr i} {
+            set ri [lindex $row $i]
+            for {set j $i} {$j < $m} {incr j} { lset A $i $j [expr {[lindex $A $i $j] + $ri * [lindex $row $j]}] }
+            lset A $i $m [expr {[lindex $A $i $m] + $ri * $y}]
+        }
+    }
+    for {set i 0} {$i < $m} {incr i} { for {set j 0} {$j < $i} {incr j} { lset A $i $j [lindex $A $j $i] } }
+    for {set c 0} {$c < $m} {incr c} {
+        set piv $c
+        for {set r [expr {$c + 1}]} {$r < $m} {incr r} { if {abs([lindex $A $r $c]) > abs([lindex $A $piv $c])} { set piv $r } }
+        set tmp [lindex $A $c]; lset A $c [lindex $A $piv]; lset A $piv $tmp
+        set d [lindex $A $c $c]
+        if {$d == 0} { kit::die "model: the fit is singular" }
+        for {set r 0} {$r < $m} {incr r} {
+            if {$r == $c} continue
+            set f [expr {[lindex $A $r $c] / $d}]
+            if {$f == 0} continue
+            for {set j $c} {$j <= $m} {incr j} { lset A $r $j [expr {[lindex $A $r $j] - $f * [lindex $A $c $j]}] }
+        }
+    }
+    set coef {}
+    for {set i 0} {$i < $m} {incr i} { lappend coef [expr {[lindex $A $i $m] / [lindex $A $i $i] / [lindex $sc $i]}] }
+    set sq 0.0
+    for {set p 0} {$p < $n} {incr p} {
+        set e [lindex $ys $p]
+        foreach c $cols k $coef { set e [expr {$e - $k * [lindex $c $p]}] }
+        set sq [expr {$sq + $e * $e}]
+    }
+    list $coef [expr {sqrt($sq / $n)}]
+}
+
 # A `wrdata` file (wr_singlescale, wr_vecnames): {{x y} ...}.
 proc model::wrdata {f} {
     if {![file readable $f]} { kit::die "model: no $f" }
@@ -173,28 +270,66 @@ proc model::predict {c amp w r1 r2} {
 
 # ---- netlists the benches run -------------------------------------------------------------------------
 
-# The block's schematic with FACTOR times the sampling capacitor: a copy of cells/*.spice under
-# BUILD/models/netlists/<block>_c<FACTOR>/ in which every MiM unit of the block's cs_cell whose plates differ
-# (a dummy has both on one net) is repeated FACTOR times. Refused unless the copy holds FACTOR x the
-# capacitance on VOUT of the original (kit/netlist.tcl reads both).
-proc model::scaled_netlist {block factor} {
+# The block's schematic with FACTOR times the sampling capacitor and its switch's active fets WSCALE times as
+# wide: a copy of cells/*.spice under BUILD/models/netlists/<block>_c<FACTOR>_w<WSCALE>/. In the block's cs_cell
+# the MiM units whose plates differ (a dummy has both on one net) become FACTOR times as many (repeated, or the
+# first ones kept: FACTOR times their count must be whole); in its sw_cell every fet whose drain and source
+# differ (a dummy has both on one net) takes WSCALE times its w. Refused unless the copy holds FACTOR x the
+# capacitance on VOUT of the original (kit/netlist.tcl reads both) and WSCALE x its switch's active width.
+proc model::scaled_netlist {block factor {wscale 1}} {
     set orig [spec::netlist $block sch]
-    if {$factor == 1} { return $orig }
-    set dir [kit::bpath models netlists ${block}_c$factor]
+    if {$factor == 1 && $wscale == 1} { return $orig }
+    set dir [kit::bpath models netlists [format "%s_c%g_w%g" $block $factor $wscale]]
     file delete -force $dir
     file mkdir $dir
     foreach f [glob -directory [file dirname $orig] *.spice] { file copy $f $dir }
-    set cell [dict get [model::block $block] cs_cell]
-    set f [file join $dir $cell.spice]
-    set out {}
-    foreach l [split [kit::slurp $f] \n] {
-        set w [regexp -all -inline {\S+} $l]
-        lappend out $l
-        if {[string match -nocase x* [lindex $w 0]] && [string equal -nocase [lindex $w 3] $::netlist::mim_model] && ![string equal -nocase [lindex $w 1] [lindex $w 2]]} {
-            for {set i 2} {$i <= $factor} {incr i} { lappend out [join [lreplace $w 0 0 "[lindex $w 0]_$i"]] }
+    set x [model::block $block]
+    if {$factor != 1} {
+        set f [file join $dir [dict get $x cs_cell].spice]
+        set lines [split [kit::slurp $f] \n]
+        set active {}
+        foreach l $lines {
+            set w [regexp -all -inline {\S+} $l]
+            if {[string match -nocase x* [lindex $w 0]] && [string equal -nocase [lindex $w 3] $::netlist::mim_model] && ![string equal -nocase [lindex $w 1] [lindex $w 2]]} { lappend active $l }
         }
+        set n [expr {$factor * [llength $active]}]
+        if {![llength $active] || abs($n - round($n)) > 1e-9 || round($n) < 1} { kit::die "model: [dict get $x cs_cell] holds [llength $active] active MiM units: $factor times as many is not a whole number of units" }
+        set n [expr {int(round($n))}]
+        set units {}
+        for {set i 0} {$i < $n} {incr i} {
+            set w [regexp -all -inline {\S+} [lindex $active [expr {$i % [llength $active]}]]]
+            set rep [expr {$i / [llength $active]}]
+            lappend units [join [lreplace $w 0 0 [expr {$rep ? "[lindex $w 0]_[expr {$rep + 1}]" : [lindex $w 0]}]]]
+        }
+        set out {}
+        set placed 0
+        foreach l $lines {
+            if {$l in $active} {
+                if {!$placed} { lappend out {*}$units; set placed 1 }
+                continue
+            }
+            lappend out $l
+        }
+        kit::spit $f "* bench-side copy: the active MiM units made $n from [llength $active] (kit/model.tcl)\n[join $out \n]"
     }
-    kit::spit $f "* bench-side copy: every active MiM unit repeated $factor times (kit/model.tcl)\n[join $out \n]"
+    if {$wscale != 1} {
+        set f [file join $dir [dict get $x sw_cell].spice]
+        set out {}
+        set wide 0
+        foreach l [split [kit::slurp $f] \n] {
+            set w [regexp -all -inline {\S+} $l]
+            if {[string match -nocase x* [lindex $w 0]] && [llength $w] >= 6 && ![string equal -nocase [lindex $w 1] [lindex $w 3]] && [regexp -nocase {^sky130_fd_pr__[np]fet} [lindex $w 5]]} {
+                set i [lsearch -nocase -regexp $w {^w=}]
+                if {$i < 0} { kit::die "model: [dict get $x sw_cell]: `$l` has no w=" }
+                lset w $i "w=[format %.6g [expr {[netlist::value [string range [lindex $w $i] 2 end]] * $wscale}]]"
+                set l [join $w]
+                incr wide
+            }
+            lappend out $l
+        }
+        if {!$wide} { kit::die "model: [dict get $x sw_cell] holds no active fet to widen" }
+        kit::spit $f "* bench-side copy: the $wide active fets $wscale times as wide (kit/model.tcl)\n[join $out \n]"
+    }
     set nets $::stress::bench_nets
     set c0 [dict get [netlist::cap_on $orig $block $nets vout] c]
     set c1 [dict get [netlist::cap_on [file join $dir [file tail $orig]] $block $nets vout] c]
@@ -211,7 +346,7 @@ proc model::model_netlist {block corner factor fit} {
     set vdd [dict get [spec::corner $corner] vdd_v]
     lassign [lmap k {r0 r1 r2} { dict get $fit $k }] r0 r1 r2
     set vcm [spec::cond vcm]
-    set f [kit::bpath models netlists model_${block}_${corner}_c$factor.spice]
+    set f [kit::bpath models netlists [format "model_%s_%s_c%g_r%.6g.spice" $block $corner $factor $r0]]
     kit::spit $f [join [list \
         "* th_model: the sampling-switch lecture's model of $block at $corner (kit/model.tcl, from the rfit bench), bench-side only:" \
         "* R(v) = [format %.6g $r0] + [format %.6g $r1] v + [format %.6g $r2] v^2 ohm, v = V(VIN) - [format %g $vcm] V; an ideal clocked switch;" \
@@ -241,6 +376,7 @@ proc model::write {m block view corner case params {fit {}}} {
     set b [spec::block $block]
     set co [spec::corner $corner]
     set cf [expr {[dict exists $params cfactor] ? [dict get $params cfactor] : 1}]
+    set ws [expr {[dict exists $params wscale] ? [dict get $params wscale] : 1}]
     if {$view eq "model"} {
         set netlist [model::model_netlist $block $corner $cf $fit]
         set subckt th_model
@@ -248,7 +384,7 @@ proc model::write {m block view corner case params {fit {}}} {
         set gate -
         set hold no
     } else {
-        set netlist [model::scaled_netlist $block $cf]
+        set netlist [model::scaled_netlist $block $cf $ws]
         set subckt $block
         set libline ".lib \"[pdk::models]\" [dict get $co lib]"
         set gate [dict get $b gate]
@@ -265,7 +401,7 @@ proc model::write {m block view corner case params {fit {}}} {
     lassign [::benches::${be}::deck $ctx] more moremeta
     foreach {k v} $more { set i [lsearch -exact $map $k]; if {$i >= 0 && $i % 2 == 0} { lset map [expr {$i + 1}] $v } else { lappend map $k $v } }
     set meta [dict merge [dict create model $m block $block view $view corner $corner case $case bench $be netlist $netlist \
-        vdd $vdd vcm $vcm temp $temp gate $gate hold $hold cfactor $cf] $moremeta]
+        vdd $vdd vcm $vcm temp $temp gate $gate hold $hold cfactor $cf wscale $ws] $moremeta]
     set deck [string map $map [kit::slurp [kit::path benches $be.cir]]]
     if {[regexp {@[A-Z0-9_]+@} $deck tok]} { kit::die "model: $be.cir keeps an unfilled $tok" }
     kit::spit [file join $dir deck.cir] $deck
@@ -277,32 +413,29 @@ proc model::write {m block view corner case params {fit {}}} {
     return $dir
 }
 
-# The runs of the models NAMES (default all), in two stages: the fits first (rfit at every block and corner a
-# model needs), then the runs that use them. Each run {model block view corner case params}.
+# The runs of the models NAMES (default all), in two stages: the fits first (rfit at every block, corner and
+# switch width a model needs), then the runs that use them. Each run {model block view corner case params}.
 proc model::plan {{names {}}} {
     if {![llength $names]} { set names [dict keys $::model::models] }
     set fits {}; set rest {}
     foreach m $names {
         set x [model::get $m]
+        set pt [dict get $x point]
+        set ws [dict get $pt wscale]
         foreach b [dict get $x blocks] {
             foreach c [dict get $x corners] {
-                if {[list $b $c] ni $fits} { lappend fits [list $b $c] }
+                if {[list $b $c $ws] ni $fits} { lappend fits [list $b $c $ws] }
                 foreach v [dict get $x views] {
                     switch -- [dict get $x cases] {
                         dc {}
-                        amps { foreach a [dict get [model::block $b] amps] { lappend rest [list $m $b $v $c a$a [dict create amp $a]] } }
-                        tradeoff {
-                            set a [expr {[spec::cond tone_vpp] / 2.0}]
-                            lappend rest [list $m $b $v $c a${a}_c1 [dict create amp $a cfactor 1 noise 1]]
-                            set a2 [expr {$a * $::model::trade_a}]
-                            lappend rest [list $m $b $v $c a${a2}_c$::model::trade_c [dict create amp $a2 cfactor $::model::trade_c noise 1]]
-                        }
+                        amps { foreach a [dict get [model::block $b] amps] { lappend rest [list $m $b $v $c a$a [dict create amp $a wscale $ws]] } }
+                        tradeoff { foreach r [model::trade_runs $pt] { lappend rest [list $m $b $v $c {*}$r] } }
                     }
                 }
             }
         }
     }
-    list [lmap f $fits { list rfit [lindex $f 0] sch [lindex $f 1] dc [model::rfit_params [lindex $f 0]] }] $rest
+    list [lmap f $fits { lassign $f b c ws; list rfit $b sch $c [model::fit_case $ws] [dict merge [model::rfit_params $b] [dict create wscale $ws]] }] $rest
 }
 
 # The rfit bench's fields for BLOCK: its fit range, and a sweep across the widest swing its benches run.
@@ -310,15 +443,19 @@ proc model::rfit_params {block} {
     set x [model::block $block]
     set span [tcl::mathfunc::max [expr {[spec::cond tone_vpp] / 2.0}] {*}[dict get $x amps]]
     dict create fit_lo [dict get $x fit_lo] fit_hi [dict get $x fit_hi] sweep_span $span sweep_step $::model::sweep_step \
-        dv $::model::dv ac_points $::model::ac_points fac $::model::fac
+        dv $::model::dv ac_points $::model::ac_points fac $::model::fac ids_dmax $::model::ids_dmax ids_step $::model::ids_step
 }
 
-# Write, run and parse a list of runs; FITS: block,corner -> figures of its rfit run (for the model view).
+# The key of a run's fit: block, corner and the rfit case of its switch width.
+proc model::fit_key {b c params} { return "$b,$c,[model::fit_case [expr {[dict exists $params wscale] ? [dict get $params wscale] : 1}]]" }
+
+# Write, run and parse a list of runs; FITS: fit key -> figures of its rfit run (for the model view).
 proc model::run_stage {runs fits} {
     set dirs {}
     foreach r $runs {
         lassign $r m b v c case params
-        set fit [expr {[dict exists $fits $b,$c] ? [dict get $fits $b,$c] : {}}]
+        set k [model::fit_key $b $c $params]
+        set fit [expr {[dict exists $fits $k] ? [dict get $fits $k] : {}}]
         if {$v eq "model" && $fit eq ""} { kit::die "model: no fit of $b at $c for its model view" }
         lappend dirs [model::write $m $b $v $c $case $params $fit]
     }
@@ -328,7 +465,7 @@ proc model::run_stage {runs fits} {
     foreach r $runs d $dirs {
         set f {}
         foreach x [bench::parse $d] { dict set f [lindex $x 0] [lindex $x 1] }
-        lappend out [list {*}[lrange $r 0 4] $d $f]
+        lappend out [list {*}[lrange $r 0 4] $d $f [lindex $r 5]]
     }
     return $out
 }
@@ -340,7 +477,11 @@ proc model::run {{names {}}} {
     set t [clock milliseconds]
     set done1 [model::run_stage $stage1 {}]
     set fits {}
-    foreach r $done1 { lassign $r m b v c case d f; dict set fits $b,$c $f; dict set fits $b,$c,dir $d }
+    foreach r $done1 {
+        lassign $r m b v c case d f params
+        set k [model::fit_key $b $c $params]
+        dict set fits $k $f; dict set fits $k,dir $d
+    }
     set done2 [model::run_stage $stage2 $fits]
     set n [expr {[llength $stage1] + [llength $stage2]}]
     set lines [model::figures [concat $done1 $done2] $fits $names]
@@ -355,49 +496,106 @@ proc model::figures {done fits names} {
     set lines {}
     set byrun {}
     foreach r $done {
-        lassign $r m b v c case d f
+        lassign $r m b v c case d f params
         set res [kit::read_tsv [file join $d result.tsv]]
         foreach x $res { lappend lines [list $m $b $v $c $case [dict get $x row] [dict get $x value] [dict get $x unit] [dict get $x note]] }
         if {$m eq "rfit"} continue
         dict set byrun $m,$b,$v,$c,$case $f
         # The prediction, with the fit of the block's switch at this corner and the run's own C on VOUT.
-        set fit [dict get $fits $b,$c]
+        set k [model::fit_key $b $c $params]
+        set fit [dict get $fits $k]
         set amp [model::meta $d amp]
         set w [expr {2 * acos(-1) * [model::meta $d fin]}]
         set cv [dict get $f c_vout]
         lassign [model::predict $cv $amp $w [dict get $fit r1] [dict get $fit r2]] p2 p3
-        lappend lines [list $m $b $v $c $case hd2_pred $p2 dBc "C A w |r1| / 2: C [kit::eng $cv 4]F, A $amp V, w [format %.6g $w] rad/s, r1 [format %.4g [dict get $fit r1]] ohm/V (rfit, $b sch $c)"] \
+        set src "rfit, $b sch $c[expr {[lindex [split $k ,] 2] ne "dc" ? ", switch [lindex [split $k ,] 2]" : ""}]"
+        lappend lines [list $m $b $v $c $case hd2_pred $p2 dBc "C A w |r1| / 2: C [kit::eng $cv 4]F, A $amp V, w [format %.6g $w] rad/s, r1 [format %.4g [dict get $fit r1]] ohm/V ($src)"] \
             [list $m $b $v $c $case hd3_pred $p3 dBc "C A^2 w |r2| / 4: r2 [format %.4g [dict get $fit r2]] ohm/V2"]
+        # The model view's switch is the lecture's R(v) itself: no term in the current.
+        set e [model::extended $cv $amp $w [expr {$v eq "model" ? [dict merge $fit [dict create r1_2d [dict get $fit r1] r2_2d [dict get $fit r2] rho_i 0.0 rho_abs 0.0 rho_vi 0.0]] : $fit}]]
+        set src [expr {$v eq "model" ? "the model view's R(v): no term in the current" : "the two-dimensional fit ($src)"}]
+        lappend lines [list $m $b $v $c $case hd2_ext [dict get $e hd2] dBc "C A w / 2 |r1 + j rho_i C w|, $src"] \
+            [list $m $b $v $c $case hd3_ext [dict get $e hd3] dBc [format "C A^2 w / 4 |r2_ext + j rho_vi C w|: the current's term %.4g ohm/V2 on r2 %.4g" [dict get $e term] [dict get $fit r2_2d]]] \
+            [list $m $b $v $c $case r2_ext [dict get $e r2] ohm/V2 "r2 - 32 / (15 pi) rho_abs C w / A: the record's r2 as the extended model predicts it"]
         foreach {fig pred eff coef route} [list hd2 $p2 r1_eff r1 track hd3 $p3 r2_eff r2 track hd2_held $p2 r1_held r1 held hd3_held $p3 r2_held r2 held] {
-            lassign [model::verdict $fig [dict get $f $fig] $pred [dict get $f $eff] [dict get $fit $coef] $amp $fit [dict get $fits $b,$c,dir] $f $v] verdict why
+            lassign [model::verdict $fig [dict get $f $fig] $pred [dict get $f $eff] [dict get $fit $coef] $amp $fit [dict get $fits $k,dir] $f $v] verdict why
             lappend lines [list $m $b $v $c $case holds_$fig $verdict - $why]
         }
     }
-    # The trade-off: (A/2, 4C) against (A, C), per block and view.
+    # The trade-off: (A/2, 4C) against (A, C), per block, view and corner of each trade-off line.
     foreach m $names {
-        if {[dict get [model::get $m] cases] ne "tradeoff"} continue
         set x [model::get $m]
+        if {[dict get $x cases] ne "tradeoff"} continue
+        lassign [model::trade_runs [dict get $x point]] r0 r1
         foreach b [dict get $x blocks] { foreach v [dict get $x views] { foreach c [dict get $x corners] {
-            set a [expr {[spec::cond tone_vpp] / 2.0}]
-            set k0 $m,$b,$v,$c,a${a}_c1
-            set k1 $m,$b,$v,$c,a[expr {$a * $::model::trade_a}]_c$::model::trade_c
-            set f0 [dict get $byrun $k0]; set f1 [dict get $byrun $k1]
-            set p {}
-            foreach {fig want} [list hd2 [expr {20 * log10(2)}] hd3 0 snr 0 snr_noise 0 hd2_held - hd3_held - hd2_ped - hd3_ped -] {
-                set dd [expr {[dict get $f1 $fig] - [dict get $f0 $fig]}]
-                set note [expr {$want eq "-" ? "printed: what the [expr {[string match *_ped $fig] ? {hold phase's own part} : {held samples}}] do" : [format "the gate-boosting lecture: %+.2f dB, within %g dB" $want $::model::trade_db]}]
-                lappend lines [list $m $b $v $c delta d_$fig $dd dB $note]
-                if {$want ne "-" && abs($dd - $want) > $::model::trade_db} { lappend p [format "d_%s %+.2f dB, not %+.2f" $fig $dd $want] }
+            set f0 [dict get $byrun $m,$b,$v,$c,[lindex $r0 0]]; set f1 [dict get $byrun $m,$b,$v,$c,[lindex $r1 0]]
+            set l0 [lmap l $lines { expr {[lrange $l 0 4] eq [list $m $b $v $c [lindex $r0 0]] ? $l : [continue]} }]
+            set l1 [lmap l $lines { expr {[lrange $l 0 4] eq [list $m $b $v $c [lindex $r1 0]] ? $l : [continue]} }]
+            # The predictions are the kit's lines of each run, not the bench's figures.
+            foreach l $l0 { if {[lindex $l 5] in {hd2_pred hd3_pred hd2_ext hd3_ext}} { dict set f0 [lindex $l 5] [lindex $l 6] } }
+            foreach l $l1 { if {[lindex $l 5] in {hd2_pred hd3_pred hd2_ext hd3_ext}} { dict set f1 [lindex $l 5] [lindex $l 6] } }
+            set dd {}
+            foreach fig $::model::trade_figs {
+                dict set dd d_$fig [expr {[dict get $f1 $fig] - [dict get $f0 $fig]}]
+                lappend lines [list $m $b $v $c delta d_$fig [dict get $dd d_$fig] dB [model::delta_note $fig]]
             }
-            # What the switch does beside the lecture's algebra: the signed r1, r2 its tracking records imply.
-            set eff [format "the tracking records imply r1 %.4g -> %.4g ohm/V, r2 %.4g -> %.4g ohm/V2 (the fit: %.4g, %.4g)" \
-                [dict get $f0 r1_eff] [dict get $f1 r1_eff] [dict get $f0 r2_eff] [dict get $f1 r2_eff] \
-                [dict get $fits $b,$c r1] [dict get $fits $b,$c r2]]
-            lappend lines [list $m $b $v $c delta claim [expr {[llength $p] ? "stops" : "holds"}] - \
-                "[expr {[llength $p] ? [join $p {; }] : {HD2 up 6 dB, HD3 and SNR put within 1 dB (tracking record, SNR by FFT and by .noise)}}]; $eff"]
+            lassign [model::claim $dd] verdict why
+            set fk [model::fit_key $b $c [lindex $r0 1]]
+            set eff [format "the tracking records imply r2 %.4g -> %.4g ohm/V2, the edge records %.4g -> %.4g, the extended model %.4g -> %.4g (the fit: %.4g)" \
+                [dict get $f0 r2_eff] [dict get $f1 r2_eff] [dict get $f0 r2_edge] [dict get $f1 r2_edge] \
+                [model::find $l0 $m $b $v $c [lindex $r0 0] r2_ext] [model::find $l1 $m $b $v $c [lindex $r1 0] r2_ext] [dict get $fits $fk r2]]
+            if {[dict exists $f0 droop]} { append eff [format "; the gate droops %.2f and %.2f mV over the tracking records" [expr {1e3 * [dict get $f0 droop]}] [expr {1e3 * [dict get $f1 droop]}]] }
+            lappend lines [list $m $b $v $c delta claim $verdict - "$why; $eff"]
         } } }
     }
     return $lines
+}
+
+# The extended model of the switch: the sampling-switch lecture's R(v) with the terms the current adds, from the
+# two-dimensional fit FIT (rfit: R(v, i) = R0 + r1 v + r2 v^2 + rho_i i + rho_abs |i| + rho_vi v i + rho_vabs
+# v |i|), for a tone of amplitude A at W on C. With v = A sin wt and i = C A w cos wt the drop i R(v, i) carries
+#   at 2w: (C A w / 2) r1 in sin 2wt (the lecture's) and (C A w / 2) rho_i C w in cos 2wt (i^2 rho_i);
+#   at 3w: -(C A^2 w / 4) r2 in cos 3wt (the lecture's), +(8 / (15 pi)) rho_abs (C A w)^2 in cos 3wt (i |i|
+#          rho_abs: cos x |cos x| = (8 / (3 pi)) cos x + (8 / (15 pi)) cos 3x - ...), and (C A^2 w / 4) rho_vi C w
+#          in sin 3wt (v i^2 rho_vi);
+# rho_vabs's v i |i| is even (2w, 4w, ...) and under a thousandth of r1's part. Against A:
+#   HD2 = (C A w / 2) |r1 + j rho_i C w|,  HD3 = (C A^2 w / 4) |r2_ext + j rho_vi C w|,
+#   r2_ext = r2 - (32 / (15 pi)) rho_abs C w / A.
+# The lecture's trade-off keeps C A^2 and scales C A by 2, so it moves HD2 by 6 dB and HD3 not at all; the
+# current's term C w / A grows 8 times from (A, C) to (A/2, 4C). Returns hd2, hd3 (dBc), r2 (r2_ext), term.
+proc model::extended {c amp w fit} {
+    foreach k {r1_2d r2_2d rho_i rho_abs rho_vi} { if {![dict exists $fit $k]} { kit::die "model: the fit has no $k (the two-dimensional route of rfit)" } }
+    set cw [expr {$c * $w}]
+    set term [expr {32.0 / (15 * acos(-1)) * [dict get $fit rho_abs] * $cw / $amp}]
+    set r2 [expr {[dict get $fit r2_2d] - $term}]
+    set h2 [expr {$c * $amp * $w / 2.0 * hypot([dict get $fit r1_2d], [dict get $fit rho_i] * $cw)}]
+    set h3 [expr {$c * $amp ** 2 * $w / 4.0 * hypot($r2, [dict get $fit rho_vi] * $cw)}]
+    dict create hd2 [expr {20 * log10(max($h2, 1e-300))}] hd3 [expr {20 * log10(max($h3, 1e-300))}] r2 $r2 term $term
+}
+
+# What a trade-off delta of FIG says.
+proc model::delta_note {fig} {
+    if {[dict exists $::model::claim_terms $fig]} { return [format "the gate-boosting lecture: %+.2f dB, within %g dB" [dict get $::model::claim_terms $fig] $::model::trade_db] }
+    switch -glob -- $fig {
+        *_pred { return "the lecture's prediction moves so (C A w |r1| / 2, C A^2 w |r2| / 4)" }
+        *_ext { return "the extended model (the two-dimensional fit) predicts it so" }
+        *_ped { return "printed: what the hold phase's own part does" }
+        *_held { return "printed: what the held samples do" }
+    }
+    return printed
+}
+
+# The trade-off's claim on the deltas DD (a dict d_FIG -> dB): each term of claim_terms within trade_db of its
+# value. Returns {holds why} or {stops why}, why naming every term past it.
+proc model::claim {dd} {
+    set p {}
+    dict for {fig want} $::model::claim_terms {
+        if {![dict exists $dd d_$fig] || ![string is double -strict [dict get $dd d_$fig]]} { kit::die "model: the trade-off has no number for d_$fig" }
+        set x [dict get $dd d_$fig]
+        if {abs($x - $want) > $::model::trade_db} { lappend p [format "d_%s %+.2f dB, not %+.2f" $fig $x $want] }
+    }
+    if {[llength $p]} { return [list stops [join $p {; }]] }
+    list holds "HD2 up 6 dB, HD3 and SNR put within $::model::trade_db dB (the tracking and the edge records, SNR by FFT and by .noise)"
 }
 
 proc model::meta {dir key} {
@@ -484,23 +682,40 @@ proc model::markdown {lines} {
         }
         lappend md ""
     }
-    foreach m {hd tradeoff} {
+    if {[llength [lsearch -all -inline -index 0 $lines rfit]]} {
+        lappend md "## R(v, i): the two-dimensional route (rfit), R0 + r1 v + r2 v^2 + rho_i i + rho_abs |i| + rho_vi v i + rho_vabs v |i|" "" \
+            "| block | corner | switch | R0 (ohm) | r1 (ohm/V) | r2 (ohm/V2) | rho_i (ohm/A) | rho_abs (ohm/A) | rho_vi (ohm/VA) | rho_vabs (ohm/VA) | residual rms | drop swept |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"
+        foreach k $keys {
+            lassign $k m b v c case
+            if {$m ne "rfit"} continue
+            set g [list model::find $lines {*}$k]
+            lappend md [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s%% | +-%s mV |" $b $c $case \
+                [model::f [{*}$g r0_2d] %.2f] [model::f [{*}$g r1_2d] %.4g] [model::f [{*}$g r2_2d] %.4g] [model::f [{*}$g rho_i] %.4g] \
+                [model::f [{*}$g rho_abs] %.4g] [model::f [{*}$g rho_vi] %.4g] [model::f [{*}$g rho_vabs] %.4g] [model::f [{*}$g resid_2d] %.3f] \
+                [model::f [expr {1e3 * [{*}$g ids_dmax]}] %g]]
+        }
+        lappend md ""
+    }
+    foreach m [dict keys $::model::models] {
+        if {[dict get [model::get $m] cases] ni {amps tradeoff}} continue
         set these [lmap k $keys { expr {[lindex $k 0] eq $m && [lindex $k 4] ne "delta" ? $k : [continue]} }]
         if {![llength $these]} continue
         lappend md "## HD2 = C A w r1 / 2 and HD3 = C A^2 w r2 / 4 against the FFT ($m)" "" \
-            "| block | view | corner | case | HD2 pred | HD2 track | HD2 held | HD3 pred | HD3 track | HD3 held | hold part HD2 / HD3 | r1 fit / track | r2 fit / track | SNR FFT / .noise |" \
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+            "| block | view | corner | case | HD2 pred / ext | HD2 track | HD2 edge | HD2 held | HD3 pred / ext | HD3 track | HD3 edge | HD3 held | hold part HD2 / HD3 | r1 fit / track | r2 fit / ext / track / edge | SNR FFT / .noise | droop |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach k $these {
             lassign $k m b v c case
             set g [list model::find $lines {*}$k]
-            set fitr1 [model::find $lines rfit $b sch $c dc r1]
-            set fitr2 [model::find $lines rfit $b sch $c dc r2]
-            lappend md [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s / %s | %s / %s | %s / %s | %s / %s |" $b $v $c $case \
-                [model::f [{*}$g hd2_pred] %.1f] [model::f [{*}$g hd2] %.1f] [model::f [{*}$g hd2_held] %.1f] \
-                [model::f [{*}$g hd3_pred] %.1f] [model::f [{*}$g hd3] %.1f] [model::f [{*}$g hd3_held] %.1f] \
+            set fc [model::fit_case [dict get [model::get $m] point wscale]]
+            set fitr1 [model::find $lines rfit $b sch $c $fc r1]
+            set fitr2 [model::find $lines rfit $b sch $c $fc r2]
+            lappend md [format "| %s | %s | %s | %s | %s / %s | %s | %s | %s | %s / %s | %s | %s | %s | %s / %s | %s / %s | %s / %s / %s / %s | %s / %s | %s |" $b $v $c $case \
+                [model::f [{*}$g hd2_pred] %.1f] [model::f [{*}$g hd2_ext] %.1f] [model::f [{*}$g hd2] %.1f] [model::f [{*}$g hd2_edge] %.1f] [model::f [{*}$g hd2_held] %.1f] \
+                [model::f [{*}$g hd3_pred] %.1f] [model::f [{*}$g hd3_ext] %.1f] [model::f [{*}$g hd3] %.1f] [model::f [{*}$g hd3_edge] %.1f] [model::f [{*}$g hd3_held] %.1f] \
                 [model::f [{*}$g hd2_ped] %.1f] [model::f [{*}$g hd3_ped] %.1f] \
-                [model::f $fitr1 %.4g] [model::f [{*}$g r1_eff] %.4g] [model::f $fitr2 %.4g] [model::f [{*}$g r2_eff] %.4g] \
-                [model::f [{*}$g snr] %.2f] [model::f [{*}$g snr_noise] %.2f]]
+                [model::f $fitr1 %.4g] [model::f [{*}$g r1_eff] %.4g] [model::f $fitr2 %.4g] [model::f [{*}$g r2_ext] %.4g] [model::f [{*}$g r2_eff] %.4g] [model::f [{*}$g r2_edge] %.4g] \
+                [model::f [{*}$g snr] %.2f] [model::f [{*}$g snr_noise] %.2f] [expr {[{*}$g droop] eq "-" ? "-" : [format "%.2f mV" [expr {1e3 * [{*}$g droop]}]]}]]
         }
         lappend md "" "Where the prediction holds (within $::model::hold_db dB, and the record's r1, r2 of the fit's sign):" ""
         foreach k $these {
@@ -514,12 +729,16 @@ proc model::markdown {lines} {
     set deltas [lmap k $keys { expr {[lindex $k 4] eq "delta" ? $k : [continue]} }]
     if {[llength $deltas]} {
         lappend md "## The trade-off: A/2 and 4C against A and C (the gate-boosting lecture: HD2 +6.02 dB, HD3 and SNR put)" "" \
-            "| block | view | corner | dHD2 track | dHD3 track | dSNR FFT | dSNR .noise | dHD2 held | dHD3 held | dHD2 / dHD3 hold part | claim |" "|---|---|---|---|---|---|---|---|---|---|---|"
+            "| model | point | block | view | corner | dHD2 lecture / ext / track / edge | dHD3 lecture / ext / track / edge | dSNR FFT / .noise | dHD2 / dHD3 held | dHD2 / dHD3 hold part | claim |" "|---|---|---|---|---|---|---|---|---|---|---|"
         foreach k $deltas {
             lassign $k m b v c case
             set g [list model::find $lines {*}$k]
-            lappend md [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s / %s | %s |" $b $v $c \
-                [model::f [{*}$g d_hd2] %+.2f] [model::f [{*}$g d_hd3] %+.2f] [model::f [{*}$g d_snr] %+.2f] [model::f [{*}$g d_snr_noise] %+.2f] \
+            set pt [dict get [model::get $m] point]
+            set pt [join [lmap {a z} $pt { expr {$a eq "k" && $z eq "-" || $a ne "k" && $z == 1 ? [continue] : "$a=$z"} }]]
+            lappend md [format "| %s | %s | %s | %s | %s | %s / %s / %s / %s | %s / %s / %s / %s | %s / %s | %s / %s | %s / %s | %s |" $m [expr {$pt eq "" ? "-" : $pt}] $b $v $c \
+                [model::f [{*}$g d_hd2_pred] %+.2f] [model::f [{*}$g d_hd2_ext] %+.2f] [model::f [{*}$g d_hd2] %+.2f] [model::f [{*}$g d_hd2_edge] %+.2f] \
+                [model::f [{*}$g d_hd3_pred] %+.2f] [model::f [{*}$g d_hd3_ext] %+.2f] [model::f [{*}$g d_hd3] %+.2f] [model::f [{*}$g d_hd3_edge] %+.2f] \
+                [model::f [{*}$g d_snr] %+.2f] [model::f [{*}$g d_snr_noise] %+.2f] \
                 [model::f [{*}$g d_hd2_held] %+.2f] [model::f [{*}$g d_hd3_held] %+.2f] [model::f [{*}$g d_hd2_ped] %+.2f] [model::f [{*}$g d_hd3_ped] %+.2f] \
                 "[{*}$g claim]: [model::note $lines $m $b $v $c $case claim]"]
         }
