@@ -247,6 +247,41 @@ test model-extended-corners {th_boot at tt, ss and ff: the extended model predic
     set p
 } {}
 
+# ---- the trade-off's settings, against the lecture's and the specification's values written here -------
+# VLSI Data Conversion Circuits, Lecture 7, Gate Boosted Switches - 1, slide 24:55: A halved, C quadrupled, HD2
+# up 2x (20 log10 2 dB), HD3 and SNR put; the mission: within 1 dB is the kit's reading of "put", and a
+# prediction holds within 3 dB. The specification's tone: 1 Vpp (A = 0.5 V) about Vcm 0.9 V near 0.45 fs at fs
+# 1 MHz: bin 29 of the 64-sample short form, 453.125 kHz. The trade-off runs at the mission's minimum, tt, ss
+# and ff; the study point of the ledger moves the tone to bin 7 (109.375 kHz) and nothing else.
+set trade_table {a_factor 0.5 c_factor 4 trade_db 1.0 hold_db 3.0 hd2_rise 6.0206 amp 0.5 vcm 0.9 fin 453125 corners {tt ss ff} study_fin 109375}
+test model-settings {the trade-off's settings and its decks against the table written here: A x0.5 and C x4, the claim's terms (HD2 +6.02 dB, HD3, SNR 0) within 1 dB, a prediction within 3 dB; each trade-off deck's tone and C at tt, ss and ff, and the study point's tone} {
+    set t $::trade_table
+    set p {}
+    foreach {k v} [list a_factor $::model::trade_a c_factor $::model::trade_c trade_db $::model::trade_db hold_db $::model::hold_db] {
+        if {$v != [dict get $t $k]} { lappend p "$k is $v, not [dict get $t $k]" }
+    }
+    dict for {fig want} $::model::claim_terms {
+        set w [expr {[string match hd2* $fig] ? [dict get $t hd2_rise] : 0.0}]
+        if {abs($want - $w) > 1e-4} { lappend p "claim term $fig is $want, not $w" }
+    }
+    if {[lsort [dict keys $::model::claim_terms]] ne [lsort {hd2 hd3 hd2_edge hd3_edge snr snr_noise}]} { lappend p "claim terms [dict keys $::model::claim_terms]" }
+    if {[dict get [model::get tradeoff] corners] ne [dict get $t corners]} { lappend p "tradeoff corners [dict get [model::get tradeoff] corners]" }
+    set c0 [mfig tradeoff th_boot sch tt a${::A0}_c1 c_vout]
+    foreach {m fin} [list tradeoff [dict get $t fin] tradeoff_slow_tone [dict get $t study_fin]] {
+        foreach c [dict get [model::get $m] corners] {
+            foreach {case amp cf} [list a[dict get $t amp]_c1 [dict get $t amp] 1 a[expr {[dict get $t amp] * [dict get $t a_factor]}]_c[dict get $t c_factor] [expr {[dict get $t amp] * [dict get $t a_factor]}] [dict get $t c_factor]] {
+                set deck [kit::slurp [file join [model::dir $m th_boot sch $c $case] deck.cir]]
+                if {![regexp -line {^VSIG vsig 0 dc (\S+) ac 1 sin\((\S+) (\S+) (\S+)\)$} $deck -> dc off a f] || $dc != [dict get $t vcm] || $off != [dict get $t vcm] || $a != $amp || $f != $fin} {
+                    lappend p "$m $c $case: the tone is not [dict get $t vcm] + $amp sin at $fin Hz"
+                }
+                if {abs([mfig $m th_boot sch $c $case c_vout] / ($cf * $c0) - 1) > 1e-9} { lappend p "$m $c $case: C on VOUT [mfig $m th_boot sch $c $case c_vout], not $cf x $c0" }
+                if {![regexp -line {^\.lib "[^"]+" (\S+)$} $deck -> lib] || $lib ne [dict get [spec::corner $c] lib]} { lappend p "$m $c $case: library section not $c's" }
+            }
+        }
+    }
+    set p
+} {}
+
 # ---- the trade-off's gate: each term of the claim just inside and just past its 1 dB, on each side -------
 test model-tradeoff-claim-edges {the claim holds with every term at its value, 0.99 dB above or below one term; it stops naming that term alone at 1.01 dB above or below, the rest holding; a term missing or not a number is refused} {
     set ok {}
