@@ -48,7 +48,7 @@ PEX    := $(foreach b,$(LAID),$(BUILD)/pex/$(b).spice)
 OTHER  := $(filter-out $(LAID),$(BLOCKS))
 user    = @for b in $(OTHER); do $(KIT) user $(1) $$b || exit 1; done
 
-.PHONY: all refused nolayout userpex signoff gds drc rule lvs pex sim results report gate recheck unmet release test clean islandload cbsweep pvt speed models tone datasheet datasheet-commit mc mcspeed mcvary noiseseeds
+.PHONY: all refused nolayout userpex signoff gds drc rule lvs pex sim results report gate recheck unmet release test clean islandload cbsweep pvt speed models tone datasheet datasheet-commit mc mcspeed mcvary noiseseeds switchcurrent
 
 all: signoff
 
@@ -140,6 +140,13 @@ models:
 	@test -n "$(PYTHON)" || { echo "nokit: no python3 with numpy and KLayout's Python module"; exit 1; }
 	@$(PYTHON) checker/models.py $(if $(MODEL),--only "$(MODEL)") > $(BUILD)/report/models-recheck.txt; rc=$$?; \
 		tail -1 $(BUILD)/report/models-recheck.txt; grep '^DISAGREE' $(BUILD)/report/models-recheck.txt; exit $$rc
+
+# The switch's HD3 against the current it carries, by transient on th_boot's switch alone (ideal gate and C,
+# bench-side): the record's r2 over A, C and the tone, a line in C w / A whose slope is rfit's rho_abs again
+# (studies/switch_current.tcl; SWITCHCURRENT='-corners tt,ss,ff'; after make models).
+SWITCHCURRENT ?=
+switchcurrent:
+	tclsh studies/switch_current.tcl $(SWITCHCURRENT)
 
 # Where FIN's harmonics fold at fs, and their bins in the short form's record; an overlap is refused (exit 1).
 tone:

@@ -460,7 +460,10 @@ so the lecture's HD3 extended by the current's term is
     HD3 = (C A^2 w / 4) | r2 - (32 / 15pi) rho_abs C w / A  +  j rho_vi C w |
     HD2 = (C A w / 2)   | r1 + j rho_i C w |
 
-The trade-off keeps C A^2 but multiplies C w / A by 8: at tt the current's term is 0.13 ohm/V2 beside r2's -5.8
+A second route, by transient (`make switchcurrent`, `studies/switch_current.tcl`: the switch cell alone, its gate an
+ideal source riding VIN, an ideal C, A, C and the tone each moved): the record's r2 falls on a line in C w / A
+whose slope reads rho_abs within 0.3% / 0.8% / 0.0% of the fit's at tt / ss / ff. The trade-off keeps C A^2 but
+multiplies C w / A by 8: at tt the current's term is 0.13 ohm/V2 beside r2's -5.8
 at (A, C) and 1.0 at (A/2, 4C), so HD3 rises 20 log10(6.84 / 5.96) = 1.20 dB; HD2's quadrature term stays under
 a thousandth of r1's. Set beside the FFT (`model-extended-corners`):
 

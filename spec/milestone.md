@@ -894,11 +894,12 @@ trade-off multiplies C w / A by 8.
 
 - ρabs read over ±2, ±5, ±10 and ±20 mV of drop (an exploratory copy of the sweep, ideal-gated, tt): 17,631,
   17,725, 17,882, 18,199 Ω/A; the kit sweeps ±5 mV (the trade-off's drop peaks near 1 mV).
-- An exploratory transient of the switch alone, its gate an ideal source at VIN + 1.629 V, tracking continuously,
-  read the record's r2 at A = 0.5, 0.25, 0.125 V and C = 1, 2, 4, 8 × 1.836 pF, and at fin/4 and 4 fin: the excess
-  over r2 goes as C w / A (0.064 Ω/V² per 1.836 pF at 0.5 V and 453 kHz, twice that at 0.25 V, four times at 4 fin),
-  which gives ρabs = 0.064 / ((32/15π) 1.836 pF × 2π 453 kHz) = 18,000 Ω/A, within 2% of the fit. Converged:
-  reltol 1e-9 with 4 times the points moved it under 1e-4.
+- A second route, by transient (`studies/switch_current.tcl`, `make switchcurrent`): th_boot's switch cell alone,
+  its gate an ideal source at VIN plus the rfit run's tracking Vgs, an ideal C of 1, 2, 4, 8 × 1.836 pF, tracking a
+  tone of 0.5, 0.25, 0.125 V at the specification's tone (and ¼ and 4 × it at 0.25 V), reltol 1e-7, 2000 points a
+  period; the record's r2 (its projection on cos 3wt) falls on a line in C w / A whose slope gives ρabs = 17,751 /
+  22,591 / 13,775 Ω/A at tt / ss / ff, +0.3% / +0.8% / −0.0% from the two-dimensional fit (16 points a corner,
+  rms 0.024 / 0.033 Ω/V² about the line; 48 runs, 92 s on 6 workers).
 
 | corner | ΔHD3 lecture | extended | edge record | tracking record | the gate's droop over the tracking record |
 |---|---|---|---|---|---|
