@@ -2,7 +2,7 @@
 # BUILD/datasheet/<block>/, its plots (PNG, drawn by gnuplot from the scripts of datasheet/) each beside the
 # data file the kit wrote for it, and figures.tsv, every figure the datasheet states. Nothing is typed in:
 # the figures come from BUILD/report/results.tsv, the runs' waveforms (out.raw, samples.tsv), the netlists,
-# the layout and, when there is one, BUILD/report/mc.tsv.
+# the layout and, when there are, BUILD/report/mc.tsv and BUILD/report/models.tsv.
 #
 #   ds::run                 every block of the run (spec::scope): ds::block each
 #   ds::block BLOCK LINES   one datasheet from the results LINES
@@ -12,6 +12,8 @@
 #   ds::glance BLOCK LINES  the first table: each row's limit, figures, gaps and margin
 #   ds::commit              copy BUILD/datasheet into datasheets/ (the committed datasheets), README's table
 #   ds::compare ...         a committed datasheet against this run's results (tests/datasheet.test)
+#   ds::model_section ...   the switch model's section from BUILD/report/models.tsv (make models), when there is one
+#   ds::model_compare ...   a committed datasheet's model figures against this run's models.tsv (tests/models.test)
 
 namespace eval ds {
     variable src [file join $::kit::root datasheet]
@@ -723,6 +725,305 @@ proc ds::plot_hist {block row hist dir} {
     list hist_$row.png "Monte Carlo draws of $row ([join [lmap h $hist { format {%s: %d draws} [lindex $h 0] [llength [lindex $h 1]] }] {, }]), the dashed line at the limit."
 }
 
+# ---- the switch model (make models) ----------------------------------------------------------------
+
+namespace eval ds {
+    variable model_title "The switch model: halving A while quadrupling C"
+    # The trade-off line shown in full at each of its corners and views (the gate-boosting lecture's example);
+    # every other trade-off line of spec/models.tsv is a study point, a line of its own table.
+    variable model_line tradeoff
+    # The figures of each table, in its order (figure names of BUILD/report/models.tsv).
+    variable model_fit_figs {r0 r1 r2 r1_2d r2_2d rho_i rho_abs rho_vi}
+    variable model_case_figs {c_vout hd3_pred hd3_ext hd3 hd3_edge}
+    variable model_delta_figs {d_hd2_pred d_hd2_ext d_hd2 d_hd2_edge d_hd3_pred d_hd3_ext d_hd3 d_hd3_edge d_snr d_snr_noise claim}
+    variable model_study_figs {d_hd2 d_hd2_edge d_hd2_ext d_hd3 d_hd3_edge d_hd3_ext d_snr d_snr_noise claim}
+}
+
+# The trade-off lines of spec/models.tsv (cases `tradeoff`) that name BLOCK, the section's line first:
+# {model dict ...}, each dict: views (sch first), corners, cases (the names of its two runs, (A, C) then
+# (A/2, 4C)), fitcase (the rfit case of its switch), point, prints and in_test (the columns' text). Read here, not by
+# model::load, which holds the corners against CORNERS: the models run at the corners their lines name.
+proc ds::model_lines {block} {
+    set f [file join $::kit::spec models.tsv]
+    set out {}
+    set rest {}
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        if {[dict get $x cases] ne "tradeoff" || $block ni [dict get $x blocks]} continue
+        set m [dict get $x model]
+        set pt [model::point_parse $f $n [dict get $x point] tradeoff]
+        set views [concat [lmap v [dict get $x views] { expr {$v eq "sch" ? $v : [continue]} }] [lmap v [dict get $x views] { expr {$v eq "sch" ? [continue] : $v} }]]
+        set d [dict create views $views corners [dict get $x corners] cases [lmap c [model::trade_runs $pt] { lindex $c 0 }] \
+            fitcase [model::fit_case [dict get $pt wscale]] point [dict get $x point] prints [dict get $x prints] \
+            in_test [expr {[dict exists $x in_test] ? [dict get $x in_test] : "-"}]]
+        if {$m eq $::ds::model_line} { set out [concat [list $m $d] $out] } else { lappend rest $m $d }
+    }
+    if {[llength $rest] && ![llength $out]} { kit::die "datasheet: [kit::rel $f] has trade-off lines of $block but no line `$::ds::model_line`" }
+    concat $out $rest
+}
+
+# The trade-off lines TL (ds::model_lines) a table of figures HAVE (ds::model_read's dict) holds: {present
+# absent}, each a list as TL. A line is in the table when any figure of it is (`make test` runs the lines of
+# in_test yes only, `make models` every line); a line in it must then hold every figure the section states.
+proc ds::model_present {tl have} {
+    set in [lsort -unique [lmap k [dict keys $have] { lindex $k 0 }]]
+    set present {}; set absent {}
+    foreach {m x} $tl { if {$m in $in} { lappend present $m $x } else { lappend absent $m $x } }
+    list $present $absent
+}
+
+# Every figure the section states for the trade-off lines TL (ds::model_lines) of BLOCK, in the order of its
+# tables: {model view corner case figure} each. The droop is read on a view with a bootstrapped gate (a
+# block with a gate probe, off the model view).
+proc ds::model_wants {block tl} {
+    set gate [expr {[dict get [spec::block $block] gate] ne "-"}]
+    set want {}
+    foreach {m x} $tl {
+        if {$m ne $::ds::model_line} continue
+        foreach c [dict get $x corners] { foreach f $::ds::model_fit_figs { lappend want [list rfit sch $c [dict get $x fitcase] $f] } }
+        foreach c [dict get $x corners] {
+            foreach case [dict get $x cases] {
+                foreach v [dict get $x views] {
+                    foreach f $::ds::model_case_figs { lappend want [list $m $v $c $case $f] }
+                    if {$gate && $v ne "model"} { lappend want [list $m $v $c $case droop] }
+                }
+            }
+        }
+        foreach c [dict get $x corners] { foreach v [dict get $x views] { foreach f $::ds::model_delta_figs { lappend want [list $m $v $c delta $f] } } }
+    }
+    foreach {m x} $tl {
+        if {$m eq $::ds::model_line} continue
+        foreach c [dict get $x corners] { foreach v [dict get $x views] { foreach f $::ds::model_study_figs { lappend want [list $m $v $c delta $f] } } }
+    }
+    return $want
+}
+
+# The figures WANT of BLOCK from HAVE (dict {model view corner case figure} -> {value unit}), read from SRC:
+# each there, a number (the claim: holds or stops). A figure missing or garbled is refused, naming SRC and the
+# figure: the section states no figure it cannot read.
+proc ds::model_check {block have want src} {
+    foreach w $want {
+        lassign $w m v c case fig
+        set what "figure $fig of $m $block $v $c $case"
+        if {![dict exists $have $w]} { kit::die "datasheet: $src: $what is missing (run make models)" }
+        set x [lindex [dict get $have $w] 0]
+        if {$fig eq "claim"} {
+            if {$x ni {holds stops}} { kit::die "datasheet: $src: $what is `$x`, neither holds nor stops" }
+        } elseif {![string is double -strict $x]} { kit::die "datasheet: $src: $what is `$x`, not a number" }
+    }
+}
+
+# The figures of BLOCK in a models table PATH (make models' BUILD/report/models.tsv): dict {model view corner
+# case figure} -> {value unit}.
+proc ds::model_read {path block} {
+    set have {}
+    set rows [kit::read_tsv $path]
+    if {[llength $rows]} {
+        foreach k {model block view corner case figure value unit} {
+            if {![dict exists [lindex $rows 0] $k]} { kit::die "datasheet: [kit::rel $path] has no column `$k` (make models writes model, block, view, corner, case, figure, value, unit, note)" }
+        }
+    }
+    foreach r $rows {
+        if {[dict get $r block] ne $block} continue
+        dict set have [list [dict get $r model] [dict get $r view] [dict get $r corner] [dict get $r case] [dict get $r figure]] [list [dict get $r value] [dict get $r unit]]
+    }
+    return $have
+}
+
+# The section's markdown from the trade-off lines TL of BLOCK that the figures HAVE hold (checked), the line
+# `tradeoff` first, and ABSENT, the trade-off lines they do not hold: from BUILD/report/models.tsv when the
+# datasheet is made, from figures.tsv when a committed one is read back.
+proc ds::model_md {block tl have absent} {
+    # A figure as FMT prints it (not through expr, which would read a printed -114.20 back as -114.2); k3: in
+    # thousands.
+    set g [list apply {{have fmt args} {
+        set x [lindex [dict get $have $args] 0]
+        if {$fmt eq ""} { return $x }
+        return [format $fmt $x]
+    }} $have]
+    set k3 [list apply {{have fmt args} { format $fmt [expr {[lindex [dict get $have $args] 0] / 1e3}] }} $have]
+    lassign [lrange $tl 0 1] m x
+    set corners [dict get $x corners]
+    set views [dict get $x views]
+    lassign [dict get $x cases] c0 c1
+    set fc [dict get $x fitcase]
+    set md "## $::ds::model_title\n\n"
+    append md "From the run's models table (BUILD/report/models.tsv, `make models`; spec/models.tsv names each line, kit/model.tcl\
+        runs it, checker/models.py reads its figures again from the raw waveforms). VLSI Data Conversion Circuits, Lecture 6,\
+        Distortion in a Sampling Switch models the switch as R(v) = R0 + r1 v + r2 v^2, v = VIN - Vcm (slide 42:36); Lecture 7,\
+        Gate Boosted Switches - 1 turns it into HD2 = C A w r1 / 2 and HD3 = C A^2 w r2 / 4 (slide 13:07), and halves A while\
+        quadrupling C, which keeps C A^2 and doubles C A (slide 24:55). The line `$m` runs that example on [join [lmap v $views { expr {$v eq "sch" ? "$block's schematic (sch)" : "the `$v` view (the fitted R(v) of the same corner as a behavioural resistor, an ideal clocked switch and an ideal capacitor)"} }] { and }],\
+        at [join $corners {, }]: `$c0` is (A, C), `$c1` is (A/2, 4C). The model benches set no limit and gate no row.\n\n"
+    # The fit.
+    append md "| view | corner | R0 (ohm) | r1 (ohm/V) | r2 (ohm/V2) | 2-D fit: r1 (ohm/V) | 2-D fit: r2 (ohm/V2) | rho_i (kohm/A) | rho_abs (kohm/A) | rho_vi (kohm/VA) |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach c $corners {
+        set k [list rfit sch $c $fc]
+        append md "| sch | $c | [{*}$g %.2f {*}$k r0] | [{*}$g %.4g {*}$k r1] | [{*}$g %.4g {*}$k r2] | [{*}$g %.4g {*}$k r1_2d] | [{*}$g %.4g {*}$k r2_2d] | [{*}$k3 %.4g {*}$k rho_i] | [{*}$k3 %.4g {*}$k rho_abs] | [{*}$k3 %.4g {*}$k rho_vi] |\n"
+    }
+    append md "\nR0, r1, r2: the least-squares fit of R(v) about Vcm over the block's fit range (spec/model_blocks.tsv), R read\
+        at each VIN from two .dc sweeps with CLK held high (rfit); the lecture's predictions below take r1 and r2 from it. The\
+        two-dimensional fit reads R(v, i) = R0 + r1 v + r2 v^2 + rho_i i + rho_abs |i| + rho_vi v i + rho_vabs v |i| from the drop\
+        swept across the switch at each of the .ac points' VIN: rho_i is R's term odd in the current i, rho_abs its term in |i|;\
+        its r1, r2, rho_i, rho_abs and rho_vi make the extended model.\n\n"
+    # HD3 at the two points.
+    append md "| corner | point | view | C on VOUT | HD3 lecture (dBc) | HD3 extended (dBc) | HD3 tracking, FFT (dBc) | HD3 edge, FFT (dBc) |\n|---|---|---|---|---|---|---|---|\n"
+    foreach c $corners {
+        foreach case [list $c0 $c1] pt {{(A, C)} {(A/2, 4C)}} {
+            foreach v $views {
+                set k [list $m $v $c $case]
+                append md "| $c | $pt `$case` | $v | [kit::eng [{*}$g {} {*}$k c_vout] 4]F | [{*}$g %.2f {*}$k hd3_pred] | [{*}$g %.2f {*}$k hd3_ext] | [{*}$g %.2f {*}$k hd3] | [{*}$g %.2f {*}$k hd3_edge] |\n"
+            }
+        }
+    }
+    append md "\nHD3 lecture: C A^2 w |r2| / 4, with r2 of the fit at the corner, w = 2 pi fin and C on VOUT from the run's netlist\
+        (hd3_pred). HD3 extended: (C A^2 w / 4) |r2 - 32 / (15 pi) rho_abs C w / A + j rho_vi C w|, with the two-dimensional fit\
+        (hd3_ext; on a view whose R(v) has no term in the current, the lecture's). HD3 tracking: the coherent FFT of the tracking\
+        record, CLK held high for [dict get [bench::timing] N] samples at fs after the clocked periods, during which the bootstrapped\
+        gate droops (the droop column below; a negative droop is a rise). HD3 edge: the coherent FFT of the edge record, the track value at each falling clock edge while clocked.\n\n"
+    # The deltas.
+    set gate [expr {[dict get [spec::block $block] gate] ne "-"}]
+    set names {hd2 "ΔHD2 tracking" hd3 "ΔHD3 tracking" hd2_edge "ΔHD2 edge" hd3_edge "ΔHD3 edge" snr "ΔSNR FFT" snr_noise "ΔSNR .noise"}
+    foreach f [dict keys $::model::claim_terms] { if {![dict exists $names $f]} { dict set names $f "Δ$f" } }
+    append md "| view | corner | ΔHD2 (dB) lecture / extended / tracking / edge | ΔHD3 (dB) lecture / extended / tracking / edge | ΔSNR (dB) FFT / .noise | droop (mV) at `$c0` / `$c1` | claim |\n|---|---|---|---|---|---|---|\n"
+    foreach c $corners {
+        foreach v $views {
+            set k [list $m $v $c delta]
+            set d2 [join [lmap f {d_hd2_pred d_hd2_ext d_hd2 d_hd2_edge} { {*}$g %+.2f {*}$k $f }] { / }]
+            set d3 [join [lmap f {d_hd3_pred d_hd3_ext d_hd3 d_hd3_edge} { {*}$g %+.2f {*}$k $f }] { / }]
+            set sn "[{*}$g %+.2f {*}$k d_snr] / [{*}$g %+.2f {*}$k d_snr_noise]"
+            set dr [expr {$gate && $v ne "model" ? [join [lmap case [list $c0 $c1] { format %.3f [expr {1e3 * [{*}$g {} $m $v $c $case droop]}] }] { / }] : "-"}]
+            append md "| $v | $c | $d2 | $d3 | $sn | $dr | [{*}$g {} {*}$k claim] |\n"
+        }
+    }
+    append md "\nEach Δ is the figure at `$c1` less the one at `$c0`. Lecture: the lecture's prediction, as above; extended: the\
+        extended model's HD2 (C A w / 2) |r1 + j rho_i C w| and HD3; tracking and edge: the FFT of the two records. ΔSNR FFT: of\
+        the held samples with a noise source sized to kT/C of the run's C; ΔSNR .noise: of A^2/2 over the integrated noise at\
+        VOUT in track at Vcm. Droop: the bootstrapped gate's voltage against its input at the tracking record's first sample less the\
+        same at its last (positive: the gate falls; a view without a gate, none). Claim: the kit's reading of the line (kit/model.tcl): holds when each of\
+        [join [lmap {f v} $::model::claim_terms { format "%s (%+.2f dB)" [dict get $names $f] $v }] {, }] lies within\
+        [format %g $::model::trade_db] dB of the figure beside it, else stops.\n\n"
+    # The study points.
+    set study [lrange $tl 2 end]
+    if {[llength $study]} {
+        append md "Study points: the other trade-off lines of spec/models.tsv, each moving the runs of the line `$m` as its `point` column says.\n\n"
+        append md "| line | view | corner | point | what it moves | ΔHD2 (dB) tracking / edge / extended | ΔHD3 (dB) tracking / edge / extended | ΔSNR (dB) FFT / .noise | claim |\n|---|---|---|---|---|---|---|---|---|\n"
+        foreach {s y} $study {
+            foreach c [dict get $y corners] {
+                foreach v [dict get $y views] {
+                    set k [list $s $v $c delta]
+                    set d2 [join [lmap f {d_hd2 d_hd2_edge d_hd2_ext} { {*}$g %+.2f {*}$k $f }] { / }]
+                    set d3 [join [lmap f {d_hd3 d_hd3_edge d_hd3_ext} { {*}$g %+.2f {*}$k $f }] { / }]
+                    append md "| `$s` | $v | $c | `[dict get $y point]` | [ds::model_what [dict get $y prints]] | $d2 | $d3 | [{*}$g %+.2f {*}$k d_snr] / [{*}$g %+.2f {*}$k d_snr_noise] | [{*}$g {} {*}$k claim] |\n"
+                }
+            }
+        }
+        append md "\nPoint: the line's `point` column (k=BIN: the tone at bin BIN of the record; cbase=F: the (A, C) run's capacitance F\
+            times the block's; wscale=F: the switch's active fets F times as wide, a bench-side copy); what it moves: the line's\
+            `prints` column, up to its first colon. The Δ columns are read as in the table above.\n"
+    }
+    if {[llength $absent]} {
+        set names [lmap {s y} $absent { format "`%s` (point `%s`%s)" $s [dict get $y point] [expr {[dict get $y in_test] eq "no" ? ", in_test no" : ""}] }]
+        append md "[expr {[llength $study] ? "\n" : ""}]Not in this run's models table, so not stated here: [join $names {, }].\
+            `make models` runs every line of spec/models.tsv, `make test` the lines of in_test yes.\n"
+    }
+    return $md
+}
+
+# What a study point moves: a trade-off line's `prints` text without its opening words (the deltas it shares with
+# every trade-off line) and without what follows its first colon.
+proc ds::model_what {prints} {
+    regsub {^the trade-off's deltas as `[^`]+`,\s*} $prints {} t
+    set i [string first ": " $t]
+    if {$i > 0} { set t [string range $t 0 [expr {$i - 1}]] }
+    string map {| /} [string trim $t]
+}
+
+# The model section of BLOCK from the models table PATH: {markdown figures}, figures as {{model view corner
+# case figure} value unit} each (for figures.tsv). {{} {}} for a block no trade-off line names.
+proc ds::model_section {block path} {
+    set tl [ds::model_lines $block]
+    if {![llength $tl]} { return [list {} {}] }
+    if {![file readable $path]} {
+        return [list "## $::ds::model_title\n\nNo model benches in this run ([kit::rel $path] is not there; `make models` writes it): no figure of the switch model is stated.\n" {}]
+    }
+    set have [ds::model_read $path $block]
+    lassign [ds::model_present $tl $have] present absent
+    if {[lindex $present 0] ne $::ds::model_line} {
+        return [list "## $::ds::model_title\n\nNo trade-off line `$::ds::model_line` of $block in this run ([kit::rel $path] holds [expr {[llength $present] ? [join [lmap {m x} $present { set m }] {, }] : "no trade-off line of it"}]): no figure of the switch model is stated.\n" {}]
+    }
+    set want [ds::model_wants $block $present]
+    ds::model_check $block $have $want [kit::rel $path]
+    set figs [lmap w $want { list $w {*}[dict get $have $w] }]
+    list [ds::model_md $block $present $have $absent] $figs
+}
+
+# The tolerance of each model figure, for ds::model_compare: dict figure -> {kind tol}, kind abs or rel:
+# checker/models.py's TOL (the kit's figure against numpy's), read by python itself.
+proc ds::model_tol {} {
+    set py [inputs::python]
+    set code "import sys, json; sys.path.insert(0, sys.argv\[1\]); import models; print(json.dumps(models.TOL))"
+    if {[catch {exec $py -c $code [kit::path checker]} j]} { kit::die "datasheet: cannot read TOL of checker/models.py: [string map {\n { | }} $j]" }
+    set out {}
+    foreach {all k kind tol} [regexp -all -inline {"(\w+)":\s*\[\s*"(\w+)",\s*([-0-9.eE+]+)\s*\]} $j] { dict set out $k [list $kind $tol] }
+    if {![dict size $out]} { kit::die "datasheet: cannot read TOL of checker/models.py ($j)" }
+    return $out
+}
+
+# A committed datasheet's model section (ROOT/BLOCK.md, ROOT/BLOCK/figures.tsv) against this run's models table
+# MODELS (default BUILD/report/models.tsv): each figure the section states in this run within TOL (dict figure ->
+# {kind tol}, as ds::model_tol gives; a figure it does not name is a problem, not held at a guess) of the
+# committed one, and none missing either way; the claim the same word; the section of the markdown the one its
+# figures give. A trade-off line this run's table does not hold at all (`make test` runs the lines of in_test
+# yes) is held by a run that holds it, as ds::compare leaves a corner the run does not cover. Returns the
+# problems. A run without a models table cannot be held and says so: tests/models.test calls it after the
+# models have run.
+proc ds::model_compare {root block tol {models {}}} {
+    if {$models eq ""} { set models [kit::bpath report models.tsv] }
+    set p {}
+    set md [file join $root $block.md]
+    set ff [file join $root $block figures.tsv]
+    foreach f [list $md $ff] { if {![file exists $f] || [file size $f] == 0} { lappend p "[kit::rel $f] missing or empty" } }
+    if {[llength $p]} { return $p }
+    set tl [ds::model_lines $block]
+    if {![llength $tl]} { return {} }
+    if {![file readable $models]} { return [list "$block: no models table [kit::rel $models] in this run: the committed model figures cannot be held against it"] }
+    set now [ds::model_read $models $block]
+    lassign [ds::read_figures $ff $block] - - old
+    lassign [ds::model_present $tl $now] inrun
+    lassign [ds::model_present $tl $old] incommit oabsent
+    if {![llength $incommit]} { return [list "$block: the committed datasheet [kit::rel $md] states no figure of the switch model, and this run's [kit::rel $models] holds them (make models, then make datasheet-commit)"] }
+    if {[lindex $inrun 0] ne $::ds::model_line} { return [list "$block: this run's [kit::rel $models] holds no line `$::ds::model_line`: the committed model figures cannot be held against it"] }
+    set want [ds::model_wants $block $inrun]
+    set untold [lsort -unique [lmap w $want { expr {[dict exists $tol [lindex $w 4]] || [lindex $w 4] eq "claim" ? [continue] : [lindex $w 4]} }]]
+    if {[llength $untold]} { lappend p "$block: no tolerance given for the model figures [join $untold {, }]" }
+    foreach w $want {
+        set key "$block [join $w { }]"
+        if {![dict exists $now $w]} { lappend p "$key: not in this run's [kit::rel $models]"; continue }
+        if {![dict exists $old $w]} { lappend p "$key: in this run, not in the committed datasheet"; continue }
+        set a [lindex [dict get $old $w] 0]; set b [lindex [dict get $now $w] 0]
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            if {$a ne $b} { lappend p "$key: committed $a, this run $b" }
+            continue
+        }
+        set fig [lindex $w 4]
+        if {![dict exists $tol $fig]} continue
+        lassign [dict get $tol $fig] kind t
+        set off [expr {$kind eq "abs" ? abs($a - $b) : abs($a - $b) / max(abs($b), 1e-300)}]
+        if {$off > $t} { lappend p "$key: committed $a, this run $b ($kind off [format %.3g $off], tolerance $t)" }
+    }
+    # The committed section: every figure of the lines it holds, no other, and its markdown the one they give.
+    set cwant [ds::model_wants $block $incommit]
+    foreach k [dict keys $old] { if {$k ni $cwant} { lappend p "$block [join $k { }]: in the committed datasheet, not a figure of its section" } }
+    if {[lindex $incommit 0] ne $::ds::model_line} {
+        lappend p "$block: the committed datasheet holds no figure of the line `$::ds::model_line`"
+    } elseif {[catch {kit::raising { ds::model_check $block $old $cwant [kit::rel $ff] }} msg]} {
+        lappend p $msg
+    } elseif {[string first [ds::model_md $block $incommit $old $oabsent] [kit::slurp $md]] < 0} {
+        lappend p "$block: the section \"$::ds::model_title\" of [kit::rel $md] is not the one its figures.tsv gives"
+    }
+    return $p
+}
+
 # ---- sign-off ----------------------------------------------------------------------------------------
 
 # The sign-off of BLOCK from the files the layout steps and the recheck wrote: {markdown ok}. CELLS: the
@@ -836,28 +1137,41 @@ proc ds::pins {block} {
     return $md
 }
 
-# figures.tsv: every figure the datasheet states, as results.tsv gives it, and the Monte Carlo yields.
-proc ds::write_figures {file block lines mcfigs} {
-    set t "# every figure of the datasheet of $block (from results.tsv and mc.tsv); tests/datasheet.test holds the committed copy against each run\n# kind\tview\tcorner\trow\tvalue\tunit\n"
+# figures.tsv: every figure the datasheet states, as results.tsv gives it, the Monte Carlo yields, and the switch
+# model's figures as models.tsv gives them (kind `model`, row MODEL/CASE/FIGURE).
+proc ds::write_figures {file block lines mcfigs {modelfigs {}}} {
+    set t "# every figure of the datasheet of $block (from results.tsv, mc.tsv and models.tsv); tests/datasheet.test holds the committed copy against each run\n# kind\tview\tcorner\trow\tvalue\tunit\n"
     foreach l [ds::of_block $lines $block] {
         append t "result\t[dict get $l view]\t[dict get $l corner]\t[dict get $l row]\t[dict get $l value]\t[dict get $l unit]\n"
     }
     foreach f $mcfigs {
         foreach k {yield lower draws} { append t "mc_$k\t[dict get $f view]\t-\t[dict get $f row]\t[dict get $f [expr {$k eq "draws" ? "n" : $k}]]\t-\n" }
     }
+    foreach f $modelfigs {
+        lassign $f key value unit
+        lassign $key m v c case fig
+        append t "model\t$v\t$c\t$m/$case/$fig\t$value\t$unit\n"
+    }
     kit::spit $file $t
 }
 
-# A figures.tsv back as results lines (report::line's dicts) and Monte Carlo figures: {lines mc}.
+# A figures.tsv back as results lines (report::line's dicts), Monte Carlo figures and the switch model's
+# figures (dict {model view corner case figure} -> {value unit}, as ds::model_read gives them): {lines mc model}.
 proc ds::read_figures {file block} {
-    set lines {}; set mc {}
+    set lines {}; set mc {}; set model {}
     foreach r [kit::read_tsv $file] {
         switch -- [dict get $r kind] {
             result { lappend lines [report::line $block [dict get $r view] [dict get $r corner] [dict get $r row] [dict get $r value] [dict get $r unit]] }
             mc_yield - mc_lower - mc_draws { dict set mc [list [dict get $r view] [dict get $r row] [dict get $r kind]] [dict get $r value] }
+            model {
+                set k [split [dict get $r row] /]
+                if {[llength $k] != 3} { kit::die "datasheet: [kit::rel $file]: model figure `[dict get $r row]` is not MODEL/CASE/FIGURE" }
+                lassign $k m case fig
+                dict set model [list $m [dict get $r view] [dict get $r corner] $case $fig] [list [dict get $r value] [dict get $r unit]]
+            }
         }
     }
-    list $lines $mc
+    list $lines $mc $model
 }
 
 proc ds::block {block lines} {
@@ -879,7 +1193,8 @@ proc ds::block {block lines} {
     lassign [ds::signoff $block $mine $cells] smd ok
     lassign [ds::mc_section $block $dir] mcmd mcplots mcfigs
     if {![llength $mcplots]} { lappend skipped "histograms: no Monte Carlo in this run" }
-    ds::write_figures [file join $dir figures.tsv] $block $mine $mcfigs
+    lassign [ds::model_section $block [kit::bpath report models.tsv]] modelmd modelfigs
+    ds::write_figures [file join $dir figures.tsv] $block $mine $mcfigs $modelfigs
     set status [expr {$ok ? "signed off" : "NOT signed off"}]
     set md "# $block: datasheet\n\n"
     append md "[ds::describe $block $mine]\n\n"
@@ -903,6 +1218,7 @@ proc ds::block {block lines} {
     set noise [report::noise_records $mine $block]
     if {[llength $noise]} { append md "\nSNR's noise: the source carries kT/C of the capacitance on VOUT read from each view's netlist; `.noise` in track at Vcm beside it.\n\n[report::noise_table $noise][report::noise_flag_note $noise]" }
     append md "\n$mcmd\n"
+    if {$modelmd ne ""} { append md "$modelmd\n" }
     append md "## Plots\n\nEach plot is drawn by gnuplot (datasheet/*.gp) or KLayout (datasheet/layout.py) from the data file beside it in BUILD/datasheet/$block/.\n\n"
     foreach p [concat $plots $mcplots] {
         lassign $p png cap

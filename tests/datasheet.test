@@ -2,7 +2,9 @@
 # BUILD/datasheet/<block>.md with its plots, each beside its data file; a plot's data is held against the raw
 # waveform it came from; the committed datasheets (datasheets/) are held against this run's figures within
 # checker/recheck.py's tolerance, their plots present and not empty; README's copy of th_boot's first table is
-# the committed one's; the Monte Carlo section reads a table of draws tolerantly, or says there is none.
+# the committed one's; the Monte Carlo section reads a table of draws tolerantly, or says there is none; the
+# switch model's section states the model benches' figures (BUILD/report/models.tsv) or says there are none,
+# refuses a table it cannot read, and ds::model_compare holds a committed one against a run's models table.
 
 # The blocks of this run with figures in results.tsv (make test signs off every block with a schematic).
 set ds_results [kit::read_tsv [kit::bpath report results.tsv]]
@@ -325,3 +327,225 @@ test datasheet-no-mc {without a Monte Carlo table the datasheet says so and draw
     list $rc [regexp -line {^No Monte Carlo in this run \(} $t] [llength [glob -nocomplain -directory [file join $d datasheet $ds_central] hist_*]] \
         [regexp {Not drawn: [^\n]*histograms: no Monte Carlo in this run} $t]
 } {0 1 0 1}
+
+# ---- the switch model: halving A while quadrupling C ------------------------------------------------
+# The section is made from BUILD/report/models.tsv (make models). tests/models.test runs after this file in
+# make test, so a fresh build has no models table here: the section's tables are held on the fixture
+# tests/cases/datasheet_models.tsv, a copy of a full run's models.tsv (make models: th_boot and th_plain,
+# every model line of spec/models.tsv).
+
+set ds_models [kit::path tests cases datasheet_models.tsv]
+
+# The lines of a markdown text that begin with PREFIX.
+proc ds_lines_of {text prefix} { lmap l [split $text \n] { expr {[string first $prefix $l] == 0 ? $l : [continue]} } }
+
+# A copy of the fixture with its lines edited: EDITS is {model view corner case figure VALUE ...}; VALUE `-gone`
+# drops the line. Returns its path.
+proc ds_models_edit {name edits} {
+    set d [scratch $name]
+    set out {}
+    foreach l [split [kit::slurp $::ds_models] \n] {
+        set f [split $l \t]
+        foreach {key v} $edits {
+            if {[lrange $f 0 5] eq [linsert $key 1 th_boot]} {
+                if {$v eq "-gone"} { set l {}; break }
+                set l [join [lreplace $f 6 6 $v] \t]
+            }
+        }
+        if {$l ne "" || ![llength $f]} { lappend out $l }
+    }
+    set p [file join $d models.tsv]
+    kit::spit $p [join $out \n]
+    return $p
+}
+
+test datasheet-model-tables {from a models table the section states, for the line tradeoff at tt, ss and ff: the fit (R0, r1, r2, the two-dimensional fit's r1, r2 and current terms), HD3 at (A, C) and (A/2, 4C) by the lecture, the extended model, the tracking and edge records, on sch and beside it the model view, and the deltas with the droop and the claim} {
+    lassign [ds::model_section th_boot $ds_models] md figs
+    set p {}
+    if {![regexp -line {^## The switch model: halving A while quadrupling C$} $md]} { lappend p "no title" }
+    # The fit, a line a corner (the fixture's r0, r1, r2, r1_2d, r2_2d, rho_i, rho_abs, rho_vi; rho in kohm).
+    set want {
+        "| sch | tt | 192.57 | 18.08 | -5.816 | 18.08 | -5.835 | -17.3 | 17.69 | -4.661 |"
+        "| sch | ss | 220.06 | 26.14 | -6.688 | 26.14 | -6.709 | -24.7 | 22.41 | -8.437 |"
+        "| sch | ff | 168.26 | 11.41 | -4.866 | 11.42 | -4.883 | -12.05 | 13.78 | -2.325 |"
+    }
+    set fit [lmap l [ds_lines_of $md "| sch | "] { expr {[string first " / " $l] >= 0 ? [continue] : $l} }]
+    if {$fit ne [lrange $want 0 end]} { lappend p "fit lines: [join $fit \n]" }
+    # HD3 at the two points: C on VOUT, lecture, extended, tracking, edge.
+    foreach l {
+        "| tt | (A, C) `a0.5_c1` | sch | 1.836 pF | -114.42 | -114.21 | -114.06 | -114.31 |"
+        "| tt | (A, C) `a0.5_c1` | model | 1.836 pF | -114.42 | -114.42 | -114.42 | -114.42 |"
+        "| tt | (A/2, 4C) `a0.25_c4` | sch | 7.345 pF | -114.42 | -113.01 | -112.28 | -113.12 |"
+        "| tt | (A/2, 4C) `a0.25_c4` | model | 7.345 pF | -114.42 | -114.42 | -114.42 | -114.49 |"
+        "| ss | (A, C) `a0.5_c1` | sch | 1.836 pF | -113.21 | -112.98 | -113.11 | -113.17 |"
+        "| ss | (A/2, 4C) `a0.25_c4` | sch | 7.345 pF | -113.21 | -111.67 | -111.55 | -111.89 |"
+        "| ff | (A, C) `a0.5_c1` | sch | 1.836 pF | -115.97 | -115.77 | -113.61 | -115.62 |"
+        "| ff | (A, C) `a0.5_c1` | model | 1.836 pF | -115.97 | -115.97 | -115.99 | -116.00 |"
+        "| ff | (A/2, 4C) `a0.25_c4` | sch | 7.345 pF | -115.97 | -114.65 | -109.88 | -114.55 |"
+    } { if {$l ni [split $md \n]} { lappend p "no line `$l`" } }
+    foreach c {tt ss ff} { if {[llength [ds_lines_of $md "| $c | ("]] != 4} { lappend p "$c: not 4 HD3 lines (2 points, sch and model)" } }
+    # The deltas: lecture / extended / tracking / edge for HD2 and HD3, SNR by FFT and .noise, the droop in mV, the claim.
+    foreach l {
+        "| sch | tt | +6.02 / +6.02 / +6.03 / +6.02 | +0.00 / +1.20 / +1.78 / +1.19 | +0.01 / -0.01 | 1.565 / 1.537 | stops |"
+        "| model | tt | +6.02 / +6.02 / +6.02 / +6.02 | +0.00 / +0.00 / -0.00 / -0.08 | +0.02 / -0.00 | - | holds |"
+        "| sch | ss | +6.02 / +6.02 / +6.03 / +6.02 | +0.00 / +1.31 / +1.55 / +1.28 | +0.01 / -0.01 | -0.306 / 0.173 | stops |"
+        "| model | ss | +6.02 / +6.02 / +6.02 / +6.02 | +0.00 / +0.00 / -0.00 / +0.05 | +0.02 / -0.00 | - | holds |"
+        "| sch | ff | +6.02 / +6.02 / +5.94 / +6.02 | +0.00 / +1.12 / +3.73 / +1.07 | +0.01 / -0.01 | 18.202 / 13.505 | stops |"
+        "| model | ff | +6.02 / +6.02 / +6.02 / +6.02 | +0.00 / +0.00 / +0.02 / -0.02 | +0.02 / -0.00 | - | holds |"
+    } { if {$l ni [split $md \n]} { lappend p "no line `$l`" } }
+    # The words under the tables name the lecture and the slides, and each formula.
+    foreach s {"Lecture 7, Gate Boosted Switches - 1" "slide 13:07" "slide 24:55" "HD2 = C A w r1 / 2" "HD3 = C A^2 w r2 / 4"
+        "|r2 - 32 / (15 pi) rho_abs C w / A + j rho_vi C w|" "the track value at each falling clock edge while clocked"
+        "CLK held high for 64 samples" "the bootstrapped gate droops"} {
+        if {[string first $s $md] < 0} { lappend p "no words `$s`" }
+    }
+    # Every figure it states, once, from the fixture as written (figures.tsv's lines).
+    set keys [lmap f $figs { lindex $f 0 }]
+    if {[llength [lsort -unique $keys]] != [llength $keys]} { lappend p "a figure stated twice" }
+    set fx {}
+    foreach l [split [kit::slurp $ds_models] \n] {
+        set f [split $l \t]
+        if {[lindex $f 1] eq "th_boot"} { dict set fx [concat [lindex $f 0] [lrange $f 2 5]] [lrange $f 6 7] }
+    }
+    foreach f $figs {
+        lassign $f key v u
+        if {![dict exists $fx $key] || [dict get $fx $key] ne [list $v $u]} { lappend p "$key: $v $u is not the fixture's" }
+    }
+    lappend p [llength $figs]
+} {183}
+
+test datasheet-model-study {the study points: each other trade-off line of spec/models.tsv a line, with its point, what it moves (its prints, up to the first colon), the deltas of the tracking and edge records and of the extended model, SNR's, and its claim; a line added to spec/models.tsv gets its own; a line the run does not hold is named, not stated} {
+    lassign [ds::model_section th_boot $ds_models] md
+    set p {}
+    set want {
+        "| `tradeoff_slow_tone` | sch | tt | `k=7` | with the tone at bin 7 of the 64-sample record (109.375 kHz, a quarter of the specification's 453.125 kHz) | +6.00 / +6.00 / +6.02 | +0.42 / +0.28 / +0.31 | +0.01 / -0.00 | holds |"
+        "| `tradeoff_quarter_c` | sch | tt | `cbase=0.25` | from (A, C/4) to (A/2, C) | +6.07 / +6.05 / +6.02 | +1.05 / +0.40 / +0.32 | -0.02 / -0.02 | stops |"
+        "| `tradeoff_wide_switch` | sch | tt | `wscale=4` | with the switch's two active fingers 4 times as wide in a bench-side copy (R0 a quarter) | +6.10 / +6.07 / +6.02 | +0.88 / +0.25 / +0.32 | -0.03 / -0.02 | holds |"
+    }
+    if {[ds_lines_of $md "| `"] ne [lrange $want 0 end]} { lappend p "study lines: [join [ds_lines_of $md {| `}] \n]" }
+    # A line added to spec/models.tsv: the table takes it, from its own figures (here the slow tone's, renamed).
+    set line [lsearch -inline -glob [split [kit::slurp [kit::path spec models.tsv]] \n] "tradeoff_slow_tone\t*"]
+    set f [split $line \t]
+    set f [lreplace [lreplace $f end end "the trade-off's deltas as `tradeoff`, with the tone at bin 13: a study"] 0 0 tradeoff_bin13]
+    set f [lreplace $f [lsearch -exact $f k=7] [lsearch -exact $f k=7] k=13]
+    set sp [spec_with ds-model-row models.tsv [list $line "$line\n[join $f \t]"]]
+    set d [scratch ds-model-row]
+    set extra [lmap l [split [kit::slurp $ds_models] \n] { expr {[string match "tradeoff_slow_tone\tth_boot\t*" $l] ? [string map {tradeoff_slow_tone tradeoff_bin13} $l] : [continue]} }]
+    kit::spit [file join $d models.tsv] "[string trimright [kit::slurp $ds_models] \n]\n[join $extra \n]\n"
+    set keep $::kit::spec
+    set ::kit::spec $sp
+    try { lassign [ds::model_section th_boot [file join $d models.tsv]] md2 } finally { set ::kit::spec $keep }
+    set added [ds_lines_of $md2 "| `tradeoff_bin13` "]
+    if {$added ne [list "| `tradeoff_bin13` | sch | tt | `k=13` | with the tone at bin 13 | +6.00 / +6.00 / +6.02 | +0.42 / +0.28 / +0.31 | +0.01 / -0.00 | holds |"]} { lappend p "added line: $added" }
+    if {[llength [ds_lines_of $md2 "| `"]] != 4} { lappend p "not 4 study lines with the added one" }
+    # A run of some lines only (make test runs the lines of in_test yes): the lines it does not hold are named, not stated.
+    set part [ds_models_edit ds-model-part {}]
+    kit::spit $part [join [lmap l [split [kit::slurp $part] \n] { expr {[regexp {^tradeoff_(quarter_c|wide_switch)\t} $l] ? [continue] : $l} }] \n]
+    lassign [ds::model_section th_boot $part] md3 figs3
+    if {[llength [ds_lines_of $md3 "| `"]] != 1} { lappend p "study lines of a partial run: [ds_lines_of $md3 {| `}]" }
+    if {![regexp -line {^Not in this run's models table, so not stated here: `tradeoff_quarter_c` \(point `cbase=0\.25`[^)]*\), `tradeoff_wide_switch` \(point `wscale=4`[^)]*\)\. } $md3]} { lappend p "the lines not run not named: $md3" }
+    lappend p [expr {183 - [llength $figs3]}]
+} {18}
+
+test datasheet-model-none {without a models table the section says "No model benches in this run" and states no figure; a block no trade-off line names gets no section; a table holding no trade-off line of the block says so} {
+    set r [ds::model_section th_boot [file join [scratch ds-model-none] models.tsv]]
+    lassign $r md figs
+    set only [ds_models_edit ds-model-rfit-only {}]
+    kit::spit $only [join [lmap l [split [kit::slurp $only] \n] { expr {[string match tradeoff* $l] ? [continue] : $l} }] \n]
+    lassign [ds::model_section th_boot $only] md3 figs3
+    list [regexp -line {^No model benches in this run \(} $md] [llength $figs] [ds::model_section th_plain $ds_models] \
+        [regexp -line {^No trade-off line `tradeoff` of th_boot in this run \(} $md3] [llength $figs3]
+} {1 0 {{} {}} 1 0}
+
+test datasheet-model-garbled {a models table with a figure missing, a value not a number or a claim neither holds nor stops is refused, naming the file and the figure; scbench datasheet stops on it} {
+    set out {}
+    foreach {case edits re} {
+        missing {{tradeoff sch ss a0.25_c4 hd3_edge} -gone} {: figure hd3_edge of tradeoff th_boot sch ss a0.25_c4 is missing}
+        fit     {{rfit sch ff dc rho_abs} -gone} {: figure rho_abs of rfit th_boot sch ff dc is missing}
+        nan     {{tradeoff model ff delta d_snr} n/a} {: figure d_snr of tradeoff th_boot model ff delta is `n/a`, not a number}
+        study   {{tradeoff_wide_switch sch tt delta d_hd3_edge} {}} {: figure d_hd3_edge of tradeoff_wide_switch th_boot sch tt delta is ``, not a number}
+        claim   {{tradeoff sch tt delta claim} maybe} {: figure claim of tradeoff th_boot sch tt delta is `maybe`, neither holds nor stops}
+    } {
+        set f [ds_models_edit ds-model-$case $edits]
+        set msg [failure { ds::model_section th_boot $f }]
+        lappend out $case [expr {[string first [kit::rel $f] $msg] >= 0 && [regexp -- $re $msg]}]
+    }
+    # The command refuses it too: exit 1, the line naming the file and the figure.
+    set d [ds_mc_build ds-model-garbled datasheet_mc.tsv]
+    file copy -force [ds_models_edit ds-model-cmd {{tradeoff sch ss a0.25_c4 hd3_edge} -gone}] [file join $d report models.tsv]
+    with_build $d { lassign [ds_make $ds_central] rc msg }
+    lappend out cmd [expr {$rc != 0 && [regexp {report/models\.tsv: figure hd3_edge of tradeoff th_boot sch ss a0\.25_c4 is missing} $msg]}]
+} {missing 1 fit 1 nan 1 study 1 claim 1 cmd 1}
+
+test datasheet-model-made {with BUILD/report/models.tsv the datasheet carries the section, its figures in figures.tsv (kind model), and ds::model_compare holds it against the same table with no problem; without one it says "No model benches in this run"} {
+    set d [ds_mc_build ds-model-made datasheet_mc.tsv]
+    file copy $ds_models [file join $d report models.tsv]
+    with_build $d { lassign [ds_make $ds_central] rc out }
+    set root [file join $d datasheet]
+    set t [kit::slurp [file join $root $ds_central.md]]
+    lassign [ds::model_section $ds_central $ds_models] md figs
+    set n [llength [lmap l [split [kit::slurp [file join $root $ds_central figures.tsv]] \n] { expr {[string match "model\t*" $l] ? $l : [continue]} }]]
+    set r [list $rc [expr {[string first $md $t] >= 0}] [expr {$n == [llength $figs]}] [ds::model_compare $root $ds_central [ds::model_tol] $ds_models]]
+    file delete [file join $d report models.tsv]
+    with_build $d { lassign [ds_make $ds_central] rc out }
+    set t [kit::slurp [file join $root $ds_central.md]]
+    lappend r $rc [regexp -line {^No model benches in this run \(} $t] [regexp -all -line "^model\t" [kit::slurp [file join $root $ds_central figures.tsv]]]
+} {0 1 1 {} 0 1 0}
+
+test datasheet-model-tol {checker/models.py's TOL holds a tolerance for each figure the section states (the claim is held as a word)} {
+    set tol [ds::model_tol]
+    lassign [ds::model_section th_boot $ds_models] md figs
+    lsort -unique [lmap f $figs { set fig [lindex $f 0 4]; expr {$fig eq "claim" || [dict exists $tol $fig] ? [continue] : $fig} }]
+} {}
+
+test datasheet-model-compare {ds::model_compare: a run's figure moved past its tolerance, a committed figure moved past it, a committed figure gone, a claim changed or the section's table edited each fail; a run's figure moved within the tolerance passes, and so does a run that holds some trade-off lines only; a run without models.tsv cannot be held and says so} {
+    set tol [ds::model_tol]
+    set d [ds_mc_build ds-model-compare datasheet_mc.tsv]
+    file copy $ds_models [file join $d report models.tsv]
+    with_build $d { lassign [ds_make $ds_central] rc out }
+    set src [file join $d datasheet]
+    set key {tradeoff sch tt delta d_hd3}
+    set now [lindex [dict get [ds::model_read $ds_models th_boot] $key] 0]
+    lassign [dict get $tol d_hd3] kind t
+    set out [list $rc $kind]
+    foreach {case what v} [list \
+        run_past    run       [expr {$now + 2 * $t}] \
+        run_inside  run       [expr {$now + 0.6 * $t}] \
+        fig_past    committed [expr {$now - 2 * $t}] \
+        fig_gone    committed -gone \
+        claim       run       holds \
+        table       md        - \
+        partial     part      - \
+        no_models   none      -] {
+        set root [scratch ds-model-compare-$case]
+        file copy [file join $src $ds_central.md] [file join $src $ds_central] $root
+        set models $ds_models
+        switch -- $what {
+            run { set models [ds_models_edit ds-model-compare-run-$case [list [expr {$case eq "claim" ? {tradeoff sch tt delta claim} : $key}] $v]] }
+            committed {
+                set f [file join $root $ds_central figures.tsv]
+                set lines [lmap l [split [kit::slurp $f] \n] {
+                    if {[string match "model\tsch\ttt\ttradeoff/delta/d_hd3\t*" $l]} { if {$v eq "-gone"} continue; set l [join [lreplace [split $l \t] 4 4 $v] \t] }
+                    set l
+                }]
+                kit::spit $f [join $lines \n]
+            }
+            md {
+                set f [file join $root $ds_central.md]
+                set tx [kit::slurp $f]
+                kit::spit $f [string map {"| sch | tt | 192.57 |" "| sch | tt | 192.75 |"} $tx]
+            }
+            none { set models [file join $root models.tsv] }
+            part {
+                # A run holding the lines of in_test yes only: the other lines are held by a run that holds them.
+                set models [ds_models_edit ds-model-compare-part {}]
+                kit::spit $models [join [lmap l [split [kit::slurp $models] \n] { expr {[regexp {^tradeoff_(quarter_c|wide_switch)\t} $l] ? [continue] : $l} }] \n]
+            }
+        }
+        set p [ds::model_compare $root $ds_central $tol $models]
+        lappend out $case [llength $p]
+        if {$case in {run_past fig_past} && ![regexp {tradeoff sch tt delta d_hd3: committed \S+, this run \S+ \(abs off} [join $p \n]]} { lappend out "$case: [join $p {; }]" }
+        if {$case eq "no_models" && ![regexp {no models table .* in this run} [join $p]]} { lappend out "no_models: $p" }
+    }
+    set out
+} {0 abs run_past 1 run_inside 0 fig_past 2 fig_gone 2 claim 1 table 1 partial 0 no_models 1}

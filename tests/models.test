@@ -401,6 +401,10 @@ test model-report {BUILD/report/models.tsv and models.md hold every model's figu
         [regexp {## The trade-off} $md] [regexp -line {^- th_plain sch tt a0.5 hd2: stops, .*cut-off} $md]
 } {1 1 1 1 1 1}
 
+test model-datasheet {the committed datasheet's switch-model section (datasheets/th_boot.md) states the figures this run read, each within numpy's tolerance of the kit's (checker/models.py), its claims the same and its tables the ones its figures give (ds::model_compare)} {
+    ds::model_compare $::ds::committed th_boot [ds::model_tol]
+} {}
+
 test model-spec-refuse {spec/models.tsv and model_blocks.tsv are refused line by line, naming file, line and field} {
     set r {}
     foreach {file map want} {

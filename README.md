@@ -51,7 +51,10 @@ min / typical / max over the corners on each view, the gap of each step and the 
 operating conditions, tool versions and commit (report.md's); the sign-off of each step (DRC per deck over the
 block's cells, layout rule, LVS, PEX, the numpy recheck); each corner's table; the Monte Carlo yield of each row
 with its 95% lower bound and the worst draw's rerun command when `BUILD/report/mc.tsv` is there ("No Monte Carlo
-in this run" when it is not); and its plots, each drawn from a data file the kit writes beside it in
+in this run" when it is not); for th_boot, the switch model's section when `BUILD/report/models.tsv` is there (`make
+models`; "No model benches in this run" when it is not): the fit R(v) and R(v, i) at each corner, HD3 at (A, C) and
+(A/2, 4C) by the lecture, the extended model and the FFT of both records, the trade-off's deltas, droop and claim,
+and the study points; `tests/models.test` holds the committed section against the figures it ran; and its plots, each drawn from a data file the kit writes beside it in
 `BUILD/datasheet/<block>/`: the held-sample spectrum at the worst corner of SFDR, extracted, beside the ideal's, the
 tone and each harmonic's folded bin marked (the kit's FFT of the run's `samples.tsv`); the switch's Vgs across the
 input range over the track phases at each corner (read from the `vramp` run's raw waveform; th_boot only, th_plain's
@@ -91,13 +94,13 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 
 | folder | holds |
 |---|---|
-| `spec/` | the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners (`corners.tsv`: each with its library section and its Monte Carlo section), views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's typical and extreme corner, seeds and counts (`mc.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
+| `spec/` | the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners (`corners.tsv`: each with its library section and its Monte Carlo section), views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's typical and extreme corner, seeds and counts (`mc.tsv`), the model benches (`models.tsv`, `model_blocks.tsv`) and the trade-off's three attempts (`tradeoff_attempts.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
 | `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand; `rules.tsv`, the design rules the scripts draw to, one rule a line (read by `::draw::r NAME`). The build order comes from the scripts: a cell is built after every cell it places (`::draw::place NAME`) or reads (`::cell::NAME::`), so a new cell is a new file |
 | `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers, the Monte Carlo (`mc.tcl`); `kit/magic/` runs inside Magic |
 | `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route; `models.py`: the same for the model benches; `mc.py`: the same for every Monte Carlo draw that kept its waveforms |
 | `tests/` | tcltest files, `all.tcl`; `cases/` inputs the project wrote, `fixtures/` files from elsewhere |
-| `studies/` | design studies on a block's extraction, built on the kit's procs: `island_load.tcl` (th_boot's boosted node: its load by net pair and by cause, cross-checked by simulation), `cb_sweep.tcl` (Cb swept beside its tenth on netlist copies, with a ride capacitor and emulated layout cuts), `pvt.tcl` (th_boot's tran bench at hot fast-NMOS corners and VDD +-10%, beyond the specification); `mc_vary.tcl` (what a draw of the model library moves); `noise_seeds.tcl` (the noise benches' held-noise reading over seeds, at every corner and view: what `benches/noise_tol.tsv` is set from); `speed.tcl` and `mc_speed.tcl`, the benchmarks of the kit's `sim` against bare ngspice and of Monte Carlo draws in a loop against one process a draw; outputs in `BUILD/studies/`, figures in `spec/milestone.md` |
+| `studies/` | design studies on a block's extraction, built on the kit's procs: `island_load.tcl` (th_boot's boosted node: its load by net pair and by cause, cross-checked by simulation), `cb_sweep.tcl` (Cb swept beside its tenth on netlist copies, with a ride capacitor and emulated layout cuts), `pvt.tcl` (th_boot's tran bench at hot fast-NMOS corners and VDD +-10%, beyond the specification); `mc_vary.tcl` (what a draw of the model library moves); `noise_seeds.tcl` (the noise benches' held-noise reading over seeds, at every corner and view: what `benches/noise_tol.tsv` is set from); `switch_current.tcl` (th_boot's switch alone by transient over A, C and the tone: the current's term in HD3 read a second way); `speed.tcl` and `mc_speed.tcl`, the benchmarks of the kit's `sim` against bare ngspice and of Monte Carlo draws in a loop against one process a draw; outputs in `BUILD/studies/`, figures in `spec/milestone.md` |
 | `datasheet/` | what the datasheets are drawn with: the gnuplot scripts (`spectrum.gp`, `vgs.gp`, `ac.gp`, `hist.gp`, `gap.gp`), KLayout's `layout.py`, and the words (`blocks.tsv` descriptions, `pins.tsv`, `rows.tsv` row names) |
 | `datasheets/` | the committed datasheets: `<block>.md`, `<block>/*.png` and `<block>/figures.tsv`, written by `make datasheet-commit` |
 | `build/` | everything the flow makes (GDS, extraction, runs, reports); never committed |
@@ -108,8 +111,9 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 `datasheet-commit` (below), `models` and `tone`
 (the model benches, below), `mc` (the Monte Carlo, below), three studies of
 th_boot's extraction, `islandload`, `cbsweep` and `pvt` (`CBSWEEP='-cb "824 426" -ride 75 -full'`; `studies/cb_sweep.tcl` lists the options),
-the studies `mcvary` (what a draw of the model library moves) and `noiseseeds` (the noise benches' reading over
-seeds: the spread the noise windows are set from), and the benchmarks `speed` (the kit's `sim` against
+the studies `mcvary` (what a draw of the model library moves), `noiseseeds` (the noise benches' reading over
+seeds: the spread the noise windows are set from) and `switchcurrent` (the switch's HD3 against the current it
+carries, after `make models`; `SWITCHCURRENT='-corners tt,ss,ff'`), and the benchmarks `speed` (the kit's `sim` against
 bare ngspice, below) and `mcspeed` (Monte Carlo draws in a loop against one process a draw). Without `BLOCK` a target covers
 the central block (`spec/blocks.tsv`, role `central`: th_boot), and `make test` every block with a schematic;
 `BLOCK=th_plain` covers that one (`make BLOCK=th_plain sim` runs th_plain's benches on the views it has; several

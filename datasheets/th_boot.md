@@ -134,6 +134,56 @@ From build/report/mc.tsv and build/report/mc-yield.tsv (7000 draw lines of th_bo
 | vgs | pex ff | 500 | 100.0% | 99.4% | 28.4 mV | 814 uV | 243 (1243) | 31.6 mV | `tclsh kit/scbench.tcl mc th_boot pex --draw 243 --corner ff --rows vgs --keep` |
 | vgs | pex tt | 500 | 100.0% | 99.4% | 24.2 mV | 411 uV | 243 (1243) | 25.9 mV | `tclsh kit/scbench.tcl mc th_boot pex --draw 243 --rows vgs --keep` |
 
+## The switch model: halving A while quadrupling C
+
+From the run's models table (BUILD/report/models.tsv, `make models`; spec/models.tsv names each line, kit/model.tcl runs it, checker/models.py reads its figures again from the raw waveforms). VLSI Data Conversion Circuits, Lecture 6, Distortion in a Sampling Switch models the switch as R(v) = R0 + r1 v + r2 v^2, v = VIN - Vcm (slide 42:36); Lecture 7, Gate Boosted Switches - 1 turns it into HD2 = C A w r1 / 2 and HD3 = C A^2 w r2 / 4 (slide 13:07), and halves A while quadrupling C, which keeps C A^2 and doubles C A (slide 24:55). The line `tradeoff` runs that example on th_boot's schematic (sch) and the `model` view (the fitted R(v) of the same corner as a behavioural resistor, an ideal clocked switch and an ideal capacitor), at tt, ss, ff: `a0.5_c1` is (A, C), `a0.25_c4` is (A/2, 4C). The model benches set no limit and gate no row.
+
+| view | corner | R0 (ohm) | r1 (ohm/V) | r2 (ohm/V2) | 2-D fit: r1 (ohm/V) | 2-D fit: r2 (ohm/V2) | rho_i (kohm/A) | rho_abs (kohm/A) | rho_vi (kohm/VA) |
+|---|---|---|---|---|---|---|---|---|---|
+| sch | tt | 192.57 | 18.08 | -5.816 | 18.08 | -5.835 | -17.3 | 17.69 | -4.661 |
+| sch | ss | 220.06 | 26.14 | -6.688 | 26.14 | -6.709 | -24.7 | 22.41 | -8.437 |
+| sch | ff | 168.26 | 11.41 | -4.866 | 11.42 | -4.883 | -12.05 | 13.78 | -2.325 |
+
+R0, r1, r2: the least-squares fit of R(v) about Vcm over the block's fit range (spec/model_blocks.tsv), R read at each VIN from two .dc sweeps with CLK held high (rfit); the lecture's predictions below take r1 and r2 from it. The two-dimensional fit reads R(v, i) = R0 + r1 v + r2 v^2 + rho_i i + rho_abs |i| + rho_vi v i + rho_vabs v |i| from the drop swept across the switch at each of the .ac points' VIN: rho_i is R's term odd in the current i, rho_abs its term in |i|; its r1, r2, rho_i, rho_abs and rho_vi make the extended model.
+
+| corner | point | view | C on VOUT | HD3 lecture (dBc) | HD3 extended (dBc) | HD3 tracking, FFT (dBc) | HD3 edge, FFT (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | (A, C) `a0.5_c1` | sch | 1.836 pF | -114.42 | -114.21 | -114.06 | -114.31 |
+| tt | (A, C) `a0.5_c1` | model | 1.836 pF | -114.42 | -114.42 | -114.42 | -114.42 |
+| tt | (A/2, 4C) `a0.25_c4` | sch | 7.345 pF | -114.42 | -113.01 | -112.28 | -113.12 |
+| tt | (A/2, 4C) `a0.25_c4` | model | 7.345 pF | -114.42 | -114.42 | -114.42 | -114.49 |
+| ss | (A, C) `a0.5_c1` | sch | 1.836 pF | -113.21 | -112.98 | -113.11 | -113.17 |
+| ss | (A, C) `a0.5_c1` | model | 1.836 pF | -113.21 | -113.21 | -113.21 | -113.20 |
+| ss | (A/2, 4C) `a0.25_c4` | sch | 7.345 pF | -113.21 | -111.67 | -111.55 | -111.89 |
+| ss | (A/2, 4C) `a0.25_c4` | model | 7.345 pF | -113.21 | -113.21 | -113.21 | -113.16 |
+| ff | (A, C) `a0.5_c1` | sch | 1.836 pF | -115.97 | -115.77 | -113.61 | -115.62 |
+| ff | (A, C) `a0.5_c1` | model | 1.836 pF | -115.97 | -115.97 | -115.99 | -116.00 |
+| ff | (A/2, 4C) `a0.25_c4` | sch | 7.345 pF | -115.97 | -114.65 | -109.88 | -114.55 |
+| ff | (A/2, 4C) `a0.25_c4` | model | 7.345 pF | -115.97 | -115.97 | -115.97 | -116.02 |
+
+HD3 lecture: C A^2 w |r2| / 4, with r2 of the fit at the corner, w = 2 pi fin and C on VOUT from the run's netlist (hd3_pred). HD3 extended: (C A^2 w / 4) |r2 - 32 / (15 pi) rho_abs C w / A + j rho_vi C w|, with the two-dimensional fit (hd3_ext; on a view whose R(v) has no term in the current, the lecture's). HD3 tracking: the coherent FFT of the tracking record, CLK held high for 64 samples at fs after the clocked periods, during which the bootstrapped gate droops (the droop column below; a negative droop is a rise). HD3 edge: the coherent FFT of the edge record, the track value at each falling clock edge while clocked.
+
+| view | corner | ΔHD2 (dB) lecture / extended / tracking / edge | ΔHD3 (dB) lecture / extended / tracking / edge | ΔSNR (dB) FFT / .noise | droop (mV) at `a0.5_c1` / `a0.25_c4` | claim |
+|---|---|---|---|---|---|---|
+| sch | tt | +6.02 / +6.02 / +6.03 / +6.02 | +0.00 / +1.20 / +1.78 / +1.19 | +0.01 / -0.01 | 1.565 / 1.537 | stops |
+| model | tt | +6.02 / +6.02 / +6.02 / +6.02 | +0.00 / +0.00 / -0.00 / -0.08 | +0.02 / -0.00 | - | holds |
+| sch | ss | +6.02 / +6.02 / +6.03 / +6.02 | +0.00 / +1.31 / +1.55 / +1.28 | +0.01 / -0.01 | -0.306 / 0.173 | stops |
+| model | ss | +6.02 / +6.02 / +6.02 / +6.02 | +0.00 / +0.00 / -0.00 / +0.05 | +0.02 / -0.00 | - | holds |
+| sch | ff | +6.02 / +6.02 / +5.94 / +6.02 | +0.00 / +1.12 / +3.73 / +1.07 | +0.01 / -0.01 | 18.202 / 13.505 | stops |
+| model | ff | +6.02 / +6.02 / +6.02 / +6.02 | +0.00 / +0.00 / +0.02 / -0.02 | +0.02 / -0.00 | - | holds |
+
+Each Δ is the figure at `a0.25_c4` less the one at `a0.5_c1`. Lecture: the lecture's prediction, as above; extended: the extended model's HD2 (C A w / 2) |r1 + j rho_i C w| and HD3; tracking and edge: the FFT of the two records. ΔSNR FFT: of the held samples with a noise source sized to kT/C of the run's C; ΔSNR .noise: of A^2/2 over the integrated noise at VOUT in track at Vcm. Droop: the bootstrapped gate's voltage against its input at the tracking record's first sample less the same at its last (positive: the gate falls; a view without a gate, none). Claim: the kit's reading of the line (kit/model.tcl): holds when each of ΔHD2 tracking (+6.02 dB), ΔHD3 tracking (+0.00 dB), ΔHD2 edge (+6.02 dB), ΔHD3 edge (+0.00 dB), ΔSNR FFT (+0.00 dB), ΔSNR .noise (+0.00 dB) lies within 1 dB of the figure beside it, else stops.
+
+Study points: the other trade-off lines of spec/models.tsv, each moving the runs of the line `tradeoff` as its `point` column says.
+
+| line | view | corner | point | what it moves | ΔHD2 (dB) tracking / edge / extended | ΔHD3 (dB) tracking / edge / extended | ΔSNR (dB) FFT / .noise | claim |
+|---|---|---|---|---|---|---|---|---|
+| `tradeoff_slow_tone` | sch | tt | `k=7` | with the tone at bin 7 of the 64-sample record (109.375 kHz, a quarter of the specification's 453.125 kHz) | +6.00 / +6.00 / +6.02 | +0.42 / +0.28 / +0.31 | +0.01 / -0.00 | holds |
+| `tradeoff_quarter_c` | sch | tt | `cbase=0.25` | from (A, C/4) to (A/2, C) | +6.07 / +6.05 / +6.02 | +1.05 / +0.40 / +0.32 | -0.02 / -0.02 | stops |
+| `tradeoff_wide_switch` | sch | tt | `wscale=4` | with the switch's two active fingers 4 times as wide in a bench-side copy (R0 a quarter) | +6.10 / +6.07 / +6.02 | +0.88 / +0.25 / +0.32 | -0.03 / -0.02 | holds |
+
+Point: the line's `point` column (k=BIN: the tone at bin BIN of the record; cbase=F: the (A, C) run's capacitance F times the block's; wscale=F: the switch's active fets F times as wide, a bench-side copy); what it moves: the line's `prints` column, up to its first colon. The Δ columns are read as in the table above.
+
 ## Plots
 
 Each plot is drawn by gnuplot (datasheet/*.gp) or KLayout (datasheet/layout.py) from the data file beside it in BUILD/datasheet/th_boot/.
