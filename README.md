@@ -155,21 +155,20 @@ reused as a run is, and a run of another count clears the chunks of the last), `
 of each step, ideal to schematic and schematic to extracted, at the same corner: a difference in dB for dB
 rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the row worse reads negative. `.ci/run` prints it at the end.
 
-Measured on this machine (an 8-core Xeon at 2.0 GHz, about 2.4 times slower a run than the host of the earlier
-figures: th_plain's 35 runs of the sign-off took 161 s on 2 cores here against 67 s there), from an empty build,
-`.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`): 58 min 29 s, `make test`
-3503 s, 570 passed (a second run, of commit 1d25b87: 55 min 53 s, 570 passed). Where it goes, in the first: the sign-off at tt, ss and ff 613 s (th_plain's 35 ngspice runs 179 s,
-th_boot's 42 345 s); tests/mc.test 1140 s (the Monte Carlo's 60 draws of every row, at tt and at ss on the
-extraction, 1894 s of ngspice on 2 workers, then one draw alone at each corner and `make mc` in a scratch build);
-the schematic and bench faults 496 s (the noise source's planted cases, each a run of the snr or noise_fit
-bench); byob.test 312 s; numpy's planted DISAGREE cases 197 s; drc.test 150 s; the planted layout faults 134 s;
-noise.test 127 s; models.test 110 s; the rest under a minute each. The sign-off and CI's Monte Carlo alone take
-29 min here, so 30 minutes on 2 cores is out of this machine's reach; CI's own 2-core machine ran
-`.ci/run` at commit 73061f5 in 1479 s. The commit before the passives' corners and the Monte Carlo by corner took 41 min
-46 s here (`taskset -c 2,3`); the same CI over all five corners and the schematic's Monte Carlo too was on course
-for more than an hour on 2 cores, so CI runs the specification's minimum (`CORNERS="tt ss ff"`, the Monte Carlo
-on the extraction at tt and ss) and `make test` without it the rest. `make mc` (500 draws at tt and each row's
-worst corner) took 5954 s on 6 workers beside other jobs.
+Measured on this machine (8 cores, AMD EPYC; the figures before these were of an 8-core Xeon at 2.0 GHz, about
+1.6 times slower a CI run), from an empty build, `.ci/run` on a clean clone with an empty
+HOME, pinned to 2 cores (`taskset -c 0,1`) while other jobs used the other 6: at commit 9b4b957 36 min 10 s, `make
+test` 2167 s, 586 passed; at 49cdf07, the commit before the trade-off's extended model, 36 min, `make test` 2152 s,
+570 passed. Where it goes, at 9b4b957: tests/mc.test 652 s (the Monte Carlo's 60 draws of every row, at tt and at
+ss on the extraction, then one draw alone at each corner and `make mc` in a scratch build); the sign-off at tt, ss
+and ff 365 s; the schematic and bench faults 239 s (the noise source's planted cases, each a run of the snr
+or noise_fit bench); byob.test 186 s; models.test 151 s (26 ngspice runs: the trade-off at tt, ss and ff on the
+schematic and the model view, its study point, the fits; 78 s at 49cdf07, 16 runs); numpy's planted DISAGREE cases
+133 s; the planted layout faults 107 s; drc.test 96 s; noise.test 68 s; the rest under a
+minute each. On the Xeon the same CI took 55 min 53 s to 58 min 29 s (commits 1d25b87 and 73061f5), and CI's own
+2-core machine ran commit 73061f5 in 1479 s. CI runs the specification's minimum (`CORNERS="tt ss ff"`, the Monte
+Carlo on the extraction at tt and ss) and `make test` without it the rest. `make mc` (500 draws at tt and each
+row's worst corner) took 5954 s on 6 workers beside other jobs, on the Xeon.
 Each stage prints its wall time and `sim` the number of ngspice runs. `make` again with nothing changed: 12 s
 on 8 cores (`sim th_boot: 0 of 42 ngspice runs to do (42 unchanged)`, sim stage 0.7 s; DRC, layout rule, LVS,
 the recheck and the report run again). `make speed` at JOBS=8 (3 repeats, another worktree's test suite running
