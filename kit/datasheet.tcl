@@ -979,10 +979,9 @@ proc ds::model_tol {} {
 # models have run.
 proc ds::model_compare {root block tol {models {}}} {
     if {$models eq ""} { set models [kit::bpath report models.tsv] }
-    set p {}
     set md [file join $root $block.md]
     set ff [file join $root $block figures.tsv]
-    foreach f [list $md $ff] { if {![file exists $f] || [file size $f] == 0} { lappend p "[kit::rel $f] missing or empty" } }
+    set p [ds::committed_files $md $ff]
     if {[llength $p]} { return $p }
     set tl [ds::model_lines $block]
     if {![llength $tl]} { return {} }
@@ -1315,11 +1314,13 @@ proc ds::recheck_tol {} {
 # not empty; each figure of its figures.tsv within checker/recheck.py's tolerance of this run's (and no
 # figure of this run missing from it); its first table and its table of each corner the ones its figures
 # give. Returns the problems.
+# A committed datasheet's files that are missing or empty, as problems.
+proc ds::committed_files {args} { lmap f $args { expr {![file exists $f] || [file size $f] == 0 ? "[kit::rel $f] missing or empty" : [continue]} } }
+
 proc ds::compare {root block lines tol} {
-    set p {}
     set md [file join $root $block.md]
     set ff [file join $root $block figures.tsv]
-    foreach f [list $md $ff] { if {![file exists $f] || [file size $f] == 0} { lappend p "[kit::rel $f] missing or empty" } }
+    set p [ds::committed_files $md $ff]
     if {[llength $p]} { return $p }
     set text [kit::slurp $md]
     foreach {- png} [regexp -all -inline {\]\(([^)]+\.png)\)} $text] {
