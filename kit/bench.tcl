@@ -488,12 +488,16 @@ proc bench::sha256 {text {memo 0}} {
 # the kit wrote are there as written (deck.cir, .spiceinit, meta.tsv); its log, result.tsv and each file
 # the deck writes (`write out.raw ...`) are there (result.tsv is written only by a parse that succeeded,
 # and deleted when a parse starts); and its time.tsv says ngspice exited 0 on that very hash. A run that
-# failed, or a folder edited since, is never reused.
-proc bench::finished {prep} {
+# failed, or a folder edited since, is never reused. PARSED 0 leaves result.tsv out of what must be there:
+# a run that ngspice ended well but whose parse refused it (a planted case) counts as finished too; the
+# tests copy such a run rather than simulate the same inputs again (tests/helpers.tcl, shared_put), and
+# parse the copy themselves.
+proc bench::finished {prep {parsed 1}} {
     set dir [dict get $prep dir]
     set h [dict get $prep hash]
     set files [dict get $prep files]
-    set need [list inputs.sha256 ngspice.log result.tsv time.tsv {*}[dict keys $files]]
+    set need [list inputs.sha256 ngspice.log time.tsv {*}[dict keys $files]]
+    if {$parsed} { lappend need result.tsv }
     foreach l [split [dict get $files deck.cir] \n] { if {[regexp {^\s*write\s+(\S+)} $l -> f]} { lappend need $f } }
     foreach f $need { if {![file isfile [file join $dir $f]]} { return 0 } }
     if {[string trim [kit::slurp [file join $dir inputs.sha256]]] ne $h} { return 0 }

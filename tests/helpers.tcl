@@ -75,3 +75,51 @@ proc with_build {dir script} {
     set ::env(BUILD) $dir
     try { uplevel 1 $script } finally { if {$had} { set ::env(BUILD) $keep } else { unset ::env(BUILD) } }
 }
+
+# ---- Runs shared between tests ----------------------------------------------------------------------------
+# A test that needs a run whose inputs are the very ones of a run already made, the sign-off's or another
+# test's in this process, copies that run instead of simulating the same inputs again: the same deck,
+# .spiceinit and meta.tsv as written, the same hash of everything they read (bench::inputs: each included
+# netlist's text, the model library, the ngspice binary), and ngspice exited 0 on that hash (bench::finished).
+# ngspice gives the same log and waveforms on the same inputs, and the test parses the copy as its own run.
+# The signed-off build (make test's BUILD), and the runs the tests ran: the hash of their inputs -> folders.
+set ::shared_build $::kit::build
+set ::shared_runs {}
+set ::shared_copied {}
+
+# Write a prepared run (bench::prepare) into its folder for the pool (bench::put), or copy in its place a
+# finished run of the same inputs: the sign-off's of the same block, view, corner and bench, or one a test of
+# this process ran (shared_run). A run the kit's parse refused (a planted case) is shared as well: the test
+# parses the copy. Returns the folder; a copied one goes into ::shared_copied, which shared_run skips.
+proc shared_put {prep} {
+    set dir [dict get $prep dir]
+    set h [dict get $prep hash]
+    set from [list [file join $::shared_build runs {*}[lrange [file split $dir] end-3 end]]]
+    if {[dict exists $::shared_runs $h]} { lappend from {*}[dict get $::shared_runs $h] }
+    foreach src $from {
+        if {[file normalize $src] eq [file normalize $dir] || ![bench::finished [dict replace $prep dir $src] 0]} continue
+        file delete -force $dir
+        file mkdir [file dirname $dir]
+        file copy $src $dir
+        lappend ::shared_copied $dir
+        return $dir
+    }
+    set ::shared_copied [lsearch -all -inline -exact -not $::shared_copied $dir]
+    bench::put $prep
+}
+# bench::write through shared_put: the folder of one run, written or copied.
+proc shared_write {block view corner be} { shared_put [bench::prepare $block $view $corner $be] }
+
+# Run on the pool (pool::run) the folders of DIRS that shared_put wrote, not those it copied; note each run that
+# ngspice ended well for the tests that come after. Returns the folders whose run failed, as pool::run does.
+proc shared_run {dirs} {
+    set todo [lmap d $dirs { expr {$d in $::shared_copied ? [continue] : $d} }]
+    set failed [pool::run $todo]
+    foreach d $todo {
+        if {$d in $failed || [catch {string trim [kit::slurp [file join $d inputs.sha256]]} h]} continue
+        dict lappend ::shared_runs $h $d
+    }
+    set n [expr {[llength $dirs] - [llength $todo]}]
+    if {$n} { puts "   ($n of [llength $dirs] runs copied from runs of the same inputs, [llength $todo] run here)" }
+    return $failed
+}

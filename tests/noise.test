@@ -28,7 +28,9 @@ proc held_noise {dir} {
     expr {sqrt([tcl::mathop::+ {*}[lmap x $d { expr {($x - $m) ** 2} }]] / ([llength $d] - 1.0))}
 }
 
-# Five seeds of the SNR bench on the ideal and on th_boot sch tt, side by side, each seed in its own build folder.
+# Five seeds of the SNR bench on the ideal and on th_boot sch tt, side by side, each seed in its own build folder
+# (at the seed of benches/settings.tsv, th_boot's and th_plain's schematic runs have the sign-off's very decks and
+# are copies of its runs, shared_put; each seed's ideal reads the ideal netlist of its own build, and runs).
 bench::setting fft_points
 set saved [list $::kit::build $::bench::settings]
 set seeds {11 12 13 14 15}
@@ -39,12 +41,12 @@ foreach seed $seeds {
     set ::bench::settings_file [file join $root settings.tsv]
     unset ::bench::settings
     set ::kit::build [file join $root build]
-    foreach {view corner} {ideal nom sch tt} { dict set dirs $seed $view [bench::write th_boot $view $corner snr] }
-    dict set dirs $seed plain [bench::write th_plain sch tt snr]
+    foreach {view corner} {ideal nom sch tt} { dict set dirs $seed $view [shared_write th_boot $view $corner snr] }
+    dict set dirs $seed plain [shared_write th_plain sch tt snr]
 }
 lassign $saved ::kit::build ::bench::settings
 unset ::bench::settings_file
-set failed [pool::run [concat {*}[lmap s $seeds { dict values [dict get $dirs $s] }]]]
+set failed [shared_run [concat {*}[lmap s $seeds { dict values [dict get $dirs $s] }]]]
 set parsed {}
 foreach seed $seeds {
     foreach view {ideal sch plain} {

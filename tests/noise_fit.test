@@ -25,15 +25,16 @@ foreach {view corner} {sch tt pex tt ideal nom} {
         if {![file readable $f]} { set ::kit::build $keep; error "noise_fit.test: no $f (make pex)" }
         file copy $f [kit::bpath pex]
     }
-    dict set fit_dirs $view [bench::write th_boot $view $corner noise_fit]
+    dict set fit_dirs $view [shared_write th_boot $view $corner noise_fit]
 }
 # The source sized 2x in power (x1.414 in amplitude) on th_boot sch tt: the kit refuses it (sch_faults.tsv
 # fit_sqrt2); numpy must refuse it by its own reading.
 set ::kit::build [file join $root sqrt2]
 set ::bench::knobs {noise_fit.noise_scale 1.4142}
-try { set fit_sqrt2 [bench::write th_boot sch tt noise_fit] } finally { set ::bench::knobs {} }
+try { set fit_sqrt2 [shared_write th_boot sch tt noise_fit] } finally { set ::bench::knobs {} }
 set ::kit::build $keep
-set fit_failed [pool::run [concat [dict values $fit_dirs] [list $fit_sqrt2]]]
+# Runs of the same inputs as sch_faults.tsv's trnoise_1x and trnoise_sqrt2: whichever test comes first runs them.
+set fit_failed [shared_run [concat [dict values $fit_dirs] [list $fit_sqrt2]]]
 
 # The figures of a run, parsed by the kit (its checks raise an error): {name value} of each result row.
 proc fit_figures {view} {

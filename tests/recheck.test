@@ -6,7 +6,8 @@
 # supply current is negative or the ideal's is not zero, and when only one SFDR reading is past the
 # solver's floor. Those cases edit copies of th_plain's signed-off runs, which are only read.
 # The rows of th_boot (snr, vgs with its slow-ramp route, ripple, stress, bw from the step) run on a
-# set of their own under build/tests (th_boot sch tt and its ideal, spec/ with tt as the only corner):
+# set of their own under build/tests (th_boot sch tt and its ideal, spec/ with tt as the only corner; a run
+# whose deck and inputs are the sign-off's own is a copy of the sign-off's run, tests/helpers.tcl shared_put):
 # each is off by 2x (6 dB), sampled in the track phase, read as the min for the max, or its SNR run's
 # noise source sized 2x its kT/C, or run at another temperature, or without .noise, and must disagree.
 puts "== recheck: the DISAGREE lines of planted cases below are expected; a test fails only when one is missed"
@@ -339,7 +340,7 @@ proc in_build {dir script} {
 set bdirs {}
 in_build $bscr {
     foreach {view corner} {sch tt ideal nom} {
-        foreach be [bench::for_rows $brow_names] { lappend bdirs [bench::write th_boot $view $corner $be] }
+        foreach be [bench::for_rows $brow_names] { lappend bdirs [shared_write th_boot $view $corner $be] }
     }
 }
 # A rerun of the tran deck with every gate window half a period late (in the hold phase): the kit's
@@ -359,14 +360,14 @@ kit::spit [file join $vgshold deck.cir] [string map $map [kit::slurp [file join 
 # refuses it by name, tests/cases/sch_faults.tsv ktc_2x).
 set ktc2x [in_build [file join $bscr ktc2x] {
     set ::bench::knobs {snr.noise_scale 2}
-    try { bench::write th_boot sch tt snr } finally { set ::bench::knobs {} }
+    try { shared_write th_boot sch tt snr } finally { set ::bench::knobs {} }
 }]
 # And sized 2x in power (x1.414 in amplitude, +3.01 dB): the kit refuses it too (tests/cases/sch_faults.tsv ktc_sqrt2).
 set ktcsqrt2 [in_build [file join $bscr ktcsqrt2] {
     set ::bench::knobs {snr.noise_scale 1.4142}
-    try { bench::write th_boot sch tt snr } finally { set ::bench::knobs {} }
+    try { shared_write th_boot sch tt snr } finally { set ::bench::knobs {} }
 }]
-set failed [pool::run [concat $bdirs [list $vgshold $ktc2x $ktcsqrt2]]]
+set failed [shared_run [concat $bdirs [list $vgshold $ktc2x $ktcsqrt2]]]
 if {[llength $failed]} { error "recheck.test: th_boot runs failed: $failed" }
 in_build $bscr { foreach d [concat $bdirs [list $vgshold]] { bench::parse $d } }
 # The kit refuses the 2x run, after writing its held samples (which numpy compares with its own).

@@ -1,8 +1,10 @@
 # sch_faults.test: the planted faults that the benches must catch (tests/cases/sch_faults.tsv), in a block's
 # schematic, in its layout (measured on the extracted netlist) or in a bench, are caught by the rows or the
 # run they name, and their nominal twins pass. Each case runs its bench on an edited copy of cells/ (view
-# sch), or on the extraction of a layout built with the case's knobs (view pex), in its own build folder,
-# all cases side by side. A case that names a line of the ledger (spec/requirements.tsv) holds that line true
+# sch; a case without an edit on cells/ itself), or on the extraction of a layout built with the case's knobs
+# (view pex), in its own build folder, all cases side by side. A case whose run has the very inputs of a run
+# made before (the sign-off's, or another test's: the same deck, netlist text, model library and ngspice)
+# copies that run and parses it as its own (shared_put, tests/helpers.tcl). A case that names a line of the ledger (spec/requirements.tsv) holds that line true
 # (see sch_faults.tsv), and tells the ledger's check what it measured.
 
 puts "== schematic and bench faults: the failure lines printed below are expected; a test fails only when a fault is missed"
@@ -13,16 +15,18 @@ foreach c $cases {
     dict with c {
         set ::kit::build [lindex $saved 0]
         set root [scratch sch_fault_$name]
-        set cdir [file join $root cells]
-        file mkdir $cdir
-        foreach f [glob [kit::path cells *.spice]] { file copy $f $cdir }
         if {$edit ne "-"} {
+            set cdir [file join $root cells]
+            file mkdir $cdir
+            foreach f [glob [kit::path cells *.spice]] { file copy $f $cdir }
             set f [file join $cdir $block.spice]
             set text [kit::slurp $f]
             source [kit::path tests cases $edit.tcl]
             kit::spit $f $text
+            set ::kit::cells_dir $cdir
+        } else {
+            unset -nocomplain ::kit::cells_dir
         }
-        set ::kit::cells_dir $cdir
         set ::kit::build [file join $root build]
         if {$view eq "pex"} {
             # the layout with the case's knobs, built and extracted into this case's build folder
@@ -32,12 +36,12 @@ foreach c $cases {
             error "sch_faults.tsv: $name: layout knobs on view $view"
         }
         set ::bench::knobs [expr {$knobs eq "-" ? {} : [string map {= " " , " "} $knobs]}]
-        foreach corner [split $corners ,] { dict lappend runs $name [bench::write $block $view $corner $bench] }
+        foreach corner [split $corners ,] { dict lappend runs $name [shared_write $block $view $corner $bench] }
     }
 }
 lassign $saved ::kit::build ::bench::knobs
-unset ::kit::cells_dir
-set failed [pool::run [concat {*}[dict values $runs]]]
+unset -nocomplain ::kit::cells_dir
+set failed [shared_run [concat {*}[dict values $runs]]]
 
 foreach c $cases {
     dict with c {
