@@ -1,38 +1,32 @@
 # faults.test: every planted layout fault of tests/cases/faults.tsv is caught by its named check for the
 # reason it names, and every case just inside a limit passes that check.
 # A planted fault makes its check print a failure line; those lines are expected (see the banner).
-
-# The verdict of one check on a fault build: {pass|fail REASON}.
-proc fault_check {check block fb} {
-    switch -- $check {
-        lvs  { return [lvs::run $block $fb] }
-        rule { return [rule::check $block $fb] }
-        drc {
-            # The gate itself, as a user runs it: `BUILD=<fault build> scbench drc BLOCK`. Exit 1 with
-            # its one line `drc: not clean: ...` is a fail; exit 0 a pass; anything else a tool error.
-            set save [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : ""}]
-            set ::env(BUILD) $fb
-            lassign [scbench drc $block] rc out
-            if {$save eq ""} { unset ::env(BUILD) } else { set ::env(BUILD) $save }
-            set dirty [lsearch -all -inline -glob [split $out \n] "drc: not clean: *"]
-            if {$rc == 1 && [llength $dirty] == 1} { return [list fail [lindex $dirty 0]] }
-            set clean [lsearch -inline -glob [split $out \n] "drc: * cells clean in both decks"]
-            if {$rc == 0 && $clean ne ""} { return [list pass $clean] }
-            error "scbench drc on $fb: exit $rc: [string map {\n { | }} [string trim $out]]"
-        }
-        default { error "faults.tsv: unknown check `$check`" }
-    }
-}
+# Each case is built and checked in a process of its own (tests/fault_one.tcl: fault_build, then fault_check
+# of tests/helpers.tcl, in build/faults/NAME), the cases side by side over the pool's workers, the DRC cases
+# first (each runs both decks); each test holds its case's verdict and reason.
 
 puts "== planted faults: the failure lines printed below are expected; a test fails only when a fault is missed"
-foreach f [kit::read_tsv [kit::path tests cases faults.tsv]] {
+set fault_cases [kit::read_tsv [kit::path tests cases faults.tsv]]
+set fault_cmds {}
+foreach first {1 0} {
+    foreach f $fault_cases {
+        if {([dict get $f check] eq "drc") == $first} {
+            dict set fault_cmds [dict get $f name] [list [info nameofexecutable] [kit::path tests fault_one.tcl] [dict get $f name]]
+        }
+    }
+}
+set fault_out [child_pool $fault_cmds]
+
+foreach f $fault_cases {
     dict with f {
+        lassign [dict get $fault_out $name] fault_rc fault_text
+        set fault_lines [split [string trimright $fault_text \n] \n]
+        set fault_last [lsearch -inline -glob [lreverse $fault_lines] "verdict *"]
+        foreach l $fault_lines { if {$l ne $fault_last} { puts $l } }
         test fault-$name "planted $name ($why): $check on $block says $expect, for `$reason`" {
-            set ::kit::planted $name
-            try {
-                set fb [fault_build $name $knobs $edit $block]
-                lassign [fault_check $check $block $fb] v r
-            } finally { set ::kit::planted "" }
+            if {$fault_rc || $fault_last eq "" || [catch {lassign [lrange $fault_last 1 end] v r}] || $v eq "error"} {
+                error "fault $name: exit $fault_rc: [string map {\n { | }} [string trim $fault_text]]"
+            }
             if {$v eq $expect && [string match $reason $r]} { set r ok } else { set r "$v: $r" }
         } ok
     }

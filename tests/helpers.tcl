@@ -49,6 +49,75 @@ proc fault_build {name knobs edit {top th_plain} {bdir {}}} {
     return $bdir
 }
 
+# The verdict of one check on a planted layout fault's build (tests/faults.test, tests/fault_one.tcl):
+# {pass|fail REASON}.
+proc fault_check {check block fb} {
+    switch -- $check {
+        lvs  { return [lvs::run $block $fb] }
+        rule { return [rule::check $block $fb] }
+        drc {
+            # The gate itself, as a user runs it: `BUILD=<fault build> scbench drc BLOCK`. Exit 1 with
+            # its one line `drc: not clean: ...` is a fail; exit 0 a pass; anything else a tool error.
+            set save [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : ""}]
+            set ::env(BUILD) $fb
+            lassign [scbench drc $block] rc out
+            if {$save eq ""} { unset ::env(BUILD) } else { set ::env(BUILD) $save }
+            set dirty [lsearch -all -inline -glob [split $out \n] "drc: not clean: *"]
+            if {$rc == 1 && [llength $dirty] == 1} { return [list fail [lindex $dirty 0]] }
+            set clean [lsearch -inline -glob [split $out \n] "drc: * cells clean in both decks"]
+            if {$rc == 0 && $clean ne ""} { return [list pass $clean] }
+            error "scbench drc on $fb: exit $rc: [string map {\n { | }} [string trim $out]]"
+        }
+        default { error "faults.tsv: unknown check `$check`" }
+    }
+}
+
+# Run each command of CMDS (a dict: key -> command as a list) as a child process, at most WORKERS at a time
+# (pool::workers when 0), in the dict's order; return when all ended, a dict key -> {exit-code output}, the
+# child's stderr in its output. Each child works in folders of its own.
+namespace eval childpool {}
+proc child_pool {cmds {workers 0}} {
+    if {$workers <= 0} { set workers [pool::workers] }
+    set childpool::queue [dict keys $cmds]
+    set childpool::cmds $cmds
+    set childpool::busy 0
+    set childpool::out {}
+    set childpool::res {}
+    while {$childpool::busy < $workers && [llength $childpool::queue]} { childpool::start }
+    while {[dict size $childpool::res] < [dict size $cmds]} { vwait childpool::res }
+    return $childpool::res
+}
+proc childpool::start {} {
+    variable queue
+    variable cmds
+    variable busy
+    variable out
+    set queue [lassign $queue key]
+    dict set out $key ""
+    incr busy
+    set fh [open |[concat [dict get $cmds $key] [list 2>@1]] r]
+    fconfigure $fh -blocking 0
+    fileevent $fh readable [list childpool::readable $key $fh]
+}
+proc childpool::readable {key fh} {
+    variable queue
+    variable busy
+    variable out
+    variable res
+    dict append out $key [read $fh]
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    set rc [catch {close $fh} msg opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { dict append out $key "\n$msg" }
+    }
+    incr busy -1
+    if {[llength $queue]} { childpool::start }
+    dict set res $key [list $rc [dict get $out $key]]
+}
+
 # A copy of spec/ with FILE's text mapped by MAP (string map pairs); its folder.
 proc spec_with {name file map} {
     set d [scratch spec-$name]

@@ -1,0 +1,26 @@
+# fault_one.tcl: one planted layout fault of tests/cases/faults.tsv in a process of its own: its cells built
+# with its knobs and edit into build/faults/NAME (fault_build), then its named check (fault_check,
+# tests/helpers.tcl), as tests/faults.test ran them in its own process; tests/faults.test starts one a case, side
+# by side over the pool's workers, and holds each verdict to the case's. The check's lines are printed as it
+# prints them (`(planted NAME, expected) ...`); the last line is `verdict VERDICT REASON` as a Tcl list, or
+# `verdict error MESSAGE` when the build or the check raised an error.
+# Usage: tclsh tests/fault_one.tcl NAME (BUILD and PDK_ROOT from the environment, as make test hands them on).
+set here [file dirname [file normalize [info script]]]
+set ::scbench_no_main 1
+source [file join $here .. kit scbench.tcl]
+set ::kit::raise_errors 1
+spec::load
+source [file join $here helpers.tcl]
+
+set name [lindex $argv 0]
+set case {}
+foreach f [kit::read_tsv [kit::path tests cases faults.tsv]] { if {[dict get $f name] eq $name} { set case $f } }
+if {$case eq ""} { puts [list verdict error "no case `$name` in tests/cases/faults.tsv"]; exit 1 }
+set ::kit::planted $name
+if {[catch {
+    set fb [fault_build $name [dict get $case knobs] [dict get $case edit] [dict get $case block]]
+    fault_check [dict get $case check] [dict get $case block] $fb
+} v]} { set v [list error $v] }
+set ::kit::planted ""
+puts [list verdict {*}$v]
+exit 0
