@@ -1,6 +1,7 @@
 # step: no row of its own; the raw waveform numpy reads for the second route to `bw`. The step comes a
 # quarter period into the track phase after step_periods clocked periods; the record ends step_tstop
-# later, still inside that track phase.
+# later, still inside that track phase. The clocked periods run at the common max step (maxstep), the
+# record at step_maxstep at most (a breakpoint every step_maxstep from the step on, benches/step.cir).
 
 proc deck {ctx} {
     set T [expr {1.0 / [spec::cond fs]}]
@@ -10,7 +11,7 @@ proc deck {ctx} {
     set dv [bench::setting step_dv]
     set vcm [dict get $ctx vcm]
     list [list @VLOW@ [expr {$vcm - $dv / 2.0}] @VHIGH@ [expr {$vcm + $dv / 2.0}] @TDELAY@ $td \
-        @TSTEP@ 1e-12 @TSTOP@ [expr {$td + $len}] @MAXSTEP@ [bench::setting step_maxstep] \
+        @TSTEP@ 1e-12 @TSTOP@ [expr {$td + $len}] @RECSTEP@ [bench::setting step_maxstep] \
         @RELTOL@ [bench::setting step_reltol]] [dict create tstep_at $td dv $dv]
 }
 

@@ -30,7 +30,8 @@ set M(rows) {
 }
 # The stress row's limit is not the mission's: the devices' rating, VDD + 10% (1.8 V x 1.1).
 # Benches of each block with a schematic, and the views each runs on (both drawn in full), and their
-# solver settings in the short form: reltol, max step (s).
+# solver settings in the short form: reltol, max step (s); the step bench's is the max step of its record,
+# from the step to the end (its clocked periods before the step run at the transient benches' 10 ns).
 # TOOL-FACTS: reltol 1e-4 with 10 ns steps for an honest SFDR; the step bench resolves a 2 mV step.
 set M(benches) {th_plain {tran snr ac step ripple} th_boot {tran snr ac step ripple vramp}}
 set M(block_views) {th_plain {sch pex} th_boot {sch pex}}
@@ -255,11 +256,16 @@ dict for {block benches} $M(benches) {
                     hold_check $d $ghold $gnode p
                 }
                 step - vramp {
-                    if {![near [lindex [card $d tran] 4] $maxstep]} { lappend p "max step [card $d tran], want $maxstep" }
+                    set settle [expr {$be eq "step" ? [lindex [dict get $M(solver) tran] 1] : $maxstep}]
+                    if {![near [lindex [card $d tran] 4] $settle]} { lappend p "max step [card $d tran], want $settle" }
                     if {[check_clock $d $vdd $T] ne ""} { lappend p [check_clock $d $vdd $T] }
                     if {$be eq "step"} {
                         lassign [pulse_of [card $d VIN]] lo hi td
                         if {abs(($lo + $hi) / 2.0 - $vcm) > 1e-12} { lappend p "step not centred on Vcm" }
+                        # The record's max step: a flat PWL segment of that length repeated from the step on
+                        # (a breakpoint at each of its ends), on a node of its own.
+                        if {![regexp {^VBRK (\S+) 0 pwl\(0 0 (\S+) 0\) r=0 td=(\S+)$} [card $d VBRK] -> bn rec rtd] || $bn in {vdd vss clk vin vout}
+                            || ![near $rec $maxstep] || ![near $rtd $td]} { lappend p "record's max step: [card $d VBRK], want a breakpoint every $maxstep s from $td s" }
                         # The step and the record after it lie inside one track phase (CLK high: 0..T/2).
                         set ph [expr {fmod($td, $T) / $T}]
                         set tend [lindex [card $d tran] 2]
