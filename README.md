@@ -156,19 +156,24 @@ of each step, ideal to schematic and schematic to extracted, at the same corner:
 rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the row worse reads negative. `.ci/run` prints it at the end.
 
 Measured on this machine (8 cores, AMD EPYC; the figures before these were of an 8-core Xeon at 2.0 GHz, about
-1.6 times slower a CI run), from an empty build, `.ci/run` on a clean clone with an empty
-HOME, pinned to 2 cores (`taskset -c 0,1`) while other jobs used the other 6: at commit 9b4b957 36 min 10 s, `make
-test` 2167 s, 586 passed; at 49cdf07, the commit before the trade-off's extended model, 36 min, `make test` 2152 s,
-570 passed. Where it goes, at 9b4b957: tests/mc.test 652 s (the Monte Carlo's 60 draws of every row, at tt and at
-ss on the extraction, then one draw alone at each corner and `make mc` in a scratch build); the sign-off at tt, ss
-and ff 365 s; the schematic and bench faults 239 s (the noise source's planted cases, each a run of the snr
-or noise_fit bench); byob.test 186 s; models.test 151 s (26 ngspice runs: the trade-off at tt, ss and ff on the
-schematic and the model view, its study point, the fits; 78 s at 49cdf07, 16 runs); numpy's planted DISAGREE cases
-133 s; the planted layout faults 107 s; drc.test 96 s; noise.test 68 s; the rest under a
-minute each. On the Xeon the same CI took 55 min 53 s to 58 min 29 s (commits 1d25b87 and 73061f5), and CI's own
-2-core machine ran commit 73061f5 in 1479 s. CI runs the specification's minimum (`CORNERS="tt ss ff"`, the Monte
-Carlo on the extraction at tt and ss) and `make test` without it the rest. `make mc` (500 draws at tt and each
-row's worst corner) took 5954 s on 6 workers beside other jobs, on the Xeon.
+1.6 times slower a CI run), from an empty build, `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores
+(`taskset -c 0,1`) while other jobs used some of the other 6: at commit a3830a4 27 min 30 s, `make test` 1647 s,
+586 passed; at 9b4b957 (the trade-off's extended model, before the tests shared their runs) 36 min 10 s, `make
+test` 2167 s, 586 passed; at 49cdf07 (before both) 36 min, `make test` 2152 s, 570 passed. Where it goes, at
+a3830a4: tests/mc.test 516 s (the Monte Carlo's 60 draws of every row, at tt and at ss on the extraction, then one
+draw alone at each corner and `make mc` in a scratch build); the sign-off at tt, ss and ff 320 s; the schematic and
+bench faults 197 s (the noise source's planted cases, each a run of the snr or noise_fit bench); byob.test 173 s;
+models.test 111 s (26 ngspice runs: the trade-off at tt, ss and ff on the schematic and the model view, its study
+point, the fits); drc.test 73 s; noise.test 50 s; numpy's planted DISAGREE cases 47 s; the planted layout faults
+44 s; the rest under 35 s each. What made it cheaper: a test copies a run whose inputs (deck, .spiceinit, meta.tsv
+and the hash of all they read) are those of a run already made, the sign-off's or an earlier test's, and parses the
+copy itself (`tests/helpers.tcl`, `shared_put`); the planted layout faults are built and checked side by side, one
+process each (`tests/fault_one.tcl`); byob.test's two user blocks and mc.test's two reruns run side by side; the
+step bench runs its clocked periods at the common 10 ns max step and only its 200 ns record at 20 ps (numpy's step
+bandwidth moves 0.00..-0.05%). On the Xeon the same CI took 55 min 53 s to 58 min 29 s (commits 1d25b87 and
+73061f5), and CI's own 2-core machine ran commit 73061f5 in 1479 s. CI runs the specification's minimum
+(`CORNERS="tt ss ff"`, the Monte Carlo on the extraction at tt and ss) and `make test` without it the rest. `make
+mc` (500 draws at tt and each row's worst corner) took 5954 s on 6 workers beside other jobs, on the Xeon.
 Each stage prints its wall time and `sim` the number of ngspice runs. `make` again with nothing changed: 12 s
 on 8 cores (`sim th_boot: 0 of 42 ngspice runs to do (42 unchanged)`, sim stage 0.7 s; DRC, layout rule, LVS,
 the recheck and the report run again). `make speed` at JOBS=8 (3 repeats, another worktree's test suite running
