@@ -168,7 +168,7 @@ point, the fits); drc.test 73 s; noise.test 50 s; numpy's planted DISAGREE cases
 44 s; the rest under 35 s each. What made it cheaper: a test copies a run whose inputs (deck, .spiceinit, meta.tsv
 and the hash of all they read) are those of a run already made, the sign-off's or an earlier test's, and parses the
 copy itself (`tests/helpers.tcl`, `shared_put`); the planted layout faults are built and checked side by side, one
-process each (`tests/fault_one.tcl`); byob.test's two user blocks and mc.test's two reruns run side by side; the
+process each (`tests/fault_one.tcl`); the
 step bench runs its clocked periods at the common 10 ns max step and only its 200 ns record at 20 ps (numpy's step
 bandwidth moves 0.00..-0.05%). On the Xeon the same CI took 55 min 53 s to 58 min 29 s (commits 1d25b87 and
 73061f5), and CI's own 2-core machine ran commit 73061f5 in 1479 s. CI runs the specification's minimum
@@ -643,7 +643,11 @@ would read as noise without the twin).
 **Repeats, and fails when it does not.** A draw alone in a process of its own gives every figure of its chunk to
 the last digit (`mc-repeat` runs the worst vgs draw's printed command at tt and every row of the worst sfdr draw's
 at ss). The kit fails a run whose rows do not move from draw to draw, or whose seed reads two figures
-(`mc-redraw-caught`, `mc-nonrepeat-caught`, planted), and numpy (`checker/mc.py`) reads every CI draw again from
+(`mc-redraw-caught`, `mc-nonrepeat-caught`, planted). Between two whole CI runs of the same commit the figures
+do not always repeat to the last digit: at 49cdf07 one draw's SNR (pex tt, draw 6) read 77.82199 dB in one run and
+77.82209 dB in another, and four CI runs of this session printed that row's sigma as 0.00747, 0.00746, 0.00746 and
+0.00747 dB; why is not found yet (a draw's chunk, the draws one ngspice process runs in turn, is the first
+suspect). No verdict moves by it: the margin is 647 sigma. Numpy (`checker/mc.py`) reads every CI draw again from
 its own waveforms (SFDR, idd, Vgs and stress from the tran waveform, SNR and kT/C from the snr waveform and the
 netlist at the corner's capacitor figures, ripple from the two transients, bandwidth from the .ac response, the
 second routes vramp and step on the first three draws), checks that each draw's deck loads its corner's Monte
@@ -730,8 +734,11 @@ every row) are in `tests/mc.test`, their time in "Where outputs land, and how lo
   +2.75 dB at seed 11, caught by the snr bench and by noise_fit each on its own), 0.1 dB inside each bound of its
   window (passes) and 0.1 dB past it (fails), and x0.7 (half the power, -3.36 dB: fails); th_plain's SNR source
   2x in power at every corner (+0.15..+0.75 dB against its window's -0.5: fails) and 0.1 dB either side of each
-  bound of its own window at tt. These noise cases cost `make test` 21 ngspice runs (490 s on one thread, 23 s a
-  run, measured with the machine shared), and the windows' five-seed check of th_plain in `tests/noise.test` 5 more.
+  bound of its own window at tt. These noise cases are 21 ngspice runs (490 s on one thread, 23 s a run,
+  measured with the machine shared on the Xeon); five of them (the sources sized 1x, 2x and x1.414 against kT/C, and
+  1x and x1.414 against .noise) have the very inputs of a run the sign-off, noise_fit.test or recheck.test makes, so
+  `make test` runs each of those once and the other test parses a copy (`tests/helpers.tcl`, `shared_put`); the
+  windows' five-seed check of th_plain in `tests/noise.test` is 5 more.
 - Planted layout faults (`tests/cases/faults.tsv`: block, knobs or a Magic Tcl edit, check, expected verdict, the
   reason's glob) must each be caught by their check for the reason named; a fault at a limit (a spacing,
   the deep n-well's edge, the ring's metal, a device width) has a twin just inside it that must pass. On
