@@ -213,6 +213,19 @@ test model-rfit-2d-garbled {the two-dimensional route refuses its input removed,
     set r
 } {1 1 1 1 1}
 
+# A copy of th_boot's tt trade-off run at (A, C) with measure NAME taken out of its log, parsed again.
+proc hd_without {name} {
+    set d [scratch hd-no-$name]
+    set src [model::dir tradeoff th_boot sch tt a${::A0}_c1]
+    foreach f [glob -directory $src *] { file copy $f $d }
+    set log [file join $d ngspice.log]
+    kit::spit $log [join [lmap l [split [kit::slurp $log] \n] { expr {[regexp "^\\s*$name\\s+=" $l] ? [continue] : $l} }] \n]
+    failure { bench::parse $d }
+}
+test model-hd-inputs-removed {the hd bench refuses a run whose log lost the gate's reading at the tracking record's end (the droop) or one sample of the edge record, naming what is missing} {
+    list [string match "hd: vgr_last missing from *ngspice.log" [hd_without vgr_last]] [string match "bench: sample e5 missing from *ngspice.log" [hd_without e5]]
+} {1 1}
+
 test model-extended-known {the extended model on known figures: with no term in the current it is the lecture's prediction; a current's term equal to r2 doubles HD3 (+6.02 dB) whichever sense r2 has; a term in i alone moves HD2 in quadrature} {
     set c 1e-12; set a 0.5; set w 1e6
     set base [dict create r1_2d 18.0 r2_2d -6.0 rho_i 0.0 rho_abs 0.0 rho_vi 0.0]
@@ -354,7 +367,7 @@ test model-recheck {numpy reads every model figure again from the raw waveforms 
 # script of `v`, the kit's value, that gives the planted one.
 proc planted_tsv {name pairs} {
     set d [scratch models-$name]
-    set out {}
+    set out [list "# deliberate test bug: $name, planted on a copy of the kit's models.tsv by tests/models.test (numpy must catch it)"]
     foreach l [split [kit::slurp $::mtsv] \n] {
         set f [split $l \t]
         foreach {key script} $pairs {
