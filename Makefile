@@ -160,9 +160,13 @@ islandload: $(BUILD)/pex/th_boot.spice
 	tclsh studies/island_load.tcl
 cbsweep: $(BUILD)/pex/th_boot.spice
 	tclsh studies/cb_sweep.tcl $(CBSWEEP)
-# th_boot beyond the specification: hot fast-NMOS corners at VDD +-10% (gates nothing).
-pvt: $(BUILD)/pex/th_boot.spice
-	tclsh studies/pvt.tcl
+# Each block of the run over its family's whole grid of process, temperature and supply (spec/<family>/grid.tsv;
+# kit/pvt.tcl), into $(BUILD)/report/pvt-<block>.tsv and .md; it fails when a row's worst point is not a corner of the
+# family's table, which CI runs. th_boot, in the run, also beyond its specification: hot fast-NMOS corners at VDD
+# +-10% on its extraction (studies/pvt.tcl; gates nothing).
+pvt: $(if $(filter th_boot,$(BLOCKS)),$(BUILD)/pex/th_boot.spice)
+	$(if $(filter th_boot,$(BLOCKS)),tclsh studies/pvt.tcl)
+	@for b in $(BLOCKS); do echo "$(KIT) pvt $$b"; $(KIT) pvt $$b || exit 1; done
 # A benchmark, not a test: the kit's sim of th_boot, every run forced (RERUN=1), against bare ngspice (xargs
 # -P JOBS) on the same decks, the ratio over repeats (SPEED='-repeats 5'; JOBS workers, else nproc).
 speed: $(BUILD)/pex/th_boot.spice
@@ -170,7 +174,8 @@ speed: $(BUILD)/pex/th_boot.spice
 
 # Monte Carlo (spec/mc.tsv, kit/mc.tcl), a die a draw: the corner is the die's process point, the draw its devices'
 # mismatch (the corner's Monte Carlo section of spec/corners.tsv). MC_DRAWS draws (unset: the mission's 500,
-# spec/mc.tsv draws_make) of every row of the block on MC_VIEWS (default its extraction; "pex sch" both) at
+# spec/mc.tsv draws_make) of every row of the block on MC_VIEWS (default `last`: its extraction when it is laid out,
+# else its schematic; "pex sch" both) at
 # MC_CORNERS (default make: the typical corner, and each row's worst corner in this run's results, so the sim and
 # results stages run first; or a comma list of corners and worst), draw i at seed 1000 + i, chunks of draws in one
 # ngspice process each over JOBS workers (else nproc). Into $(BUILD)/report/mc.tsv (every draw), mc-yield.tsv and
@@ -178,7 +183,7 @@ speed: $(BUILD)/pex/th_boot.spice
 # waveforms and has numpy read them all (checker/mc.py). CI runs 30 draws at tt on both views and at ss on the
 # extraction in make test (tests/mc.test).
 MC_DRAWS   ?=
-MC_VIEWS   ?= pex
+MC_VIEWS   ?= last
 MC_CORNERS ?= make
 MC_KEEP    ?=
 comma := ,
@@ -187,7 +192,7 @@ MC_WORST = $(filter make worst,$(subst $(comma), ,$(MC_CORNERS)))
 MC_VARY := $(BUILD)/studies/mc_vary/vary.tsv
 $(MC_VARY): studies/mc_vary.tcl
 	tclsh studies/mc_vary.tcl $(MCVARY)
-mc: $(if $(MC_WORST),sim,$(if $(filter pex,$(MC_VIEWS)),$(PEX))) | $(MC_VARY)
+mc: $(if $(MC_WORST),sim,$(if $(filter pex last,$(MC_VIEWS)),$(PEX))) | $(MC_VARY)
 	$(if $(MC_WORST),$(KIT) results)
 	@for b in $(BLOCKS); do echo "$(KIT) mc $$b $(MC_VIEWS) --corners $(MC_CORNERS) --draws $(or $(MC_DRAWS),make)$(if $(MC_KEEP), --keep)"; \
 		$(KIT) mc $$b $(MC_VIEWS) --corners $(MC_CORNERS) --draws $(or $(MC_DRAWS),make)$(if $(MC_KEEP), --keep) || exit 1; done

@@ -7,8 +7,8 @@
 * The tanh turns the switch within about 10 mV of the threshold, a step to the solver.
 * G is the gate of an ideal bootstrapped switch: VIN plus VDD in track, so its gate-source variation is 0.
 .subckt th_ideal VDD VSS CLK VIN VOUT
-R1 VIN NS @RON@
-B1 NS VOUT I = V(NS,VOUT) * (1e-15 + (1e3/@RON@) * 0.5 * (1 + tanh((V(CLK,VSS) - @VT@) / 0.005)))
-C1 VOUT VSS @CS@
+R1 VIN NS @IDEAL_RON@
+B1 NS VOUT I = V(NS,VOUT) * (1e-15 + (1e3/@IDEAL_RON@) * 0.5 * (1 + tanh((V(CLK,VSS) - @VT@) / 0.005)))
+C1 VOUT VSS @IDEAL_C@
 BG G VSS V = V(VIN,VSS) + V(VDD,VSS) * 0.5 * (1 + tanh((V(CLK,VSS) - @VT@) / 0.005))
 .ends th_ideal

@@ -4,8 +4,12 @@ figures without the kit's code: its own sample instants and gate windows (found 
 waveform), its own FFT, its own integral of the supply current, its own flattening of the block's
 netlist for the device stress, the track bandwidth from a step response instead of .ac, the gate-source
 variation again from a slow VIN ramp, and the layout's area from the GDS through KLayout instead of Magic.
+The amplifiers (family `amp` of spec/families.tsv) are read by checker/amp.py: the loop gain recomputed
+and again from the open loop, the swing from DC slopes, the slew from the steps it finds on the input, the
+noise again over the closed loop's noise bandwidth, the supply rejection from a .dc sweep.
 
-It reads only spec/, the noise benches' windows (benches/noise_tol.tsv), each run's deck.cir, out.raw and
+It reads only spec/ (every family of spec/families.tsv: the first family's tables are spec/'s own, each
+other family's spec/<dir>/), the noise benches' windows (benches/noise_tol.tsv), each run's deck.cir, out.raw and
 ngspice.log, the netlist files the deck includes, the kit's results.tsv and samples.tsv, and the GDS; never
 the kit's meta.tsv, so a wrong window or count written there by the kit cannot agree with itself. The plan (every figure that must exist) is built here
 from spec/, not taken from the kit.
@@ -13,12 +17,16 @@ from spec/, not taken from the kit.
 usage: recheck.py [--results B/report/results.tsv] [--runs B/runs] [--spec spec] [--gds B/gds]
                   [--benches benches] [--blocks "a b"]
 where B is $BUILD (build/ when unset) and --blocks names the blocks this run covers (default: every
-block of spec/blocks.tsv that is not planned). Prints one line a figure and `recheck: N agree, M
+block of every family's blocks.tsv that is not planned). CORNERS (the environment's, as the kit reads it):
+unset or blank, every corner of each family's corners.tsv; `short`, each family's `short` column of
+spec/families.tsv (`*`: every corner of its table); else a list of corners, of which each family keeps the
+ones of its own table. Prints one line a figure and `recheck: N agree, M
 disagree`; exits 1 on any disagreement, on a planned figure that is missing and on a figure outside
 the plan.
 """
 import argparse, math, os, re, sys
 import numpy as np
+import amp
 
 # How far the kit's figure may sit from numpy's own reading of the same run (measured agreement in
 # the comments; each tolerance still catches a factor of 2, i.e. 6 dB, with room).
@@ -95,8 +103,9 @@ SENSE_MIN_DV = 1e-6    # V: VIN moving less than this over all clock phases tell
 VRAMP_SPAN = 0.98      # the ramp must cover this share of the tone's range (tone_vpp)
 
 
-class Problem(Exception):
-    """A run that cannot be read honestly: the reason is the DISAGREE line."""
+# A run that cannot be read honestly: the reason is the DISAGREE line. One class with checker/amp.py's, so
+# that a reason raised on either side is caught on both.
+Problem = amp.Problem
 
 
 def fail(msg):
@@ -867,28 +876,83 @@ def user_blocks(spec_dir, rows):
     return table, layouts
 
 
+def families(spec_dir):
+    """spec/families.tsv as numpy reads it: [{family, dir (its folder), short (its short corners, or None for
+    every corner of its table)}], the first family's folder spec/ itself. Without the table (an older spec/),
+    spec/ is the one family."""
+    f = os.path.join(spec_dir, "families.tsv")
+    if not os.path.isfile(f):
+        return [{"family": "-", "dir": spec_dir, "rel": "", "short": None}]
+    out = []
+    for n, r in enumerate(read_tsv(f)):
+        d = r.get("dir", "")
+        if (n == 0) != (d == "."):
+            fail(f"{f}: family {r.get('family')}: dir `{d}` (the first family's is `.`, spec/ itself; no other's)")
+        short = re.findall(r"\S+", r.get("short", "*"))
+        out.append({"family": r["family"], "dir": spec_dir if d == "." else os.path.join(spec_dir, d),
+                    "rel": "" if d == "." else d + "/", "short": None if short == ["*"] else short})
+    if not out:
+        fail(f"{f}: no family")
+    return out
+
+
+def corners_run(table, short):
+    """The corners of one family's table this run covers, by CORNERS (see the usage above)."""
+    names = [r["corner"] for r in table]
+    asked = re.findall(r"[^\s,]+", os.environ.get("CORNERS", ""))
+    if not asked:
+        return names
+    if asked == ["short"]:
+        if short is None:
+            return names
+        asked = short
+    return [c for c in names if c in asked]
+
+
+def routed(row):
+    """recheck has a route for the row: the track-and-holds' here, the amplifiers' in checker/amp.py."""
+    return row in TOL or row in amp.ROWS
+
+
 def plan(spec_dir, blocks=None):
-    """What spec/ asks of the blocks this run covers (default: every block not planned). Returns the
-    planned figures as {(block, view, corner, row): [what numpy needs]}, a run folder relative to
-    --runs or 'GDS' for the layout; the lines of blocks and rows skipped; the (block, row) pairs
-    that a block lists but recheck has no route for; each block's gate node; and the GDS and top cell
-    of each user's block (spec/user_blocks.tsv)."""
-    rows = {r["row"]: r for r in read_tsv(os.path.join(spec_dir, "rows.tsv"))}
+    """What spec/ asks of the blocks this run covers (default: every block not planned), over every family of
+    spec/families.tsv. Returns the planned figures as {(block, view, corner, row): [what numpy needs]}, a run
+    folder relative to --runs or 'GDS' for the layout; the lines of blocks and rows skipped; the (block, row)
+    pairs that a block lists but recheck has no route for; each block's gate node; the GDS and top cell of
+    each user's block (spec/user_blocks.tsv, of the first family); and each block's family:
+    {block: {family, cond, corners (name -> line of its corners.tsv), block (its line of blocks.tsv)}}."""
+    fams = families(spec_dir)
     views = read_tsv(os.path.join(spec_dir, "views.tsv"))
-    corners = [r["corner"] for r in read_tsv(os.path.join(spec_dir, "corners.tsv"))]
-    # CORNERS (the environment's, as the kit reads it): the corners the run covers; unset, every corner.
-    only = re.findall(r"[^\s,]+", os.environ.get("CORNERS", ""))
-    if only:
-        corners = [c for c in corners if c in only]
-    users, layouts = user_blocks(spec_dir, rows)
-    table = read_tsv(os.path.join(spec_dir, "blocks.tsv")) + users
+    rows, table, fam_of = {}, [], {}
+    layouts = {}
+    for i, fm in enumerate(fams):
+        frows = {r["row"]: r for r in read_tsv(os.path.join(fm["dir"], "rows.tsv"))}
+        for r in frows:
+            if r in rows:
+                fail(f"{spec_dir}/{fm['rel']}rows.tsv: row `{r}` is a row of another family too (a row's name is the kit's)")
+        rows.update(frows)
+        info = {"family": fm["family"], "rel": fm["rel"],
+                "cond": {r["name"]: r["value"] for r in read_tsv(os.path.join(fm["dir"], "conditions.tsv"))},
+                "corners": {r["corner"]: r for r in read_tsv(os.path.join(fm["dir"], "corners.tsv"))}}
+        info["run"] = corners_run(list(info["corners"].values()), fm["short"])
+        fblocks = read_tsv(os.path.join(fm["dir"], "blocks.tsv"))
+        if i == 0:
+            users, layouts = user_blocks(spec_dir, frows)
+            fblocks = fblocks + users
+        for b in fblocks:
+            if b["block"] in fam_of:
+                fail(f"{spec_dir}/{fm['rel']}blocks.tsv: block `{b['block']}` is a block of another family too")
+            fam_of[b["block"]] = dict(info, block=b)
+        table += fblocks
     known = {b["block"]: b for b in table}
     if blocks is None:
         blocks = [b["block"] for b in table if b.get("status") != "planned"]
     else:
         for name in blocks:
             if name not in known:
-                fail(f"--blocks: `{name}` is not a block of {spec_dir}/blocks.tsv ({', '.join(known)})")
+                where = [f"{spec_dir}/{fm['rel']}blocks.tsv ({', '.join(b for b in fam_of if fam_of[b]['family'] == fm['family'])})"
+                         for fm in fams]
+                fail(f"--blocks: `{name}` is not a block of {' nor of '.join(where)}")
             if known[name].get("status") == "planned":
                 fail(f"--blocks: block `{name}` is planned, not built: nothing of it to recheck")
     out, skips, unrouted, gates = {}, [], set(), {}
@@ -900,8 +964,9 @@ def plan(spec_dir, blocks=None):
         if block not in blocks:
             skips.append(f"skip     {block}: not among the blocks of this run (--blocks {' '.join(blocks)})")
             continue
+        rel = fam_of[block]["rel"]
         if status not in ("built", "schematic"):
-            fail(f"{spec_dir}/blocks.tsv: block {block} has status `{status}`, not planned, schematic or built")
+            fail(f"{spec_dir}/{rel}blocks.tsv: block {block} has status `{status}`, not planned, schematic or built")
         gates[block] = b.get("gate", "-")
         # A built block runs on every view; a schematic-only one on the views whose netlist is under
         # cells/ (its schematic) and has no layout rows.
@@ -909,8 +974,8 @@ def plan(spec_dir, blocks=None):
         benched, layout = [], []
         for row in [r for r in b["rows"].split(",") if r]:
             if row not in rows:
-                fail(f"{spec_dir}/blocks.tsv: block {block} names row `{row}`, which spec/rows.tsv does not hold")
-            if row not in TOL:
+                fail(f"{spec_dir}/{rel}blocks.tsv: block {block} names row `{row}`, which spec/{rel}rows.tsv does not hold")
+            if not routed(row):
                 skips.append(f"skip     {block} {row}: no bench measures it yet and recheck has no route for it")
                 unrouted.add((block, row))
             elif rows[row]["bench"] == "layout":
@@ -918,13 +983,17 @@ def plan(spec_dir, blocks=None):
                     layout.append(row)
             else:
                 benched.append(row)
-        for view, corner in [(v, c) for v in vnames for c in corners] + [("ideal", "nom")]:
+        for view, corner in [(v, c) for v in vnames for c in fam_of[block]["run"]] + [("ideal", "nom")]:
+            # A corner whose table gives `rows` (not `*`) measures those rows only (a grid's worst point).
+            crow = fam_of[block]["corners"].get(corner, {}).get("rows", "*") if corner != "nom" else "*"
             for row in benched:
+                if crow not in ("*", "") and row not in crow.split(","):
+                    continue
                 benches = [rows[row]["bench"]] + ([rows[row]["route2"]] if rows[row].get("route2", "-") != "-" else [])
                 out[(block, view, corner, row)] = [os.path.join(block, view, corner, be) for be in benches]
         for row in layout:
             out[(block, "lay", "-", row)] = ["GDS"]
-    return out, skips, unrouted, gates, layouts
+    return out, skips, unrouted, gates, layouts, fam_of
 
 
 def build_default(*parts):
@@ -943,7 +1012,7 @@ def main(argv=None):
     cond = {r["name"]: r["value"] for r in read_tsv(os.path.join(a.spec, "conditions.tsv"))}
     corner_temp = {r["corner"]: float(r["temp_c"]) for r in read_tsv(os.path.join(a.spec, "corners.tsv"))}
     blocks = a.blocks.split() if a.blocks is not None and a.blocks.strip() else None
-    planned, skips, unrouted, gates, layouts = plan(a.spec, blocks)
+    planned, skips, unrouted, gates, layouts, fam_of = plan(a.spec, blocks)
     windows = noise_windows(a.benches)
     results = read_tsv(a.results)
     for n, r in enumerate(results, 1):
@@ -1018,6 +1087,15 @@ def main(argv=None):
         # The ideal reference's gate node is G (benches/th_ideal.spice), the node th_boot's gate is named by too;
         # a user's block names its own inside the adapter (XU.<node>).
         gate = IDEAL_GATE if view == "ideal" and gates[block] != "-" else gates[block]
+        if row in amp.ROWS:
+            fam = fam_of[block]
+            # The ideal reference runs at 27 C on the family's supply, with no model library.
+            where = ({"temp_c": amp.IDEAL_TEMP_C, "vdd_v": float(fam["cond"]["vdd"]), "lib": ""} if view == "ideal" else
+                     {"temp_c": float(fam["corners"][corner]["temp_c"]), "vdd_v": float(fam["corners"][corner]["vdd_v"]),
+                      "lib": fam["corners"][corner]["lib"]})
+            ok, detail = amp.check(row, kit, note, runs, {"view": view, "cond": fam["cond"], "where": where, "block": fam["block"]})
+            report(ok, what, detail)
+            continue
         if row in ("sfdr", "idd", "vgs", "stress"):
             run = runs[0]
             if ("tran", run) not in cache:

@@ -97,8 +97,9 @@ proc bench::plan {block} {
     set benches [bench::for_rows [dict get $b rows]]
     set runs {}
     foreach view [spec::block_views $block] {
-        foreach corner [spec::corner_names] {
-            foreach be $benches { lappend runs [list $block $view $corner $be] }
+        foreach corner [spec::corner_names $block] {
+            # A corner that measures some rows only (spec::corner_rows) runs their benches only.
+            foreach be [bench::for_rows [spec::corner_rows $block $corner]] { lappend runs [list $block $view $corner $be] }
         }
     }
     foreach be $benches { lappend runs [list $block ideal nom $be] }
@@ -219,11 +220,17 @@ proc bench::gauss_draws {seed n} {
     lrange $out 0 [expr {$n - 1}]
 }
 
+# The ideal reference of a block's family (spec/families.tsv `ideal`, a file of benches/), its fields filled from
+# the block's row: each `@IDEAL_<FIELD>@` from its `ideal_<field>`, `@VT@` half the family's VDD (a clock's
+# threshold). Its subcircuit is named as its file.
 proc bench::ideal_netlist {block} {
     set b [spec::block $block]
-    set text [string map [list @CS@ [dict get $b ideal_c] @RON@ [dict get $b ideal_ron] \
-        @VT@ [expr {[spec::cond vdd] / 2.0}]] [kit::slurp [kit::path benches th_ideal.spice]]]
-    set f [kit::bpath runs $block ideal th_ideal.spice]
+    set tpl [dict get [spec::family [spec::family_of $block]] ideal]
+    set map [list @VT@ [expr {[spec::cond vdd $block] / 2.0}]]
+    dict for {k v} $b { if {[string match ideal_* $k]} { lappend map @[string toupper $k]@ $v } }
+    set text [string map $map [kit::slurp [kit::path benches $tpl]]]
+    if {[regexp {@[A-Z0-9_]+@} $text tok]} { kit::die "bench: benches/$tpl keeps an unfilled $tok (no such ideal_ column for $block)" }
+    set f [kit::bpath runs $block ideal $tpl]
     kit::spit $f $text
     return $f
 }
@@ -336,32 +343,35 @@ proc bench::prepare {block view corner be {template {}}} {
     bench::load $be
     set dir [bench::dir $block $view $corner $be]
     set b [spec::block $block]
+    set fam [spec::family_of $block]
     if {$view eq "ideal"} {
         set netlist [bench::ideal_netlist $block]
-        set subckt th_ideal
+        set subckt [file rootname [dict get [spec::family $fam] ideal]]
         set libline "* ideal reference: no device models"
         set lib {}
         set temp 27
-        set vdd [spec::cond vdd]
+        set vdd [spec::cond vdd $block]
         # The ideal's gate is a behavioural node at VIN + VDD in track; it never floats.
-        set gate G
+        set gate [expr {[dict get $b gate] eq "-" ? "-" : "G"}]
         set hold no
     } else {
         set netlist [spec::netlist $block $view]
         if {![file readable $netlist]} { kit::die "bench: no $view netlist of $block at $netlist (run make [expr {$view eq {pex} ? {pex} : {gds}}])" }
         set subckt $block
-        set c [spec::corner $corner]
+        set c [spec::corner $corner $block]
         set lib [dict get $c lib]
-        set libline ".lib \"[pdk::models]\" $lib"
+        lassign [pdk::lib_of $lib] libfile section
+        set libline ".lib \"$libfile\" $section"
         set temp [dict get $c temp_c]
         set vdd [dict get $c vdd_v]
         set gate [dict get $b gate]
         set hold [dict get $b hold]
     }
-    set vcm [spec::cond vcm]
-    set ctx [dict create block $block view $view corner $corner lib $lib bench $be dir $dir netlist $netlist subckt $subckt \
-        vdd $vdd vcm $vcm temp $temp gate $gate hold $hold rows [join [dict get $b rows] ,]]
-    set map [list @LIBLINE@ $libline @NETLIST@ $netlist @SUBCKT@ $subckt @TEMP@ $temp @VDD@ $vdd @VCM@ $vcm \
+    set vcm [spec::cond vcm $block]
+    set nets [stress::nets $block]
+    set ctx [dict create block $block family $fam view $view corner $corner lib $lib bench $be dir $dir netlist $netlist subckt $subckt \
+        vdd $vdd vcm $vcm temp $temp gate $gate hold $hold rows [join [dict get $b rows] ,] nets $nets]
+    set map [list @LIBLINE@ $libline @NETLIST@ $netlist @SUBCKT@ $subckt @TEMP@ $temp @VDD@ $vdd @VCM@ $vcm @NETS@ [join $nets] \
         @RELTOL@ [bench::setting reltol] @MAXSTEP@ [bench::setting maxstep] {*}[bench::clock_map $vdd] \
         @HOLD@ [bench::hold_lines $ctx] @TRACK@ [bench::track_lines $ctx]]
     set meta [dict create block $block view $view corner $corner bench $be netlist $netlist vdd $vdd vcm $vcm temp $temp gate $gate hold $hold rows [join [dict get $b rows] ,]]

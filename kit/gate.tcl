@@ -16,7 +16,7 @@ proc gate::check {results {ledgerfile {}}} {
         if {[dict get $b role] ne "central"} continue
         dict for {row r} $::spec::rows {
             if {[dict get $r kind] ne "binding"} continue
-            foreach corner [spec::corner_names] {
+            foreach corner [spec::corner_names $block] {
                 foreach view [spec::view_names] {
                     set key [list $block $row $corner $view]
                     set l {}

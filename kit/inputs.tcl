@@ -126,34 +126,48 @@ proc inputs::preflight {args} {
     if {![llength $laid] && "test" ni $goals} { set need [lmap t $need { expr {$t in $::inputs::layout_tools ? [continue] : $t} }] }
     if {$pdk} { pdk::check }
     if {$sim} { spec::check_corners }
-    inputs::corners
-    if {"mc" in $goals} { inputs::mc }
+    inputs::corners $scope
+    if {"mc" in $goals} { inputs::mc $scope }
     inputs::tools {*}[lmap t {magic klayout netgen ngspice python gnuplot} { expr {$t in $need ? $t : [continue]} }]
     puts [join $scope]
 }
 
-# CORNERS, when given: corners of spec/corners.tsv, the ones the run covers (spec::corner_names).
-proc inputs::corners {} {
-    foreach c [spec::corners_asked] {
-        if {$c ni [spec::all_corner_names]} { kit::die "CORNERS=$::env(CORNERS): `$c` is not a corner of spec/corners.tsv ([spec::all_corner_names])" }
+# CORNERS, when given: `short` (each family's short form, spec/families.tsv), or corners of the families' tables
+# (spec/corners.tsv, spec/<family>/corners.tsv), the ones the run covers (spec::corner_names).
+proc inputs::corners {scope} {
+    set asked [spec::corners_asked]
+    if {$asked eq "short"} return
+    set fams [inputs::families $scope]
+    set known [concat {*}[lmap fam $fams { spec::all_corner_names $fam }]]
+    foreach c $asked {
+        if {$c ni $known} {
+            kit::die "CORNERS=$::env(CORNERS): `$c` is not a corner of [join [lmap fam $fams { format {%s (%s)} [inputs::corners_file $fam] [spec::all_corner_names $fam] }] { nor of }], nor `short`"
+        }
     }
 }
+# The families of the blocks of a run, in spec/families.tsv's order.
+proc inputs::families {scope} {
+    set f [lsort -unique [lmap b $scope { spec::family_of $b }]]
+    lmap fam [spec::family_names] { expr {$fam in $f ? $fam : [continue]} }
+}
+proc inputs::corners_file {fam} { kit::rel [file join [dict get [spec::family $fam] dir] corners.tsv] }
 
 # make mc's own variables (kit/mc.tcl reads them again as options): MC_DRAWS a whole number above 0, MC_VIEWS views
 # of spec/views.tsv, MC_CORNERS corners of spec/corners.tsv, `worst` or `make`, separated by commas.
-proc inputs::mc {} {
+proc inputs::mc {scope} {
     if {[info exists ::env(MC_DRAWS)] && $::env(MC_DRAWS) ne "" && ![regexp {^[1-9][0-9]*$} $::env(MC_DRAWS)]} {
         kit::die "MC_DRAWS=$::env(MC_DRAWS): the draws are a whole number above 0, or unset for spec/mc.tsv's draws_make"
     }
     if {[info exists ::env(MC_VIEWS)]} {
         foreach v [regexp -all -inline {\S+} $::env(MC_VIEWS)] {
-            if {$v ni [spec::view_names]} { kit::die "MC_VIEWS=$::env(MC_VIEWS): `$v` is not a view of spec/views.tsv ([spec::view_names])" }
+            if {$v ni [spec::view_names] && $v ne "last"} { kit::die "MC_VIEWS=$::env(MC_VIEWS): `$v` is not a view of spec/views.tsv ([spec::view_names]) nor last" }
         }
     }
     if {[info exists ::env(MC_CORNERS)] && $::env(MC_CORNERS) ne ""} {
         foreach c [split $::env(MC_CORNERS) ,] {
-            if {$c ni [concat [spec::all_corner_names] worst make]} {
-                kit::die "MC_CORNERS=$::env(MC_CORNERS): `$c` is none of spec/corners.tsv's corners ([spec::all_corner_names]), worst or make"
+            set fams [inputs::families $scope]
+            if {$c ni [concat {*}[lmap fam $fams { spec::all_corner_names $fam }] worst make]} {
+                kit::die "MC_CORNERS=$::env(MC_CORNERS): `$c` is none of [join [lmap fam $fams { format {%s's corners (%s)} [inputs::corners_file $fam] [spec::all_corner_names $fam] }] {, }], worst or make"
             }
         }
     }

@@ -23,19 +23,32 @@ namespace eval mc {
     variable header {block view corner draw seed row value unit limit verdict note run}
     variable yheader {block view corner row kind sense limit unit draws pass yield lower mean sigma min max margin_sigma worst_draw worst_seed worst_value rerun}
     variable names {corner ci_corner seed_base draws_ci draws_make rows route2_draws confidence}
+    # The family whose Monte Carlo runs (spec/families.tsv): its mc.tsv and corners; the first family's unless a run
+    # of another family's block sets it (mc::for_block).
+    variable fam {}
 }
+
+# The Monte Carlo of BLOCK's family from here on: its settings (spec/<family>/mc.tsv) and its corners.
+proc mc::for_block {block} {
+    variable fam
+    set f [spec::family_of $block]
+    if {$f ne $fam} { set fam $f; unset -nocomplain ::mc::settings }
+}
+proc mc::family {} { expr {$::mc::fam eq "" ? [spec::first_family] : $::mc::fam} }
+proc mc::table_file {} { file join [dict get [spec::family [mc::family]] dir] mc.tsv }
 
 # spec/mc.tsv, read and checked once; a refusal names file, line and field as the spec's do.
 proc mc::setting {name} {
     variable settings
     if {![info exists settings] || [dict get $settings _spec] ne $::kit::spec} { mc::load }
-    if {![dict exists $settings $name]} { kit::die "mc: no setting `$name` in spec/mc.tsv" }
+    if {![dict exists $settings $name]} { kit::die "mc: no setting `$name` in [kit::rel [mc::table_file]]" }
     dict get $settings $name
 }
 
 proc mc::load {} {
     variable settings [dict create _spec $::kit::spec]
-    set f [file join $::kit::spec mc.tsv]
+    set f [mc::table_file]
+    set fam [mc::family]
     foreach r [kit::read_tsv_numbered $f] {
         lassign $r n x
         set k [dict get $x name]
@@ -43,7 +56,7 @@ proc mc::load {} {
         if {$k ni $::mc::names} { spec::refuse $f $n name "`$k` is no setting of the Monte Carlo ([join $::mc::names {, }])" }
         if {[dict exists $settings $k]} { spec::refuse $f $n name "setting `$k` given twice" }
         switch -- $k {
-            corner - ci_corner { if {$v ni [spec::all_corner_names]} { spec::refuse $f $n value "corner `$v` is not in spec/corners.tsv ([spec::all_corner_names])" } }
+            corner - ci_corner { if {$v ni [spec::all_corner_names $fam]} { spec::refuse $f $n value "corner `$v` is not in [kit::rel [file join [dict get [spec::family $fam] dir] corners.tsv]] ([spec::all_corner_names $fam])" } }
             seed_base - draws_ci - draws_make {
                 if {![regexp {^[1-9][0-9]*$} $v]} { spec::refuse $f $n value "$k `$v` is not a whole number above 0" }
             }
@@ -53,7 +66,7 @@ proc mc::load {} {
             }
             rows {
                 foreach row $v {
-                    if {![dict exists $::spec::rows $row]} { spec::refuse $f $n value "row `$row` is not in spec/rows.tsv" }
+                    if {![dict exists $::spec::rows $row] || [dict get $::spec::rows $row family] ne $fam} { spec::refuse $f $n value "row `$row` is not in [kit::rel [file join [dict get [spec::family $fam] dir] rows.tsv]]" }
                     if {[dict get $::spec::rows $row bench] eq "layout"} { spec::refuse $f $n value "row `$row` is the layout's: no draw moves it" }
                 }
             }
@@ -70,7 +83,11 @@ proc mc::seed {draw} { expr {[mc::setting seed_base] + $draw} }
 proc mc::check_section {} { spec::check_corners }
 
 # The Monte Carlo section of a corner (spec/corners.tsv `mc_lib`).
-proc mc::section {corner} { dict get [spec::corner $corner] mc_lib }
+proc mc::section {corner} {
+    set s [dict get [spec::corner $corner [mc::family]] mc_lib]
+    if {$s eq "-"} { kit::die "mc: corner $corner names no Monte Carlo section (`-` in its corners table)" }
+    return $s
+}
 
 # Each row's worst corner on each of VIEWS, from this run's results (BUILD/report/results.tsv): the corner of the
 # smallest margin to its limit (the lowest figure of a min row, the highest of a max row). Returns a dict
@@ -81,7 +98,7 @@ proc mc::worst {block views rows} {
     set by {}
     foreach r [kit::read_tsv $f] {
         if {[dict get $r block] ne $block || [dict get $r view] ni $views || [dict get $r row] ni $rows} continue
-        if {[dict get $r corner] ni [spec::corner_names] || ![string is double -strict [dict get $r value]]} continue
+        if {[dict get $r corner] ni [spec::corner_names $block] || ![string is double -strict [dict get $r value]]} continue
         dict set by [list [dict get $r view] [dict get $r row]] [dict get $r corner] [dict get $r value]
     }
     set out {}
@@ -233,7 +250,7 @@ proc mc::variant {deck seeds keep {corner {}}} {
     }
     set models [pdk::models]
     set cname $corner
-    set corner [dict get [spec::corner $cname] lib]
+    set corner [dict get [spec::corner $cname [mc::family]] lib]
     set section [mc::section $cname]
     set out {}
     set libs 0
@@ -690,7 +707,11 @@ proc mc::report_section {} {
     return $md
 }
 
+# mc.tsv holds the draws of every block that ran: a run's lines replace those of its own blocks, the others' stay.
 proc mc::write {lines} {
+    set blocks [lsort -unique [lmap l $lines { dict get $l block }]]
+    set keep [lmap l [mc::read_lines] { expr {[dict get $l block] in $blocks ? [continue] : $l} }]
+    set lines [concat $keep $lines]
     kit::write_tsv [kit::bpath report mc.tsv] $::mc::header $lines
     set summary [mc::summary $lines]
     kit::write_tsv [kit::bpath report mc-yield.tsv] $::mc::yheader $summary

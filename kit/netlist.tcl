@@ -158,15 +158,22 @@ proc netlist::cap_on {file subckt nets node {section {}}} {
 }
 
 namespace eval stress {
-    # The bench's nets on XDUT's pins, in the order of spec/blocks.tsv `pins` (benches/*.cir).
+    # The bench's nets on XDUT's pins, in the order of spec/blocks.tsv `pins` (benches/*.cir): a track-and-hold's.
     variable bench_nets {vdd vss clk vin vout}
+}
+
+# The bench's nets on a block's pins: its family's pins in lower case (spec/families.tsv), as every bench of the
+# family wires XDUT.
+proc stress::nets {block} {
+    string tolower [dict get [spec::family [spec::family_of $block]] pins]
 }
 
 # The MOS devices of a run's netlist: {{path model d g s} ...} (nodes as ngspice names them on the bench).
 proc stress::devices {ctx} {
     set defs [netlist::read [dict get $ctx netlist]]
     set out {}
-    foreach dev [netlist::flatten $defs [dict get $ctx block] $::stress::bench_nets] {
+    set nets [expr {[dict exists $ctx nets] ? [dict get $ctx nets] : [stress::nets [dict get $ctx block]]}]
+    foreach dev [netlist::flatten $defs [dict get $ctx block] $nets] {
         lassign $dev path model nodes
         if {![string match *fet* $model]} continue
         lassign $nodes d g s
@@ -201,7 +208,7 @@ proc stress::lines {ctx t0 t1} {
 # block's pin it is on (VOUT), ground as 0.
 proc stress::net_name {n block} {
     if {[string match -nocase xdut.* $n]} { return [string range $n 5 end] }
-    set i [lsearch -exact $::stress::bench_nets $n]
+    set i [lsearch -exact [stress::nets $block] $n]
     if {$i >= 0} { return [lindex [dict get [spec::block $block] pins] $i] }
     return $n
 }

@@ -79,3 +79,37 @@ proc pdk::mim {section} {
     dict set mim_cache $sec $out
     return $out
 }
+
+# A corner FET/RC (spec::corner_row): the fets of section FET with the resistors and capacitors of section RC. The
+# library has such pairs only for the tt fets (hh, ll, hl, lh); this writes one: RC's section with FET's fet
+# parameters and legacy fet corner files in place of its own (every include absolute), as a section
+# `FET_RC` of BUILD/models/FET-RC.lib, rewritten only when its text changes (a run's inputs hash a library by its
+# size and mtime). Returns {path section}; a plain section comes back as the library and itself.
+proc pdk::lib_of {lib} {
+    if {[string first / $lib] < 0} { return [list [pdk::models] $lib] }
+    lassign [split $lib /] fet rc
+    set libdir [file dirname [pdk::models]]
+    set fbody [pdk::section $fet]
+    set rbody [pdk::section $rc]
+    if {![llength $fbody]} { kit::die "pdk: no section `$fet` in [file tail [pdk::models]]" }
+    if {![llength $rbody]} { kit::die "pdk: no section `$rc` in [file tail [pdk::models]]" }
+    # The fet's own files: its fet parameters and its legacy corner models (corners/...).
+    set fetfiles [lmap l $fbody { expr {[regexp -nocase {^\.include\s+(\S*(parameters_fet_|corners/)\S*)} $l -> f] ? $f : [continue]} }]
+    set out [list "* [file tail [pdk::models]]: section $rc with the fets of section $fet (kit/pdk.tcl, pdk::lib_of)" ".lib ${fet}_$rc"]
+    set put 0
+    foreach l $rbody {
+        if {[regexp -nocase {^\.include\s+(\S*(parameters_fet_|corners/)\S*)} $l]} {
+            # RC's fet files give way to FET's, once, where the first of them stood.
+            if {!$put} { foreach f $fetfiles { lappend out ".include \"[file join $libdir $f]\"" }; set put 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+(\S+)} $l -> f]} { lappend out ".include \"[file join $libdir $f]\""; continue }
+        lappend out $l
+    }
+    if {!$put} { kit::die "pdk: section `$rc` includes no fet parameters to replace" }
+    lappend out ".endl ${fet}_$rc"
+    set path [kit::bpath models $fet-$rc.lib]
+    set text "[join $out \n]\n"
+    if {![file exists $path] || [kit::slurp $path] ne $text} { kit::spit $path $text }
+    list $path ${fet}_$rc
+}

@@ -17,7 +17,7 @@ proc report::expected {block} {
             continue
         }
         foreach view [spec::block_views $block] {
-            foreach corner [spec::corner_names] { lappend out [list $view $corner $row] }
+            foreach corner [spec::corner_names $block] { if {$row in [spec::corner_rows $block $corner]} { lappend out [list $view $corner $row] } }
         }
         lappend out [list ideal nom $row]
     }
@@ -35,7 +35,10 @@ proc report::collect {} {
             if {![file readable $f]} continue
             inputs::result_fresh [bench::dir {*}$r]
             foreach x [kit::read_tsv $f] {
-                if {[dict get $x row] ni [dict get [spec::block $block] rows]} continue
+                if {$view ne "ideal" && [dict get $x row] ni [spec::corner_rows $block $corner]} continue
+                # A row's figure comes from its own bench (spec/rows.tsv `bench`); a second route's reading of it
+                # (the amplifiers' slew bench reads offset and isupply again) is numpy's to hold, not a figure.
+                if {[dict get $x row] ni [dict get [spec::block $block] rows] || [dict get [spec::row [dict get $x row]] bench] ne $be} continue
                 lappend out [report::line $block $view $corner [dict get $x row] [dict get $x value] [dict get $x unit] \
                     [expr {[dict exists $x note] ? [dict get $x note] : "-"}]]
             }
@@ -191,6 +194,25 @@ proc report::conditions {} {
     return $md
 }
 
+# The conditions of another family than the first (spec/families.tsv), for the blocks of it the run covers: its
+# conditions, the corners it ran and its ideal reference.
+proc report::family_conditions {fam} {
+    set fx [spec::family $fam]
+    set f [file join [dict get $fx dir] conditions.tsv]
+    set md "## Conditions of the family $fam ([dict get $fx what])\n\n"
+    append md "- Pins: [join [dict get $fx pins] { }].\n"
+    foreach r [kit::read_tsv $f] {
+        append md "- [dict get $r name] = [dict get $r value] [expr {[dict get $r unit] eq "-" ? "" : [dict get $r unit]}] ([dict get $r source]).\n"
+    }
+    set asked [spec::corner_names $fam]
+    append md "- Corners: [join [lmap c [dict get $::spec::fcorners $fam] { expr {[dict get $c corner] in $asked ? [format {%s (library section %s, %s C, VDD %s V)} [dict get $c corner] [dict get $c lib] [dict get $c temp_c] [dict get $c vdd_v]] : [continue]} }] {; }]"
+    set left [lmap c [spec::all_corner_names $fam] { expr {$c in $asked ? [continue] : $c} }]
+    if {[llength $left]} { append md " (CORNERS: this run's; [join $left {, }] by a run without it)" }
+    if {[llength [spec::grid_names $fam]]} { append md "; the whole grid of [kit::rel [file join [dict get $fx dir] grid.tsv]] ([llength [spec::grid_names $fam]] points) by make pvt" }
+    append md "; the ideal reference (benches/[dict get $fx ideal]) at `nom` (27 C, VDD [spec::cond vdd $fam] V).\n"
+    return $md
+}
+
 # Sign-off status of each layout step, from the files the steps wrote in the build folder.
 proc report::signoff {} {
     set md "## Sign-off\n\n"
@@ -260,7 +282,8 @@ proc report::table {lines block} {
         }
         set id [report::find $lines $block ideal nom $row]
         set iv [expr {[llength $id] ? [dict get $id value] : "-"}]
-        foreach corner [spec::corner_names] {
+        foreach corner [spec::corner_names $block] {
+            if {$row ni [spec::corner_rows $block $corner]} continue
             set cells [list $row $corner [report::fmt $iv $unit $row]]
             set verdicts {}
             set before $iv
@@ -331,9 +354,13 @@ proc report::noise_flag_note {records} {
 proc report::markdown {lines} {
     set md "# Results\n\nEach figure beside the same bench on an ideal switch and an ideal capacitor (`ideal`).\n"
     append md "[report::gap_line]\n"
-    append md "A `reference` block gates nothing; a `central` block is gated on every binding row. Limits from spec/rows.tsv,\n"
-    append md "the mission's figure beside.\n\n"
-    append md [report::conditions]\n[report::signoff]
+    append md "A `reference` block gates nothing; a `central` block is gated on every binding row; a `neighbour` block's rows are stretch,\n"
+    append md "measured and printed. Limits from spec/rows.tsv (spec/<family>/rows.tsv for another family), the mission's figure beside.\n\n"
+    append md [report::conditions]\n
+    foreach fam [lrange [spec::family_names] 1 end] {
+        if {[llength [lmap b [spec::scope] { expr {[spec::family_of $b] eq $fam ? $b : [continue]} }]]} { append md [report::family_conditions $fam]\n }
+    }
+    append md [report::signoff]
     foreach block [spec::scope] {
         set b [spec::block $block]
         append md "\n## $block ([dict get $b role], [dict get $b status])\n\n[report::table $lines $block]"

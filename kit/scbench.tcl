@@ -29,16 +29,18 @@
 #   datasheet              BUILD/datasheet/<block>.md and its plots for each block of the run (kit/datasheet.tcl)
 #   datasheet-commit       copy BUILD/datasheet's signed-off datasheets into datasheets/, and the central
 #                          block's first table into README.md
-#   mc BLOCK ?VIEW|VIEW@CORNER ...? ?--corners C,...|worst? ?--draws N|ci|make? ?--draw K ?--corner C?? ?--rows ROW,...? ?--keep?
+#   mc BLOCK ?VIEW|VIEW@CORNER|last ...? ?--corners C,...|worst? ?--draws N|ci|make? ?--draw K ?--corner C?? ?--rows ROW,...? ?--keep?
 #                          Monte Carlo (kit/mc.tcl), a die a draw: N draws (default ci, spec/mc.tsv's draws_ci) of
 #                          every row on each view (default all) at each corner of --corners (default spec/mc.tsv's
 #                          typical; worst: each row's worst corner in this run's results; make: both) and on each VIEW@CORNER,
 #                          into build/report/mc.tsv, mc-yield.tsv, mc.md and report.md; --draw K reruns draw K alone
 #                          (at --corner C) and holds it against mc.tsv
+#   pvt BLOCK              the block's schematic over its family's grid (spec/<family>/grid.tsv) into
+#                          build/report/pvt-BLOCK.tsv and .md; fails when a row's worst point is not in its corners table
 #   mcyield ?FILE?         the yield of mc.tsv's draws against the current spec/, printed; writes nothing
 
 set kitdir [file dirname [file normalize [info script]]]
-foreach f {util pdk spec ledger fft netlist bench pool gate report layout drc rule lvs pex release inputs model gds user datasheet mc} { source [file join $kitdir $f.tcl] }
+foreach f {util pdk spec ledger fft netlist bench pool gate report layout drc rule lvs pex release inputs model gds user datasheet mc pvt} { source [file join $kitdir $f.tcl] }
 if {[info exists ::env(FORM)] && $::env(FORM) ne ""} { set bench::form $::env(FORM) }
 
 proc cmd_sim {block args} {
@@ -187,6 +189,8 @@ proc cmd_pdk {} { puts "kit: [pdk::check]" }
 # A layout step of a block not drawn here (make's targets): a user's block on its own GDS (kit/user.tcl).
 proc cmd_user {step block} { user::step $step $block }
 proc cmd_datasheet {} { ds::run }
+# A block over its family's whole grid (kit/pvt.tcl): make pvt.
+proc cmd_pvt {block} { pvt::run $block }
 proc cmd_datasheet-commit {} { ds::commit }
 
 proc cmd_preflight {args} { inputs::preflight {*}$args }
@@ -200,10 +204,12 @@ proc cmd_mc {block args} {
     spec::built $block
     # The Monte Carlo holds the central block's rows; a reference block gates nothing (and th_plain's distortion
     # past the 7th harmonic would read as noise in the SNR's twin-less Monte Carlo form).
-    if {[dict get [spec::block $block] role] ne "central"} {
+    if {[dict get [spec::block $block] role] eq "reference"} {
         puts "mc $block: a [dict get [spec::block $block] role] block, gated on nothing: no Monte Carlo (it runs on the central block, spec/blocks.tsv)"
         return
     }
+    # The Monte Carlo of the block's family (its spec/<family>/mc.tsv and corners).
+    mc::for_block $block
     set views {}
     set pairs {}
     set draws ci
@@ -225,8 +231,10 @@ proc cmd_mc {block args} {
             default {
                 if {[string match -* $a]} { kit::die "mc: unknown option `$a` (options: $opts)" }
                 set c {}
-                if {[regexp {^([^@]+)@(.+)$} $a -> a c] && $c ni [spec::all_corner_names]} { kit::die "mc: unknown corner `$c` in `$a@$c` (spec/corners.tsv has [spec::all_corner_names])" }
-                if {$a ni [spec::view_names]} { kit::die "mc: unknown view `$a` (spec/views.tsv has [spec::view_names])" }
+                if {[regexp {^([^@]+)@(.+)$} $a -> a c] && $c ni [spec::all_corner_names $block]} { kit::die "mc: unknown corner `$c` in `$a@$c` (spec/corners.tsv has [spec::all_corner_names $block])" }
+                # `last`: the block's last view (its extraction when it is laid out, else its schematic).
+                if {$a eq "last"} { set a [lindex [spec::block_views $block] end] }
+                if {$a ni [spec::view_names]} { kit::die "mc: unknown view `$a` (spec/views.tsv has [spec::view_names], or last)" }
                 if {$a ni [spec::block_views $block]} { kit::die "mc: $block has no view `$a` yet" }
                 if {$c eq ""} { lappend views $a } else { lappend pairs [list $a $c] }
             }
@@ -241,7 +249,7 @@ proc cmd_mc {block args} {
     # make mc's plan: the typical corner and each row's worst.
     if {$corners eq "make"} { set corners [list [mc::setting corner] worst] }
     foreach c [concat $corner $corners] {
-        if {$c ne "worst" && $c ni [spec::all_corner_names]} { kit::die "mc: unknown corner `$c` (spec/corners.tsv has [spec::all_corner_names], or worst)" }
+        if {$c ne "worst" && $c ni [spec::all_corner_names $block]} { kit::die "mc: unknown corner `$c` ([expr {[spec::family_of $block] eq [spec::first_family] ? "spec/corners.tsv" : "spec/[spec::family_of $block]/corners.tsv"}] has [spec::all_corner_names $block], or worst)" }
     }
     foreach row $rowsel { if {$row ni [mc::setting rows]} { kit::die "mc: row `$row` is not a Monte Carlo row (spec/mc.tsv: [mc::setting rows])" } }
     if {![llength $views] && ![llength $pairs]} { set views [spec::block_views $block] }

@@ -1,12 +1,19 @@
 # spec.tcl: the specification under spec/, read once. Benches, gates and reports take every number from here.
+# The kit holds block families (spec/families.tsv): track-and-holds, amplifiers, ... Each family is a folder of
+# spec/ with its own tables (conditions, corners, rows, blocks, and its Monte Carlo's settings), its pins and its
+# ideal reference; the first family's folder is spec/ itself. A family is added by its line and its folder.
 
 namespace eval spec {
-    variable cond {}    ;# name -> value
+    variable families {} ;# family -> dict: family dir pins ideal needs short what (dir: its folder, absolute)
+    variable cond {}    ;# name -> value (the first family's: the track-and-holds')
     variable cond_line {} ;# name -> its line in conditions.tsv
-    variable corners {} ;# list of dicts: corner lib mc_lib temp_c vdd_v
+    variable fcond {}   ;# family -> name -> value
+    variable corners {} ;# list of dicts: corner lib mc_lib temp_c vdd_v (the first family's)
+    variable fcorners {} ;# family -> list of corner dicts
+    variable grids {}   ;# family -> list of corner dicts of its grid (grid.tsv; make pvt), when it has one
     variable views {}   ;# list of dicts: view netlist
-    variable rows {}    ;# row -> dict
-    variable blocks {}  ;# block -> dict
+    variable rows {}    ;# row -> dict (every family's rows; a row name is the kit's, unique over families)
+    variable blocks {}  ;# block -> dict (with its family)
     # The pin order every track-and-hold shares (the specification's): the benches wire XDUT in this order.
     variable pins {VDD VSS CLK VIN VOUT}
 }
@@ -14,42 +21,85 @@ namespace eval spec {
 # Read and validate every table of spec/. Each refusal is one line naming file, line and field.
 proc spec::load {{dir {}}} {
     if {$dir eq ""} { set dir $::kit::spec }
+    variable families {}
     variable cond {}
     variable cond_line {}
+    variable fcond {}
     variable corners {}
+    variable fcorners {}
+    variable grids {}
     variable views {}
     variable rows {}
     variable blocks {}
-    set f [file join $dir conditions.tsv]
+    set f [file join $dir families.tsv]
     foreach r [kit::read_tsv_numbered $f] {
         lassign $r n x
-        set name [dict get $x name]
-        set v [dict get $x value]
-        if {[dict exists $cond $name]} { spec::refuse $f $n name "condition `$name` given twice" }
-        if {$name eq "track_when"} {
-            spec::oneof $f $n value $x {high low} "track_when "
-        } elseif {![string is double -strict $v]} {
-            spec::refuse $f $n value "`$v` is not a number"
-        } elseif {$v < 0 || ($v == 0 && $name ni {vcm})} {
-            spec::refuse $f $n value "$name `$v` must be positive"
+        set fam [dict get $x family]
+        if {[dict exists $families $fam]} { spec::refuse $f $n family "family `$fam` given twice" }
+        if {![regexp {^[a-z][a-z0-9_]*$} $fam]} { spec::refuse $f $n family "`$fam` is not a name (lower-case letters, digits, _)" }
+        set d [dict get $x dir]
+        # The first family's tables are spec/'s own; every other family has a folder of its own.
+        if {[dict size $families] == 0} {
+            if {$d ne "."} { spec::refuse $f $n dir "the first family's tables are spec/'s own: its dir is `.`, not `$d`" }
+        } elseif {$d eq "." || ![regexp {^[a-z][a-z0-9_]*$} $d]} {
+            spec::refuse $f $n dir "`$d` is not a folder name under spec/ (only the first family's is `.`)"
         }
-        dict set cond $name $v
-        dict set cond_line $name $n
+        dict set x dir [expr {$d eq "." ? $dir : [file join $dir $d]}]
+        if {![file isdirectory [dict get $x dir]]} { spec::refuse $f $n dir "no folder spec/$d" }
+        dict set x pins [regexp -all -inline {\S+} [dict get $x pins]]
+        if {![llength [dict get $x pins]]} { spec::refuse $f $n pins "no pins" }
+        if {![file readable [kit::path benches [dict get $x ideal]]]} { spec::refuse $f $n ideal "no benches/[dict get $x ideal]" }
+        dict set x needs [regexp -all -inline {\S+} [dict get $x needs]]
+        dict set x short [regexp -all -inline {\S+} [dict get $x short]]
+        dict set families $fam $x
     }
-    foreach name {vdd vcm fs track_when tone_vpp tone_frac ripple_vpp} {
-        if {![dict exists $cond $name]} { spec::refuse $f - name "no condition `$name`" }
+    if {![dict size $families]} { spec::refuse $f - family "no family: the table holds no line of data, only comments" }
+    dict for {fam fx} $families {
+        set fdir [dict get $fx dir]
+        set fc {}
+        set f [file join $fdir conditions.tsv]
+        foreach r [kit::read_tsv_numbered $f] {
+            lassign $r n x
+            set name [dict get $x name]
+            set v [dict get $x value]
+            if {[dict exists $fc $name]} { spec::refuse $f $n name "condition `$name` given twice" }
+            if {$name eq "track_when"} {
+                spec::oneof $f $n value $x {high low} "track_when "
+            } elseif {![string is double -strict $v]} {
+                spec::refuse $f $n value "`$v` is not a number"
+            } elseif {$v < 0 || ($v == 0 && $name ni {vcm})} {
+                spec::refuse $f $n value "$name `$v` must be positive"
+            }
+            dict set fc $name $v
+            if {$fam eq [spec::first_family]} { dict set cond_line $name $n }
+        }
+        foreach name [dict get $fx needs] {
+            if {![dict exists $fc $name]} { spec::refuse $f - name "no condition `$name`" }
+        }
+        dict set fcond $fam $fc
+        set fk {}
+        set f [file join $fdir corners.tsv]
+        foreach r [kit::read_tsv_numbered $f] {
+            lassign $r n x
+            spec::unique $f $n corner $x fk
+            spec::corner_row $f $n $x
+            lappend fk $x
+        }
+        if {![llength $fk]} { spec::refuse $f - corner "no corner" }
+        dict set fcorners $fam $fk
+        # The short form's corners (CORNERS=short): `*` is every corner of the family's table.
+        set short [dict get $fx short]
+        if {$short ne "*"} {
+            foreach c $short {
+                if {$c ni [lmap k $fk { dict get $k corner }]} { spec::refuse [file join $dir families.tsv] - short "family $fam: `$c` is not a corner of [kit::rel $f]" }
+            }
+        }
+        # A grid of process, temperature and supply (make pvt), when the family has one.
+        set g [file join $fdir grid.tsv]
+        if {[file exists $g]} { dict set grids $fam [spec::grid_load $g $fk] }
     }
-    set f [file join $dir corners.tsv]
-    foreach r [kit::read_tsv_numbered $f] {
-        lassign $r n x
-        spec::unique $f $n corner $x corners
-        if {[dict get $x lib] eq ""} { spec::refuse $f $n lib "corner [dict get $x corner] names no library section" }
-        if {![dict exists $x mc_lib] || [dict get $x mc_lib] eq ""} { spec::refuse $f $n mc_lib "corner [dict get $x corner] names no Monte Carlo section" }
-        spec::number $f $n temp_c $x
-        spec::number $f $n vdd_v $x 1
-        lappend corners $x
-    }
-    if {![llength $corners]} { spec::refuse $f - corner "no corner" }
+    set cond [dict get $fcond [spec::first_family]]
+    set corners [dict get $fcorners [spec::first_family]]
     set f [file join $dir views.tsv]
     foreach r [kit::read_tsv_numbered $f] {
         lassign $r n x
@@ -64,67 +114,182 @@ proc spec::load {{dir {}}} {
         lappend views $x
     }
     if {![llength $views]} { spec::refuse $f - view "no view" }
-    set f [file join $dir rows.tsv]
-    foreach r [kit::read_tsv_numbered $f] {
-        lassign $r n x
-        set row [dict get $x row]
-        if {[dict exists $rows $row]} { spec::refuse $f $n row "row `$row` given twice" }
-        spec::oneof $f $n sense $x {min max}
-        set kind [dict get $x kind]
-        spec::oneof $f $n kind $x {binding stretch}
-        foreach field {mission limit} {
-            set v [dict get $x $field]
-            # Only a stretch row may go without a figure.
-            if {$v eq "-" && $kind eq "stretch"} continue
-            if {![string is double -strict $v]} { spec::refuse $f $n $field "`$v` is not a number" }
+    dict for {fam fx} $families {
+        set f [file join [dict get $fx dir] rows.tsv]
+        set nrows 0
+        foreach r [kit::read_tsv_numbered $f] {
+            lassign $r n x
+            set row [dict get $x row]
+            if {[dict exists $rows $row]} {
+                spec::refuse $f $n row "row `$row` given twice[expr {[dict get $rows $row family] ne $fam ? " (family [dict get $rows $row family] has it: a row's name is the kit's)" : ""}]"
+            }
+            spec::oneof $f $n sense $x {min max}
+            set kind [dict get $x kind]
+            spec::oneof $f $n kind $x {binding stretch}
+            foreach field {mission limit} {
+                set v [dict get $x $field]
+                # Only a stretch row may go without a figure.
+                if {$v eq "-" && $kind eq "stretch"} continue
+                if {![string is double -strict $v]} { spec::refuse $f $n $field "`$v` is not a number" }
+            }
+            if {[dict get $x unit] eq ""} { spec::refuse $f $n unit "row `$row` has no unit" }
+            # A bench is its two files under benches/ (or the layout itself); a second route is a bench or `-`.
+            foreach field {bench route2} {
+                set be [dict get $x $field]
+                if {$be eq "-" && $field eq "route2"} continue
+                if {$be eq "layout" && $field eq "bench"} continue
+                foreach ext {cir tcl} {
+                    if {![file readable [kit::path benches $be.$ext]]} { spec::refuse $f $n $field "no benches/$be.$ext for bench `$be`" }
+                }
+            }
+            dict set x family $fam
+            dict set rows $row $x
+            incr nrows
         }
-        if {[dict get $x unit] eq ""} { spec::refuse $f $n unit "row `$row` has no unit" }
-        # A bench is its two files under benches/ (or the layout itself); a second route is a bench or `-`.
-        foreach field {bench route2} {
-            set be [dict get $x $field]
-            if {$be eq "-" && $field eq "route2"} continue
-            if {$be eq "layout" && $field eq "bench"} continue
-            foreach ext {cir tcl} {
-                if {![file readable [kit::path benches $be.$ext]]} { spec::refuse $f $n $field "no benches/$be.$ext for bench `$be`" }
+        if {!$nrows} { spec::refuse $f - row "no row: the table holds no line of data, only comments" }
+    }
+    # A corner's `rows` (when its table has the column): `*`, every row, or the rows of the family measured there.
+    dict for {fam fk} $fcorners {
+        set f [file join [dict get $families $fam dir] corners.tsv]
+        set n 0
+        foreach c $fk {
+            if {![dict exists $c rows] || [dict get $c rows] eq "*"} continue
+            foreach row [split [dict get $c rows] ,] {
+                if {![dict exists $rows $row] || [dict get $rows $row family] ne $fam} {
+                    spec::refuse $f [spec::line_of $f [dict get $c corner]] rows "corner [dict get $c corner]: `$row` is not a row of [kit::rel [file join [dict get $families $fam dir] rows.tsv]]"
+                }
             }
         }
-        dict set rows $row $x
     }
-    if {![dict size $rows]} { spec::refuse $f - row "no row: the table holds no line of data, only comments" }
-    set f [file join $dir blocks.tsv]
-    foreach r [kit::read_tsv_numbered $f] {
-        lassign $r n x
-        set b [dict get $x block]
-        if {[dict exists $blocks $b]} { spec::refuse $f $n block "block `$b` given twice" }
-        spec::oneof $f $n role $x {central reference}
-        if {[dict get $x status] ni {built schematic planned}} {
-            spec::refuse $f $n status "`[dict get $x status]` is none of built, schematic, planned"
+    dict for {fam fx} $families {
+        set f [file join [dict get $fx dir] blocks.tsv]
+        set nb 0
+        foreach r [kit::read_tsv_numbered $f] {
+            lassign $r n x
+            set b [dict get $x block]
+            if {[dict exists $blocks $b]} { spec::refuse $f $n block "block `$b` given twice" }
+            spec::oneof $f $n role $x {central reference neighbour}
+            if {[dict get $x status] ni {built schematic planned}} {
+                spec::refuse $f $n status "`[dict get $x status]` is none of built, schematic, planned"
+            }
+            # What the status claims must be there: the schematic, and for `built` the layout script too.
+            set need [dict create built {spice tcl} schematic {spice} planned {}]
+            foreach ext [dict get $need [dict get $x status]] {
+                if {![file readable [spec::cell_file $b.$ext]]} { spec::refuse $f $n status "[dict get $x status], but there is no cells/$b.$ext" }
+            }
+            # A switch's gate node (track-and-holds): the table's, or none.
+            foreach {k d} {gate - hold no} { if {![dict exists $x $k]} { dict set x $k $d } }
+            spec::oneof $f $n hold $x {yes no}
+            if {[dict get $x gate] eq ""} { spec::refuse $f $n gate "empty (name the switch's gate node, or -)" }
+            if {[dict get $x hold] eq "yes" && [dict get $x gate] eq "-"} { spec::refuse $f $n hold "yes, but the block names no gate node to hold" }
+            dict set x pins [split [dict get $x pins]]
+            # A family's blocks share its pin order; the benches wire it so.
+            if {[dict get $x pins] ne [dict get $fx pins]} { spec::refuse $f $n pins "`[dict get $x pins]` is not the pin order `[dict get $fx pins]`" }
+            dict set x rows [split [dict get $x rows] ,]
+            foreach row [dict get $x rows] {
+                if {![dict exists $rows $row]} { spec::refuse $f $n rows "row `$row` is not in [kit::rel [file join [dict get $fx dir] rows.tsv]]" }
+                if {[dict get $rows $row family] ne $fam} { spec::refuse $f $n rows "row `$row` is a row of family [dict get $rows $row family], not of $fam" }
+                if {$row eq "vgs" && [dict get $x gate] eq "-"} { spec::refuse $f $n rows "row vgs needs a gate node, and gate is -" }
+            }
+            # The ideal reference's figures: every ideal_* field a positive number.
+            dict for {k v} $x { if {[string match ideal_* $k]} { spec::number $f $n $k $x 1 } }
+            dict set x family $fam
+            dict set blocks $b $x
+            incr nb
         }
-        # What the status claims must be there: the schematic, and for `built` the layout script too.
-        set need [dict create built {spice tcl} schematic {spice} planned {}]
-        foreach ext [dict get $need [dict get $x status]] {
-            if {![file readable [spec::cell_file $b.$ext]]} { spec::refuse $f $n status "[dict get $x status], but there is no cells/$b.$ext" }
-        }
-        spec::oneof $f $n hold $x {yes no}
-        if {[dict get $x gate] eq ""} { spec::refuse $f $n gate "empty (name the switch's gate node, or -)" }
-        if {[dict get $x hold] eq "yes" && [dict get $x gate] eq "-"} { spec::refuse $f $n hold "yes, but the block names no gate node to hold" }
-        dict set x pins [split [dict get $x pins]]
-        # Track-and-holds share one pin order; the benches wire it so.
-        if {[dict get $x pins] ne $::spec::pins} { spec::refuse $f $n pins "`[dict get $x pins]` is not the pin order `$::spec::pins`" }
-        dict set x rows [split [dict get $x rows] ,]
-        foreach row [dict get $x rows] {
-            if {![dict exists $rows $row]} { spec::refuse $f $n rows "row `$row` is not in rows.tsv" }
-            if {$row eq "vgs" && [dict get $x gate] eq "-"} { spec::refuse $f $n rows "row vgs needs a gate node, and gate is -" }
-        }
-        spec::number $f $n ideal_c $x 1
-        spec::number $f $n ideal_ron $x 1
-        dict set blocks $b $x
+        if {!$nb} { spec::refuse $f - block "no block: the table holds no line of data, only comments" }
     }
-    if {![dict size $blocks]} { spec::refuse $f - block "no block: the table holds no line of data, only comments" }
     # A user's own blocks (spec/user_blocks.tsv, kit/user.tcl) join them, each row checked.
     user::load
     spec::check_tone
     bench::noise_tol
+}
+
+# The line of a table on which its first field reads NAME (for a refusal that comes after the table was read).
+proc spec::line_of {f name} {
+    foreach r [kit::read_tsv_numbered $f] { if {[lindex [dict values [lindex $r 1]] 0] eq $name} { return [lindex $r 0] } }
+    return -
+}
+
+# The rows a block measures at a corner of its family: its rows, less those the corner's `rows` leaves out (CI runs a
+# grid's worst point for the rows it is worst for).
+proc spec::corner_rows {block corner} {
+    set all [dict get [spec::block $block] rows]
+    if {$corner eq "nom"} { return $all }
+    set c [spec::corner $corner $block]
+    if {![dict exists $c rows] || [dict get $c rows] eq "*"} { return $all }
+    set want [split [dict get $c rows] ,]
+    lmap r $all { expr {$r in $want ? $r : [continue]} }
+}
+
+# The first family of spec/families.tsv: its tables are spec/'s own, and a figure asked without a block is its.
+proc spec::first_family {} { lindex [dict keys $::spec::families] 0 }
+proc spec::family_names {} { dict keys $::spec::families }
+proc spec::family {name} {
+    if {![dict exists $::spec::families $name]} { kit::die "spec: unknown family `$name` (spec/families.tsv has [spec::family_names])" }
+    dict get $::spec::families $name
+}
+# The family of a block (a user's block is a track-and-hold: the first family).
+proc spec::family_of {block} {
+    if {$block eq "" || ![dict exists $::spec::blocks $block]} { return [spec::first_family] }
+    set b [dict get $::spec::blocks $block]
+    expr {[dict exists $b family] ? [dict get $b family] : [spec::first_family]}
+}
+# The family a corner lookup goes by: a block's, a family's own name, or the first.
+proc spec::fam_arg {who} {
+    if {$who eq ""} { return [spec::first_family] }
+    if {[dict exists $::spec::families $who]} { return $who }
+    spec::family_of $who
+}
+
+# One line of a corners table (or a point of a grid): the library section(s), temperature and supply. `lib` is a
+# section of the model library, or FET/RC: the fets of section FET with the resistors and capacitors of section RC
+# (pdk::compose); `mc_lib` the section a Monte Carlo draw there loads, or `-` for none.
+proc spec::corner_row {f n x} {
+    set lib [dict get $x lib]
+    if {$lib eq "" || ![regexp {^[A-Za-z0-9_]+(/[A-Za-z0-9_]+)?$} $lib]} { spec::refuse $f $n lib "corner [dict get $x corner] names no library section (a section, or FET/RC)" }
+    if {![dict exists $x mc_lib] || [dict get $x mc_lib] eq ""} { spec::refuse $f $n mc_lib "corner [dict get $x corner] names no Monte Carlo section" }
+    spec::number $f $n temp_c $x
+    spec::number $f $n vdd_v $x 1
+}
+
+# A family's grid (grid.tsv): one line an axis, `axis values`: lib (sections, or FET/RC), temp_c and vdd_v; every
+# combination a point named LIB_TEMPC_VDDV (FET/RC as FET-RC, a minus sign as m, the supply's point as v:
+# ss-hh_125C_1v62). Returns the points as corner dicts (mc_lib `-`); the family's table may name a point again
+# (CI runs each row's worst point of the grid: spec/<family>/corners.tsv).
+proc spec::grid_load {f table} {
+    set ax {}
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        set a [dict get $x axis]
+        if {$a ni {lib temp_c vdd_v}} { spec::refuse $f $n axis "`$a` is none of lib, temp_c, vdd_v" }
+        if {[dict exists $ax $a]} { spec::refuse $f $n axis "axis `$a` given twice" }
+        set vals [regexp -all -inline {\S+} [dict get $x values]]
+        if {![llength $vals]} { spec::refuse $f $n values "no value" }
+        foreach v $vals {
+            if {$a eq "lib"} {
+                spec::corner_row $f $n [dict create corner $v lib $v mc_lib - temp_c 0 vdd_v 1]
+            } elseif {![string is double -strict $v] || ($a eq "vdd_v" && $v <= 0)} {
+                spec::refuse $f $n values "`$v` is not a [expr {$a eq {vdd_v} ? {positive } : {}}]number"
+            }
+        }
+        dict set ax $a $vals
+    }
+    foreach a {lib temp_c vdd_v} { if {![dict exists $ax $a]} { spec::refuse $f - axis "no axis `$a`" } }
+    set out {}
+    foreach lib [dict get $ax lib] {
+        foreach t [dict get $ax temp_c] {
+            foreach v [dict get $ax vdd_v] {
+                set name [spec::grid_name $lib $t $v]
+                lappend out [dict create corner $name lib $lib mc_lib - temp_c $t vdd_v $v]
+            }
+        }
+    }
+    return $out
+}
+proc spec::grid_name {lib t v} {
+    set tn [string map {- m} [expr {$t == int($t) ? int($t) : $t}]]
+    format "%s_%sC_%s" [string map {/ -} $lib] $tn [string map {. v} [format %g $v]]
 }
 
 # The tone and the FFT settings, when spec/ loads: for each form (benches/settings.tsv, short and long) and
@@ -180,23 +345,34 @@ proc spec::unique {file line field row listvar} {
     foreach x $l { if {[dict get $x $field] eq $v} { spec::refuse $file $line $field "`$v` given twice" } }
 }
 
-# Every corner's section must be in the model library: checked before any deck is written.
+# Every corner's section must be in the model library (both of a FET/RC pair), over every family and grid:
+# checked before any deck is written.
 proc spec::check_corners {} {
     set lib [pdk::models]
     set sections [regexp -all -inline -line -nocase {^\.lib\s+(\S+)\s*$} [kit::slurp $lib]]
     set have [lmap {all s} $sections { string tolower $s }]
-    set f [file join $::kit::spec corners.tsv]
-    foreach r [kit::read_tsv_numbered $f] {
-        lassign $r n x
-        foreach k {lib mc_lib} {
-            if {[string tolower [dict get $x $k]] ni $have} {
-                spec::refuse $f $n $k "`[dict get $x $k]` is not a section of [file tail $lib]"
-            }
+    dict for {fam fx} $::spec::families {
+        set f [file join [dict get $fx dir] corners.tsv]
+        set lines [kit::read_tsv_numbered $f]
+        if {[dict exists $::spec::grids $fam]} {
+            foreach c [dict get $::spec::grids $fam] { lappend lines [list - $c] }
         }
-        # A draw at a corner is that corner's process point with mismatch on: both sections load the same
-        # fet, resistor and capacitor parameter files.
-        if {[pdk::section_files [dict get $x lib]] ne [pdk::section_files [dict get $x mc_lib]]} {
-            spec::refuse $f $n mc_lib "`[dict get $x mc_lib]` loads other parameters than `[dict get $x lib]`: a draw would leave the corner"
+        foreach r $lines {
+            lassign $r n x
+            if {$n eq "-"} { set f [file join [dict get $fx dir] grid.tsv] }
+            foreach k {lib mc_lib} {
+                if {$k eq "mc_lib" && [dict get $x $k] eq "-"} continue
+                foreach s [split [dict get $x $k] /] {
+                    if {[string tolower $s] ni $have} {
+                        spec::refuse $f $n $k "`$s` is not a section of [file tail $lib]"
+                    }
+                }
+            }
+            # A draw at a corner is that corner's process point with mismatch on: both sections load the same
+            # fet, resistor and capacitor parameter files.
+            if {[dict get $x mc_lib] ne "-" && [pdk::section_files [dict get $x lib]] ne [pdk::section_files [dict get $x mc_lib]]} {
+                spec::refuse $f $n mc_lib "`[dict get $x mc_lib]` loads other parameters than `[dict get $x lib]`: a draw would leave the corner"
+            }
         }
     }
 }
@@ -238,20 +414,29 @@ proc spec::scope {} {
     lmap b [dict keys $::spec::blocks] { expr {[dict get $::spec::blocks $b status] eq "planned" ? [continue] : $b} }
 }
 
-proc spec::cond {name} {
-    variable cond
-    if {![dict exists $cond $name]} { kit::die "spec: no condition `$name` in spec/conditions.tsv" }
-    dict get $cond $name
+# A condition of a family (spec/<family>/conditions.tsv): WHO is a block or a family, the first family without it.
+proc spec::cond {name {who {}}} {
+    set fam [spec::fam_arg $who]
+    set c [dict get $::spec::fcond $fam]
+    if {![dict exists $c $name]} { kit::die "spec: no condition `$name` in [kit::rel [file join [dict get [spec::family $fam] dir] conditions.tsv]]" }
+    dict get $c $name
 }
 
-# The corners a run covers: every corner of spec/corners.tsv, or those CORNERS names (the environment's, a list of
-# corners): CI's short form runs the specification's minimum, the typical corner and two extremes (.ci/run), and
-# the rest runs by make. Every corner stays known (spec::corner, spec::all_corner_names): the ledger's lines of a
-# corner a run does not cover are held by the runs that cover it.
-proc spec::corner_names {} {
-    set all [spec::all_corner_names]
+# The corners a run covers, of the family of WHO (a block or a family; the first family without it): every corner
+# of its corners.tsv, or those CORNERS names (the environment's, a list of corners, spaces or commas between them):
+# `short` is each family's short form (spec/families.tsv: the track-and-holds' typical corner and two extremes,
+# every corner of the amplifiers' table), which CI runs; the rest runs by make. Every corner stays known
+# (spec::corner, spec::all_corner_names): the ledger's lines of a corner a run does not cover are held by the runs
+# that cover it.
+proc spec::corner_names {{who {}}} {
+    set fam [spec::fam_arg $who]
+    set all [spec::all_corner_names $fam]
     set want [spec::corners_asked]
     if {$want eq ""} { return $all }
+    if {$want eq "short"} {
+        set want [dict get [spec::family $fam] short]
+        if {$want eq "*"} { return $all }
+    }
     lmap c $all { expr {$c in $want ? $c : [continue]} }
 }
 # The corners CORNERS names, as written (spaces or commas between them); empty when it is unset or blank.
@@ -259,12 +444,30 @@ proc spec::corners_asked {} {
     if {![info exists ::env(CORNERS)]} { return {} }
     regexp -all -inline {[^\s,]+} $::env(CORNERS)
 }
-proc spec::all_corner_names {} { lmap c $::spec::corners { dict get $c corner } }
+# Every corner of a family's table (WHO: a block or a family; the first family without it).
+proc spec::all_corner_names {{who {}}} { lmap c [dict get $::spec::fcorners [spec::fam_arg $who]] { dict get $c corner } }
+# Every corner of every family's table, once each.
+proc spec::every_corner_name {} {
+    set out {}
+    dict for {fam l} $::spec::fcorners { foreach c $l { if {[dict get $c corner] ni $out} { lappend out [dict get $c corner] } } }
+    return $out
+}
 proc spec::view_names {} { lmap v $::spec::views { dict get $v view } }
 
-proc spec::corner {name} {
-    foreach c $::spec::corners { if {[dict get $c corner] eq $name} { return $c } }
-    kit::die "spec: unknown corner `$name` (spec/corners.tsv has [spec::all_corner_names])"
+# A corner of the family of WHO: its table's, else a point of its grid.
+proc spec::corner {name {who {}}} {
+    set fam [spec::fam_arg $who]
+    foreach c [dict get $::spec::fcorners $fam] { if {[dict get $c corner] eq $name} { return $c } }
+    if {[dict exists $::spec::grids $fam]} {
+        foreach c [dict get $::spec::grids $fam] { if {[dict get $c corner] eq $name} { return $c } }
+    }
+    kit::die "spec: unknown corner `$name` ([kit::rel [file join [dict get [spec::family $fam] dir] corners.tsv]] has [spec::all_corner_names $fam])"
+}
+# The points of a family's grid (make pvt); empty when it has none.
+proc spec::grid_names {who} {
+    set fam [spec::fam_arg $who]
+    if {![dict exists $::spec::grids $fam]} { return {} }
+    lmap c [dict get $::spec::grids $fam] { dict get $c corner }
 }
 
 proc spec::row {name} {
@@ -274,7 +477,7 @@ proc spec::row {name} {
 
 proc spec::block {name} {
     if {![dict exists $::spec::blocks $name]} {
-        kit::die "spec: unknown block `$name` (spec/blocks.tsv has [dict keys $::spec::blocks])"
+        kit::die "spec: unknown block `$name` ([join [lmap fam [spec::family_names] { format {%s has %s} [kit::rel [file join [dict get [spec::family $fam] dir] blocks.tsv]] [lmap b [dict keys $::spec::blocks] { expr {[spec::family_of $b] eq $fam ? $b : [continue]} }] }] {; }])"
     }
     dict get $::spec::blocks $name
 }

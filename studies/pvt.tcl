@@ -13,12 +13,13 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set points {}
-foreach lib {ff fs sf} { foreach vdd {1.62 1.98} { lappend points [dict create corner ${lib}_125c_${vdd}v lib $lib temp_c 125 vdd_v $vdd] } }
+foreach lib {ff fs sf} { foreach vdd {1.62 1.98} { lappend points [dict create corner ${lib}_125c_${vdd}v lib $lib mc_lib - temp_c 125 vdd_v $vdd] } }
 set dir [study::case_dir pvt]
 set text [kit::slurp [study::pex_netlist]]
 # The kit's corner table for this study only: the bench reads a corner's section, temperature and supply from it.
-set saved $::spec::corners
+set saved [list $::spec::corners $::spec::fcorners]
 set ::spec::corners $points
+dict set ::spec::fcorners [spec::family_of th_boot] $points
 lassign [study::prepare $dir $text [lmap p $points { dict get $p corner }] tran] todo all
 study::run $todo
 set md "th_boot, extracted ([study::pex_netlist]): tran bench at 125 C, VDD 1.62 and 1.98 V.\n\n| section | VDD | sfdr | vgs | stress |\n|---|---|---|---|---|\n"
@@ -27,6 +28,6 @@ foreach p $points d $all {
     append md [format "| %s | %s V | %.1f dB | %.1f mV | %.3f V |\n" [dict get $p lib] [dict get $p vdd_v] \
         [dict get $f sfdr] [expr {[dict get $f vgs] * 1e3}] [dict get $f stress]]
 }
-set ::spec::corners $saved
+lassign $saved ::spec::corners ::spec::fcorners
 kit::spit [file join $dir table.md] $md
 puts $md

@@ -32,6 +32,7 @@ proc byob_spec {dir rows} {
     file delete -force $dir
     file mkdir $dir
     foreach f [glob [kit::path spec *.tsv]] { file copy $f $dir }
+    foreach f [glob -nocomplain -type d [kit::path spec *]] { file copy $f $dir }
     kit::spit [file join $dir user_blocks.tsv] "[kit::slurp [kit::path spec user_blocks.tsv]][join $rows \n]\n"
     return $dir
 }

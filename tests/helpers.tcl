@@ -118,10 +118,12 @@ proc childpool::readable {key fh} {
     dict set res $key [list $rc [dict get $out $key]]
 }
 
-# A copy of spec/ with FILE's text mapped by MAP (string map pairs); its folder.
+# A copy of spec/ with FILE's text mapped by MAP (string map pairs; FILE may be a family's: amp/rows.tsv); its folder.
 proc spec_with {name file map} {
     set d [scratch spec-$name]
     foreach f [glob [kit::path spec *.tsv]] { file copy $f $d }
+    # Each other family's folder (spec/families.tsv) too.
+    foreach f [glob -nocomplain -type d [kit::path spec *]] { file copy $f $d }
     set t [kit::slurp [file join $d $file]]
     set u [string map $map $t]
     if {$u eq $t} { error "spec_with $name: the map changed nothing in $file" }

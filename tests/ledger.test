@@ -12,6 +12,8 @@ set REQUIRED {
     model.rfit model.hd model.tradeoff model.noise_fit model.alias
     mc.ci mc.die mc.make mc.yield datasheet
     block.sc_integrator stretch.sc_integrator
+    block.ota amp.family amp.rows amp.edges amp.pvt amp.mc amp.routes amp.datasheet amp.offset_mc layout.ota
+    fault.ota_cc_tenth fault.ota_bias_tenth fault.ota_input_missized fault.ota_output_halved
     acc.recheck acc.drc acc.lvs
     fault.cb_tenth fault.gate_vdd fault.mim_open_half fault.mim_spacing fault.ring_removed fault.dnwell_removed fault.trnoise_2x
     ci.fault_missized ci.fault_short ci.fault_open ci.fault_spacing
@@ -120,6 +122,7 @@ test release-refuse {make release refuses while the one list holds a line: it pr
 proc release_case {name commit} {
     set d [scratch spec-$name]
     foreach f [glob [kit::path spec *.tsv]] { file copy $f $d }
+    foreach f [glob -nocomplain -type d [kit::path spec *]] { file copy $f $d }
     kit::spit [file join $d requirements.tsv] [join [lmap l [split [kit::slurp [kit::path spec requirements.tsv]] \n] {
         expr {[string match "#*" $l] || [lindex [split $l \t] 2] eq "met" ? $l : [continue]}
     }] \n]

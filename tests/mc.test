@@ -268,7 +268,7 @@ test mc-make-target {`make mc` runs the mission's 500 draws (spec/mc.tsv draws_m
     lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b mc MC_DRAWS=2 MC_VIEWS=sch MC_CORNERS=ll "MCVARY=-draws 10"] rc out
     lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b BLOCK=th_plain mc MC_DRAWS=2 MC_VIEWS=sch MC_CORNERS=tt] rc2 out2
     set l [mc::read_lines [file join $b report mc.tsv]]
-    list [mc::setting draws_make] $rc0 [regexp {kit/scbench.tcl results} $dry] [regexp {kit/scbench.tcl mc \$b pex --corners make --draws make} $dry] $rc \
+    list [mc::setting draws_make] $rc0 [regexp {kit/scbench.tcl results} $dry] [regexp {kit/scbench.tcl mc \$b last --corners make --draws make} $dry] $rc \
         [llength $l] [lsort -unique [lmap x $l { dict get $x draw }]] [lsort -unique [lmap x $l { dict get $x view }]] [lsort -unique [lmap x $l { dict get $x corner }]] \
         [file exists [file join $b report mc-yield.tsv]] [regexp {measured at tt over 10 draws \(make mcvary\): a 2\.5/0\.15 um nfet's Vth} [kit::slurp [file join $b report mc.md]]] \
         $rc2 [regexp -line {^mc th_plain: a reference block, gated on nothing: no Monte Carlo} $out2]

@@ -650,7 +650,7 @@ test recheck-boot-vramp-route {a slow-ramp run that does not agree with the sine
 test recheck-blocks-unknown {--blocks naming a block spec/ does not hold is one error line} {
     lassign [recheck --results $bresults --runs $bruns --spec $bspec --blocks "th_boot th_nosuch"] rc out
     list $rc [string map [list $bspec SPEC] $out]
-} {1 {recheck: --blocks: `th_nosuch` is not a block of SPEC/blocks.tsv (th_plain, th_boot)}}
+} {1 {recheck: --blocks: `th_nosuch` is not a block of SPEC/blocks.tsv (th_plain, th_boot) nor of SPEC/amp/blocks.tsv (ota)}}
 
 test recheck-blocks-planned {--blocks naming a planned block is one error line} {
     set sp [file join [scratch recheck-blocks-planned] spec]

@@ -93,10 +93,10 @@ test spec-make-unknown {make BLOCK=doesnotexist stops before DRC, with the kit's
 
 # ---- The current plan only ------------------------------------------------------------------------
 test spec-plan-corner-removed {a corner taken out of the spec disappears from the figures, though its runs stay on disk} {
-    set saved $::spec::corners
-    set ::spec::corners [lmap c $saved { expr {[dict get $c corner] eq "ss" ? [continue] : $c} }]
+    set saved $::spec::fcorners
+    dict set ::spec::fcorners th [lmap c [dict get $saved th] { expr {[dict get $c corner] eq "ss" ? [continue] : $c} }]
     set lines [report::collect]
-    set ::spec::corners $saved
+    set ::spec::fcorners $saved
     list [llength [lsearch -all -index 5 [lmap l $lines { list {*}$l }] ss]] [file exists [kit::bpath runs th_plain sch ss tran result.tsv]] \
         [expr {[llength $lines] > 0}]
 } {0 1 1}

@@ -14,11 +14,14 @@ On a fresh machine with the tools below and `PDK_ROOT` pointing at the folder th
     make test     # signs off every block (th_plain, the reference, too), then every test; ends with
                   # `N passed, N failed`
 
-CI runs `.ci/run` with `CORNERS="tt ss ff"`, the specification's minimum (the typical corner and two extremes; the
-resistor and capacitor corners hh and ll, whose rows gate as every corner's do, run by `make test` or `make
-signoff` without it: every corner on 2 cores would take CI past its time): `apt-get update`, `apt-get install tcllib python3-numpy make coreutils gnuplot-nox`, a `nokit:` line and a
-stop if tclsh (with tcltest), ngspice, magic, netgen, klayout, gnuplot or `$PDK_ROOT/sky130A` is missing, the one list (below),
-then `make test`, then it prints `build/report/report.md`, which ends with the one list again.
+CI runs `.ci/run` with `CORNERS=short`, each block family's short form (`spec/families.tsv`): for the
+track-and-holds the specification's minimum, tt, ss and ff (the typical corner and two extremes; the resistor and
+capacitor corners hh and ll, whose rows gate as every corner's do, run by `make test` or `make signoff` without it:
+every corner on 2 cores would take CI past its time), for the amplifiers every corner of `spec/amp/corners.tsv`
+(the five fet corners at 27 C and 1.8 V and each row's worst point of the grid): `apt-get update`, `apt-get install
+tcllib python3-numpy make coreutils gnuplot-nox`, a `nokit:` line and a stop if tclsh (with tcltest), ngspice, magic,
+netgen, klayout, gnuplot or `$PDK_ROOT/sky130A` is missing, the one list (below), then `make test`, then it prints
+`build/report/report.md`, which ends with the one list again.
 
 ## The one list: what is not yet built or met
 
@@ -94,14 +97,14 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 
 | folder | holds |
 |---|---|
-| `spec/` | the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners (`corners.tsv`: each with its library section and its Monte Carlo section), views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's typical and extreme corner, seeds and counts (`mc.tsv`), the model benches (`models.tsv`, `model_blocks.tsv`) and the trade-off's three attempts (`tradeoff_attempts.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
+| `spec/` | the block families (`families.tsv`: each family's folder, pins, ideal reference, the conditions it needs and CI's short-form corners; the amplifiers' tables in `spec/amp/`), the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners (`corners.tsv`: each with its library section and its Monte Carlo section), views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's typical and extreme corner, seeds and counts (`mc.tsv`), the model benches (`models.tsv`, `model_blocks.tsv`) and the trade-off's three attempts (`tradeoff_attempts.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
 | `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand; `rules.tsv`, the design rules the scripts draw to, one rule a line (read by `::draw::r NAME`). The build order comes from the scripts: a cell is built after every cell it places (`::draw::place NAME`) or reads (`::cell::NAME::`), so a new cell is a new file |
-| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
+| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the amplifiers' `loopgain`, `openloop`, `slew`, `noise` and `dc`, and their ideal `amp_ideal.spice`; the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers, the Monte Carlo (`mc.tcl`); `kit/magic/` runs inside Magic |
-| `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route; `models.py`: the same for the model benches; `mc.py`: the same for every Monte Carlo draw that kept its waveforms |
+| `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route (`amp.py`: the amplifiers' routes); `models.py`: the same for the model benches; `mc.py`: the same for every Monte Carlo draw that kept its waveforms |
 | `tests/` | tcltest files, `all.tcl`; `cases/` inputs the project wrote, `fixtures/` files from elsewhere |
 | `studies/` | design studies on a block's extraction, built on the kit's procs: `island_load.tcl` (th_boot's boosted node: its load by net pair and by cause, cross-checked by simulation), `cb_sweep.tcl` (Cb swept beside its tenth on netlist copies, with a ride capacitor and emulated layout cuts), `pvt.tcl` (th_boot's tran bench at hot fast-NMOS corners and VDD +-10%, beyond the specification); `mc_vary.tcl` (what a draw of the model library moves); `noise_seeds.tcl` (the noise benches' held-noise reading over seeds, at every corner and view: what `benches/noise_tol.tsv` is set from); `switch_current.tcl` (th_boot's switch alone by transient over A, C and the tone: the current's term in HD3 read a second way); `speed.tcl` and `mc_speed.tcl`, the benchmarks of the kit's `sim` against bare ngspice and of Monte Carlo draws in a loop against one process a draw; outputs in `BUILD/studies/`, figures in `spec/milestone.md` |
-| `datasheet/` | what the datasheets are drawn with: the gnuplot scripts (`spectrum.gp`, `vgs.gp`, `ac.gp`, `hist.gp`, `gap.gp`), KLayout's `layout.py`, and the words (`blocks.tsv` descriptions, `pins.tsv`, `rows.tsv` row names) |
+| `datasheet/` | what the datasheets are drawn with: a family's own form when it has one (`amp.tcl`, with `amp_bode.gp`, `amp_step.gp`, `amp_swing.gp`, `amp_offset.gp`), the gnuplot scripts (`spectrum.gp`, `vgs.gp`, `ac.gp`, `hist.gp`, `gap.gp`), KLayout's `layout.py`, and the words (`blocks.tsv` descriptions, `pins.tsv`, `rows.tsv` row names) |
 | `datasheets/` | the committed datasheets: `<block>.md`, `<block>/*.png` and `<block>/figures.tsv`, written by `make datasheet-commit` |
 | `build/` | everything the flow makes (GDS, extraction, runs, reports); never committed |
 
@@ -109,7 +112,8 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 
 `gds drc rule lvs pex sim results recheck report gate signoff test unmet release clean`, `datasheet` and
 `datasheet-commit` (below), `models` and `tone`
-(the model benches, below), `mc` (the Monte Carlo, below), three studies of
+(the model benches, below), `mc` (the Monte Carlo, below), `pvt` (each block of the run over its family's grid, the
+amplifiers' above; with th_boot in the run also its study beyond the specification), three studies of
 th_boot's extraction, `islandload`, `cbsweep` and `pvt` (`CBSWEEP='-cb "824 426" -ride 75 -full'`; `studies/cb_sweep.tcl` lists the options),
 the studies `mcvary` (what a draw of the model library moves), `noiseseeds` (the noise benches' reading over
 seeds: the spread the noise windows are set from) and `switchcurrent` (the switch's HD3 against the current it
@@ -122,7 +126,7 @@ pex`); its extracted rows stand in the one list until its layout lands. `JOBS=N`
 ngspice runs, one thread and one folder a run, and the DRC decks, one cell a worker.
 
 Bad input stops a run in one line before any stage: `make` has the kit check the whole run first (`scbench
-preflight`, `kit/inputs.tcl`): `JOBS` a positive whole number, `BUILD` a path without spaces, `CORNERS` corners of `spec/corners.tsv`, `make mc`'s `MC_DRAWS`,
+preflight`, `kit/inputs.tcl`): `JOBS` a positive whole number, `BUILD` a path without spaces, `CORNERS` `short` or corners of the run's families' tables (`spec/corners.tsv`, `spec/amp/corners.tsv`), `make mc`'s `MC_DRAWS`,
 `MC_VIEWS` and `MC_CORNERS`, every table of `spec/`, `benches/settings.tsv` (the tone coherent, below Nyquist, its
 harmonics folding onto nothing) and `benches/noise_tol.tsv`, each `BLOCK`
 known and not planned, the process kit, and the tools the goals need (`nokit: ngspice is not on PATH`; the same
@@ -258,6 +262,54 @@ each refusal is one line naming file, line and field.
   the ring, because its pfets need an n-well on the boosted node.
 
 Pins of every track-and-hold: `VDD VSS CLK VIN VOUT`.
+
+## The integrator's amplifier: the family `amp` and its block `ota`
+
+The mission's neighbour block, the SC damped integrator, needs an amplifier; the kit characterizes it on its own
+first, as a second block family. A family is a line of `spec/families.tsv` and a folder of `spec/` with its own
+tables; the track-and-holds are the first family, whose tables are `spec/`'s own. The amplifiers' folder
+`spec/amp/` holds `conditions.tsv` (VDD, Vcm, the bias current the bench sources into IBIAS, the load, the slew
+step's levels, the noise row's frequency), `rows.tsv` (its rows, each with its bench and second route),
+`blocks.tsv`, `corners.tsv`, `grid.tsv` and `mc.tsv`; its benches are files of `benches/` as every bench is, its
+ideal reference `benches/amp_ideal.spice`, its datasheet form `datasheet/amp.tcl`, its numpy routes
+`checker/amp.py`. Nothing in `kit/` lists a family, a block, a bench or a corner: `make BLOCK=ota`, `signoff`,
+`mc`, `pvt`, `datasheet`, the report and the one list take it from those files.
+
+Pins of every amplifier: `VDD VSS INP INN OUT IBIAS`. IBIAS sinks the bias current the benches source from VDD
+(1 uA, `spec/amp/conditions.tsv`; counted in the supply current). Every bench loads OUT with 1.836 pF (the next
+stage: th_boot's sampling capacitor) and holds INP at Vcm = 0.9 V unless it steps it.
+
+`ota` (`cells/ota.spice`, role `neighbour`: its rows are stretch, measured and printed and gated on nothing;
+status `schematic`: its layout is not drawn yet and stands in the one list) is a two-stage Miller OTA of
+nfet_01v8 and pfet_01v8 with a MiM compensation capacitor, 36.5 uA at tt. Its hand analysis is written down
+beside the schematic (`cells/ota.md`: the integrator's need, every device's role, W/L, current and gm/Id, hand
+against simulated, the grid, the planted faults), and its hand figures in `cells/ota.hand.tsv`, which the
+datasheet sets beside the simulated ones. In short: an nfet pair in weak inversion (96/1 um, gm/Id 24) on a
+16 uA tail and a pfet mirror, a pfet common-source second stage (18 uA) whose nfet sink is mirrored from the INN
+side of the pair, so that it sinks up to twice its rest current when the output must fall; Cc = 2.01 pF (four
+15.7 um MiM units) behind a zero-nulling resistor of two triode nfets, each with its gate held one diode drop
+above its own side by a replica, so that Rz gm6 stays at 1.7..1.9 over corners, temperature and supply.
+
+| row | bench: what it does | second route (numpy, `checker/amp.py`) |
+|---|---|---|
+| gain, ugf, pm | `loopgain`: the loop gain of the unity-gain follower by Middlebrook's double injection at the break between OUT and INN (one copy, two .ac runs: voltage injection, then current injection; the DC path through the probe's 0 V sources), T = (Tv Ti - 1)/(Tv + Ti + 2): gain at 1 Hz, ugf where \|T\| = 1, pm = 180 deg + its phase there | T again from the raw vectors; and `openloop`'s second .ac: the open loop closed at DC only through a low-pass, OUT loaded by a replica of the input it drives in the loop (without the replica ugf read 12% high) |
+| swing_lo, swing_hi | `openloop`: one copy of the block a level, each with its output moved by a DC shift in the low-pass path while both inputs stay at Vcm, 0.1 V to VDD - 0.1 V in 50 mV steps; the gain at 10 Hz at each level; each edge where it falls 6 dB under its value at Vcm | the DC slope of OUT over INN between each level's copy and its twin 10 mV higher, at the operating point |
+| slew_rise, slew_fall, vterm | `slew`: the follower driven Vcm, 0.65, 1.15, 0.65 V (1 ns edges, 1 us each); 20%..80% of each output step; the devices' largest terminal voltage over the record | numpy's own crossings from the waveform, its own flattening of the netlist for the stress |
+| noise | `noise`: `.noise` of the follower, input-referred, at 1 MHz | the output noise over the closed loop's noise band (the same deck's .ac) |
+| offset, isupply, psrr | `dc`: the follower's `.op` (\|OUT - INP\|, the current VDD delivers) and an .ac from VDD at 1 Hz | offset and isupply from the `slew` record's settled output; psrr from a .dc sweep of VDD by 10 mV each side |
+
+The ideal reference is a 1e6-gain source with one pole at the designed unity-gain frequency (20.6 MHz, the
+schematic's at tt), noiseless, with no swing or slew limit, through the same benches: it reads gain 120 dB, pm 90
+deg, psrr at its 300 dB floor, isupply the bench's IBIAS.
+
+Corners: the five fet corners tt, ss, ff, sf, fs at 27 C and 1.8 V, and each row's worst point of the grid
+(`spec/amp/corners.tsv`; CI runs them all). The grid (`spec/amp/grid.tsv`, `make BLOCK=ota pvt`) is every fet
+corner with the nominal, high (hh) and low (ll) resistors and capacitors, at -40, 27 and 125 C and VDD 1.62, 1.8
+and 1.98 V: 135 points, a point named `ss-hh_125C_1v62`; a fet corner with another section's capacitors is a
+library the kit composes (`pdk::lib_of`: the capacitor section with the fet section's fet files). `make pvt`
+writes `BUILD/report/pvt-ota.tsv` and `.md` and fails when a row's worst point is not in the corners table.
+
+@AMP_FIGURES@
 
 ## Prove your own block
 
