@@ -1,16 +1,25 @@
 # openloop: rows swing_lo and swing_hi of an amplifier (and the second .ac route of gain, ugf and pm, which numpy
-# reads from out.raw). The levels: OUT from 0.1 V to VDD - 0.1 V in steps of swing_step (benches/settings.tsv),
-# one copy of the block each, every copy's own IBIAS source.
+# reads from out.raw). The levels (below, `levels`): OUT from 0.1 V to VDD - 0.1 V, one copy of the block each and its
+# twin, every copy's own IBIAS source.
 
-# The shifts of the level copies: OUT - Vcm at each level.
+# The shifts of the level copies: OUT - Vcm at each level. Fine (swing_step) within swing_band of each end of the
+# range 0.1 V .. VDD - 0.1 V, where the edges are found; between the two bands, Vcm and every swing_mid_step from it,
+# where the gain is flat and only its value at Vcm is read (each copy costs the deck about 0.3 s: the model library
+# sets up every device of it).
 proc levels {ctx} {
     set vcm [dict get $ctx vcm]
-    set vdd [dict get $ctx vdd]
+    set top [expr {[dict get $ctx vdd] - 0.1}]
     set st [bench::setting swing_step]
-    set out {}
-    set n [expr {int(floor(($vdd - 0.2) / $st + 1e-9))}]
-    for {set k 0} {$k <= $n} {incr k} { lappend out [expr {0.1 + $k * $st - $vcm}] }
-    return $out
+    set band [bench::setting swing_band]
+    set mid [bench::setting swing_mid_step]
+    set lv {}
+    for {set x 0.1} {$x <= 0.1 + $band + 1e-9} {set x [expr {$x + $st}]} { lappend lv [expr {round($x * 1e6) / 1e6}] }
+    for {set x [expr {$top - $band}]} {$x <= $top + 1e-9} {set x [expr {$x + $st}]} { lappend lv [expr {round($x * 1e6) / 1e6}] }
+    for {set k [expr {-int(($vcm - 0.1) / $mid)}]} {$vcm + $k * $mid <= $top} {incr k} {
+        set x [expr {round(($vcm + $k * $mid) * 1e6) / 1e6}]
+        if {$x > 0.1 + $band + 1e-9 && $x < $top - $band - 1e-9} { lappend lv $x }
+    }
+    lmap x [lsort -real -unique $lv] { expr {$x - $vcm} }
 }
 
 proc deck {ctx} {
@@ -83,9 +92,14 @@ proc edges {curve vcm {drop 6}} {
 }
 
 proc parse {meas meta dir} {
+    set log [file join $dir ngspice.log]
+    # The Monte Carlo form (benches/openloop.mc.cir): the second .ac route alone, no level copies.
+    if {[dict exists $meas ol_only]} {
+        foreach k {gain_ol ugf_ol pm_ol} { if {![dict exists $meas $k]} { kit::die "bench: no $k in $log" } }
+        return [list [list gain_ol [dict get $meas gain_ol] dB] [list ugf_ol [dict get $meas ugf_ol] Hz] [list pm_ol [dict get $meas pm_ol] deg]]
+    }
     set c [curve $meas $meta $dir]
     lassign [edges $c [dict get $meta vcm]] lo hi
-    set log [file join $dir ngspice.log]
     foreach k {gain_ol ugf_ol pm_ol} { if {![dict exists $meas $k]} { kit::die "bench: no $k in $log" } }
     bench::write_samples $dir [dict create level [lmap p $c { lindex $p 0 }] gain_db [lmap p $c { lindex $p 1 }]]
     # The second .ac route's figures beside (not rows of this bench: numpy holds them against loopgain's).

@@ -18,18 +18,40 @@ figure did not redraw; one seed with two figures did not repeat. Then the summar
 sense and limit, and takes the min, the max, the mean and the worst draw (the lowest of a min row, the highest of a
 max row) itself; a summary that differs (a sense swapped, min taken for max, a pass miscounted) disagrees.
 
+The amplifier family (spec/families.tsv; its tables in spec/<dir>/, read as checker/recheck.py's `families` and
+`plan` read them) by checker/amp.py's routes, each draw's folder a run: gain, ugf and pm from loopgain's out.raw
+(Middlebrook's T), held to amp.py's TOL, and on the first route2_draws draws also against openloop's out.raw (amp.py's
+ROUTE2_TOL); offset, signed, from the dc bench's .dc sweep (dc.raw: OUT at the point where VDD is the corner's supply,
+less Vcm), held to the signed figure of the line's note (`OUT - INP = <v>`, benches/dc.tcl) and its magnitude to the
+line's figure, and on the first draws the slew record's settled first level against the figure (amp.py). Each
+draw's deck must run at its corner's temperature and supply and load its Monte Carlo section. Then the offset's
+figure over mismatch, |mean| + 3 sigma of the signed offsets (spec/amp/rows.tsv, offset), from the notes against
+numpy's own signed offsets; and the amplifiers' summary lines held further (limit, yield, sigma, worst seed).
+
 usage: mc.py [--mc B/report/mc.tsv] [--yield B/report/mc-yield.tsv] [--build B] [--spec spec] [--benches benches]
 Prints one line a figure and `mc recheck: N agree, M disagree`; exits 1 on any disagreement.
 """
-import argparse, glob, math, os, sys
+import argparse, glob, math, os, re, sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import recheck as rc  # noqa: E402
+import amp  # noqa: E402
 
 BW_TOL = 0.01          # relative: numpy's -3 dB point of the same .ac response the kit measured (both
                        # interpolate between points 50 a decade apart, 4.7% in frequency; measured within 0.1%)
 STEP_TOL = rc.TOL["bw"][1]   # the step's time constant against .ac, as recheck.py holds it
+# The amplifier's signed offset: numpy's OUT - Vcm at the dc bench's .dc sweep point where VDD is the corner's
+# supply, against the signed .op figure the kit prints in the line's note (6 to 7 digits). Measured on ota sch tt,
+# 30 draws (seeds 1000..1029, offsets 50 uV..3.5 mV of either sign): within 4.5e-9 V, the note's last printed
+# digit. The tolerance holds a factor of 2 and a flipped sign of every offset above it (the smallest draw read 50 uV).
+OFFSET_SIGNED_TOL = 2e-7     # V
+# |mean| + 3 sigma of the signed offsets, the notes' against numpy's: on the same 30 draws 4.1315 mV both (mean
+# 0.336 mV, sigma 1.265 mV), within 6.1e-10 V. Draws that each agree within OFFSET_SIGNED_TOL may move it by up to
+# (1 + 3 sqrt(30/29)) x that, 8.1e-7 V: the tolerance sits just above. A factor of 2 of the figure is 4.1 mV; one
+# draw's sign flipped moves its mean by 2|x|/30, 3.3 uV for the smallest draw of those 30.
+SPREAD_TOL = 1e-6            # V
+SIGNED_RE = re.compile(r"^OUT - INP = (\S+)$")   # benches/dc.tcl's note of the offset line
 
 
 def read_ac(path):
@@ -92,6 +114,86 @@ def ripple_mc(run, cond):
     return {"ripple": 20 * math.log10(vpp / pp) if pp > 0 else math.inf, "pp": pp, "x": x, "xr": xr}
 
 
+def dc_signed_offset(run, vdd, vcm):
+    """The amplifier's signed offset OUT - INP from the dc bench's dc.raw: v(out) at the .dc sweep's point where VDD
+    is the corner's supply (amp.py's dc_figures holds the sweep centred there), less Vcm (VINP holds INP there)."""
+    amp.cached("dc", run, lambda: amp.dc_figures(run, vdd))
+    p = os.path.join(run, "dc.raw")
+    w = amp.cached("dcraw", run, lambda: amp.read_raw(p))
+    s = amp.axis(w, "v(v-sweep)", p)
+    i = int(np.argmin(np.abs(s - vdd)))
+    if abs(s[i] - vdd) > 1e-9:
+        raise amp.Problem(f"{p}: no point of the sweep at VDD {vdd:g} V (nearest {s[i]:.9g} V)")
+    return float(np.real(amp.vec(w, "v(out)", p))[i]) - vcm
+
+
+def amp_draw(l, run, fam, rows_spec, r2, second_run):
+    """(ok, detail, numpy's signed offset or None) of one amplifier draw's line by checker/amp.py's routes. fam: the
+    block's family as recheck.py's plan gives it (cond, corners, block); second_run(bench): the draw's folder of a
+    second-route bench, or None."""
+    row, view, corner, draw, seed = l["row"], l["view"], l["corner"], int(l["draw"]), l["seed"]
+    kit, note = float(l["value"]), l["note"]
+    crow = fam["corners"].get(corner)
+    if crow is None:
+        return False, f"corner {corner} is not in spec/{fam['rel']}corners.tsv", None
+    if crow.get("mc_lib", "-") == "-":
+        return False, f"corner {corner} names no Monte Carlo section in spec/{fam['rel']}corners.tsv", None
+    # The draw's deck: the corner's temperature and supply, and its Monte Carlo section in place of its library.
+    where = {"temp_c": float(crow["temp_c"]), "vdd_v": float(crow["vdd_v"]), "lib": crow["mc_lib"]}
+    ctx = {"view": view, "cond": fam["cond"], "where": where, "block": fam["block"]}
+    runs = [run]
+    bench2 = rows_spec[row].get("route2", "-")
+    if draw < r2 and bench2 != "-":
+        got = second_run(bench2)
+        if got is None:
+            return False, f"no {bench2} waveform of seed {seed} (the second route runs on draws 0..{r2 - 1})", None
+        runs.append(got)
+    try:
+        amp.cached("corner", run, lambda: amp.check_corner(run, where))
+        if row in ("gain", "ugf", "pm"):
+            if len(runs) > 1:
+                ok, detail = amp.check(row, kit, note, runs, ctx)
+                return ok, detail, None
+            lg = amp.cached("loopgain", run, lambda: amp.loopgain_figures(run))
+            unit = {"gain": "dB", "ugf": "Hz", "pm": "deg"}[row]
+            ok, d = amp.near(amp.TOL[row], kit, lg[row])
+            return ok, f"kit {kit:.6g} {unit}, numpy loop gain {lg[row]:.6g} {unit} ({d}); no second route on this draw", None
+        if row == "offset":
+            cond = fam["cond"]
+            mine = dc_signed_offset(run, where["vdd_v"], float(cond["vcm"]))
+            m = SIGNED_RE.match(note)
+            try:
+                said = float(m.group(1)) if m else None
+            except ValueError:
+                said = None
+            if said is None:
+                return False, f"kit {kit:.6g} V: its note `{note}` gives no signed offset `OUT - INP = <v>` (benches/dc.tcl)", mine
+            probs = []
+            d_sig = abs(said - mine)
+            if d_sig > OFFSET_SIGNED_TOL:
+                probs.append(f"the note's signed offset {said:.6g} V is not numpy's {mine:.6g} V")
+            d_mag = abs(kit - abs(mine))
+            if d_mag > OFFSET_SIGNED_TOL:
+                probs.append(f"the figure {kit:.6g} V is not |numpy's signed offset| {abs(mine):.6g} V")
+            line = (f"kit {kit:.6g} V ({note}), numpy dc.raw OUT - Vcm {mine:.6g} V (signed |diff| {d_sig:.3g}, "
+                    f"magnitude |diff| {d_mag:.3g}, tol {OFFSET_SIGNED_TOL:g} V)")
+            ok = not probs
+            if len(runs) > 1:
+                ok2, d2 = amp.check("offset", kit, note, runs, ctx)
+                ok = ok and ok2
+                line += f"; second route (slew): {d2}"
+            return ok, line + ("" if not probs else ": " + "; ".join(probs)), mine
+        return False, f"numpy has no Monte Carlo route for the amplifier's row {row}", None
+    except amp.Problem as e:
+        return False, str(e), None
+
+
+def spread(x):
+    """The offset's figure over mismatch (spec/amp/rows.tsv, offset): |mean| + 3 sigma (n - 1) of the signed draws."""
+    x = np.asarray(x, dtype=float)
+    return abs(float(x.mean())) + 3 * (float(x.std(ddof=1)) if len(x) > 1 else 0.0)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--build", default=os.environ.get("BUILD") or "build")
@@ -109,6 +211,21 @@ def main(argv=None):
     rows_spec = {r["row"]: r for r in rc.read_tsv(os.path.join(a.spec, "rows.tsv"))}
     gates = {r["block"]: r["gate"] for r in rc.read_tsv(os.path.join(a.spec, "blocks.tsv"))}
     base, r2 = int(mcset["seed_base"]), int(mcset["route2_draws"])
+    # The families (spec/families.tsv) as recheck.py reads them: each block's family with its conditions, corners
+    # and line of its blocks.tsv (plan); each family's Monte Carlo settings (its mc.tsv) and rows. The first
+    # family's tables are spec/'s own, read above.
+    fams = rc.families(a.spec)
+    first = fams[0]["family"]
+    fam_of = rc.plan(a.spec)[5]
+    mcsets = {}
+    for fm in fams[1:]:
+        mcsets[fm["family"]] = {r["name"]: r["value"] for r in rc.read_tsv(os.path.join(fm["dir"], "mc.tsv"))}
+        rows_spec.update({r["row"]: r for r in rc.read_tsv(os.path.join(fm["dir"], "rows.tsv"))})
+
+    def fam_setting(block, name, default):
+        fm = fam_of.get(block)
+        return int(mcsets[fm["family"]][name]) if fm is not None and fm["family"] in mcsets else default
+
     lines = rc.read_tsv(mcfile)
     good = bad = 0
 
@@ -124,8 +241,9 @@ def main(argv=None):
     for l in lines:
         key = (l["block"], l["view"], l["corner"], l["row"])
         byrow.setdefault(key, []).append(l["value"])
-        if int(l["seed"]) != base + int(l["draw"]):
-            report(False, " ".join(key), f"draw {l['draw']} ran at seed {l['seed']}, not seed_base + draw = {base + int(l['draw'])}")
+        lbase = fam_setting(l["block"], "seed_base", base)
+        if int(l["seed"]) != lbase + int(l["draw"]):
+            report(False, " ".join(key), f"draw {l['draw']} ran at seed {l['seed']}, not seed_base + draw = {lbase + int(l['draw'])}")
         s = byseed.setdefault(key + (l["seed"],), l["value"])
         if s != l["value"]:
             report(False, " ".join(key), f"seed {l['seed']} gives two figures, {s} and {l['value']}: the draw does not repeat")
@@ -150,6 +268,7 @@ def main(argv=None):
         hits = sorted(glob.glob(os.path.join(a.build, "mc", block, view, corner, bench, "draws*", f"d{seed}", "out.raw")))
         return os.path.dirname(hits[0]) if hits else None
 
+    signed = {}   # (block, view, corner) -> [(draw, line, numpy's signed offset or None)] of the amplifiers' offset
     for l in lines:
         block, view, corner, row, seed, draw = l["block"], l["view"], l["corner"], l["row"], l["seed"], int(l["draw"])
         what = f"{block} {view} {corner} draw {draw} (seed {seed}) {row}"
@@ -161,6 +280,15 @@ def main(argv=None):
             continue
         if not os.path.isfile(os.path.join(run, "deck.cir")):
             report(False, what, f"{run} holds no deck: the draw kept no waveform (scbench mc --keep)")
+            if row == "offset" and row in amp.ROWS and block in fam_of:
+                signed.setdefault((block, view, corner), []).append((draw, l, None))
+            continue
+        if row in amp.ROWS and block in fam_of and fam_of[block]["family"] != first:
+            ok, detail, mine = amp_draw(l, run, fam_of[block], rows_spec, fam_setting(block, "route2_draws", r2),
+                                        lambda be: route2(block, view, corner, be, seed))
+            report(ok, what, detail)
+            if row == "offset":
+                signed.setdefault((block, view, corner), []).append((draw, l, mine))
             continue
         if corner not in corners:
             report(False, what, f"corner {corner} is not in {a.spec}/corners.tsv")
@@ -266,6 +394,35 @@ def main(argv=None):
         else:
             report(False, what, "numpy has no route for this row")
 
+    # The amplifiers' offset over mismatch: |mean| + 3 sigma of the signed draws, from the kit's notes and from numpy's
+    # own signed offsets (each draw's line above holds the one against the other).
+    for (block, view, corner), got in sorted(signed.items()):
+        what = f"spread {block} {view} {corner} offset"
+        kit_s, mine_s, lost = [], [], []
+        for draw, l, x in sorted(got, key=lambda g: g[0]):
+            m = SIGNED_RE.match(l["note"])
+            try:
+                k = float(m.group(1)) if m else None
+            except ValueError:
+                k = None
+            if k is None or x is None:
+                lost.append(draw)
+                continue
+            kit_s.append(k)
+            mine_s.append(x)
+        if lost:
+            report(False, what, f"draws {' '.join(map(str, lost))} give no signed offset (their lines above say why): "
+                   f"no figure over mismatch to hold")
+            continue
+        ks, ms = spread(kit_s), spread(mine_s)
+        lim = rows_spec["offset"]["limit"]
+        verdict = "-" if lim == "-" else ("meets" if ms <= float(lim) else "misses")
+        sig = lambda x: float(np.std(x, ddof=1)) if len(x) > 1 else 0.0
+        report(abs(ks - ms) <= SPREAD_TOL, what,
+               f"|mean| + 3 sigma of {len(mine_s)} signed offsets: the kit's notes {ks:.6g} V (mean {np.mean(kit_s):.6g} V, "
+               f"sigma {sig(kit_s):.6g} V), numpy's {ms:.6g} V (mean {np.mean(mine_s):.6g} V, sigma {sig(mine_s):.6g} V); "
+               f"|diff| {abs(ks - ms):.3g}, tol {SPREAD_TOL:g} V; numpy's {verdict} max {lim} V")
+
     # The kit's summary, counted again from the draws against spec/rows.tsv.
     yfile = a.yld or os.path.join(os.path.dirname(mcfile), "mc-yield.tsv")
     if os.path.isfile(yfile):
@@ -299,6 +456,18 @@ def main(argv=None):
             for k, v in (("min", vals.min()), ("max", vals.max()), ("mean", vals.mean())):
                 if abs(float(y[k]) - v) > 1e-9 * max(1.0, abs(v)):
                     probs.append(f"{k} {y[k]}, numpy {v:.9g}")
+            if y["block"] in fam_of and fam_of[y["block"]]["family"] != first:
+                # The amplifiers' summary held further: its limit, yield, sigma (n - 1) and the worst draw's seed.
+                if y["limit"] != lim:
+                    probs.append(f"limit {y['limit']}, spec/{fam_of[y['block']]['rel']}rows.tsv says {lim}")
+                if npass is not None and (y["yield"] == "-" or abs(float(y["yield"]) - npass / len(vals)) > 1e-12):
+                    probs.append(f"yield {y['yield']}, numpy {npass}/{len(vals)}")
+                sd = float(vals.std(ddof=1)) if len(vals) > 1 else 0.0
+                if abs(float(y["sigma"]) - sd) > 1e-9 * max(abs(sd), 1e-300):
+                    probs.append(f"sigma {y['sigma']}, numpy {sd:.9g}")
+                wseed = fam_setting(y["block"], "seed_base", base) + draws[wi]
+                if int(y["worst_seed"]) != wseed:
+                    probs.append(f"worst seed {y['worst_seed']}, numpy's worst draw {draws[wi]} ran at seed {wseed}")
             if abs(float(y["worst_value"]) - vals[wi]) > 1e-12 * max(1.0, abs(vals[wi])) or int(y["worst_draw"]) != draws[wi]:
                 probs.append(f"worst draw {y['worst_draw']} ({y['worst_value']}), numpy's worst of a {sense} row is draw {draws[wi]} ({vals[wi]:.9g})")
             report(not probs, what, "; ".join(probs) if probs else

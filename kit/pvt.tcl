@@ -35,19 +35,30 @@ proc pvt::run {block} {
     set table [spec::all_corner_names $block]
     set md "# $block over the grid ([llength $points] points of [kit::rel [file join [dict get [spec::family [spec::family_of $block]] dir] grid.tsv]], view $view)\n\n"
     append md "| row | limit | worst point | worst value | verdict | best value | misses | in the corners table |\n|---|---|---|---|---|---|---|---|\n"
-    set bad {}
+    set bad [pvt::unnamed $block $worst $table]
     foreach row [dict get $b rows] {
         if {![dict exists $worst $row]} { continue }
         lassign [dict get $worst $row] wp wv bv nmiss unit
         set r [spec::row $row]
         set intab [expr {$wp in $table || [pvt::same_point $block $wp $table] ne ""}]
-        if {!$intab} { lappend bad "$row: worst at $wp ([report::fmt $wv $unit]), not a corner of the family's corners table" }
         append md "| $row | [dict get $r sense] [report::fmt [dict get $r limit] $unit] | $wp | [report::fmt $wv $unit] | [spec::verdict $row $wv] | [report::fmt $bv $unit] | $nmiss of [llength $points] | [expr {$intab ? "yes" : "no"}] |\n"
     }
     kit::spit [kit::bpath report pvt-$block.md] $md
     puts -nonewline $md
     puts "pvt $block: every figure in [kit::rel [kit::bpath report pvt-$block.tsv]], each row's worst point in pvt-$block.md"
     if {[llength $bad]} { kit::die "pvt $block: [join $bad {; }] (add the point to it, named as the grid names it)" }
+}
+
+# The rows whose worst point (pvt::worst's WORST) is no corner of TABLE (by name, or the same point under another
+# name): one line each.
+proc pvt::unnamed {block worst table} {
+    set bad {}
+    foreach row [dict get [spec::block $block] rows] {
+        if {![dict exists $worst $row]} continue
+        lassign [dict get $worst $row] wp wv bv nmiss unit
+        if {$wp ni $table && [pvt::same_point $block $wp $table] eq ""} { lappend bad "$row: worst at $wp ([report::fmt $wv $unit]), not a corner of the family's corners table" }
+    }
+    return $bad
 }
 
 # A corner of TABLE that is the same point as the grid's P (the same library section, temperature and supply), or "".

@@ -187,7 +187,13 @@ proc report::conditions {} {
         (track: 0..0.5); .ac and .noise hold a bootstrapped gate at the tracking Vgs read after [bench::setting hold_periods] periods.\n"
     append md "- Corners: [join [lmap c $::spec::corners { expr {[dict get $c corner] in [spec::corner_names] ? [format {%s (library section %s, %s C, VDD %s V)} [dict get $c corner] [dict get $c lib] [dict get $c temp_c] [dict get $c vdd_v]] : [continue]} }] {; }][expr {[llength [spec::corner_names]] < [llength [spec::all_corner_names]] ? " (CORNERS: this run's; [join [lmap c [spec::all_corner_names] { expr {$c in [spec::corner_names] ? [continue] : $c} }] {, }] by a run without it)" : ""}];\
         the ideal reference at `nom` (27 C, VDD [spec::cond vdd] V).\n"
-    append md "- Views: [join [spec::view_names] {, }] ([join [lmap v $::spec::views { dict get $v netlist }] {, }]).\n"
+    append md [report::common]
+    return $md
+}
+
+# The lines every report's conditions end with, whatever the families of the run: views, form, tools, commit.
+proc report::common {} {
+    set md "- Views: [join [spec::view_names] {, }] ([join [lmap v $::spec::views { dict get $v netlist }] {, }]).\n"
     append md "- Form: $::bench::form (benches/settings.tsv): reltol [bench::setting reltol], max step [kit::eng [bench::setting maxstep]]s.\n"
     append md "- Tools: [report::tool_versions]; process kit [pdk::name] under [pdk::root].\n"
     append md "- Commit: [report::commit].\n"
@@ -356,7 +362,12 @@ proc report::markdown {lines} {
     append md "[report::gap_line]\n"
     append md "A `reference` block gates nothing; a `central` block is gated on every binding row; a `neighbour` block's rows are stretch,\n"
     append md "measured and printed. Limits from spec/rows.tsv (spec/<family>/rows.tsv for another family), the mission's figure beside.\n\n"
-    append md [report::conditions]\n
+    # The track-and-holds' conditions when a block of theirs is in the run; else the lines every run shares.
+    if {[llength [lmap b [spec::scope] { expr {[spec::family_of $b] eq [spec::first_family] ? $b : [continue]} }]]} {
+        append md [report::conditions]\n
+    } else {
+        append md "## Conditions\n\n[report::common]\n"
+    }
     foreach fam [lrange [spec::family_names] 1 end] {
         if {[llength [lmap b [spec::scope] { expr {[spec::family_of $b] eq $fam ? $b : [continue]} }]]} { append md [report::family_conditions $fam]\n }
     }

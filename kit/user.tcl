@@ -133,7 +133,8 @@ proc user::load {} {
         set c [expr {[lindex $cv 0] + $cload}]
         if {$c <= 0} { spec::refuse $f $n load "subcircuit `[dict get $subs $sub name]` holds no capacitance on the pin mapped to VOUT: name the load the benches put on VOUT" }
         set rowlist {}
-        dict for {row -} $::spec::rows { if {$row eq "vgs" && $gate eq "-"} continue; lappend rowlist $row }
+        # A user's block is a track-and-hold: the rows of the first family (spec/rows.tsv), not another family's.
+        dict for {row r} $::spec::rows { if {[dict get $r family] ne [spec::first_family] || ($row eq "vgs" && $gate eq "-")} continue; lappend rowlist $row }
         dict set rows $b [dict create block $b line $n netlist $net subckt [dict get $subs $sub name] gds $gds top $top \
             map $map ports $ports clock [dict get $x clock] load $load cload $cload c_own [lindex $cv 0] c_how [lindex $cv 1] \
             gate $gate ideal $ideal reached $reached scan $scan pins_text [dict get $x pins]]

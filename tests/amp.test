@@ -4,9 +4,10 @@
 # ran (every bench at every corner of the run and the ideal), the ideal reads what it is built to read, each row's
 # verdict just inside and just past its limit, each bench refuses a log with a measure removed or garbled and a run
 # with no log, the grid's worst points are named in spec/amp/corners.tsv and found by min for a min row and max for a
-# max row whatever the order, the rows over the run's corners (the ledger's amp.rows), and CI's Monte Carlo (30 draws
-# of offset, gain, ugf and pm at tt in a scratch build) with its figure over mismatch, |mean| + 3 sigma of the signed
-# offsets. The planted faults of the block are tests/cases/sch_faults.tsv's ota_* lines (tests/sch_faults.test).
+# max row whatever the order, the rows over the run's corners (the ledger's amp.rows), `make mc` and `make pvt` on the
+# block, and spec/families.tsv's and the family tables' refusals. CI's Monte Carlo of the block (30 draws, numpy over
+# every draw, the offset's |mean| + 3 sigma) is tests/amp_mc.test; its planted faults are tests/cases/sch_faults.tsv's
+# ota_* lines (tests/sch_faults.test); numpy's routes over its runs, tests/amp_recheck.test.
 
 set AMP ota
 # ---- The specification's values (the issue "The integrator's OTA", section Deliver) ---------------------------
@@ -182,6 +183,22 @@ test amp-ideal {the ideal reads what it is built to read: gain 120 dB, ugf ideal
     set p
 } {}
 
+test amp-limits-results {results.tsv: each figure of the block, its limit and verdict recomputed here from the specification's limits} {
+    set p {}
+    set n 0
+    foreach r [kit::read_tsv [kit::bpath report results.tsv]] {
+        if {[dict get $r block] ne $AMP} continue
+        incr n
+        lassign [dict get $ampspec(limits) [dict get $r row]] sense limit
+        set x [dict get $r value]
+        set v [expr {![string is double -strict $x] ? "-" : (($sense eq "min" ? $x >= $limit : $x <= $limit) ? "pass" : "miss")}]
+        if {[dict get $r limit] != $limit} { lappend p "[dict get $r row] limit [dict get $r limit]" }
+        if {[dict get $r verdict] ne $v} { lappend p "[dict get $r view] [dict get $r corner] [dict get $r row] [dict get $r value]: verdict [dict get $r verdict], the specification's $v" }
+    }
+    if {!$n} { lappend p "no figure of $AMP in results.tsv" }
+    set p
+} {}
+
 # ---- Each row's verdict just inside and just past its limit ---------------------------------------------------
 dict for {row x} $ampspec(limits) {
     lassign $x sense lim unit
@@ -265,34 +282,6 @@ test amp-rows {the block's rows at every corner this run covered: the ledger's a
     expr {([llength $miss] == 0) == ($st eq "met") ? {} : "[llength $miss] misses, the ledger says $st"}
 } {}
 
-# ---- CI's Monte Carlo: 30 draws at tt in a scratch build ------------------------------------------------------------
-set ampmc [scratch amp-mc]
-lassign [run_child env BUILD=$ampmc tclsh [kit::path kit scbench.tcl] mc $AMP sch --draws [dict get $ampspec(mc) draws_ci]] ampmc_rc ampmc_out
-test amp-mc-ci {CI's Monte Carlo of the block: 30 draws of offset, gain, ugf and pm at tt, every row moved by the draws; the offset's figure over mismatch, |mean| + 3 sigma of the signed draws read from mc.tsv, against its limit as the ledger's amp.offset_mc says} {
-    set p {}
-    if {$ampmc_rc} { return "mc exited $ampmc_rc: [lrange [split $ampmc_out \n] end-3 end]" }
-    set lines [lmap l [mc::read_lines [file join $ampmc report mc.tsv]] { expr {[dict get $l block] eq $AMP ? $l : [continue]} }]
-    foreach row [dict get $ampspec(mc) rows] {
-        set v [lmap l $lines { expr {[dict get $l row] eq $row ? [dict get $l value] : [continue]} }]
-        if {[llength $v] != [dict get $ampspec(mc) draws_ci]} { lappend p "$row: [llength $v] draws" }
-        if {[llength [lsort -unique $v]] < 2} { lappend p "$row: the draws do not move" }
-    }
-    set s [lmap l $lines { expr {[dict get $l row] eq "offset" && [regexp {OUT - INP = (\S+)} [dict get $l note] -> x] ? $x : [continue]} }]
-    if {[llength $s] != [dict get $ampspec(mc) draws_ci]} { lappend p "[llength $s] signed offsets" } else {
-        set n [llength $s]
-        set m [expr {[tcl::mathop::+ {*}$s] / $n}]
-        set sd [expr {sqrt([tcl::mathop::+ {*}[lmap x $s { expr {($x - $m) ** 2} }]] / ($n - 1))}]
-        set fig [expr {abs($m) + 3 * $sd}]
-        set lim [lindex [dict get $ampspec(limits) offset] 1]
-        set st [dict get [ledger::line amp.offset_mc] status]
-        puts [format "   amp-mc-ci: offset mean %.3g mV, sigma %.3g mV, |mean| + 3 sigma %.3g mV (limit %g mV); the ledger's amp.offset_mc says %s" [expr {$m * 1e3}] [expr {$sd * 1e3}] [expr {$fig * 1e3}] [expr {$lim * 1e3}] $st]
-        if {![string is double -strict $sd] || $sd <= 0} { lappend p "offset sigma $sd" }
-        ledger::observe amp.offset_mc [expr {$fig <= $lim ? "met" : "not met"}] [format "|mean| + 3 sigma %.3g mV over %d draws" [expr {$fig * 1e3}] $n]
-        if {($fig <= $lim) != ($st eq "met")} { lappend p [format "|mean| + 3 sigma %.3g mV against %g mV, but the ledger's amp.offset_mc says %s" [expr {$fig * 1e3}] [expr {$lim * 1e3}] $st] }
-    }
-    set p
-} {}
-
 test amp-mc-make {`make mc` runs the block's Monte Carlo on its schematic (MC_VIEWS' default `last`: its last view) at tt (2 draws here, MC_DRAWS, in a scratch build), and the yield of each Monte Carlo row is printed} {
     set b [scratch amp-mc-make]
     lassign [run_child env -u BLOCKS make -C $::kit::root BUILD=$b BLOCK=$AMP mc MC_DRAWS=2 MC_CORNERS=tt] rc out
@@ -302,22 +291,27 @@ test amp-mc-make {`make mc` runs the block's Monte Carlo on its schematic (MC_VI
     set p
 } {}
 
-# `make pvt` on a grid of two points (a copy of spec/ whose grid.tsv holds tt at 27 C and ss at 125 C, both at 1.8 V): every
-# bench runs at both, pvt-ota.tsv and .md name each row's worst point, and the run fails because ss at 125 C is a
-# worst point that the corners table lacks; with a grid of tt at 27 C alone (the table's tt, the same point) it passes.
-test amp-pvt-target {`make pvt` runs the block over its family's grid, writes each row's worst point, and fails naming a row whose worst point the corners table lacks (a grid of two points); a grid whose worst points the table holds passes} {
+# `make pvt` on a grid of two points (a copy of spec/ whose grid.tsv holds tt at 27 C and at 125 C, both at 1.8 V): every
+# bench runs at both, pvt-ota.tsv and .md name each row's worst point, and the run fails, naming the rows whose worst
+# point is tt at 125 C, which the corners table lacks; the same figures against a table that names that point too
+# (tt at 27 C is the table's tt, the same point under another name) leave no row unnamed.
+test amp-pvt-target {`make pvt` runs the block over its family's grid, writes each row's worst point, and fails naming each row whose worst point the corners table lacks (a grid of two points); a table that names every worst point leaves none} {
     set p {}
-    foreach {name lib temps want} {two {tt ss} {27 125} 2 one {tt} {27} 0} {
-        set d [spec_with pvt-$name amp/grid.tsv [list "lib\ttt ss ff sf fs tt/hh ss/hh ff/hh sf/hh fs/hh tt/ll ss/ll ff/ll sf/ll fs/ll" "lib\t[join $lib]" "temp_c\t-40 27 125" "temp_c\t[join $temps]" "vdd_v\t1.62 1.8 1.98" "vdd_v\t1.8"]]
-        set b [scratch amp-pvt-$name]
-        lassign [run_child env -u BLOCKS make -C $::kit::root SPEC=$d BUILD=$b BLOCK=$AMP pvt] rc out
-        if {$rc != $want} { lappend p "$name: exit $rc, not $want: [lrange [split $out \n] end-2 end]" }
-        if {![file readable [file join $b report pvt-$AMP.tsv]]} { lappend p "$name: no pvt-$AMP.tsv"; continue }
-        set n [llength [kit::read_tsv [file join $b report pvt-$AMP.tsv]]]
-        set pts [expr {[llength $lib] * [llength $temps]}]
-        if {$n != $pts * [llength [dict keys $ampspec(limits)]]} { lappend p "$name: $n figures" }
-        if {$name eq "two" && ![string match "*not a corner of the family's corners table*" $out]} { lappend p "two: no row named: [lrange [split $out \n] end-1 end]" }
-    }
+    set d [spec_with pvt-two amp/grid.tsv [list "lib\ttt ss ff sf fs tt/hh ss/hh ff/hh sf/hh fs/hh tt/ll ss/ll ff/ll sf/ll fs/ll" "lib\ttt" "temp_c\t-40 27 125" "temp_c\t27 125" "vdd_v\t1.62 1.8 1.98" "vdd_v\t1.8"]]
+    set b [scratch amp-pvt-two]
+    lassign [run_child env -u BLOCKS make -C $::kit::root SPEC=$d BUILD=$b BLOCK=$AMP pvt] rc out
+    if {$rc != 2} { lappend p "exit $rc, not 2: [lrange [split $out \n] end-2 end]" }
+    set f [file join $b report pvt-$AMP.tsv]
+    if {![file readable $f] || ![file readable [file join $b report pvt-$AMP.md]]} { return [concat $p "no pvt-$AMP.tsv or .md"] }
+    set lines [kit::read_tsv $f]
+    if {[llength $lines] != 2 * [llength [dict keys $ampspec(limits)]]} { lappend p "[llength $lines] figures" }
+    set worst [pvt::worst $lines]
+    set hot [lmap row [dict keys $worst] { expr {[lindex [dict get $worst $row] 0] eq "tt_125C_1v8" ? $row : [continue]} }]
+    if {![llength $hot]} { lappend p "no row worst at tt_125C_1v8" }
+    foreach row $hot { if {![regexp "$row: worst at tt_125C_1v8 \\(\[^)\]*\\), not a corner of the family's corners table" $out]} { lappend p "$row not named" } }
+    set table [spec::all_corner_names $AMP]
+    if {[llength [pvt::unnamed $AMP $worst $table]] != [llength $hot]} { lappend p "unnamed: [pvt::unnamed $AMP $worst $table]" }
+    if {[llength [pvt::unnamed $AMP $worst [concat $table tt_125C_1v8]]]} { lappend p "with the point named: [pvt::unnamed $AMP $worst [concat $table tt_125C_1v8]]" }
     set p
 } {}
 

@@ -204,6 +204,9 @@ test stale-recheck-corner {after a corner is removed, report.md says the recheck
     # ss out of the corners and of the ledger's lines
     set f [file join $root spec corners.tsv]
     kit::spit $f [regsub -line {^ss\t.*\n} [kit::slurp $f] {}]
+    # ... and out of the track-and-holds' short form (spec/families.tsv), which names it
+    set f [file join $root spec families.tsv]
+    kit::spit $f [string map {"\ttt ss ff\t" "\ttt ff\t"} [kit::slurp $f]]
     set f [file join $root spec requirements.tsv]
     kit::spit $f [regsub -all -line {^th_boot\.[a-z]+\.ss\.[a-z]+\t.*\n} [kit::slurp $f] {}]
     eval $report

@@ -285,9 +285,10 @@ dict for {block benches} $M(benches) {
 
 # ---- The figures, against the table and physics --------------------------------------------------
 set results [kit::read_tsv [kit::bpath report results.tsv]]
-test settings-limits-results {results.tsv: each figure's limit and verdict are the mission's, recomputed here} {
+test settings-limits-results {results.tsv: each figure of a track-and-hold: its limit and verdict are the mission's, recomputed here (the amplifiers' figures: tests/amp.test, amp-limits-results)} {
     set p {}
     foreach r $results {
+        if {[spec::family_of [dict get $r block]] ne [spec::first_family]} continue
         lassign [dict get $M(rows) [dict get $r row]] sense mission limit
         if {$limit eq "-"} { set v - } elseif {![string is double -strict [dict get $r value]]} { set v - } else {
             set x [dict get $r value]

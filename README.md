@@ -36,7 +36,7 @@ a binding figure). **The one list is every line that is not `met`.** Read it wit
     make unmet        # or: tclsh kit/scbench.tcl unmet
 
 CI prints it first, and `build/report/report.md` ends with it. It is empty only when the whole specification is
-built and met; today it is not (the SC integrator, the next release's blocks). `make test` fails when a line that says built names a test that does not exist, did not run
+built and met; today it is not (the SC integrator, the OTA's layout, the next release's blocks). `make test` fails when a line that says built names a test that does not exist, did not run
 or did not pass, when a planted fault's line says `met` and the fault is not caught (or says `not met` and it is),
 when a binding figure's line disagrees with this run's figure, and when an item of the specification has no line
 (`tests/ledger.test` holds the ledger against the specification's items written in the test).
@@ -48,7 +48,8 @@ nothing is pushed or tagged.
 
 ## Datasheets
 
-`make datasheet` signs off the blocks of the run, then writes `BUILD/datasheet/<block>.md` for each (kit/datasheet.tcl):
+`make datasheet` signs off the blocks of the run, then writes `BUILD/datasheet/<block>.md` for each (kit/datasheet.tcl;
+a family with a form of its own, `datasheet/<family>.tcl`, writes that instead: the amplifiers' below):
 the block's description and pins; a first table of each row's limit beside the mission's figure, the ideal reference,
 min / typical / max over the corners on each view, the gap of each step and the margin of the worst corner; the
 operating conditions, tool versions and commit (report.md's); the sign-off of each step (DRC per deck over the
@@ -293,7 +294,7 @@ above its own side by a replica, so that Rz gm6 stays at 1.7..1.9 over corners, 
 | row | bench: what it does | second route (numpy, `checker/amp.py`) |
 |---|---|---|
 | gain, ugf, pm | `loopgain`: the loop gain of the unity-gain follower by Middlebrook's double injection at the break between OUT and INN (one copy, two .ac runs: voltage injection, then current injection; the DC path through the probe's 0 V sources), T = (Tv Ti - 1)/(Tv + Ti + 2): gain at 1 Hz, ugf where \|T\| = 1, pm = 180 deg + its phase there | T again from the raw vectors; and `openloop`'s second .ac: the open loop closed at DC only through a low-pass, OUT loaded by a replica of the input it drives in the loop (without the replica ugf read 12% high) |
-| swing_lo, swing_hi | `openloop`: one copy of the block a level, each with its output moved by a DC shift in the low-pass path while both inputs stay at Vcm, 0.1 V to VDD - 0.1 V in 50 mV steps; the gain at 10 Hz at each level; each edge where it falls 6 dB under its value at Vcm | the DC slope of OUT over INN between each level's copy and its twin 10 mV higher, at the operating point |
+| swing_lo, swing_hi | `openloop`: one copy of the block a level, each with its output moved by a DC shift in the low-pass path while both inputs stay at Vcm: 50 mV apart within 0.4 V of each end of 0.1 V .. VDD - 0.1 V, and Vcm with every 0.2 V from it between (21 levels at 1.8 V; each copy costs the deck about 0.3 s); the gain at 10 Hz at each level; each edge where it falls 6 dB under its value at Vcm | the DC slope of OUT over INN between each level's copy and its twin 10 mV higher, at the operating point |
 | slew_rise, slew_fall, vterm | `slew`: the follower driven Vcm, 0.65, 1.15, 0.65 V (1 ns edges, 1 us each); 20%..80% of each output step; the devices' largest terminal voltage over the record | numpy's own crossings from the waveform, its own flattening of the netlist for the stress |
 | noise | `noise`: `.noise` of the follower, input-referred, at 1 MHz | the output noise over the closed loop's noise band (the same deck's .ac) |
 | offset, isupply, psrr | `dc`: the follower's `.op` (\|OUT - INP\|, the current VDD delivers) and an .ac from VDD at 1 Hz | offset and isupply from the `slew` record's settled output; psrr from a .dc sweep of VDD by 10 mV each side |
@@ -309,7 +310,56 @@ and 1.98 V: 135 points, a point named `ss-hh_125C_1v62`; a fet corner with anoth
 library the kit composes (`pdk::lib_of`: the capacitor section with the fet section's fet files). `make pvt`
 writes `BUILD/report/pvt-ota.tsv` and `.md` and fails when a row's worst point is not in the corners table.
 
-@AMP_FIGURES@
+Every row passes at the five fet corners and at every point of the grid (`make BLOCK=ota pvt`, 135 points, on the
+kit's benches; no point misses a row). Beside each, the ideal and the hand figure (`cells/ota.hand.tsv`); the
+kit's loop gain with the input's loading reads the unity-gain frequency 7% under the hand analysis's scratch
+figure of 22.1 MHz, which left INN's capacitance off OUT:
+
+| row | limit | ideal | hand | tt | ss | ff | sf | fs | worst point of the grid | there |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain (dB) | >= 70 | 120.0 | 77.0 | 76.9 | 77.3 | 76.5 | 76.8 | 76.9 | fs_125C_1v62 | 73.4 |
+| ugf (MHz) | >= 12 | 20.6 | 19.8 | 20.6 | 20.2 | 21.0 | 21.0 | 20.2 | ss-hh_125C_1v62 | 15.5 |
+| pm (deg) | >= 60 | 90.0 | 65.0 | 67.6 | 67.5 | 67.8 | 67.5 | 67.8 | sf-ll_m40C_1v62 | 61.0 |
+| swing_lo (mV) | <= 400 | 100 | 200 | 225 | 228 | 223 | 225 | 226 | fs-ll_125C_1v98 | 271 |
+| swing_hi (V) | >= 1.4 | 1.700 | 1.650 | 1.616 | 1.615 | 1.618 | 1.616 | 1.617 | ss-ll_125C_1v62 | 1.423 |
+| slew_rise (V/us) | >= 5 | 28.0 | 8.0 | 9.81 | 9.95 | 9.69 | 9.61 | 10.06 | sf-hh_m40C_1v62 | 8.17 |
+| slew_fall (V/us) | >= 5 | 28.0 | 9.4 (a bound) | 6.18 | 6.12 | 6.23 | 6.29 | 6.05 | fs-hh_m40C_1v62 | 5.36 |
+| noise (nV/rtHz) | <= 30 | 0 | 16.0 | 21.2 | 21.2 | 21.1 | 21.1 | 21.3 | fs-hh_125C_1v8 | 28.1 |
+| offset (mV, the die's own) | <= 5 | 0.00 | 0.7 | 0.67 | 0.64 | 0.69 | 0.58 | 0.77 | fs_125C_1v62 | 1.06 |
+| psrr (dB) | >= 60 | 300 (floor) | 82 | 98.1 | 101.0 | 96.0 | 98.5 | 98.7 | sf_m40C_1v62 | 70.0 |
+| isupply (uA) | <= 40 | 1.0 | 37.0 | 36.5 | 36.3 | 36.7 | 36.8 | 36.3 | ff_125C_1v98 | 37.9 |
+| vterm (V) | <= 1.98 | 0 | < 1.8 | 1.27 | 1.25 | 1.29 | 1.31 | 1.24 | sf-hh_125C_1v98 | 1.56 |
+
+The tightest: the phase margin (61.0 deg, 1.0 deg of margin, at sf with low MiM, -40 C, 1.62 V: the highest
+unity-gain frequency), the high end of the swing (1.423 V at ss with low MiM, 125 C, 1.62 V) and the falling slew
+rate (5.36 V/us at fs with high MiM, -40 C, 1.62 V). Over mismatch (`make BLOCK=ota mc`, 500 draws at tt, seeds
+1000..1499): the offset reads mean 0.63 mV, sigma 1.33 mV, |mean| + 3 sigma 4.63 mV against 5 mV (CI's 30 draws:
+4.13 mV); gain 76.92 dB sigma 0.03 dB; ugf 20.63 MHz sigma 1.41 MHz (least 16.98); pm 67.44 deg sigma 1.10 deg (least
+62.99); every draw passes every Monte Carlo row (yield 500/500, lower bound 99.4%).
+
+Planted faults (`tests/cases/sch_faults.tsv`, the `ota_*` lines; each edit a script of `tests/cases/` that opens by
+saying it is a deliberate test bug, applied to a copy of the schematic), each caught at tt by the row it names, and
+its twin just inside passing:
+
+| fault | edit | caught by | twin just inside |
+|---|---|---|---|
+| Cc to a tenth | the four Cc units redrawn at a tenth of their capacitance | pm -6.2 deg | Cc x 0.82: pm 60.3 deg (x 0.80 reads 59.4) |
+| bias to a tenth | the IBIAS diode XMB ten times as wide (the tail at a tenth) | ugf 2.17 MHz; slew 0.88 / 0.67 V/us | XMB x 1.2 (tail x 0.83): ugf 17.2 MHz, slew 7.86 / 5.18 V/us |
+| an input device mis-sized by 20% | XM1 1.2 times as wide | offset 8.29 mV (the gain does not move) | XM1 x 1.1: offset 4.66 mV |
+| the output stage's device halved | the output sink XM7 with half its units | pm 52.3 deg, slew_fall 3.43 V/us (ugf 11.4 MHz) | XM7 7 of 9 units: pm 66.7 deg, slew_fall 5.14 V/us |
+
+The specification names swing or gain for the output stage's device halved: on this design neither moves past its
+limit (halving XM7 keeps the swing inside 0.23..1.6 V and raises the gain; halving the output transistor XM6 is
+caught by no row, since in weak inversion its gm follows its current, not its width: `cells/ota.md`). The case
+`ota_output_swing_gain` measures the swing under the halved sink and prints it, judging nothing.
+
+Its datasheet (`make BLOCK=ota datasheet`, `datasheet/amp.tcl`; committed as `datasheets/ota.md` by `make BLOCK=ota
+datasheet-commit`, a neighbour block's datasheet as it stands): the verdict, signed off only when every row passes at
+every corner of the run and the Monte Carlo rows pass; the figures at a glance with the ideal beside; the pins; the
+family's conditions; the hand table against the simulation at tt; each corner; the Monte Carlo with the offset's
+|mean| + 3 sigma; the Bode plot of the loop gain at tt beside the ideal's with the unity-gain frequency and the phase
+margin marked, the step response, the gain against the output level with the 6 dB line and the swing's edges, and
+the offset's histogram.
 
 ## Prove your own block
 
@@ -612,6 +662,12 @@ binding row (sfdr, snr, bw, vgs, ripple, idd) and the stress row of th_boot, a d
 and where each row is tightest. `spec/mc.tsv` holds the typical and CI's extreme corner, the seeds and the counts;
 `spec/corners.tsv` each corner's Monte Carlo section; `kit/mc.tcl` runs it; `checker/mc.py` reads every draw
 again.
+
+The amplifiers' Monte Carlo is their family's (`spec/amp/mc.tsv`): offset, gain, ugf and pm of ota at tt, 30 draws
+in `make test` (`tests/amp.test`, in a scratch build) and 500 by `make BLOCK=ota mc` (on its schematic: `MC_VIEWS`'
+default `last` is a block's last view, the extraction of a block laid out); the offset's figure over mismatch is
+|mean| + 3 sigma of the signed offsets, which the dc bench writes beside each draw's figure. `mc.tsv` holds the draws
+of every block that ran, a run's lines replacing its own block's.
 
     make mc                         # 500 draws of every row on the extraction at tt, and of each row at its worst
                                     # corner in this run's results (MC_DRAWS=N; MC_VIEWS="pex sch"; MC_CORNERS=tt,ss

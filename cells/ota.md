@@ -160,8 +160,8 @@ with its width.
 ## Not checked
 
 - The integrator's settling (0.05 % in 480 ns): hand estimate only; no integrator bench was run.
-- The kit's own benches for this block (Tian's loop gain, the slew bench's record, numpy's second routes):
-  they were being built alongside; every figure here comes from the scratch decks listed above.
+- The figures above come from the scratch decks listed above; the kit's own benches, run since, are in the next
+  section.
 - Monte Carlo at any corner but tt, and Monte Carlo of gain, f_u and phase margin: not run.
 - Stress at 1.62 V and 1.8 V over the grid: run only at tt, 1.8 V (1.22 to 1.34 V over -40 / 27 / 125 C); at
   1.98 V it was run at all 15 corner sets and three temperatures (1.56 V largest). The lower supplies give
@@ -169,3 +169,15 @@ with its width.
 - Layout, extraction, junction capacitances (the schematic's fets have no drain/source areas) and the deep
   n-wells under XMRA/XMZA and XMRB/XMZB: not done.
 - Input common-mode range away from 0.9 V other than the slew steps: not checked.
+
+## On the kit's benches
+
+The kit's benches (`make BLOCK=ota signoff`, `make BLOCK=ota pvt`, `make BLOCK=ota mc`) measure the same block
+with the loop gain by Middlebrook's double injection, which keeps INN's capacitance on OUT: at tt, 27 C, 1.8 V
+the unity-gain frequency reads 20.6 MHz and the phase margin 67.6 deg (the scratch open loop above, INN driven by
+a source, read 22.1 MHz and 68.9 deg); the kit's second .ac, the open loop with a replica of that input on OUT,
+reads the same within 0.05%. Over the grid's 135 points every row passes; the worst phase margin is 61.0 deg
+(sf with low MiM, -40 C, 1.62 V), the worst unity-gain frequency 15.5 MHz (ss with high MiM, 125 C, 1.62 V), the
+others as above within 0.1 of their unit. The planted faults' twins were set again on these benches: Cc x 0.82
+passes at 60.3 deg (x 0.80 reads 59.4 deg on the kit's loop gain). Over 500 Monte Carlo draws at tt the offset
+reads |mean| + 3 sigma = 4.63 mV (mean 0.63 mV, sigma 1.33 mV).
