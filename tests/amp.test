@@ -344,3 +344,16 @@ foreach {name file map want} {
 test spec-family-refused "every refusal case of spec/families.tsv and the family tables ran and was refused as it must be ([llength $amp_refused] cases)" {
     lmap t $amp_refused { expr {[dict exists $::ledger::outcomes $t] && [dict get $::ledger::outcomes $t] eq "passed" ? [continue] : "$t did not pass"} }
 } {}
+
+# ---- The datasheet's worst corner, both ways ----------------------------------------------------------------------
+test amp-ds-worst-order {the datasheet's worst corner of a row (datasheet/amp.tcl) is the lowest figure of a min row and the highest of a max row, on unequal inputs in both orders (a min for max swap fails it)} {
+    ds::form $AMP
+    set out {}
+    set mk {{c row v} { dict create block ota view sch corner $c row $row value $v unit x note - limit - verdict pass }}
+    foreach order {0 1} {
+        set lines [list [apply $mk tt gain 71] [apply $mk ss gain 75] [apply $mk tt isupply 3e-5] [apply $mk ss isupply 3.9e-5]]
+        if {$order} { set lines [lreverse $lines] }
+        lappend out [ds::family::amp::worst $lines $AMP sch gain] [ds::family::amp::worst $lines $AMP sch isupply]
+    }
+    set out
+} {{tt 71} {ss 3.9e-5} {tt 71} {ss 3.9e-5}}
