@@ -1335,7 +1335,8 @@ proc ds::readme_table {readme block table} {
 # TOL of checker/recheck.py: row -> {kind tol}, read by python itself.
 proc ds::recheck_tol {} {
     set py [inputs::python]
-    set code "import sys, json; sys.path.insert(0, sys.argv\[1\]); import recheck; print(json.dumps(recheck.TOL))"
+    # The track-and-holds' tolerances and the amplifiers' (checker/amp.py), one table: their rows' names are the kit's.
+    set code "import sys, json; sys.path.insert(0, sys.argv\[1\]); import recheck, amp; t = dict(amp.TOL); t.update(recheck.TOL); print(json.dumps(t))"
     set j [exec $py -c $code [kit::path checker]]
     set out {}
     foreach {all k kind tol} [regexp -all -inline {"(\w+)":\s*\[\s*"(\w+)",\s*([-0-9.eE+]+)\s*\]} $j] { dict set out $k [list $kind $tol] }

@@ -187,7 +187,7 @@ proc spec::load {{dir {}}} {
             if {[dict get $x pins] ne [dict get $fx pins]} { spec::refuse $f $n pins "`[dict get $x pins]` is not the pin order `[dict get $fx pins]`" }
             dict set x rows [split [dict get $x rows] ,]
             foreach row [dict get $x rows] {
-                if {![dict exists $rows $row]} { spec::refuse $f $n rows "row `$row` is not in [kit::rel [file join [dict get $fx dir] rows.tsv]]" }
+                if {![dict exists $rows $row]} { spec::refuse $f $n rows "row `$row` is not in [expr {$fam eq [spec::first_family] ? "" : "[file tail [dict get $fx dir]]/"}]rows.tsv" }
                 if {[dict get $rows $row family] ne $fam} { spec::refuse $f $n rows "row `$row` is a row of family [dict get $rows $row family], not of $fam" }
                 if {$row eq "vgs" && [dict get $x gate] eq "-"} { spec::refuse $f $n rows "row vgs needs a gate node, and gate is -" }
             }

@@ -97,7 +97,8 @@ test spec-plan-corner-removed {a corner taken out of the spec disappears from th
     dict set ::spec::fcorners th [lmap c [dict get $saved th] { expr {[dict get $c corner] eq "ss" ? [continue] : $c} }]
     set lines [report::collect]
     set ::spec::fcorners $saved
-    list [llength [lsearch -all -index 5 [lmap l $lines { list {*}$l }] ss]] [file exists [kit::bpath runs th_plain sch ss tran result.tsv]] \
+    # (the amplifiers' own corner ss is theirs: not taken out)
+    list [llength [lmap l $lines { expr {[dict get $l corner] eq "ss" && [spec::family_of [dict get $l block]] eq "th" ? $l : [continue]} }]] [file exists [kit::bpath runs th_plain sch ss tran result.tsv]] \
         [expr {[llength $lines] > 0}]
 } {0 1 1}
 

@@ -162,7 +162,12 @@ rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the ro
 
 Measured on this machine (8 cores, AMD EPYC; the figures before these were of an 8-core Xeon at 2.0 GHz, about
 1.6 times slower a CI run), from an empty build, `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores
-(`taskset -c 0,1`) while other jobs used some of the other 6: at commit a3830a4 27 min 30 s, `make test` 1647 s,
+(`taskset -c 0,1`) while other jobs used some of the other 6: at commit 3ed4f5f (the amplifier family and its block
+ota added) 35 min 54 s, `make test` 2151 s, 692 passed, 4 failed (three tests' expectations and a datasheet since
+brought up to date); of it the amplifier's share: its sign-off runs 116 s (47 ngspice runs: every bench at the five
+fet corners, each worst point of the grid with its own rows' benches, the ideal), tests/amp.test 74 s (make pvt on a
+grid of two points, make mc of two draws, the refusals), its Monte Carlo with numpy over every draw 18 s, its planted
+faults in the schematic and bench faults, and numpy's planted cases 11 s; at commit a3830a4 27 min 30 s, `make test` 1647 s,
 586 passed; at 9b4b957 (the trade-off's extended model, before the tests shared their runs) 36 min 10 s, `make
 test` 2167 s, 586 passed; at 49cdf07 (before both) 36 min, `make test` 2152 s, 570 passed. Where it goes, at
 a3830a4: tests/mc.test 516 s (the Monte Carlo's 60 draws of every row, at tt and at ss on the extraction, then one
@@ -176,8 +181,9 @@ copy itself (`tests/helpers.tcl`, `shared_put`); the planted layout faults are b
 process each (`tests/fault_one.tcl`); the
 step bench runs its clocked periods at the common 10 ns max step and only its 200 ns record at 20 ps (numpy's step
 bandwidth moves 0.00..-0.05%). On the Xeon the same CI took 55 min 53 s to 58 min 29 s (commits 1d25b87 and
-73061f5), and CI's own 2-core machine ran commit 73061f5 in 1479 s. CI runs the specification's minimum
-(`CORNERS="tt ss ff"`, the Monte Carlo on the extraction at tt and ss) and `make test` without it the rest. `make
+73061f5), and CI's own 2-core machine ran commit 73061f5 in 1479 s. CI runs each family's short form
+(`CORNERS=short`: the track-and-holds' tt, ss and ff, the Monte Carlo on the extraction at tt and ss; every corner
+of the amplifiers' table) and `make test` without it the rest. `make
 mc` (500 draws at tt and each row's worst corner) took 5954 s on 6 workers beside other jobs, on the Xeon.
 Each stage prints its wall time and `sim` the number of ngspice runs. `make` again with nothing changed: 12 s
 on 8 cores (`sim th_boot: 0 of 42 ngspice runs to do (42 unchanged)`, sim stage 0.7 s; DRC, layout rule, LVS,
