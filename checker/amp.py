@@ -165,6 +165,8 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 
 
 def num(s):
+    """A SPICE number: 4.75e-6, 0.2n, 1meg (units after the scale letter are ignored, as SPICE does); recheck.py's
+    spice_num too."""
     m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", s.strip().lower())
     if not m:
         raise ValueError(f"`{s}` is not a number")

@@ -185,15 +185,8 @@ def vec(w, name, path):
     return w[name]
 
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_num(s):
-    """A SPICE number: 4.75e-6, 0.2n, 1meg (units after the scale letter are ignored, as SPICE does)."""
-    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", s.strip().lower())
-    if not m:
-        raise ValueError(f"`{s}` is not a number")
-    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
+# A SPICE number: 4.75e-6, 0.2n, 1meg (units after the scale letter are ignored, as SPICE does): amp.py's reader.
+spice_num = amp.num
 
 
 def spice_lines(path):

@@ -687,12 +687,7 @@ proc ds::family::amp::compare {root block lines tol} {
     set p [ds::committed_files $md $ff]
     if {[llength $p]} { return $p }
     set text [kit::slurp $md]
-    foreach {- png} [regexp -all -inline {\]\(([^)]+\.png)\)} $text] {
-        set f [file join $root $png]
-        if {![file exists $f] || [file size $f] == 0} { lappend p "plot [kit::rel $f] missing or empty"; continue }
-        set fh [open $f rb]; set head [read $fh 8]; close $fh
-        if {$head ne "\x89PNG\r\n\x1a\n"} { lappend p "plot [kit::rel $f] is not a PNG" }
-    }
+    set p [ds::committed_plots $root $text]
     set c [ds::family::amp::read_figures $ff $block]
     set old [dict get $c result]
     set now [ds::family::amp::figures $block $lines]

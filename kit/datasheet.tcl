@@ -1351,6 +1351,18 @@ proc ds::recheck_tol {} {
 # A committed datasheet's files that are missing or empty, as problems.
 proc ds::committed_files {args} { lmap f $args { expr {![file exists $f] || [file size $f] == 0 ? "[kit::rel $f] missing or empty" : [continue]} } }
 
+# Each plot a committed datasheet's TEXT links (relative to ROOT): there, not empty, a PNG. Returns the problems.
+proc ds::committed_plots {root text} {
+    set p {}
+    foreach {- png} [regexp -all -inline {\]\(([^)]+\.png)\)} $text] {
+        set f [file join $root $png]
+        if {![file exists $f] || [file size $f] == 0} { lappend p "plot [kit::rel $f] missing or empty"; continue }
+        set fh [open $f rb]; set head [read $fh 8]; close $fh
+        if {$head ne "\x89PNG\r\n\x1a\n"} { lappend p "plot [kit::rel $f] is not a PNG" }
+    }
+    return $p
+}
+
 proc ds::compare {root block lines tol} {
     if {[set ns [ds::form $block]] ne ""} { return [${ns}::compare $root $block $lines $tol] }
     set md [file join $root $block.md]
@@ -1358,12 +1370,7 @@ proc ds::compare {root block lines tol} {
     set p [ds::committed_files $md $ff]
     if {[llength $p]} { return $p }
     set text [kit::slurp $md]
-    foreach {- png} [regexp -all -inline {\]\(([^)]+\.png)\)} $text] {
-        set f [file join $root $png]
-        if {![file exists $f] || [file size $f] == 0} { lappend p "plot [kit::rel $f] missing or empty"; continue }
-        set fh [open $f rb]; set head [read $fh 8]; close $fh
-        if {$head ne "\x89PNG\r\n\x1a\n"} { lappend p "plot [kit::rel $f] is not a PNG" }
-    }
+    set p [ds::committed_plots $root $text]
     lassign [ds::read_figures $ff $block] old mc
     set now [ds::of_block $lines $block]
     foreach l $now {
