@@ -48,7 +48,7 @@ PEX    := $(foreach b,$(LAID),$(BUILD)/pex/$(b).spice)
 OTHER  := $(filter-out $(LAID),$(BLOCKS))
 user    = @for b in $(OTHER); do $(KIT) user $(1) $$b || exit 1; done
 
-.PHONY: all refused nolayout userpex signoff gds drc rule lvs pex sim results report gate recheck unmet release test clean islandload cbsweep pvt speed models tone datasheet datasheet-commit mc mcspeed mcvary noiseseeds switchcurrent
+.PHONY: citime all refused nolayout userpex signoff gds drc rule lvs pex sim results report gate recheck unmet release test clean islandload cbsweep pvt speed models tone datasheet datasheet-commit mc mcspeed mcvary noiseseeds switchcurrent
 
 all: signoff
 
@@ -171,6 +171,12 @@ pvt: $(if $(filter th_boot,$(BLOCKS)),$(BUILD)/pex/th_boot.spice)
 # -P JOBS) on the same decks, the ratio over repeats (SPEED='-repeats 5'; JOBS workers, else nproc).
 speed: $(BUILD)/pex/th_boot.spice
 	tclsh studies/speed.tcl $(SPEED)
+
+# A benchmark, not a test: CI's wall time, .ci/run on a fresh clone of HEAD with an empty HOME, pinned to two cores
+# (CITIME='-cores 0,1'), appended to studies/ci_time.tsv; commit that record (tests/ledger.test holds its newest line
+# to 60 minutes on 2 cores).
+citime:
+	tclsh studies/ci_time.tcl $(CITIME)
 
 # Monte Carlo (spec/mc.tsv, kit/mc.tcl), a die a draw: the corner is the die's process point, the draw its devices'
 # mismatch (the corner's Monte Carlo section of spec/corners.tsv). MC_DRAWS draws (unset: the mission's 500,

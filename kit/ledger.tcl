@@ -110,6 +110,80 @@ proc ledger::observe {item verdict figures} {
     dict set ::ledger::observed $item [list $verdict $figures]
 }
 
+# The releases cut so far (spec/releases.tsv): a list of dicts {commit date what line}. The table must exist
+# (a missing or garbled one is refused by name): whether a release was cut decides whether a miss fails CI.
+proc ledger::releases {{f {}}} {
+    if {$f eq ""} { set f [file join $::kit::spec releases.tsv] }
+    set out {}
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        foreach col {commit date what} {
+            if {![dict exists $x $col]} { spec::refuse $f $n $col "no `$col` column (the header names commit, date, what)" }
+        }
+        if {![regexp {^[0-9a-f]{7,40}$} [dict get $x commit]]} { spec::refuse $f $n commit "`[dict get $x commit]` is not a commit" }
+        if {![regexp {^\d{4}-\d{2}-\d{2}$} [dict get $x date]]} { spec::refuse $f $n date "`[dict get $x date]` is not a day YYYY-MM-DD" }
+        dict set x line $n
+        lappend out $x
+    }
+    return $out
+}
+
+# From the first release on, a miss fails CI: with a release cut, every line of the one list is a problem.
+# Returns the problems (none before the first release, whatever the list holds).
+proc ledger::after_release {lines releases} {
+    if {![llength $releases]} { return {} }
+    set first [lindex $releases 0]
+    lmap l [ledger::open $lines] {
+        format "%s is %s, but a release was cut (%s, %s): from the first release on, a miss fails CI" \
+            [dict get $l item] [dict get $l status] [dict get $first commit] [dict get $first date]
+    }
+}
+
+# CI's bound (the mission's section on CI: "ends within 60 minutes"), on the two cores of the smallest machine.
+namespace eval ledger {
+    variable ci_bound_s 3600
+    variable ci_cores 2
+}
+
+# The record of CI's wall time (studies/ci_time.tsv, written by studies/ci_time.tcl): a list of dicts, each
+# checked (a commit, a day, whole numbers). A missing or garbled record is refused by name.
+proc ledger::ci_times {{f {}}} {
+    if {$f eq ""} { set f [file join $::kit::root studies ci_time.tsv] }
+    set out {}
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        foreach col {commit date cores wall_s make_s passed failed rc} {
+            if {![dict exists $x $col]} { spec::refuse $f $n $col "no `$col` column" }
+            if {$col ni {commit date} && ![regexp {^[0-9]+$} [dict get $x $col]]} { spec::refuse $f $n $col "`[dict get $x $col]` is not a whole number" }
+        }
+        if {![regexp {^[0-9a-f]{7,40}$} [dict get $x commit]]} { spec::refuse $f $n commit "`[dict get $x commit]` is not a commit" }
+        dict set x line $n
+        lappend out $x
+    }
+    if {![llength $out]} { kit::die "ledger: [kit::rel $f] holds no run: CI's time on 2 cores was never measured (make citime)" }
+    return $out
+}
+
+# The newest run of the record held against CI's bound: on 2 cores, under 3600 s, every test passed, exit 0, of a
+# commit in HEAD's history (IN_HISTORY: a command prefix that answers 1 for such a commit). Returns the problems.
+proc ledger::ci_time_check {recs in_history} {
+    set r [lindex $recs end]
+    set c [dict get $r commit]
+    set p {}
+    if {[dict get $r cores] != $::ledger::ci_cores} { lappend p "$c: measured on [dict get $r cores] cores, not on $::ledger::ci_cores" }
+    if {[dict get $r wall_s] >= $::ledger::ci_bound_s} { lappend p "$c: CI took [dict get $r wall_s] s, past its bound of $::ledger::ci_bound_s s (60 minutes)" }
+    if {[dict get $r failed] != 0 || [dict get $r passed] == 0 || [dict get $r rc] != 0} {
+        lappend p "$c: the run was not green ([dict get $r passed] passed, [dict get $r failed] failed, exit [dict get $r rc])"
+    }
+    if {![{*}$in_history $c]} { lappend p "$c: not a commit of HEAD's history" }
+    return $p
+}
+
+# 1 when COMMIT is HEAD or one of its ancestors in the kit's git checkout.
+proc ledger::in_history {commit} {
+    expr {![catch {exec git -C $::kit::root merge-base --is-ancestor $commit HEAD}]}
+}
+
 # The line of ITEM (a dict), or a failure naming it.
 proc ledger::line {item {lines {}}} {
     if {![llength $lines]} { set lines [ledger::load] }

@@ -33,5 +33,11 @@ proc release::cut {} {
     file copy $rep $dir
     set copied report.md
     if {[file isdirectory [kit::bpath datasheet]]} { file copy [kit::bpath datasheet] $dir; lappend copied datasheet/ }
-    puts "release $head: the one list is empty; [join $copied { and }] copied into $dir"
+    # The record that a release was cut: from now on a miss fails CI (kit/ledger.tcl, ledger::after_release).
+    set rec [file join $::kit::spec releases.tsv]
+    ledger::releases $rec
+    set fh [open $rec a]
+    puts $fh [join [list $head [clock format [clock seconds] -format %Y-%m-%d -gmt 1] "[join $copied { and }]"] \t]
+    close $fh
+    puts "release $head: the one list is empty; [join $copied { and }] copied into $dir; recorded in [kit::rel $rec] (commit it: from now on a miss fails CI)"
 }

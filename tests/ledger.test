@@ -18,6 +18,7 @@ set REQUIRED {
     fault.cb_tenth fault.gate_vdd fault.mim_open_half fault.mim_spacing fault.ring_removed fault.dnwell_removed fault.trnoise_2x
     ci.fault_missized ci.fault_short ci.fault_open ci.fault_spacing
     ci.short_form ci.one_list ci.release ci.stretch ci.edges ci.settings ci.independent ci.nokit
+    purpose.ideal_gap ci.time ci.release_miss ci.test_inputs
     byob next.gmc_biquad next.ptat_bias next.diff_sampler
 }
 # The six binding rows of the mission at tt, ss and ff, and at the passives' corners hh and ll, before and
@@ -143,8 +144,50 @@ test release-cut {with the list empty, a report of HEAD and the gate holding, th
     with_build $b {
         lassign [scbench_spec $d release] rc out
     }
-    list $rc [string match "release $head: the one list is empty; report.md copied into */release/$head" $out] [file exists [file join $b release $head report.md]]
-} {0 1 1}
+    set rec [ledger::releases [file join $d releases.tsv]]
+    list $rc [string match "release $head: the one list is empty; report.md copied into */release/$head; recorded in *releases.tsv (commit it: from now on a miss fails CI)" $out] \
+        [file exists [file join $b release $head report.md]] [lmap r $rec { dict get $r commit }]
+} [list 0 1 1 [list [exec git -C $::kit::root rev-parse --short HEAD]]]
+
+# ---- From the first release on, a miss fails CI ------------------------------------------------------
+# The real tables: before the first release the one list is printed and gates nothing but the release; once
+# spec/releases.tsv holds a line, every line of the list fails this test and so CI.
+test ledger-released {from the first release on (spec/releases.tsv), the one list is empty: a miss fails CI} {
+    ledger::after_release [ledger::load] [ledger::releases]
+} {}
+proc released_case {name releases lines} {
+    set d [scratch spec-$name]
+    set t [kit::slurp [kit::path spec releases.tsv]]
+    kit::spit [file join $d releases.tsv] "$t[join $releases \n][expr {[llength $releases] ? "\n" : ""}]"
+    ledger::after_release $lines [ledger::releases [file join $d releases.tsv]]
+}
+# Just past: a release cut, and one line not met (a binding row) while every other is met: it fails, by name.
+test ledger-released-one-miss {with a release cut, a single line not met fails CI, naming the line and the release} {
+    set lines [lmap l [ledger::load] { expr {[dict get $l item] eq "th_boot.sfdr.ss.pex" ? [dict set l status {not met}] : [dict set l status met]} }]
+    set r [released_case released-one-miss [list "abc1234\t2026-12-01\treport.md"] $lines]
+    list [llength $r] [string match "th_boot.sfdr.ss.pex is not met, but a release was cut (abc1234, 2026-12-01): from the first release on, a miss fails CI" [lindex $r 0]]
+} {1 1}
+# Just inside: a release cut and every line met: nothing fails.
+test ledger-released-all-met {with a release cut and every line met, nothing fails} {
+    released_case released-all-met [list "abc1234\t2026-12-01\treport.md"] [lmap l [ledger::load] { dict set l status met }]
+} {}
+# Before the first release, the list gates nothing here (the release itself refuses: release-refuse).
+test ledger-unreleased-miss {before the first release, lines not met fail nothing here (CI prints the list)} {
+    set lines [lmap l [ledger::load] { dict set l status {not built} }]
+    list [llength $lines] [ledger::after_release $lines {}]
+} [list [llength [ledger::load]] {}]
+# The record removed or garbled: refused by name, never read as "no release".
+test ledger-releases-garbled {spec/releases.tsv missing, with a bad commit, a bad day or a field missing: refused by name} {
+    set d [scratch spec-releases-garbled]
+    set r {}
+    lappend r [catch {ledger::releases [file join $d releases.tsv]} e] [string match "*no file*releases.tsv*" $e]
+    set head "# commit\tdate\twhat\n"
+    foreach {body want} [list "zzz\t2026-12-01\tx\n" "*commit*`zzz` is not a commit*" "abc1234\t1 Dec\tx\n" "*date*`1 Dec` is not a day*" "abc1234\t2026-12-01\n" "*2 fields where the header*"] {
+        kit::spit [file join $d releases.tsv] "$head$body"
+        lappend r [catch {ledger::releases [file join $d releases.tsv]} e] [string match $want $e]
+    }
+    set r
+} {1 1 1 1 1 1 1 1}
 test release-stale {with the list empty, a report of another commit or of uncommitted changes is refused} {
     set head [exec git -C $::kit::root rev-parse --short HEAD]
     set r {}
@@ -157,3 +200,93 @@ test release-stale {with the list empty, a report of another commit or of uncomm
     }
     set r
 } {{1 1 0} {1 1 0}}
+
+# ---- CI within 60 minutes on 2 cores: the committed record of a benchmark run (studies/ci_time.tsv) ---------
+test ledger-ci-time {the newest run of studies/ci_time.tsv: .ci/run on 2 cores under 60 minutes, green, of a commit in HEAD's history} {
+    ledger::ci_time_check [ledger::ci_times] ledger::in_history
+} {}
+proc ci_time_case {name line} {
+    set d [scratch ci-time-$name]
+    set f [file join $d ci_time.tsv]
+    kit::spit $f "[kit::slurp [kit::path studies ci_time.tsv]]$line\n"
+    ledger::ci_time_check [ledger::ci_times $f] ledger::in_history
+}
+# The newest line decides; each term past its edge fails alone, named, and just inside passes.
+set ci_head [exec git -C $::kit::root rev-parse --short HEAD]
+foreach {name line want} [list \
+    inside    "$ci_head\t2026-12-18\t2\t3599\t3596\t700\t0\t0" {} \
+    past      "$ci_head\t2026-12-18\t2\t3600\t3597\t700\t0\t0" [list "$ci_head: CI took 3600 s, past its bound of 3600 s (60 minutes)"] \
+    cores3    "$ci_head\t2026-12-18\t3\t1000\t997\t700\t0\t0" [list "$ci_head: measured on 3 cores, not on 2"] \
+    one-fail  "$ci_head\t2026-12-18\t2\t1000\t997\t699\t1\t0" [list "$ci_head: the run was not green (699 passed, 1 failed, exit 0)"] \
+    exit1     "$ci_head\t2026-12-18\t2\t1000\t997\t700\t0\t1" [list "$ci_head: the run was not green (700 passed, 0 failed, exit 1)"] \
+    no-tests  "$ci_head\t2026-12-18\t2\t1000\t997\t0\t0\t0" [list "$ci_head: the run was not green (0 passed, 0 failed, exit 0)"] \
+    stranger  "0123abc\t2026-12-18\t2\t1000\t997\t700\t0\t0" [list "0123abc: not a commit of HEAD's history"] \
+] {
+    test ledger-ci-time-$name "studies/ci_time.tsv's newest line: $name" [list ci_time_case $name $line] $want
+}
+# An older line past the bound does not decide; the newest does (both orders).
+test ledger-ci-time-newest {the newest line decides: a slow old run then a fast new one passes, a fast old one then a slow new one fails} {
+    set d [scratch ci-time-newest]
+    set f [file join $d ci_time.tsv]
+    set hdr "# commit\tdate\tcores\twall_s\tmake_s\tpassed\tfailed\trc\n"
+    kit::spit $f "$hdr$ci_head\t2026-12-18\t2\t4000\t3997\t700\t0\t0\n$ci_head\t2026-12-18\t2\t2000\t1997\t700\t0\t0\n"
+    set a [ledger::ci_time_check [ledger::ci_times $f] ledger::in_history]
+    kit::spit $f "$hdr$ci_head\t2026-12-18\t2\t2000\t1997\t700\t0\t0\n$ci_head\t2026-12-18\t2\t4000\t3997\t700\t0\t0\n"
+    set b [ledger::ci_time_check [ledger::ci_times $f] ledger::in_history]
+    list $a [llength $b]
+} {{} 1}
+test ledger-ci-time-garbled {the record missing, empty, or with a field that is not a number: refused by name} {
+    set d [scratch ci-time-garbled]
+    set f [file join $d ci_time.tsv]
+    set r [list [catch {ledger::ci_times $f} e] [string match "*no file*ci_time.tsv*" $e]]
+    set hdr "# commit\tdate\tcores\twall_s\tmake_s\tpassed\tfailed\trc\n"
+    kit::spit $f $hdr
+    lappend r [catch {ledger::ci_times $f} e] [string match "*holds no run*" $e]
+    kit::spit $f "$hdr$ci_head\t2026-12-18\t2\t20 min\t1997\t700\t0\t0\n"
+    lappend r [catch {ledger::ci_times $f} e] [string match "*wall_s*`20 min` is not a whole number*" $e]
+    set r
+} {1 1 1 1 1 1}
+
+# ---- Test inputs the project writes go in tests/cases, files taken from elsewhere in tests/fixtures -------------
+# FILES: the committed paths under tests/; FIXTURES: the files of tests/fixtures/; README: its text; TEXTS: each test
+# file's name and text. Returns the problems.
+proc tests_home_problems {files fixtures readme texts} {
+    set p {}
+    foreach f $files {
+        set parts [file split $f]
+        if {[lindex $parts 0] ne "tests"} { lappend p "$f: not under tests/"; continue }
+        if {[lindex $parts 1] in {cases fixtures} && [llength $parts] > 2} continue
+        if {[llength $parts] == 2 && [file extension $f] in {.test .tcl .py}} continue
+        lappend p "$f: a test input outside tests/cases (the project's own) and tests/fixtures (taken from elsewhere)"
+    }
+    foreach f $fixtures {
+        if {$f eq "README"} continue
+        if {![regexp -line "(^|\\s)[string map {. \\.} $f](\\s|:|$)" $readme]} { lappend p "tests/fixtures/$f: not named in tests/fixtures/README with where it was taken from" }
+    }
+    foreach {name text} $texts {
+        foreach {- sub} [regexp -all -inline {kit::path tests ([A-Za-z0-9_.]+)} $text] {
+            if {[file rootname $sub] ni {cases fixtures fault_one}} { lappend p "$name: reads tests/$sub, outside tests/cases and tests/fixtures" }
+        }
+    }
+    return $p
+}
+proc tests_home_real {} {
+    set texts {}
+    foreach t [lsort [glob [kit::path tests *.test]]] { lappend texts [file tail $t] [kit::slurp $t] }
+    list [split [exec git -C $::kit::root ls-files tests] \n] \
+        [lmap f [glob -nocomplain -tails -directory [kit::path tests fixtures] *] { set f }] \
+        [kit::slurp [kit::path tests fixtures README]] $texts
+}
+test tests-cases-home {every committed file under tests/ is test code, or an input under tests/cases (written by the project) or tests/fixtures (taken from elsewhere, named in its README); no test reads an input elsewhere under tests/} {
+    tests_home_problems {*}[tests_home_real]
+} {}
+# Planted, one at a time on the real lists: an input beside the tests, a fixture its README does not name, a test
+# reading tests/inputs/. Each fails alone, by name.
+test tests-cases-home-planted {an input at tests/ itself, an unnamed fixture, and a test reading outside tests/cases each fail alone} {
+    lassign [tests_home_real] files fixtures readme texts
+    list [tests_home_problems [concat $files tests/ring.tsv] $fixtures $readme $texts] \
+        [tests_home_problems $files [concat $fixtures odd.spice] $readme $texts] \
+        [tests_home_problems $files $fixtures $readme [concat $texts [list x.test [format {file join [kit::path tests %s] a.tsv} inputs]]]]
+} [list {{tests/ring.tsv: a test input outside tests/cases (the project's own) and tests/fixtures (taken from elsewhere)}} \
+    {{tests/fixtures/odd.spice: not named in tests/fixtures/README with where it was taken from}} \
+    {{x.test: reads tests/inputs, outside tests/cases and tests/fixtures}}]

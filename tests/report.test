@@ -76,3 +76,62 @@ test report-noise-1 {the SNR noise table: .noise against kT/C in uV and dB, flag
     list [llength $lines] [lindex $lines 2] [lindex $lines 3] \
         [string match "*tnoimod=1*" [report::noise_flag_note [noise_records 42.88e-6]]] [report::noise_flag_note [noise_records 47.2e-6]]
 } {4 {| ideal | nom | 77.78 dB | 1.836 pF | 47.5 uV | 47.5 uV | -0.01 dB | -0.25 dB |} {| sch | tt | 77.78 dB | 1.836 pF | 47.5 uV | 42.9 uV | -0.89 dB ‡ | -0.26 dB |} 1 {}}
+
+# ---- The kit's purpose: how far each block falls short of the ideal, for every block and row -------------------
+# REPORT: report.md's text; RESULTS: results.tsv's rows. For every block with figures in RESULTS and every row of it
+# measured on a view (not the layout's), at every corner: the block's table in the report (its section `## BLOCK `)
+# has the line `| ROW | CORNER | ideal | <first view> | gap ideal-><first view> |...` with the ideal's figure and the
+# gap both given. Returns the problems, and the count of lines checked.
+proc ideal_gap_problems {report results} {
+    set first [lindex [spec::view_names] 0]
+    set sections {}
+    set cur ""
+    foreach l [split $report \n] {
+        if {[regexp {^## (\S+) } $l -> b]} { set cur $b; continue }
+        if {[string match "## *" $l]} { set cur ""; continue }
+        if {$cur ne "" && [string match "|*" $l]} { dict lappend sections $cur $l }
+    }
+    set need {}
+    foreach r $results {
+        if {[dict get $r view] in {ideal layout} || [dict get $r corner] in {nom -}} continue
+        dict set need [list [dict get $r block] [dict get $r row] [dict get $r corner]] 1
+    }
+    set p {}
+    set n 0
+    foreach key [lsort [dict keys $need]] {
+        lassign $key block row corner
+        if {![dict exists $sections $block]} { lappend p "$block: no table in the report"; continue }
+        set lines [dict get $sections $block]
+        set head [lsearch -inline -glob $lines "| row | corner | ideal |*"]
+        set cols [lmap x [split [string trim $head |] |] { string trim $x }]
+        set gi [lsearch -exact $cols "gap ideal->$first"]
+        set line [lsearch -inline -glob $lines "| $row | $corner |*"]
+        if {$line eq "" || $gi < 0} { lappend p "$block $row $corner: no line with the ideal and its gap"; continue }
+        set cells [lmap x [split [string trim $line |] |] { string trim $x }]
+        if {[lindex $cells 2] in {- ""}} { lappend p "$block $row $corner: no ideal figure" }
+        if {[lindex $cells $gi] in {- ""}} { lappend p "$block $row $corner: no gap from the ideal" }
+        incr n
+    }
+    list $p $n
+}
+test report-ideal-gap-every-row {every block of this run shows, for every row at every corner, the ideal reference's figure (ideal switch and capacitor, or ideal amplifier) and the gap from it to the schematic} {
+    set res [kit::read_tsv [kit::bpath report results.tsv]]
+    lassign [ideal_gap_problems [kit::slurp [kit::bpath report report.md]] $res] p n
+    set blocks [lsort -unique [lmap r $res { dict get $r block }]]
+    list $p [expr {$n >= [llength $blocks] * 3}]
+} {{} 1}
+# Planted on the real report, one at a time: one block's ideal figure of one row at one corner blanked, then its gap
+# blanked, then a block's section renamed: each fails alone, by name.
+test report-ideal-gap-planted {the ideal's figure blanked, the gap blanked, a block's table missing: each fails alone, by name} {
+    set res [kit::read_tsv [kit::bpath report results.tsv]]
+    set md [kit::slurp [kit::bpath report report.md]]
+    set all [split $md \n]
+    set at [lsearch -glob $all "## th_boot *"]
+    set line [lsearch -inline -glob [lrange $all $at end] "| sfdr | tt |*"]
+    set cells [split $line |]
+    set a [string map [list $line [join [lreplace $cells 3 3 " - "] |]] $md]
+    set b [string map [list $line [join [lreplace $cells 5 5 " - "] |]] $md]
+    set c [regsub -line {^## th_boot } $md {## th_boot_renamed }]
+    list [lindex [ideal_gap_problems $a $res] 0] [lindex [ideal_gap_problems $b $res] 0] \
+        [lsort -unique [lindex [ideal_gap_problems $c $res] 0]]
+} {{{th_boot sfdr tt: no ideal figure}} {{th_boot sfdr tt: no gap from the ideal}} {{th_boot: no table in the report}}}
