@@ -19,9 +19,18 @@ track-and-holds the specification's minimum, tt, ss and ff (the typical corner a
 capacitor corners hh and ll, whose rows gate as every corner's do, run by `make test` or `make signoff` without it:
 every corner on 2 cores would take CI past its time), for the amplifiers every corner of `spec/amp/corners.tsv`
 (the five fet corners at 27 C and 1.8 V and each row's worst point of the grid): `apt-get update`, `apt-get install
-tcllib python3-numpy make coreutils gnuplot-nox`, a `nokit:` line and a stop if tclsh (with tcltest), ngspice, magic,
-netgen, klayout, gnuplot or `$PDK_ROOT/sky130A` is missing, the one list (below), then `make test`, then it prints
-`build/report/report.md`, which ends with the one list again.
+tcllib make coreutils gnuplot-nox`; then numpy and KLayout's Python module (`klayout.db`) into the interpreter the kit
+calls (`PYTHON` when set, else the first `python3` on PATH), by that interpreter's own pip where it cannot import them,
+and `PYTHON` set to its full path for every stage; a `nokit:` line and a stop if tclsh (with tcltest), ngspice,
+magic, netgen, klayout, gnuplot or `$PDK_ROOT/sky130A` is missing, the one list (below), then `make test`, then it
+prints `build/report/report.md` (which ends with the one list again), and last the tests' count `N passed, N failed`
+again, so that it is CI's last line (`0 passed, 1 failed` when `make test` never reached the tests).
+
+CI's time is a benchmark, not a test: `make citime` (`studies/ci_time.tcl`; `CITIME='-cores 0,1'`) clones HEAD into
+`BUILD/studies/ci_time/`, runs `.ci/run` there with `CI=true` and an empty HOME pinned by `taskset` to two cores, and
+appends a line to `studies/ci_time.tsv` (commit, day, cores, wall seconds, `make test`'s seconds, the count, the exit
+status), which is committed. `tests/ledger.test` holds its newest line: two cores, under 3600 s, green, and of a
+commit in HEAD's history.
 
 ## The one list: what is not yet built or met
 
@@ -44,7 +53,9 @@ when a binding figure's line disagrees with this run's figure, and when an item 
 `make release` refuses while the list holds a line, printing it. With the list empty it takes only this
 commit's evidence (a `report.md` written at HEAD with no uncommitted change, and the gate holding on its
 results) and copies the report (and the datasheets, once there are any) into `BUILD/release/<commit>/`;
-nothing is pushed or tagged.
+nothing is pushed or tagged. It also appends the release to `spec/releases.tsv` (commit, day, what it carries), to
+be committed with it: from the first line there on, a miss fails CI (`tests/ledger.test`, `ledger-released`: every
+line of the one list then fails the test), where before it the list is printed and gates only the release.
 
 ## Datasheets
 
@@ -103,8 +114,8 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 | `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the amplifiers' `loopgain`, `openloop`, `slew`, `noise` and `dc`, and their ideal `amp_ideal.spice`; the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers, the Monte Carlo (`mc.tcl`); `kit/magic/` runs inside Magic |
 | `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route (`amp.py`: the amplifiers' routes); `models.py`: the same for the model benches; `mc.py`: the same for every Monte Carlo draw that kept its waveforms |
-| `tests/` | tcltest files, `all.tcl`; `cases/` inputs the project wrote, `fixtures/` files from elsewhere |
-| `studies/` | design studies on a block's extraction, built on the kit's procs: `island_load.tcl` (th_boot's boosted node: its load by net pair and by cause, cross-checked by simulation), `cb_sweep.tcl` (Cb swept beside its tenth on netlist copies, with a ride capacitor and emulated layout cuts), `pvt.tcl` (th_boot's tran bench at hot fast-NMOS corners and VDD +-10%, beyond the specification); `mc_vary.tcl` (what a draw of the model library moves); `noise_seeds.tcl` (the noise benches' held-noise reading over seeds, at every corner and view: what `benches/noise_tol.tsv` is set from); `switch_current.tcl` (th_boot's switch alone by transient over A, C and the tone: the current's term in HD3 read a second way); `speed.tcl` and `mc_speed.tcl`, the benchmarks of the kit's `sim` against bare ngspice and of Monte Carlo draws in a loop against one process a draw; outputs in `BUILD/studies/`, figures in `spec/milestone.md` |
+| `tests/` | tcltest files, `all.tcl`; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (each named in its README); nothing else but test code (`tests/ledger.test`, `tests-cases-home`) |
+| `studies/` | design studies on a block's extraction, built on the kit's procs: `island_load.tcl` (th_boot's boosted node: its load by net pair and by cause, cross-checked by simulation), `cb_sweep.tcl` (Cb swept beside its tenth on netlist copies, with a ride capacitor and emulated layout cuts), `pvt.tcl` (th_boot's tran bench at hot fast-NMOS corners and VDD +-10%, beyond the specification); `mc_vary.tcl` (what a draw of the model library moves); `noise_seeds.tcl` (the noise benches' held-noise reading over seeds, at every corner and view: what `benches/noise_tol.tsv` is set from); `switch_current.tcl` (th_boot's switch alone by transient over A, C and the tone: the current's term in HD3 read a second way); `speed.tcl` and `mc_speed.tcl`, the benchmarks of the kit's `sim` against bare ngspice and of Monte Carlo draws in a loop against one process a draw; `ci_time.tcl`, CI's wall time on two cores, recorded in `ci_time.tsv` (committed); outputs in `BUILD/studies/`, figures in `spec/milestone.md` |
 | `datasheet/` | what the datasheets are drawn with: a family's own form when it has one (`amp.tcl`, with `amp_bode.gp`, `amp_step.gp`, `amp_swing.gp`, `amp_offset.gp`), the gnuplot scripts (`spectrum.gp`, `vgs.gp`, `ac.gp`, `hist.gp`, `gap.gp`), KLayout's `layout.py`, and the words (`blocks.tsv` descriptions, `pins.tsv`, `rows.tsv` row names) |
 | `datasheets/` | the committed datasheets: `<block>.md`, `<block>/*.png` and `<block>/figures.tsv`, written by `make datasheet-commit` |
 | `build/` | everything the flow makes (GDS, extraction, runs, reports); never committed |
@@ -119,7 +130,8 @@ th_boot's extraction, `islandload`, `cbsweep` and `pvt` (`CBSWEEP='-cb "824 426"
 the studies `mcvary` (what a draw of the model library moves), `noiseseeds` (the noise benches' reading over
 seeds: the spread the noise windows are set from) and `switchcurrent` (the switch's HD3 against the current it
 carries, after `make models`; `SWITCHCURRENT='-corners tt,ss,ff'`), and the benchmarks `speed` (the kit's `sim` against
-bare ngspice, below) and `mcspeed` (Monte Carlo draws in a loop against one process a draw). Without `BLOCK` a target covers
+bare ngspice, below), `mcspeed` (Monte Carlo draws in a loop against one process a draw) and `citime` (CI on two cores,
+above). Without `BLOCK` a target covers
 the central block (`spec/blocks.tsv`, role `central`: th_boot), and `make test` every block with a schematic;
 `BLOCK=th_plain` covers that one (`make BLOCK=th_plain sim` runs th_plain's benches on the views it has; several
 blocks go separated by spaces). A block with a schematic only says so and skips the layout steps (`gds drc rule lvs
