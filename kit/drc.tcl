@@ -13,7 +13,8 @@
 #
 # Both decks need $PDK_ROOT and the layout built (kit/magic/build.tcl: BUILD_DIR/mag/CELL.mag and
 # BUILD_DIR/gds/CELL.gds).  A count > 0 is a DRC failure; a tool failure (no result, a count that is
-# not a count, a truncated report) raises a Tcl error and is never read as 0.  Outputs:
+# not a count, a truncated report, a report without its items, of another cell or from a deck run
+# without its FEOL, BEOL or off-grid switch) raises a Tcl error and is never read as 0.  Outputs:
 #   BUILD_DIR/drc/CELL.magic.txt   count, then the "drc listall why" listing, then END
 #   BUILD_DIR/drc/CELL.lyrdb       KLayout report database
 #   BUILD_DIR/drc/CELL.*.log       tool logs
@@ -81,9 +82,22 @@ proc drc::rule_id {why} {
     return [string trim $why]
 }
 
-# A KLayout report database -> {COUNT RULES}, RULES a dict category -> items.
-proc drc::parse_klayout {xml {what "KLayout report"}} {
+# A KLayout report database -> {COUNT RULES}, RULES a dict category -> items. A report cut short,
+# without its items section, of another top cell than CELL (when given), or listing none of the
+# rules of FEOL, BEOL or the off-grid checks (the deck run without its switches reads clean) is a tool
+# error, never a count.
+proc drc::parse_klayout {xml {what "KLayout report"} {cell {}}} {
     if {![string match *</report-database>* $xml]} { error "$what is truncated" }
+    if {![regexp {<items>.*</items>|<items/>} $xml]} { error "$what has no items section" }
+    if {$cell ne ""} {
+        if {![regexp {<top-cell>([^<]*)</top-cell>} $xml -> top]} { set top "" }
+        if {$top ne $cell} { error "$what is a report of top cell '$top', not $cell" }
+    }
+    foreach {switch rule} {feol poly.1a beol m1.1 offgrid m1_OFFGRID} {
+        if {![regexp "<name>'?[string map {. \\.} $rule]'?</name>" $xml]} {
+            error "$what lists no rule $rule: the deck ran without $switch"
+        }
+    }
     set rules [dict create]
     set n 0
     foreach item [lrange [split [string map {<item> \x01} $xml] \x01] 1 end] {
@@ -107,7 +121,7 @@ proc drc::read_klayout {cell bdir} {
     if {![file exists $rdb]} {
         error "drc klayout $cell: no report ([last_line [file join $bdir drc $cell.klayout.log]]); see [file join $bdir drc $cell.klayout.log]"
     }
-    return [parse_klayout [kit::slurp $rdb] "drc klayout $cell: $rdb"]
+    return [parse_klayout [kit::slurp $rdb] "drc klayout $cell: $rdb" $cell]
 }
 
 proc drc::last_line {log} {

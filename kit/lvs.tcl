@@ -2,7 +2,7 @@
 #
 #   source kit/lvs.tcl
 #   lvs::run CELL BUILD_DIR ?SCHEMATIC?   -> {pass|fail REASON}
-#   lvs::extract CELL BUILD_DIR / lvs::netgen CELL BUILD_DIR / lvs::verdict CELL BUILD_DIR
+#   lvs::extract CELL BUILD_DIR / lvs::netgen CELL BUILD_DIR / lvs::verdict CELL BUILD_DIR ?SCHEMATIC?
 #
 # Steps: Magic extraction (kit/magic/extract.tcl: ext2spice lvs, hierarchical,
 # no parasitics) of BUILD_DIR/mag/CELL.mag into BUILD_DIR/lvs/CELL.spice, then
@@ -13,7 +13,10 @@
 #   - no property error anywhere (device W/L/M: an opened MiM unit of a
 #     parallel group shows only here, as M 3 against 4)
 #   - the top cell's pin lists equivalent, every schematic pin matched
-#   - the extracted .subckt line listing the schematic's pins in its order
+#   - the extracted .subckt line listing the schematic's pins in its order (the .subckt line of the
+#     schematic compared: a copy given to lvs::run is read, not cells/)
+#   - every subcircuit of the schematic (and of the files it .includes) accounted for in the report:
+#     compared in a section of its own or flattened by netgen; a report without it is a fail
 #   - in the JSON (tcllib's json): empty badnets, badelements and
 #     properties in every compared cell
 # A fail's reason names the kind of difference, read per compared cell from netgen's report (leaf
@@ -67,14 +70,32 @@ proc lvs::netgen {cell bdir {sch {}}} {
     return $out
 }
 
-# Expected pins of CELL, in order, from its schematic .subckt line.
-proc lvs::schematic_pins {cell} {
+# Expected pins of CELL, in order, from the .subckt line of the schematic compared (SCH; by default
+# cells/CELL.spice).
+proc lvs::schematic_pins {cell {sch {}}} {
     variable root
-    set f [open [file join $root cells $cell.spice]]; set txt [read $f]; close $f
+    if {$sch eq ""} { set sch [file join $root cells $cell.spice] }
+    set f [open $sch]; set txt [read $f]; close $f
+    set txt [regsub -all {\n\+} $txt " "]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $txt -> pins]} {
-        error "lvs: no .subckt $cell in cells/$cell.spice"
+        error "lvs: no .subckt $cell in $sch"
     }
     return [regexp -all -inline {\S+} $pins]
+}
+
+# The subcircuits the schematic SCH defines, itself and every file it .includes (relative to its
+# folder), in the order read: each must be accounted for in netgen's report.
+proc lvs::schematic_subckts {sch {seen {}}} {
+    set sch [file normalize $sch]
+    if {$sch in $seen} { return {} }
+    set f [open $sch]; set txt [read $f]; close $f
+    set out {}
+    foreach {- inc} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?} $txt] {
+        lappend seen $sch
+        lappend out {*}[schematic_subckts [file join [file dirname $sch] $inc] $seen]
+    }
+    foreach {- c} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $txt] { lappend out $c }
+    return $out
 }
 
 # Pins of CELL in the extracted netlist's .subckt line, in order.
@@ -172,11 +193,13 @@ proc lvs::pin_diff {sec} {
 #   "property errors in CELL: w circuit1: 2.45 circuit2: 2.5 (...)"  a device size past the tolerance
 #   "pins of CELL: layout VIN on schematic VOUT, ..."               pins that netgen paired otherwise
 # then the checks on the top cell's result, pin list, pin order and netgen's JSON.
-proc lvs::verdict {cell bdir} {
+proc lvs::verdict {cell bdir {sch {}}} {
+    variable root
     set bdir [file normalize $bdir]
+    if {$sch eq ""} { set sch [file join $root cells $cell.spice] }
     set out [file join $bdir lvs $cell.out]
     set f [open $out]; set txt [read $f]; close $f
-    set want [schematic_pins $cell]
+    set want [schematic_pins $cell $sch]
     set secs [sections $txt]
 
     # 1. topology, 2. properties, 3. pins: each cell compared
@@ -189,6 +212,16 @@ proc lvs::verdict {cell bdir} {
                 property { return [list fail "property errors in $c: $d"] }
                 pin      { return [list fail "pins of $c: $d"] }
             }
+        }
+    }
+    # every subcircuit of the schematic is accounted for in the report: compared in a section of its
+    # own ("Device classes C and C are equivalent.") or flattened by netgen ("Flattening unmatched
+    # subcell C"); a report that lacks one is cut or garbled, never a pass
+    foreach c [lsort -unique [schematic_subckts $sch]] {
+        set q [string map {. \\.} $c]
+        if {![regexp "(?:^|\n)Device classes $q and $q are equivalent\\." $txt]
+                && ![regexp "(?:^|\n)Flattening unmatched subcell $q in circuit" $txt]} {
+            return [list fail "netgen report: no section for $c"]
         }
     }
     # netgen's own summary must agree: a unique match on the last line, no property error anywhere
@@ -257,7 +290,7 @@ proc lvs::verdict {cell bdir} {
 proc lvs::run {cell bdir {sch {}}} {
     extract $cell $bdir
     netgen  $cell $bdir $sch
-    set v [verdict $cell $bdir]
+    set v [verdict $cell $bdir $sch]
     kit::say "lvs $cell: [lindex $v 0] [lindex $v 1]"
     return $v
 }

@@ -43,10 +43,35 @@ test layout-drc-parse-2 {a clean and a dirty Magic result read as counts with th
 } {{0 {}} {2 {met1.2 2}}}
 
 test layout-drc-parse-3 {a truncated KLayout report is an error; a whole one counts its items by rule} {
-    set head {<?xml version="1.0" encoding="utf-8"?><report-database><items>}
+    set head {<?xml version="1.0" encoding="utf-8"?><report-database><categories><category><name>poly.1a</name></category><category><name>m1.1</name></category><category><name>m1_OFFGRID</name></category></categories><items>}
     list [catch {drc::parse_klayout "$head<item><category>'m1.2'</category></item>"}] \
         [drc::parse_klayout "$head<item><category>'m1.2'</category></item></items></report-database>"]
 } {1 {1 {m1.2 1}}}
+
+# A KLayout report of this build (clk_inv, clean) damaged one way each: only the intact one reads as a
+# count; a report without its items section, of another top cell, from a deck run without its FEOL,
+# BEOL or off-grid switch (its rules' categories gone, as such a run writes it), or cut short is a
+# tool error naming what is wrong.
+test layout-drc-klayout-garbled {a damaged KLayout report is a tool error, never 0; the intact one reads 0} {
+    set xml [kit::slurp [kit::bpath drc clk_inv.lyrdb]]
+    set drop {}
+    foreach rule {poly.1a m1.1 m1_OFFGRID} {
+        lappend drop $rule [regsub "<category>\\s*<name>[string map {. \\.} $rule]</name>\\s*<description>\[^<\]*</description>\\s*<categories>\\s*</categories>\\s*</category>" $xml {}]
+    }
+    set res {}
+    foreach {name text} [list \
+            intact   $xml \
+            no_items [regsub {<items>.*</items>} $xml {}] \
+            other    [string map {<top-cell>clk_inv</top-cell> <top-cell>sw_nmos</top-cell>} $xml] \
+            no_feol  [dict get $drop poly.1a] \
+            no_beol  [dict get $drop m1.1] \
+            no_grid  [dict get $drop m1_OFFGRID] \
+            cut      [string range $xml 0 end-40]] {
+        if {$name ne "intact" && $text eq $xml} { error "case $name left the report as it was" }
+        lappend res $name [expr {[catch {drc::parse_klayout $text "report" clk_inv} m] ? "error: $m" : $m}]
+    }
+    set res
+} {intact {0 {}} no_items {error: report has no items section} other {error: report is a report of top cell 'sw_nmos', not clk_inv} no_feol {error: report lists no rule poly.1a: the deck ran without feol} no_beol {error: report lists no rule m1.1: the deck ran without beol} no_grid {error: report lists no rule m1_OFFGRID: the deck ran without offgrid} cut {error: report is truncated}}
 
 test layout-drc-magic-count {kit/magic/drc.tcl in a Magic whose count answers `none`: one line, exit 1, no result} {
     set d [drc_scratch drc-garbled]

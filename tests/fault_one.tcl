@@ -18,7 +18,9 @@ foreach f [kit::read_tsv [kit::path tests cases faults.tsv]] { if {[dict get $f 
 if {$case eq ""} { puts [list verdict error "no case `$name` in tests/cases/faults.tsv"]; exit 1 }
 set ::kit::planted $name
 if {[catch {
-    set fb [fault_build $name [dict get $case knobs] [dict get $case edit] [dict get $case block]]
+    # drc_all runs the DRC gate on every cell of the build: the build of the block's cells alone
+    set cells [expr {[dict get $case check] eq "drc_all" ? [dict get $case block] : ""}]
+    set fb [fault_build $name [dict get $case knobs] [dict get $case edit] [dict get $case block] {} $cells]
     fault_check [dict get $case check] [dict get $case block] $fb
 } v]} { set v [list error $v] }
 set ::kit::planted ""

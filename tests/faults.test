@@ -3,14 +3,14 @@
 # A planted fault makes its check print a failure line; those lines are expected (see the banner).
 # Each case is built and checked in a process of its own (tests/fault_one.tcl: fault_build, then fault_check
 # of tests/helpers.tcl, in build/faults/NAME), the cases side by side over the pool's workers, the DRC cases
-# first (each runs both decks); each test holds its case's verdict and reason.
+# first (each runs both decks; drc_all runs them on every cell of the build); each test holds its case's verdict and reason.
 
 puts "== planted faults: the failure lines printed below are expected; a test fails only when a fault is missed"
 set fault_cases [kit::read_tsv [kit::path tests cases faults.tsv]]
 set fault_cmds {}
 foreach first {1 0} {
     foreach f $fault_cases {
-        if {([dict get $f check] eq "drc") == $first} {
+        if {[string match drc* [dict get $f check]] == $first} {
             dict set fault_cmds [dict get $f name] [list [info nameofexecutable] [kit::path tests fault_one.tcl] [dict get $f name]]
         }
     }

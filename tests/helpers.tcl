@@ -34,19 +34,60 @@ proc failure {script} {
     return $msg
 }
 
-# Build a planted layout fault into build/faults/NAME: the cells with KNOBS, then an optional
-# Magic Tcl edit tests/cases/EDIT.tcl on the top cell. Return its build folder.
-proc fault_build {name knobs edit {top th_plain} {bdir {}}} {
+# Build a planted layout fault into build/faults/NAME: the cells with KNOBS, then the edits of EDIT
+# (`-`, or names of tests/cases/*.tcl joined by commas): an edit named cells_* is a plain Tcl script
+# applied to a copy of cells/ (BUILD/root/cells) before the build, which then draws from that copy; any
+# other is a Magic Tcl edit on the built top cell, applied after the build. CELLS: the cells to build
+# (with the cells they place), by default every cell script. Return its build folder.
+proc fault_build {name knobs edit {top th_plain} {bdir {}} {cells {}}} {
     if {$bdir eq ""} { set bdir [kit::bpath faults $name] }
     file delete -force $bdir
-    layout::build $bdir {} [expr {$knobs eq "-" ? "" : $knobs}]
-    if {$edit ne "-"} {
+    set edits [expr {$edit eq "-" ? {} : [split $edit ,]}]
+    set root $::kit::root
+    set cells_edits [lsearch -all -inline -glob $edits cells_*]
+    if {[llength $cells_edits]} {
+        set root [file join $bdir root]
+        file mkdir [file join $root kit]
+        file copy [kit::path cells] [file join $root cells]
+        file copy [kit::path kit magic] [file join $root kit magic]
+        foreach e $cells_edits { cells_edit [file join $root cells] [kit::path tests cases $e.tcl] }
+    }
+    set save $::kit::root
+    set ::kit::root $root
+    try {
+        layout::build $bdir $cells [expr {$knobs eq "-" ? "" : $knobs}]
+    } finally {
+        set ::kit::root $save
+    }
+    foreach e $edits {
+        if {[string match cells_* $e]} continue
         set log [file join $bdir mag edit.log]
-        layout::magic edit.tcl $log [dict create BUILD $bdir CELL $top SCRIPT [kit::path tests cases $edit.tcl]]
+        layout::magic edit.tcl $log [dict create BUILD $bdir CELL $top SCRIPT [kit::path tests cases $e.tcl]]
         set res [file join $bdir mag edit.result]
-        if {![file exists $res] || [string trim [kit::slurp $res]] ne "OK"} { error "fault $name: edit failed; see $log" }
+        if {![file exists $res] || [string trim [kit::slurp $res]] ne "OK"} { error "fault $name: edit $e failed; see $log" }
     }
     return $bdir
+}
+
+# Apply a cells_* edit script to the copy of cells/ in DIR: the script runs in an interpreter of its
+# own with one command, `replace FILE OLD NEW`, which replaces the one occurrence of the exact text
+# OLD in DIR/FILE by NEW, and fails when OLD is not there exactly once.
+proc cells_edit {dir script} {
+    set i [interp create]
+    try {
+        interp alias $i replace {} cells_replace $dir
+        $i eval [list source $script]
+    } finally {
+        interp delete $i
+    }
+}
+proc cells_replace {dir file old new} {
+    set f [file join $dir $file]
+    set txt [kit::slurp $f]
+    set n [llength [regexp -all -inline -indices ***=$old $txt]]
+    if {$n != 1} { error "cells edit: `$old` occurs $n times in cells/$file, not once" }
+    set i [string first $old $txt]
+    kit::spit $f [string replace $txt $i [expr {$i + [string length $old] - 1}] $new]
 }
 
 # The verdict of one check on a planted layout fault's build (tests/faults.test, tests/fault_one.tcl):
@@ -55,12 +96,13 @@ proc fault_check {check block fb} {
     switch -- $check {
         lvs  { return [lvs::run $block $fb] }
         rule { return [rule::check $block $fb] }
-        drc {
-            # The gate itself, as a user runs it: `BUILD=<fault build> scbench drc BLOCK`. Exit 1 with
-            # its one line `drc: not clean: ...` is a fail; exit 0 a pass; anything else a tool error.
+        drc - drc_all {
+            # The gate itself, as a user runs it: `BUILD=<fault build> scbench drc BLOCK` (drc), or
+            # `scbench drc` on every cell of the build (drc_all). Exit 1 with its one line
+            # `drc: not clean: ...` is a fail; exit 0 a pass; anything else a tool error.
             set save [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : ""}]
             set ::env(BUILD) $fb
-            lassign [scbench drc $block] rc out
+            lassign [scbench drc {*}[expr {$check eq "drc" ? [list $block] : {}}]] rc out
             if {$save eq ""} { unset ::env(BUILD) } else { set ::env(BUILD) $save }
             set dirty [lsearch -all -inline -glob [split $out \n] "drc: not clean: *"]
             if {$rc == 1 && [llength $dirty] == 1} { return [list fail [lindex $dirty 0]] }
