@@ -1,6 +1,9 @@
-# lvs.test: LVS of the built blocks and cells, and the property tolerance on each side of its limit.
+# lvs.test: LVS of the built blocks and cells, the property tolerance on each side of its limit (W and L),
+# a finger added, two ports swapped in the schematic's .subckt line, and damaged reports that must fail.
 # Planted LVS faults in the layout (a switch 2% narrow and 0.4% narrow, VIN shorted to VOUT, the gate on
-# VDD, the VOUT via opened, VIN and VOUT labels swapped, MiM units opened): tests/cases/faults.tsv, run
+# VDD, the VOUT via opened, VIN and VOUT labels swapped, MiM units opened; the switch 1.19% wide and
+# 0.995% wide, 0.155 um long, the MiM units 1.09% and 0.90% wide, an active unit drawn as a dummy, the
+# VOUT pin missing, an extra pin G, VIN and VOUT out of order): tests/cases/faults.tsv, run
 # by tests/faults.test, each asserting its reason: "topology of CELL: ...", "property errors in CELL:
 # ..." or "pins of CELL: ...".
 
@@ -122,3 +125,17 @@ test layout-lvs-port-order {the schematic's .subckt line with VIN and VOUT swapp
     set ::kit::planted "schematic ports VIN and VOUT swapped"
     try { lvs::run th_plain $bdir $f } finally { set ::kit::planted "" }
 } {fail {pins of th_plain: extracted order 'VDD VSS CLK VIN VOUT', schematic 'VDD VSS CLK VOUT VIN'}}
+
+# A finger added to the switch in the schematic (three 2.5 um fingers against the layout's two): the
+# sky130A setup merges parallel devices by adding their W, so the count shows as the total width,
+# 5 against 7.5 um, a property error.
+test layout-lvs-finger-added {the schematic's switch with a third parallel finger: LVS fails on the merged width} {
+    set d [scratch lvs-finger-added]
+    foreach f [glob [kit::path cells *.spice]] { file copy $f $d }
+    set f [file join $d sw_nmos.spice]
+    set txt [kit::slurp $f]
+    if {![regsub -line {^(XS2 VOUT G VIN B sky130_fd_pr__nfet_01v8 w=2\.5 l=0\.15)$} $txt "\\1\nXS3 VOUT G VIN B sky130_fd_pr__nfet_01v8 w=2.5 l=0.15" txt]} { error "no XS2 line" }
+    kit::spit $f $txt
+    set ::kit::planted "schematic switch with three fingers"
+    try { lvs::run th_plain $bdir [file join $d th_plain.spice] } finally { set ::kit::planted "" }
+} {fail {property errors in sw_nmos: w circuit1: 5 circuit2: 7.5 (delta=40%, cutoff=1%)}}
