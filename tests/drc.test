@@ -1,6 +1,9 @@
 # drc.test: the built layout is clean in both DRC decks on every cell; the DRC gate fails on a dirty
-# cell with one line and exit 1, and a count that does not read as a count is a tool error, never 0.
-# Planted DRC faults and their just-inside twins: tests/faults.test (run through `scbench drc`).
+# cell with one line and exit 1, and a count that does not read as a count is a tool error, never 0, as is
+# a KLayout report without its items, of another cell, or from the deck run without FEOL, BEOL or off-grid.
+# Planted DRC faults and their just-inside twins: tests/faults.test (run through `scbench drc`), among them
+# a rule only KLayout's deck checks (m3.7), one only Magic's checks (nwell.4), a width (met1.1) and an
+# enclosure (capm.3) each 5 nm past and at its limit, and a build whose every cell is checked with one dirty.
 
 set bdir $::kit::build
 
