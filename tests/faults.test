@@ -7,11 +7,15 @@
 
 puts "== planted faults: the failure lines printed below are expected; a test fails only when a fault is missed"
 set fault_cases [kit::read_tsv [kit::path tests cases faults.tsv]]
+# One build of the cells without knobs, copied by every case without knobs (about 1 s of Magic a case saved).
+set fault_base [kit::bpath faults _base]
+file delete -force $fault_base
+layout::build $fault_base
 set fault_cmds {}
 foreach first {1 0} {
     foreach f $fault_cases {
         if {([dict get $f check] eq "drc") == $first} {
-            dict set fault_cmds [dict get $f name] [list [info nameofexecutable] [kit::path tests fault_one.tcl] [dict get $f name]]
+            dict set fault_cmds [dict get $f name] [list [info nameofexecutable] [kit::path tests fault_one.tcl] [dict get $f name] $fault_base]
         }
     }
 }

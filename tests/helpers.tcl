@@ -35,11 +35,21 @@ proc failure {script} {
 }
 
 # Build a planted layout fault into build/faults/NAME: the cells with KNOBS, then an optional
-# Magic Tcl edit tests/cases/EDIT.tcl on the top cell. Return its build folder.
-proc fault_build {name knobs edit {top th_plain} {bdir {}}} {
+# Magic Tcl edit tests/cases/EDIT.tcl on the top cell. Return its build folder. BASE, a build of the
+# cells without knobs (layout::build's mag and gds folders), stands in for the build of a case without
+# knobs: its files are copied, not built again (tests/faults.test builds it once for all its cases).
+proc fault_build {name knobs edit {top th_plain} {bdir {}} {base {}}} {
     if {$bdir eq ""} { set bdir [kit::bpath faults $name] }
     file delete -force $bdir
-    layout::build $bdir {} [expr {$knobs eq "-" ? "" : $knobs}]
+    if {$knobs eq "-" && $base ne ""} {
+        if {![string match "OK *" [string trim [kit::slurp [file join $base mag build.result]]]]} {
+            error "fault $name: the base build in $base is not a finished build"
+        }
+        file mkdir $bdir
+        foreach d {mag gds} { file copy [file join $base $d] [file join $bdir $d] }
+    } else {
+        layout::build $bdir {} [expr {$knobs eq "-" ? "" : $knobs}]
+    }
     if {$edit ne "-"} {
         set log [file join $bdir mag edit.log]
         layout::magic edit.tcl $log [dict create BUILD $bdir CELL $top SCRIPT [kit::path tests cases $edit.tcl]]

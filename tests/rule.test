@@ -7,10 +7,11 @@ test layout-rule-1 {th_plain: the switch inside its deep n-well and guard ring, 
     lindex [rule::check th_plain $bdir] 0
 } pass
 
-# Every check the rule promises is made, and passes, on the reference block: coverage, the six
-# layers of each of the four walls, each wall's n-tap net and the deep n-well's net.
-test layout-rule-2 {th_plain: every check of the rule is made and passes} {
-    set got [lmap l [split [string trim [kit::slurp [file join $bdir rule th_plain.txt]]] \n] {
+# Every check the rule promises is made, and passes: coverage, the six layers of each of the four
+# walls, the six layers at each of the four corners (the ring closed), each wall's n-tap net, the deep
+# n-well's net, the switch's body tap on VSS and the substrate tap under the VSS label: 56 checks.
+proc rule_every_check {block} {
+    set got [lmap l [split [string trim [kit::slurp [file join $::kit::build rule $block.txt]]] \n] {
         regsub { \([^)]*\)$} $l {}
     }]
     set want [list "PASS sw: deep n-well covers the switch"]
@@ -19,9 +20,22 @@ test layout-rule-2 {th_plain: every check of the rule is made and passes} {
             lappend want "PASS sw: guard ring $side wall: $cls along the switch's span"
         }
     }
+    foreach {corner a b} {top-left left top top-right right top bottom-left left bottom bottom-right right bottom} {
+        foreach cls {nwell nsubdiff nsubdiffcont li mcon m1} {
+            lappend want "PASS sw: guard ring $corner corner: $cls joins the $a and $b walls"
+        }
+    }
     foreach side {left right bottom top} { lappend want "PASS sw: guard ring $side wall: n-tap on VDD" }
-    lappend want "PASS sw: deep n-well on VDD" END
-    expr {[lsort $got] eq [lsort $want] ? "ok" : "got: [join $got { | }]"}
+    lappend want "PASS sw: deep n-well on VDD" "PASS sw: switch body tap on VSS" \
+        "PASS $block: VSS label on a substrate tap contact on VSS" END
+    expr {[lsort $got] eq [lsort $want] && [llength $want] == 57 ? "ok" : "got: [join $got { | }]"}
+}
+test layout-rule-2 {th_plain: every check of the rule is made and passes} {
+    rule_every_check th_plain
+} ok
+# th_boot's result as the sign-off's rule stage wrote it (make signoff runs the rule on every laid-out block).
+test layout-rule-2-boot {th_boot: every check of the rule is made and passes} {
+    rule_every_check th_boot
 } ok
 
 # A block cell without a switch is refused, not passed: the rule has nothing to hold.
@@ -39,3 +53,55 @@ test layout-rule-4 {an unclassified layer type stops the rule, naming it} {
     list [string match "rule.tcl: Magic wrote no th_plain.txt*" $msg] \
         [regexp -line {^rule\.tcl: FAIL .*holds layer `rmetal1`, which rule\.tcl does not classify.*$} $log]
 } {1 1}
+
+# The rule's output as Magic wrote it, changed by MAP (a lambda on its text) before rule::check reads it:
+# what rule::check makes of a result cut short or garbled. Returns the error rule::check raises.
+proc rule_output_as {map} {
+    set ::rule_map $map
+    rename ::layout::step ::layout::step_real
+    proc ::layout::step {args} { apply $::rule_map [::layout::step_real {*}$args] }
+    try {
+        failure { rule::check th_plain $::kit::build }
+    } finally {
+        rename ::layout::step {}
+        rename ::layout::step_real ::layout::step
+    }
+}
+
+# A result without its END line (Magic stopped while writing it) is an error, not a verdict.
+test layout-rule-5 {the rule's output without END is an error} {
+    string match "rule th_plain: incomplete result in *th_plain.txt; see *" \
+        [rule_output_as {{t} { join [lrange [split $t \n] 0 end-1] \n }}]
+} 1
+
+# A line that is neither PASS nor FAIL (a garbled result) is an error naming it, never a pass.
+test layout-rule-6 {a garbled line in the rule's output is an error naming it} {
+    string match "rule th_plain: unparsed line `PASX sw: deep n-well covers the switch` in *" \
+        [rule_output_as {{t} { string map {"PASS sw: deep n-well covers" "PASX sw: deep n-well covers"} $t }}]
+} 1
+
+# A result of END alone holds no check: an error, not a pass on nothing.
+test layout-rule-7 {the rule's output with no check is an error} {
+    string match "rule th_plain: no check in *" [rule_output_as {{t} { return END }}]
+} 1
+
+# A cell of the block missing from the build: Magic would load the parent with an empty cell of the same
+# box; the rule stops and names the cell (here the switch, then the ring), and a missing top cell too.
+proc rule_missing {cell} {
+    set d [scratch rule-missing-$cell]
+    file copy [file join $::kit::build mag] [file join $d mag]
+    file delete [file join $d mag $cell.mag]
+    set msg [failure { rule::check th_plain $d }]
+    set log [kit::slurp [file join $d rule th_plain.log]]
+    list [string match "rule.tcl: Magic wrote no th_plain.txt*" $msg] \
+        [regexp -line {^rule\.tcl: FAIL .*$} $log line] [regsub -all {/[^\s:]+} [expr {[info exists line] ? $line : ""}] BUILD]
+}
+test layout-rule-8 {the switch's cell missing from the build stops the rule, naming it} {
+    rule_missing sw_nmos
+} {1 1 {rule.tcl: FAIL cell sw_nmos of th_plain has no sw_nmos.mag in BUILD: the block was not read whole}}
+test layout-rule-9 {the guard ring's cell missing from the build stops the rule, naming it} {
+    rule_missing dnw_ring
+} {1 1 {rule.tcl: FAIL cell dnw_ring of th_plain has no dnw_ring.mag in BUILD: the block was not read whole}}
+test layout-rule-10 {the block's own cell missing from the build stops the rule} {
+    rule_missing th_plain
+} {1 1 {rule.tcl: FAIL no BUILD: build the layout first}}

@@ -1,5 +1,6 @@
 # rule.tcl -- the kit's layout rule, inside Magic: every sampling switch sits inside a deep n-well
-# and its guard ring, and both are on VDD. The switch is the quiet node of the block: the deep n-well
+# and its closed guard ring, both on VDD, with its body tap on VSS; the block's VSS label sits on a
+# contacted substrate tap. The switch is the quiet node of the block: the deep n-well
 # isolates its body from the substrate the microcontroller's return currents run in, and the n-tap
 # ring on the deep n-well's edge ties the well to VDD and catches the carriers that would reach it.
 # A well or ring that floats, or a wall with a gap, does neither, and LVS cannot see it: the ring
@@ -8,7 +9,8 @@
 #   SCB_BUILD=<build dir> SCB_CELL=<top cell> magic -dnull -noconsole -rcfile <sky130A.magicrc> kit/magic/rule.tcl
 #
 # Method. The top cell is flattened to a scratch cell, saved as <build>/rule/<cell>_flat.mag, and that
-# file's `rect` lines (per `<< type >>`, in the file's magscale) are the paint. All geometry below is
+# file's `rect` lines (per `<< type >>`, in the file's magscale) are the paint, its `flabel` and `rlabel`
+# lines the labels. All geometry below is
 # exact rectangle arithmetic in Tcl on those rectangles, in Magic's internal units; no bounding box
 # of paint is taken anywhere. Magic stores a contact as its own type (nsubdiffcont, viali, ...), so
 # each type found counts for every layer it holds (rule::holds); a type the rule does not know stops
@@ -26,32 +28,52 @@
 #      Why 4.5 um: an nwell of anything else must keep 4.5 um from the deep n-well (nwell to dnwell
 #      spacing), and the deep n-well covers S, so in a DRC-clean block every nwell and n-tap within
 #      4.5 um of S is the switch's own ring.
+#   2b. the ring closed: at each corner of S, in the quadrant Q beyond it (reach x reach), each of the
+#      six layers joins the two walls: a piece of it that touches the first wall's strip next to Q
+#      (one grid step of it) reaches the second wall's strip next to Q, through Q, the pieces joined
+#      where they share a side (li, mcon and m1 counted over nwell or n-tap only, as in 2). With the
+#      walls this makes each layer a closed ring around S; a corner removed, or a wall cut outside
+#      the switch's span, fails here while every wall still runs the span.
 #   3. nets, read with Magic's own connectivity (`select net`, the connect table the extractor
 #      uses) on the flat copy: from a point of each side's n-tap wall, and from each piece of dnwell
 #      under S, the net must carry the top cell's VDD port label. So each wall's n-tap and the deep
 #      n-well are one net with VDD in the extracted block, which LVS alone does not prove.
+#   4. the switch's body: from each piece of p-tap (psubdiff) inside S, the net must carry the top
+#      cell's VSS port label: the body tap is strapped to VSS in metal. The extractor joins the
+#      switch's tap to the ring's p-tap through the isolated p-well, so LVS passes a body strap cut;
+#      `select net` does not cross a well, so this check does not.
+# And once for the block:
+#   5. the substrate tap under the VSS port label: a p-tap contact (psubdiffcont) lies under the
+#      label's box, and its net carries VSS (the label's m1 reaches the substrate there). Without it
+#      the substrate node of the extracted block is tied to VSS only by whatever else taps it, which
+#      LVS does not check.
+# A cell of the block that Magic could not read from the build (its .mag missing) stops the rule with
+# an error: Magic would load it as an empty cell of the same box.
 # Writes <build>/rule/<cell>.txt: one line per switch and check, PASS or FAIL, then END. A FAIL line
-# names the switch, the side and the layer or net, e.g. "FAIL sw: guard ring left wall: no mcon along
-# the switch's span".
+# names the switch, the side or corner and the layer or net, e.g. "FAIL sw: guard ring left wall: no
+# mcon along the switch's span".
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval rule {
     variable reach_um 4.5    ;# see "Why 4.5 um" above
     variable supply VDD      ;# the port every track-and-hold's ring and deep n-well must be on
+    variable ground VSS      ;# the port its switch's body and its labelled substrate tap must be on
     # The layers each .mag type holds, for the classes the rule looks at. A contact holds both layers
     # it joins (sky130A.tech, contact section); types that hold none of the classes map to {}.
     variable holds [dict create \
         dnwell {dnwell} nwell {nwell} \
         nsubdiff {nsubdiff} nsubdiffcont {nsubdiff nsubdiffcont li} \
-        psubdiffcont {li} ndiffc {li} pdiffc {li} polycont {li} \
+        psubdiff {psubdiff} psubdiffcont {psubdiff psubdiffcont li} \
+        ndiffc {li} pdiffc {li} polycont {li} \
         locali {li} viali {li mcon m1} metal1 {m1} via1 {m1} \
-        psubdiff {} ndiff {} pdiff {} nmos {} pmos {} poly {} \
+        ndiff {} pdiff {} nmos {} pmos {} poly {} \
         metal2 {} via2 {} metal3 {} via3 {} metal4 {} via4 {} metal5 {} \
         mimcap {} mimcapcontact {} mimcap2 {} mimcap2contact {} comment {}]
 }
 
-# The paint of a saved flat .mag file in internal units: dict class -> list of {x0 y0 x1 y1}.
+# The paint of a saved flat .mag file in internal units: dict class -> list of {x0 y0 x1 y1}, and
+# its labels: {TEXT {x0 y0 x1 y1}} pairs (`flabel` and `rlabel` lines). Returns {paint labels}.
 # lam_n lam_d: `tech lambda`, one internal unit = lam_n/lam_d lambda, as `magscale N D` says of the
 # file's units; the two ratios scale the file's rects to internal units (exactly, or an error).
 proc rule::read_mag {file lam_n lam_d} {
@@ -62,6 +84,8 @@ proc rule::read_mag {file lam_n lam_d} {
     set num 1; set den 1
     set type {}
     set paint [dict create]
+    set labels {}
+    set sec {}
     foreach line [split $text \n] {
         if {[regexp {^magscale (\d+) (\d+)} $line - num den]} continue
         if {[regexp {^<< (.+) >>$} $line - sec]} {
@@ -76,16 +100,28 @@ proc rule::read_mag {file lam_n lam_d} {
             }
             continue
         }
-        if {$type eq "" || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - a b c d]} continue
         # file units -> lambda (x num/den) -> internal units (x lam_d/lam_n)
         set fn [expr {$num * $lam_d}]; set fd [expr {$den * $lam_n}]
+        if {$sec eq "labels" && [regexp {^[fr]label } $line]} {
+            # flabel LAYER [s] x0 y0 x1 y1 ... TEXT ; rlabel LAYER [s] x0 y0 x1 y1 POS TEXT
+            if {![regexp {^[fr]label \S+ (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line - a b c d t]} {
+                error "$file: unparsed label line ($line)"
+            }
+            foreach v {a b c d} {
+                if {([set $v] * $fn) % $fd} { error "$file: label off the internal grid ($line)" }
+                set $v [expr {[set $v] * $fn / $fd}]
+            }
+            lappend labels [list $t [list $a $b $c $d]]
+            continue
+        }
+        if {$type eq "" || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - a b c d]} continue
         foreach v {a b c d} {
             if {([set $v] * $fn) % $fd} { error "$file: rect off the internal grid ($line)" }
             set $v [expr {[set $v] * $fn / $fd}]
         }
         foreach cls [dict get $holds $type] { dict lappend paint $cls [list $a $b $c $d] }
     }
-    return $paint
+    return [list $paint $labels]
 }
 
 # Rects {a0 a1 s0 s1} given in the frame (a = across the wall, s = along it). Return the intervals
@@ -190,6 +226,77 @@ proc rule::uncovered {rects B} {
     return [list $area $first]
 }
 
+# The rects {x0 y0 x1 y1} clipped to box B, those that keep an area.
+proc rule::clip {rects B} {
+    lassign $B bx0 by0 bx1 by1
+    set out {}
+    foreach r $rects {
+        lassign $r a b c d
+        set a [expr {max($a, $bx0)}]; set b [expr {max($b, $by0)}]
+        set c [expr {min($c, $bx1)}]; set d [expr {min($d, $by1)}]
+        if {$a < $c && $b < $d} { lappend out [list $a $b $c $d] }
+    }
+    return $out
+}
+
+# The pieces where a rect of A overlaps a rect of B (their intersection, as rects).
+proc rule::overlap {A B} {
+    set out {}
+    foreach r $B { lappend out {*}[rule::clip $A $r] }
+    return $out
+}
+
+# Does cell (i, j) of the cut plane XS x YS lie inside box B (cells never straddle a box's edge)?
+proc rule::inbox {B xs ys i j} {
+    lassign $B a b c d
+    expr {[lindex $xs $i] >= $a && [lindex $xs $i+1] <= $c && [lindex $ys $j] >= $b && [lindex $ys $j+1] <= $d}
+}
+
+# Does the union of RECTS join box SEED to box TARGET inside the union of the boxes REGION (seed and
+# target among them)? Exact: the plane is cut into cells at every edge, a cell is paint when a rect
+# and a box of the region both hold it whole, and paint cells that share a side (not a corner only:
+# Magic joins tiles along sides) are joined. 1 when a paint cell touching SEED reaches one touching
+# TARGET.
+proc rule::joins {rects region seed target} {
+    set xs {}; set ys {}
+    set rs [concat {*}[lmap B $region { rule::clip $rects $B }]]
+    foreach r [concat $rs $region] { lassign $r a b c d; lappend xs $a $c; lappend ys $b $d }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    # cells held whole by some box of the region, and by some rect
+    foreach {name list} [list in $region on $rs] {
+        array unset $name
+        foreach r $list {
+            lassign $r a b c d
+            set i0 [lsearch -sorted -integer -exact $xs $a]; set i1 [lsearch -sorted -integer -exact $xs $c]
+            set j0 [lsearch -sorted -integer -exact $ys $b]; set j1 [lsearch -sorted -integer -exact $ys $d]
+            for {set i $i0} {$i < $i1} {incr i} {
+                for {set j $j0} {$j < $j1} {incr j} { set ${name}($i,$j) 1 }
+            }
+        }
+    }
+    set todo {}
+    array unset seen
+    foreach key [array names on] {
+        lassign [split $key ,] i j
+        if {[info exists in($key)] && [rule::inbox $seed $xs $ys $i $j]} { lappend todo $i $j; set seen($key) 1 }
+    }
+    while {[llength $todo]} {
+        set todo [lassign $todo i j]
+        if {[rule::inbox $target $xs $ys $i $j]} { return 1 }
+        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+            set k "[expr {$i + $di}],[expr {$j + $dj}]"
+            if {[info exists on($k)] && [info exists in($k)] && ![info exists seen($k)]} {
+                set seen($k) 1
+                lappend todo [expr {$i + $di}] [expr {$j + $dj}]
+            }
+        }
+    }
+    return 0
+}
+
 # The labels on the net of the paint of TYPES at point (x, y) of the loaded flat cell.
 proc rule::net_labels {x y types} {
     select clear
@@ -200,12 +307,20 @@ proc rule::net_labels {x y types} {
     return $labels
 }
 
+# Do [a0, a1] (a label's extent: it may be a line or a point) and the rect's [r0, r1) share a point
+# inside the rect? A label of some length must overlap the rect over a length; a point must lie in it.
+proc rule::over {a0 a1 r0 r1} {
+    if {$a0 == $a1} { return [expr {$a0 >= $r0 && $a0 < $r1}] }
+    expr {max($a0, $r0) < min($a1, $r1)}
+}
+
 # An internal-unit coordinate in um, for the messages.
 proc rule::um {v} { format %.3f [expr {$v * $::rule::upi}] }
 
 proc rule::run {} {
     variable reach_um
     variable supply
+    variable ground
     set bdir [file normalize $::env(SCB_BUILD)]
     set cell $::env(SCB_CELL)
     set rdir [file join $bdir rule]
@@ -214,6 +329,20 @@ proc rule::run {} {
     file delete -force $out
     units internal
     scb::open_cell $bdir $cell
+    # Every cell of the block must have been read from the build: Magic loads a parent whose child's
+    # file is missing with an empty child of the same box ("Cell X couldn't be read"), and a switch or
+    # ring read as empty must stop the rule, not be measured.
+    set todo [list $cell]
+    set seen {}
+    while {[llength $todo]} {
+        set todo [lassign $todo c]
+        if {$c in $seen} continue
+        lappend seen $c
+        if {![file exists [file join $bdir mag $c.mag]]} {
+            error "cell $c of $cell has no $c.mag in [file join $bdir mag]: the block was not read whole"
+        }
+        lappend todo {*}[cellname list children $c]
+    }
     variable upi [cif scale out]                     ;# um per internal unit
     set reach [expr {round($reach_um / $upi)}]
     select top cell
@@ -232,8 +361,8 @@ proc rule::run {} {
     file delete -force $flat.mag
     save $flat
     lassign [tech lambda] lam_n lam_d
-    set paint [rule::read_mag $flat.mag $lam_n $lam_d]
-    foreach cls {dnwell nwell nsubdiff nsubdiffcont li mcon m1} {
+    lassign [rule::read_mag $flat.mag $lam_n $lam_d] paint marks
+    foreach cls {dnwell nwell nsubdiff nsubdiffcont li mcon m1 psubdiff psubdiffcont} {
         if {![dict exists $paint $cls]} { dict set paint $cls {} }
     }
     set lines {}
@@ -282,6 +411,33 @@ proc rule::run {} {
             }
             dict set wall $side [list $axis $s0 $s1 [dict get $B nsubdiff]]
         }
+        # 2b. the four corners: each layer joins the two walls' strips through the quadrant beyond
+        # the corner of S, so that with the walls the ring is closed. The quadrant Q (reach x reach);
+        # the seed, one grid step of the first wall's strip next to Q; the target, one grid step of the
+        # second wall's strip next to Q. li, mcon and m1 count inside the wall only (over nwell or n-tap).
+        set r $reach
+        set corners [list \
+            top-left     left  top    [list [expr {$x0 - $r}] $y1 $x0 [expr {$y1 + $r}]] \
+                [list [expr {$x0 - $r}] [expr {$y1 - 1}] $x0 $y1] [list $x0 $y1 [expr {$x0 + 1}] [expr {$y1 + $r}]] \
+            top-right    right top    [list $x1 $y1 [expr {$x1 + $r}] [expr {$y1 + $r}]] \
+                [list $x1 [expr {$y1 - 1}] [expr {$x1 + $r}] $y1] [list [expr {$x1 - 1}] $y1 $x1 [expr {$y1 + $r}]] \
+            bottom-left  left  bottom [list [expr {$x0 - $r}] [expr {$y0 - $r}] $x0 $y0] \
+                [list [expr {$x0 - $r}] $y0 $x0 [expr {$y0 + 1}]] [list $x0 [expr {$y0 - $r}] [expr {$x0 + 1}] $y0] \
+            bottom-right right bottom [list $x1 [expr {$y0 - $r}] [expr {$x1 + $r}] $y0] \
+                [list $x1 $y0 [expr {$x1 + $r}] [expr {$y0 + 1}]] [list [expr {$x1 - 1}] [expr {$y0 - $r}] $x1 $y0]]
+        foreach {corner wa wb Q seed target} $corners {
+            set region [list $Q $seed $target]
+            set zone [concat {*}[lmap B $region { rule::clip [concat [dict get $paint nwell] [dict get $paint nsubdiff]] $B }]]
+            foreach cls {nwell nsubdiff nsubdiffcont li mcon m1} {
+                set rects [concat {*}[lmap B $region { rule::clip [dict get $paint $cls] $B }]]
+                if {$cls in {li mcon m1}} { set rects [rule::overlap $rects $zone] }
+                if {[rule::joins $rects $region $seed $target]} {
+                    lappend lines "PASS $use: guard ring $corner corner: $cls joins the $wa and $wb walls"
+                } else {
+                    lappend lines "FAIL $use: guard ring $corner corner: no $cls joining the $wa and $wb walls"
+                }
+            }
+        }
         # 3. nets: each wall's n-tap, and each piece of dnwell under S, on the supply
         foreach side {left right bottom top} {
             lassign [dict get $wall $side] axis s0 s1 bands
@@ -319,6 +475,54 @@ proc rule::run {} {
             lappend lines "FAIL $use: deep n-well under the switch not on $supply ([join $bad {; }])"
         } elseif {$n} {
             lappend lines "PASS $use: deep n-well on $supply"
+        }
+        # 4. the switch's body: each piece of p-tap inside S on the net of the ground port's label
+        set bad {}
+        set taps [rule::clip [dict get $paint psubdiff] $S]
+        foreach t $taps {
+            lassign $t a b c d
+            set p [list [expr {($a + $c) / 2}] [expr {($b + $d) / 2}]]
+            set labels [rule::net_labels {*}$p psubdiff,psubdiffcont]
+            if {$ground ni $labels} {
+                lappend bad "at ([um [lindex $p 0]], [um [lindex $p 1]]) um its net's labels read [expr {[llength $labels] ? [join $labels {, }] : {none}}]"
+            }
+        }
+        if {![llength $taps]} {
+            lappend lines "FAIL $use: no body tap (p-tap) inside the switch"
+        } elseif {[llength $bad]} {
+            lappend lines "FAIL $use: switch body tap not on $ground ([llength $bad] of [llength $taps] pieces; [lindex $bad 0])"
+        } else {
+            lappend lines "PASS $use: switch body tap on $ground"
+        }
+    }
+    # 5. the substrate tap under the ground port's label: a p-tap contact under the label, on its net
+    set lab [lmap l $marks { expr {[lindex $l 0] eq $ground ? [lindex $l 1] : [continue]} }]
+    if {![llength $lab]} {
+        lappend lines "FAIL $cell: no $ground label"
+    } else {
+        set cts {}
+        foreach L $lab {
+            lassign $L a b c d
+            # a label may be a line or a point: it then takes the contact that holds it
+            foreach r [dict get $paint psubdiffcont] {
+                lassign $r ra rb rc rd
+                if {[rule::over $a $c $ra $rc] && [rule::over $b $d $rb $rd]} { lappend cts $r }
+            }
+        }
+        set good 0
+        set read {}
+        foreach r $cts {
+            lassign $r a b c d
+            set labels [rule::net_labels [expr {($a + $c) / 2}] [expr {($b + $d) / 2}] psubdiffcont]
+            if {$ground in $labels} { set good 1; break }
+            lappend read [expr {[llength $labels] ? [join $labels {, }] : {none}}]
+        }
+        if {![llength $cts]} {
+            lappend lines "FAIL $cell: no substrate tap contact (psubdiffcont) under the $ground label"
+        } elseif {!$good} {
+            lappend lines "FAIL $cell: the substrate tap contact under the $ground label not on $ground (its net's labels read [join [lsort -unique $read] {; }])"
+        } else {
+            lappend lines "PASS $cell: $ground label on a substrate tap contact on $ground"
         }
     }
     set f [open $out w]

@@ -1,0 +1,7 @@
+# Planted fault (a deliberate test bug): the guard ring's bottom-left corner without its li-to-m1 contacts (mcon): erased over
+# the corner's whole box, which lies outside the switch's span on both walls, so each wall still runs
+# the span and only the ring's closure is broken. The li and the m1 of that step stay.
+# Geometry (corner_box): ring_geometry.tcl.
+source [file join [file dirname [info script]] ring_geometry.tcl]
+box values {*}[corner_box bottom-left]
+erase mcon

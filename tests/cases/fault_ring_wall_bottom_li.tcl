@@ -1,0 +1,8 @@
+# Planted fault (a deliberate test bug): the guard ring's bottom wall broken in its li alone, by a
+# one-grid-step (5 nm) cut across the whole wall level with the middle of the switch, inside the
+# switch's span. Erasing li also takes the n-tap contacts and mcons of that step (each holds li); the n-tap
+# diffusion and the m1 stay.
+# Geometry (wall_cut): ring_geometry.tcl.
+source [file join [file dirname [info script]] ring_geometry.tcl]
+box values {*}[wall_cut bottom]
+erase li

@@ -1,0 +1,7 @@
+# Planted fault (a deliberate test bug): the guard ring's right wall broken in its m1 alone, by a
+# one-grid-step (5 nm) cut across the whole wall level with the middle of the switch, inside the
+# switch's span. Erasing m1 also takes the mcons of that step (each holds m1); the li stays.
+# Geometry (wall_cut): ring_geometry.tcl.
+source [file join [file dirname [info script]] ring_geometry.tcl]
+box values {*}[wall_cut right]
+erase m1
