@@ -5,6 +5,7 @@
 # the block's VSS label sits on a substrate tap whose contact is on VSS.
 #
 #   rule::check CELL BDIR   -> {pass|fail REASONS}, one line printed
+#   rule::verdict CELL TEXT OUT LOG   -> the same, of the result TEXT that Magic wrote to OUT (LOG its log)
 # A result without END, with a line that is neither PASS nor FAIL, or with no check at all is an error,
 # never a verdict.
 
@@ -14,7 +15,11 @@ proc rule::check {cell bdir} {
     set bdir [file normalize $bdir]
     set out [file join $bdir rule $cell.txt]
     set log [file join $bdir rule $cell.log]
-    set lines [split [layout::step rule.tcl $log [dict create BUILD $bdir CELL $cell] $out] \n]
+    rule::verdict $cell [layout::step rule.tcl $log [dict create BUILD $bdir CELL $cell] $out] $out $log
+}
+
+proc rule::verdict {cell text out log} {
+    set lines [split $text \n]
     if {[lindex $lines end] ne "END"} { error "rule $cell: incomplete result in $out; see $log" }
     # every line before END is a PASS or a FAIL: anything else is a garbled result, never a pass
     foreach l [lrange $lines 0 end-1] {

@@ -1,5 +1,6 @@
 # faults.test: every planted layout fault of tests/cases/faults.tsv is caught by its named check for the
-# reason it names, and every case just inside a limit passes that check.
+# reason it names, and every case just inside a limit passes that check. A case that expects `missed` is a
+# listed miss: a planted fault the check does not catch yet, held as such (the ledger's fault.NAME says not met).
 # A planted fault makes its check print a failure line; those lines are expected (see the banner).
 # Each case is built and checked in a process of its own (tests/fault_one.tcl: fault_build, then fault_check
 # of tests/helpers.tcl, in build/faults/NAME), the cases side by side over the pool's workers, the DRC cases
@@ -31,7 +32,18 @@ foreach f $fault_cases {
             if {$fault_rc || $fault_last eq "" || [catch {lassign [lrange $fault_last 1 end] v r}] || $v eq "error"} {
                 error "fault $name: exit $fault_rc: [string map {\n { | }} [string trim $fault_text]]"
             }
-            if {$v eq $expect && [string match $reason $r]} { set r ok } else { set r "$v: $r" }
+            if {$expect eq "missed"} {
+                # A listed miss: a planted fault no check catches yet. Its line of the ledger, fault.NAME, stands in
+                # the one list as not met; the case holds that true (the check still passes it, for `reason`),
+                # and fails the day the check catches it, so that the line and the row are set to fail and met.
+                if {$v eq "pass" && [string match $reason $r]} {
+                    ledger::observe fault.$name "not met" "$check on $block passes it: $r"
+                    set r ok
+                } else {
+                    ledger::observe fault.$name met "$check on $block: $v: $r"
+                    set r "now caught ($v: $r): set this row's expect to fail and the ledger's fault.$name to met"
+                }
+            } elseif {$v eq $expect && [string match $reason $r]} { set r ok } else { set r "$v: $r" }
         } ok
     }
 }

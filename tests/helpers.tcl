@@ -59,6 +59,22 @@ proc fault_build {name knobs edit {top th_plain} {bdir {}} {base {}}} {
     return $bdir
 }
 
+# A planted layout fault's Magic edit tests/cases/EDIT.tcl on the build FB and the layout rule on BLOCK, in
+# one Magic process (tests/edit_rule.tcl: the kit's edit.tcl, then its rule.tcl, unchanged), the rule's
+# result read by rule::verdict as rule::check reads it: {pass|fail REASON}. Saves one start of Magic a
+# case against fault_build's edit and then fault_check's rule.
+proc fault_rule {name edit block fb} {
+    set out [file join $fb rule $block.txt]
+    set log [file join $fb rule $block.log]
+    set vars [dict create BUILD $fb CELL $block SCRIPT [kit::path tests cases $edit.tcl]]
+    if {[catch {layout::step [kit::path tests edit_rule.tcl] $log $vars $out} text]} {
+        set res [file join $fb mag edit.result]
+        if {![file exists $res] || [string trim [kit::slurp $res]] ne "OK"} { error "fault $name: edit failed; see $log" }
+        error $text
+    }
+    rule::verdict $block $text $out $log
+}
+
 # The verdict of one check on a planted layout fault's build (tests/faults.test, tests/fault_one.tcl):
 # {pass|fail REASON}.
 proc fault_check {check block fb} {
