@@ -27,7 +27,7 @@ proc rule_every_check {block} {
     }
     foreach side {left right bottom top} { lappend want "PASS sw: guard ring $side wall: n-tap on VDD" }
     lappend want "PASS sw: deep n-well on VDD" "PASS sw: switch body tap on VSS" \
-        "PASS $block: VSS label on a substrate tap contact on VSS" END
+        "PASS $block: VSS label on a substrate tap whose contact is on VSS" END
     expr {[lsort $got] eq [lsort $want] && [llength $want] == 57 ? "ok" : "got: [join $got { | }]"}
 }
 test layout-rule-2 {th_plain: every check of the rule is made and passes} {

@@ -43,10 +43,10 @@
 #      switch's tap to the ring's p-tap through the isolated p-well, so LVS passes a body strap cut;
 #      `select net` does not cross a well, so this check does not.
 # And once for the block:
-#   5. the substrate tap under the VSS port label: a p-tap contact (psubdiffcont) lies under the
-#      label's box, and its net carries VSS (the label's m1 reaches the substrate there). Without it
-#      the substrate node of the extracted block is tied to VSS only by whatever else taps it, which
-#      LVS does not check.
+#   5. the substrate tap under the VSS port label: the p-tap under the label's box (the whole tap, its
+#      rects joined) holds a contact (psubdiffcont), and a contact of it is on the net of the label (the
+#      label's m1 reaches the substrate there). Without it the substrate node of the extracted block is
+#      tied to VSS only by whatever else taps it, which LVS does not check.
 # A cell of the block that Magic could not read from the build (its .mag missing) stops the rule with
 # an error: Magic would load it as an empty cell of the same box.
 # Writes <build>/rule/<cell>.txt: one line per switch and check, PASS or FAIL, then END. A FAIL line
@@ -263,8 +263,6 @@ proc rule::joins {rects region seed target} {
     foreach r [concat $rs $region] { lassign $r a b c d; lappend xs $a $c; lappend ys $b $d }
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
     # cells held whole by some box of the region, and by some rect
     foreach {name list} [list in $region on $rs] {
         array unset $name
@@ -312,6 +310,29 @@ proc rule::net_labels {x y types} {
 proc rule::over {a0 a1 r0 r1} {
     if {$a0 == $a1} { return [expr {$a0 >= $r0 && $a0 < $r1}] }
     expr {max($a0, $r0) < min($a1, $r1)}
+}
+
+# The rects of RECTS joined to the rects SEEDS (themselves among RECTS), directly or through others: two
+# rects join when they share an edge over some length, or overlap.
+proc rule::piece {rects seeds} {
+    set out {}
+    set todo $seeds
+    set left $rects
+    while {[llength $todo]} {
+        set todo [lassign $todo r]
+        if {$r in $out} continue
+        lappend out $r
+        lassign $r a0 b0 a1 b1
+        set keep {}
+        foreach q $left {
+            lassign $q c0 d0 c1 d1
+            set ox [expr {min($a1, $c1) - max($a0, $c0)}]
+            set oy [expr {min($b1, $d1) - max($b0, $d0)}]
+            if {($ox > 0 && $oy >= 0) || ($ox >= 0 && $oy > 0)} { lappend todo $q } else { lappend keep $q }
+        }
+        set left $keep
+    }
+    return $out
 }
 
 # An internal-unit coordinate in um, for the messages.
@@ -495,20 +516,25 @@ proc rule::run {} {
             lappend lines "PASS $use: switch body tap on $ground"
         }
     }
-    # 5. the substrate tap under the ground port's label: a p-tap contact under the label, on its net
+    # 5. the substrate tap under the ground port's label: the p-tap (psubdiff, its contacts included) under
+    # the label, taken whole (its rects joined where they share an edge or more), holds a contact, and a
+    # contact of it is on the label's net. The label's box is Magic's: a label keeps to one tile of its
+    # layer, so the box may cover part of the tap's m1 only; the tap under any point of it is the one.
     set lab [lmap l $marks { expr {[lindex $l 0] eq $ground ? [lindex $l 1] : [continue]} }]
     if {![llength $lab]} {
         lappend lines "FAIL $cell: no $ground label"
     } else {
-        set cts {}
+        set seeds {}
         foreach L $lab {
             lassign $L a b c d
-            # a label may be a line or a point: it then takes the contact that holds it
-            foreach r [dict get $paint psubdiffcont] {
+            # a label may be a line or a point: it then takes the tap that holds it
+            foreach r [dict get $paint psubdiff] {
                 lassign $r ra rb rc rd
-                if {[rule::over $a $c $ra $rc] && [rule::over $b $d $rb $rd]} { lappend cts $r }
+                if {[rule::over $a $c $ra $rc] && [rule::over $b $d $rb $rd]} { lappend seeds $r }
             }
         }
+        set tap [rule::piece [dict get $paint psubdiff] $seeds]
+        set cts [rule::overlap [dict get $paint psubdiffcont] $tap]
         set good 0
         set read {}
         foreach r $cts {
@@ -517,12 +543,14 @@ proc rule::run {} {
             if {$ground in $labels} { set good 1; break }
             lappend read [expr {[llength $labels] ? [join $labels {, }] : {none}}]
         }
-        if {![llength $cts]} {
-            lappend lines "FAIL $cell: no substrate tap contact (psubdiffcont) under the $ground label"
+        if {![llength $tap]} {
+            lappend lines "FAIL $cell: no substrate tap (p-tap) under the $ground label"
+        } elseif {![llength $cts]} {
+            lappend lines "FAIL $cell: no contact (psubdiffcont) in the substrate tap under the $ground label"
         } elseif {!$good} {
-            lappend lines "FAIL $cell: the substrate tap contact under the $ground label not on $ground (its net's labels read [join [lsort -unique $read] {; }])"
+            lappend lines "FAIL $cell: the contact of the substrate tap under the $ground label not on $ground (its net's labels read [join [lsort -unique $read] {; }])"
         } else {
-            lappend lines "PASS $cell: $ground label on a substrate tap contact on $ground"
+            lappend lines "PASS $cell: $ground label on a substrate tap whose contact is on $ground"
         }
     }
     set f [open $out w]
