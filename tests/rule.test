@@ -54,19 +54,19 @@ test layout-rule-4 {an unclassified layer type stops the rule, naming it} {
         [regexp -line {^rule\.tcl: FAIL .*holds layer `rmetal1`, which rule\.tcl does not classify.*$} $log]
 } {1 1}
 
-# The rule's output as Magic wrote it, changed by MAP (a lambda on its text) before rule::check reads it:
-# what rule::check makes of a result cut short or garbled. Returns the error rule::check raises.
+# The rule's output as Magic wrote it for th_plain (this build's), changed by MAP (a lambda on its text), read by
+# rule::verdict, the reader rule::check hands Magic's result to: what it makes of a result cut short or
+# garbled. Returns the error it raises.
 proc rule_output_as {map} {
-    set ::rule_map $map
-    rename ::layout::step ::layout::step_real
-    proc ::layout::step {args} { apply $::rule_map [::layout::step_real {*}$args] }
-    try {
-        failure { rule::check th_plain $::kit::build }
-    } finally {
-        rename ::layout::step {}
-        rename ::layout::step_real ::layout::step
-    }
+    set out [file join $::kit::build rule th_plain.txt]
+    failure { rule::verdict th_plain [apply $map [string trim [kit::slurp $out]]] $out [file join $::kit::build rule th_plain.log] }
 }
+
+# The same reader on the result unchanged: a pass of every check (the twin of the three below).
+test layout-rule-5-twin {the rule's output as written reads as a pass of 56 checks} {
+    set out [file join $::kit::build rule th_plain.txt]
+    lrange [rule::verdict th_plain [string trim [kit::slurp $out]] $out [file join $::kit::build rule th_plain.log]] 0 end
+} {pass {56 checks: each switch inside its deep n-well and its closed guard ring, both on VDD, its body tap and the labelled substrate tap on VSS}}
 
 # A result without its END line (Magic stopped while writing it) is an error, not a verdict.
 test layout-rule-5 {the rule's output without END is an error} {
