@@ -1,6 +1,6 @@
 # edit_rule.tcl -- tests only: a planted layout fault's Magic edit and the layout rule in one Magic process
 # (one start of Magic, about 0.5 s, instead of two), for the rule's planted cases (tests/fault_one.tcl,
-# fault_rule of tests/helpers.tcl). It runs the kit's own two scripts unchanged, one after the other:
+# the proc fault_rule the test files share). It runs the kit's own two scripts unchanged, one after the other:
 # kit/magic/edit.tcl (SCB_SCRIPT on the build's cells, saved again, edit.result) and then
 # kit/magic/rule.tcl (the rule on the saved cells, <build>/rule/<cell>.txt), as `layout::magic` would run
 # each alone. Each ends with `exit`; here `exit` ends that script's `source` and keeps its code, and the

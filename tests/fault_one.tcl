@@ -4,7 +4,7 @@
 # by side over the pool's workers, and holds each verdict to the case's. The check's lines are printed as it
 # prints them (`(planted NAME, expected) ...`); the last line is `verdict VERDICT REASON` as a Tcl list, or
 # `verdict error MESSAGE` when the build or the check raised an error.
-# A rule case with an edit runs the edit and the rule in one Magic process (fault_rule, tests/helpers.tcl).
+# A rule case with an edit runs the edit and the rule in one Magic process (the shared proc fault_rule).
 # Usage: tclsh tests/fault_one.tcl NAME ?BASE? (BUILD and PDK_ROOT from the environment, as make test hands
 # them on); BASE, a build of the cells without knobs, is copied for a case without knobs (fault_build).
 set here [file dirname [file normalize [info script]]]
