@@ -38,8 +38,11 @@ proc failure {script} {
 # (`-`, or names of tests/cases/*.tcl joined by commas): an edit named cells_* is a plain Tcl script
 # applied to a copy of cells/ (BUILD/root/cells) before the build, which then draws from that copy; any
 # other is a Magic Tcl edit on the built top cell, applied after the build. CELLS: the cells to build
-# (with the cells they place), by default every cell script. Return its build folder.
-proc fault_build {name knobs edit {top th_plain} {bdir {}} {cells {}}} {
+# (with the cells they place), by default every cell script. BASE, a build of every cell without knobs
+# (layout::build's mag and gds folders), stands in for the build of a case without knobs, cells_* edits
+# or CELLS: its files are copied, not built again (tests/faults.test builds it once for all its cases).
+# Return its build folder.
+proc fault_build {name knobs edit {top th_plain} {bdir {}} {cells {}} {base {}}} {
     if {$bdir eq ""} { set bdir [kit::bpath faults $name] }
     file delete -force $bdir
     set edits [expr {$edit eq "-" ? {} : [split $edit ,]}]
@@ -52,12 +55,20 @@ proc fault_build {name knobs edit {top th_plain} {bdir {}} {cells {}}} {
         file copy [kit::path kit magic] [file join $root kit magic]
         foreach e $cells_edits { cells_edit [file join $root cells] [kit::path tests cases $e.tcl] }
     }
-    set save $::kit::root
-    set ::kit::root $root
-    try {
-        layout::build $bdir $cells [expr {$knobs eq "-" ? "" : $knobs}]
-    } finally {
-        set ::kit::root $save
+    if {$knobs eq "-" && $cells eq "" && ![llength $cells_edits] && $base ne ""} {
+        if {![string match "OK *" [string trim [kit::slurp [file join $base mag build.result]]]]} {
+            error "fault $name: the base build in $base is not a finished build"
+        }
+        file mkdir $bdir
+        foreach d {mag gds} { file copy [file join $base $d] [file join $bdir $d] }
+    } else {
+        set save $::kit::root
+        set ::kit::root $root
+        try {
+            layout::build $bdir $cells [expr {$knobs eq "-" ? "" : $knobs}]
+        } finally {
+            set ::kit::root $save
+        }
     }
     foreach e $edits {
         if {[string match cells_* $e]} continue
@@ -88,6 +99,22 @@ proc cells_replace {dir file old new} {
     if {$n != 1} { error "cells edit: `$old` occurs $n times in cells/$file, not once" }
     set i [string first $old $txt]
     kit::spit $f [string replace $txt $i [expr {$i + [string length $old] - 1}] $new]
+}
+
+# A planted layout fault's Magic edit tests/cases/EDIT.tcl on the build FB and the layout rule on BLOCK, in
+# one Magic process (tests/edit_rule.tcl: the kit's edit.tcl, then its rule.tcl, unchanged), the rule's
+# result read by rule::verdict as rule::check reads it: {pass|fail REASON}. Saves one start of Magic a
+# case against fault_build's edit and then fault_check's rule.
+proc fault_rule {name edit block fb} {
+    set out [file join $fb rule $block.txt]
+    set log [file join $fb rule $block.log]
+    set vars [dict create BUILD $fb CELL $block SCRIPT [kit::path tests cases $edit.tcl]]
+    if {[catch {layout::step [kit::path tests edit_rule.tcl] $log $vars $out} text]} {
+        set res [file join $fb mag edit.result]
+        if {![file exists $res] || [string trim [kit::slurp $res]] ne "OK"} { error "fault $name: edit failed; see $log" }
+        error $text
+    }
+    rule::verdict $block $text $out $log
 }
 
 # The verdict of one check on a planted layout fault's build (tests/faults.test, tests/fault_one.tcl):
