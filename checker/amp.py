@@ -17,6 +17,17 @@ transient plots) and spec/; never the kit's meta.tsv or its code. For each row:
   psrr               the central slope of OUT over the .dc sweep of VDD (dc.raw).
   vterm              each MOS device's largest |Vgs|, |Vgd|, |Vds| over the slew record, from the nodes the
                      slew bench writes, by recheck.py's own flattening of the netlist the deck includes.
+Every row but offset and isupply has a second simulation too (spec/amp/rows.tsv route2), a deck of its own that must
+give the same figure, read from its own raw files and held against the kit's figure and numpy's first reading
+(ROUTE2_TOL):
+  gain, ugf, pm      openloop's second .ac (above).
+  swing_lo, swing_hi olsweep's .dc sweep of the open loop (closed at DC only, OUT walked over 0.1 V .. VDD - 0.1 V
+                     in one sweep): the gain -dOUT/dINN between neighbouring points, each edge 6 dB under Vcm's.
+  slew_rise/fall     follower's transient on a finer time axis, from its own operating point at step_lo.
+  vterm              the same follower record, every device's terminals.
+  noise              olsweep's .noise of the open loop, input-referred from its INN source, at noise_f.
+  psrr               follower's .tf from VDD at Vcm (op.raw says the operating point's INP).
+  offset, isupply    the slew record (above).
 Every run's deck must run at the figure's corner (spec/amp/corners.tsv: temperature, supply, model sections),
 and the slew record must settle at the end of each input level it reads (a follower that rings or oscillates
 gives no slew, offset or supply figure). The ideal reference is held, beside the kit, to what benches/amp_ideal.spice is: gain 20 log10(ideal_gain),
@@ -88,7 +99,37 @@ ROUTE2_TOL = {
     # it reads 0.68..0.69 x that density on the draft (flicker still falling at 1 MHz), 0.83..1.00 x on the
     # stable copy, 1.64..1.66 x on the block (its input-referred density rises past 1 MHz): no window holds
     # all three and still catches a factor of 2.
-    "noise": ("rel", 0.01),
+    "noise_band": ("rel", 0.01),
+    # The second simulations of the rows the openloop, slew, noise and dc benches measure (spec/amp/rows.tsv route2:
+    # olsweep, follower), each held against the kit's figure and against numpy's first reading. Measured on ota sch at
+    # tt, ss, ff, sf, fs, at the row's worst point of the grid (spec/amp/corners.tsv) and on the ideal:
+    # swing: olsweep's .dc sweep in 10 mV steps against the kit's .ac gain at levels 50 mV apart (its edges
+    # interpolated in dB between them): within 3.41..3.63 mV (lo) and 5.28..5.90 mV (hi) at the five fet corners,
+    # 2.72 mV (lo) and 1.14 mV (hi) at their worst points, 3e-7 V on the ideal (both read the range's end); against
+    # numpy's DC slope within 5.44 mV (5.0 mV on the ideal, whose slope numpy places between a level and its twin).
+    # 12 mV is twice the largest; a factor of 2 of the ideal's 0.1 V edge is 0.1 V, lo for hi over 1 V, the best
+    # corner's swing_lo for the worst's 48 mV, swing_hi's 195 mV.
+    "swing_lo": ("abs", 0.012), "swing_hi": ("abs", 0.012),
+    # slew: the follower's transient at 0.25 ns steps from its own operating point at step_lo, against the slew
+    # bench's at 1 ns from Vcm: within 2.0e-4..3.0e-4 relative (rise) and 1.9e-5..9.9e-5 (fall) at the fet corners,
+    # 1.9e-4 and 7.0e-5 at the worst points, 2.2e-4 on the ideal (its one pole's exponential on the finer axis);
+    # against numpy's first reading within 2.9e-4. Rise and fall differ by 60% on the block; the best corner's rate
+    # sits 23% (rise) and 17% (fall) above the worst point's.
+    "slew_rise": ("rel", 0.005), "slew_fall": ("rel", 0.005),
+    # noise: the open loop's input-referred .noise (INN driven, OUT loaded by cload alone) against the follower's
+    # (onoise over the closed loop's gain from INP): within 3.5e-5..9.0e-5 relative at the fet corners, 1.07e-4 at
+    # the worst point; the ideal reads 0 in both (under NOISE_FLOOR). The worst point reads 33% over the best corner.
+    "noise": ("rel", 0.005),
+    # psrr: the follower's .tf from VDD at Vcm against the dc bench's .ac at 1 Hz: within 8.6e-5..2.4e-4 dB at the
+    # fet corners, 1e-6 dB at the worst point (70.0 dB); against numpy's line through the .dc sweep within 0.063 dB
+    # (sf_m40C_1v62; the solver's noise on each point of the sweep). The ideal's .tf reads 0 (past PSRR_FLOOR with the
+    # others). A factor of 2 of the slope is 6.02 dB, its sign (a gain for a rejection) about 200 dB, the best corner
+    # for the worst point 31 dB.
+    "psrr": ("abs", 0.3),
+    # vterm: the largest terminal voltage over the follower's record against the slew bench's (the same device,
+    # XMP7's Vds, at every corner): within 1.9e-5..6.9e-5 relative at the fet corners, 6.1e-6 at the worst point;
+    # the ideal has no device (0 in both). The worst point reads 25% over the least stressed corner.
+    "vterm": ("rel", 0.005),
 }
 
 # The ideal reference against its own design (benches/amp_ideal.spice): gain 20 log10(ideal_gain) within 0.0193
@@ -109,6 +150,8 @@ SETTLE_PP = 0.01       # of the step: the output's peak-to-peak over that tenth;
 LEVEL_TOL = 1e-3       # V: the input's levels read from v(inp) against spec/amp/conditions.tsv
 IDEAL_PM = 90.0        # deg: one pole
 SWING_DROP = 6.0       # dB under the gain at Vcm (spec/amp/rows.tsv swing_lo)
+SWING_SPAN_TOL = 0.02  # V: the olsweep bench's OUT must reach within this of 0.1 V and VDD - 0.1 V (its sweep's ends
+                       # sit at OUT = shift + INN, INN within the offset of Vcm)
 
 
 # --- Raw files -------------------------------------------------------------------------------------------
@@ -382,13 +425,13 @@ def input_levels(t, vin):
     return levels
 
 
-def settled(t, v, lev, step, what):
+def settled(t, v, lev, step, what, bench="slew"):
     """The output's mean over the last tenth of an input level; its peak-to-peak there must be settled."""
     a, b = lev[1] - SETTLE_TAIL * (lev[1] - lev[0]), lev[1]
     s = span(t, v, a, b)
     pp = float(s.max() - s.min())
     if pp > SETTLE_PP * abs(step):
-        raise Problem(f"slew's v(out) is not settled at the end of the {what} level ({lev[2]:.4g} V, {lev[0]:.4g}..{lev[1]:.4g} s): "
+        raise Problem(f"{bench}'s v(out) is not settled at the end of the {what} level ({lev[2]:.4g} V, {lev[0]:.4g}..{lev[1]:.4g} s): "
                       f"{pp:.3g} V p-p over its last tenth, over {SETTLE_PP:g} of the {abs(step):.3g} V step "
                       f"(the follower rings or oscillates)")
     return mean_over(t, v, a, b)
@@ -493,7 +536,7 @@ def vterm_figures(run, w):
         if n in dc:
             return np.full(n_pts, dc[n])
         raise Problem(f"{run}/out.raw holds no v({n}) and the deck sets no DC source on it: cannot read vterm "
-                      f"(the slew bench writes the nodes its vterm lines read)")
+                      f"(the slew and follower benches write the nodes of every device's terminals)")
 
     out, terminals = {}, {}
     for dpath, model, nodes in devs:
@@ -504,6 +547,89 @@ def vterm_figures(run, w):
         out[(name, "gd")] = float(np.max(np.abs(gn - dn)))
         out[(name, "ds")] = float(np.max(np.abs(dn - sn)))
     return out, terminals
+
+
+# --- The second simulations: the follower and olsweep benches --------------------------------------------------
+
+def follower_tf(run, vcm):
+    """psrr from the follower bench's .tf: -20 log10 |dOUT/dVDD| of the follower linearized at its operating point,
+    which op.raw must put at Vcm (VINP's DC value)."""
+    po, pt = os.path.join(run, "op.raw"), os.path.join(run, "tf.raw")
+    wo = read_raw(po)
+    vin = float(np.real(vec(wo, "v(inp)", po))[0])
+    if abs(vin - vcm) > LEVEL_TOL:
+        raise Problem(f"{po}: the .tf's operating point has INP at {vin:.6g} V, not Vcm {vcm:g} V")
+    wt = read_raw(pt)
+    tf = float(np.real(vec(wt, "v(transfer_function)", pt))[0])
+    return {"psrr": -20 * math.log10(abs(tf)) if tf != 0 else math.inf, "tf": tf}
+
+
+def follower_steps(run, cond):
+    """slew_rise and slew_fall from the follower bench's transient (out.raw): its input starts at step_lo, steps to
+    step_hi and back, as v(inp) says; each step's 20%..80% crossings between the settled levels about it."""
+    p = os.path.join(run, "out.raw")
+    w = cached("followerraw", run, lambda: read_raw(p))
+    t = axis(w, "time", p)
+    vin, vout = np.real(vec(w, "v(inp)", p)), np.real(vec(w, "v(out)", p))
+    lv = input_levels(t, vin)
+    lo, hi = float(cond["step_lo"]), float(cond["step_hi"])
+    seen = [x[2] for x in lv]
+    if len(lv) != 3 or any(abs(a - b) > LEVEL_TOL for a, b in zip(seen, (lo, hi, lo))):
+        raise Problem(f"{p}: v(inp)'s levels are {' '.join(f'{x:.4g}' for x in seen)} V, not step_lo, step_hi, step_lo "
+                      f"({lo:g} {hi:g} {lo:g} V, spec/amp/conditions.tsv)")
+    out = {}
+    for name, k, rising in (("slew_rise", 1, True), ("slew_fall", 2, False)):
+        step = lv[k][2] - lv[k - 1][2]
+        v0 = settled(t, vout, lv[k - 1], step, "preceding", "follower")
+        v1 = settled(t, vout, lv[k], step, "following", "follower")
+        t20 = first_crossing(t, vout, v0 + 0.2 * (v1 - v0), rising, lv[k - 1][1])
+        t80 = first_crossing(t, vout, v0 + 0.8 * (v1 - v0), rising, lv[k - 1][1])
+        if t20 is None or t80 is None or t80 <= t20:
+            raise Problem(f"{p}: v(out) does not cross 20% then 80% of its step after the input's step at {lv[k - 1][1]:.6g} s")
+        out[name] = 0.6 * abs(v1 - v0) / (t80 - t20)
+    return out
+
+
+def follower_vterm(run):
+    """The largest |Vgs|, |Vgd|, |Vds| of any MOS device over the follower bench's transient (0 with no device)."""
+    w = cached("followerraw", run, lambda: read_raw(os.path.join(run, "out.raw")))
+    got, _ = vterm_figures(run, w)
+    if not got:
+        return {"vterm": 0.0, "who": "no MOS device"}
+    top = max(got, key=got.get)
+    return {"vterm": got[top], "who": f"{top[0]} |V{top[1]}|"}
+
+
+def olsweep_swing(run, vcm, vdd, drop=SWING_DROP):
+    """(lo, hi, gain at Vcm, fell_lo, fell_hi, points) from the olsweep bench's .dc sweep (swing.raw): the open loop
+    closed at DC only, OUT - INN the sweep's shift at every point; the gain -dOUT/dINN between neighbouring points,
+    at the middle of their OUT; each edge where it falls DROP dB under its value at Vcm, walking out from Vcm; an
+    edge that never falls is the sweep's own end."""
+    p = os.path.join(run, "swing.raw")
+    w = read_raw(p)
+    s = axis(w, "v(v-sweep)", p)
+    o, i = np.real(vec(w, "v(out)", p)), np.real(vec(w, "v(inn)", p))
+    loop = float(np.max(np.abs(o - i - s)))
+    if loop > 1e-6:
+        raise Problem(f"{p}: OUT - INN is not the sweep's shift ({loop:.3g} V off): the loop is not closed at DC as the deck says")
+    if np.any(np.diff(o) <= 0):
+        raise Problem(f"{p}: v(out) does not rise with the shift at every point")
+    if o[0] > 0.1 + SWING_SPAN_TOL or o[-1] < vdd - 0.1 - SWING_SPAN_TOL:
+        raise Problem(f"{p}: OUT spans {o[0]:.4g}..{o[-1]:.4g} V, not 0.1 V .. VDD - 0.1 V ({vdd - 0.1:g} V)")
+    di = np.diff(i)
+    g = np.where(di != 0, -np.diff(o) / np.where(di != 0, di, 1.0), np.inf)
+    gdb = np.where(g > 0, 20 * np.log10(np.maximum(g, 1e-300)), -400.0)
+    curve = sorted(zip((0.5 * (o[1:] + o[:-1])).tolist(), gdb.tolist()))
+    lo, hi, g0, flo, fhi = swing_edges(curve, vcm, drop)
+    return (lo if flo else float(o[0]), hi if fhi else float(o[-1]), g0, flo, fhi, len(o))
+
+
+def olsweep_noise(run, cond):
+    """The open loop's input-referred density at noise_f (olsweep's noise.raw, log-log between its points)."""
+    p = os.path.join(run, "noise.raw")
+    w = read_raw(p)
+    f = axis(w, "frequency", p)
+    return {"noise": loglog(f, np.real(vec(w, "inoise_spectrum", p)), float(cond["noise_f"]))}
 
 
 # --- Noise and supply rejection -----------------------------------------------------------------------------
@@ -584,6 +710,23 @@ def near(kind_tol, a, b):
     return d <= tol, f"rel diff {d:.3g}, tol {tol}"
 
 
+def second_route(row, kit, first, unit, ok, line, runs, bench, read):
+    """The row's second simulation (spec/amp/rows.tsv route2, runs[1]) held against the kit's figure and against numpy's
+    first reading (FIRST), each to ROUTE2_TOL[row]; READ() gives (its figure, how). OK and LINE: the first route's."""
+    if len(runs) < 2:
+        return False, line + f"; no second simulation ({bench}) to read"
+    mine, how = read()
+    ok2, d2 = near(ROUTE2_TOL[row], kit, mine)
+    ok3, d3 = near(ROUTE2_TOL[row], first, mine)
+    line += (f"; second simulation ({bench}) {mine:.6g} {unit} ({how}; against the kit's: {d2}; against numpy's first "
+             f"reading: {d3})")
+    if not ok2:
+        line += f": the kit's figure does not agree with the second simulation ({bench})"
+    elif not ok3:
+        line += f": numpy's first reading does not agree with the second simulation ({bench})"
+    return ok and ok2 and ok3, line
+
+
 def check(row, kit, note, runs, ctx):
     """(ok, detail) of the kit's figure of ROW against numpy. runs: the row's run folders (its bench, then
     its route2's); ctx: view, cond (spec/amp/conditions.tsv), where (the corner: temp_c, vdd_v, lib) and block
@@ -596,6 +739,7 @@ def check(row, kit, note, runs, ctx):
 
 def _check(row, kit, note, runs, ctx):
     view, cond, where, blk = ctx["view"], ctx["cond"], ctx["where"], ctx["block"]
+    vdd = where["vdd_v"]
     ideal = view == "ideal"
     for run in runs:
         cached("corner", run, lambda: check_corner(run, where))
@@ -632,9 +776,17 @@ def _check(row, kit, note, runs, ctx):
         if ideal and fell:
             line += ": the ideal reference's gain falls with its output level"
             ok = False
-        return ok, line
+        # The second simulation: olsweep's .dc sweep of the open loop.
+        def second():
+            lo2, hi2, g02, flo2, fhi2, n2 = cached("olsweep-swing", runs[1], lambda: olsweep_swing(runs[1], float(cond["vcm"]), vdd))
+            mine2, fell2 = (lo2, flo2) if row == "swing_lo" else (hi2, fhi2)
+            return mine2, (f"{n2} points, {g02:.4g} dB at Vcm, "
+                           + (f"falls {SWING_DROP:g} dB there" if fell2 else f"never falls {SWING_DROP:g} dB: the sweep's end"))
+        return second_route(row, kit, mine, "V", ok, line, runs, "olsweep", second)
     if row in ("slew_rise", "slew_fall", "offset", "isupply"):
-        sl = cached("slew", runs[-1], lambda: slew_figures(runs[-1], cond))
+        # The slew bench's record: slew_rise and slew_fall's own run; offset and isupply's second route (runs[1]).
+        srun = runs[0] if row in ("slew_rise", "slew_fall") else runs[-1]
+        sl = cached("slew", srun, lambda: slew_figures(srun, cond))
         if row in sl["why"]:
             raise Problem(sl["why"][row])
         unit = {"slew_rise": "V/s", "slew_fall": "V/s", "offset": "V", "isupply": "A"}[row]
@@ -654,40 +806,61 @@ def _check(row, kit, note, runs, ctx):
                 if not ok3:
                     line += ": the ideal reference draws more than the bench's bias current"
                 ok = ok and ok3
+        if row in ("slew_rise", "slew_fall"):
+            # The second simulation: the follower bench's transient on its finer time axis.
+            return second_route(row, kit, sl[row], unit, ok, line, runs, "follower",
+                                lambda: (cached("follower-steps", runs[1], lambda: follower_steps(runs[1], cond))[row], "its own record"))
         return ok, line
     if row == "noise":
         nz = cached("noise", runs[0], lambda: noise_figures(runs[0], cond))
         if ideal or (abs(kit) < NOISE_FLOOR and nz["noise"] < NOISE_FLOOR):
-            both = abs(kit) < NOISE_FLOOR and nz["noise"] < NOISE_FLOOR and nz["band"] < NOISE_FLOOR
-            return both, (f"kit {kit:.6g} V/rtHz, numpy {nz['noise']:.6g} V/rtHz, band {nz['band']:.6g} V/rtHz "
+            if len(runs) < 2:
+                return False, f"kit {kit:.6g} V/rtHz: no second simulation (olsweep) to read"
+            ol = cached("olsweep-noise", runs[1], lambda: olsweep_noise(runs[1], cond))["noise"]
+            both = abs(kit) < NOISE_FLOOR and nz["noise"] < NOISE_FLOOR and nz["band"] < NOISE_FLOOR and ol < NOISE_FLOOR
+            return both, (f"kit {kit:.6g} V/rtHz, numpy {nz['noise']:.6g} V/rtHz, band {nz['band']:.6g} V/rtHz, second "
+                          f"simulation (olsweep) {ol:.6g} V/rtHz "
                           + ("(all under the floor: no noise)" if both else f": {'the ideal reference is noiseless' if ideal else 'one alone'} "
                              f"under {NOISE_FLOOR:g} V/rtHz"))
         ok, d = near(tol, kit, nz["noise"])
-        ok2, d2 = near(ROUTE2_TOL["noise"], nz["band"], nz["band_in"])
+        ok2, d2 = near(ROUTE2_TOL["noise_band"], nz["band"], nz["band_in"])
         line = (f"kit {kit:.6g} V/rtHz, numpy input-referred {nz['noise']:.6g} V/rtHz ({d}); over the closed loop's noise "
                 f"bandwidth from noise_f to {nz['f_end']:g} Hz: the output noise {nz['band']:.6g} V/rtHz, the input-referred "
                 f"spectrum {nz['band_in']:.6g} V/rtHz ({d2}; {nz['band'] / nz['noise']:.3g} x the density at noise_f, not held)")
         if not ok2:
             line += ": the output noise over the loop's bandwidth does not agree with the input-referred spectrum's"
-        return ok and ok2, line
+        return second_route(row, kit, nz["noise"], "V/rtHz", ok and ok2, line, runs, "olsweep",
+                            lambda: (cached("olsweep-noise", runs[1], lambda: olsweep_noise(runs[1], cond))["noise"],
+                                     "the open loop's input-referred .noise"))
     if row == "psrr":
         dc = cached("dc", runs[0], lambda: dc_figures(runs[0], where["vdd_v"]))
         ref = dc["psrr"]
+        if len(runs) < 2:
+            return False, f"kit {kit:.6g} dB: no second simulation (follower) to read"
+        tf = cached("follower-tf", runs[1], lambda: follower_tf(runs[1], float(cond["vcm"])))
         head = f"kit {kit:.6g} dB, numpy .dc slope {dc['slope']:.4g} V/V over {dc['n']} points: {ref:.6g} dB"
-        if kit >= PSRR_FLOOR and ref >= PSRR_FLOOR:
-            return True, head + f" (both past {PSRR_FLOOR:g} dB: no path from VDD, past the solver's floor)"
+        if kit >= PSRR_FLOOR and ref >= PSRR_FLOOR and tf["psrr"] >= PSRR_FLOOR:
+            return True, head + (f", second simulation (follower) .tf {tf['tf']:.4g} V/V (all past {PSRR_FLOOR:g} dB: no path "
+                                 f"from VDD, past the solver's floor)")
         ok, d = near(tol, kit, ref)
         line = head + f" ({d})"
         if ideal:
             line += ": the ideal reference has no path from VDD"
             ok = False
-        return ok, line
+        return second_route(row, kit, ref, "dB", ok, line, runs, "follower",
+                            lambda: (tf["psrr"], f".tf {tf['tf']:.4g} V/V at Vcm"))
     if row == "vterm":
         w = cached("slewraw", runs[0], lambda: read_raw(os.path.join(runs[0], "out.raw")))
         got, terminals = cached("vterm", runs[0], lambda: vterm_figures(runs[0], w))
         if not got:
             ok = abs(kit) < VTERM_FLOOR
-            return ok, f"kit {kit:.6g} V ({note}), numpy: no MOS device in the netlist" + ("" if ok else ": vterm must be 0")
+            line = f"kit {kit:.6g} V ({note}), numpy: no MOS device in the netlist" + ("" if ok else ": vterm must be 0")
+            if len(runs) < 2:
+                return False, line + "; no second simulation (follower) to read"
+            v2 = cached("follower-vterm", runs[1], lambda: follower_vterm(runs[1]))
+            ok2 = v2["vterm"] < VTERM_FLOOR
+            return ok and ok2, line + f"; second simulation (follower) {v2['vterm']:.6g} V ({v2['who']})" + (
+                "" if ok2 else ": the second simulation reads a device where numpy's flattening finds none")
         top = max(got, key=got.get)
         best = got[top]
         ok, d = near(tol, kit, best)
@@ -704,5 +877,6 @@ def _check(row, kit, note, runs, ctx):
         if said is not None and said != terminals[named[0]]:
             return False, head + (f": the kit puts {named[0]} on d {said[0]}, g {said[1]}, s {said[2]}; numpy's flattening "
                                   f"on d {terminals[named[0]][0]}, g {terminals[named[0]][1]}, s {terminals[named[0]][2]}")
-        return ok, head
+        return second_route(row, kit, best, "V", ok, head, runs, "follower",
+                            lambda: (lambda v: (v["vterm"], v["who"]))(cached("follower-vterm", runs[1], lambda: follower_vterm(runs[1]))))
     return False, f"no route for row {row}"
