@@ -439,3 +439,45 @@ foreach {kind why} {removed {no raw file \S+/@F@} garbled {@F@: \d+ values are n
         } [list 1 [lrepeat [llength $rows] 1] 0 1]
     }
 }
+
+# --- A second simulation that cannot be read honestly ----------------------------------------------------------
+# Each plant at a row's worst point of the grid, one runs tree and one recheck: the olsweep deck at another
+# temperature (noise), the follower's .tf at an operating point off Vcm (psrr: op.raw's INP set to step_lo), the
+# olsweep sweep's loop not closed at DC (swing_hi: swing.raw's v(inn) 1 mV off at every point), the follower's run
+# folder absent (vterm).
+# VAR of a real binary raw file F rewritten: each value x by the Tcl expression SCRIPT of x.
+proc raw_edit {f var script} {
+    set fh [open $f rb]; set data [read $fh]; close $fh
+    set at [expr {[string first "Binary:\n" $data] + 8}]
+    set head [string range $data 0 [expr {$at - 1}]]
+    regexp -line {^No. Variables:\s*(\d+)} $head -> nv
+    set names [regexp -all -inline -line {^\t\d+\t(\S+)\t} $head]
+    set col [lsearch -exact [lmap {- n} $names { set n }] $var]
+    if {$col < 0} { error "raw_edit: no $var in $f" }
+    binary scan [string range $data $at end] q* vals
+    for {set i $col} {$i < [llength $vals]} {incr i $nv} { set x [lindex $vals $i]; lset vals $i [expr $script] }
+    set fh [open $f wb]; puts -nonewline $fh "$head[binary format q* $vals]"; close $fh
+}
+set deckplan [list noise [worst_point noise] olsweep psrr [worst_point psrr] follower swing_hi [worst_point swing_hi] olsweep vterm [worst_point vterm] follower]
+set root [amp_runs_at route2-decks [concat {*}[lmap {row c be} $deckplan { list $c $be }]]]
+set dk [dict create]
+foreach {row c be} $deckplan { dict set dk $row [file join $root $ablock $aview $c $be] }
+set f [file join [dict get $dk noise] deck.cir]
+kit::spit $f [regsub -line {^\.temp\s+\S+$} [kit::slurp $f] ".temp 27"]
+raw_edit [file join [dict get $dk psrr] op.raw] v(inp) [spec::cond step_lo $ablock]
+raw_edit [file join [dict get $dk swing_hi] swing.raw] v(inn) {$x + 1e-3}
+file delete -force [dict get $dk vterm]
+lassign [amp_recheck $aresults $root] decks_rc decks_out
+foreach {row why} [list noise {olsweep/deck\.cir runs at \.temp 27(\.0)?, the corner's temperature is 125 C} \
+                        psrr "follower/op\\.raw: the \\.tf's operating point has INP at 0\\.65 V, not Vcm 0\\.9 V" \
+                        swing_hi {olsweep/swing\.raw: OUT - INN is not the sweep's shift \(0\.001 V off\): the loop is not closed at DC} \
+                        vterm {^DISAGREE missing: \S+ \S+ \S+ vterm \(in results\.tsv, but no \S+/follower\)}] {
+    test amp-recheck-route2-unread-$row "a deliberate test bug: $row's second simulation [dict get {noise {run at another temperature} psrr {linearized off Vcm (op.raw's INP at step_lo)} swing_hi {with its loop open at DC (v(inn) 1 mV off)} vterm {absent (its run folder removed)}} $row] fails the figure, named, and no other" {
+        set c [worst_point $row]
+        list $decks_rc [expr {$row eq "vterm" ? [regexp -line $why $decks_out] : [regexp -line "^DISAGREE $ablock $aview $c $row: .*$why" $decks_out]}] \
+            [expr {[key_at $c $row] in [newly $decks_out] || $row eq "vterm"}]
+    } {1 1 1}
+}
+test amp-recheck-route2-unread-only {the planted runs tree of the four cases above disagrees with their four figures alone} {
+    list [lsort [concat [newly $decks_out] [lmap l [split $decks_out \n] { expr {[regexp {^DISAGREE missing: (\S+ \S+ \S+ \S+) } $l -> k] ? $k : [continue]} }]]] 
+} [list [lsort [lmap {row c be} $deckplan { key_at $c $row }]]]
