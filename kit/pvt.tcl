@@ -1,5 +1,5 @@
 # pvt.tcl: a block over its family's whole grid of process, temperature and supply (spec/<family>/grid.tsv; make pvt),
-# on its schematic: every bench of its rows at every point, the figures into BUILD/report/pvt-<block>.tsv, and each
+# on its schematic: each row's own bench at every point, the figures into BUILD/report/pvt-<block>.tsv, and each
 # row's worst point into pvt-<block>.md. CI runs the family's corners table (spec/<family>/corners.tsv), which must
 # name each row's worst point of the grid: a row whose worst point it lacks is named here, and the run fails.
 
@@ -15,7 +15,9 @@ proc pvt::run {block} {
     spec::check_corners
     set view [lindex [spec::block_views $block] 0]
     inputs::sim $block [list $view]
-    set benches [bench::for_rows [dict get $b rows]]
+    # Each row's own bench only: the figures below come from it; a second route's bench (numpy's) is not run here.
+    set own [lmap r [dict get $b rows] { dict get [spec::row $r] bench }]
+    set benches [lmap be [bench::for_rows [dict get $b rows]] { expr {$be in $own ? $be : [continue]} }]
     set runs {}
     foreach p $points { foreach be $benches { lappend runs [list $block $view $p $be] } }
     bench::sim "$block (grid, [llength $points] points)" $runs
