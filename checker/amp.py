@@ -94,8 +94,8 @@ ROUTE2_TOL = {
     "ugf": ("rel", 0.05),
     "pm": ("abs", 1.0),
     # noise_band (the noise row, within its own run): the output noise from noise_f up over the closed loop's noise
-    # bandwidth there (onoise over |H|^2 of the deck's own .ac), against the same band of the input-referred spectrum weighted by |H|^2: within 2e-16
-    # (ngspice refers the noise through the gain its .ac reads). Against the density at noise_f it is not held:
+    # bandwidth there (onoise over |H|^2 of the deck's own .ac), against the same band of the input-referred spectrum
+    # weighted by |H|^2: within 2e-16 (ngspice refers the noise through the gain its .ac reads). Against the density at noise_f it is not held:
     # it reads 0.68..0.69 x that density on the draft (flicker still falling at 1 MHz), 0.83..1.00 x on the
     # stable copy, 1.64..1.66 x on the block (its input-referred density rises past 1 MHz): no window holds
     # all three and still catches a factor of 2.
