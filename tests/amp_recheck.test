@@ -481,3 +481,24 @@ foreach {row why} [list noise {olsweep/deck\.cir runs at \.temp 27(\.0)?, the co
 test amp-recheck-route2-unread-only {the planted runs tree of the four cases above disagrees with their four figures alone} {
     list [lsort [concat [newly $decks_out] [lmap l [split $decks_out \n] { expr {[regexp {^DISAGREE missing: (\S+ \S+ \S+ \S+) } $l -> k] ? $k : [continue]} }]]] 
 } [list [lsort [lmap {row c be} $deckplan { key_at $c $row }]]]
+
+# A second simulation dropped from the specification (route2 `-` for psrr and noise in a copy of spec/): numpy
+# refuses every figure of those rows, at every corner and on the ideal, naming the bench it lacks; no other figure
+# moves.
+test amp-recheck-route2-dropped {a deliberate test bug: psrr's and noise's second simulations taken out of a copy of spec/amp/rows.tsv fail every figure of the two rows, naming the missing bench} {
+    set d [spec_with amp-route2-dropped amp/rows.tsv [list "\tdc\tfollower\tDC power" "\tdc\t-\tDC power" "\tnoise\tolsweep\tinput-referred" "\tnoise\t-\tinput-referred"]]
+    lassign [recheck --results $aresults --runs $aruns --blocks [join $ablocks] --spec $d] rc out
+    set p {}
+    set n 0
+    foreach {row be} {psrr follower noise olsweep} {
+        foreach {view corners} [list $aview $acorners ideal nom] {
+            foreach c $corners {
+                if {$view ne "ideal" && $row ni [spec::corner_rows $ablock $c]} continue
+                incr n
+                if {![regexp -line "^DISAGREE $ablock $view $c $row: .*no second simulation \\($be\\) to read" $out]} { lappend p "$view $c $row" }
+            }
+        }
+    }
+    set others [lmap l [split $out \n] { expr {[regexp {^DISAGREE \S+ \S+ \S+ (\S+):} $l -> r] && $r ni {psrr noise} ? $l : [continue]} }]
+    list $rc $n $p $others
+} {1 14 {} {}}
