@@ -126,12 +126,13 @@ ROUTE2_TOL = {
     # others). A factor of 2 of the slope is 6.02 dB, its sign (a gain for a rejection) about 200 dB, the best corner
     # for the worst point 31 dB.
     "psrr": ("abs", 0.3),
-    # In the long form (FORM=long: the kit's levels 25 mV apart and slew steps of 0.2 ns, the second simulations'
-    # 5 mV and 0.1 ns) every one of them agrees closer: swing within 0.97 mV, slew within 6.6e-5, vterm 3.0e-6.
     # vterm: the largest terminal voltage over the follower's record against the slew bench's (the same device,
     # XMP7's Vds, at every corner): within 1.9e-5..6.9e-5 relative at the fet corners, 6.1e-6 at the worst point;
     # the ideal has no device (0 in both). The worst point reads 25% over the least stressed corner.
     "vterm": ("rel", 0.005),
+    # In the long form (FORM=long: the kit's levels 25 mV apart and slew steps of 0.2 ns, the second simulations'
+    # 5 mV and 0.1 ns) each agrees closer: swing within 0.97 mV, slew within 6.6e-5, vterm within 3.0e-6 (noise and
+    # psrr as in the short form).
 }
 
 # The ideal reference against its own design (benches/amp_ideal.spice): gain 20 log10(ideal_gain) within 0.0193
