@@ -4,7 +4,7 @@
 *   .op and .tf at Vcm (VINP's DC value): the DC transfer from VDD to OUT of the linearized follower, psrr's second
 *     reading (the dc bench reads .ac at 1 Hz); op.raw holds v(inp) and v(out) of that operating point, tf.raw the
 *     transfer.
-*   a transient from the DC operating point at step_lo: step_lo for follower_lead, then step_hi and step_lo again, each
+*   a transient from the DC operating point at step_lo: step_lo for follower_first, then step_hi and step_lo again, each
 *     held slew_hold, edges slew_edge, on a time axis follower_maxstep fine (the slew bench: Vcm first, 1 ns steps);
 *     numpy reads each step's 20%..80% slew and every device's largest terminal voltage from out.raw (OUT, INP and
 *     every node a device's terminal is on).

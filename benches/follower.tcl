@@ -6,7 +6,7 @@ proc deck {ctx} {
     set b [dict get $ctx block]
     set h [bench::setting slew_hold]
     set e [bench::setting slew_edge]
-    set t1 [bench::setting follower_lead]
+    set t1 [bench::setting follower_first]
     set t2 [expr {$t1 + $h}]
     set t3 [expr {$t2 + $h}]
     # The follower's nets on XDUT's pins (INN on OUT): the nodes of every device's terminals, written beside OUT and
@@ -20,7 +20,7 @@ proc deck {ctx} {
     list [list @IBIAS@ [spec::cond ibias $b] @CLOAD@ [spec::cond cload $b] @LO@ [spec::cond step_lo $b] @HI@ [spec::cond step_hi $b] \
         @T1@ $t1 @T1E@ [expr {$t1 + $e}] @T2@ $t2 @T2E@ [expr {$t2 + $e}] @T3@ $t3 \
         @TSTEP@ [expr {$ms / 10.0}] @MAXSTEP@ $ms @SAVE@ [join $save]] \
-        [dict create nets $nets step_lo [spec::cond step_lo $b] step_hi [spec::cond step_hi $b] lead $t1 hold $h edge $e maxstep $ms cload [spec::cond cload $b]]
+        [dict create nets $nets step_lo [spec::cond step_lo $b] step_hi [spec::cond step_hi $b] first $t1 hold $h edge $e maxstep $ms cload [spec::cond cload $b]]
 }
 
 # No figure of a row: the record's end, that the transient ran to it (numpy reads the raw files).
