@@ -155,6 +155,21 @@ proc ds::worst_corner {lines block view row} {
     return $best
 }
 
+# {view corner value} of the worst figure of ROW over the corners of every view of VIEWS (the lowest of a min row, the
+# highest of a max row; on a tie the first view of VIEWS), or {} when none is measured: the margin is the worst the
+# block does on any view, not on the last alone.
+proc ds::worst_of_views {lines block views row} {
+    set sense [dict get [spec::row $row] sense]
+    set best {}
+    foreach view $views {
+        set w [ds::worst_corner $lines $block $view $row]
+        if {![llength $w]} continue
+        set v [lindex $w 1]
+        if {![llength $best] || ($sense eq "min" ? $v < [lindex $best 2] : $v > [lindex $best 2])} { set best [list $view {*}$w] }
+    }
+    return $best
+}
+
 # The typical corner: tt when the table has it, else the first.
 proc ds::typ_corner {} { expr {"tt" in [spec::corner_names] ? "tt" : [lindex [spec::corner_names] 0]} }
 
@@ -192,7 +207,8 @@ proc ds::span {gaps unit} {
 # The first table of a datasheet: for each row of the block, its limit beside the mission's figure, the
 # ideal, min / typ / max over the corners on each view, the gap of each step over the corners (ideal to
 # the first view, each view to the next, at the same corner; report::gap's sign: negative is worse), the
-# margin of the worst corner of the last view against the limit, and the verdict.
+# margin of the worst figure over every view and corner against the limit, with the view and corner it is at
+# (ds::worst_of_views), and the verdict.
 proc ds::glance {block lines} {
     set views [spec::block_views $block]
     set typ [ds::typ_corner]
@@ -200,7 +216,7 @@ proc ds::glance {block lines} {
     foreach v $views { lappend head "$v min / $typ / max" }
     set prev ideal
     foreach v $views { lappend head "gap $prev→$v"; set prev $v }
-    lappend head "margin (worst corner)" verdict
+    lappend head "margin (worst view and corner)" verdict
     set md "| [join $head { | }] |\n|[string repeat ---| [llength $head]]\n"
     foreach row [dict get [spec::block $block] rows] {
         set r [spec::row $row]
@@ -246,9 +262,9 @@ proc ds::glance {block lines} {
             set before $now
         }
         lappend cells {*}$gaps
-        set w [ds::worst_corner $lines $block [lindex $views end] $row]
+        set w [ds::worst_of_views $lines $block $views $row]
         if {[llength $w] && [string is double -strict $lim]} {
-            lappend cells "[lindex [report::gap $lim [lindex $w 1] $unit $sense] 1] ([lindex $w 0])"
+            lappend cells "[lindex [report::gap $lim [lindex $w 2] $unit $sense] 1] ([lindex $w 0] [lindex $w 1])"
         } else { lappend cells - }
         set miss [lsearch -all -inline -not -exact $verdicts pass]
         lappend cells [expr {![string is double -strict $lim] ? "- (no limit)" : ([llength $miss] ? "[llength $miss] of [llength $verdicts] miss" : "pass")}]
@@ -1231,7 +1247,8 @@ proc ds::block {block lines} {
         BUILD/report/results.tsv, the runs' waveforms, the netlists and the GDS of this run; no figure is typed in.\
         Each row's figures are min / typical ([ds::typ_corner]) / max over the corners; each gap is what the step costs the\
         row at the same corner (the range over the corners; negative is worse: lower for a min row, higher for a max row;\
-        a ratio for Hz); the margin is the worst corner of the [ds::last_view $block] view against the limit.\n\n"
+        a ratio for Hz); the margin is the worst figure over [join [spec::block_views $block] { and }] at every corner against the\
+        limit, the view and corner it is at named beside it.\n\n"
     set glance [ds::glance $block $mine]
     append md "## Figures at a glance\n\n$glance\n"
     # The dagger of report::fmt: a figure past its measure's solver floor (benches/settings.tsv), as report.md says it.
