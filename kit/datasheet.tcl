@@ -251,7 +251,8 @@ proc ds::glance {block lines} {
                 set l [report::find $lines $block $v $corner $row]
                 if {![llength $l]} { lappend now -; lappend verdicts missing; continue }
                 set x [dict get $l value]
-                lappend vals $x
+                # A figure that is not a number (a garbled figures.tsv read back) counts in no min or max.
+                if {[string is double -strict $x]} { lappend vals $x }
                 lappend now $x
                 lappend verdicts [dict get $l verdict]
                 lappend g [lindex [report::gap $b $x $unit $sense] 0]
