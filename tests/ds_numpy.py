@@ -11,9 +11,10 @@ and shares no code with the kit (kit/datasheet.tcl, kit/fft.tcl) or with the che
   ds_numpy.py ac RAW              the .ac magnitude of v(vout) against its first point (dB); prints `f3db x`, the
                                   first falling crossing of -3 dB, linear in log10(f) between the two points about
                                   it (`f3db none` when it never falls through), and one `point f db` line a point
-  ds_numpy.py cross F DB...       the same crossing of a curve given as two comma-separated lists (a plot's data)
+  ds_numpy.py cross F DB          the same crossing of a curve given as two comma-separated lists (a plot's data)
 
-Every line is tab-separated. A file it cannot read is an error (exit 1, one line on stderr).
+Several jobs may follow one another on one command line (python and numpy then load once); each job's lines
+follow a line `job N`, N counted from 0. Every line is tab-separated. A file it cannot read is an error (exit 1, one line on stderr).
 """
 import re
 import sys
@@ -122,19 +123,34 @@ def ac(raw):
 
 
 def main(argv):
-    if len(argv) == 4 and argv[1] == "spectrum":
-        spectrum(argv[2], argv[3])
-    elif len(argv) == 3 and argv[1] == "ac":
-        ac(argv[2])
-    elif len(argv) == 4 and argv[1] == "cross":
-        f = np.array([float(v) for v in argv[2].split(",")])
-        db = np.array([float(v) for v in argv[3].split(",")])
-        if len(f) != len(db) or len(f) < 2:
-            die("cross: %d frequencies, %d levels" % (len(f), len(db)))
-        x = crossing(f, db)
-        print("f3db\t%s" % ("none" if x is None else "%.9g" % x))
-    else:
-        die("usage: ds_numpy.py spectrum DECK RAW | ac RAW | cross F,... DB,...")
+    # One or more jobs in turn, each printed after a line `job N` (N from 0): python and numpy load once for all.
+    jobs = []
+    i = 1
+    while i < len(argv):
+        kind = argv[i]
+        n = {"spectrum": 2, "ac": 1, "cross": 2}.get(kind)
+        if n is None:
+            die("usage: ds_numpy.py JOB... ; JOB: spectrum DECK RAW | ac RAW | cross F,... DB,...")
+        args = argv[i + 1:i + 1 + n]
+        if len(args) != n:
+            die("%s wants %d arguments, %d given" % (kind, n, len(args)))
+        jobs.append((kind, args))
+        i += 1 + n
+    if not jobs:
+        die("usage: ds_numpy.py JOB... ; JOB: spectrum DECK RAW | ac RAW | cross F,... DB,...")
+    for j, (kind, args) in enumerate(jobs):
+        print("job\t%d" % j)
+        if kind == "spectrum":
+            spectrum(*args)
+        elif kind == "ac":
+            ac(*args)
+        else:
+            f = np.array([float(v) for v in args[0].split(",")])
+            db = np.array([float(v) for v in args[1].split(",")])
+            if len(f) != len(db) or len(f) < 2:
+                die("cross: %d frequencies, %d levels" % (len(f), len(db)))
+            x = crossing(f, db)
+            print("f3db\t%s" % ("none" if x is None else "%.9g" % x))
 
 
 if __name__ == "__main__":

@@ -153,6 +153,33 @@ test noise-window-seeds {each block's window of benches/noise_tol.tsv holds its 
     set p
 } {}
 
-test noise-seed-repeat {a seed repeats its draws: the kit's Gaussian draws are the same on every call} {
-    expr {[bench::gauss_draws 11 300] eq [bench::gauss_draws 11 300] && [bench::gauss_draws 11 300] ne [bench::gauss_draws 12 300]}
-} 1
+# The noise source of an snr run as its deck writes it: the PWL of the VUNIT line and its continuation lines.
+proc pwl_of {dir} {
+    set out {}
+    set in 0
+    foreach l [split [kit::slurp [file join $dir deck.cir]] \n] {
+        if {[string match "VUNIT *" $l]} { set in 1 } elseif {$in && ![string match "+*" $l]} { break }
+        if {$in} { lappend out $l }
+    }
+    return $out
+}
+test noise-seed-repeat {a seed repeats its draws across processes and folders: the sign-off's snr run of the ideal reference (its deck written by the sign-off's own process, in the sign-off's build) and this file's run at the same seed (written by this process in its own build folder and run here, not copied) carry the same noise source and hold the same noise; the next seed's run carries other draws and holds other noise} {
+    set seed [bench::setting noise_seed]
+    set other [lindex [lmap s $seeds { expr {$s == $seed ? [continue] : $s} }] 0]
+    set a [kit::bpath runs th_boot ideal nom snr]
+    set b [dict get $dirs $seed ideal]
+    set c [dict get $dirs $other ideal]
+    set p {}
+    if {[file normalize $a] eq [file normalize $b] || $b in $::shared_copied || $b in $failed} { lappend p "seed $seed's run here is not a run of its own: $b" }
+    if {$c in $failed} { lappend p "seed $other's run failed" }
+    if {[llength $p]} { return $p }
+    set pa [pwl_of $a]; set pb [pwl_of $b]; set pc [pwl_of $c]
+    if {[llength $pa] < 100} { lappend p "the sign-off's deck holds [llength $pa] lines of noise source" }
+    if {$pa ne $pb} { lappend p "seed $seed: the sign-off's deck and this run's carry different draws" }
+    if {$pc eq $pb} { lappend p "seed $other carries the draws of seed $seed" }
+    set na [held_noise $a]; set nb [held_noise $b]; set nc [held_noise $c]
+    puts [format "   seed %d: held noise %.4f uV rms (sign-off's run) and %.4f uV rms (this run); seed %d: %.4f uV rms" $seed [expr {$na * 1e6}] [expr {$nb * 1e6}] $other [expr {$nc * 1e6}]]
+    if {abs($na - $nb) > 1e-10} { lappend p "seed $seed: held noise $na V in the sign-off's run, $nb V here" }
+    if {abs($nc - $nb) < 1e-7} { lappend p "seed $other holds the noise of seed $seed: $nc V, $nb V" }
+    set p
+} {}
