@@ -1095,7 +1095,7 @@ proc ds::signoff {block lines cells} {
         if {[file readable $f]} {
             set t [kit::slurp $f]
             set nf [regexp -all -line {^FAIL} $t]
-            append md "- Layout rule (kit/magic/rule.tcl: deep n-well under each switch, guard-ring walls, on VDD): [regexp -all -line {^PASS} $t] checks pass, $nf fail\n"
+            append md "- Layout rule (kit/magic/rule.tcl: deep n-well under each switch, its guard ring closed and on VDD, the switch's body tap and the labelled substrate tap on VSS): [regexp -all -line {^PASS} $t] checks pass, $nf fail\n"
             if {$nf} { set ok 0 }
         } else { append md "- Layout rule: not run\n"; set ok 0 }
         set f [kit::bpath lvs summary.tsv]

@@ -98,6 +98,20 @@ proc lvs::schematic_subckts {sch {seen {}}} {
     return $out
 }
 
+# The first subcircuit of the schematic SCH (and its .includes) that netgen's report TXT does not account for:
+# compared in a section of its own ("Device classes C and C are equivalent.") or flattened by netgen
+# ("Flattening unmatched subcell C"); "" when every one is. A report that lacks one is cut or garbled.
+proc lvs::unreported {sch txt} {
+    foreach c [lsort -unique [schematic_subckts $sch]] {
+        set q [string map {. \\.} $c]
+        if {![regexp "(?:^|\n)Device classes $q and $q are equivalent\\." $txt]
+                && ![regexp "(?:^|\n)Flattening unmatched subcell $q in circuit" $txt]} {
+            return $c
+        }
+    }
+    return ""
+}
+
 # Pins of CELL in the extracted netlist's .subckt line, in order.
 proc lvs::layout_pins {cell bdir} {
     set f [open [file join [file normalize $bdir] lvs $cell.spice]]; set txt [read $f]; close $f
@@ -217,13 +231,8 @@ proc lvs::verdict {cell bdir {sch {}}} {
     # every subcircuit of the schematic is accounted for in the report: compared in a section of its
     # own ("Device classes C and C are equivalent.") or flattened by netgen ("Flattening unmatched
     # subcell C"); a report that lacks one is cut or garbled, never a pass
-    foreach c [lsort -unique [schematic_subckts $sch]] {
-        set q [string map {. \\.} $c]
-        if {![regexp "(?:^|\n)Device classes $q and $q are equivalent\\." $txt]
-                && ![regexp "(?:^|\n)Flattening unmatched subcell $q in circuit" $txt]} {
-            return [list fail "netgen report: no section for $c"]
-        }
-    }
+    set c [unreported $sch $txt]
+    if {$c ne ""} { return [list fail "netgen report: no section for $c"] }
     # netgen's own summary must agree: a unique match on the last line, no property error anywhere
     set finals [regexp -all -inline {Final result:\s*([^\n]*(?:\n[^\n]*)?)} $txt]
     if {[llength $finals] == 0} {

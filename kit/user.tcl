@@ -689,6 +689,9 @@ proc user::lvs_verdict {block out json pp} {
             if {$d ne ""} { return [list fail "[dict get {topology {topology of} property {property errors in} pin {pins of}} $kind] $c: $d"] }
         }
     }
+    # Every subcircuit of the user's netlist accounted for in the report (lvs::unreported), as for the kit's cells.
+    set c [lvs::unreported [dict get $u netlist] $txt]
+    if {$c ne ""} { return [list fail "netgen report: no section for $c"] }
     set finals [regexp -all -inline {Final result:\s*([^\n]*(?:\n[^\n]*)?)} $txt]
     if {![llength $finals] || ![string match "*Circuits match uniquely.*" [lindex $finals end]]} {
         return [list fail "netgen: [regsub -all {\s+} [string trim [lindex $finals end]] { }]"]
