@@ -70,6 +70,7 @@ test amp-settings-corners {spec/amp/corners.tsv holds the five fet corners at 27
 test amp-settings-grid {spec/amp/grid.tsv spans the specification's grid: fet corners tt ss ff sf fs, each with the nominal, high and low capacitors, at -40, 27 and 125 C and VDD 1.62, 1.8 and 1.98 V} {
     set p {}
     set got [kit::read_tsv [file join [dict get [spec::family amp] dir] grid.tsv]]
+    set have {}
     foreach r $got { dict set have [dict get $r axis] [regexp -all -inline {\S+} [dict get $r values]] }
     dict for {axis vals} $ampspec(grid) {
         if {![dict exists $have $axis] || [lsort [dict get $have $axis]] ne [lsort $vals]} { lappend p "$axis: [expr {[dict exists $have $axis] ? [dict get $have $axis] : {none}}]" }

@@ -18,7 +18,8 @@ set REQUIRED {
     fault.cb_tenth fault.gate_vdd fault.mim_open_half fault.mim_spacing fault.ring_removed fault.dnwell_removed fault.trnoise_2x
     ci.fault_missized ci.fault_short ci.fault_open ci.fault_spacing
     ci.short_form ci.one_list ci.release ci.stretch ci.edges ci.settings ci.independent ci.nokit
-    purpose.ideal_gap ci.time ci.release_miss ci.test_inputs
+    purpose.ideal_gap ci.time ci.release_miss ci.test_inputs ci.garbled_layout ci.rule_inputs
+    fault.ring_walls fault.ring_open fault.body_strap fault.subtap_contact fault.boot_cb_cuts_half
     byob next.gmc_biquad next.ptat_bias next.diff_sampler
 }
 # The six binding rows of the mission at tt, ss and ff, and at the passives' corners hh and ll, before and
@@ -263,9 +264,12 @@ proc tests_home_problems {files fixtures readme texts} {
         if {$f eq "README"} continue
         if {![regexp -line "(^|\\s)[string map {. \\.} $f](\\s|:|$)" $readme]} { lappend p "tests/fixtures/$f: not named in tests/fixtures/README with where it was taken from" }
     }
+    # The test code beside the tests (tests/*.tcl, tests/*.py: run, not read as an input).
+    set code {}
+    foreach f $files { if {[llength [file split $f]] == 2 && [file extension $f] in {.tcl .py}} { lappend code [file tail $f] [file rootname [file tail $f]] } }
     foreach {name text} $texts {
         foreach {- sub} [regexp -all -inline {kit::path tests ([A-Za-z0-9_.]+)} $text] {
-            if {[file rootname $sub] ni {cases fixtures fault_one}} { lappend p "$name: reads tests/$sub, outside tests/cases and tests/fixtures" }
+            if {$sub ni [concat cases fixtures $code]} { lappend p "$name: reads tests/$sub, outside tests/cases and tests/fixtures" }
         }
     }
     return $p
