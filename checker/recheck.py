@@ -1080,6 +1080,12 @@ def main(argv=None):
         # The ideal reference's gate node is G (benches/th_ideal.spice), the node th_boot's gate is named by too;
         # a user's block names its own inside the adapter (XU.<node>).
         gate = IDEAL_GATE if view == "ideal" and gates[block] != "-" else gates[block]
+        # The switch's gate found in the circuit of the netlist each deck includes, held against the deck's probe.
+        import switch_gate
+        gate, why = switch_gate.hook(runs, view, gate, cache)
+        if why:
+            report(False, what, why)
+            continue
         if row in amp.ROWS:
             fam = fam_of[block]
             # The ideal reference runs at 27 C on the family's supply, with no model library.

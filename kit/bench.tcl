@@ -161,6 +161,42 @@ proc bench::vgs_lines {ctx S N} {
     join $lines \n
 }
 
+# The gate the benches probe, v(xdut.<gate>) (spec/blocks.tsv `gate`, a user's block's XU.<node>), found in the
+# circuit of each view's netlist: it must be the gate net of the switch, the MOS device between the block's VIN
+# and VOUT pins (netlist::switch_gate, through the hierarchy). An extracted net takes its name from a layout
+# label, and LVS does not compare internal labels: a label on another net would have the vgs row, the stress
+# row's names and the .ac/.noise hold read that net. Refused before any run, in one line naming the gate, the
+# net it names and the devices on it, and the switch with its gate net. The ideal reference keeps its own gate
+# (benches/th_ideal.spice) and is not looked at; a block with no gate (`-`) neither. Returns {view gate ...}.
+proc bench::gate_check {block views} {
+    set g [dict get [spec::block $block] gate]
+    set table [expr {[user::is $block] ? "spec/user_blocks.tsv" : "spec/blocks.tsv"}]
+    set out {}
+    if {$g eq "-"} { return $out }
+    if {![llength $views]} { set views [spec::block_views $block] }
+    set nets [stress::nets $block]
+    foreach view $views {
+        if {$view eq "ideal"} continue
+        set file [spec::netlist $block $view]
+        set where "gate $block $view ([kit::rel $file])"
+        if {[catch {kit::raising {
+            set defs [netlist::read $file]
+            set sw [netlist::switch_gate $defs $block $nets]
+        }} msg]} { kit::die "$where: [regsub {^netlist: } $msg {}]" }
+        set probe xdut.$g
+        set gate [dict get $sw gate]
+        if {![string equal -nocase $gate $probe]} {
+            set on [lmap t [netlist::on_net $defs $block $nets $probe] { expr {$t eq "..." ? $t : "[string range [lindex $t 0] 5 end] [lindex $t 1]"} }]
+            set devs [join [lmap d [dict get $sw devices] { string range [lindex $d 0] 5 end }] ", "]
+            set at [expr {[string match -nocase xdut.* $gate] ? "net [string range $gate 5 end] (v($gate))" : "the pin [stress::net_name $gate $block]"}]
+            kit::die "$where: the gate `$g` ($table) names net $g, probed as v($probe), [expr {[llength $on] ? "on [join $on {, }]" : "on no device"}];\
+                the switch between VIN and VOUT is $devs ([lindex [dict get $sw devices] 0 1]), its gate on $at"
+        }
+        lappend out $view $gate
+    }
+    return $out
+}
+
 # Peak-to-peak of the gate-source voltage over all windows of a run's log (see vgs_lines).
 proc bench::vgs_pp {meas N log} {
     set hi -1e9; set lo 1e9

@@ -194,6 +194,8 @@ proc inputs::sim {block views} {
             kit::die "sim $block: the $v netlist [kit::rel $net] is older than the GDS it was extracted from ([kit::rel $gds]): run make pex"
         }
     }
+    # The gate the benches probe is the switch's gate in each view's circuit (bench::gate_check).
+    bench::gate_check $block $views
 }
 
 # A finished run's result.tsv, before results.tsv takes its figures: not older than the run's deck, nor than

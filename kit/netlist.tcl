@@ -235,3 +235,61 @@ proc stress::worst {meas meta dir} {
     }
     return $best
 }
+
+# The sampling switch of SUBCKT flattened as XDUT on NETS (the bench's nets, in the order of its ports) and
+# its gate, found from the circuit and not from a label: the MOS devices (an M element, or a leaf whose model
+# is a fet) with one source/drain terminal on the net of the block's VIN pin and the other on its VOUT pin.
+# They must share one gate net: a switch drawn as fingers is several devices on one gate. None, or two gates,
+# is refused by name (kit::die), as is a subcircuit without a VIN or VOUT pin. DEFS from netlist::read.
+# Returns a dict: gate (the flat net, as the benches probe it: xdut.G, xdut.XU.g, or a bench net such as
+# vdd when the gate sits on a pin), devices ({path model} of each device, paths as flattened), vin, vout.
+proc netlist::switch_gate {defs subckt nets} {
+    set key [string tolower $subckt]
+    if {![dict exists $defs $key]} { kit::die "netlist: no subcircuit `$subckt`" }
+    set ports [dict get $defs $key ports]
+    foreach pin {vin vout} {
+        set i [lsearch -exact $ports $pin]
+        if {$i < 0 || $i >= [llength $nets]} { kit::die "netlist: subcircuit `$subckt` has no [string toupper $pin] pin: no switch to find" }
+        set at($pin) [lindex $nets $i]
+    }
+    set found {}
+    foreach dev [netlist::flatten $defs $subckt $nets] {
+        lassign $dev path model nodes
+        set leaf [lindex [split $path .] end]
+        if {!([string match -nocase m* $leaf] || [string match -nocase *fet* $model]) || [llength $nodes] < 3} continue
+        lassign $nodes d g s
+        set sd [lsort [list [string tolower $d] [string tolower $s]]]
+        if {$sd ne [lsort [list [string tolower $at(vin)] [string tolower $at(vout)]]]} continue
+        dict lappend found [string tolower $g] [list $path $model $g]
+    }
+    if {![dict size $found]} {
+        kit::die "netlist: no MOS device of `$subckt` has one source/drain on VIN ($at(vin)) and the other on VOUT ($at(vout)): no switch to find the gate of"
+    }
+    if {[dict size $found] > 1} {
+        set each [lmap {k devs} $found { format "%s (gate %s)" [join [lmap x $devs { regsub {^xdut\.} [lindex $x 0] {} }] ", "] [lindex $devs 0 2] }]
+        kit::die "netlist: [llength [concat {*}[dict values $found]]] MOS devices of `$subckt` join VIN and VOUT on [dict size $found] different gates, not one switch: [join $each {; }]"
+    }
+    set devs [lindex [dict values $found] 0]
+    dict create gate [lindex $devs 0 2] devices [lmap x $devs { lrange $x 0 1 }] vin $at(vin) vout $at(vout)
+}
+
+# The terminals on flat net NET of SUBCKT flattened on NETS: {{path terminal} ...}, the MOS devices' first (their
+# terminal as d g s b), then any other device's (its node by position: 1, 2, ...); at most MAX, then `...`.
+proc netlist::on_net {defs subckt nets net {max 4}} {
+    set mos {}
+    set other {}
+    foreach dev [netlist::flatten $defs $subckt $nets] {
+        lassign $dev path model nodes
+        set leaf [lindex [split $path .] end]
+        set m [expr {[string match -nocase m* $leaf] || [string match -nocase *fet* $model]}]
+        set i 0
+        foreach n $nodes {
+            if {[string equal -nocase $n $net]} {
+                if {$m && $i < 4} { lappend mos [list $path [lindex {d g s b} $i]] } else { lappend other [list $path [expr {$i + 1}]] }
+            }
+            incr i
+        }
+    }
+    set all [concat $mos $other]
+    expr {[llength $all] > $max ? [concat [lrange $all 0 [expr {$max - 1}]] ...] : $all}
+}

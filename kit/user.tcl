@@ -513,6 +513,7 @@ proc user::sim_inputs {block views} {
             kit::die "sim $block: the $v netlist [kit::rel $net] is older than the GDS it was extracted from ([kit::rel $gds]): run make BLOCK=$block pex"
         }
     }
+    bench::gate_check $block $views
 }
 
 # ---- Layout steps on the user's GDS ------------------------------------------------------------------
