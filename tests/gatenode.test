@@ -129,11 +129,13 @@ test gatenode-swapped-kit {the kit's sim on the swapped layout's extraction refu
         [file exists [file join $gn_swapped runs]]
 } {1 1 1 0}
 
-test gatenode-swapped-numpy {numpy refuses a tran deck written against the swapped extraction: the deck probes v(xdut.g), numpy's own flattening finds the switch's gate on xdut.x} {
+test gatenode-swapped-numpy {numpy refuses a tran deck written against the swapped extraction: the deck probes v(xdut.g), numpy's own flattening finds the switch's gate on xdut.x; recheck's hook fails the figure with that line} {
     set run [gn_deck pex $gn_swapped]
     lassign [gn_numpy $run --gate G] rc out
-    list $rc [string match "*: switch gate: spec's gate G is v(xdut.g); the deck probes v(xdut.g), but numpy's flattening of */pex/th_boot.spice finds the switch between VIN and VOUT, x1, x2 (sky130_fd_pr__nfet_01v8), with its gate on xdut.x" $out]
-} {1 1}
+    lassign [gn_python "import switch_gate; g, why = switch_gate.hook(\['$run'\], 'pex', 'G', {}); print(g); print(why)"] prc pout
+    set want "switch gate: spec's gate G is v(xdut.g); the deck probes v(xdut.g), but numpy's flattening of */pex/th_boot.spice finds the switch between VIN and VOUT, x1, x2 (sky130_fd_pr__nfet_01v8), with its gate on xdut.x"
+    list $rc [string match "*: $want" $out] $prc [lindex [split $pout \n] 0] [string match $want [lindex [split $pout \n] 1]]
+} {1 1 0 G 1}
 
 test gatenode-moved-twin {the twin: the label G moved 5 um (1000 internal units) along its own route stays on the gate's net: the kit finds the switch's gate named G, and numpy agrees on a deck written against it} {
     set was [gn_label $::kit::build th_boot G]
