@@ -119,19 +119,31 @@ def check_run(run, spec_gate):
 
 def hook(runs, view, gate, cache):
     """recheck.py's hook where a figure's gate is set: (the gate numpy reads, why the figure fails or None).
-    Every run of the figure with a deck is held (cached by run in CACHE); the ideal reference is not."""
+    The figure's first run (the tran run of vgs, sfdr, idd and stress; the ac run of bw; ...) is held in full
+    (check_run, cached by run in CACHE); every other run of the figure (vramp beside tran) must probe that same
+    gate: its own reading is the second route's, which recheck.py holds against the first by value. The ideal
+    reference is not looked at. A run without a deck is not read here (recheck.py names it missing)."""
     if view == "ideal":
         return gate, None
-    found = None
-    for run in runs:
-        if not os.path.isfile(os.path.join(run, "deck.cir")):
-            continue
-        if ("switch_gate", run) not in cache:
-            cache[("switch_gate", run)] = check_run(run, gate)
-        why, g = cache[("switch_gate", run)]
-        if why:
-            return gate, why
-        found = found or g
+    with_deck = [r for r in runs if os.path.isfile(os.path.join(r, "deck.cir"))]
+    if not with_deck:
+        return gate, None
+    first = with_deck[0]
+    if ("switch_gate", first) not in cache:
+        cache[("switch_gate", first)] = check_run(first, gate)
+    why, found = cache[("switch_gate", first)]
+    if why:
+        return gate, why
+    for run in with_deck[1:]:
+        try:
+            probed = probes(os.path.join(run, "deck.cir"))
+        except Exception as e:
+            return gate, f"switch gate: {e}"
+        other = [p for p in probed if found is None or p != "xdut." + found]
+        if other:
+            return gate, (f"switch gate: {run}/deck.cir probes {', '.join(f'v({p})' for p in other)}, not the switch's "
+                          f"gate {'xdut.' + found if found else '(none found: spec names no gate)'} that numpy finds for "
+                          f"{first}")
     return (found if gate != "-" and found else gate), None
 
 
