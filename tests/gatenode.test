@@ -235,3 +235,22 @@ test gatenode-numpy-two {numpy's lookup on the transmission gate: two gates, a p
     lassign [gn_numpy --netlist [kit::path tests cases gatenode_tgate.spice] --subckt gn_tgate] rc out
     list $rc [regsub {^\S+: } $out {}]
 } {1 {switch gate: 2 MOS devices of `gn_tgate` join VIN and VOUT on 2 different gates, not one switch: xdut.xn (gate xdut.g); xdut.xps.xp (gate xdut.gb)}}
+
+test gatenode-numpy-second-run {recheck's hook holds a figure's other run (vramp beside tran) to the gate it found for the first: a vramp deck whose gate-source line probes v(xdut.X) fails, naming it; the same deck unedited passes} {
+    set tran [kit::bpath runs th_boot pex tt tran]
+    set runs {}
+    foreach name {vramp_x vramp_g} {
+        set run [file join $gn_dir $name]
+        file delete -force $run
+        file copy [kit::bpath runs th_boot pex tt vramp] $run
+        lappend runs $run
+    }
+    set d [file join [lindex $runs 0] deck.cir]
+    if {[regsub -all -line {^(let vg = v\(xdut\.)G\)} [kit::slurp $d] {\1X)} text] < 1} { error "no gate-source line in $d" }
+    kit::spit $d $text
+    lmap run $runs {
+        lassign [gn_python "import switch_gate; g, why = switch_gate.hook(\['$tran', '$run'\], 'pex', 'G', {}); print(g); print(why)"] rc out
+        lassign [split $out \n] g why
+        list $rc $g [expr {$why eq "None" ? "None" : [string match "switch gate: $run/deck.cir probes v(xdut.x), not the switch's gate xdut.g that numpy finds for $tran" $why]}]
+    }
+} {{0 G 1} {0 g None}}
