@@ -7,9 +7,9 @@ not compare: a label on another net is probed as if it were the gate. Here the s
 circuit itself, by recheck.py's flattening (read_subckts, flatten) of the netlist each deck includes: the MOS
 devices (an M element, or a leaf whose model is a fet) with one source/drain terminal on the net at XDUT's
 VIN pin and the other on the net at its VOUT pin. They must share one gate (a switch drawn as fingers is
-several devices); none, or two gates, is a problem named in full. Every gate the deck probes (a `let vg...`
-line, a hold resistor Rhold_xdut) and the gate of spec/ must be that net; the gate numpy then reads is the one
-it found, not spec's.
+several devices); none, or two gates, is a problem named in full. Every gate a figure's first deck probes (a
+`let vg...` line, a hold resistor Rhold_xdut) and the gate of spec/ must be that net, and so must every gate its
+other decks probe (vramp beside tran); the gate numpy then reads is the one it found, not spec's.
 
 recheck.py calls hook() for each figure, where it sets the gate; the ideal reference keeps its own gate
 (benches/th_ideal.spice: a behavioural node, no MOS device) and is not looked at.
