@@ -474,6 +474,14 @@ proc model::run_stage {runs fits} {
 # note} ...}, and writes BUILD/report/models.tsv and models.md.
 proc model::run {{names {}}} {
     lassign [model::plan $names] stage1 stage2
+    # The gate the model benches probe is the switch's gate in each view's circuit (bench::gate_check), as for sim.
+    set seen {}
+    foreach r [concat $stage1 $stage2] {
+        lassign $r - b v
+        if {$v ni [spec::view_names] || [list $b $v] in $seen} continue
+        lappend seen [list $b $v]
+        bench::gate_check $b [list $v]
+    }
     set t [clock milliseconds]
     set done1 [model::run_stage $stage1 {}]
     set fits {}

@@ -18,8 +18,8 @@ set REQUIRED {
     fault.cb_tenth fault.gate_vdd fault.mim_open_half fault.mim_spacing fault.ring_removed fault.dnwell_removed fault.trnoise_2x
     ci.fault_missized ci.fault_short ci.fault_open ci.fault_spacing
     ci.short_form ci.one_list ci.release ci.stretch ci.edges ci.settings ci.independent ci.nokit
-    purpose.ideal_gap ci.time ci.release_miss ci.test_inputs ci.garbled_layout ci.rule_inputs
-    fault.ring_walls fault.ring_open fault.body_strap fault.subtap_contact fault.boot_cb_cuts_half
+    purpose.ideal_gap ci.time ci.release_miss ci.test_inputs ci.garbled_layout ci.rule_inputs ci.switch_gate
+    fault.ring_walls fault.ring_open fault.body_strap fault.subtap_contact fault.boot_cb_cuts_half fault.labels_g_x_swapped
     byob next.gmc_biquad next.ptat_bias next.diff_sampler
 }
 # The six binding rows of the mission at tt, ss and ff, and at the passives' corners hh and ll, before and

@@ -111,7 +111,7 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 |---|---|
 | `spec/` | the block families (`families.tsv`: each family's folder, pins, ideal reference, the conditions it needs and CI's short-form corners; the amplifiers' tables in `spec/amp/`), the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners (`corners.tsv`: each with its library section and its Monte Carlo section), views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's typical and extreme corner, seeds and counts (`mc.tsv`), the model benches (`models.tsv`, `model_blocks.tsv`) and the trade-off's three attempts (`tradeoff_attempts.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
 | `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand; `rules.tsv`, the design rules the scripts draw to, one rule a line (read by `::draw::r NAME`). The build order comes from the scripts: a cell is built after every cell it places (`::draw::place NAME`) or reads (`::cell::NAME::`), so a new cell is a new file |
-| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the amplifiers' `loopgain`, `openloop`, `slew`, `noise` and `dc`, and their ideal `amp_ideal.spice`; the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
+| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the amplifiers' `loopgain`, `openloop`, `slew`, `noise` and `dc`, their second simulations `follower` and `olsweep`, and their ideal `amp_ideal.spice`; the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers, the Monte Carlo (`mc.tcl`); `kit/magic/` runs inside Magic |
 | `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route (`amp.py`: the amplifiers' routes); `models.py`: the same for the model benches; `mc.py`: the same for every Monte Carlo draw that kept its waveforms |
 | `tests/` | tcltest files, `all.tcl`; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (each named in its README); nothing else but test code (`tests/ledger.test`, `tests-cases-home`) |
@@ -312,10 +312,10 @@ above its own side by a replica, so that Rz gm6 stays at 1.7..1.9 over corners, 
 | row | bench: what it does | second route (numpy, `checker/amp.py`) |
 |---|---|---|
 | gain, ugf, pm | `loopgain`: the loop gain of the unity-gain follower by Middlebrook's double injection at the break between OUT and INN (one copy, two .ac runs: voltage injection, then current injection; the DC path through the probe's 0 V sources), T = (Tv Ti - 1)/(Tv + Ti + 2): gain at 1 Hz, ugf where \|T\| = 1, pm = 180 deg + its phase there | T again from the raw vectors; and `openloop`'s second .ac: the open loop closed at DC only through a low-pass, OUT loaded by a replica of the input it drives in the loop (without the replica ugf read 12% high) |
-| swing_lo, swing_hi | `openloop`: one copy of the block a level, each with its output moved by a DC shift in the low-pass path while both inputs stay at Vcm: 50 mV apart within 0.4 V of each end of 0.1 V .. VDD - 0.1 V, and Vcm with every 0.2 V from it between (21 levels at 1.8 V; each copy costs the deck about 0.3 s); the gain at 10 Hz at each level; each edge where it falls 6 dB under its value at Vcm | the DC slope of OUT over INN between each level's copy and its twin 10 mV higher, at the operating point |
-| slew_rise, slew_fall, vterm | `slew`: the follower driven Vcm, 0.65, 1.15, 0.65 V (1 ns edges, 1 us each); 20%..80% of each output step; the devices' largest terminal voltage over the record | numpy's own crossings from the waveform, its own flattening of the netlist for the stress |
-| noise | `noise`: `.noise` of the follower, input-referred, at 1 MHz | the output noise over the closed loop's noise band (the same deck's .ac) |
-| offset, isupply, psrr | `dc`: the follower's `.op` (\|OUT - INP\|, the current VDD delivers) and an .ac from VDD at 1 Hz | offset and isupply from the `slew` record's settled output; psrr from a .dc sweep of VDD by 10 mV each side |
+| swing_lo, swing_hi | `openloop`: one copy of the block a level, each with its output moved by a DC shift in the low-pass path while both inputs stay at Vcm: 50 mV apart within 0.4 V of each end of 0.1 V .. VDD - 0.1 V, and Vcm with every 0.2 V from it between (21 levels at 1.8 V; each copy costs the deck about 0.3 s); the gain at 10 Hz at each level; each edge where it falls 6 dB under its value at Vcm | the DC slope of OUT over INN between each level's copy and its twin 10 mV higher, at the operating point; and the second simulation `olsweep`: one open-loop copy closed at DC only, a .dc sweep walking OUT over 0.1 V .. VDD - 0.1 V in 10 mV steps, the gain -dOUT/dINN between neighbouring points and its 6 dB edges (within 12 mV: twice the largest gap measured, the kit's levels being 50 mV apart) |
+| slew_rise, slew_fall, vterm | `slew`: the follower driven Vcm, 0.65, 1.15, 0.65 V (1 ns edges, 1 us each); 20%..80% of each output step; the devices' largest terminal voltage over the record | numpy's own crossings from the waveform, its own flattening of the netlist for the stress; and the second simulation `follower`: a transient from its own operating point at step_lo to step_hi and back at a 0.25 ns largest step, numpy's crossings and terminal voltages from its own raw (within 0.5%) |
+| noise | `noise`: `.noise` of the follower, input-referred, at 1 MHz | the output noise over the closed loop's noise band (the same deck's .ac); and the second simulation `olsweep`'s `.noise` of the open loop, input-referred from the source on INN (within 0.5%) |
+| offset, isupply, psrr | `dc`: the follower's `.op` (\|OUT - INP\|, the current VDD delivers) and an .ac from VDD at 1 Hz | offset and isupply from the `slew` record's settled output; psrr from a .dc sweep of VDD by 10 mV each side, and the second simulation `follower`'s `.tf` from VDD to OUT at Vcm (within 0.3 dB) |
 
 The ideal reference is a 1e6-gain source with one pole at the designed unity-gain frequency (20.6 MHz, the
 schematic's at tt), noiseless, with no swing or slew limit, through the same benches: it reads gain 120 dB, pm 90
@@ -823,23 +823,39 @@ every row) are in `tests/mc.test`, their time in "Where outputs land, and how lo
 ## Sign-off, as the kit runs it
 
 - DRC: Magic `drc(full)` and KLayout's `sky130A_mr.drc` with FEOL, BEOL and off-grid on, every cell, cells side
-  by side; 0 or fail. A count that does not read as a number, or a truncated report, is a tool error, never 0.
+  by side; 0 or fail. A count that does not read as a number, or a truncated report, is a tool error, never 0; so is
+  a KLayout report without its items section, of another top cell, or listing none of `poly.1a`, `m1.1` and
+  `m1_OFFGRID` (a run with FEOL, BEOL or off-grid left off). The gate fails on either deck's count alone: planted, an
+  m3 hole under m3.7 that only KLayout's deck checks and an untapped n-well (nwell.4) that only Magic's checks.
 - Layout rule (`kit/magic/rule.tcl`, Magic Tcl, on an exact flat copy of the block): for every instance of a
   cell named `sw_*`, the deep n-well covers every point of the switch; each of the four guard-ring walls beside
   it carries nwell, n-tap diffusion, n-tap contacts, li, li-to-m1 contacts and m1, each unbroken along the
   switch's whole span on that side; and the n-tap of each wall and the deep n-well under the switch are on the
   net of the top cell's `VDD` label (Magic's net selection, the extractor's own connectivity; a guard ring holds
-  no device, so netgen cannot check it).
+  no device, so netgen cannot check it); each of the six layers also joins the two walls at every corner, so the
+  ring is closed; the switch's own body tap (p-tap) is on the net of the `VSS` label, and so is a contacted
+  substrate tap under that label: 56 checks a block. A missing cell, a result without its last line, a line
+  that is neither a pass nor a fail, or no check at all is an error, never a pass.
 - LVS: Magic extraction and netgen, the block and each cell with a schematic; a pass needs a unique match,
-  no property error, every pin matched and the extracted pin order of the schematic. A failure says which:
-  `topology of CELL: ...`, `property errors in CELL: ...` or `pins of CELL: ...`.
+  no property error, every pin matched and the extracted pin order of the schematic compared (its own `.subckt`
+  line, not cells/'s, when a copy is compared), and every subcircuit of that schematic (and of the files it
+  includes) accounted for in netgen's report, compared or flattened: a report without one is cut or garbled, a
+  fail. A failure says which: `topology of CELL: ...`, `property errors in CELL: ...`, `pins of CELL: ...` or
+  `netgen report: no section for CELL`. netgen's sky130A setup compares each device's w and l within 1%
+  (cap_mim_m3_1 by w and by l, not by area) and merges parallel fingers by summing their widths, so a finger count
+  changed at the same total width matches (two 2.5 um fingers against one w=5 or w=5 nf=2).
 - PEX: Magic's flat extraction with all coupling capacitance. Magic also couples each MiM unit's m4 to its own
   bottom plate through the top plate, which the cap_mim_m3_1 device already is: per unit, the figure Magic
   extracts for the lone unit cell (18.98 fF for the 15x15 um `mim_unit`, 8.42 fF for the 10x10 um
   `mim_cb_unit`) is taken out between the two plate nets, and the rest (the VOUT trunk's real coupling, 18.2 fF
   on both blocks) is kept; `kit/pex.tcl` says why and how much. Node names are made readable to ngspice
   (`sw/G` becomes `sw_G`; `pex/<block>.names.tsv` maps them back); labels of the top cell keep their names,
-  so th_boot's boosted gate is `G` in every view.
+  so th_boot's boosted gate is `G` in every view. That label is not trusted: before any run (`sim`, `mc`, `pvt`
+  and the model benches) the kit finds the switch in each view's circuit, the MOS device with one source/drain
+  on VIN and the other on VOUT through the hierarchy, and refuses the view in one line when the gate named in
+  `spec/blocks.tsv` is not that device's gate (`bench::gate_check`); numpy finds it again by its own flattening
+  of the netlist each deck includes and holds every probe of the deck to it (`checker/switch_gate.py`). Planted:
+  the G and X labels swapped in th_boot's layout, which LVS passes (`tests/gatenode.test`).
 - Every figure is read again by `checker/recheck.py`: numpy on the raw waveforms, with the record window and
   sample instants from the deck and the clock edges from the waveform (each instant at least 10% of a period
   from both edges, in a hold phase); SFDR, SNR and ripple from numpy's own held samples and FFT (SNR's held noise
@@ -871,7 +887,19 @@ every row) are in `tests/mc.test`, their time in "Where outputs land, and how lo
   th_boot: half of Cs's units opened (LVS), Cs's MiM spacing 5 nm under capm.2a (both DRC decks), the ring
   and the deep n-well removed (layout rule), the switch's gate pad fed from VDD, a VIN-VOUT short, the VOUT via
   opened, the switch 2% narrow, Cb a tenth (LVS), an m1 gap 5 nm under met1.2 and the two bootstrap n-wells
-  5 nm under nwell.2a (both DRC decks). `make test` prints the failure lines they cause marked `(planted ..., expected)`.
+  5 nm under nwell.2a (both DRC decks). The edges of each gate, on th_plain: the switch 1.19% wide (fails) and
+  0.995% (passes), 0.155 um long (fails; the length's 1% edge on a schematic copy, 0.1515 passes and 0.1516
+  fails), a MiM unit 1.1% wide (fails) and 0.9% (passes), a Cs unit drawn as a dummy (M 3 against 4), a pin
+  missing, an extra pin, the pin order swapped (in the layout and in the schematic's `.subckt` line); DRC an m1
+  line 0.135 um wide (met1.1) and m3 passing a MiM plate by 0.135 um (capm.3), each with its twin at the rule, a
+  fault only KLayout's deck sees and one only Magic's sees, and a build of every cell with one dirty cell, named
+  alone; the layout rule's every wall in every layer and every corner in every layer (outside the switch's span),
+  the switch's body strap cut, the labelled substrate tap's contact removed, each failing alone with a twin just
+  inside. An edit in the `edit` column may be several, joined by commas; a `cells_*` edit changes a copy of
+  `cells/` before the build. One planted case is a listed miss (`expect` `missed`, the ledger's
+  `fault.boot_cb_cuts_half` not met): half of Cb's top-plate cuts removed passes every check (DRC, LVS, the
+  layout rule), since no check counts a MiM top plate's cuts. `make test` prints the failure lines they cause
+  marked `(planted ..., expected)`.
 
 ## Tools and kit
 
