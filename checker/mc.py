@@ -268,6 +268,19 @@ def main(argv=None):
         hits = sorted(glob.glob(os.path.join(a.build, "mc", block, view, corner, bench, "draws*", f"d{seed}", "out.raw")))
         return os.path.dirname(hits[0]) if hits else None
 
+    def second(row, kit, block, view, corner, seed, draw, run, gate, temp_c=None):
+        """recheck.py's second route of a track-and-hold row on the first route2_draws draws (tran2, ripple2 with
+        tran2 as its clean twin, snr2: the same die, its seed): (ok, text to append)."""
+        be2 = rows_spec[row].get("route2", "-")
+        if draw >= r2 or be2 == "-" or row not in rc.ROUTE2_TOL:
+            return True, ""
+        need = [be2] + ([rc.RIPPLE2_CLEAN] if row == "ripple" else [])
+        got = [route2(block, view, corner, be, seed) for be in need]
+        if None in got:
+            miss = need[got.index(None)]
+            return False, f"; no {miss} waveform of seed {seed} (the second route runs on draws 0..{r2 - 1})"
+        return rc.second_route(row, kit, [run] + got, cond, gate, temp_c, cached, be2)
+
     signed = {}   # (block, view, corner) -> [(draw, line, numpy's signed offset or None)] of the amplifiers' offset
     for l in lines:
         block, view, corner, row, seed, draw = l["block"], l["view"], l["corner"], l["row"], l["seed"], int(l["draw"])
@@ -313,7 +326,8 @@ def main(argv=None):
                     continue
                 top = max(got[0], key=got[0].get)
                 ok, detail, _ = rc.agree(row, kit, got[0][top])
-                report(ok, what, f"kit {kit:.6g} V ({l['note']}), numpy {got[0][top]:.6g} V ({top[0]} |V{top[1]}|; {detail})")
+                ok2, text2 = second(row, kit, block, view, corner, seed, draw, run, gate)
+                report(ok and ok2, what, f"kit {kit:.6g} V ({l['note']}), numpy {got[0][top]:.6g} V ({top[0]} |V{top[1]}|; {detail})" + text2)
                 continue
             if row == "sfdr":
                 why = rc.samples_problem(run, {"vout": fig["samples"]})
@@ -322,6 +336,9 @@ def main(argv=None):
                     continue
             ok, detail, flag = rc.agree(row, kit, fig[row])
             line = f"kit {kit:.6g}, numpy {fig[row]:.6g} ({detail}){flag}"
+            if row in ("sfdr", "idd"):
+                ok2, text2 = second(row, kit, block, view, corner, seed, draw, run, gate)
+                ok, line = ok and ok2, line + text2
             if row == "vgs" and draw < r2:
                 ramp_run = route2(block, view, corner, "vramp", seed)
                 if ramp_run is None:
@@ -332,9 +349,9 @@ def main(argv=None):
                         ok, line = False, line + f"; second route (vramp): {ramp}"
                     else:
                         ratio = ramp / fig["vgs"]
-                        rok = 1 / rc.VRAMP_RATIO <= ratio <= rc.VRAMP_RATIO
+                        rok = rc.VRAMP_BAND[0] <= ratio <= rc.VRAMP_BAND[1]
                         ok = ok and rok
-                        line += f"; vramp {ramp:.6g} V, vramp/tran {ratio:.3g}, tol x{rc.VRAMP_RATIO}" + ("" if rok else ": the slow ramp disagrees")
+                        line += f"; vramp {ramp:.6g} V, vramp/tran {ratio:.3g}, tol {rc.VRAMP_BAND[0]:g}..{rc.VRAMP_BAND[1]:g}" + ("" if rok else ": the slow ramp disagrees")
             report(ok, what, line)
         elif row == "snr":
             temp = temps[corner]
@@ -360,7 +377,8 @@ def main(argv=None):
                 ok, line = False, line + f"; the deck's source amplitude {fig['na']} is not numpy's kT/C"
             if not wlo <= off <= whi:
                 ok, line = False, line + ": noise source sized wrong against kT/C"
-            report(ok, what, line)
+            ok2, text2 = second(row, kit, block, view, corner, seed, draw, run, gate, temp)
+            report(ok and ok2, what, line + text2)
         elif row == "ripple":
             fig = cached("ripple", run, lambda: ripple_mc(run, cond))
             if isinstance(fig, rc.Problem):
@@ -368,8 +386,9 @@ def main(argv=None):
                 continue
             why = rc.samples_problem(run, {"vout": fig["x"], "voutr": fig["xr"]})
             ok, detail, flag = rc.agree(row, kit, fig["ripple"])
-            report(ok and not why, what, f"kit {kit:.6g} dB, numpy {fig['ripple']:.6g} dB (held deviation {fig['pp']:.3g} V p-p; "
-                   f"{detail}){flag}" + (f"; {why}" if why else ""))
+            ok2, text2 = second(row, kit, block, view, corner, seed, draw, run, gate)
+            report(ok and not why and ok2, what, f"kit {kit:.6g} dB, numpy {fig['ripple']:.6g} dB (held deviation {fig['pp']:.3g} V p-p; "
+                   f"{detail}){flag}" + (f"; {why}" if why else "") + text2)
         elif row == "bw":
             got = cached("ac", run, lambda: ac_bw(run))
             if isinstance(got, rc.Problem):

@@ -37,9 +37,10 @@ TOL = {"sfdr": ("abs", 0.5), "idd": ("rel", 0.02), "bw": ("rel", 0.10), "area": 
        # band catches 6 dB either way.
        "snr": ("abs", 0.5),
        # vgs: the kit reads 0.20..0.48 of the period, numpy 0.10..0.40 (its own windows, see VGS_*);
-       # the gate-source voltage drifts inside a track phase, so the two read 5.5..7.1% apart on
-       # th_boot sch tt/ss/ff (numpy higher). 20% holds that and catches a factor of 2.
-       "vgs": ("rel", 0.20),
+       # the gate-source voltage drifts inside a track phase, so the two read 2.1..4.4% apart on
+       # th_boot sch and pex at tt/ss/ff (numpy higher; CORNERS=short, this layout). 10% holds that with
+       # more than twice its room and catches a factor of 2 (rel diff 1.0 or 0.5).
+       "vgs": ("rel", 0.10),
        # ripple: same hold phases, differences of the same waveform: within 0.03 dB measured.
        "ripple": ("abs", 0.5),
        "stress": ("rel", 0.01)}
@@ -67,10 +68,12 @@ VGS_MARGIN = EDGE_MARGIN
 # The slow ramp and the sine read different peak-to-peaks for a real reason: the gate-source voltage
 # of a track phase depends on the sample VOUT held from the period before (-9..-12 mV per volt on
 # th_boot sch tt, fitted from tran: with it the fit leaves 0.1 mV rms, without it 3 mV); on the ramp
-# that sample equals VIN, on the sine it does not, so the ramp reads the quasi-static curve, 1.24..1.29
-# times the sine's p-p on th_boot sch tt/ss/ff (the fit's own quasi-static curve is within 5% of the
-# ramp). A factor of 1.6 either way holds that and still catches a factor of 2.
-VRAMP_RATIO = 1.6
+# that sample equals VIN, on the sine it does not, so the ramp reads the quasi-static curve, above the
+# sine's p-p: vramp/tran measured 1.06..1.17 on th_boot sch and 1.04 on pex at tt/ss/ff (CORNERS=short, this
+# layout; the ideal reads no variation on either). The band 0.9..1.4 holds that with room on both sides
+# (a ramp that reads under the sine by more than 10%, or over it by more than 1.4x, is wrong) and catches a
+# factor of 2 either way (2.1..2.3 and 0.52..0.59 on those runs).
+VRAMP_BAND = (0.9, 1.4)
 # The SNR row's noise source carries kT/C of the block's sampling capacitance: numpy reads that
 # capacitance from the netlist the deck includes, by its own flattening (every cap_mim_m3_1 unit and C
 # element with one terminal on the net at XDUT's VOUT pin; a dummy with both plates on one net holds
@@ -101,6 +104,34 @@ COHERENT_TOL = 1e-6    # bins: the deck's tone must fall on a whole FFT bin of t
 RIPPLE_AMP_TOL = 0.01  # relative: the square on the rippled supply, read from the raw, against ripple_vpp
 SENSE_MIN_DV = 1e-6    # V: VIN moving less than this over all clock phases tells no sense
 VRAMP_SPAN = 0.98      # the ramp must cover this share of the tone's range (tone_vpp)
+# The second simulations (spec/rows.tsv `route2`): another deck of the same block, view and corner, read by numpy
+# from its own raw file. Each band holds the kit's figure against numpy's reading of the second run: `diff` is
+# kit minus route2 (dB), `ratio` kit over route2. Measured agreement and why each band is where it is: below,
+# by row; every band still fails a factor of 2 (6.02 dB) either way.
+ROUTE2_TOL = {
+    # sfdr: tran2 is 32 held samples with the tone at bin 15 (0.469 fs) at a 5 ns largest step, against tran's
+    # 64 at bin 29 (0.453 fs) at 10 ns: PLACEHOLDER
+    "sfdr": ("diff", -1.5, 1.5, "dB"),
+    # idd: numpy's integral of i(VDD) over tran2's 32 whole periods against the kit's average over tran's 64:
+    # PLACEHOLDER
+    "idd": ("ratio", 0.98, 1.02, "A"),
+    # stress: the largest terminal voltage of any device over tran2's record at the finer step: PLACEHOLDER
+    "stress": ("ratio", 0.99, 1.01, "V"),
+    # ripple: ripple2 (the square delayed half its period, one copy, over tran2's record) differenced against
+    # tran2's transient, against the ripple bench's two copies over tran's record: PLACEHOLDER
+    "ripple": ("diff", -1.5, 1.5, "dB"),
+    # snr: the tone over numpy's integral of snr2's .noise spectrum, against the kit's tone over the held noise of
+    # a source sized to kT/C: PLACEHOLDER
+    "snr": ("diff", -2.0, 2.0, "dB"),
+}
+# The snr bench's own .noise total (`vn`, ngspice's integral) against numpy's integral of snr2's spectrum: the
+# same circuit in the same track state, one copy against the bench's two; PLACEHOLDER
+SNR2_VN_TOL = 0.02
+# ripple2 against tran2 where the block has no path from VDD (the ideal): two transients on different time grids
+# differ by the solver's floor (1.1 uV p-p on th_boot sch tt, 93 dB); past this the route reads no deviation.
+ROUTE2_RIPPLE_FLOOR = 90.0
+# ripple2's clean twin: the tran2 run of the same block, view and corner (benches/ripple2.cir says so).
+RIPPLE2_CLEAN = "tran2"
 
 
 # A run that cannot be read honestly: the reason is the DISAGREE line. One class with checker/amp.py's, so
@@ -594,6 +625,177 @@ def ripple_figures(run, spec_cond):
     return {"ripple": 20 * math.log10(vpp / pp) if pp > 0 else math.inf, "pp": pp, "x": x, "xr": xr}
 
 
+# --- The second simulations (spec/rows.tsv `route2`): another deck, read from its own raw file -------------
+
+def read_noise_raw(path):
+    """An ngspice raw file of a .noise sweep (`write` of the noise1 plot): {frequency, onoise_spectrum},
+    real, frequency ascending."""
+    if not os.path.isfile(path):
+        raise Problem(f"no raw file {path}")
+    data = open(path, "rb").read()
+    at = data.find(b"Binary:\n")
+    if at < 0:
+        raise Problem(f"{path} is not a binary ngspice raw file")
+    head = data[:at].decode(errors="replace").splitlines()
+    try:
+        nvar = int(next(l for l in head if l.startswith("No. Variables")).split(":")[1])
+        npts = int(next(l for l in head if l.startswith("No. Points")).split(":")[1])
+        flags = next(l for l in head if l.startswith("Flags"))
+        v0 = head.index("Variables:")
+    except (StopIteration, ValueError) as e:
+        raise Problem(f"{path}: unreadable raw header ({e})")
+    if "complex" in flags:
+        raise Problem(f"{path} is complex; a .noise spectrum is real")
+    names = [head[v0 + 1 + i].split()[1].lower() for i in range(nvar)]
+    if len(data) - at - 8 < 8 * nvar * npts:
+        raise Problem(f"{path} is truncated: {npts} points of {nvar} vectors announced")
+    arr = np.frombuffer(data[at + 8:], dtype="<f8", count=nvar * npts).reshape(npts, nvar)
+    w = {n: arr[:, i] for i, n in enumerate(names)}
+    if "frequency" not in w or "onoise_spectrum" not in w:
+        raise Problem(f"{path} holds no frequency and onoise_spectrum vectors (it holds {', '.join(names)})")
+    f, s = w["frequency"], w["onoise_spectrum"]
+    if npts < 2 or not np.all(np.isfinite(s)) or np.any(s < 0) or np.any(np.diff(f) <= 0):
+        raise Problem(f"{path}: the noise spectrum is not {npts} finite non-negative points on a rising frequency axis")
+    return f, s
+
+
+def noise_integral(f, s):
+    """rms of a noise density s (V/sqrt(Hz)) over f: its square integrated segment by segment as a power law
+    between the points (exact for a density that falls as f^a between two points of a log sweep; a trapezoid
+    in f would read a roll-off decade 20 points wide several % high)."""
+    p = s ** 2
+    tot = 0.0
+    for f1, f2, p1, p2 in zip(f[:-1], f[1:], p[:-1], p[1:]):
+        if p1 <= 0 or p2 <= 0:
+            tot += 0.5 * (p1 + p2) * (f2 - f1)
+            continue
+        a = math.log(p2 / p1) / math.log(f2 / f1)
+        tot += p1 * f1 * (math.log(f2 / f1) if abs(a + 1) < 1e-9 else ((f2 / f1) ** (a + 1) - 1) / (a + 1))
+    return math.sqrt(tot)
+
+
+def snr2_figures(run, spec_cond, temp_c):
+    """numpy's SNR by the second route: the tone (half tone_vpp of spec/, as rms) over numpy's own integral of
+    the .noise output spectrum of the snr2 run; and that integral, against which the snr bench's .noise total
+    is held. The deck must run at the corner's temperature and sweep VOUT against VIN."""
+    deck = read_deck(run)
+    if deck.get("temp") is None or abs(deck["temp"] - temp_c) > 1e-9:
+        raise Problem(f"{run}/deck.cir runs at .temp {deck.get('temp')}, the corner's temperature is {temp_c:g} C")
+    lines = [l.lower() for l in spice_lines(deck["path"])]
+    if not any(re.match(r"^noise\s+v\(vout\)\s+vin\s", l) for l in lines):
+        raise Problem(f"{run}/deck.cir runs no `noise v(vout) vin ...` sweep")
+    f, s = read_noise_raw(os.path.join(run, "out.raw"))
+    vn = noise_integral(f, s)
+    if not vn > 0:
+        raise Problem(f"{run}/out.raw: the noise spectrum integrates to {vn:g} V rms")
+    arms = float(spec_cond["tone_vpp"]) / 2 / math.sqrt(2)
+    return {"snr": 20 * math.log10(arms / vn), "vn": vn, "points": len(f), "fmax": float(f[-1])}
+
+
+def ripple2_figures(run, clean, spec_cond):
+    """numpy's ripple rejection by the second route: the ripple2 run (one copy, the square on VDD) against the
+    clean transient of tran2, whose deck must be the same line for line but for VDD's source and the write;
+    numpy's own mid-hold samples of both (tran_figures), the p-p of their difference against ripple_vpp, and
+    the square on VDD read from the raw."""
+    def body(path):
+        keep = []
+        for l in spice_lines(path):
+            if re.match(r"(?i)^(vdd\s|write\s)", l):
+                continue
+            keep.append(l)
+        return keep
+    a, b = body(os.path.join(run, "deck.cir")), body(os.path.join(clean, "deck.cir"))
+    if a != b:
+        diff = next((x, y) for x, y in zip(a + [""] * len(b), b + [""] * len(a)) if x != y)
+        raise Problem(f"{run}/deck.cir is not its clean twin {clean}/deck.cir but for VDD: `{diff[0]}` against `{diff[1]}`")
+    figs = []
+    for r in (run, clean):
+        fig = tran_figures(r, spec_cond, "-")
+        why = fig["problem"].get("sfdr") or fig["problem"].get("idd")
+        if why:
+            raise Problem(f"{r}: {why}")
+        figs.append(fig)
+    w = figs[0]["w"]
+    vpp = float(spec_cond["ripple_vpp"])
+    seen = float(vec(w, "v(vdd)", run).max() - w["v(vdd)"].min())
+    if abs(seen - vpp) > RIPPLE_AMP_TOL * vpp:
+        raise Problem(f"the rippled supply v(vdd) of {run} swings {seen:.4g} V p-p in the raw, "
+                      f"spec/conditions.tsv ripple_vpp is {vpp:g} V")
+    if len(figs[0]["samples"]) != len(figs[1]["samples"]):
+        raise Problem(f"{run} holds {len(figs[0]['samples'])} held samples, its clean twin {len(figs[1]['samples'])}")
+    d = figs[0]["samples"] - figs[1]["samples"]
+    pp = float(d.max() - d.min())
+    return {"ripple": 20 * math.log10(vpp / pp) if pp > 0 else math.inf, "pp": pp, "N": len(d)}
+
+
+def route2(row, kit, ref, name):
+    """(ok, text) of a kit figure against numpy's reading of the row's second simulation (ROUTE2_TOL)."""
+    kind, lo, hi, unit = ROUTE2_TOL[row][:4]
+    if row in ("sfdr",) and kit >= SFDR_FLOOR and ref >= SFDR_FLOOR:
+        return True, f"; second route {name}: numpy {ref:.6g} {unit} (both past the solver's floor {SFDR_FLOOR:g} dB)"
+    if row == "ripple" and kit >= RIPPLE_FLOOR and ref >= ROUTE2_RIPPLE_FLOOR:
+        return True, (f"; second route {name}: numpy {ref:.6g} {unit} (no deviation: both past the floor, kit "
+                      f"{RIPPLE_FLOOR:g} dB, {name} {ROUTE2_RIPPLE_FLOOR:g} dB)")
+    if row == "idd" and abs(kit) < IDD_FLOOR and abs(ref) < IDD_FLOOR:
+        return True, f"; second route {name}: numpy {ref:.6g} {unit} (both below 1 pA)"
+    if kind == "diff":
+        d = kit - ref
+        ok = lo <= d <= hi
+        text = f"; second route {name}: numpy {ref:.6g} {unit} (kit - {name} {d:+.3g} {unit}, tol {lo:+g}..{hi:+g} {unit})"
+    else:
+        r = kit / ref if ref else math.inf
+        ok = lo <= r <= hi
+        text = f"; second route {name}: numpy {ref:.6g} {unit} (kit/{name} {r:.4g}, tol {lo:g}..{hi:g})"
+    return ok, text + ("" if ok else f": {name} disagrees")
+
+
+def second_route(row, kit, runs, cond, gate, temp_c=None, cached=None, name=None):
+    """(ok, text) of the kit's figure of ROW against numpy's reading of its second simulation, text appended to
+    the row's line; (True, "") without one. runs: the row's run folders, its bench's first, then its route2's
+    (and for ripple, the clean twin's); cached(kind, run, fn): the caller's cache, whose entries are a result
+    or a Problem; name: the second bench's name (else its folder's)."""
+    if cached is None:
+        def cached(kind, run, fn):
+            try:
+                return fn()
+            except (Problem, ValueError, OSError) as e:
+                return Problem(str(e))
+    if len(runs) < 2 or row not in ROUTE2_TOL:
+        return True, ""
+    run2 = runs[1]
+    name = name or os.path.basename(run2)
+    if row in ("sfdr", "idd", "stress"):
+        fig2 = cached("tran", run2, lambda: tran_figures(run2, cond, gate))
+        if isinstance(fig2, Problem):
+            return False, f"; second route {name}: {fig2}"
+        if row in fig2["problem"]:
+            return False, f"; second route {name}: {fig2['problem'][row]}"
+        if row != "stress":
+            return route2(row, kit, float(fig2[row]), name)
+        got = cached("stress", run2, lambda: stress_figures(run2, fig2))
+        if isinstance(got, Problem):
+            return False, f"; second route {name}: {got}"
+        if not got[0]:
+            ok = abs(kit) < STRESS_FLOOR
+            return ok, f"; second route {name}: no MOS device" + ("" if ok else f": {name} disagrees")
+        top = max(got[0], key=got[0].get)
+        ok, text = route2(row, kit, got[0][top], name)
+        return ok, text.replace(f"numpy {got[0][top]:.6g} V", f"numpy {got[0][top]:.6g} V ({top[0]} |V{top[1]}|)", 1)
+    if row == "ripple":
+        fig2 = cached("ripple2", run2, lambda: ripple2_figures(run2, runs[2], cond))
+        if isinstance(fig2, Problem):
+            return False, f"; second route {name}: {fig2}"
+        ok, text = route2(row, kit, fig2["ripple"], name)
+        return ok, text.replace(f"numpy {fig2['ripple']:.6g} dB", f"numpy {fig2['ripple']:.6g} dB (held deviation "
+                                f"{fig2['pp']:.3g} V p-p against {RIPPLE2_CLEAN}'s, {fig2['N']} samples)", 1)
+    if row == "snr":
+        fig2 = cached("snr2", run2, lambda: snr2_figures(run2, cond, temp_c))
+        if isinstance(fig2, Problem):
+            return False, f"; second route {name}: {fig2}"
+        return route2(row, kit, fig2["snr"], name)
+    return False, f"; second route {name}: numpy has no reading of it for row {row}"
+
+
 # --- The block's devices, from the netlist the deck includes ---------------------------------------------
 
 def read_subckts(path, defs=None, seen=None):
@@ -983,6 +1185,8 @@ def plan(spec_dir, blocks=None):
                 if crow not in ("*", "") and row not in crow.split(","):
                     continue
                 benches = [rows[row]["bench"]] + ([rows[row]["route2"]] if rows[row].get("route2", "-") != "-" else [])
+                if row == "ripple" and len(benches) > 1:
+                    benches.append(RIPPLE2_CLEAN)
                 out[(block, view, corner, row)] = [os.path.join(block, view, corner, be) for be in benches]
         for row in layout:
             out[(block, "lay", "-", row)] = ["GDS"]
@@ -1027,6 +1231,9 @@ def main(argv=None):
             except (Problem, ValueError, OSError) as e:
                 cache[(kind, run)] = Problem(str(e))
         return cache[(kind, run)]
+
+    def second(row, kit, runs, gate, temp_c=None):
+        return second_route(row, kit, runs, cond, gate, temp_c, cached)
 
     for s in skips:
         print(s)
@@ -1125,9 +1332,9 @@ def main(argv=None):
                 if ramp is not None:
                     both_zero = fig["vgs"] < VGS_FLOOR and ramp < VGS_FLOOR
                     ratio = ramp / fig["vgs"] if fig["vgs"] > 0 else math.inf
-                    rok = both_zero or (1 / VRAMP_RATIO <= ratio <= VRAMP_RATIO)
+                    rok = both_zero or (VRAMP_BAND[0] <= ratio <= VRAMP_BAND[1])
                     line += (f"; vramp {ramp:.6g} V" + (" (both no variation)" if both_zero else
-                             f", vramp/tran {ratio:.3g}, tol x{VRAMP_RATIO}"))
+                             f", vramp/tran {ratio:.3g}, tol {VRAMP_BAND[0]:g}..{VRAMP_BAND[1]:g}"))
                     if not rok:
                         line += ": the slow ramp's p-p does not agree with the sine's"
                     ok = ok and rok
@@ -1141,8 +1348,9 @@ def main(argv=None):
                 got, terminals = got
                 if not got:
                     ok = abs(kit) < STRESS_FLOOR
-                    report(ok, what, f"kit {kit:.6g} V ({note}), numpy: no MOS device in the netlist"
-                           + ("" if ok else ": the stress must be 0"))
+                    ok2, text2 = second(row, kit, runs, gate)
+                    report(ok and ok2, what, f"kit {kit:.6g} V ({note}), numpy: no MOS device in the netlist"
+                           + ("" if ok else ": the stress must be 0") + text2)
                     continue
                 top = max(got, key=got.get)
                 best = got[top]
@@ -1164,10 +1372,12 @@ def main(argv=None):
                            f"numpy's flattening on d {terminals[named[0]][0]}, g {terminals[named[0]][1]}, "
                            f"s {terminals[named[0]][2]}")
                 else:
-                    report(ok, what, head)
+                    ok2, text2 = second(row, kit, runs, gate)
+                    report(ok and ok2, what, head + text2)
                 continue
             ok, detail, flag = agree(row, kit, fig[row])
-            report(ok, what, f"kit {kit:.6g}, numpy {fig[row]:.6g} ({detail}){flag}")
+            ok2, text2 = second(row, kit, runs, gate)
+            report(ok and ok2, what, f"kit {kit:.6g}, numpy {fig[row]:.6g} ({detail}){flag}{text2}")
         elif row == "snr":
             run = runs[0]
             temp_c = IDEAL_TEMP_C if view == "ideal" else corner_temp.get(corner)
@@ -1213,7 +1423,19 @@ def main(argv=None):
             if not wlo <= off <= whi:
                 report(False, what, line + ": noise source sized wrong against kT/C")
                 continue
-            report(ok, what, line)
+            if len(runs) > 1:
+                # The snr bench's .noise total against numpy's own integral of snr2's spectrum.
+                fig2 = cached("snr2", runs[1], lambda: snr2_figures(runs[1], cond, temp_c))
+                if not isinstance(fig2, Problem):
+                    r = fig["vn"] / fig2["vn"]
+                    vok = abs(r - 1) <= SNR2_VN_TOL
+                    line = line.replace(", not checked)", f"; numpy's integral of {os.path.basename(runs[1])}'s spectrum "
+                                        f"{fig2['vn']:.4g} V rms, ratio {r:.4g}, tol {SNR2_VN_TOL:g})", 1)
+                    if not vok:
+                        line += ": the .noise total disagrees with numpy's integral of the spectrum"
+                    ok = ok and vok
+            ok2, text2 = second(row, kit, runs, gate, temp_c)
+            report(ok and ok2, what, line + text2)
         elif row == "ripple":
             run = runs[0]
             fig = cached("ripple", run, lambda: ripple_figures(run, cond))
@@ -1225,8 +1447,9 @@ def main(argv=None):
                 report(False, what, why)
                 continue
             ok, detail, flag = agree(row, kit, fig["ripple"])
-            report(ok, what, f"kit {kit:.6g} dB, numpy {fig['ripple']:.6g} dB (held deviation "
-                   f"{fig['pp']:.3g} V p-p; {detail}){flag}")
+            ok2, text2 = second(row, kit, runs, gate)
+            report(ok and ok2, what, f"kit {kit:.6g} dB, numpy {fig['ripple']:.6g} dB (held deviation "
+                   f"{fig['pp']:.3g} V p-p; {detail}){flag}{text2}")
         elif row == "area":
             ref = gds_area(gds, top)
             ok, detail, _ = agree(row, kit, ref)

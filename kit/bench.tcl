@@ -12,7 +12,7 @@
 namespace eval bench {
     variable form short
     # Settings that are counts: whole numbers.
-    variable counts {fft_points settle_periods harmonics snr_harmonics ac_ppd snr_points noise_ppd noise_seed vramp_periods}
+    variable counts {fft_points settle_periods harmonics snr_harmonics ac_ppd snr_points noise_ppd noise_seed vramp_periods tran2_points}
     # Bench knobs: a planted fault of a bench (tests set them, e.g. snr.noise_scale 2). Empty in use.
     variable knobs {}
     # J/K, for kT/C (SI 2019, exact).

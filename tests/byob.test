@@ -10,7 +10,7 @@
 #               load), one ideal capacitor inside, clock sense low, a pin tied and a pin left open, no GDS:
 #               measured on every bench, its ideal capacitor named, the layout steps not run, refused sign-off.
 # The bad inputs of a row are cases of tests/cases/bad_inputs.tsv (byob-*, tests/bad_inputs.test).
-# Cost: the two main jobs, 55 + 36 ngspice runs at the five corners, and DRC, LVS and PEX of one small block (about 4 min on 2
+# Cost: the two main jobs, 88 + 54 ngspice runs at the five corners (55 + 36 before the second simulations tran2, ripple2, snr2), and DRC, LVS and PEX of one small block (about 4 min on 2
 # workers; th_plain's own runs are not rerun: its figures are this run's sign-off's).
 
 set byob_dir [scratch byob]
@@ -77,8 +77,8 @@ test byob-plain-signoff {make BLOCK=ext_plain runs the main job on the user's bl
         {^recheck: \d+ agree, 0 disagree$}
         {^gate: the measured figures and the ledger \(spec/requirements.tsv\) agree$}
     } {
-        # Five benches at each corner on both views, and on the ideal.
-        set re [string map [list @RUNS@ [expr {5 * (2 * [llength [spec::corner_names]] + 1)}]] $re]
+        # Eight benches (five, and the second simulations tran2, ripple2, snr2) at each corner on both views, and on the ideal.
+        set re [string map [list @RUNS@ [expr {8 * (2 * [llength [spec::corner_names]] + 1)}]] $re]
         if {![regexp -line $re $byob_plain_out]} { lappend p "no line matching $re" }
     }
     set md [kit::slurp [file join $byob_plain report report.md]]
@@ -140,8 +140,8 @@ test byob-idealc-refused {make BLOCK=ext_idealc measures the block on every benc
     foreach step {drc rule lvs pex} {
         if {![regexp -line "^ext_idealc: no GDS \\(spec/user_blocks.tsv:\\d+\\): $step not run; the block cannot be signed off\$" $byob_idealc_out]} { lappend p "no not-run line for $step" }
     }
-    # Six benches (vgs's second route too) at each corner on the schematic, and on the ideal.
-    foreach re [list "^sim ext_idealc: [expr {6 * ([llength [spec::corner_names]] + 1)}] ngspice runs on \\d+ workers" {^recheck: \d+ agree, 0 disagree$}] {
+    # Nine benches (the second simulations vramp, tran2, ripple2, snr2 too) at each corner on the schematic, and on the ideal.
+    foreach re [list "^sim ext_idealc: [expr {9 * ([llength [spec::corner_names]] + 1)}] ngspice runs on \\d+ workers" {^recheck: \d+ agree, 0 disagree$}] {
         if {![regexp -line $re $byob_idealc_out]} { lappend p "no line matching $re" }
     }
     set gate [lsearch -all -inline -glob [split $byob_idealc_out \n] "gate: ext_idealc*"]

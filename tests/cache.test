@@ -65,7 +65,7 @@ test cache-cli {`sim` twice on the command line: the second prints 0 of N runs t
         }
     }
     set out
-} {0 {sim th_plain: 5 of 5 ngspice runs to do (0 unchanged)} 0 {sim th_plain: 0 of 5 ngspice runs to do (5 unchanged)} 0 {sim th_plain: 5 of 5 ngspice runs to do (RERUN set: every run forced)}}
+} {0 {sim th_plain: 8 of 8 ngspice runs to do (0 unchanged)} 0 {sim th_plain: 0 of 8 ngspice runs to do (8 unchanged)} 0 {sim th_plain: 8 of 8 ngspice runs to do (RERUN set: every run forced)}}
 
 test cache-setting {a bench's setting changed reruns exactly that bench's runs, and put back, reruns them again} {
     cache_with_setting ac_ppd 60 { set a [cache_sim] }

@@ -436,9 +436,9 @@ proc edit_file {f map} {
 test recheck-boot-agree {numpy agrees with every figure of th_boot sch tt and its ideal, by its own routes} {
     lassign [recheck_boot $bresults $bruns] rc out
     list $rc [regexp "recheck: [llength $brows] agree, 0 disagree" $out] [llength $brows] \
-        [regexp -line {^agree    th_boot sch tt vgs: kit \S+ V, numpy tran \S+ V \(.*\); vramp \S+ V, vramp/tran \S+, tol x1.6$} $out] \
+        [regexp -line {^agree    th_boot sch tt vgs: kit \S+ V, numpy tran \S+ V \(.*\); vramp \S+ V, vramp/tran \S+, tol 0\.9\.\.1\.4$} $out] \
         [regexp -nocase -line {^agree    th_boot sch tt stress: kit \S+ V \((\S+) \|?V(gs|gd|ds)\|? \(d \S+, g \S+, s \S+\)\), numpy \S+ V \(\1 \|V\2\|;} $out] \
-        [regexp -line {^agree    th_boot sch tt snr: .*\(held samples minus the noiseless twin's\), kT/C \S+ V rms of 1\.83618 pF \(4 MiM units on VOUT, 12 dummies left out\) at 300\.15 K \([-+]0\.\d\d dB, window -1\.5\.\.\+1\.5 dB, noise_tol\.tsv `snr \*`\); \.noise vn \S+ V rms \(-0\.\d\d dB against kT/C, not checked\)$} $out] \
+        [regexp -line {^agree    th_boot sch tt snr: .*\(held samples minus the noiseless twin's\), kT/C \S+ V rms of 1\.83618 pF \(4 MiM units on VOUT, 12 dummies left out\) at 300\.15 K \([-+]0\.\d\d dB, window -1\.5\.\.\+1\.5 dB, noise_tol\.tsv `snr \*`\); \.noise vn \S+ V rms \(-0\.\d\d dB against kT/C; numpy's integral of snr2's spectrum \S+ V rms, ratio \S+, tol \S+\); second route snr2: .*$} $out] \
         [regexp -line {^agree    th_boot ideal nom ripple: .*\(no deviation: past the solver's floor\)$} $out] \
         [regexp -line {^agree    th_boot ideal nom vgs: kit 0 V, .*\(no variation\)$} $out] \
         [regexp -line {^agree    th_boot ideal nom stress: kit 0 V \(no devices\), numpy: no MOS device} $out] \
@@ -642,8 +642,182 @@ test recheck-boot-vn-missing {an SNR run whose log holds no .noise total (vn) is
 test recheck-boot-vramp-route {a slow-ramp run that does not agree with the sine (the ideal's in its place) is caught} {
     set d [boot_runs vramp th_boot/sch/tt/vramp th_boot/ideal/nom/vramp]
     lassign [recheck_boot $bresults $d] rc out
-    list $rc [regexp -line {^DISAGREE th_boot sch tt vgs: .*; vramp \S+ V, vramp/tran \S+, tol x1.6: the slow ramp's p-p does not agree with the sine's$} $out]
+    list $rc [regexp -line {^DISAGREE th_boot sch tt vgs: .*; vramp \S+ V, vramp/tran \S+, tol 0\.9\.\.1\.4: the slow ramp's p-p does not agree with the sine's$} $out]
 } {1 1}
+
+# --- The second simulations (spec/rows.tsv `route2`): tran2, ripple2, snr2 beside step and vramp ----------------
+
+# numpy's reading of a row's second run, from recheck's line of the figure: `second route NAME: numpy X`.
+proc route2_of {out what} {
+    if {![regexp "second route (\\S+): numpy (\\S+) " [line_of $out $what] -> name x]} { error "no second route in the line of $what" }
+    list $name $x
+}
+lassign [recheck_boot $bresults $bruns] brc bout
+
+test recheck-boot-route2-agree {each row of th_boot sch tt and its ideal agrees with numpy's reading of its second simulation, the .noise total with numpy's integral of snr2's spectrum} {
+    set got {}
+    foreach {row name} {sfdr tran2 idd tran2 stress tran2 ripple ripple2 snr snr2} {
+        lappend got [regexp -line "^agree    th_boot sch tt $row: .*; second route $name: numpy \\S+ .*\\(.*tol \\S+\\)\$" $bout]
+    }
+    lappend got [regexp -line {^agree    th_boot sch tt snr: .*; \.noise vn \S+ V rms \(-0\.\d\d dB against kT/C; numpy's integral of snr2's spectrum \S+ V rms, ratio \S+, tol \S+\); } $bout] \
+        [regexp -line {^agree    th_boot sch tt ripple: .*; second route ripple2: numpy \S+ dB \(held deviation \S+ V p-p against tran2's, 32 samples\)} $bout] \
+        [regexp -line {^agree    th_boot ideal nom sfdr: .*; second route tran2: numpy \S+ dB \(both past the solver's floor 100 dB\)$} $bout] \
+        [regexp -line {^agree    th_boot ideal nom ripple: .*; second route ripple2: numpy \S+ dB \(no deviation: both past the floor} $bout] \
+        [regexp -line {^agree    th_boot ideal nom idd: .*; second route tran2: numpy \S+ A \(both below 1 pA\)$} $bout] \
+        [regexp -line {^agree    th_boot ideal nom stress: .*; second route tran2: no MOS device$} $bout] \
+        [regexp -line {^agree    th_boot ideal nom snr: .*; second route snr2: numpy \S+ dB \(kit - snr2 } $bout]
+    list $brc {*}$got
+} {0 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# A factor of 2 on each row (6.02 dB on a dB row), both ways: the second route's own reason names it.
+foreach {row name up down} {sfdr tran2 {expr {$value + 6.02}} {expr {$value - 6.02}} idd tran2 {expr {2 * $value}} {expr {$value / 2}}
+                            stress tran2 {expr {2 * $value}} {expr {$value / 2}} ripple ripple2 {expr {$value + 6.02}} {expr {$value - 6.02}}
+                            snr snr2 {expr {$value + 6.02}} {expr {$value - 6.02}}} {
+    foreach {dir fault} [list up $up down $down] {
+        test recheck-boot-route2-factor-$row-$dir "th_boot's $row moved by a factor of 2 ($dir) disagrees with its second simulation ($name) by name" {
+            set f [boot_changed r2$row$dir sch tt $row $fault]
+            lassign [recheck_boot $f $bruns] rc out
+            list $rc [regexp -line "^DISAGREE th_boot sch tt $row: .*; second route $name: numpy .*: $name disagrees\$" $out] \
+                [regexp {recheck: \d+ agree, 1 disagree} $out]
+        } {1 1 1}
+    }
+}
+foreach {dir fault} {up {expr {2 * $value}} down {expr {$value / 2}}} {
+    test recheck-boot-route2-factor-bw-$dir "th_boot's bw moved by a factor of 2 ($dir) disagrees with numpy's step" {
+        set f [boot_changed r2bw$dir sch tt bw $fault]
+        lassign [recheck_boot $f $bruns] rc out
+        list $rc [regexp -line {^DISAGREE th_boot sch tt bw: kit .ac \S+ Hz, numpy step \S+ Hz \(rel diff \S+, tol 0\.1\)$} $out]
+    } {1 1}
+}
+
+# The sense swapped: a rejection read as the supply's share of the output (20 log10(p-p / ripple_vpp)), an SNR
+# read as noise over tone: each the negative of the figure.
+foreach {row name} {ripple ripple2 snr snr2} {
+    test recheck-boot-route2-sense-$row "th_boot's $row of swapped sense (the negative figure) disagrees with its second simulation by name" {
+        set f [boot_changed r2sense$row sch tt $row {expr {-$value}}]
+        lassign [recheck_boot $f $bruns] rc out
+        list $rc [regexp -line "^DISAGREE th_boot sch tt $row: .*; second route $name: numpy .*: $name disagrees\$" $out]
+    } {1 1}
+}
+
+# The bandwidth read on the rising crossing of -3 dB instead of the falling one: a patched copy of the ac bench
+# (tests/cases/recheck_ac_rise.sed). The track response falls through -3 dB once and never rises through it, so
+# the kit finds no such point and refuses the run by name; numpy has no figure to hold.
+set acrise [file join $bscr acrise]
+file mkdir $acrise
+foreach f {.spiceinit meta.tsv} { file copy [file join $bruns th_boot sch tt ac $f] $acrise }
+kit::spit [file join $acrise deck.cir] [exec sed -f [kit::path tests cases recheck_ac_rise.sed] [file join $bruns th_boot sch tt ac deck.cir]]
+test recheck-boot-bw-rise {the bandwidth read at the rising crossing of -3 dB (a patched ac deck) is refused by the kit: there is none} {
+    set failed [pool::run [list $acrise]]
+    list [llength $failed] [string match "*meas ac bw when gain=-3 rise=1*" [kit::slurp [file join $acrise deck.cir]]] \
+        [string match "bench: no -3 dB point in *" [failure { bench::parse $acrise }]]
+} {0 1 1}
+
+# --- min for max, the rows that had none: bw, idd, ripple, snr ---
+test recheck-boot-bw-min {the bandwidth as the lowest frequency within 3 dB (the sweep's start) instead of the highest disagrees with the step} {
+    regexp -line {^ac dec \S+ (\S+) } [kit::slurp [file join $bruns th_boot sch tt ac deck.cir]] -> fstart
+    set f [boot_changed bwmin sch tt bw [list expr $fstart]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt bw: kit .ac 1000 Hz, numpy step \S+ Hz } $out]
+} {1 1}
+
+proc py_value {code} {
+    set py [expr {[info exists ::env(PYTHON)] && $::env(PYTHON) ne "" ? $::env(PYTHON) : "python3"}]
+    exec $py -c "import sys; sys.path.insert(0, '[kit::path checker]'); import recheck as rc, numpy as np\n$code"
+}
+test recheck-boot-idd-peak {the supply current's peak over the record instead of its average disagrees with tran2's integral by name} {
+    set raw [file join $bruns th_boot sch tt tran out.raw]
+    set peak [py_value "w = rc.read_raw('$raw'); print(float(np.max(np.abs(w\['i(vdd)'\]))))"]
+    set f [boot_changed iddpeak sch tt idd [list expr $peak]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt idd: .*; second route tran2: numpy \S+ A \(kit/tran2 \S+, tol \S+\): tran2 disagrees$} $out] [expr {$peak > 1e-4}]
+} {1 1 1}
+
+test recheck-boot-ripple-min {the rejection from the smallest held deviation instead of the peak-to-peak disagrees with ripple2 by name} {
+    set d [lmap r [kit::read_tsv [file join $bruns th_boot sch tt ripple samples.tsv]] { expr {abs([dict get $r voutr] - [dict get $r vout])} }]
+    set least [tcl::mathfunc::min {*}$d]
+    set f [boot_changed ripplemin sch tt ripple [list expr {20 * log10([spec::cond ripple_vpp] / max($least, 1e-12))}]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt ripple: .*; second route ripple2: numpy .*: ripple2 disagrees$} $out]
+} {1 1}
+
+test recheck-boot-snr-min {the SNR over the quietest noise bin instead of all of them disagrees with snr2 by name} {
+    set x [lmap r [kit::read_tsv [file join $bruns th_boot sch tt snr samples.tsv]] { dict get $r vout }]
+    set N [llength $x]
+    foreach r [kit::read_tsv [file join $bruns th_boot sch tt snr meta.tsv]] { if {[dict get $r key] eq "k"} { set k [dict get $r value] } }
+    set m [fft::mags $x]
+    set skip [fft::signal_bins $N $k [bench::setting snr_harmonics]]
+    set used {}
+    for {set b 1} {$b < $N / 2} {incr b} { if {$b != $k && $b ni $skip} { lappend used [expr {[lindex $m $b] ** 2}] } }
+    set quiet [tcl::mathfunc::min {*}$used]
+    # The tone's power over a noise as small in every bin as the quietest one.
+    set wrong [expr {10 * log10([lindex $m $k] ** 2 / ($quiet * ($N / 2 - 1)))}]
+    set f [boot_changed snrmin sch tt snr [list expr $wrong]]
+    lassign [recheck_boot $f $bruns] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt snr: .*; second route snr2: numpy .*: snr2 disagrees$} $out]
+} {1 1}
+
+# --- Each second run removed, or its raw file removed, garbled or cut short ---
+set r2rows {tran2 {sfdr idd stress ripple} ripple2 ripple snr2 snr step bw vramp vgs}
+foreach {be rows} $r2rows {
+    foreach {how script why} {
+        removed {file delete $raw} {no raw file \S+/out\.raw}
+        garbled {kit::spit $raw [string map {Binary: Bytes:} [kit::slurp $raw]]} {\S+/out\.raw is not a binary ngspice raw file}
+        short {set fh [open $raw r+]; chan truncate $fh [expr {[file size $raw] / 2}]; close $fh} {\S+/out\.raw is truncated}
+    } {
+        test recheck-boot-route2-raw-$be-$how "$be's raw file $how: every row it is a second route of fails, naming the file; the ideal's agree" {
+            set d [boot_runs r2raw$be$how th_boot/sch/tt/$be]
+            set raw [file join $d th_boot sch tt $be out.raw]
+            eval $script
+            lassign [recheck_boot $bresults $d] rc out
+            set hit [lmap row $rows { regexp -line "^DISAGREE th_boot sch tt $row: .*$why" $out }]
+            list $rc [lsort -unique $hit] [regexp "recheck: \\d+ agree, [llength $rows] disagree" $out] [regexp {DISAGREE th_boot ideal} $out]
+        } {1 1 1 0}
+    }
+}
+
+test recheck-boot-ripple2-twin {a ripple2 deck that is not tran2's but for VDD (its tone moved a bin) is refused, naming both lines} {
+    set d [boot_runs r2twin th_boot/sch/tt/ripple2]
+    set f [file join $d th_boot sch tt ripple2 deck.cir]
+    regexp -line {^VIN vin 0 sin\((\S+) (\S+) (\S+)\)$} [kit::slurp $f] line vcm amp fin
+    edit_file $f [list $line "VIN vin 0 sin($vcm $amp [expr {$fin * 13.0 / 15.0}])"]
+    lassign [recheck_boot $bresults $d] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt ripple: .*; second route ripple2: \S+/deck.cir is not its clean twin \S+/deck.cir but for VDD: `VIN vin 0 sin\(\S+ \S+ \S+\)` against `VIN vin 0 sin\(\S+ \S+ \S+\)`$} $out]
+} {1 1}
+
+test recheck-boot-snr-vn-2x {the snr bench's .noise total twice numpy's integral of snr2's spectrum is caught: the .noise integral is checked} {
+    set d [boot_runs vn2x th_boot/sch/tt/snr]
+    set f [file join $d th_boot sch tt snr ngspice.log]
+    regexp -line {^vn = (\S+)$} [kit::slurp $f] line vn
+    edit_file $f [list $line "vn = [expr {2 * $vn}]"]
+    lassign [recheck_boot $bresults $d] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt snr: .*numpy's integral of snr2's spectrum \S+ V rms, ratio (?:2\.0\d*|1\.99\d*), tol \S+\): the \.noise total disagrees with numpy's integral of the spectrum; second route snr2: } $out]
+} {1 1}
+
+test recheck-boot-snr2-temp {an snr2 deck run at another temperature than its corner's is refused} {
+    set d [boot_runs snr2temp th_boot/sch/tt/snr2]
+    edit_file [file join $d th_boot sch tt snr2 deck.cir] [list "\n.temp 27\n" "\n.temp 85\n"]
+    lassign [recheck_boot $bresults $d] rc out
+    list $rc [regexp -line {^DISAGREE th_boot sch tt snr: .*; second route snr2: \S+/deck.cir runs at .temp 85.0, the corner's temperature is 27 C$} $out]
+} {1 1}
+
+# Each band of ROUTE2_TOL at its edges: a kit figure a hair inside each bound agrees, a hair past it disagrees by name.
+test recheck-route2-bands {each second route's band: just inside both bounds agrees, just past either disagrees naming the route} {
+    py_value {
+out = []
+for row, (kind, lo, hi, unit) in sorted(rc.ROUTE2_TOL.items()):
+    ref = {"sfdr": 76.0, "idd": 2.0e-7, "stress": 1.9, "ripple": 54.0, "snr": 78.0}[row]
+    e = 1e-6
+    if kind == "diff":
+        cases = [(ref + hi - e, True), (ref + hi + e, False), (ref + lo + e, True), (ref + lo - e, False)]
+    else:
+        cases = [(ref * (hi - e), True), (ref * (hi + e), False), (ref * (lo + e), True), (ref * (lo - e), False)]
+    for kit, want in cases:
+        ok, text = rc.route2(row, kit, ref, "r2")
+        out.append(int(ok == want and (ok or text.endswith(": r2 disagrees"))))
+print(len(out), min(out))
+}
+} {20 1}
 
 # --- --blocks -------------------------------------------------------------------------------------------
 

@@ -33,9 +33,13 @@ set M(rows) {
 # solver settings in the short form: reltol, max step (s); the step bench's is the max step of its record,
 # from the step to the end (its clocked periods before the step run at the transient benches' 10 ns).
 # TOOL-FACTS: reltol 1e-4 with 10 ns steps for an honest SFDR; the step bench resolves a 2 mV step.
-set M(benches) {th_plain {tran snr ac step ripple} th_boot {tran snr ac step ripple vramp}}
+# The second simulations (spec/rows.tsv `route2`) run beside them: tran2 (sfdr, idd, stress), ripple2 (ripple, tran2's
+# deck with the square on VDD) and snr2 (.noise of the track network, for snr); each a half-length record at half the
+# max step, or a .noise sweep.
+set M(benches) {th_plain {tran snr ac step ripple tran2 ripple2 snr2} th_boot {tran snr ac step ripple vramp tran2 ripple2 snr2}}
 set M(block_views) {th_plain {sch pex} th_boot {sch pex}}
-set M(solver) {tran {1e-4 10e-9} ac {1e-4 -} step {1e-6 20e-12} snr {1e-4 10e-9} ripple {1e-4 10e-9} vramp {1e-4 10e-9}}
+set M(solver) {tran {1e-4 10e-9} ac {1e-4 -} step {1e-6 20e-12} snr {1e-4 10e-9} ripple {1e-4 10e-9} vramp {1e-4 10e-9}
+               tran2 {1e-4 5e-9} ripple2 {1e-4 5e-9} snr2 {1e-4 -}}
 # Which node is each block's switch gate, and whether .ac and .noise hold it (a bootstrapped gate floats).
 set M(gate) {th_plain {- no} th_boot {G yes}}
 set M(nom) {27 1.8}   ;# the ideal reference: no models, 27 C, 1.8 V
@@ -179,7 +183,11 @@ dict for {block benches} $M(benches) {
                 if {$inc ne $want_net} { lappend p "netlist $inc" }
             }
             if {![near [lindex [card $d .temp] 1] $temp]} { lappend p "temp [card $d .temp], want $temp" }
-            if {![near [lindex [card $d VDD] 3] $vdd]} { lappend p "VDD [card $d VDD], want $vdd" }
+            if {$be eq "ripple2"} {
+                # The square rides on VDD itself: ripple_vpp about VDD.
+                lassign [pulse_of [card $d VDD]] lo hi
+                if {![near [expr {$hi - $lo}] [dict get $M(cond) ripple_vpp]] || ![near [expr {($hi + $lo) / 2}] $vdd]} { lappend p "ripple [card $d VDD]" }
+            } elseif {![near [lindex [card $d VDD] 3] $vdd]} { lappend p "VDD [card $d VDD], want $vdd" }
             if {[lrange [card $d XDUT] 1 5] ne {vdd vss clk vin vout}} { lappend p "pin order [card $d XDUT]" }
             lassign [dict get $M(solver) $be] reltol maxstep
             if {![regexp {reltol=(\S+)} [card $d .options] -> rt] || ![near $rt $reltol]} { lappend p "[card $d .options], want reltol $reltol" }
@@ -190,7 +198,7 @@ dict for {block benches} $M(benches) {
             lassign [dict get $M(gate) $b] gnode ghold
             if {$view eq "ideal"} { set ghold no }
             switch -- $be {
-                tran - snr - ripple {
+                tran - snr - ripple - tran2 - ripple2 {
                     if {![near [lindex [card $d tran] 4] $maxstep]} { lappend p "max step [card $d tran], want $maxstep" }
                     if {[check_clock $d $vdd $T] ne ""} { lappend p [check_clock $d $vdd $T] }
                     set src [expr {$be eq "snr" ? "VSIG" : "VIN"}]
@@ -207,7 +215,7 @@ dict for {block benches} $M(benches) {
                     set N [llength $times]
                     set t0 [expr {[lindex $times 0] - 0.75 * $T}]
                     set t1 [expr {$t0 + $N * $T}]
-                    if {$be eq "tran"} {
+                    if {$be in {tran tran2 ripple2}} {
                         regexp {from=(\S+) to=(\S+)} [card $d meas] -> t0 t1
                         if {![near [expr {($t1 - $t0) / $T}] $N]} { lappend p "idd over [expr {($t1 - $t0) / $T}] periods, $N samples" }
                     }
@@ -248,8 +256,9 @@ dict for {block benches} $M(benches) {
                         if {[lrange [card $d XRIP] 1 5] ne {vddr vss clk vin voutr}} { lappend p "rippled copy [card $d XRIP]" }
                     }
                 }
-                ac {
+                ac - snr2 {
                     # CLK is held high (track) for .ac: the pulse's low level is raised to VDD before it.
+                    if {$be eq "snr2" && ![regexp -line {^noise v\(vout\) vin } $d]} { lappend p "no .noise of v(vout) from vin" }
                     if {![regexp -line "^alterparam clk_lo = (\\S+)" $d -> lo] || ![near $lo $vdd]} { lappend p "switch not on in .ac" }
                     lassign [lrange [card $d VIN] 3 6] dc v ac one
                     if {$dc ne "dc" || ![near $v $vcm] || $ac ne "ac" || $one != 1} { lappend p "VIN [card $d VIN]" }
