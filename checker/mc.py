@@ -269,12 +269,12 @@ def main(argv=None):
         return os.path.dirname(hits[0]) if hits else None
 
     def second(row, kit, block, view, corner, seed, draw, run, gate, temp_c=None):
-        """recheck.py's second route of a track-and-hold row on the first route2_draws draws (tran2, ripple2 with
-        tran2 as its clean twin, snr2: the same die, its seed): (ok, text to append)."""
+        """recheck.py's second route of a track-and-hold row on the first route2_draws draws (tran2; ripple2 with
+        tran2 as its clean twin; snr2 with tran2's distortion: the same die, its seed): (ok, text to append)."""
         be2 = rows_spec[row].get("route2", "-")
         if draw >= r2 or be2 == "-" or row not in rc.ROUTE2_TOL:
             return True, ""
-        need = [be2] + ([rc.RIPPLE2_CLEAN] if row == "ripple" else [])
+        need = [be2] + ([rc.ROUTE2_ALSO[row]] if row in rc.ROUTE2_ALSO else [])
         got = [route2(block, view, corner, be, seed) for be in need]
         if None in got:
             miss = need[got.index(None)]
@@ -349,9 +349,9 @@ def main(argv=None):
                         ok, line = False, line + f"; second route (vramp): {ramp}"
                     else:
                         ratio = ramp / fig["vgs"]
-                        rok = rc.VRAMP_BAND[0] <= ratio <= rc.VRAMP_BAND[1]
+                        rok = rc.VRAMP_RATIO[0] <= ratio <= rc.VRAMP_RATIO[1]
                         ok = ok and rok
-                        line += f"; vramp {ramp:.6g} V, vramp/tran {ratio:.3g}, tol {rc.VRAMP_BAND[0]:g}..{rc.VRAMP_BAND[1]:g}" + ("" if rok else ": the slow ramp disagrees")
+                        line += f"; vramp {ramp:.6g} V, vramp/tran {ratio:.3g}, tol {rc.VRAMP_RATIO[0]:g}..{rc.VRAMP_RATIO[1]:g}" + ("" if rok else ": the slow ramp disagrees")
             report(ok, what, line)
         elif row == "snr":
             temp = temps[corner]

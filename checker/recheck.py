@@ -73,7 +73,7 @@ VGS_MARGIN = EDGE_MARGIN
 # layout; the ideal reads no variation on either). The band 0.9..1.4 holds that with room on both sides
 # (a ramp that reads under the sine by more than 10%, or over it by more than 1.4x, is wrong) and catches a
 # factor of 2 either way (2.1..2.3 and 0.52..0.59 on those runs).
-VRAMP_BAND = (0.9, 1.4)
+VRAMP_RATIO = (0.9, 1.4)
 # The SNR row's noise source carries kT/C of the block's sampling capacitance: numpy reads that
 # capacitance from the netlist the deck includes, by its own flattening (every cap_mim_m3_1 unit and C
 # element with one terminal on the net at XDUT's VOUT pin; a dummy with both plates on one net holds
@@ -109,29 +109,45 @@ VRAMP_SPAN = 0.98      # the ramp must cover this share of the tone's range (ton
 # kit minus route2 (dB), `ratio` kit over route2. Measured agreement and why each band is where it is: below,
 # by row; every band still fails a factor of 2 (6.02 dB) either way.
 ROUTE2_TOL = {
-    # sfdr: tran2 is 32 held samples with the tone at bin 15 (0.469 fs) at a 5 ns largest step, against tran's
-    # 64 at bin 29 (0.453 fs) at 10 ns: PLACEHOLDER
-    "sfdr": ("diff", -1.5, 1.5, "dB"),
-    # idd: numpy's integral of i(VDD) over tran2's 32 whole periods against the kit's average over tran's 64:
-    # PLACEHOLDER
-    "idd": ("ratio", 0.98, 1.02, "A"),
-    # stress: the largest terminal voltage of any device over tran2's record at the finer step: PLACEHOLDER
+    # sfdr: tran2 is 32 held samples with the tone at bin 15 (0.469 fs) at a 5 ns largest step, against tran's 64
+    # at bin 29 (0.453 fs) at 10 ns. Measured kit - tran2: th_boot +0.22..+0.29 dB, th_plain +0.01..+0.09 dB (sch
+    # and pex, tt/ss/ff); the ideal reads 123 and 180 dB, both past SFDR_FLOOR. +-1 dB holds that with 0.7 dB of
+    # room and fails 6.02 dB either way.
+    "sfdr": ("diff", -1.0, 1.0, "dB"),
+    # idd: numpy's integral of i(VDD) over tran2's 32 whole periods, against the kit's average over tran's 64.
+    # Measured kit/tran2: th_boot 0.9997..1.0001, th_plain 0.9998..1.0035 (its 21..37 nA moves more with the
+    # signal); the ideal draws 0 in both. 1% either way holds that with three times its room and fails a factor
+    # of 2 (and the peak current, thousands of times the average).
+    "idd": ("ratio", 0.99, 1.01, "A"),
+    # stress: the largest terminal voltage of any device over tran2's record at the finer step. Measured
+    # kit/tran2: th_boot 0.9989..1.0004 (the same device and pair on each run); the ideal has no device. 1%
+    # holds that with nine times its room and fails a factor of 2.
     "stress": ("ratio", 0.99, 1.01, "V"),
     # ripple: ripple2 (the square delayed half its period, one copy, over tran2's record) differenced against
-    # tran2's transient, against the ripple bench's two copies over tran's record: PLACEHOLDER
+    # tran2's transient, against the ripple bench's two copies over tran's record: the square meets the clock
+    # and the tone at other phases, so the worst held deviation differs a little. Measured kit - ripple2: th_boot
+    # +0.25..+0.83 dB, th_plain -0.31..+0.21 dB (its rejection is about 1 dB: its gate is driven from VDD); the
+    # ideal reads 214 and 149 dB, both past their floors. +-1.5 dB holds that with 0.67 dB of room and fails 6.02
+    # dB either way.
     "ripple": ("diff", -1.5, 1.5, "dB"),
-    # snr: the tone over numpy's integral of snr2's .noise spectrum, against the kit's tone over the held noise of
-    # a source sized to kT/C: PLACEHOLDER
-    "snr": ("diff", -2.0, 2.0, "dB"),
+    # snr: tran2's tone over snr2's .noise integral plus the distortion tran2's FFT counts as noise, against the
+    # kit's tone over the held noise of a source sized to kT/C (and its own distortion bins). On th_boot the noise
+    # sets both (.noise integrates to 0.8 dB under kT/C, the held noise of seed 11 to 0.26 dB under it); on
+    # th_plain the distortion past the 7th harmonic (6 mV rms) does. Measured kit - snr2: th_boot -0.54..-0.38 dB,
+    # th_plain -0.84..+0.71 dB, the ideal +0.34 dB. +-1.5 dB holds that with 0.66 dB of room and fails 6.02 dB
+    # either way.
+    "snr": ("diff", -1.5, 1.5, "dB"),
 }
 # The snr bench's own .noise total (`vn`, ngspice's integral) against numpy's integral of snr2's spectrum: the
-# same circuit in the same track state, one copy against the bench's two; PLACEHOLDER
-SNR2_VN_TOL = 0.02
-# ripple2 against tran2 where the block has no path from VDD (the ideal): two transients on different time grids
-# differ by the solver's floor (1.1 uV p-p on th_boot sch tt, 93 dB); past this the route reads no deviation.
+# same track network in the same state, one copy against the bench's two. Measured ratio 0.999984..1.000007 on
+# both blocks, sch and pex, tt/ss/ff, and 1.000000 on the ideal; 0.1% holds that with 60 times its room.
+SNR2_VN_TOL = 1e-3
 ROUTE2_RIPPLE_FLOOR = 90.0
-# ripple2's clean twin: the tran2 run of the same block, view and corner (benches/ripple2.cir says so).
-RIPPLE2_CLEAN = "tran2"
+# The rows whose second route reads a second run besides their route2 bench, of the same block, view and corner:
+# ripple2's clean twin is tran2's transient (benches/ripple2.cir says so); snr's distortion counted as noise (the
+# power outside DC, the tone and harmonics 2..HARMONICS) is read from tran2's held samples (snr2 holds no tone).
+ROUTE2_ALSO = {"ripple": "tran2", "snr": "tran2"}
+RIPPLE2_CLEAN = ROUTE2_ALSO["ripple"]
 
 
 # A run that cannot be read honestly: the reason is the DISAGREE line. One class with checker/amp.py's, so
@@ -675,9 +691,9 @@ def noise_integral(f, s):
 
 
 def snr2_figures(run, spec_cond, temp_c):
-    """numpy's SNR by the second route: the tone (half tone_vpp of spec/, as rms) over numpy's own integral of
-    the .noise output spectrum of the snr2 run; and that integral, against which the snr bench's .noise total
-    is held. The deck must run at the corner's temperature and sweep VOUT against VIN."""
+    """numpy's own integral of the .noise output spectrum of the snr2 run (vn), against which the snr bench's
+    .noise total is held, and the SNR of the tone (half tone_vpp of spec/, as rms) over it alone. The deck must
+    run at the corner's temperature and sweep VOUT against VIN."""
     deck = read_deck(run)
     if deck.get("temp") is None or abs(deck["temp"] - temp_c) > 1e-9:
         raise Problem(f"{run}/deck.cir runs at .temp {deck.get('temp')}, the corner's temperature is {temp_c:g} C")
@@ -690,6 +706,34 @@ def snr2_figures(run, spec_cond, temp_c):
         raise Problem(f"{run}/out.raw: the noise spectrum integrates to {vn:g} V rms")
     arms = float(spec_cond["tone_vpp"]) / 2 / math.sqrt(2)
     return {"snr": 20 * math.log10(arms / vn), "vn": vn, "points": len(f), "fmax": float(f[-1])}
+
+
+def tone_distortion(fig):
+    """From a coherent record's held samples (tran_figures): the tone's power and the power the SNR's FFT counts
+    as noise in a record without noise, every two-sided bin but DC, the tone and harmonics 2..HARMONICS (folded),
+    summed (the higher harmonics that alias there; a plain switch's distortion past the 7th sets its SNR row)."""
+    x = fig["samples"]
+    N = len(x)
+    P = np.abs(np.fft.fft(x)) ** 2
+    k = 1 + int(np.argmax(P[1:N // 2 + 1]))
+    out = {0} | {b for h in range(1, HARMONICS + 1) for b in ((h * k) % N, (-h * k) % N)}
+    used = [b for b in range(N) if b not in out]
+    return 2.0 * P[k] / N ** 2, float(P[used].sum()) / N ** 2, len(used), N
+
+
+def snr2_route(run2, tran2, spec_cond, temp_c, gate, cached):
+    """numpy's SNR by the second simulations: the tone's power in tran2's held samples over the noise of snr2's
+    .noise spectrum (numpy's integral) plus the distortion tran2's FFT counts as noise (tone_distortion)."""
+    f2 = cached("snr2", run2, lambda: snr2_figures(run2, spec_cond, temp_c))
+    if isinstance(f2, Problem):
+        raise f2
+    ft = cached("tran", tran2, lambda: tran_figures(tran2, spec_cond, gate))
+    if isinstance(ft, Problem):
+        raise ft
+    if "sfdr" in ft["problem"]:
+        raise Problem(f"{tran2}: {ft['problem']['sfdr']}")
+    sig, dist, used, N = tone_distortion(ft)
+    return {"snr": 10 * math.log10(sig / (f2["vn"] ** 2 + dist)), "vn": f2["vn"], "dist": math.sqrt(dist), "N": N}
 
 
 def ripple2_figures(run, clean, spec_cond):
@@ -789,10 +833,13 @@ def second_route(row, kit, runs, cond, gate, temp_c=None, cached=None, name=None
         return ok, text.replace(f"numpy {fig2['ripple']:.6g} dB", f"numpy {fig2['ripple']:.6g} dB (held deviation "
                                 f"{fig2['pp']:.3g} V p-p against {RIPPLE2_CLEAN}'s, {fig2['N']} samples)", 1)
     if row == "snr":
-        fig2 = cached("snr2", run2, lambda: snr2_figures(run2, cond, temp_c))
-        if isinstance(fig2, Problem):
-            return False, f"; second route {name}: {fig2}"
-        return route2(row, kit, fig2["snr"], name)
+        try:
+            fig2 = snr2_route(run2, runs[2], cond, temp_c, gate, cached)
+        except Problem as e:
+            return False, f"; second route {name}: {e}"
+        ok, text = route2(row, kit, fig2["snr"], name)
+        return ok, text.replace(f"numpy {fig2['snr']:.6g} dB", f"numpy {fig2['snr']:.6g} dB (.noise {fig2['vn']:.4g} V rms, "
+                                f"{ROUTE2_ALSO['snr']}'s distortion outside harmonics 2..{HARMONICS} {fig2['dist']:.3g} V rms)", 1)
     return False, f"; second route {name}: numpy has no reading of it for row {row}"
 
 
@@ -1185,8 +1232,8 @@ def plan(spec_dir, blocks=None):
                 if crow not in ("*", "") and row not in crow.split(","):
                     continue
                 benches = [rows[row]["bench"]] + ([rows[row]["route2"]] if rows[row].get("route2", "-") != "-" else [])
-                if row == "ripple" and len(benches) > 1:
-                    benches.append(RIPPLE2_CLEAN)
+                if row in ROUTE2_ALSO and len(benches) > 1:
+                    benches.append(ROUTE2_ALSO[row])
                 out[(block, view, corner, row)] = [os.path.join(block, view, corner, be) for be in benches]
         for row in layout:
             out[(block, "lay", "-", row)] = ["GDS"]
@@ -1332,9 +1379,9 @@ def main(argv=None):
                 if ramp is not None:
                     both_zero = fig["vgs"] < VGS_FLOOR and ramp < VGS_FLOOR
                     ratio = ramp / fig["vgs"] if fig["vgs"] > 0 else math.inf
-                    rok = both_zero or (VRAMP_BAND[0] <= ratio <= VRAMP_BAND[1])
+                    rok = both_zero or (VRAMP_RATIO[0] <= ratio <= VRAMP_RATIO[1])
                     line += (f"; vramp {ramp:.6g} V" + (" (both no variation)" if both_zero else
-                             f", vramp/tran {ratio:.3g}, tol {VRAMP_BAND[0]:g}..{VRAMP_BAND[1]:g}"))
+                             f", vramp/tran {ratio:.3g}, tol {VRAMP_RATIO[0]:g}..{VRAMP_RATIO[1]:g}"))
                     if not rok:
                         line += ": the slow ramp's p-p does not agree with the sine's"
                     ok = ok and rok
