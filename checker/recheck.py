@@ -4,6 +4,11 @@ figures without the kit's code: its own sample instants and gate windows (found 
 waveform), its own FFT, its own integral of the supply current, its own flattening of the block's
 netlist for the device stress, the track bandwidth from a step response instead of .ac, the gate-source
 variation again from a slow VIN ramp, and the layout's area from the GDS through KLayout instead of Magic.
+Each row's second simulation (spec/rows.tsv `route2`), another deck of the same block, view and corner, is read
+from its own raw file and held in ROUTE2_TOL's band: SFDR, supply current and stress from tran2 (another record
+length and tone bin, a finer step), ripple rejection from ripple2 against tran2's transient (the square at another
+phase), SNR from snr2's .noise spectrum (numpy's own integral) with tran2's distortion; the snr bench's .noise
+total is held against that integral.
 The amplifiers (family `amp` of spec/families.tsv) are read by checker/amp.py: the loop gain recomputed
 and again from the open loop, the swing from DC slopes, the slew from the steps it finds on the input, the
 noise again over the closed loop's noise bandwidth, the supply rejection from a .dc sweep.
@@ -119,10 +124,13 @@ ROUTE2_TOL = {
     # signal); the ideal draws 0 in both. 1% either way holds that with three times its room and fails a factor
     # of 2 (and the peak current, thousands of times the average).
     "idd": ("ratio", 0.99, 1.01, "A"),
-    # stress: the largest terminal voltage of any device over tran2's record at the finer step. Measured
-    # kit/tran2: th_boot 0.9989..1.0004 (the same device and pair on each run); the ideal has no device. 1%
-    # holds that with nine times its room and fails a factor of 2.
-    "stress": ("ratio", 0.99, 1.01, "V"),
+    # stress: the largest terminal voltage of any device over tran2's record at the finer step: an edge's
+    # overshoot, which the solver resolves to about 1%. Measured kit/tran2: th_boot 0.9989..1.0004 (sch and pex,
+    # tt/ss/ff; the same device and pair on each run); th_plain's circuit, as the flat user block ext_plain of
+    # tests/byob.test (th_plain has no stress row), 1.0000 at five of its six runs and 1.0103 at sch tt, where
+    # tran's 10 ns step reads its clock inverter's overshoot on the switch gate 19 mV higher than tran2's 5 ns
+    # step; the ideal has no device. 3% either way holds that with three times its room and fails a factor of 2.
+    "stress": ("ratio", 0.97, 1.03, "V"),
     # ripple: ripple2 (the square delayed half its period, one copy, over tran2's record) differenced against
     # tran2's transient, against the ripple bench's two copies over tran's record: the square meets the clock
     # and the tone at other phases, so the worst held deviation differs a little. Measured kit - ripple2: th_boot
