@@ -26,7 +26,7 @@ foreach {name file map want} {
     status blocks.tsv {"reference\tbuilt" "reference\tbuilding"} {blocks.tsv:14: field status: `building` is none of built, schematic, planned}
     hold blocks.tsv {"G\tyes" "G\tmaybe"} {blocks.tsv:15: field hold: `maybe` is neither yes nor no}
     hold-no-gate blocks.tsv {"G\tyes" "-\tyes"} {blocks.tsv:15: field hold: yes, but the block names no gate node to hold}
-    bench-missing rows.tsv {"binding\tripple\t-" "binding\tripples\t-"} {rows.tsv:12: field bench: no benches/ripples.cir for bench `ripples`}
+    bench-missing rows.tsv {"binding\tripple\tripple2" "binding\tripples\tripple2"} {rows.tsv:12: field bench: no benches/ripples.cir for bench `ripples`}
     route2-missing rows.tsv {"binding\tac\tstep" "binding\tac\tstepp"} {rows.tsv:10: field route2: no benches/stepp.cir for bench `stepp`}
 } {
     test spec-refuse-$name "a spec with $name is refused at load: one line naming file, line and field" {
