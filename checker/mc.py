@@ -37,6 +37,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import recheck as rc  # noqa: E402
 import amp  # noqa: E402
+import switch_gate  # noqa: E402
 
 BW_TOL = 0.01          # relative: numpy's -3 dB point of the same .ac response the kit measured (both
                        # interpolate between points 50 a decade apart, 4.7% in frequency; measured within 0.1%)
@@ -311,6 +312,11 @@ def main(argv=None):
             report(False, what, f"the deck loads section {deck.get('lib', ('', '-'))[1]}, not {corner}'s Monte Carlo section {corners[corner]['mc_lib']}")
             continue
         gate = gates.get(block, "-")
+        # The switch's gate found in the circuit of the netlist the draw's deck includes, held against its probes.
+        gate, why = switch_gate.hook([run], view, gate, cache)
+        if why:
+            report(False, what, why)
+            continue
         if row in ("sfdr", "idd", "vgs", "stress"):
             fig = cached("tran", run, lambda: rc.tran_figures(run, cond, gate))
             if isinstance(fig, rc.Problem):
