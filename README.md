@@ -449,20 +449,23 @@ main jobs, 35 + 24 ngspice runs and one block's DRC, LVS and PEX, and 16 bad row
 
 ## Benches and rows
 
-Each row of `spec/rows.tsv` names its bench and its second route (`bench`, `route2`); a block's rows are in
+Each row of `spec/rows.tsv` names its bench and its second route (`bench`, `route2`): a second simulation, a deck
+of its own that must give the same figure, read by numpy from its own raw waveform on every block, view and corner
+and on the ideal, within a band written in `checker/recheck.py` (`ROUTE2_TOL`) from the agreement measured on both
+blocks and views at tt, ss and ff, each band failing a factor of 2 either way; a block's rows are in
 `spec/blocks.tsv`. A bench is added by writing `benches/NAME.cir` and `benches/NAME.tcl` and naming it in a row:
 nothing in `kit/` changes. Every figure is printed beside the same bench on the ideal reference (a 100 ohm
 resistor behind an ideal switch, an ideal capacitor), with the gap.
 
 | row | bench: what it does | second route (numpy) |
 |---|---|---|
-| sfdr | `tran`: coherent sine, 1 Vpp near 0.45 fs; FFT of the held samples | numpy's own mid-hold samples and FFT |
-| idd | `tran`: supply current averaged over whole clock periods | numpy's integral of i(VDD) |
-| vgs | `tran`: gate minus VIN over the settled part (0.2..0.48 T) of each track phase, peak-to-peak | numpy from the raw waveform, and `vramp`, a slow ramp across the input range |
-| stress | `tran`: each device's largest \|Vgs\|, \|Vgd\|, \|Vds\| over the record (devices read from the netlist) | numpy flattens the netlist itself |
-| snr | `snr`: a noise source in series with VIN sized so each held sample carries one draw of kT/C of the capacitance on VOUT that the view's own netlist holds (the MiM units and C elements with a terminal on VOUT, the block flattened as XDUT; dummies left out) at the corner's temperature; FFT of the held samples; a noiseless twin in the same transient checks the held noise against that kT/C, within the block's window (`benches/noise_tol.tsv`, below). `.noise` in track at Vcm (a bootstrapped gate held at its tracking Vgs by a bench-side source) still runs and is reported beside kT/C | numpy's FFT; its own flattening of the netlist for C on VOUT, its own kT/C, held noise against it in the same window (numpy reads the table itself) and the deck's source amplitude against it |
-| bw | `ac`: -3 dB of VIN to VOUT in track at Vcm (gate held as for snr) | `step`: a 2 mV step a quarter period into a real track phase |
-| ripple | `ripple`: two copies of the block in one transient, one on VDD plus a 50 mVpp square at 0.1618 fs; held samples differenced | numpy's own held samples |
+| sfdr | `tran`: coherent sine, 1 Vpp near 0.45 fs; FFT of the held samples | numpy's own mid-hold samples and FFT; and `tran2`, a second coherent record: 32 held samples with the tone at bin 15 (0.469 fs) at a 5 ns largest step (tran: 64 at bin 29, 10 ns), numpy's own samples and FFT (within 1 dB: measured +0.01..+0.29 dB) |
+| idd | `tran`: supply current averaged over whole clock periods | numpy's integral of i(VDD); and `tran2`'s supply charge over whole periods (within 1%: measured 0.9997..1.0035) |
+| vgs | `tran`: gate minus VIN over the settled part (0.2..0.48 T) of each track phase, peak-to-peak | numpy from the raw waveform (within 10%: measured -2.1..-4.4%), and `vramp`, a slow ramp across the input range (vramp over tran 0.9..1.4: measured 1.04..1.17) |
+| stress | `tran`: each device's largest \|Vgs\|, \|Vgd\|, \|Vds\| over the record (devices read from the netlist) | numpy flattens the netlist itself; and `tran2`'s record at the finer step (within 3%: measured 0.9989..1.0004 on th_boot, 1.0103 on a user's flat copy of th_plain, where the 10 ns step reads the clock inverter's overshoot 19 mV higher) |
+| snr | `snr`: a noise source in series with VIN sized so each held sample carries one draw of kT/C of the capacitance on VOUT that the view's own netlist holds (the MiM units and C elements with a terminal on VOUT, the block flattened as XDUT; dummies left out) at the corner's temperature; FFT of the held samples; a noiseless twin in the same transient checks the held noise against that kT/C, within the block's window (`benches/noise_tol.tsv`, below). `.noise` in track at Vcm (a bootstrapped gate held at its tracking Vgs by a bench-side source) still runs and is reported beside kT/C | numpy's FFT; its own flattening of the netlist for C on VOUT, its own kT/C, held noise against it in the same window (numpy reads the table itself) and the deck's source amplitude against it; the snr run's `.noise` total against numpy's own integral of its spectrum (within 0.1%); and `snr2`, `.noise` in track written to its own raw and integrated by numpy: the tone's power over that noise plus the distortion `tran2`'s FFT counts as noise (th_plain's SNR is set by its harmonics past the 7th), within 1.5 dB (measured -0.84..+0.71 dB) |
+| bw | `ac`: -3 dB of VIN to VOUT in track at Vcm (gate held as for snr) | `step`: a 2 mV step a quarter period into a real track phase (within 10%). A bench reading the rising -3 dB crossing instead of the falling one is refused by the kit itself (the response never rises back: ngspice's measure is out of interval), before numpy reads a figure |
+| ripple | `ripple`: two copies of the block in one transient, one on VDD plus a 50 mVpp square at 0.1618 fs; held samples differenced | numpy's own held samples; and `ripple2`, tran2's deck with the square on VDD at another phase (delayed half its period), its held samples against tran2's (within 1.5 dB: measured -0.31..+0.83 dB; the difference's solver floor 1.1 uV p-p) |
 | area | layout bounding box (Magic) | KLayout on the GDS |
 
 The noise source: a sampler in equilibrium holds kT/C of its sampling capacitance on each sample, whatever its
@@ -776,7 +779,7 @@ do not always repeat to the last digit: at 49cdf07 one draw's SNR (pex tt, draw 
 suspect). No verdict moves by it: the margin is 647 sigma. Numpy (`checker/mc.py`) reads every CI draw again from
 its own waveforms (SFDR, idd, Vgs and stress from the tran waveform, SNR and kT/C from the snr waveform and the
 netlist at the corner's capacitor figures, ripple from the two transients, bandwidth from the .ac response, the
-second routes vramp and step on the first three draws), checks that each draw's deck loads its corner's Monte
+second simulations vramp, step, tran2, ripple2 and snr2 on the first three draws), checks that each draw's deck loads its corner's Monte
 Carlo section, and counts each row's yield, min, max, mean and worst draw from the draws against `spec/rows.tsv`
 itself, against `mc-yield.tsv`: 448 figures agree, 0 disagree on CI's 420 draws. `mc-checker-planted` doubles a
 draw's vgs and bw, negates a draw's ripple (a dB figure of the wrong sense), counts sfdr's passes as a max row and
