@@ -36,6 +36,7 @@ noise, no device, and the bench's bias current alone drawn from VDD.
 """
 import math, os, re
 import numpy as np
+import library
 
 
 class Problem(Exception):
@@ -249,6 +250,13 @@ def check_corner(run, where):
     if d.get("vdd") is None or abs(d["vdd"] - where["vdd_v"]) > 1e-9:
         raise Problem(f"{d['path']}: VDD at {d.get('vdd')} V, the corner's supply is {where['vdd_v']:g} V")
     want = [s.lower() for s in where["lib"].split("/")] if where["lib"] else []
+    if len(want) != 2:
+        # The library itself: the PDK's sky130.lib.spice, or a mirror's that holds to it (checker/library.py).
+        for path, sec in d.get("libfiles", []):
+            try:
+                library.check_lib(path, sec)
+            except library.LibraryProblem as e:
+                raise Problem(f"{d['path']}: {e}")
     if len(want) == 2:
         # FET/RC: a library the kit composed; numpy reads it and the model library's own sections itself.
         return check_composed(d, want[0], want[1])
@@ -293,15 +301,26 @@ def check_composed(d, fet, rc):
     path, section = d["libfiles"][0]
     if not os.path.isfile(path):
         raise Problem(f"{d['path']} loads {path}, which is not there")
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    pdk = library.pdk_combined()
     models = os.path.join(pdk, "sky130.lib.spice")
-    fetlike = lambda f: "parameters_fet_" in f or "/corners/" in f
-    fet_inc = [f for f in includes(lib_section(models, fet), pdk) if fetlike(f)]
-    rc_inc = includes(lib_section(models, rc), pdk)
+    fetlike = lambda f: f.startswith("continuous/parameters_fet_") or f.startswith("corners/")
+    # Each include by its path within its own combined/ folder: the PDK's, or a mirror of it (checker/library.py),
+    # which must hold to the PDK's (its models_fet.spice the PDK's text with whole fet blocks left out).
+    fet_inc = [f for f in map(library.rel, includes(lib_section(models, fet), pdk)) if fetlike(f)]
+    rc_inc = [library.rel(f) for f in includes(lib_section(models, rc), pdk)]
     if not fet_inc or not rc_inc:
         raise Problem(f"{models} has no section {fet if not fet_inc else rc}")
     want = sorted([f for f in rc_inc if not fetlike(f)] + fet_inc)
-    got = sorted(includes(lib_section(path, section), os.path.dirname(path)))
+    inc = includes(lib_section(path, section), os.path.dirname(path))
+    folders = set()
+    for f in inc:
+        try:
+            folders.add(library.check(f)[0])
+        except library.LibraryProblem as e:
+            raise Problem(f"{d['path']}: its library {path} includes {f}: {e}")
+    if len(folders) > 1:
+        raise Problem(f"{d['path']}: its library {path} includes files of {len(folders)} model folders: {', '.join(sorted(folders))}")
+    got = sorted(library.rel(f) for f in inc)
     if got != want:
         raise Problem(f"{d['path']}: its library {path} section {section} includes {len(got)} files, not section {rc}'s "
                       f"with section {fet}'s fets ({len(want)}): " + ", ".join(os.path.basename(f) for f in sorted(set(got) ^ set(want))))

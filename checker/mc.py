@@ -37,6 +37,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import recheck as rc  # noqa: E402
 import amp  # noqa: E402
+import library  # noqa: E402
 import switch_gate  # noqa: E402
 
 BW_TOL = 0.01          # relative: numpy's -3 dB point of the same .ac response the kit measured (both
@@ -310,6 +311,12 @@ def main(argv=None):
         deck = rc.read_deck(run)
         if deck.get("lib", ("", ""))[1].lower() != corners[corner]["mc_lib"].lower():
             report(False, what, f"the deck loads section {deck.get('lib', ('', '-'))[1]}, not {corner}'s Monte Carlo section {corners[corner]['mc_lib']}")
+            continue
+        try:
+            # The section's file: the PDK's sky130.lib.spice, or a mirror's that holds to it (checker/library.py).
+            library.check_lib(*deck["lib"])
+        except library.LibraryProblem as e:
+            report(False, what, f"the deck's model library: {e}")
             continue
         gate = gates.get(block, "-")
         # The switch's gate found in the circuit of the netlist the draw's deck includes, held against its probes.

@@ -32,6 +32,7 @@ the plan.
 import argparse, math, os, re, sys
 import numpy as np
 import amp
+import library
 
 # How far the kit's figure may sit from numpy's own reading of the same run (measured agreement in
 # the comments; each tolerance still catches a factor of 2, i.e. 6 dB, with room).
@@ -921,6 +922,14 @@ def mim_params(lib, section):
     key = (lib, section.lower())
     if key in _MIM_PARAMS:
         return _MIM_PARAMS[key]
+    try:
+        # The PDK's own library, a mirror of it, or one section of it written beside a mirror (checker/library.py);
+        # a library the kit composed of two sections (FET/RC, section FET_RC) is held through the parameters file
+        # it includes, below.
+        if section.lower() in library.pdk_sections():
+            library.check_lib(lib, section)
+    except library.LibraryProblem as e:
+        raise Problem(str(e))
     body, inside = [], False
     for line in open(lib, errors="replace"):
         m = re.match(r"(?i)^\.lib\s+(\S+)\s*$", line)
@@ -939,7 +948,12 @@ def mim_params(lib, section):
     inc = re.search(r"(?im)^\.include\s+(\S*parameters_cap_\S+\.spice)\s*$", text)
     if not inc:
         raise Problem(f"section {section} of {lib} includes no parameters_cap file")
-    params = open(os.path.join(os.path.dirname(lib), inc.group(1)), errors="replace").read()
+    pfile = os.path.join(os.path.dirname(lib), inc.group(1))
+    try:
+        library.check(pfile)
+    except library.LibraryProblem as e:
+        raise Problem(f"section {section} of {lib} includes {pfile}: {e}")
+    params = open(pfile, errors="replace").read()
     out = []
     for name, scale in (("sw_cap_mim_ca", 1.0), ("sw_cap_mim_dw", 1e6)):
         m = re.search(r"(?m)^\.param\s+" + name + r"\s*=\s*\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}", params)

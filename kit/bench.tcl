@@ -396,8 +396,8 @@ proc bench::prepare {block view corner be {template {}}} {
         set subckt $block
         set c [spec::corner $corner $block]
         set lib [dict get $c lib]
-        lassign [pdk::lib_of $lib] libfile section
-        set libline ".lib \"$libfile\" $section"
+        # The .lib line is filled in once the deck is written: its library is the mirror of the fets the deck names.
+        set libline @MODELS@
         set temp [dict get $c temp_c]
         set vdd [dict get $c vdd_v]
         set gate [dict get $b gate]
@@ -417,6 +417,11 @@ proc bench::prepare {block view corner be {template {}}} {
     set meta [dict merge $meta $moremeta]
     if {$template eq ""} { set template [kit::path benches $be.cir] }
     set deck [string map $map [kit::slurp $template]]
+    if {$libline eq "@MODELS@"} {
+        # The model library: the PDK's, with the fets of the netlist and of the deck itself (pdk::models_for).
+        lassign [pdk::lib_of $lib [pdk::models_for [list $netlist] [list [string map {@MODELS@ {}} $deck]] $dir]] libfile section
+        set deck [string map [list @MODELS@ ".lib \"$libfile\" $section"] $deck]
+    }
     if {[regexp {@[A-Z0-9_]+@} $deck tok]} { kit::die "bench: [file tail $template] keeps an unfilled $tok" }
     set mtext "# key\tvalue\n"
     dict for {k v} $meta { append mtext "$k\t$v\n" }
@@ -450,7 +455,8 @@ proc bench::put {prep} {
 # folder (the deck as written, with every setting, knob, corner and path filled in; .spiceinit; meta.tsv,
 # what parse reads beside the log); the content hash of every file the deck includes and of every file
 # those include, recursively; for each model library (.lib) its path, section, size and mtime (the PDK
-# is installed, not edited: its size and mtime stand for its text); and the ngspice binary's path, size
+# is installed, not edited: its size and mtime stand for its text), and for a mirror of it (pdk::models_for)
+# the content hash of the mirror's models_fet.spice, the one file of it the kit writes; and the ngspice binary's path, size
 # and mtime. The working folder is the run's own, so a relative path is resolved from the including
 # file's folder, as ngspice does.
 proc bench::inputs {dir files} {
@@ -470,6 +476,15 @@ proc bench::inputs {dir files} {
             if {![file readable $path]} { lappend lines "$kind\t$path\tmissing"; continue }
             if {$kind eq "lib"} {
                 lappend lines "lib\t$path $section\t[file size $path] [file mtime $path]"
+                # A mirror of the PDK's library (pdk::models_for), or a library composed beside one: its
+                # models_fet.spice is the kit's own text, hashed as an include is.
+                foreach mf [list [file join [file dirname $path] continuous models_fet.spice] [file join [file dirname $path] combined continuous models_fet.spice]] {
+                    if {[string match [file normalize [kit::bpath models]]/fets-* $mf] && ![catch {file type $mf} t] && $t eq "file"
+                        && ![dict exists $seen [list models $mf {}]]} {
+                        dict set seen [list models $mf {}] 1
+                        lappend lines "models\t$mf\t[bench::sha256 [kit::slurp $mf] 1]"
+                    }
+                }
             } else {
                 set t [kit::slurp $path]
                 lappend lines "include\t$path\t[bench::sha256 $t 1]"

@@ -259,13 +259,19 @@ proc mc::variant {deck seeds keep {corner {}}} {
     set controls 0
     foreach l [split $deck \n] {
         if {!$inside && [regexp -nocase {^\s*\.lib\s+("[^"]*"|\S+)\s+(\S+)\s*$} $l -> path sec]} {
-            if {[string trim $path {"}] ne $models || ![string equal -nocase $sec $corner]} {
+            # The model library: the PDK's own, or the section of it written beside a mirror in this build
+            # (pdk::models_for, pdk::lib_of, pdk::library_of), whose Monte Carlo section the draw loads the same way;
+            # any other file is refused.
+            set path [string trim $path {"}]
+            set from [expr {[string equal -nocase $sec $corner] ? [pdk::library_of $path $sec] : ""}]
+            if {$from eq ""} {
                 kit::die "mc: the deck loads `[string trim $l]`, not the corner $corner of [file tail $models]"
             }
+            lassign [pdk::lib_of $section $from] mpath msec
             incr libs
             lappend out "* Monte Carlo (kit/mc.tcl, spec/corners.tsv): a die at corner $cname, its devices' mismatch drawn: the section" \
                 "* $section loads $corner's parameters with MC_MM_SWITCH=1 (per-instance mismatch) and MC_PR_SWITCH=0" \
-                ".lib \"$models\" $section"
+                ".lib \"$mpath\" $msec"
             continue
         }
         if {[regexp -nocase {^\s*\.control\s*$} $l]} { set inside 1; incr controls; continue }

@@ -386,7 +386,8 @@ proc model::write {m block view corner case params {fit {}}} {
     } else {
         set netlist [model::scaled_netlist $block $cf $ws]
         set subckt $block
-        set libline ".lib \"[pdk::models]\" [dict get $co lib]"
+        # Filled in once the deck is written (pdk::models_for: the mirror of the fets it names).
+        set libline @MODELS@
         set gate [dict get $b gate]
         set hold [dict get $b hold]
     }
@@ -403,6 +404,10 @@ proc model::write {m block view corner case params {fit {}}} {
     set meta [dict merge [dict create model $m block $block view $view corner $corner case $case bench $be netlist $netlist \
         vdd $vdd vcm $vcm temp $temp gate $gate hold $hold cfactor $cf wscale $ws] $moremeta]
     set deck [string map $map [kit::slurp [kit::path benches $be.cir]]]
+    if {$libline eq "@MODELS@"} {
+        lassign [pdk::lib_of [dict get $co lib] [pdk::models_for [list $netlist] [list [string map {@MODELS@ {}} $deck]] $dir]] libfile section
+        set deck [string map [list @MODELS@ ".lib \"$libfile\" $section"] $deck]
+    }
     if {[regexp {@[A-Z0-9_]+@} $deck tok]} { kit::die "model: $be.cir keeps an unfilled $tok" }
     kit::spit [file join $dir deck.cir] $deck
     kit::spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"

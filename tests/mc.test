@@ -26,21 +26,30 @@ test mc-lower-bound {the one-sided Clopper-Pearson lower bound: alpha^(1/n) at n
 } {{30/30 0.9050 0.050000} {500/500 0.9940 0.050000} {9/10 0.6058 0.050000} {27/30 0.7614 0.050000} {493/500 0.9739 0.050000} {1/1 0.0500 0.050000} 0.000000 0.0}
 
 # ---- The Monte Carlo form of a deck -------------------------------------------------------------------------
-set vdeck [join [list "* a bench" ".lib \"[pdk::models]\" tt" ".param hold_r=1e15 clk_lo=0" "XDUT a b c d e th_boot" ".control" \
-    "tran 1n 1u" "meas tran x find v(a) at=1n" "alterparam hold_r = 1e-3" "alterparam clk_lo = 1.8" "reset" "ac dec 5 1 1e9" \
-    "write out.raw v(a)" ".endc" ".end"] \n]
-test mc-variant {the MC form at tt: the corner's Monte Carlo section tt_mm (its own parameters, mismatch on) in place of tt, no process section, a loop over the seeds that first sets back each altered parameter, setseed before mc_source and before each reset, each waveform into the draw's folder} {
+# The deck's .lib line as the kit writes it: the section of the PDK's library written beside the mirror that keeps
+# th_boot's fets (pdk::models_for, pdk::lib_of); a draw loads the Monte Carlo section the same way, beside the same
+# mirror, whose sky130.lib.spice is the PDK's own.
+set mc_mirror [pdk::models_for [list [spec::netlist th_boot sch]]]
+proc mc_libline {sec} { lassign [pdk::lib_of $sec $::mc_mirror] path s; return ".lib \"$path\" $s" }
+proc mc_vdeck {sec} {
+    join [list "* a bench" [mc_libline $sec] ".param hold_r=1e15 clk_lo=0" "XDUT a b c d e th_boot" ".control" \
+        "tran 1n 1u" "meas tran x find v(a) at=1n" "alterparam hold_r = 1e-3" "alterparam clk_lo = 1.8" "reset" "ac dec 5 1 1e9" \
+        "write out.raw v(a)" ".endc" ".end"] \n
+}
+set vdeck [mc_vdeck tt]
+test mc-variant {the MC form at tt: the corner's Monte Carlo section tt_mm (its own parameters, mismatch on) in place of tt, written beside the same mirror of the PDK's library (its sky130.lib.spice the PDK's own), no process section, a loop over the seeds that first sets back each altered parameter, setseed before mc_source and before each reset, each waveform into the draw's folder} {
     set d [mc::variant $vdeck {1000 1001 1002} 1]
     set ctl [lrange [split $d \n] [lsearch [split $d \n] .control] end]
-    list [regexp -line "^\\.lib \"[pdk::models]\" tt_mm$" $d] [regexp -line {^\.param MC_} $d] [regexp -line {^\.lib .* (tt|mc)$} $d] \
+    list [regexp -line "^[regsub -all {[][\\.$^*+?(){}|]} [mc_libline tt_mm] {\\&}]$" $d] [string match */fets-nfet_01v8-pfet_01v8/tt_mm.lib [lindex [mc_libline tt_mm] 1]] \
+        [expr {[file readlink $mc_mirror] eq [pdk::models]}] [pdk::library_of [lindex [mc_libline tt_mm] 1] tt_mm] [regexp -line {^\.param MC_} $d] [regexp -line {^\.lib .* (tt|mc)$} $d] \
         [lrange $ctl 2 8] [lrange $ctl 10 15] [lindex $ctl 16] [lrange $ctl end-2 end]
-} {1 0 0 {{foreach mc_seed 1000 1001 1002} {alterparam hold_r = 1e15} {alterparam clk_lo = 0} {setseed $mc_seed} mc_source {echo mc_draw $mc_seed} {tran 1n 1u}} {{alterparam hold_r = 1e-3} {alterparam clk_lo = 1.8} {setseed $mc_seed} reset {ac dec 5 1 1e9} {write d$mc_seed/out.raw v(a)}} {destroy all} {end .endc .end}}
+} [list 1 1 1 $mc_mirror 0 0 {{foreach mc_seed 1000 1001 1002} {alterparam hold_r = 1e15} {alterparam clk_lo = 0} {setseed $mc_seed} mc_source {echo mc_draw $mc_seed} {tran 1n 1u}} {{alterparam hold_r = 1e-3} {alterparam clk_lo = 1.8} {setseed $mc_seed} reset {ac dec 5 1 1e9} {write d$mc_seed/out.raw v(a)}} {destroy all} {end .endc .end}]
 
-test mc-variant-corner {the MC form at another corner: a deck written at ss loads ss_mm, at ll ll_mm (the library's sections, each the corner's own parameters with MC_MM_SWITCH=1 and MC_PR_SWITCH=0)} {
+test mc-variant-corner {the MC form at another corner: a deck written at ss loads ss_mm, at ll ll_mm (the library's sections, each the corner's own parameters with MC_MM_SWITCH=1 and MC_PR_SWITCH=0), beside the same mirror} {
     set p {}
     foreach {c sec} {ss ss_mm ll ll_mm hh hh_mm ff ff_mm} {
-        set d [mc::variant [string map [list "\" tt" "\" $c"] $vdeck] {1000} 0 $c]
-        if {![regexp -line "^\\.lib \"[pdk::models]\" $sec$" $d]} { lappend p "$c: [regexp -all -inline -line {^\.lib .*$} $d]" }
+        set d [mc::variant [mc_vdeck $c] {1000} 0 $c]
+        if {[lsearch -exact [split $d \n] [mc_libline $sec]] < 0} { lappend p "$c: [regexp -all -inline -line {^\.lib .*$} $d]" }
         set body [join [pdk::section $sec] \n]
         if {![regexp -line {^\.param MC_MM_SWITCH=1$} $body] || ![regexp -line {^\.param MC_PR_SWITCH=0$} $body]} { lappend p "$sec does not switch mismatch on and process off" }
     }
@@ -51,13 +60,31 @@ test mc-variant-nokeep {without --keep a draw writes no waveform} {
     regexp -all -line {^write } [mc::variant $vdeck {1000} 0]
 } 0
 
-test mc-variant-refuse {a deck that loops already, alters a parameter it never sets, or loads another corner is refused, named} {
-    list [failure { mc::variant [string map {"tran 1n 1u" "dowhile 1\ntran 1n 1u"} $vdeck] {1} 0 }] \
+# Planted on copies: the section library copied out of the build's models folder, and one edited in place of
+# the kit's (a line of its section changed).
+set mc_copy [file join [scratch mc-lib-copy] tt.lib]
+file copy [lindex [mc_libline tt] 1] $mc_copy
+set mc_keep $::kit::build
+set ::kit::build [scratch mc-lib-edit]
+set mc_edit [lindex [pdk::lib_of tt [pdk::models_for [list [spec::netlist th_boot sch]]]] 0]
+set ::kit::build $mc_keep
+kit::spit $mc_edit [string map {"corner_factor=1" "corner_factor=2"} [kit::slurp $mc_edit]]
+test mc-variant-refuse {a deck that loops already, alters a parameter it never sets, loads another corner, the PDK's section copied to another folder, or a section library whose text is not the PDK's section is refused, named} {
+    set r [list [failure { mc::variant [string map {"tran 1n 1u" "dowhile 1\ntran 1n 1u"} $vdeck] {1} 0 }] \
         [failure { mc::variant [string map {".param hold_r=1e15 clk_lo=0" ".param hold_r=1e15"} $vdeck] {1} 0 }] \
-        [failure { mc::variant [string map {"\" tt" "\" ss"} $vdeck] {1} 0 }]
+        [failure { mc::variant [string map [list [mc_libline tt] [mc_libline ss]] $vdeck] {1} 0 }] \
+        [failure { mc::variant [string map [list [mc_libline tt] ".lib \"$mc_copy\" tt"] $vdeck] {1} 0 }] \
+        ]
+    # The edited one in its own scratch build, where it stands in the kit's place.
+    set ::kit::build [file dirname [file dirname [file dirname $mc_edit]]]
+    lappend r [failure { mc::variant [string map [list [mc_libline tt] ".lib \"$mc_edit\" tt"] $vdeck] {1} 0 }]
+    set ::kit::build $mc_keep
+    set r
 } [list "mc: the deck's .control already draws or loops (`dowhile 1`): its Monte Carlo form cannot wrap it" \
     "mc: the deck alters the parameter `clk_lo`, which no .param of it sets: a draw could not start from it" \
-    "mc: the deck loads `.lib \"[pdk::models]\" ss`, not the corner tt of sky130.lib.spice"]
+    "mc: the deck loads `[mc_libline ss]`, not the corner tt of sky130.lib.spice" \
+    "mc: the deck loads `.lib \"$mc_copy\" tt`, not the corner tt of sky130.lib.spice" \
+    "mc: the deck loads `.lib \"$mc_edit\" tt`, not the corner tt of sky130.lib.spice"]
 
 # ---- CI's Monte Carlo: 30 draws of every row, extraction and schematic at tt, extraction at ss ----------------
 set mc_t0 [clock milliseconds]

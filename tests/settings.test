@@ -177,7 +177,10 @@ dict for {block benches} $M(benches) {
             } else {
                 lassign [dict get $M(corners) $corner] lib mclib temp vdd
                 if {[lindex [card $d .lib] end] ne $lib} { lappend p "library section [lindex [card $d .lib] end], mission $lib" }
-                if {![string match "*/combined/sky130.lib.spice*" [card $d .lib]]} { lappend p "models [card $d .lib]" }
+                # The model library: the PDK's section, written beside the mirror of the PDK's combined/ folder that
+                # keeps the netlist's fets (pdk::models_for, pdk::lib_of), whose sky130.lib.spice is the PDK's own.
+                set from [pdk::library_of [string trim [lindex [card $d .lib] 1] \"] [lindex [card $d .lib] end]]
+                if {$from eq "" || [catch {file readlink $from} to] || $to ne [pdk::models]} { lappend p "models [card $d .lib]" }
                 set inc [string trim [lindex [card $d .include] 1] \"]
                 set want_net [expr {$view eq "sch" ? [kit::path cells $b.spice] : [kit::bpath pex $b.spice]}]
                 if {$inc ne $want_net} { lappend p "netlist $inc" }
