@@ -945,7 +945,7 @@ def mim_params(lib, section):
     text = "".join(body)
     cf = re.search(r"(?im)^\.param\s+corner_factor\s*=\s*(\S+)\s*$", text)
     cf = float(cf.group(1)) if cf else 1.0
-    inc = re.search(r"(?im)^\.include\s+(\S*parameters_cap_\S+\.spice)\s*$", text)
+    inc = re.search(r"(?im)^\.include\s+[\"']?([^\s\"']*parameters_cap_[^\s\"']+\.spice)[\"']?\s*$", text)
     if not inc:
         raise Problem(f"section {section} of {lib} includes no parameters_cap file")
     pfile = os.path.join(os.path.dirname(lib), inc.group(1))
