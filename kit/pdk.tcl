@@ -209,8 +209,8 @@ proc pdk::fet_names {} {
 # The fets FILES name (SPICE files, each followed through its .include/.inc lines recursively, a relative path
 # from the including file's folder; TEXTS: SPICE texts read the same way, their relative includes from the
 # folder FROM): every sky130_fd_pr__<name> token that is a subcircuit of models_fet.spice, lower case, and
-# every one such a subcircuit names itself (g5v0d16v0 instantiates its _base), sorted. A file that is not there
-# is refused by name: a netlist read in part would give a library without its fets.
+# every one such a subcircuit names itself (g5v0d16v0 instantiates its _base), sorted. An included file that is
+# not there is passed over: ngspice stops on it, so the run fails, named.
 proc pdk::fets_named {files {texts {}} {from .}} {
     set known [pdk::fet_names]
     set names {}
@@ -224,7 +224,8 @@ proc pdk::fets_named {files {texts {}} {from .}} {
         if {$f ne ""} {
             if {[dict exists $seen $f]} continue
             dict set seen $f 1
-            if {![file readable $f]} { kit::die "pdk: the netlist $f is not there (its fets name the model library a deck loads)" }
+            # A file that is not there names no fet: ngspice refuses the deck that includes it, and the run fails by it.
+            if {![file readable $f]} continue
             set text [kit::slurp $f]
             set dir [file dirname $f]
         } else {

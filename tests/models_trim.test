@@ -125,7 +125,7 @@ test models-trim-rebuild {the mirror removed, a symlink of it broken, its models
         lappend r [expr {[pdk::models_for [list $trim_b]] eq $lib && [trim_have $lib] eq $want}]
         set link [file join [file dirname $lib] continuous models_bjt.spice]
         file delete $link
-        file link -symbolic $link /nowhere/models_bjt.spice
+        exec ln -s /nowhere/models_bjt.spice $link
         lappend r [string match "*models_bjt.spice points to /nowhere/models_bjt.spice*" [pdk::mirror_problem $top {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}]]
         lappend r [expr {[pdk::models_for [list $trim_b]] eq $lib && [file readlink $link] eq [file join [file dirname [pdk::models]] continuous models_bjt.spice]}]
         set mf [file join [file dirname $lib] continuous models_fet.spice]
