@@ -294,8 +294,9 @@ proc pdk::models_for {files {texts {}} {from .}} {
             catch { file delete -force $old }
         }
     }
-    # A parallel process may have put its own in place meanwhile: then that one is used.
-    if {[catch { file rename $tmp $top }]} { file delete -force $tmp }
+    # A parallel process may have put its own in place meanwhile: then that one is used. rename(2) through mv -T,
+    # which fails on a folder already there (Tcl's `file rename` would move the new one into it).
+    if {[catch { exec mv -T -- $tmp $top }]} { file delete -force $tmp }
     set why [pdk::mirror_problem $top $fets]
     if {$why ne ""} { kit::die "pdk: the model library's mirror [kit::rel $top] cannot be built: $why" }
     return $lib

@@ -163,3 +163,18 @@ test models-trim-numpy {numpy (checker/library.py) holds the mirror and the sect
     set lines [split [string trim $out] \n]
     list $rc [lmap x $lines { lindex $x 0 }] [string match *models_fet.spice* [lindex $lines 2]] [string match *models_bjt.spice* [lindex $lines 3]] [string match *corner_factor=2* [lindex $lines 4]]
 } {0 {pass pass refused refused refused} 1 1 1}
+
+test models-trim-parallel {four processes that ask for the same mirror at once in an empty build each get it whole (no problem found in it), and the build holds that one mirror and nothing half-built or nested beside it} {
+    set d [scratch models-trim-parallel]
+    set s [file join $d ask.tcl]
+    kit::spit $s [join [list "set ::scbench_no_main 1" "source [list [kit::path kit scbench.tcl]]" "set ::kit::raise_errors 1" \
+        "set lib \[pdk::models_for [list [list $trim_b]]\]" \
+        "puts \"\$lib \[llength \[pdk::mirror_problem \[file dirname \[file dirname \$lib\]\] {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}\]\]\""] \n]
+    set b [file join $d build]
+    lassign [run_child sh -c "export BUILD=[file normalize $b]; for i in 1 2 3 4; do tclsh $s > $d/out\$i.txt 2>&1 & done; wait"] rc out
+    set outs [lmap i {1 2 3 4} { string trim [kit::slurp [file join $d out$i.txt]] }]
+    set lib [file join [file normalize $b] models fets-nfet_01v8-pfet_01v8 combined sky130.lib.spice]
+    list $rc [lsort -unique $outs] [lsort [glob -nocomplain -tails -directory [file join $b models] *]] \
+        [lsort [glob -nocomplain -tails -directory [file join $b models fets-nfet_01v8-pfet_01v8] *]] \
+        [expr {[trim_have $lib] eq [trim_want {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}]}]
+} [list 0 [list "[file join [file normalize [kit::bpath tests models-trim-parallel build]] models fets-nfet_01v8-pfet_01v8 combined sky130.lib.spice] 0"] fets-nfet_01v8-pfet_01v8 combined 1]
