@@ -149,13 +149,14 @@ proc pdk::lib_text {lib models} {
     list "[join $out \n]\n" ${fet}_$rc
 }
 
-# ---- The model library a deck loads: the PDK's own, its fets cut to those the netlist names -----------------
-# Loading the combined library reads continuous/models_fet.spice whole (2 MB, every fet of the process: 20 V, ESD,
-# lvt, hvt, g5v0 ...), which is most of a short run's time. pdk::models_for gives a deck a mirror of the PDK's
-# libs.tech/combined/ folder, BUILD/models/fets-<tag>/combined/, in which every entry is a symlink to the PDK's
-# own file or folder except continuous/, a folder of symlinks but for models_fet.spice: the PDK's text with only
-# the .subckt ... .ends blocks of the fets the netlists name kept (every line outside a .subckt block kept as it
-# is). sky130.lib.spice in it is the PDK's own (a symlink): the same sections and the same relative includes.
+# ---- The model library a deck loads: one section of the PDK's, its fets cut to those the netlist names -------
+# pdk::models_for gives a deck a mirror of the PDK's libs.tech/combined/ folder, BUILD/models/fets-<tag>/combined/,
+# in which every entry is a symlink to the PDK's own file or folder except continuous/, a folder of symlinks but
+# for models_fet.spice: the PDK's text (2 MB, every fet of the process: 20 V, ESD, lvt, hvt, g5v0 ...) with only
+# the .subckt ... .ends blocks of the fets the netlists name kept, every line outside a .subckt block kept as it is.
+# sky130.lib.spice in it is the PDK's own (a symlink): the same sections and the same relative includes. The deck's
+# .lib line names the one section it loads, written beside the mirror by pdk::lib_of: ngspice 45 reads the files
+# of every section of the library a .lib line names, which is most of a short run's time (pdk::lib_of).
 
 # The PDK's models_fet.spice cut into pieces, in order: {out TEXT} for the lines outside any .subckt block,
 # {sub NAME TEXT} for a block from its .subckt line to its .ends line (NAME lower case). TEXT keeps every line's
