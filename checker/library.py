@@ -121,7 +121,7 @@ def check(path):
             if not os.path.islink(p):
                 raise LibraryProblem(f"{p} is not a symlink to the PDK's {os.path.join(a, e)}")
             if not os.path.exists(p) or os.path.realpath(p) != os.path.realpath(os.path.join(a, e)):
-                raise LibraryProblem(f"{p} does not lead to the PDK's {os.path.join(a, e)}")
+                raise LibraryProblem(f"{p} does not point to the PDK's {os.path.join(a, e)}")
     c = os.path.join(top, "continuous")
     if os.path.islink(c) or not os.path.isdir(c):
         raise LibraryProblem(f"{c} is not a folder of its own")

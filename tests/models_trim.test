@@ -142,7 +142,7 @@ test models-trim-rebuild {the mirror removed, a symlink of it broken, its models
     set r
 } {1 1 1 1 1 1 1}
 
-test models-trim-numpy {numpy (checker/library.py) holds the mirror and the section to the PDK's: the kit's pass; a copy whose models_fet.spice has a line changed inside a kept block, a copy whose symlink leads elsewhere, and a section library with a line changed are refused, named} {
+test models-trim-numpy {numpy (checker/library.py) holds the mirror and the section to the PDK's: the kit's pass; a copy whose models_fet.spice has a line changed inside a kept block, a copy whose symlink points elsewhere, and a section library with a line changed are refused, named} {
     set d [scratch models-trim-numpy]
     set top [file dirname [file dirname $trim_lib]]
     lassign [pdk::lib_of tt $trim_lib] tt
