@@ -166,7 +166,15 @@ reports), `pex/` (extracted netlist, `<block>.mim.tsv`: what was taken out of th
 (a chunk of Monte Carlo draws: its deck, log and `draws.tsv`, and `d<seed>/` for each draw: its slice of the log,
 its samples and, kept, its waveforms; `rerun<draw>/` for a draw run alone; a chunk whose inputs are unchanged is
 reused as a run is, and a run of another count clears the chunks of the last), `datasheet/` (`<block>.md`, and in
-`<block>/` each plot beside its data file and `figures.tsv`), `faults/` and `tests/` (what the tests build). `report.md` holds the conditions
+`<block>/` each plot beside its data file and `figures.tsv`), `faults/` and `tests/` (what the tests build), and `models/fets-<tag>/`, the model library the decks load (`kit/pdk.tcl`,
+`pdk::models_for`): `combined/` mirrors the PDK's `libs.tech/combined/`, every entry a symlink to the PDK's own
+except `continuous/`, a folder of symlinks except `models_fet.spice`, which is the PDK's text with only the
+`.subckt ... .ends` blocks of the fets the deck's netlist names (and any fet those blocks instantiate) and every line
+outside a block kept; `<tag>` is the sorted fet names (`fets-nfet_01v8-pfet_01v8`, cut and hashed when long;
+`fets-none` for a netlist with no fet); beside `combined/`, `<section>.lib` is the PDK's section line for line, each
+include pointing at the mirror's file (the FET/RC corners' `FET-RC.lib` go there too). The mirror is built in a
+temporary folder and renamed into place, so parallel processes never see half a tree; one already there is checked
+on each use and built again if an entry is missing, a symlink is broken or the text differs. `report.md` holds the conditions
 (tone in Hz and as k/N, N, amplitude, Vcm, VDD, temperature, form, tool versions, commit), the sign-off status
 (DRC counts per cell and deck, layout rule, LVS, recheck) and each row beside the ideal reference with the gap
 of each step, ideal to schematic and schematic to extracted, at the same corner: a difference in dB for dB
@@ -208,7 +216,7 @@ runs first.
 Unchanged runs are not rerun. `sim` first makes each run's files in memory and hashes (sha256) everything the
 run depends on: the deck as written (every setting, knob, corner, form and path is filled into it),
 `.spiceinit`, `meta.tsv` (what the parse reads beside the log), the content of the netlist the deck includes and
-of every file that one includes, recursively, the model library's path, section, size and mtime, and the
+of every file that one includes, recursively, the model library's path, section, size and mtime (and the content of the mirror's `models_fet.spice`, the one model file the kit writes), and the
 ngspice binary's path, size and mtime. The run folder keeps the list (`inputs.tsv`) and its hash
 (`inputs.sha256`); when ngspice ends, the pool writes `time.tsv` (wall time, exit code, the hash it ran). A
 folder is reused only when it holds a finished run of the same hash: its deck, `.spiceinit` and `meta.tsv` as
@@ -230,6 +238,21 @@ The pool starts the longest runs first, so the last runs to end are short ones: 
 (`RERUN=1`), against bare ngspice on copies of the same decks (`xargs -P JOBS` running `ngspice -b -o
 ngspice.log deck.cir` in each folder), alternating which goes first, and prints kit/bare for each repeat,
 their median and the ratio of the sums (`SPEED='-repeats 5'`).
+
+Why a deck loads one section, not the library: ngspice 45 reads the include files of every section of a library named
+by a `.lib` line, not only those of the section it loads. Measured on one core, a deck with one nfet_01v8, one
+pfet_01v8 and `.op`: 6.5 s of CPU against `sky130.lib.spice` (its 19 sections); 0.37..0.42 s against section tt alone
+with the whole `models_fet.spice`; 0.32..0.33 s against tt alone with `models_fet.spice` cut to the two fets; 7.1 s
+against the whole library with the fets cut; i(vd) -4.67987e-05 A every time. Most of the gain is loading only the
+section; cutting the fets adds a little. `make signoff BLOCK="th_plain th_boot ota"` (CORNERS=short, JOBS=4, every run
+rerun) gave a `results.tsv` identical to the one before, figure by figure (170 figures, largest relative difference
+0), and `make recheck` 170 agree, 0 disagree. `sim` at JOBS=4, every run forced: th_boot 162.9 s before, 75.3 s after
+(63 runs); th_plain 148.7 s before (56 runs), 26.8 s after (48 runs, its ideal reused); ota 153.2 s before, 42.6 s after
+(66 runs). One Monte Carlo draw (th_boot pex ss, seed 1013, five rows) gave the same figures to the last digit against
+the PDK's library and against the mirror. `tests/models_trim.test` holds the mirror against the PDK's file read line by
+line, the .op deck against both libraries, a copy without pfet_01v8's block whose run fails naming the subcircuit, a
+removed tree, a broken symlink and an edited text each built again, four processes building one mirror at once, and
+numpy refusing edited copies (`checker/library.py`).
 
 `FORM=long make ...` runs the long form of every bench (`benches/settings.tsv`, column `long`): 256 held
 samples instead of 64 after 8 settling periods instead of 4 (1024 for SNR instead of 256), harmonics to the 7th,
@@ -907,5 +930,5 @@ every row) are in `tests/mc.test`, their time in "Where outputs land, and how lo
 ## Tools and kit
 
 Tcl 8.6 with tcllib, ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 with `sky130A_mr.drc`, sky130A under
-`$PDK_ROOT` (device models from `libs.tech/combined/sky130.lib.spice`). numpy serves only the checker.
+`$PDK_ROOT` (device models from `libs.tech/combined/sky130.lib.spice`: each deck loads the section its corner names, written beside a mirror of `libs.tech/combined/` that keeps only the fets of the deck's netlist, `BUILD/models/fets-<tag>/`). numpy serves only the checker.
 An unknown kit (`PDK` other than sky130A) or a missing one stops with `nokit: ...`.
