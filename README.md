@@ -182,7 +182,12 @@ rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the ro
 
 Measured on this machine (8 cores, AMD EPYC; the figures before these were of an 8-core Xeon at 2.0 GHz, about
 1.6 times slower a CI run), from an empty build, `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores
-(`taskset -c 0,1`) while other jobs used some of the other 6: at commit 3ed4f5f (the amplifier family and its block
+(`taskset -c 0,1`; `make citime`, recorded in `studies/ci_time.tsv`): at commit 5749fe8 (every row's second simulation,
+the gates' edges, the switch's gate found in the circuit, each deck loading one section of the model library) 34 min
+53 s, `make test` 2089 s, 978 passed, 0 failed, with the machine otherwise idle: the sign-off's runs th_plain 46.7 s (56
+runs), th_boot 121.9 s (63), ota 69.0 s (66), CI's Monte Carlo 573 s. At commit 0ff145f (the same tests before decks
+loaded one section) 3795 s of `make test`, while another build used four of the other cores; at b1c0dd8 45 min 48 s
+and at 864d379 37 min 39 s, 697 passed. Earlier, while other jobs used some of the other 6: at commit 3ed4f5f (the amplifier family and its block
 ota added) 35 min 54 s, `make test` 2151 s, 692 passed, 4 failed (three tests' expectations and a datasheet since
 brought up to date); of it the amplifier's share: its sign-off runs 116 s (47 ngspice runs: every bench at the five
 fet corners, each worst point of the grid with its own rows' benches, the ideal), tests/amp.test 74 s (make pvt on a
