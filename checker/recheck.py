@@ -654,30 +654,11 @@ def ripple_figures(run, spec_cond):
 
 def read_noise_raw(path):
     """An ngspice raw file of a .noise sweep (`write` of the noise1 plot): {frequency, onoise_spectrum},
-    real, frequency ascending."""
-    if not os.path.isfile(path):
-        raise Problem(f"no raw file {path}")
-    data = open(path, "rb").read()
-    at = data.find(b"Binary:\n")
-    if at < 0:
-        raise Problem(f"{path} is not a binary ngspice raw file")
-    head = data[:at].decode(errors="replace").splitlines()
-    try:
-        nvar = int(next(l for l in head if l.startswith("No. Variables")).split(":")[1])
-        npts = int(next(l for l in head if l.startswith("No. Points")).split(":")[1])
-        flags = next(l for l in head if l.startswith("Flags"))
-        v0 = head.index("Variables:")
-    except (StopIteration, ValueError) as e:
-        raise Problem(f"{path}: unreadable raw header ({e})")
-    if "complex" in flags:
-        raise Problem(f"{path} is complex; a .noise spectrum is real")
-    names = [head[v0 + 1 + i].split()[1].lower() for i in range(nvar)]
-    if len(data) - at - 8 < 8 * nvar * npts:
-        raise Problem(f"{path} is truncated: {npts} points of {nvar} vectors announced")
-    arr = np.frombuffer(data[at + 8:], dtype="<f8", count=nvar * npts).reshape(npts, nvar)
-    w = {n: arr[:, i] for i, n in enumerate(names)}
+    real, frequency ascending. Read by read_raw (a complex plot, a cut or garbled file refused there)."""
+    w = read_raw(path)
     if "frequency" not in w or "onoise_spectrum" not in w:
-        raise Problem(f"{path} holds no frequency and onoise_spectrum vectors (it holds {', '.join(names)})")
+        raise Problem(f"{path} holds no frequency and onoise_spectrum vectors (it holds {', '.join(w)})")
+    npts = len(w["frequency"])
     f, s = w["frequency"], w["onoise_spectrum"]
     if npts < 2 or not np.all(np.isfinite(s)) or np.any(s < 0) or np.any(np.diff(f) <= 0):
         raise Problem(f"{path}: the noise spectrum is not {npts} finite non-negative points on a rising frequency axis")
