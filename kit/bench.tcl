@@ -102,6 +102,12 @@ proc bench::plan {block} {
             foreach be [bench::for_rows [spec::corner_rows $block $corner]] { lappend runs [list $block $view $corner $be] }
         }
     }
+    # The element views (a family's elements.tsv): each part of the block alone in the ideal, at every corner.
+    foreach view [spec::element_views $block] {
+        foreach corner [spec::corner_names $block] {
+            foreach be [bench::for_rows [spec::corner_rows $block $corner]] { lappend runs [list $block $view $corner $be] }
+        }
+    }
     foreach be $benches { lappend runs [list $block ideal nom $be] }
     return $runs
 }
@@ -121,6 +127,32 @@ proc bench::timing {{N {}}} {
     set samples {}
     for {set n 0} {$n < $N} {incr n} { lappend samples [expr {($S + $n + 0.75) * $T}] }
     return [dict create T $T N $N S $S t0 $t0 t1 $t1 samples $samples]
+}
+
+# A clocked record of a block whose CLK is high in the first half of each period and whose output is read at the end
+# of the low half (the SC integrators: phi1 high, phi2 low, the held output at the end of phi2): N periods after S
+# settling ones (S: settle_periods). `out`: the instants of the held outputs, the end of each period (CLK rising);
+# `in`: the input's sampling instants, the end of each high half (CLK falling, where phi1 ends). Also the clock's
+# source: high from t = 0 (the operating point is found in the first phase), falling at T/2, a period T.
+proc bench::two_phase {block N {S {}}} {
+    set T [expr {1.0 / [spec::cond fs $block]}]
+    if {$S eq ""} { set S [bench::setting settle_periods] }
+    set edge [bench::setting clk_edge]
+    set out {}
+    set in {}
+    for {set n 0} {$n < $N} {incr n} {
+        lappend out [expr {($S + $n + 1) * $T}]
+        lappend in [expr {($S + $n + 0.5) * $T}]
+    }
+    set vdd [spec::cond vdd $block]
+    dict create T $T N $N S $S t0 [expr {$S * $T}] t1 [expr {($S + $N) * $T}] out $out in $in \
+        clk "pulse($vdd 0 [expr {$T / 2.0}] $edge $edge [expr {$T / 2.0 - $edge}] $T)"
+}
+
+# The coherent tone of an N-sample record of a block's family (its fs and tone_frac): {k fin}.
+proc bench::tone_of {block N {H {}}} {
+    if {$H eq ""} { set H [bench::setting harmonics] }
+    fft::tone [spec::cond fs $block] $N [spec::cond tone_frac $block] $H
 }
 
 # The clock fields of a deck: CLK high (track) for the first half of each period.
@@ -260,14 +292,75 @@ proc bench::gauss_draws {seed n} {
 # the block's row: each `@IDEAL_<FIELD>@` from its `ideal_<field>`, `@VT@` half the family's VDD (a clock's
 # threshold). Its subcircuit is named as its file.
 proc bench::ideal_netlist {block} {
+    set tpl [dict get [spec::family [spec::family_of $block]] ideal]
+    set f [kit::bpath runs $block ideal $tpl]
+    kit::spit $f [bench::ideal_filled $block]
+    return $f
+}
+# The text of the ideal reference of a block's family with its fields filled from the block's row (above).
+proc bench::ideal_filled {block} {
     set b [spec::block $block]
     set tpl [dict get [spec::family [spec::family_of $block]] ideal]
     set map [list @VT@ [expr {[spec::cond vdd $block] / 2.0}]]
     dict for {k v} $b { if {[string match ideal_* $k]} { lappend map @[string toupper $k]@ $v } }
-    set text [string map $map [kit::slurp [kit::path benches $tpl]]]
+    set text [string map $map [bench::ideal_text $tpl]]
     if {[regexp {@[A-Z0-9_]+@} $text tok]} { kit::die "bench: benches/$tpl keeps an unfilled $tok (no such ideal_ column for $block)" }
-    set f [kit::bpath runs $block ideal $tpl]
-    kit::spit $f $text
+    return $text
+}
+# An ideal file of benches/ as text, each `.include NAME` of another file of benches/ put in its place (the SC
+# integrators' ideal reference takes the amplifiers' ideal amplifier so), before any field is filled.
+proc bench::ideal_text {tpl} {
+    set out {}
+    foreach l [split [kit::slurp [kit::path benches $tpl]] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([A-Za-z0-9_.]+)"?\s*$} $l -> inc]} {
+            if {![file readable [kit::path benches $inc]]} { kit::die "bench: benches/$tpl includes benches/$inc, which is not there" }
+            lappend out "* benches/$inc, put in place by the kit:" [string trimright [kit::slurp [kit::path benches $inc]] \n]
+            continue
+        }
+        lappend out $l
+    }
+    join $out \n
+}
+
+# The netlist of an element view of a block (spec/<family>/elements.tsv): the block's own subcircuit with every
+# part but ELEMENT's replaced by its ideal subcircuit of the family's ideal file (filled as the ideal reference is);
+# the block's schematic file and the files it includes give the real part, the ideal file the others. Written in
+# the runs' folder of the view, each relative .include of the schematic made absolute. The subcircuit keeps the
+# block's name and pins.
+proc bench::element_netlist {block view} {
+    set el [spec::element_of $block $view]
+    if {$el eq ""} { kit::die "bench: `$view` is no element view of $block" }
+    set sch [spec::netlist $block sch]
+    if {![file readable $sch]} { kit::die "bench: no schematic of $block at $sch" }
+    set out [list "* $view: the element view of $block: [dict get $el what] ([dict get $el instance]) real, every other part ideal" \
+        "* (spec/[file tail [dict get [spec::family [spec::family_of $block]] dir]]/elements.tsv; the ideal parts below, then the block's subcircuit)" [bench::ideal_filled $block]]
+    set inside 0
+    set swapped {}
+    foreach l [split [kit::slurp $sch] \n] {
+        if {[regexp -nocase {^\s*\.(include|inc)\s+("[^"]*"|\S+)} $l -> key p]} {
+            set p [string trim $p {"'}]
+            if {[file pathtype $p] ne "absolute"} { set p [file join [file dirname [file normalize $sch]] $p] }
+            lappend out ".include \"$p\""
+            continue
+        }
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$block\\s" $l]} { set inside 1 }
+        if {$inside && [regexp -nocase {^\s*\.ends} $l]} { set inside 0 }
+        if {$inside && [regexp {^\s*(X\S+)\s} $l -> inst]} {
+            foreach e [spec::elements_of $block] {
+                if {![string equal -nocase $inst [dict get $e instance]] || [dict get $e element] eq [dict get $el element]} continue
+                set w [regexp -all -inline {\S+} $l]
+                set l [join [lreplace $w end end [dict get $e ideal]]]
+                lappend swapped [dict get $e element]
+            }
+        }
+        lappend out $l
+    }
+    set want [lmap e [spec::elements_of $block] { expr {[dict get $e element] eq [dict get $el element] ? [continue] : [dict get $e element]} }]
+    if {[lsort $swapped] ne [lsort $want]} {
+        kit::die "bench: [kit::rel $sch]: subcircuit $block has not each element's instance once ([join [lmap e [spec::elements_of $block] { dict get $e instance }] {, }]): swapped [join $swapped {, }]"
+    }
+    set f [kit::bpath runs $block $view $block.$view.spice]
+    kit::spit $f "[join $out \n]\n"
     return $f
 }
 
@@ -391,7 +484,11 @@ proc bench::prepare {block view corner be {template {}}} {
         set gate [expr {[dict get $b gate] eq "-" ? "-" : "G"}]
         set hold no
     } else {
-        set netlist [spec::netlist $block $view]
+        if {$view in [spec::element_views $block]} {
+            set netlist [bench::element_netlist $block $view]
+        } else {
+            set netlist [spec::netlist $block $view]
+        }
         if {![file readable $netlist]} { kit::die "bench: no $view netlist of $block at $netlist (run make [expr {$view eq {pex} ? {pex} : {gds}}])" }
         set subckt $block
         set c [spec::corner $corner $block]
@@ -704,6 +801,20 @@ proc bench::samples {meas prefix N log} {
         lappend x [dict get $meas $prefix$i]
     }
     return $x
+}
+
+# The least-squares line through the points (X, Y), X taken about X0: {slope intercept}, the intercept at X = X0.
+proc bench::line_fit {x y x0} {
+    set n [llength $x]
+    if {$n < 2 || $n != [llength $y]} { kit::die "bench: a line fit needs two points or more, and as many of each ($n, [llength $y])" }
+    set sx 0.0; set sy 0.0
+    foreach a $x b $y { set sx [expr {$sx + $a - $x0}]; set sy [expr {$sy + $b}] }
+    set mx [expr {$sx / $n}]; set my [expr {$sy / $n}]
+    set sxx 0.0; set sxy 0.0
+    foreach a $x b $y { set d [expr {$a - $x0 - $mx}]; set sxx [expr {$sxx + $d * $d}]; set sxy [expr {$sxy + $d * ($b - $my)}] }
+    if {$sxx == 0} { kit::die "bench: a line fit over points that all share one X" }
+    set g [expr {$sxy / $sxx}]
+    list $g [expr {$my - $g * $mx}]
 }
 
 proc bench::write_samples {dir cols} {

@@ -16,7 +16,7 @@ proc report::expected {block} {
             if {[dict get [spec::block $block] status] eq "built"} { lappend out [list lay - $row] }
             continue
         }
-        foreach view [spec::block_views $block] {
+        foreach view [concat [spec::block_views $block] [spec::element_views $block]] {
             foreach corner [spec::corner_names $block] { if {$row in [spec::corner_rows $block $corner]} { lappend out [list $view $corner $row] } }
         }
         lappend out [list ideal nom $row]
@@ -107,6 +107,7 @@ proc report::fmt {v unit {row {}}} {
         return $s
     }
     if {$unit eq "um2"} { return "[format %.0f $v] um2" }
+    if {$unit eq "%"} { return "[format %.4f $v] %" }
     return "[kit::eng $v]$unit"
 }
 
@@ -132,6 +133,7 @@ proc report::gap {before after unit sense} {
         return [list $g "x[format %.3g $g]"]
     }
     set g [expr {$s * ($after - $before)}]
+    if {$unit eq "%"} { return [list $g "[format %+.4f $g] %"] }
     return [list $g "[expr {$g < 0 ? "-" : "+"}][kit::eng [expr {abs($g)}]]$unit"]
 }
 
@@ -270,6 +272,9 @@ proc report::table {lines block} {
     set head [list row corner ideal]
     set prev ideal
     foreach view [spec::view_names] { lappend head $view "gap $prev->$view"; set prev $view }
+    # A family's element views (spec/<family>/elements.tsv): each part alone in the ideal, its gap from the ideal.
+    set evs [spec::element_views $block]
+    foreach view $evs { lappend head $view "gap ideal->$view" }
     lappend head "limit (mission)" "verdict [join [spec::view_names] { / }]"
     set md "| [join $head { | }] |\n|[string repeat ---| [llength $head]]\n"
     foreach row [dict get $b rows] {
@@ -282,6 +287,7 @@ proc report::table {lines block} {
             set v [expr {[llength $l] ? [report::fmt [dict get $l value] $unit] : "-"}]
             set cells [list $row layout -]
             foreach view [spec::view_names] { lappend cells [expr {$view eq [lindex [spec::view_names] 0] ? $v : ""}] "" }
+            foreach view $evs { lappend cells "" "" }
             lappend cells $lim [expr {[llength $l] ? [dict get $l verdict] : "-"}]
             append md "| [join $cells { | }] |\n"
             continue
@@ -301,6 +307,12 @@ proc report::table {lines block} {
                 lappend cells [report::fmt $v $unit $row] [lindex [report::gap $before $v $unit [dict get $r sense]] 1]
                 lappend verdicts [dict get $l verdict]
                 set before $v
+            }
+            foreach view $evs {
+                set l [report::find $lines $block $view $corner $row]
+                if {![llength $l]} { lappend cells missing -; continue }
+                set v [dict get $l value]
+                lappend cells [report::fmt $v $unit $row] [lindex [report::gap $iv $v $unit [dict get $r sense]] 1]
             }
             lappend cells $lim [join $verdicts " / "]
             append md "| [join $cells { | }] |\n"

@@ -14,6 +14,7 @@ namespace eval spec {
     variable views {}   ;# list of dicts: view netlist
     variable rows {}    ;# row -> dict (every family's rows; a row name is the kit's, unique over families)
     variable blocks {}  ;# block -> dict (with its family)
+    variable elements {} ;# family -> list of dicts: element instance ideal what (elements.tsv, when it has one)
     # The pin order every track-and-hold shares (the specification's): the benches wire XDUT in this order.
     variable pins {VDD VSS CLK VIN VOUT}
 }
@@ -31,6 +32,7 @@ proc spec::load {{dir {}}} {
     variable views {}
     variable rows {}
     variable blocks {}
+    variable elements {}
     set f [file join $dir families.tsv]
     foreach r [kit::read_tsv_numbered $f] {
         lassign $r n x
@@ -97,6 +99,9 @@ proc spec::load {{dir {}}} {
         # A grid of process, temperature and supply (make pvt), when the family has one.
         set g [file join $fdir grid.tsv]
         if {[file exists $g]} { dict set grids $fam [spec::grid_load $g $fk] }
+        # Its element views (elements.tsv), when it has them: each a part of its blocks put back alone in the ideal.
+        set g [file join $fdir elements.tsv]
+        if {[file exists $g]} { dict set elements $fam [spec::elements_load $g [dict get $fx ideal]] }
     }
     set cond [dict get $fcond [spec::first_family]]
     set corners [dict get $fcorners [spec::first_family]]
@@ -203,6 +208,53 @@ proc spec::load {{dir {}}} {
     user::load
     spec::check_tone
     bench::noise_tol
+}
+
+# A family's element views (elements.tsv): one line an element, `element instance ideal what`: the part's instance
+# in each block's own subcircuit, and the subcircuit of the family's ideal file that stands in its place. The view
+# that puts it back alone is `<element>_only` (bench::element_netlist). Each name once, each ideal subcircuit defined
+# in the ideal file; a refusal names file, line and field.
+proc spec::elements_load {f ideal} {
+    set text [bench::ideal_text $ideal]
+    set out {}
+    set seen {}
+    foreach r [kit::read_tsv_numbered $f] {
+        lassign $r n x
+        foreach k {element instance ideal} {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $x $k]]} { spec::refuse $f $n $k "`[dict get $x $k]` is not a name" }
+        }
+        foreach k {element instance} {
+            set v [string tolower [dict get $x $k]]
+            if {[dict exists $seen $k $v]} { spec::refuse $f $n $k "`[dict get $x $k]` given twice" }
+            dict set seen $k $v 1
+        }
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+[dict get $x ideal]\\s" $text]} {
+            spec::refuse $f $n ideal "benches/$ideal defines no subcircuit `[dict get $x ideal]`"
+        }
+        lappend out $x
+    }
+    if {![llength $out]} { spec::refuse $f - element "no element: the table holds no line of data, only comments" }
+    return $out
+}
+
+# The element views of a block (its family's elements.tsv): `<element>_only` each, in the table's order; none for a
+# family without the table. They run at every corner of the block's family, as its schematic does.
+proc spec::element_views {block} {
+    set fam [spec::family_of $block]
+    if {![dict exists $::spec::elements $fam]} { return {} }
+    lmap e [dict get $::spec::elements $fam] { format %s_only [dict get $e element] }
+}
+# The element a view of BLOCK puts back (a dict of elements.tsv), or {} when the view is none of its element views.
+proc spec::element_of {block view} {
+    set fam [spec::family_of $block]
+    if {![dict exists $::spec::elements $fam]} { return {} }
+    foreach e [dict get $::spec::elements $fam] { if {"[dict get $e element]_only" eq $view} { return $e } }
+    return {}
+}
+# Every element of a block's family, as dicts of elements.tsv.
+proc spec::elements_of {block} {
+    set fam [spec::family_of $block]
+    expr {[dict exists $::spec::elements $fam] ? [dict get $::spec::elements $fam] : {}}
 }
 
 # The line of a table on which its first field reads NAME (for a refusal that comes after the table was read).
