@@ -10,7 +10,7 @@
 #
 #   BUILD/mc/<block>/<view>/<corner>/<bench>/draws<first>-<last>/   deck.cir .spiceinit meta.tsv ngspice.log draws.tsv
 #       d<seed>/   the draw's own slice of the log, its samples, and (with --keep) its waveforms and deck.cir
-#   BUILD/mc/<block>/<view>/<corner>/<bench>/rerun<draw>/            one draw alone (--draw), its waveform kept
+#   BUILD/mc/<block>/<view>/<corner>/<bench>/rerun<draw>/            one draw alone (--seed, --draw), its waveform kept
 #   BUILD/report/mc.tsv        every draw's figure: one line a draw, row, view and corner (the datasheet's histograms)
 #   BUILD/report/mc-yield.tsv  per row, view and corner: yield, its lower bound, mean, sigma, min, max, margin, worst draw
 #   BUILD/report/mc.md         the summary; report.md carries it too
@@ -346,9 +346,10 @@ proc mc::put {prep} {
     return $dir
 }
 
-# The command that reruns one draw alone, its waveform kept.
-proc mc::rerun_cmd {block view draw {rows {}} {corner {}}} {
-    set c "tclsh kit/scbench.tcl mc $block $view --draw $draw"
+# The command that reruns one draw alone, its waveform kept: named by its SEED (mc.tsv's), so that it draws the
+# same die whatever the seed base of the spec/ it runs under (a draw's number is the seed less that base).
+proc mc::rerun_cmd {block view seed {rows {}} {corner {}}} {
+    set c "tclsh kit/scbench.tcl mc $block $view --seed $seed"
     if {$corner ne "" && $corner ne [mc::setting corner]} { append c " --corner $corner" }
     if {[llength $rows]} { append c " --rows [join $rows ,]" }
     append c " --keep"
@@ -383,7 +384,7 @@ proc mc::parse {dir} {
         set why "draw $draw (seed $seed) of $be in [kit::rel $dir]"
         if {![dict exists $segs $seed]} {
             close $fh
-            kit::die "mc: $why did not run (no `mc_draw $seed` in its log); rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw {} [dict get $meta corner]]"
+            kit::die "mc: $why did not run (no `mc_draw $seed` in its log); rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $seed {} [dict get $meta corner]]"
         }
         set seg [dict get $segs $seed]
         set ddir [file join $dir d$seed]
@@ -392,7 +393,7 @@ proc mc::parse {dir} {
         foreach line [split $seg \n] {
             if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {\merror\M.*(line|unknown|singular|abort)} [string tolower $line]]} {
                 close $fh
-                kit::die "mc: ngspice reported `[string trim $line]` in $why; rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw {} [dict get $meta corner]]"
+                kit::die "mc: ngspice reported `[string trim $line]` in $why; rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $seed {} [dict get $meta corner]]"
             }
         }
         set meas {}
@@ -401,7 +402,7 @@ proc mc::parse {dir} {
         }
         if {[catch {kit::raising { ::benches::${be}::parse $meas $meta $ddir }} res]} {
             close $fh
-            kit::die "mc: $why: $res; rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $draw {} [dict get $meta corner]]"
+            kit::die "mc: $why: $res; rerun it alone: [mc::rerun_cmd [dict get $meta block] [dict get $meta view] $seed {} [dict get $meta corner]]"
         }
         foreach r $res {
             lassign $r row value unit note
@@ -573,7 +574,7 @@ proc mc::summary {lines} {
             lower [expr {$lim eq "-" ? "-" : [mc::lower $n $pass]}] mean $mean sigma $sigma \
             min [tcl::mathfunc::min {*}$vals] max [tcl::mathfunc::max {*}$vals] margin_sigma $margin \
             worst_draw [dict get $worst draw] worst_seed [dict get $worst seed] worst_value [dict get $worst value] \
-            rerun [mc::rerun_cmd $block $view [dict get $worst draw] $row $corner] \
+            rerun [mc::rerun_cmd $block $view [dict get $worst seed] $row $corner] \
             failing [lmap l $ls { expr {[spec::verdict $row [dict get $l value]] eq "miss" ? $l : [continue]} }]]
     }
     return $out
@@ -667,7 +668,7 @@ proc mc::markdown {summary {title "## Monte Carlo"}} {
     foreach s $summary {
         foreach l [dict get $s failing] {
             lappend fails "- [dict get $s row] [dict get $s view] [dict get $s corner]: draw [dict get $l draw] (seed [dict get $l seed]) [mc::fmt [dict get $l value] [dict get $s unit]]\
-                misses [dict get $s sense] [mc::fmt [dict get $s limit] [dict get $s unit]]: `[mc::rerun_cmd [dict get $s block] [dict get $s view] [dict get $l draw] [dict get $s row] [dict get $s corner]]`"
+                misses [dict get $s sense] [mc::fmt [dict get $s limit] [dict get $s unit]]: `[mc::rerun_cmd [dict get $s block] [dict get $s view] [dict get $l seed] [dict get $s row] [dict get $s corner]]`"
         }
     }
     if {[llength $fails]} {
@@ -738,7 +739,7 @@ proc mc::print {summary} {
         foreach l [dict get $s failing] {
             puts [format "mc %s %s %s %s: draw %d (seed %d) %s misses %s %s: rerun it alone: %s" [dict get $s block] [dict get $s view] [dict get $s corner] [dict get $s row] \
                 [dict get $l draw] [dict get $l seed] [mc::fmt [dict get $l value] $u] [dict get $s sense] [mc::fmt [dict get $s limit] $u] \
-                [mc::rerun_cmd [dict get $s block] [dict get $s view] [dict get $l draw] [dict get $s row] [dict get $s corner]]]
+                [mc::rerun_cmd [dict get $s block] [dict get $s view] [dict get $l seed] [dict get $s row] [dict get $s corner]]]
         }
     }
 }

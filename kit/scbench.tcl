@@ -29,12 +29,13 @@
 #   datasheet              BUILD/datasheet/<block>.md and its plots for each block of the run (kit/datasheet.tcl)
 #   datasheet-commit       copy BUILD/datasheet's signed-off datasheets into datasheets/, and the central
 #                          block's first table into README.md
-#   mc BLOCK ?VIEW|VIEW@CORNER|last ...? ?--corners C,...|worst? ?--draws N|ci|make? ?--draw K ?--corner C?? ?--rows ROW,...? ?--keep?
+#   mc BLOCK ?VIEW|VIEW@CORNER|last ...? ?--corners C,...|worst? ?--draws N|ci|make? ?--seed S|--draw K ?--corner C?? ?--rows ROW,...? ?--keep?
 #                          Monte Carlo (kit/mc.tcl), a die a draw: N draws (default ci, spec/mc.tsv's draws_ci) of
 #                          every row on each view (default all) at each corner of --corners (default spec/mc.tsv's
 #                          typical; worst: each row's worst corner in this run's results; make: both) and on each VIEW@CORNER,
-#                          into build/report/mc.tsv, mc-yield.tsv, mc.md and report.md; --draw K reruns draw K alone
-#                          (at --corner C) and holds it against mc.tsv
+#                          into build/report/mc.tsv, mc-yield.tsv, mc.md and report.md; --seed S reruns the draw of seed S
+#                          alone (--draw K: the draw of seed seed_base + K), at --corner C, and holds it against mc.tsv's
+#                          line of that seed
 #   pvt BLOCK              the block's schematic over its family's grid (spec/<family>/grid.tsv) into
 #                          build/report/pvt-BLOCK.tsv and .md; fails when a row's worst point is not in its corners table
 #   mcyield ?FILE?         the yield of mc.tsv's draws against the current spec/, printed; writes nothing
@@ -214,16 +215,19 @@ proc cmd_mc {block args} {
     set pairs {}
     set draws ci
     set single {}
+    set seed {}
     set corner {}
     set corners {}
     set rowsel {}
     set keep 0
-    set opts "--draws N|ci|make, --corners C,...|worst, --draw K, --corner C, --rows ROW,..., --keep"
+    set opts "--draws N|ci|make, --corners C,...|worst, --seed S, --draw K, --corner C, --rows ROW,..., --keep"
     for {set i 0} {$i < [llength $args]} {incr i} {
         set a [lindex $args $i]
+        if {$a in {--seed --draw} && $i + 1 >= [llength $args]} { kit::die "mc: $a names no [expr {$a eq "--seed" ? "seed" : "draw"}] (a whole number after it)" }
         switch -- $a {
             --draws { set draws [lindex $args [incr i]] }
             --draw { set single [lindex $args [incr i]] }
+            --seed { set seed [lindex $args [incr i]] }
             --corner { set corner [lindex $args [incr i]] }
             --corners { set corners [split [lindex $args [incr i]] ,] }
             --rows { set rowsel [split [lindex $args [incr i]] ,] }
@@ -243,8 +247,21 @@ proc cmd_mc {block args} {
     if {$draws in {ci make}} { set draws [mc::setting draws_$draws] }
     if {![regexp {^[1-9][0-9]*$} $draws]} { kit::die "mc: --draws `$draws` is not a whole number above 0 (or ci, make)" }
     if {$single ne "" && ![regexp {^(0|[1-9][0-9]*)$} $single]} { kit::die "mc: --draw `$single` is not a draw number (0 up)" }
-    if {$corner ne "" && $single eq ""} { kit::die "mc: --corner goes with --draw (a run names its corners with --corners or VIEW@CORNER)" }
-    if {$single ne "" && ([llength $corners] || [llength $pairs])} { kit::die "mc: --draw reruns one draw at one corner: name it with --corner" }
+    # One draw alone is named by its seed: --seed S, or --draw K for the seed seed_base + K of the spec/ in force.
+    # A seed under seed_base is no draw of this spec/. setseed of ngspice 45 takes up to 2^31 - 1 (measured: 2^31 is
+    # ignored with the warning `Cannot use ... as seed!`, the draw then run on the generator as it stood; 2^32 + 2
+    # draws seed 2's die).
+    if {$seed ne ""} {
+        if {$single ne ""} { kit::die "mc: --seed and --draw both name the draw: give one (--seed S is the draw of seed S)" }
+        if {![regexp {^[1-9][0-9]*$} $seed]} { kit::die "mc: --seed `$seed` is not a seed (a whole number above 0)" }
+        if {$seed < [mc::setting seed_base]} { kit::die "mc: --seed $seed is under seed_base [mc::setting seed_base] ([kit::rel [mc::table_file]]): no draw runs at it" }
+        set single [expr {$seed - [mc::setting seed_base]}]
+    } elseif {$single ne ""} {
+        set seed [mc::seed $single]
+    }
+    if {$seed ne "" && $seed > 2147483647} { kit::die "mc: seed $seed[expr {[regexp -- --draw $args] ? " (--draw $single)" : ""}] is above 2147483647, the largest ngspice's setseed takes" }
+    if {$corner ne "" && $single eq ""} { kit::die "mc: --corner goes with --seed or --draw (a run names its corners with --corners or VIEW@CORNER)" }
+    if {$single ne "" && ([llength $corners] || [llength $pairs])} { kit::die "mc: --seed or --draw reruns one draw at one corner: name it with --corner" }
     if {$corner eq ""} { set corner [mc::setting corner] }
     # make mc's plan: the typical corner and each row's worst.
     if {$corners eq "make"} { set corners [list [mc::setting corner] worst] }
@@ -258,11 +275,13 @@ proc cmd_mc {block args} {
     inputs::sim $block [lsort -unique [concat $views [lmap p $pairs { lindex $p 0 }]]]
     if {$single ne ""} {
         set lines [mc::run $block [lmap v $views { list $v $corner $rowsel }] 1 1 $single]
+        # mc.tsv's line of the same die: block, view, corner, row and seed (a draw's number depends on the seed base
+        # of the spec/ it ran under; its seed does not).
         set old {}
-        foreach l [mc::read_lines] { dict set old [list [dict get $l view] [dict get $l corner] [dict get $l draw] [dict get $l row]] [dict get $l value] }
+        foreach l [mc::read_lines] { dict set old [list [dict get $l block] [dict get $l view] [dict get $l corner] [dict get $l seed] [dict get $l row]] [dict get $l value] }
         set bad {}
         foreach l $lines {
-            set k [list [dict get $l view] [dict get $l corner] [dict get $l draw] [dict get $l row]]
+            set k [list $block [dict get $l view] [dict get $l corner] [dict get $l seed] [dict get $l row]]
             # (not through expr, which would give a number back in its own form)
             set was [if {[dict exists $old $k]} { dict get $old $k } else { list }]
             set same [expr {$was eq "" ? "not in mc.tsv" : ($was eq [dict get $l value] ? "the same in mc.tsv" : "mc.tsv says $was")}]
@@ -270,8 +289,8 @@ proc cmd_mc {block args} {
                 [dict get $l row] [dict get $l value] [dict get $l unit] [dict get $l verdict] $same]
             if {$was ne "" && $was ne [dict get $l value]} { lappend bad "[dict get $l row] [dict get $l view] [dict get $l corner]: [dict get $l value] here, $was in mc.tsv" }
         }
-        puts "mc: the waveforms are in [kit::rel [kit::bpath mc $block]]/<view>/$corner/<bench>/rerun$single/d[mc::seed $single]/"
-        if {[llength $bad]} { kit::die "mc: draw $single (seed [mc::seed $single]) gives two figures: [join $bad {; }]" }
+        puts "mc: the waveforms are in [kit::rel [kit::bpath mc $block]]/<view>/$corner/<bench>/rerun$single/d$seed/"
+        if {[llength $bad]} { kit::die "mc: draw $single (seed $seed) gives two figures: [join $bad {; }]" }
         return
     }
     # The targets {view corner rows}: each view at each corner named (worst: each row at its worst corner on that
