@@ -278,13 +278,15 @@ proc cmd_mc {block args} {
         # mc.tsv's line of the same die: block, view, corner, row and seed (a draw's number depends on the seed base
         # of the spec/ it ran under; its seed does not).
         set old {}
-        foreach l [mc::read_lines] { dict set old [list [dict get $l block] [dict get $l view] [dict get $l corner] [dict get $l seed] [dict get $l row]] [dict get $l value] }
+        foreach l [mc::read_lines] { dict set old [list [dict get $l block] [dict get $l view] [dict get $l corner] [dict get $l seed] [dict get $l row]] [list [dict get $l value] [dict get $l draw]] }
         set bad {}
         foreach l $lines {
             set k [list $block [dict get $l view] [dict get $l corner] [dict get $l seed] [dict get $l row]]
             # (not through expr, which would give a number back in its own form)
-            set was [if {[dict exists $old $k]} { dict get $old $k } else { list }]
-            set same [expr {$was eq "" ? "not in mc.tsv" : ($was eq [dict get $l value] ? "the same in mc.tsv" : "mc.tsv says $was")}]
+            lassign [if {[dict exists $old $k]} { dict get $old $k } else { list }] was wasdraw
+            # mc.tsv's draw of that seed, when its seed base was another.
+            set as [expr {$was ne "" && $wasdraw ne [dict get $l draw] ? ", its draw $wasdraw" : ""}]
+            set same [expr {$was eq "" ? "not in mc.tsv" : ($was eq [dict get $l value] ? "the same in mc.tsv$as" : "mc.tsv says $was$as")}]
             puts [format "mc %s %s %s draw %d (seed %d) %s: %s %s (%s; %s)" $block [dict get $l view] [dict get $l corner] [dict get $l draw] [dict get $l seed] \
                 [dict get $l row] [dict get $l value] [dict get $l unit] [dict get $l verdict] $same]
             if {$was ne "" && $was ne [dict get $l value]} { lappend bad "[dict get $l row] [dict get $l view] [dict get $l corner]: [dict get $l value] here, $was in mc.tsv" }
