@@ -149,3 +149,44 @@ test amp-mc-ci {CI's Monte Carlo of the block: 30 draws of offset, gain, ugf and
     set p
 } {}
 
+# ---- A seed base other than the specification's ------------------------------------------------------------------
+# As tests/mc.test's mc-seed-base cases, on the amplifiers' family: a copy of spec/ whose spec/amp/mc.tsv draws from
+# seed_base 7000 (planted, in the case's own scratch build, saying so on its first line), one draw of ota's offset on
+# its schematic at tt through SPEC=; the worst draw's command, as printed, run without the copy, then against a
+# doctored line of its seed in mc.tsv.
+set amcs_dir [scratch amp-mc-seed-base]
+set amcs_spec [spec_seed_base [file join $amcs_dir spec] 7000 "tests/amp_mc.test (amp-mc-seed-base-*)"]
+set amcs_build [file join $amcs_dir build]
+with_build $amcs_build { lassign [scbench_spec $amcs_spec mc ota sch --draws 1 --rows offset] amcs_rc amcs_out }
+set amcs_cmd {}
+regexp -line {^mc ota sch tt offset +stretch: .*; worst draw 0 \(seed 7000\): (tclsh kit/scbench.tcl mc .*)$} $amcs_out -> amcs_cmd
+
+test amp-mc-seed-base-rerun {with the amplifiers' seed_base 7000 in a copy of spec/ (planted), ota's worst offset draw's rerun command names its seed; run as printed without the copy it draws seed 7000 + its draw, keeps its waveform, and agrees with mc.tsv's line of that seed} {
+    if {$amcs_rc || $amcs_cmd eq ""} { return "mc exited $amcs_rc: [lrange [split $amcs_out \n] end-2 end]" }
+    lassign [run_printed $amcs_build $amcs_cmd] rc out
+    foreach l [regexp -all -inline -line {^mc ota sch tt draw .*$} $out] { puts "   $l" }
+    set l [lindex [mc::read_lines [file join $amcs_build report mc.tsv]] 0]
+    list $amcs_cmd [dict get $l draw] [dict get $l seed] $rc \
+        [regexp -all -line "^mc ota sch tt draw 6000 \\(seed 7000\\) offset: [regsub -all {[.+]} [dict get $l value] {\\&}] V \\(pass; the same in mc.tsv, its draw 0\\)$" $out] \
+        [file isfile [file join $amcs_build mc ota sch tt dc rerun6000 d7000 deck.cir]]
+} {{tclsh kit/scbench.tcl mc ota sch --seed 7000 --rows offset --keep} 0 7000 0 1 1}
+
+test amp-mc-seed-base-doctored {the same command against mc.tsv whose offset line of that seed was doctored (planted: a copy opening with a line that says so) fails, naming the seed and both figures; a seed under the copy's seed base is refused in one line before anything runs} {
+    set f [file join $amcs_build report mc.tsv]
+    file copy -force $f $f.kept
+    set lines [lmap l [mc::read_lines $f] { if {[dict get $l seed] == 7000 && [dict get $l row] eq "offset"} { dict set l value 4.5e-3 }; set l }]
+    kit::write_tsv $f $::mc::header $lines
+    kit::spit $f "# planted: a deliberate test case of tests/amp_mc.test (amp-mc-seed-base-doctored), seed 7000's offset doctored\n[kit::slurp $f]"
+    set ::kit::planted "mc.tsv's offset line of seed 7000 doctored"
+    try {
+        lassign [run_printed $amcs_build $amcs_cmd] rc out
+    } finally {
+        file rename -force $f.kept $f
+        set ::kit::planted ""
+    }
+    set b [scratch amp-mc-seed-bad]
+    with_build $b { lassign [scbench_spec $amcs_spec mc ota sch --rows offset --seed 1008] rc2 out2 }
+    list $rc [regexp -all -line {^mc ota sch tt draw 6000 \(seed 7000\) offset: \S+ V \(pass; mc.tsv says 4.5e-3, its draw 0\)$} $out] \
+        [regexp -all -line {^mc: draw 6000 \(seed 7000\) gives two figures: offset sch tt: \S+ here, 4.5e-3 in mc.tsv$} $out] \
+        $rc2 $out2 [glob -nocomplain -directory $b *]
+} [list 1 1 1 1 "mc: --seed 1008 is under seed_base 7000 ([kit::rel [file join $amcs_spec amp mc.tsv]]): no draw runs at it" {}]

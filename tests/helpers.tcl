@@ -207,6 +207,36 @@ proc scbench_spec {dir args} {
     return $r
 }
 
+# A copy of spec/ in DIR (emptied first) whose Monte Carlo tables (spec/mc.tsv and each family's) draw from seed
+# BASE; each such table opens with a line saying it is a deliberate test case of WHO. Returns DIR.
+proc spec_seed_base {dir base who} {
+    file delete -force $dir
+    file mkdir $dir
+    foreach f [glob [kit::path spec *]] { file copy $f $dir }
+    foreach f [concat [glob -nocomplain [file join $dir mc.tsv]] [glob -nocomplain [file join $dir * mc.tsv]]] {
+        set t [kit::slurp $f]
+        if {[regsub -all -line {^seed_base\t[0-9]+\t} $t "seed_base\t$base\t" u] != 1} { error "spec_seed_base: not one seed_base line in $f" }
+        kit::spit $f "# planted: a deliberate test case of $who, seed_base $base in a copy of spec/, not the specification\n$u"
+    }
+    return $dir
+}
+
+# A command line the kit printed (`tclsh kit/scbench.tcl ...`), run as printed: from the kit's folder, on the
+# build BUILD, with no SPEC in the environment. {exit-code output}
+proc run_printed {build cmd} {
+    set had [info exists ::env(SPEC)]
+    if {$had} { set keep $::env(SPEC); unset ::env(SPEC) }
+    set here [pwd]
+    cd $::kit::root
+    try {
+        with_build $build { set r [run_child {*}$cmd] }
+    } finally {
+        cd $here
+        if {$had} { set ::env(SPEC) $keep }
+    }
+    return $r
+}
+
 # Run SCRIPT in the caller with the environment's BUILD set to DIR, and put back what was there (make
 # exports BUILD to the tests; a child the tests start later must still see it).
 proc with_build {dir script} {

@@ -137,14 +137,14 @@ test mc-redraw-caught {draws that did not redraw fail: a copy of the CI's lines 
 
 # ---- Yield per row and view, and the gate ------------------------------------------------------------------
 set mcsum [mc::summary $mclines]
-test mc-yield-report {mc-yield.tsv and report.md hold, per row, view and corner, the yield, its lower bound, mean, sigma, min, max, the margin in sigmas and the worst draw with the command that reruns it} {
+test mc-yield-report {mc-yield.tsv and report.md hold, per row, view and corner, the yield, its lower bound, mean, sigma, min, max, the margin in sigmas and the worst draw with the command that reruns it by its seed} {
     set y [kit::read_tsv $mcyield]
     set md [kit::slurp [kit::bpath report report.md]]
     set p {}
     foreach s $y {
         foreach k $::mc::yheader { if {[dict get $s $k] eq ""} { lappend p "[dict get $s row] [dict get $s view]: no $k" } }
         set at [expr {[dict get $s corner] eq [mc::setting corner] ? "" : " --corner [dict get $s corner]"}]
-        if {[dict get $s rerun] ne "tclsh kit/scbench.tcl mc th_boot [dict get $s view] --draw [dict get $s worst_draw]$at --rows [dict get $s row] --keep"} { lappend p "rerun: [dict get $s rerun]" }
+        if {[dict get $s rerun] ne "tclsh kit/scbench.tcl mc th_boot [dict get $s view] --seed [dict get $s worst_seed]$at --rows [dict get $s row] --keep"} { lappend p "rerun: [dict get $s rerun]" }
         if {![regexp "\\| [dict get $s row] \\| [dict get $s view] \\| [dict get $s corner] \\| $MCN \\| " $md]} { lappend p "report.md: no line of [dict get $s row] [dict get $s view] [dict get $s corner]" }
         puts [format "   %-6s %s %s: %s/%s, lower %.3f, mean %.6g, sigma %.3g, %.6g..%.6g, margin %s sigma, worst draw %s" [dict get $s row] [dict get $s view] [dict get $s corner] \
             [dict get $s pass] [dict get $s draws] [expr {[string is double -strict [dict get $s lower]] ? [dict get $s lower] : 0}] [dict get $s mean] [dict get $s sigma] \
@@ -162,7 +162,7 @@ test mc-gate-ci {the yield gate at the CI's 30 draws: the binding rows' yields a
 
 # A spec/ copy with the vgs limit set between the CI draws' extremes (in the copy only: spec/rows.tsv stays):
 # some draws miss it, and the yield and the failing seeds say so.
-test mc-planted-limit {a vgs limit tightened on a copy of spec/ (planted): the yield falls under 100% and each failing draw is named with its seed and the command that reruns it} {
+test mc-planted-limit {a vgs limit tightened on a copy of spec/ (planted): the yield falls under 100% and each failing draw is named with its seed and the command that reruns that seed} {
     set v [lsort -real [lmap l $mclines { expr {[dict get $l row] eq "vgs" && [dict get $l view] eq "pex" && [dict get $l corner] eq "tt" ? [dict get $l value] : [continue]} }]]
     set lim [format %.6f [lindex $v [expr {[llength $v] / 2}]]]
     set want [lsort -integer [lmap l $mclines { expr {[dict get $l row] eq "vgs" && [dict get $l view] eq "pex" && [dict get $l corner] eq "tt" && [dict get $l value] > $lim ? [dict get $l seed] : [continue]} }]]
@@ -171,7 +171,7 @@ test mc-planted-limit {a vgs limit tightened on a copy of spec/ (planted): the y
     try {
         lassign [scbench_spec $d mcyield] rc out
     } finally { set ::kit::planted "" }
-    set named [lsort -integer [lmap {all s} [regexp -all -inline -line {^mc th_boot pex tt vgs: draw \d+ \(seed (\d+)\) .* misses max .*: rerun it alone: tclsh kit/scbench.tcl mc th_boot pex --draw \d+ --rows vgs --keep$} $out] { set s }]]
+    set named [lsort -integer [lmap {all s} [regexp -all -inline -line {^mc th_boot pex tt vgs: draw \d+ \(seed (\d+)\) .* misses max .*: rerun it alone: tclsh kit/scbench.tcl mc th_boot pex --seed \1 --rows vgs --keep$} $out] { set s }]]
     regexp -line {^mc th_boot pex tt vgs +binding: yield (\d+)/(\d+)} $out -> k n
     puts "   (planted: vgs limit $lim V in a copy) yield $k/$n, failing seeds $named"
     list $rc [expr {$k < $n && $k == $n - [llength $want]}] [expr {$named eq $want && [llength $want] > 0}] [file exists [kit::path spec rows.tsv]] \
@@ -286,6 +286,60 @@ test mc-nonrepeat-caught {a draw whose rerun differs from mc.tsv fails, naming i
     } finally { set ::kit::planted "" }
     list $rc [regexp -line "^mc: draw 0 \\(seed 1000\\) gives two figures: vgs sch tt: \[0-9.e+-\]+ here, 0.0123 in mc.tsv$" $out]
 } {1 1}
+
+# ---- A seed base other than the specification's ------------------------------------------------------------------
+# A copy of spec/ whose seed_base is 7000 (planted, in the case's own scratch build, its mc.tsv saying so on its first
+# line), handed to the kit through SPEC= as a user would: one draw of idd on th_boot's schematic at tt. The worst
+# draw's command, as printed, then runs without the copy (the specification's seed_base 1000 in force): it must draw
+# the same seed, 7000 + its draw, and find mc.tsv's line by that seed; against a doctored line of that seed it must
+# fail, naming the seed.
+set mcs_dir [scratch mc-seed-base]
+set mcs_spec [spec_seed_base [file join $mcs_dir spec] 7000 "tests/mc.test (mc-seed-base-*)"]
+set mcs_build [file join $mcs_dir build]
+with_build $mcs_build { lassign [scbench_spec $mcs_spec mc th_boot sch --draws 1 --rows idd] mcs_rc mcs_out }
+set mcs_cmd {}
+regexp -line {^mc th_boot sch tt idd +binding: .*; worst draw 0 \(seed 7000\): (tclsh kit/scbench.tcl mc .*)$} $mcs_out -> mcs_cmd
+test mc-seed-base-rerun {with seed_base 7000 in a copy of spec/ (planted), the worst draw's rerun command names its seed; run as printed without the copy it draws seed 7000 + its draw, keeps its waveform, and agrees with mc.tsv's line of that seed} {
+    if {$mcs_rc || $mcs_cmd eq ""} { return "mc exited $mcs_rc: [lrange [split $mcs_out \n] end-2 end]" }
+    lassign [run_printed $mcs_build $mcs_cmd] rc out
+    foreach l [regexp -all -inline -line {^mc th_boot sch tt draw .*$} $out] { puts "   $l" }
+    set l [lindex [mc::read_lines [file join $mcs_build report mc.tsv]] 0]
+    list $mcs_cmd [dict get $l draw] [dict get $l seed] $rc \
+        [regexp -all -line "^mc th_boot sch tt draw 6000 \\(seed 7000\\) idd: [regsub -all {[.+]} [dict get $l value] {\\&}] A \\(pass; the same in mc.tsv, its draw 0\\)$" $out] \
+        [file isfile [file join $mcs_build mc th_boot sch tt tran rerun6000 d7000 deck.cir]]
+} {{tclsh kit/scbench.tcl mc th_boot sch --seed 7000 --rows idd --keep} 0 7000 0 1 1}
+
+test mc-seed-base-doctored {the same command against mc.tsv whose line of that seed was doctored (planted: a copy opening with a line that says so) fails, naming the seed and both figures} {
+    set f [file join $mcs_build report mc.tsv]
+    file copy -force $f $f.kept
+    set lines [lmap l [mc::read_lines $f] { if {[dict get $l seed] == 7000 && [dict get $l row] eq "idd"} { dict set l value 1.5e-6 }; set l }]
+    kit::write_tsv $f $::mc::header $lines
+    kit::spit $f "# planted: a deliberate test case of tests/mc.test (mc-seed-base-doctored), seed 7000's idd doctored\n[kit::slurp $f]"
+    set ::kit::planted "mc.tsv's line of seed 7000 doctored"
+    try {
+        lassign [run_printed $mcs_build $mcs_cmd] rc out
+    } finally {
+        file rename -force $f.kept $f
+        set ::kit::planted ""
+    }
+    list $rc [regexp -all -line {^mc th_boot sch tt draw 6000 \(seed 7000\) idd: \S+ A \(pass; mc.tsv says 1.5e-6, its draw 0\)$} $out] \
+        [regexp -all -line {^mc: draw 6000 \(seed 7000\) gives two figures: idd sch tt: \S+ here, 1.5e-6 in mc.tsv$} $out]
+} {1 1 1}
+
+test mc-seed-bad {a seed that is not a whole number, one under the seed base in force (1008 under the copy's 7000), --seed and --draw together, a seed past ngspice's largest, --seed with nothing after it: one line each and exit 1, before anything runs (the build stays empty)} {
+    set b [scratch mc-seed-bad]
+    set r {}
+    with_build $b {
+        foreach a {{--seed 7008.5} {--seed x7008} {--seed 1008} {--seed 7008 --draw 8} {--seed 2147483648} --seed} {
+            lassign [scbench_spec $mcs_spec mc th_boot sch --rows idd {*}$a] rc out
+            lappend r $rc $out
+        }
+    }
+    lappend r [glob -nocomplain -directory $b *]
+} [list 1 "mc: --seed `7008.5` is not a seed (a whole number above 0)" 1 "mc: --seed `x7008` is not a seed (a whole number above 0)" \
+    1 "mc: --seed 1008 is under seed_base 7000 ([kit::rel [file join $mcs_spec mc.tsv]]): no draw runs at it" \
+    1 "mc: --seed and --draw both name the draw: give one (--seed S is the draw of seed S)" \
+    1 "mc: seed 2147483648 is above 2147483647, the largest ngspice's setseed takes" 1 "mc: --seed names no seed (a whole number after it)" {}]
 
 # ---- make mc ------------------------------------------------------------------------------------------------
 test mc-make-target {`make mc` runs the mission's 500 draws (spec/mc.tsv draws_make) on the extraction at the typical corner and each row's worst (after sim and results); MC_DRAWS=N, MC_VIEWS and MC_CORNERS override (2 draws on the schematic at ll, in a scratch build); mc.md quotes what a draw varies as measured (make mcvary, run first); a reference block says it has none} {
