@@ -723,7 +723,8 @@ of every block that ran, a run's lines replacing its own block's.
                                     # or worst; MC_KEEP=1 keeps every waveform and has numpy read them all)
     tclsh kit/scbench.tcl mc th_boot pex pex@ss --draws ci --keep   # what CI runs (tests/mc.test): 30 draws on the
                                     # extraction at tt and at ss
-    tclsh kit/scbench.tcl mc th_boot pex --draw 13 --corner ss --rows sfdr --keep   # one draw alone, its waveform kept
+    tclsh kit/scbench.tcl mc th_boot pex --seed 1013 --corner ss --rows sfdr --keep   # the draw of seed 1013 alone,
+                                    # its waveform kept (--draw 13: the seed seed_base + 13 of the spec/ in force)
     tclsh kit/scbench.tcl mcyield   # mc.tsv's yields against the current spec/ (SPEC=DIR: a copy), nothing written
 
 Outputs: `BUILD/report/mc.tsv`, every draw's figure, one line a draw, row, view and corner (`block view corner draw
@@ -732,9 +733,14 @@ row, view and corner the draws, passes, yield, its 95% lower confidence bound (o
 in Tcl: bisection on the binomial tail, checked against tcllib's beta distribution; 30 of 30 reads 90.5%, 500 of
 500 99.4%), mean, sigma, min, max, the margin of the mean to the limit in sigmas, and the worst draw (the lowest of
 a min row, the highest of a max row) with its seed and the one command that reruns it alone with its waveform
-kept. `report.md` carries the same table, and names every draw that misses a limit. The one list holds any binding
-row whose 30-draw yield at a corner is under 100% (a line `mc.yield.ROW.VIEW.CORNER`, not met, with its yield):
-today none.
+kept. That command names the draw by its seed (`--seed S`), so it draws the same die whatever seed base is in
+force when it runs (a copy of `spec/` with another `seed_base` handed in by `SPEC=`, or the specification's own),
+and the rerun holds its figures against the line of `mc.tsv` of the same block, view, corner, row and seed, not of
+the same draw number. A seed that is not a whole number, one under the seed base in force, or one above
+2147483647 (the largest ngspice 45's `setseed` takes; 2^31 is ignored with a warning) is refused in one line
+before anything runs. `report.md` carries the same table, and names every draw that misses a limit. The one list
+holds any binding row whose 30-draw yield at a corner is under 100% (a line `mc.yield.ROW.VIEW.CORNER`, not met,
+with its yield): today none.
 
 **A draw is a die.** A die has one process point and each of its devices its own mismatch. The kit draws the
 mismatch at each process corner: a draw at corner C loads the library's section `C_mm` (`spec/corners.tsv`,
@@ -800,7 +806,11 @@ would read as noise without the twin).
 **Repeats, and fails when it does not.** A draw alone in a process of its own gives every figure of its chunk to
 the last digit (`mc-repeat` runs the worst vgs draw's printed command at tt and every row of the worst sfdr draw's
 at ss). The kit fails a run whose rows do not move from draw to draw, or whose seed reads two figures
-(`mc-redraw-caught`, `mc-nonrepeat-caught`, planted). Between two whole CI runs of the same commit the figures
+(`mc-redraw-caught`, `mc-nonrepeat-caught`, planted). Under a copy of `spec/` whose seed_base is 7000 (planted),
+one draw of th_boot's idd (`mc-seed-base-rerun`) and of ota's offset (`amp-mc-seed-base-rerun`) names seed 7000 in
+its rerun command; run as printed, without the copy, the command draws seed 7000 and agrees with `mc.tsv`, and
+against an `mc.tsv` whose line of that seed was doctored it fails, naming the seed (`mc-seed-base-doctored`,
+`amp-mc-seed-base-doctored`); `mc-seed-bad` holds the refusals. Between two whole CI runs of the same commit the figures
 do not always repeat to the last digit: at 49cdf07 one draw's SNR (pex tt, draw 6) read 77.82199 dB in one run and
 77.82209 dB in another, and four CI runs of this session printed that row's sigma as 0.00747, 0.00746, 0.00746 and
 0.00747 dB; why is not found yet (a draw's chunk, the draws one ngspice process runs in turn, is the first
@@ -835,6 +845,9 @@ ten-thousandth past it (29/30: fails that row, view and corner alone unless the 
 | idd | pex | hh | 500 | 100% (99.4%) | 303.3 nA | 4.80 nA | 289.7 nA .. 316.8 nA | max 50 uA | 10362.7 sigma | 476 (1476): 316.8 nA | `tclsh kit/scbench.tcl mc th_boot pex --draw 476 --corner hh --rows idd --keep` |
 | stress (stretch) | pex | tt | 500 | 100% (99.4%) | 1.886 V | 3.014 mV | 1.878 V .. 1.895 V | max 1.980 V | 31.1 sigma | 151 (1151): 1.895 V | `tclsh kit/scbench.tcl mc th_boot pex --draw 151 --rows stress --keep` |
 | stress (stretch) | pex | ss | 500 | 100% (99.4%) | 1.889 V | 3.370 mV | 1.879 V .. 1.900 V | max 1.980 V | 27.0 sigma | 151 (1151): 1.900 V | `tclsh kit/scbench.tcl mc th_boot pex --draw 151 --corner ss --rows stress --keep` |
+
+The commands in the last column are as that run printed them, before a rerun named its seed: `--draw K` at the
+specification's seed_base 1000 is seed 1000 + K, the draw `--seed` names.
 
 Every row passes every draw at every corner: the 95% lower bound on each yield is 99.4%. The mismatch moves the
 figures little against their margins: SFDR by 0.36 dB (0.41 at ss), Vgs by 0.41 mV (0.81 at ff), the bandwidth by
