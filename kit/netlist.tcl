@@ -233,6 +233,8 @@ proc stress::worst {meas meta dir} {
         }
         incr i
     }
+    # A netlist with no MOS device (an element view of capacitors alone): nothing to stress.
+    if {$best eq ""} { return {0 "no MOS device"} }
     return $best
 }
 

@@ -12,6 +12,8 @@ set REQUIRED {
     model.rfit model.hd model.tradeoff model.noise_fit model.alias
     mc.ci mc.die mc.make mc.yield datasheet
     block.sc_integrator stretch.sc_integrator
+    sci.family sci.rows sci.elements sci.routes sci.mc sci.datasheet layout.sc_integrator mc.rerun_seed
+    fault.sci_c2_open fault.sci_cc_tenth fault.sci_bias_tenth fault.sci_overlap
     block.ota amp.family amp.rows amp.edges amp.pvt amp.mc amp.routes amp.datasheet amp.offset_mc layout.ota
     fault.ota_cc_tenth fault.ota_bias_tenth fault.ota_input_missized fault.ota_output_halved
     acc.recheck acc.drc acc.lvs
