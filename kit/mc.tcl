@@ -633,6 +633,7 @@ proc mc::gate {summary {ledgerfile {}}} {
 proc mc::fmt {v unit} {
     if {![string is double -strict $v]} { return $v }
     if {$unit eq "dB"} { return [format "%.2f dB" $v] }
+    if {$unit eq "%"} { return [format "%.4f %%" $v] }
     return "[kit::eng $v 4]$unit"
 }
 

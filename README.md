@@ -45,7 +45,7 @@ a binding figure). **The one list is every line that is not `met`.** Read it wit
     make unmet        # or: tclsh kit/scbench.tcl unmet
 
 CI prints it first, and `build/report/report.md` ends with it. It is empty only when the whole specification is
-built and met; today it is not (the SC integrator, the OTA's layout, the next release's blocks). `make test` fails when a line that says built names a test that does not exist, did not run
+built and met; today it is not (the SC integrator's ripple rejection, the integrator's and the OTA's layouts, the next release's blocks). `make test` fails when a line that says built names a test that does not exist, did not run
 or did not pass, when a planted fault's line says `met` and the fault is not caught (or says `not met` and it is),
 when a binding figure's line disagrees with this run's figure, and when an item of the specification has no line
 (`tests/ledger.test` holds the ledger against the specification's items written in the test).
@@ -109,11 +109,11 @@ The first table of [th_boot's datasheet](datasheets/th_boot.md) ([th_plain's](da
 
 | folder | holds |
 |---|---|
-| `spec/` | the block families (`families.tsv`: each family's folder, pins, ideal reference, the conditions it needs and CI's short-form corners; the amplifiers' tables in `spec/amp/`), the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners (`corners.tsv`: each with its library section and its Monte Carlo section), views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's typical and extreme corner, seeds and counts (`mc.tsv`), the model benches (`models.tsv`, `model_blocks.tsv`) and the trade-off's three attempts (`tradeoff_attempts.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
+| `spec/` | the block families (`families.tsv`: each family's folder, pins, ideal reference, the conditions it needs and CI's short-form corners; the amplifiers' tables in `spec/amp/`, the SC integrators' in `spec/sci/` with their element views `elements.tsv`), the mission's table (`rows.tsv`: sense, the mission's figure, limit in force, unit, binding/stretch), conditions (clock, Vcm, VDD, tone), corners (`corners.tsv`: each with its library section and its Monte Carlo section), views, blocks, a user's own blocks (`user_blocks.tsv`), the Monte Carlo's typical and extreme corner, seeds and counts (`mc.tsv`), the model benches (`models.tsv`, `model_blocks.tsv`) and the trade-off's three attempts (`tradeoff_attempts.tsv`), and `requirements.tsv`, the ledger of requirements whose lines not met are the one list (below) |
 | `cells/` | one cell per file: `<cell>.spice` schematic and `<cell>.tcl` Magic layout script, drawn by hand; `rules.tsv`, the design rules the scripts draw to, one rule a line (read by `::draw::r NAME`). The build order comes from the scripts: a cell is built after every cell it places (`::draw::place NAME`) or reads (`::cell::NAME::`), so a new cell is a new file |
-| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the amplifiers' `loopgain`, `openloop`, `slew`, `noise` and `dc`, their second simulations `follower` and `olsweep`, and their ideal `amp_ideal.spice`; the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
+| `benches/` | one bench = two files sharing its name: `NAME.cir` (the ngspice deck, `@FIELD@`s filled by the kit) and `NAME.tcl` (what it fills in, `deck`, and what it measures, `parse`): `tran`, `snr`, `ac`, `step`, `ripple`, `vramp`, and the model benches `noise_fit`, `rfit` and `hd` (the tests run them, no row); the amplifiers' `loopgain`, `openloop`, `slew`, `noise` and `dc`, their second simulations `follower` and `olsweep`, and their ideal `amp_ideal.spice`; the SC integrators' `sci_tran`, `sci_step`, `sci_loop`, `sci_snr`, `sci_ripple`, their second simulations `sci_dc` and `sci_cl`, and their ideal `sci_ideal.spice`; the Monte Carlo form of a bench where the plain deck holds two copies of the block (`ripple.mc.cir`, `snr.mc.cir`: one die a draw); the ideal reference `th_ideal.spice`; counts and solver settings (`settings.tsv`); the noise benches' windows (`noise_tol.tsv`); what a run of each bench costs (`costs.tsv`, the pool's order before a run has a time of its own) and what one Monte Carlo draw of each costs (`mc_costs.tsv`, the size of its chunks) |
 | `kit/` | the Tcl kit: `scbench.tcl` (the command), spec reader, deck writer, run pool, coherent FFT, gate, report, layout drivers, the Monte Carlo (`mc.tcl`); `kit/magic/` runs inside Magic |
-| `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route (`amp.py`: the amplifiers' routes); `models.py`: the same for the model benches; `mc.py`: the same for every Monte Carlo draw that kept its waveforms |
+| `checker/` | `recheck.py`: numpy re-reads every raw waveform and recomputes each figure by its own route (`amp.py`: the amplifiers' routes; `sci.py`: the SC integrators'); `models.py`: the same for the model benches; `mc.py`: the same for every Monte Carlo draw that kept its waveforms |
 | `tests/` | tcltest files, `all.tcl`; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (each named in its README); nothing else but test code (`tests/ledger.test`, `tests-cases-home`) |
 | `studies/` | design studies on a block's extraction, built on the kit's procs: `island_load.tcl` (th_boot's boosted node: its load by net pair and by cause, cross-checked by simulation), `cb_sweep.tcl` (Cb swept beside its tenth on netlist copies, with a ride capacitor and emulated layout cuts), `pvt.tcl` (th_boot's tran bench at hot fast-NMOS corners and VDD +-10%, beyond the specification); `mc_vary.tcl` (what a draw of the model library moves); `noise_seeds.tcl` (the noise benches' held-noise reading over seeds, at every corner and view: what `benches/noise_tol.tsv` is set from); `switch_current.tcl` (th_boot's switch alone by transient over A, C and the tone: the current's term in HD3 read a second way); `speed.tcl` and `mc_speed.tcl`, the benchmarks of the kit's `sim` against bare ngspice and of Monte Carlo draws in a loop against one process a draw; `ci_time.tcl`, CI's wall time on two cores, recorded in `ci_time.tsv` (committed); outputs in `BUILD/studies/`, figures in `spec/milestone.md` |
 | `datasheet/` | what the datasheets are drawn with: a family's own form when it has one (`amp.tcl`, with `amp_bode.gp`, `amp_step.gp`, `amp_swing.gp`, `amp_offset.gp`), the gnuplot scripts (`spectrum.gp`, `vgs.gp`, `ac.gp`, `hist.gp`, `gap.gp`), KLayout's `layout.py`, and the words (`blocks.tsv` descriptions, `pins.tsv`, `rows.tsv` row names) |
@@ -406,6 +406,87 @@ family's conditions; the hand table against the simulation at tt; each corner; t
 |mean| + 3 sigma; the Bode plot of the loop gain at tt beside the ideal's with the unity-gain frequency and the phase
 margin marked, the step response, the gain against the output level with the 6 dB line and the swing's edges, and
 the offset's histogram.
+
+## The SC damped integrator: the family `sci` and its block `sc_int`
+
+The mission's neighbour block, "an SC damped integrator with a DC gain of C1/C2 and MiM ratios", is the third block
+family: `spec/families.tsv` line `sci`, tables in `spec/sci/` (`conditions.tsv`, `corners.tsv`, `rows.tsv`,
+`blocks.tsv`, `elements.tsv`, `mc.tsv`), benches `benches/sci_*`, ideal reference `benches/sci_ideal.spice`. Nothing
+in `kit/` names it: `make BLOCK=sc_int` (`signoff`), `make BLOCK=sc_int mc`, the report and the one list take it from
+those files. Pins of every SC integrator: `VDD VSS CLK VIN VOUT VCM IBIAS`; the bench drives VCM at 0.9 V, sources
+1 uA from VDD into IBIAS (the OTA's bias, counted in the supply current) and loads VOUT with the next stage's
+1.836 pF. CLK high is phi1, low phi2; the phases are made inside the block from CLK.
+
+`sc_int` (`cells/sc_int.spice`, role `neighbour`, status `schematic`: its rows are stretch, measured and printed,
+gated on nothing; its layout is the next step and stands in the one list) is the circuit of Introduction to
+Time-Varying Electrical Networks, Lecture 68, LPTV networks with sampled outputs: Switched capacitor circuits (slide
+07:19). phi1: C1 (four MiM units of 15 x 15 um, 1.836 pF) samples VIN - VCM, bottom plate on VIN through a
+transmission gate, top plate on VCM; C2 (two units, 0.918 pF) is damped, the summing node shorted to VOUT. phi2: C1's
+bottom plate goes to VCM and its top plate to the summing node, and the charge moves onto C2 around the OTA (`ota`,
+the amplifier family's block, used as its own rows sign it off). The top plate's switch and the damping switch open
+on an early phi1 (bottom-plate sampling). The held output, VOUT at the end of phi2, is
+
+    Vout(n) - VCM = (C1/C2) (Vin(n - 1/2) - VCM),   H(z) = (C1/C2) z^(-1/2),   DC gain C1/C2 = 2
+
+(C2 starts empty each phi2: no memory); with the OTA's gain A and the summing node's capacitance Cp,
+H = (C1/C2) / (1 + (1 + C1/C2 + Cp/C2) / A). The ideal reference is the same with ideal switches (100 Ohm, ideal
+phases), ideal C1 and C2 of the drawn values and a 1e6-gain one-pole amplifier. The block is three parts, each a cell
+of its own: `sci_sw` (the switches, and `sci_clk`, the non-overlap clock generator of two cross-coupled NORs
+`sci_nor2`, each followed by a delay cell `sci_dly` and a clock inverter `clk_inv`), `sci_caps` (C1 and C2) and the
+OTA. Its hand analysis, each figure beside the simulation, is `cells/sc_int.md` (hand figures `cells/sc_int.hand.tsv`).
+
+**The gap of each element.** Besides the schematic and the ideal, every bench runs on three element views
+(`spec/sci/elements.tsv`, `bench::element_netlist`): the ideal reference with one real part put back alone:
+`sw_only` (the switches and the clock cells), `cap_only` (C1 and C2 from MiM units), `amp_only` (the OTA). The report
+sets each beside the ideal, with its gap, at every corner: a designer reads which part costs what.
+
+Rows (`spec/sci/rows.tsv`; benches: `sci_tran`, a coherent sine of 1 Vpp at the held output near fs/10 for the gain
+error (the least-squares slope of held output over sampled input against C1/C2), the offset, SFDR, supply current
+and stress; `sci_step`, a full-range step (VCM to VCM + 0.5 V) against its settled value read over a phi2 held 3 us
+longer; `sci_loop`, the phi2 loop broken at the OTA's output by Middlebrook's double injection in a copy of the block
+whose OTA drives a pin of its own, its DC path a noiseless 1 GOhm across C2, bench-side; `sci_snr`, a kT/C1-sized
+source in series with VIN (one fresh draw a period, fixed seed) with a noiseless twin, plus `.noise` of the block in
+phi2 for the OTA's and the phi2 switches' noise; `sci_ripple`, th_boot's ripple bench; second simulations `sci_dc` (a
+staircase of DC inputs) and `sci_cl` (the closed phi2 loop's .ac)), on the schematic at tt, ss, ff, hh and ll (27 C,
+1.8 V; CI runs tt, ss and ff), each beside the ideal and the three element views at tt:
+
+| row | limit | ideal | tt | ss | ff | hh | ll | sw_only (tt) | cap_only (tt) | amp_only (tt) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_err (%) | <= 0.2 | 0.0002 | 0.0525 | 0.0515 | 0.0542 | 0.0566 | 0.0515 | 0.0023 | 0.0003 | 0.0487 |
+| settle (%) | <= 0.05 | 0.0000 | 0.0014 | 0.0045 | 0.0018 | 0.0089 | 0.0017 | 0.0001 | 0.0000 | 0.0016 |
+| int_sfdr (dB) | >= 66 | 114.9 | 77.5 | 72.3 | 81.6 | 76.4 | 78.5 | 77.5 | 116.4 | 100.2 |
+| phi2_gain (dB) | >= 70 | 120.0 | 76.9 | 77.3 | 76.5 | 76.9 | 76.9 | 120.0 | 120.0 | 76.9 |
+| phi2_pm (deg) | >= 60 | 90.6 | 94.2 | 95.5 | 93.4 | 96.0 | 92.0 | 95.6 | 90.6 | 91.2 |
+| int_snr (dB) | >= 60 | 73.2 | 61.8 | 61.9 | 61.8 | 62.1 | 61.5 | 72.5 | 73.2 | 61.6 |
+| int_ripple (dB) | >= 40 | 71.8 (floor) | -0.3 | -0.6 | -0.4 | -0.2 | -0.3 | 29.6 | 71.1 | -0.4 |
+| int_idd (uA) | <= 50 | 1.0 | 37.7 | 37.5 | 38.0 | 37.7 | 37.7 | 2.22 | 1.0 | 36.5 |
+| int_stress (V) | <= 1.98 | 0 | 1.89 | 1.89 | 1.88 | 1.89 | 1.89 | 1.89 | 0 | 1.40 |
+| int_offset (mV) | - | 0.003 | 4.56 | 4.36 | 4.78 | 3.81 | 5.46 | 0.59 | 0.003 | 1.99 |
+
+Read by element: the OTA sets the gain error (its finite gain: 0.049 % of the 0.053 %), the SNR (its noise through
+1/beta = 3.3: 61.6 dB alone) and the ripple rejection; the switches set SFDR (the input gate's resistance moving with
+VIN: 77.5 dB alone at tt, 72.3 dB at ss); the MiM capacitors cost nothing measurable. Every row but the ripple
+rejection passes at every corner. The ripple row misses: a VDD edge late in phi2 passes to the held output almost
+whole, since the OTA's output stage is a PMOS common source whose gate Cc ties to VOUT above the loop's crossing, and
+an edge late in phi1 is left on the summing node when the damping switch opens; with ideal switches and capacitors
+the real OTA alone reads -0.4 dB, and the real switches alone 29.6 dB (their charge moves with their gates' VDD
+level). It stands in the one list (`sci.rows`) with its best figure, beside the attempts recorded in
+`spec/sci/ripple_attempts.tsv`.
+
+Planted faults (`tests/cases/sch_faults.tsv`, the `sci_*` lines; each edit a script of `tests/cases/` that opens by
+saying it is a deliberate test bug, applied to a copy of cells/), each caught at tt by the row it names and its twin
+just inside passing:
+
+| fault | edit | caught by | twin just inside |
+|---|---|---|---|
+| one of C2's units opened | XC2B's top plate moved off the summing node | gain_err 91.2 % | one C2 unit 0.28 % larger: 0.192 % |
+| Cc to a tenth | the OTA's four Cc units at a tenth | phi2_pm 36.1 deg | Cc at 0.27: 62.2 deg (0.25 reads 59.9) |
+| bias to a tenth | the OTA's IBIAS diode ten times as wide | settle 40.2 % | the diode x1.35: 0.038 % (x1.5 reads 0.077 %) |
+| phi1 and phi2 overlapping | each NOR's feedback tied to VSS (no non-overlap gap) | gain_err 1.54 % (C1's top plate still on VCM while its bottom plate moves) | phi2 waits for phi1e alone: 0.052 % |
+
+Monte Carlo (`spec/sci/mc.tsv`: gain error, offset, settling and phase margin at tt, a die a draw): CI's 30 draws in
+`tests/sci.test`, `make BLOCK=sc_int mc` the 500.
+
 
 ## Prove your own block
 
