@@ -487,6 +487,22 @@ just inside passing:
 Monte Carlo (`spec/sci/mc.tsv`: gain error, offset, settling and phase margin at tt, a die a draw): CI's 30 draws in
 `tests/sci.test`, `make BLOCK=sc_int mc` the 500.
 
+Its datasheet (`make BLOCK=sc_int datasheet`, the family's own form `datasheet/sci.tcl`; committed as
+`datasheets/sc_int.md` by `make BLOCK=sc_int datasheet-commit`, a neighbour block's datasheet as it stands): the
+transfer function written from the schematic's header, H(z) = (C1/C2) z^(-1/2) and the finite-gain DC gain
+H0 = (C1/C2) / (1 + (1 + C1/C2 + Cp/C2) / A), beside the ideal reference's, C1 and C2 read from the schematic's MiM
+units, and each corner's gain error by that formula (A from phi2_gain, Cp = 0) beside the measured one; a first table
+of each row's limit, the ideal, each element view with its gap from the ideal, the schematic's min / tt / max, the
+margin at the worst corner (named) and a verdict a row, signed off only when every row passes at every corner on the
+schematic (the element views and the Monte Carlo are printed beside it and gate nothing); the pins, the conditions,
+each corner with every view, the Monte Carlo's yields with their 95% lower bounds and the worst draw's rerun command;
+and four plots, each from the data file beside it: the step response with the settling band at the worst corner of
+settle beside the ideal's, the phi2 loop gain with its crossing and phase margin marked (T recomputed from
+sci_loop's raw), the gain error across the input range (sci_dc's staircase and sci_tran's residuals), and the held
+output's spectrum at the worst corner of SFDR beside the ideal's. Each plot stops the datasheet with one line when its
+raw waveform disagrees with results.tsv. `tests/datasheet.test` (`ds-sci-*`) holds the committed copy against each
+run within each row's tolerance (numpy's, `checker/sci.py`).
+
 
 ## Prove your own block
 
