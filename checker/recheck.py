@@ -12,11 +12,15 @@ total is held against that integral.
 The amplifiers (family `amp` of spec/families.tsv) are read by checker/amp.py: the loop gain recomputed
 and again from the open loop, the swing from DC slopes, the slew from the steps it finds on the input, the
 noise again over the closed loop's noise bandwidth, the supply rejection from a .dc sweep.
+The SC integrators (family `sci`) are read by checker/sci.py, on every view the kit runs them on: the schematic,
+each element view of spec/sci/elements.tsv (`<element>_only`) at every corner, and the ideal reference.
 
 It reads only spec/ (every family of spec/families.tsv: the first family's tables are spec/'s own, each
 other family's spec/<dir>/), the noise benches' windows (benches/noise_tol.tsv), each run's deck.cir, out.raw and
 ngspice.log, the netlist files the deck includes, the kit's results.tsv and samples.tsv, and the GDS; never
-the kit's meta.tsv, so a wrong window or count written there by the kit cannot agree with itself. The plan (every figure that must exist) is built here
+the kit's meta.tsv, so a wrong window or count written there by the kit cannot agree with itself (checker/sci.py
+reads the instants and counts the integrators' benches write there, each held first against its own reading of the
+CLK waveform and the deck). The plan (every figure that must exist) is built here
 from spec/, not taken from the kit.
 
 usage: recheck.py [--results B/report/results.tsv] [--runs B/runs] [--spec spec] [--gds B/gds]
@@ -33,6 +37,7 @@ import argparse, math, os, re, sys
 import numpy as np
 import amp
 import library
+import sci
 
 # How far the kit's figure may sit from numpy's own reading of the same run (measured agreement in
 # the comments; each tolerance still catches a factor of 2, i.e. 6 dB, with room).
@@ -1155,8 +1160,9 @@ def corners_run(table, short):
 
 
 def routed(row):
-    """recheck has a route for the row: the track-and-holds' here, the amplifiers' in checker/amp.py."""
-    return row in TOL or row in amp.ROWS
+    """recheck has a route for the row: the track-and-holds' here, the amplifiers' in checker/amp.py, the SC
+    integrators' in checker/sci.py."""
+    return row in TOL or row in amp.ROWS or row in sci.ROWS
 
 
 def plan(spec_dir, blocks=None):
@@ -1180,6 +1186,9 @@ def plan(spec_dir, blocks=None):
                 "cond": {r["name"]: r["value"] for r in read_tsv(os.path.join(fm["dir"], "conditions.tsv"))},
                 "corners": {r["corner"]: r for r in read_tsv(os.path.join(fm["dir"], "corners.tsv"))}}
         info["run"] = corners_run(list(info["corners"].values()), fm["short"])
+        # Its element views (elements.tsv, when it has one): `<element>_only`, each at every corner the run covers.
+        ef = os.path.join(fm["dir"], "elements.tsv")
+        info["elements"] = [e["element"] + "_only" for e in read_tsv(ef)] if os.path.isfile(ef) else []
         fblocks = read_tsv(os.path.join(fm["dir"], "blocks.tsv"))
         if i == 0:
             users, layouts = user_blocks(spec_dir, frows)
@@ -1228,7 +1237,8 @@ def plan(spec_dir, blocks=None):
                     layout.append(row)
             else:
                 benched.append(row)
-        for view, corner in [(v, c) for v in vnames for c in fam_of[block]["run"]] + [("ideal", "nom")]:
+        for view, corner in ([(v, c) for v in vnames + fam_of[block]["elements"] for c in fam_of[block]["run"]]
+                             + [("ideal", "nom")]):
             # A corner whose table gives `rows` (not `*`) measures those rows only (a grid's worst point).
             crow = fam_of[block]["corners"].get(corner, {}).get("rows", "*") if corner != "nom" else "*"
             for row in benched:
@@ -1343,13 +1353,14 @@ def main(argv=None):
         if why:
             report(False, what, why)
             continue
-        if row in amp.ROWS:
+        if row in amp.ROWS or row in sci.ROWS:
             fam = fam_of[block]
             # The ideal reference runs at 27 C on the family's supply, with no model library.
             where = ({"temp_c": amp.IDEAL_TEMP_C, "vdd_v": float(fam["cond"]["vdd"]), "lib": ""} if view == "ideal" else
                      {"temp_c": float(fam["corners"][corner]["temp_c"]), "vdd_v": float(fam["corners"][corner]["vdd_v"]),
                       "lib": fam["corners"][corner]["lib"]})
-            ok, detail = amp.check(row, kit, note, runs, {"view": view, "cond": fam["cond"], "where": where, "block": fam["block"]})
+            ok, detail = (amp if row in amp.ROWS else sci).check(row, kit, note, runs, {"view": view, "cond": fam["cond"],
+                                                                                          "where": where, "block": fam["block"]})
             report(ok, what, detail)
             continue
         if row in ("sfdr", "idd", "vgs", "stress"):
