@@ -53,69 +53,70 @@ ROWS = ("gain_err", "settle", "int_sfdr", "phi2_gain", "phi2_pm", "int_snr", "in
 # numpy's arithmetic, sets each first band. Each band holds the measured agreement with room and still fails 1.02 x
 # itself, a factor of 2 either way of every figure above twice the band, the sign turned and a worst for a best.
 TOL = {
-    # The line's slope: kit higher by 6.9e-6..2.71e-5 % (sch ll; the samples' rounding). A factor 2 of the least
+    # The line's slope: kit higher by 5.8e-6..2.4e-5 % (sch tt; the samples' rounding). A factor 2 of the least
     # figure, the ideal's 2.29e-4 %, moves it 1.1e-4 %.
     "gain_err": ("abs", 8e-5),
-    # The intercept at VCM: within 1.01e-7 V (amp_only ff; the ideal's 2.7e-6 V offset: 7.7e-8 V).
+    # The intercept at VCM: within 1.0e-7 V (sch ss; the ideal's 2.7e-6 V offset: 7.7e-8 V).
     "int_offset": ("abs", 3e-7),
-    # |ya - ys| / |ys - y0|: within 1.45e-4 % (sw_only ff). The log's 7 digits of ya and the settled value (1.4 V)
-    # are 1e-6 V of a 0.41..0.50 V step, 2.5e-4 %; a figure under twice the band (sw_only tt, hh, ll 2.0e-4 %,
-    # amp_only ll 2.0e-4 %, cap_only and the ideal 0) is read to that resolution only.
-    "settle": ("abs", 3e-4),
+    # |ya - ys| / |ys - y0|: within 2.5e-4 % (sw_only ss; sch 3.2e-6..2.0e-4 %). The kit reads ya, yb1 and yb from the
+    # log's 7 digits (1.4 V: 5e-7 V each), and its settled value ys = 1.5 yb1 - 0.5 yb, so |ya - ys| carries up to
+    # 1.5e-6 V, 3.7e-4 % of a 0.41 V step: on sch at tt (0.0014 %, numpy 0.0013 %) the kit's figure is read to 11%.
+    # A factor 2 of the schematic's least figure (tt) moves it 7.1e-4 %.
+    "settle": ("abs", 4e-4),
     # Held on the largest spur over the tone, linear (10^(-SFDR/20)), the quantity the samples' error moves alike at
-    # any SFDR: within 1.24e-7 (amp_only ff, 104.47 dB against 104.29 dB), 8.8e-8 on sch (ff: 78.470 against 78.463
-    # dB). In dB that is 0.0064 dB at 78 dB, 0.027 dB at 98 dB (amp_only hh), 0.27 dB at 115 dB (the ideal). A
-    # factor 2 (6.02 dB) is caught up to 124 dB.
+    # any SFDR: within 1.24e-7 (amp_only ff, 104.47 dB against 104.29 dB), 7.4e-8 on sch (ff, ll). In dB that is
+    # under 0.007 dB at 72..82 dB (sch), 0.027 dB at 98 dB (amp_only hh), 0.27 dB at 115 dB (the ideal). A factor
+    # 2 (6.02 dB) is caught up to 124 dB.
     "int_sfdr": ("spur", 3e-7),
     # |v(tv_oa) / v(tv_s)| at the first point: within 2.2e-5 dB (the log prints 1.199898e+02: steps of 1e-4 dB).
     "phi2_gain": ("abs", 1.5e-4),
-    # The margin: numpy interpolates in log f, ngspice's meas linearly in f, between points 6% apart: within 4.3e-5
-    # deg (the log prints 1.075474e+02: steps of 1e-4 deg). The corners' margins on the schematic lie 2.5..13.2 deg
-    # apart.
+    # The margin: numpy interpolates in log f, ngspice's meas linearly in f, between points 6% apart: within 4.2e-6
+    # deg (the log prints 9.415474e+01: steps of 1e-5 deg). The schematic's corners lie 0.75..3.95 deg apart.
     "phi2_pm": ("abs", 2e-4),
-    # The same held samples (noise bins and tone), numpy's own .noise integral: within 2.8e-3 dB (sw_only ss).
-    "int_snr": ("abs", 0.01),
-    # Held on the held deviation's p-p (V), not on its dB: within 7.1e-7 V (cap_only tt: 14.6 uV p-p, read 13.9 uV
-    # by the kit, 0.43 dB; the ideal 0.39 dB), under 5e-8 V on sch (47.5..49.3 mV p-p). A factor 2 of the least p-p
-    # (the ideal's 13 uV) is 13 uV.
+    # The same held samples (noise bins and tone), numpy's own .noise integral: within 6.5e-3 dB (sw_only tt; sch
+    # under 1.7e-3 dB): 48 held samples of about 80 uV rms noise, each read 5e-7 V apart.
+    "int_snr": ("abs", 0.02),
+    # Held on the held deviation's p-p (V), not on its dB: within 7.5e-7 V (sch ll: 55 mV p-p; cap_only 7.1e-7 V of
+    # 14.6 uV, 0.43 dB; the ideal 5.9e-7 V, 0.39 dB). A factor 2 of the least p-p (the ideal's 13 uV) is 13 uV.
     "int_ripple": ("abs", 1.5e-6),
-    # -i(vdd) over the record's whole periods: within 2.0e-7 relative (the log's 7 digits; the ideal's ibias exact).
+    # -i(vdd) over the record's whole periods: within 1.4e-7 relative (the log's 7 digits; the ideal's ibias exact).
     "int_idd": ("rel", 1e-6),
-    # The most stressed device's largest terminal voltage: within 2.4e-7 relative on sw_only (five corners), the one
+    # The most stressed device's largest terminal voltage: within 1.5e-7 relative on sw_only (five corners), the one
     # view with MOS devices whose sci_tran record holds every node they touch (sch and amp_only: see stress_figures).
     "int_stress": ("rel", 2e-6),
 }
 # The second simulations (spec/sci/rows.tsv route2), each held against the kit's figure and numpy's first reading.
 ROUTE2_TOL = {
-    # sci_dc's staircase of 9 levels against sci_tran's sine: kit - sci_dc -1.6e-4..+2.70e-3 % (sw_only ss +2.70e-3,
-    # sch ss +2.43e-3: at ss the sine's held outputs carry settling that the staircase's two periods a level do not;
-    # the ideal and cap_only within 7.1e-5 %). A factor 2 of the schematic's 0.058..0.127 % is 0.029 % and more.
-    "gain_err": ("abs", 4e-3),
-    # The staircase's intercept: kit - sci_dc -1.05e-5 (sw_only ss)..+3.2e-7 V, within 2.8e-6 V elsewhere; the
-    # schematic's offset is 2.5..2.7 mV.
+    # sci_dc's staircase of 9 levels against sci_tran's sine: kit - sci_dc -8.2e-4 (sch ll)..+1.86e-3 % (sw_only ss;
+    # sch -8.2e-4..+1.29e-3, amp_only -1.6e-4..+9.7e-5, the ideal and cap_only within 7.1e-5 %). A factor 2 of the
+    # schematic's 0.052..0.057 % is 0.026 % and more.
+    "gain_err": ("abs", 3e-3),
+    # The staircase's intercept: kit - sci_dc -4.2e-6 (sch ll)..+1.16e-5 V (sw_only ss); the schematic's offset is
+    # 3.8..5.5 mV.
     "int_offset": ("abs", 2e-5),
     # sci_snr's noiseless twin (48 held samples, tone at bin 5) against sci_tran's (64, bin 7), in dB: kit - twin
-    # -0.89 (amp_only hh, 98.5 dB)..-0.32 dB under SFDR_FLOOR (sch -0.54..-0.32, sw_only -0.53..-0.37); past it in
-    # all three (the ideal, cap_only, amp_only but hh) not held. A factor 2 is 6.02 dB.
+    # -0.89 (amp_only hh, 98.5 dB)..-0.10 dB (sw_only ff) under SFDR_FLOOR (sch -0.48..-0.28); where all three lie
+    # past it (the ideal, cap_only, amp_only but at hh) not held. A factor 2 is 6.02 dB.
     "int_sfdr": ("abs", 1.5),
     # sci_step's periods (the output stepping each phi2) against sci_tran's: kit / sci_step 0.9914 (amp_only ll)
-    # ..1.0000 (sch and amp_only 0.9914..0.9932, sw_only 0.9984..0.9998, the ideal and cap_only ibias exactly).
+    # ..1.0000 (sch 0.9925..0.9933, sw_only 0.9989..0.9998, the ideal and cap_only ibias exactly).
     "int_idd": ("rel", 0.012),
     # The loop bench's T over its feedback factor at the first point against |v(oa) / v(s)|: within 2.2e-5 dB.
-    # sci_cl's closed loop cannot read the gain (see check): its first point reads 68.5..69.0 dB where the OTA's
-    # is 76.5..77.3 dB (amp_only), no gain at all on sch (Re(1/H) = 0.99615: RDC against the switches' leakage).
+    # sci_cl's closed loop cannot read the gain (see check): 1 / Re(1/H - 1) at its first point reads 77.30..77.60 dB
+    # on amp_only (the OTA's gain 76.49..77.32 dB), 113.43 dB on cap_only and the ideal (120.0 dB), and no gain at
+    # all on sch and sw_only (Re(1/H) = 0.99602..0.99615: RDC against the switches' leakage).
     "phi2_gain": ("abs", 1e-3),
-    # sci_cl's T = H / (H0 - H) against the loop bench's Middlebrook T: kit - sci_cl -5.57..+0.36 deg (sch -5.57
-    # (ss)..-3.06 (ff); amp_only -3.02..-2.15; sw_only -0.22..+0.36; cap_only and the ideal 1.2e-4 deg): the closed
-    # loop also carries the feedthrough of C1 and C2 past the OTA to its load, which the broken loop does not. H0 at
-    # the first point instead (1 Hz, see CL_PLATEAU) reads -10.0..+1.6 deg (sch at tt, ss, ff; amp_only and sw_only
-    # at tt and ss). A factor 2 of the least margin (88.8 deg) is 44 deg.
-    "phi2_pm": ("abs", 8.0),
+    # sci_cl's T = H / (H0 - H) against the loop bench's Middlebrook T: kit - sci_cl -3.02..+1.2e-4 deg (sch
+    # -2.68..-2.50, amp_only -3.02..-2.15, sw_only -0.14..-0.05, cap_only and the ideal 1.2e-4): the closed loop
+    # also carries the feedthrough of C1 and C2 past the OTA to its load, which the broken loop does not. H0 at the
+    # first point instead (1 Hz, see CL_PLATEAU) reads 0..+7.24 deg (sch +4.21..+7.24, amp_only +5.85..+6.11). A
+    # factor 2 of the least margin (88.8 deg) is 44 deg.
+    "phi2_pm": ("abs", 4.5),
 }
 SFDR_FLOOR = 100.0     # dB: benches/settings.tsv sfdr_floor, recheck.py's SFDR_FLOOR: past it the spurs are the
                        # solver's error (reltol 1e-4); the second simulation is not held where all three readings
                        # lie past it
-# The log's `vn` (ngspice's own integral) against numpy's integral of noise.raw: ratio 0.9999997..1.000192.
+# The log's `vn` (ngspice's own integral) against numpy's integral of noise.raw: ratio 1.000000..1.000195.
 VN_TOL = 1e-3
 NA_TOL = 1e-3          # the deck's source amplitude (6 digits) against numpy's kT/C1
 HARMONICS = 7          # benches/settings.tsv snr_harmonics, 7 in both forms: harmonics 2..7 left out of the noise
@@ -130,8 +131,8 @@ IDEAL_IDD_TOL = 1e-3   # the ideal reference draws the bench's ibias alone (rela
 # sci_cl's H0, the closed loop's gain where C1 and C2 alone close it (1 + Cs/C2, Cs the summing node's own
 # capacitance): the point of least |Im(1/H)| before the loop rolls off, its 1 / Re(1/H). The first point (1 Hz) is
 # under the corner of RDC (1 GOhm) with C2 (0.918 pF: 173 Hz), where RDC and the summing node's leakage set H instead
-# (H(1 Hz) = 1.0039 on sch; the plateau 1.189, near 10 kHz; sw_only 1.0057 near 1.4 kHz; 1.0000 where the OTA and
-# the switches are ideal).
+# (H(1 Hz) = 1.0039 on sch and sw_only; the plateau 1.18..1.23 near 10 kHz on sch and amp_only, 1.017 near 4 kHz on
+# sw_only, 1.0000 where the OTA and the switches are ideal).
 CL_PLATEAU = "least |Im(1/H)| before the roll-off"
 
 
