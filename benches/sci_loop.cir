@@ -3,7 +3,8 @@
 * Middlebrook, Measurement of loop gain in feedback systems, 1975), which keeps the loading on both sides. The
 * bench writes a copy of the block's subcircuit (@SUBCKT@_phi2, below) whose OTA drives a pin of its own, OA; the
 * copy adds the loop's DC path, bench-side and named: RDC, 1 GOhm (noiseless) from VOUT to the summing node (C2's
-* pole with it at 0.17 Hz: the phase margin, read in MHz, does not see it). One copy of the block, two .ac runs:
+* pole with it at 173 Hz: the phase margin, read in MHz, does not see it; the OTA's own gain, |v(oa) / v(summing node)|,
+* does not depend on the feedback around it). One copy of the block, two .ac runs:
 *   voltage injection: VZ in series from OA to na, its AC 1: Tv = -v(oa) / v(na);
 *   current injection: IZ into na, VZ's AC 0: iy = -i(vz), ix = i(vx) (VX: 0 V from na to VOUT): Ti = -iy / ix.
 * T = (-Tv iy - ix) / ((Tv + 2) ix - iy). Rows phi2_pm (180 deg plus T's phase where |T| = 1) and phi2_gain (the OTA's

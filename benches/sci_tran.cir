@@ -22,6 +22,6 @@ meas tran idd avg i(VDD) from=@T0@ to=@T1@
 @SAMPLES@
 @INSAMPLES@
 @STRESS@
-write out.raw v(clk) v(vin) v(vout) i(VDD) @SAVE@
+write out.raw v(clk) v(vin) v(vout) v(vcm) v(ibias) i(VDD) @SAVE@
 .endc
 .end
