@@ -429,7 +429,9 @@ proc ds::family::sci::plot_step {block lines dir} {
         set r [ds::raw $raw]
         set tm [ds::vec $r time $raw]
         set vo [ds::vec $r v(vout) $raw]
-        lassign [ds::interp $tm $vo [list [dict get $m ty0] [dict get $m ta] [dict get $m tb]]] y0 ya yb
+        lassign [ds::interp $tm $vo [list [dict get $m ty0] [dict get $m ta] [dict get $m tb1] [dict get $m tb]]] y0 ya yb1 yend
+        # The settled value as the bench reads it: the held phi2's straight line (tb1 .. tb) taken back to ta.
+        set yb [expr {$yb1 - ($yend - $yb1) * ([dict get $m tb1] - [dict get $m ta]) / ([dict get $m tb] - [dict get $m tb1])}]
         set step [expr {$yb - $y0}]
         set e [expr {100.0 * abs($ya - $yb) / abs($step)}]
         set l [report::find $lines $block $v $c settle]
@@ -441,7 +443,7 @@ proc ds::family::sci::plot_step {block lines dir} {
         }
         if {$idx} { append t "\n\n" }
         append t "\"$name: settle [format %.4f $fv] %\"\n# [kit::rel $raw] sha256 [ds::sha256 $raw]\n"
-        append t "# read at ty0 [dict get $m ty0] s, ta [dict get $m ta] s, tb [dict get $m tb] s: y0 [format %.7f $y0] V, ya [format %.7f $ya] V, settled [format %.7f $yb] V, step [format %.6f $step] V, settle [format %.6f $e] %\n"
+        append t "# read at ty0 [dict get $m ty0] s, ta [dict get $m ta] s, tb1 [dict get $m tb1] s, tb [dict get $m tb] s (the settled value the line through tb1 and tb at ta): y0 [format %.7f $y0] V, ya [format %.7f $ya] V, settled [format %.7f $yb] V, step [format %.6f $step] V, settle [format %.6f $e] %\n"
         append t "# time_us\tvout_v\tdev_pct\n"
         set from [expr {[dict get $m ta] - $T}]
         foreach ti $tm vi $vo {
@@ -817,7 +819,16 @@ proc ds::family::sci::tol {} {
         if {[catch {exec $py -c $code [kit::path checker]} j]} { kit::die "datasheet: cannot read TOL of checker/sci.py: [string map {\n { | }} $j]" }
         if {[string trim $j] ne "null"} {
             set out {}
-            foreach {all k kind t} [regexp -all -inline {"(\w+)":\s*\[\s*"(\w+)",\s*([-0-9.eE+]+)\s*\]} $j] { dict set out $k [list $kind $t] }
+            foreach {all k kind t} [regexp -all -inline {"(\w+)":\s*\[\s*"(\w+)",\s*([-0-9.eE+]+)\s*\]} $j] {
+                # numpy holds SFDR on the spur over the tone, linear ("spur"): the same band in dB at the row's limit,
+                # where it is widest in dB for any figure that passes.
+                if {$kind eq "spur"} {
+                    set lim [dict get [spec::row $k] limit]
+                    set kind abs
+                    set t [format %.3g [expr {20.0 * log10(1.0 + $t / pow(10.0, -$lim / 20.0))}]]
+                }
+                dict set out $k [list $kind $t]
+            }
             if {![dict size $out]} { kit::die "datasheet: cannot read TOL of checker/sci.py ($j)" }
             set tol_source "checker/sci.py's TOL"
             return $out
