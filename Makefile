@@ -48,7 +48,8 @@ PEX    := $(foreach b,$(LAID),$(BUILD)/pex/$(b).spice)
 OTHER  := $(filter-out $(LAID),$(BLOCKS))
 user    = @for b in $(OTHER); do $(KIT) user $(1) $$b || exit 1; done
 
-.PHONY: citime all refused nolayout userpex signoff gds drc rule lvs pex sim results report gate recheck unmet release test clean islandload cbsweep pvt speed models tone datasheet datasheet-commit mc mcspeed mcvary noiseseeds switchcurrent
+# (sciripple: the integrator's ripple attempts, below)
+.PHONY: sciripple citime all refused nolayout userpex signoff gds drc rule lvs pex sim results report gate recheck unmet release test clean islandload cbsweep pvt speed models tone datasheet datasheet-commit mc mcspeed mcvary noiseseeds switchcurrent
 
 all: signoff
 
@@ -177,6 +178,13 @@ speed: $(BUILD)/pex/th_boot.spice
 # to 60 minutes on 2 cores).
 citime:
 	tclsh studies/ci_time.tcl $(CITIME)
+
+# The ripple row of sc_int on its variants (studies/sci_ripple.tcl, spec/sci/ripple_attempts.tsv): each line's
+# netlist through the kit's benches, every measured field held against the file (SCIRIPPLE='-attempts vssref_clk',
+# '-corners hh,ll', '-write'; JOBS workers, 2 when unset).
+SCIRIPPLE ?=
+sciripple:
+	tclsh studies/sci_ripple.tcl $(SCIRIPPLE)
 
 # Monte Carlo (spec/mc.tsv, kit/mc.tcl), a die a draw: the corner is the die's process point, the draw its devices'
 # mismatch (the corner's Monte Carlo section of spec/corners.tsv). MC_DRAWS draws (unset: the mission's 500,
