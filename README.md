@@ -470,8 +470,20 @@ rejection passes at every corner. The ripple row misses: a VDD edge late in phi2
 whole, since the OTA's output stage is a PMOS common source whose gate Cc ties to VOUT above the loop's crossing, and
 an edge late in phi1 is left on the summing node when the damping switch opens; with ideal switches and capacitors
 the real OTA alone reads -0.4 dB, and the real switches alone 29.6 dB (their charge moves with their gates' VDD
-level). It stands in the one list (`sci.rows`) with its best figure, beside the attempts recorded in
-`spec/sci/ripple_attempts.tsv`.
+level). It stands in the one list (`sci.rows`) with its best figure, beside the three attempts recorded in
+`spec/sci/ripple_attempts.tsv`, each aimed by a hand analysis of the path from VDD to the held output written before
+its simulation. `make sciripple` (`studies/sci_ripple.tcl`; `SCIRIPPLE='-attempts vssref_clk -corners hh,ll'`,
+`-write`) runs each attempt's netlist variant (`studies/sci_ripple/`, never cells/) through the kit's own benches at
+tt, ss and ff (sci_ripple, sci_tran, sci_step, sci_loop, sci_snr on the schematic; sci_ripple on the amp_only and
+sw_only views) and holds every measured field of the file against its run (about 5.5 min on 2 workers). Ripple at
+tt / ss / ff: as drawn -0.28 / -0.62 / -0.35 dB; the drawn OTA with indirect compensation (Cc onto a cascode's
+source, X1 tied to VDD by 918 fF) 26.5 / 19.4 / 27.8 dB; a VSS-referred OTA (low-Vt pfet pair, nfet output stage, its
+pfet load on a line held a fixed drop under VDD) 28.8 / 18.7 / 31.0 dB, both held back by the switches' own path
+(XS3's resistance at VCM follows VDD and moves the sampling instant; sw_only 29.6 / 23.3 / 32.2 dB); that OTA with
+low-Vt nfet switches and the switch-gate drivers on a rail filtered from VDD (0.94 MOhm, 4.59 pF) 43.9 / 41.7 /
+44.7 dB with the integrator's other rows within their limits, on the schematic only. That OTA alone misses five of
+the amplifiers' rows (ugf, swing_hi, slew_rise, noise, psrr over `spec/amp/corners.tsv`), so cells/ stays as drawn:
+adopting it is a change of the integrator's OTA whose own rows must then be signed off again.
 
 Planted faults (`tests/cases/sch_faults.tsv`, the `sci_*` lines; each edit a script of `tests/cases/` that opens by
 saying it is a deliberate test bug, applied to a copy of cells/), each caught at tt by the row it names and its twin
