@@ -83,45 +83,14 @@ proc ds::family::amp::figures {block lines} {
     return $out
 }
 
-# {corner value} of the worst corner of ROW on VIEW over the run's corners, {} when none is measured.
-proc ds::family::amp::worst {lines block view row} {
-    set sense [dict get [spec::row $row] sense]
-    set best {}
-    foreach c [spec::corner_names $block] {
-        set l [report::find $lines $block $view $c $row]
-        if {![llength $l] || ![string is double -strict [dict get $l value]]} continue
-        set v [dict get $l value]
-        if {![llength $best] || ($sense eq "min" ? $v < [lindex $best 1] : $v > [lindex $best 1])} { set best [list $c $v] }
-    }
-    return $best
-}
+# The kit's own (kit/datasheet.tcl): ds::worst_corner.
+proc ds::family::amp::worst {args} { ds::worst_corner {*}$args }
 
-# {view corner value} of the worst figure of ROW over the run's corners of every view of VIEWS (the lowest of a min
-# row, the highest of a max row; on a tie the first view), {} when none is measured: the margin is the worst on any view.
-proc ds::family::amp::worst_of_views {lines block views row} {
-    set sense [dict get [spec::row $row] sense]
-    set best {}
-    foreach view $views {
-        set w [ds::family::amp::worst $lines $block $view $row]
-        if {![llength $w]} continue
-        set v [lindex $w 1]
-        if {![llength $best] || ($sense eq "min" ? $v < [lindex $best 2] : $v > [lindex $best 2])} { set best [list $view {*}$w] }
-    }
-    return $best
-}
+# The kit's own (kit/datasheet.tcl): ds::worst_of_views.
+proc ds::family::amp::worst_of_views {args} { ds::worst_of_views {*}$args }
 
-# The corners of the run at which ROW on VIEW misses its limit, and those it has no figure at: {miss missing}.
-proc ds::family::amp::misses {lines block view row} {
-    set miss {}; set gone {}
-    foreach c [spec::corner_names $block] {
-        # A corner that measures some rows only (a grid's worst point: spec::corner_rows) owes no other row.
-        if {$row ni [spec::corner_rows $block $c]} continue
-        set l [report::find $lines $block $view $c $row]
-        if {![llength $l]} { lappend gone $c; continue }
-        if {[dict get $l verdict] ne "pass"} { lappend miss $c }
-    }
-    list $miss $gone
-}
+# The kit's own (kit/datasheet.tcl): ds::corner_misses.
+proc ds::family::amp::misses {args} { ds::corner_misses {*}$args }
 
 # The first table: each row's limit, the ideal's figure, min / typical / max over the run's corners on each view,
 # the worst view and corner (ds::family::amp::worst_of_views: the worst figure over every view), its margin against

@@ -60,46 +60,14 @@ proc ds::family::sci::fig {lines block view corner row} {
     dict get $l value
 }
 
-# {corner value} of the worst corner of ROW on VIEW over the run's corners (the lowest of a min row, the highest of a
-# max row; on a tie the first corner of the family's table), {} when none is measured.
-proc ds::family::sci::worst {lines block view row} {
-    set sense [dict get [spec::row $row] sense]
-    set best {}
-    foreach c [spec::corner_names $block] {
-        set l [report::find $lines $block $view $c $row]
-        if {![llength $l] || ![string is double -strict [dict get $l value]]} continue
-        set v [dict get $l value]
-        if {![llength $best] || ($sense eq "min" ? $v < [lindex $best 1] : $v > [lindex $best 1])} { set best [list $c $v] }
-    }
-    return $best
-}
+# The kit's own (kit/datasheet.tcl): ds::worst_corner.
+proc ds::family::sci::worst {args} { ds::worst_corner {*}$args }
 
-# {view corner value} of the worst figure of ROW over the run's corners of every view of VIEWS, {} when none is
-# measured (on a tie the first view).
-proc ds::family::sci::worst_of_views {lines block views row} {
-    set sense [dict get [spec::row $row] sense]
-    set best {}
-    foreach view $views {
-        set w [ds::family::sci::worst $lines $block $view $row]
-        if {![llength $w]} continue
-        set v [lindex $w 1]
-        if {![llength $best] || ($sense eq "min" ? $v < [lindex $best 2] : $v > [lindex $best 2])} { set best [list $view {*}$w] }
-    }
-    return $best
-}
+# The kit's own (kit/datasheet.tcl): ds::worst_of_views.
+proc ds::family::sci::worst_of_views {args} { ds::worst_of_views {*}$args }
 
-# The corners of the run at which ROW on VIEW misses its limit, and those it has no figure at: {miss missing}. A row
-# without a limit misses nowhere.
-proc ds::family::sci::misses {lines block view row} {
-    set miss {}; set gone {}
-    foreach c [spec::corner_names $block] {
-        if {$row ni [spec::corner_rows $block $c]} continue
-        set l [report::find $lines $block $view $c $row]
-        if {![llength $l]} { lappend gone $c; continue }
-        if {[dict get $l verdict] eq "miss"} { lappend miss $c }
-    }
-    list $miss $gone
-}
+# The kit's own (kit/datasheet.tcl): ds::corner_misses.
+proc ds::family::sci::misses {args} { ds::corner_misses {*}$args }
 
 # "a .. b" over the numbers of a gap list (report::gap's, signed as there), printed as report::gap prints one gap
 # of the row's unit.

@@ -142,11 +142,12 @@ proc ds::of_block {lines block} { lmap l $lines { expr {[dict get $l block] eq $
 # The worst of VALUES for a row of SENSE (min: the lowest, max: the highest).
 proc ds::worst {values sense} { expr {$sense eq "min" ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]} }
 
-# {corner value} of the worst corner of ROW on VIEW, or {} when none is measured.
+# {corner value} of the worst corner of ROW on VIEW over the run's corners of BLOCK's family (the lowest of a min row,
+# the highest of a max row; on a tie the first corner of the family's table), or {} when none is measured.
 proc ds::worst_corner {lines block view row} {
     set sense [dict get [spec::row $row] sense]
     set best {}
-    foreach corner [spec::corner_names] {
+    foreach corner [spec::corner_names $block] {
         set l [report::find $lines $block $view $corner $row]
         if {![llength $l] || ![string is double -strict [dict get $l value]]} continue
         set v [dict get $l value]
@@ -168,6 +169,21 @@ proc ds::worst_of_views {lines block views row} {
         if {![llength $best] || ($sense eq "min" ? $v < [lindex $best 2] : $v > [lindex $best 2])} { set best [list $view {*}$w] }
     }
     return $best
+}
+
+# The corners of the run at which ROW on VIEW misses its limit, and those it has no figure at: {miss missing}. A corner
+# that measures some rows only (a grid's worst point: spec::corner_rows) owes no other row; a row without a limit
+# misses nowhere, a row with one misses wherever its verdict is not a pass.
+proc ds::corner_misses {lines block view row} {
+    set haslim [expr {[dict get [spec::row $row] limit] ne "-"}]
+    set miss {}; set gone {}
+    foreach c [spec::corner_names $block] {
+        if {$row ni [spec::corner_rows $block $c]} continue
+        set l [report::find $lines $block $view $c $row]
+        if {![llength $l]} { lappend gone $c; continue }
+        if {$haslim && [dict get $l verdict] ne "pass"} { lappend miss $c }
+    }
+    list $miss $gone
 }
 
 # The typical corner: tt when the table has it, else the first.
