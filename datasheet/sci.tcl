@@ -873,8 +873,11 @@ proc ds::family::sci::compare {root block lines tol} {
         if {![dict exists $net $k] || ![string is double -strict [dict get $net $k]]} { lappend p "$block netlist $k: not in the committed datasheet"; continue }
         if {abs([dict get $net $k] / [dict get $caps $k] - 1) > 1e-9} { lappend p "$block netlist $k: committed [dict get $net $k] F, this schematic [dict get $caps $k] F" }
     }
+    # The tables as the committed figures give them: over the corners those figures hold (a datasheet committed from
+    # every corner, or one of CI's short form), in the family's order.
     set keep [expr {[info exists ::env(CORNERS)] ? $::env(CORNERS) : ""}]
-    unset -nocomplain ::env(CORNERS)
+    set held [lsort -unique [lmap o $old { dict get $o corner }]]
+    set ::env(CORNERS) [join [lmap cn [spec::all_corner_names $block] { expr {$cn in $held ? $cn : [continue]} }]]
     try {
         if {[string first [ds::family::sci::glance $block $old] $text] < 0} { lappend p "$block: the first table of [kit::rel $md] is not the one its figures.tsv gives" }
         if {[string first [report::table $old $block] $text] < 0} { lappend p "$block: the table of each corner in [kit::rel $md] is not the one its figures.tsv gives" }
@@ -883,7 +886,7 @@ proc ds::family::sci::compare {root block lines tol} {
             lappend p "$block: the transfer section of [kit::rel $md] is not the one its figures.tsv gives"
         }
     } finally {
-        if {$keep ne ""} { set ::env(CORNERS) $keep }
+        if {$keep ne ""} { set ::env(CORNERS) $keep } else { unset ::env(CORNERS) }
     }
     return $p
 }

@@ -271,7 +271,7 @@ foreach {kind k} {past 1.02 inside 0.98} {
     }
     set f [sci_planted band-$kind "each band's edge times $k, either side of numpy's reading" $plan]
     lassign [sci_recheck $f $sruns] rc out
-    set bout($kind) [list $rc $out $where]
+    set sci_bout($kind) [list $rc $out $where]
 }
 # The reasons each route gives (checker/sci.py).
 proc sci_why1 {row} { return "the kit's figure does not agree with numpy's reading of [dict get [spec::row $row] bench]" }
@@ -282,7 +282,7 @@ proc sci_why2 {row} {
 foreach row $srow_names {
     test sci-recheck-band-$row "a deliberate test bug: $row 1.02 x numpy's band above and below its reading fails, naming the route, and 0.98 x passes it[expr {[dict exists $band2 $row] ? {; the same for the second route's band} : {}}]" {
         set res {}
-        lassign $bout(past) rc out where
+        lassign $sci_bout(past) rc out where
         foreach side {1 -1} {
             lassign [dict get $where $row,1,$side] v c
             lappend res [sci_caught_in $out $v $c $row [sci_why1 $row]] [expr {![sci_caught_in $out $v $c $row [sci_why2 $row]]}]
@@ -291,7 +291,7 @@ foreach row $srow_names {
                 lappend res [sci_caught_in $out $v $c $row [sci_why2 $row]]
             }
         }
-        lassign $bout(inside) rc out where
+        lassign $sci_bout(inside) rc out where
         foreach side {1 -1} {
             lassign [dict get $where $row,1,$side] v c
             lappend res [sci_agreed_in $out $v $c $row]
