@@ -294,7 +294,7 @@ proc bench::gauss_draws {seed n} {
 proc bench::ideal_netlist {block} {
     set tpl [dict get [spec::family [spec::family_of $block]] ideal]
     set f [kit::bpath runs $block ideal $tpl]
-    kit::spit $f [bench::ideal_filled $block]
+    kit::spit_changed $f [bench::ideal_filled $block]
     return $f
 }
 # The text of the ideal reference of a block's family with its fields filled from the block's row (above).
@@ -360,7 +360,7 @@ proc bench::element_netlist {block view} {
         kit::die "bench: [kit::rel $sch]: subcircuit $block has not each element's instance once ([join [lmap e [spec::elements_of $block] { dict get $e instance }] {, }]): swapped [join $swapped {, }]"
     }
     set f [kit::bpath runs $block $view $block.$view.spice]
-    kit::spit $f "[join $out \n]\n"
+    kit::spit_changed $f "[join $out \n]\n"
     return $f
 }
 

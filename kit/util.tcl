@@ -125,6 +125,13 @@ proc kit::spit {file text} {
     close $fh
 }
 
+# Write FILE only when its text differs (a netlist the kit writes for each run that includes it keeps its mtime,
+# so results read from runs of that very text stay fresh: inputs::result_fresh).
+proc kit::spit_changed {file text} {
+    if {[file isfile $file] && ![catch {kit::slurp $file} old] && $old eq $text} return
+    kit::spit $file $text
+}
+
 # Engineering notation for reports: 4.59e7 Hz -> "45.9 M".
 proc kit::eng {x {digits 3}} {
     if {![string is double -strict $x]} { return $x }

@@ -95,8 +95,7 @@ test spec-make-unknown {make BLOCK=doesnotexist stops before DRC, with the kit's
 test spec-plan-corner-removed {a corner taken out of the spec disappears from the figures, though its runs stay on disk} {
     set saved $::spec::fcorners
     dict set ::spec::fcorners th [lmap c [dict get $saved th] { expr {[dict get $c corner] eq "ss" ? [continue] : $c} }]
-    set lines [report::collect]
-    set ::spec::fcorners $saved
+    try { set lines [report::collect] } finally { set ::spec::fcorners $saved }
     # (the amplifiers' own corner ss is theirs: not taken out)
     list [llength [lmap l $lines { expr {[dict get $l corner] eq "ss" && [spec::family_of [dict get $l block]] eq "th" ? $l : [continue]} }]] [file exists [kit::bpath runs th_plain sch ss tran result.tsv]] \
         [expr {[llength $lines] > 0}]
