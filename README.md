@@ -485,6 +485,31 @@ low-Vt nfet switches and the switch-gate drivers on a rail filtered from VDD (0.
 the amplifiers' rows (ugf, swing_hi, slew_rise, noise, psrr over `spec/amp/corners.tsv`), so cells/ stays as drawn:
 adopting it is a change of the integrator's OTA whose own rows must then be signed off again.
 
+Two routes for every figure (`checker/sci.py`, called by `checker/recheck.py` on the schematic, each element view at
+every corner and the ideal): numpy reads each row again from its bench's raw waveform by its own route (its own held
+instants found on v(clk), its own line fit, FFT, crossings, integrals), and from a second simulation where there is
+one. Agreement measured on sc_int's schematic and element views at tt, ss, ff, hh and ll and on the ideal, and the band
+held (`tests/sci_recheck.test`: each row planted 2x up and down, its sign turned, min for max on unequal inputs in both
+orders, each raw removed, garbled and cut short, each band 1.02x past and 0.98x inside):
+
+| row | numpy's route | agreement | band |
+|---|---|---|---|
+| gain_err | sci_tran's held samples, least squares | 5.8e-6 .. 2.4e-5 % | 8e-5 % |
+| gain_err | sci_dc, the staircase of DC inputs (second simulation) | -8.2e-4 .. +1.9e-3 % | 3e-3 % |
+| int_offset | sci_tran's intercept; sci_dc's | 1.0e-7 V; -4.2e-6 .. +1.2e-5 V | 3e-7 V; 2e-5 V |
+| settle | sci_step's raw at numpy's own instants | 2.5e-4 % (the log's 7 digits) | 4e-4 % |
+| int_sfdr | sci_tran's FFT (spur over tone, linear); sci_snr's noiseless twin (another length and bin) | 1.2e-7; -0.89 .. -0.10 dB | 3e-7; 1.5 dB |
+| phi2_gain | sci_loop's \|v(oa)/v(s)\|; T over the feedback factor | 2.2e-5 dB | 1.5e-4 dB; 1e-3 dB |
+| phi2_pm | sci_loop's T from both injections; sci_cl, the closed loop's .ac, T = H / (H0 - H) | 4.2e-6 deg; -3.0 .. +1.2e-4 deg | 2e-4 deg; 4.5 deg |
+| int_snr | the held samples' FFT noise and numpy's integral of the .noise spectrum | 6.5e-3 dB | 0.02 dB |
+| int_ripple | the p-p of the two copies' held difference | 7.5e-7 V | 1.5e-6 V |
+| int_idd | sci_tran's whole periods; sci_step's periods | 1.4e-7 rel; 0.991 .. 1.000 | 1e-6; 1.2 % |
+| int_stress | the nodes sci_tran's raw holds, numpy's flattening | 1.5e-7 rel | 2e-6 |
+
+The closed loop of sci_cl cannot give the OTA's gain (its AC source on VCM drives the OTA's INP and C1 together, and
+the bench-side DC path sets its first points): numpy prints that reading and holds the gain on the loop bench's own T
+instead.
+
 Planted faults (`tests/cases/sch_faults.tsv`, the `sci_*` lines; each edit a script of `tests/cases/` that opens by
 saying it is a deliberate test bug, applied to a copy of cells/), each caught at tt by the row it names and its twin
 just inside passing:
