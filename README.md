@@ -521,8 +521,13 @@ just inside passing:
 | bias to a tenth | the OTA's IBIAS diode ten times as wide | settle 40.2 % | the diode x1.35: 0.038 % (x1.5 reads 0.077 %) |
 | phi1 and phi2 overlapping | each NOR's feedback tied to VSS (no non-overlap gap) | gain_err 1.54 % (C1's top plate still on VCM while its bottom plate moves) | phi2 waits for phi1e alone: 0.052 % |
 
-Monte Carlo (`spec/sci/mc.tsv`: gain error, offset, settling and phase margin at tt, a die a draw): CI's 30 draws in
-`tests/sci.test`, `make BLOCK=sc_int mc` the 500.
+Monte Carlo (`spec/sci/mc.tsv`: gain error, offset, settling and phase margin at tt, a die a draw, each fet's
+threshold and each MiM unit's capacitance drawn): CI's 30 draws in `tests/sci.test` (45 s on 6 workers), the 500 by
+`make BLOCK=sc_int mc` (at tt here: `MC_CORNERS=tt`, 753 s on 5 workers): gain error mean 0.055 %, sigma 0.025 %,
+largest 0.139 % (the MiM ratio's mismatch over the OTA's 0.049 %); offset mean 5.2 mV, sigma 3.3 mV, largest 16.7 mV
+(the OTA's offset times 1 + C1/C2, no limit); settling mean 0.0020 %, largest 0.0099 %; phase margin mean 94.2 deg,
+least 89.3 deg; every draw passes every row with a limit (yield 500/500, lower bound 99.4 %). The worst draw's rerun
+command names its seed (`--seed S`) and reproduces that draw whatever the seed base.
 
 Its datasheet (`make BLOCK=sc_int datasheet`, the family's own form `datasheet/sci.tcl`; committed as
 `datasheets/sc_int.md` by `make BLOCK=sc_int datasheet-commit`, a neighbour block's datasheet as it stands): the
