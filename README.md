@@ -182,7 +182,7 @@ rows, a ratio for Hz, a difference in V or A otherwise; a step that makes the ro
 
 Measured on this machine (8 cores, AMD EPYC; the figures before these were of an 8-core Xeon at 2.0 GHz, about
 1.6 times slower a CI run), from an empty build, `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores
-(`taskset -c 0,1`; `make citime`, recorded in `studies/ci_time.tsv`): at commit 5749fe8 (every row's second simulation,
+(`taskset -c 0,1`; `make citime`, recorded in `studies/ci_time.tsv`): at commit dbd2c4c (the SC integrator family and its block sc_int: its sign-off at tt, ss and ff on the schematic, each element view and the ideal, 91 ngspice runs; its 30 Monte Carlo draws, planted faults, numpy's routes, datasheet) 26 min 8 s, `make test` 1566 s, 1124 passed, 0 failed, the machine otherwise idle; at commit 5749fe8 (every row's second simulation,
 the gates' edges, the switch's gate found in the circuit, each deck loading one section of the model library) 34 min
 53 s, `make test` 2089 s, 978 passed, 0 failed, with the machine otherwise idle: the sign-off's runs th_plain 46.7 s (56
 runs), th_boot 121.9 s (63), ota 69.0 s (66), CI's Monte Carlo 573 s. At commit 0ff145f (the same tests before decks
